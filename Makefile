@@ -1,0 +1,26 @@
+# blank-fill
+
+CORNER ?= tt_025C_1v80
+CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8
+TCLSH ?= tclsh
+
+.PHONY: all unit test check-library signoff clean
+
+all:
+	$(TCLSH) bin/blank-fill run --corner $(CORNER) --cells "$(CELLS)"
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+check-library:
+	$(TCLSH) bin/blank-fill check-library
+
+signoff:
+	signoff run signoff/hd.toml
+	signoff run signoff/hdll.toml
+
+test:
+	$(TCLSH) tests/pipeline.tcl
+
+clean:
+	rm -rf build

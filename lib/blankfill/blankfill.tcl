@@ -1,0 +1,17 @@
+# blankfill package
+
+namespace eval ::blankfill {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $home]]
+}
+
+# load every part
+foreach part {util pool deck netlist acm lm devfit logic predict calibrate verify liberty report flow} {
+    set path [file join $::blankfill::home $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset part path
+
+package provide blankfill 0.1

@@ -1,0 +1,694 @@
+# calibration and trust
+
+namespace eval ::blankfill::calibrate {
+    variable limit 12
+    variable minimum 5
+}
+
+# calibration point counts
+proc ::blankfill::calibrate::limit {} {
+    variable limit
+    return $limit
+}
+
+proc ::blankfill::calibrate::minimum {} {
+    variable minimum
+    return $minimum
+}
+
+# check that a value is a finite number
+proc ::blankfill::calibrate::number {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size]
+            || $size == Inf} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+proc ::blankfill::calibrate::count {value what} {
+    if {![string is entier -strict $value] || $value < 0} {
+        error "$what is not a count: '$value'"
+    }
+    return $value
+}
+
+proc ::blankfill::calibrate::numbers {values what} {
+    if {[catch {llength $values}]} {
+        error "$what is not a list"
+    }
+    foreach value $values {
+        number $value $what
+    }
+    return $values
+}
+
+# tolerance and residual
+proc ::blankfill::calibrate::tolerance {direct} {
+    number $direct "direct value"
+    return [expr {max(0.05 * abs($direct), 2e-12)}]
+}
+
+proc ::blankfill::calibrate::residual {direct predicted} {
+    number $predicted "predicted value"
+    return [expr {($direct - $predicted) / [tolerance $direct]}]
+}
+
+# dense solve with partial pivoting
+proc ::blankfill::calibrate::solve {matrix rhs} {
+    set n [llength $rhs]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    if {$scale == 0.0} {
+        error "singular linear system"
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) <= 1e-12 * $scale} {
+            error "singular linear system"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $rhs $k]
+            lset rhs $k [lindex $rhs $pivot]
+            lset rhs $pivot $value
+        }
+        set top [lindex $matrix $k]
+        set diagonal [lindex $top $k]
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set row [lindex $matrix $i]
+            set factor [expr {[lindex $row $k] / $diagonal}]
+            if {$factor == 0.0} {
+                continue
+            }
+            for {set j $k} {$j < $n} {incr j} {
+                lset row $j [expr {[lindex $row $j] - $factor * [lindex $top $j]}]
+            }
+            lset matrix $i $row
+            lset rhs $i [expr {[lindex $rhs $i] - $factor * [lindex $rhs $k]}]
+        }
+    }
+
+    # back substitution
+    set solution [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $rhs $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+# thin-plate kernel
+proc ::blankfill::calibrate::kernel {dx dy} {
+    set square [expr {$dx * $dx + $dy * $dy}]
+    if {$square == 0.0} {
+        return 0.0
+    }
+    return [expr {0.5 * $square * log($square)}]
+}
+
+# check that points span the plane
+proc ::blankfill::calibrate::planar {xy} {
+    lassign [lindex $xy 0] x0 y0
+    set far 0.0
+    foreach point $xy {
+        lassign $point x y
+        set distance [expr {hypot($x - $x0, $y - $y0)}]
+        if {$distance > $far} {
+            set far $distance
+            set ux [expr {$x - $x0}]
+            set uy [expr {$y - $y0}]
+        }
+    }
+    if {$far == 0.0} {
+        return 0
+    }
+    foreach point $xy {
+        lassign $point x y
+        set offset [expr {abs($ux * ($y - $y0) - $uy * ($x - $x0)) / $far}]
+        if {$offset > 1e-9 * $far} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ::blankfill::calibrate::points {xy what} {
+    if {[catch {llength $xy}]} {
+        error "$what is not a list"
+    }
+    foreach point $xy {
+        if {[catch {llength $point} size] || $size != 2} {
+            error "$what holds a point that is not {x y}: '$point'"
+        }
+        numbers $point $what
+    }
+    return $xy
+}
+
+# residual surface
+proc ::blankfill::calibrate::tps_fit {xy values} {
+    points $xy "spline points"
+    numbers $values "spline values"
+    set n [llength $xy]
+    if {[llength $values] != $n} {
+        error "spline has [llength $xy] points and [llength $values] values"
+    }
+    if {$n < 3} {
+        error "spline needs at least 3 points, got $n"
+    }
+    set seen {}
+    foreach point $xy {
+        lassign $point x y
+        set key [list [expr {double($x)}] [expr {double($y)}]]
+        if {[dict exists $seen $key]} {
+            error "spline point {$x $y} appears twice"
+        }
+        dict set seen $key 1
+    }
+    if {![planar $xy]} {
+        error "spline points lie on one line"
+    }
+
+    # build the bordered kernel system
+    set matrix {}
+    foreach point $xy {
+        lassign $point xi yi
+        set row {}
+        foreach other $xy {
+            lassign $other xj yj
+            lappend row [kernel [expr {$xi - $xj}] [expr {$yi - $yj}]]
+        }
+        lappend row 1.0 $xi $yi
+        lappend matrix $row
+    }
+    foreach column {0 1 2} {
+        set row {}
+        foreach point $xy {
+            lappend row [expr {$column == 0 ? 1.0 : [lindex $point [expr {$column - 1}]]}]
+        }
+        lappend row 0.0 0.0 0.0
+        lappend matrix $row
+    }
+    set rhs [concat $values {0.0 0.0 0.0}]
+
+    set solution [solve $matrix $rhs]
+    return [dict create points $xy \
+        weights [lrange $solution 0 [expr {$n - 1}]] \
+        affine [lrange $solution $n end]]
+}
+
+proc ::blankfill::calibrate::tps_eval {model x y} {
+    foreach key {points weights affine} {
+        if {[catch {dict exists $model $key} found] || !$found} {
+            error "spline model has no $key"
+        }
+    }
+    number $x "spline x"
+    number $y "spline y"
+    lassign [dict get $model affine] a0 a1 a2
+    set sum [expr {$a0 + $a1 * $x + $a2 * $y}]
+    foreach point [dict get $model points] weight [dict get $model weights] {
+        lassign $point px py
+        set sum [expr {$sum + $weight * [kernel [expr {$x - $px}] [expr {$y - $py}]]}]
+    }
+    return $sum
+}
+
+# leave-one-out errors
+proc ::blankfill::calibrate::loo {xy values} {
+    tps_fit $xy $values
+    set errors {}
+    set n [llength $xy]
+    for {set k 0} {$k < $n} {incr k} {
+        set rest [lreplace $xy $k $k]
+        set others [lreplace $values $k $k]
+        lassign [lindex $xy $k] x y
+
+        # Fall back to the mean when the rest cannot carry a plane (three points, or the rest on one line).
+        if {[llength $rest] < 3 || ![planar $rest]} {
+            set sum 0.0
+            foreach value $others {
+                set sum [expr {$sum + $value}]
+            }
+            set guess [expr {$sum / [llength $others]}]
+        } else {
+            set guess [tps_eval [tps_fit $rest $others] $x $y]
+        }
+        lappend errors [expr {abs([lindex $values $k] - $guess)}]
+    }
+    return $errors
+}
+
+# error estimate at a point
+proc ::blankfill::calibrate::estimate {xy loo x y} {
+    points $xy "calibration points"
+    numbers $loo "leave-one-out errors"
+    number $x "estimate x"
+    number $y "estimate y"
+    if {[llength $xy] == 0} {
+        error "no calibration points"
+    }
+    if {[llength $xy] != [llength $loo]} {
+        error "[llength $xy] calibration points but [llength $loo] leave-one-out errors"
+    }
+    set weighted 0.0
+    set total 0.0
+    set nearest Inf
+    foreach point $xy error $loo {
+        lassign $point px py
+        set distance [expr {hypot($x - $px, $y - $py)}]
+        if {$distance == 0.0} {
+            return $error
+        }
+        set weight [expr {1.0 / ($distance * $distance)}]
+        set weighted [expr {$weighted + $weight * $error}]
+        set total [expr {$total + $weight}]
+        set nearest [expr {min($nearest, $distance)}]
+    }
+    return [expr {$weighted / $total * $nearest}]
+}
+
+# point choice
+proc ::blankfill::calibrate::first_round {ni nj} {
+    foreach {value what} [list $ni "transition count" $nj "load count"] {
+        count $value $what
+        if {$value < 2} {
+            error "$what must be at least 2, got $value"
+        }
+    }
+    set last_i [expr {$ni - 1}]
+    set last_j [expr {$nj - 1}]
+    set chosen {}
+    foreach point [list {0 0} [list 0 $last_j] [list $last_i 0] [list $last_i $last_j] \
+            [list [expr {$ni / 2}] [expr {$nj / 2}]]] {
+        if {$point ni $chosen} {
+            lappend chosen $point
+        }
+    }
+    return $chosen
+}
+
+proc ::blankfill::calibrate::rank {candidates estimates} {
+    if {[catch {llength $candidates}] || [catch {llength $estimates}]
+            || [llength $candidates] != [llength $estimates]} {
+        error "candidates and estimates must be lists of equal length"
+    }
+    set rows {}
+    foreach candidate $candidates estimate $estimates {
+        if {[catch {llength $candidate} size] || $size != 2} {
+            error "candidate is not an {i j} pair: '$candidate'"
+        }
+        lassign $candidate i j
+        count $i "candidate index"
+        count $j "candidate index"
+        number $estimate "estimate of {$i $j}"
+        lappend rows [list $i $j $estimate]
+    }
+
+    # Sort by load index first and estimate last, because lsort is stable and the last sort decides.
+    set rows [lsort -integer -index 1 $rows]
+    set rows [lsort -integer -index 0 $rows]
+    set rows [lsort -real -decreasing -index 2 $rows]
+    set order {}
+    foreach row $rows {
+        lappend order [lrange $row 0 1]
+    }
+    return $order
+}
+
+proc ::blankfill::calibrate::next_point {candidates estimates} {
+    set order [rank $candidates $estimates]
+    if {[llength $order] == 0} {
+        error "no candidate points left"
+    }
+    return [lindex $order 0]
+}
+
+proc ::blankfill::calibrate::next_candidates {grid_points tried failed estimates} {
+    if {[catch {llength $grid_points}] || [catch {llength $estimates}]
+            || [llength $grid_points] != [llength $estimates]} {
+        error "grid points and estimates must be lists of equal length"
+    }
+    set skip {}
+    foreach point [concat $tried $failed] {
+        if {[catch {llength $point} size] || $size != 2} {
+            error "tried or failed point is not an {i j} pair: '$point'"
+        }
+        dict set skip [list {*}$point] 1
+    }
+    set candidates {}
+    set kept {}
+    foreach point $grid_points estimate $estimates {
+        if {[catch {llength $point} size] || $size != 2} {
+            error "grid point is not an {i j} pair: '$point'"
+        }
+        if {[dict exists $skip [list {*}$point]]} {
+            continue
+        }
+        lappend candidates $point
+        lappend kept $estimate
+    }
+    return [rank $candidates $kept]
+}
+
+# point budget and stop rule
+proc ::blankfill::calibrate::admit {used} {
+    variable limit
+    count $used "calibration points used"
+    if {$used >= $limit} {
+        error "calibration limit of $limit points reached"
+    }
+    return [expr {$used + 1}]
+}
+
+proc ::blankfill::calibrate::stop {loo used} {
+    variable limit
+    variable minimum
+    count $used "calibration points used"
+    numbers $loo "leave-one-out errors"
+    if {[llength $loo] == 0} {
+        error "no leave-one-out errors"
+    }
+    if {$used >= $limit} {
+        return 1
+    }
+    if {$used < $minimum} {
+        return 0
+    }
+    foreach error $loo {
+        if {$error > 0.5} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# arc parameter fit
+proc ::blankfill::calibrate::measure {predict_cmd parameters point} {
+    set result [{*}$predict_cmd $parameters $point]
+    foreach key {delay slew} {
+        if {[catch {dict get $result $key} value]} {
+            error "prediction at $point has no $key: '$result'"
+        }
+        number $value "predicted $key"
+    }
+    return $result
+}
+
+proc ::blankfill::calibrate::physical {scaled} {
+    lassign $scaled kappa dv cp
+    return [list $kappa [expr {$dv * 0.01}] [expr {$cp * 1e-15}]]
+}
+
+proc ::blankfill::calibrate::arc_residuals {predict_cmd points direct scaled} {
+    set parameters [physical $scaled]
+    set residuals {}
+    foreach point $points measured $direct {
+        set predicted [measure $predict_cmd $parameters $point]
+        foreach key {delay slew} {
+            lappend residuals [residual [dict get $measured $key] [dict get $predicted $key]]
+        }
+    }
+    return $residuals
+}
+
+proc ::blankfill::calibrate::fit_arc {predict_cmd points direct {start {1.0 0.0 0.0}}} {
+    if {[catch {llength $points}] || [catch {llength $direct}]} {
+        error "points and direct values must be lists"
+    }
+    if {[llength $points] == 0} {
+        error "no calibration points to fit"
+    }
+    if {[llength $points] != [llength $direct]} {
+        error "[llength $points] points but [llength $direct] direct results"
+    }
+    set smallest Inf
+    foreach point $points measured $direct {
+        foreach key {transition load} {
+            if {[catch {dict get $point $key} value]} {
+                error "calibration point has no $key: '$point'"
+            }
+            number $value "point $key"
+        }
+        if {[dict get $point load] < 0.0} {
+            error "calibration point has a negative load: '$point'"
+        }
+        set smallest [expr {min($smallest, [dict get $point load])}]
+        foreach key {delay slew} {
+            if {[catch {dict get $measured $key} value]} {
+                error "direct result has no $key: '$measured'"
+            }
+            number $value "direct $key"
+        }
+    }
+    numbers $start "start parameters"
+    if {[llength $start] != 3} {
+        error "start must be {kappa dV Cp}, got '$start'"
+    }
+
+    # Scale dV to 10 mV and Cp to fF, and difference by at least 0.001, 0.1 mV and 0.01 fF.
+    # A smaller step would drown in the integration noise of a real predictor.
+    lassign $start kappa dv cp
+    set scaled [list $kappa [expr {$dv / 0.01}] [expr {$cp / 1e-15}]]
+    set lower [list 0.2 -30.0 [expr {-$smallest / 1e-15}]]
+    set upper [list 5.0 30.0 50.0]
+    set clamped {}
+    foreach value $scaled low $lower high $upper {
+        lappend clamped [expr {min($high, max($low, $value))}]
+    }
+
+    set command [list ::blankfill::calibrate::arc_residuals $predict_cmd $points $direct]
+    set result [::blankfill::lm::fit $command $clamped -lower $lower -upper $upper \
+        -step 1e-3 -floor {1e-3 1e-2 1e-2}]
+    set best [dict get $result params]
+
+    # residuals at the fitted parameters
+    set residuals [arc_residuals $predict_cmd $points $direct $best]
+    set delays {}
+    set slews {}
+    set worst 0.0
+    foreach {delay slew} $residuals {
+        lappend delays $delay
+        lappend slews $slew
+        set worst [expr {max($worst, abs($delay), abs($slew))}]
+    }
+    lassign [physical $best] kappa dv cp
+    return [dict create kappa $kappa dV $dv Cp $cp physics_residual $worst \
+        delay_residuals $delays slew_residuals $slews \
+        status [dict get $result status] iterations [dict get $result iterations]]
+}
+
+# group trust
+proc ::blankfill::calibrate::trust {kappa dV physics loo_max used} {
+    variable limit
+    number $kappa "kappa"
+    number $dV "dV"
+    number $physics "physics residual"
+    number $loo_max "largest leave-one-out error"
+    count $used "calibration points used"
+    set reasons {}
+    if {$kappa < 2.0 / 3.0 || $kappa > 1.5} {
+        lappend reasons [format "kappa %.4g outside 2/3 to 3/2" $kappa]
+    }
+    if {abs($dV) > 0.050} {
+        lappend reasons [format "abs(dV) %.4g mV above 50 mV" [expr {abs($dV) * 1e3}]]
+    }
+    if {$physics > 4.0} {
+        lappend reasons [format "physics residual %.4g above 4 tolerance units" $physics]
+    }
+    if {$used >= $limit && $loo_max > 0.5} {
+        lappend reasons [format "leave-one-out error %.4g above 0.5 after %d points" $loo_max $used]
+    }
+    return [dict create trusted [expr {[llength $reasons] == 0}] reasons $reasons]
+}
+
+# side states tied with the slowest
+proc ::blankfill::calibrate::tied {delays ramp vdd} {
+    numbers $delays "side state delays"
+    number $ramp "ramp"
+    number $vdd "vdd"
+    if {[llength $delays] == 0} {
+        error "no side state delays"
+    }
+    if {$vdd <= 0.0} {
+        error "vdd must be positive, got $vdd"
+    }
+    if {$ramp < 0.0} {
+        error "ramp must not be negative, got $ramp"
+    }
+    set slowest -Inf
+    foreach delay $delays {
+        set slowest [expr {max($slowest, $delay)}]
+    }
+
+    # Widen the window to 50 mV of threshold on the ramp, so that a near-zero slowest delay still ties.
+    set window [expr {max(0.10 * abs($slowest), 0.05 / $vdd * $ramp)}]
+    set indices {}
+    set index 0
+    foreach delay $delays {
+        if {$slowest - $delay <= $window} {
+            lappend indices $index
+        }
+        incr index
+    }
+    return $indices
+}
+
+# table interpolation
+proc ::blankfill::calibrate::axis_check {axis what} {
+    numbers $axis $what
+    if {[llength $axis] == 0} {
+        error "$what is empty"
+    }
+    for {set k 1} {$k < [llength $axis]} {incr k} {
+        if {[lindex $axis $k] <= [lindex $axis [expr {$k - 1}]]} {
+            error "$what is not strictly increasing: $axis"
+        }
+    }
+}
+
+# locate the interval and fraction, extrapolating from the end intervals
+proc ::blankfill::calibrate::locate {axis value} {
+    set n [llength $axis]
+    if {$n == 1} {
+        return {0 0.0}
+    }
+    set k 0
+    while {$k < $n - 2 && $value > [lindex $axis [expr {$k + 1}]]} {
+        incr k
+    }
+    set low [lindex $axis $k]
+    set high [lindex $axis [expr {$k + 1}]]
+    return [list $k [expr {($value - $low) / ($high - $low)}]]
+}
+
+proc ::blankfill::calibrate::bilinear {index_1 index_2 values x y} {
+    axis_check $index_1 "index_1"
+    axis_check $index_2 "index_2"
+    number $x "x"
+    number $y "y"
+    if {[catch {llength $values}] || [llength $values] != [llength $index_1]} {
+        error "table needs [llength $index_1] rows"
+    }
+    foreach row $values {
+        numbers $row "table row"
+        if {[llength $row] != [llength $index_2]} {
+            error "table row has [llength $row] values, index_2 has [llength $index_2]"
+        }
+    }
+    lassign [locate $index_1 $x] i s
+    lassign [locate $index_2 $y] j t
+    set i1 [expr {min($i + 1, [llength $index_1] - 1)}]
+    set j1 [expr {min($j + 1, [llength $index_2] - 1)}]
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i $j1]
+    set v10 [lindex $values $i1 $j]
+    set v11 [lindex $values $i1 $j1]
+    return [expr {(1 - $s) * (1 - $t) * $v00 + (1 - $s) * $t * $v01
+        + $s * (1 - $t) * $v10 + $s * $t * $v11}]
+}
+
+# grid refinement
+proc ::blankfill::calibrate::sample {cache_name eval_cmd x y} {
+    upvar 1 $cache_name cache
+    set key [list $x $y]
+    if {![dict exists $cache $key]} {
+        set result [{*}$eval_cmd $x $y]
+        numbers $result "evaluation at ($x, $y)"
+        if {[llength $result] == 0} {
+            error "evaluation at ($x, $y) returned no values"
+        }
+        if {[dict exists $cache width] && [llength $result] != [dict get $cache width]} {
+            error "evaluation at ($x, $y) returned [llength $result] values, expected [dict get $cache width]"
+        }
+        dict set cache width [llength $result]
+        dict set cache $key $result
+    }
+    return [dict get $cache $key]
+}
+
+# worst chord excess of each interval along one axis, in units of its bound
+proc ::blankfill::calibrate::chord_misses {cache_name eval_cmd axis across swap} {
+    upvar 1 $cache_name cache
+    set misses {}
+    for {set k 0} {$k < [llength $axis] - 1} {incr k} {
+        set low [lindex $axis $k]
+        set high [lindex $axis [expr {$k + 1}]]
+        set middle [expr {0.5 * ($low + $high)}]
+        set worst 0.0
+        foreach other $across {
+            set results {}
+            foreach along [list $low $high $middle] {
+                if {$swap} {
+                    lappend results [sample cache $eval_cmd $other $along]
+                } else {
+                    lappend results [sample cache $eval_cmd $along $other]
+                }
+            }
+            lassign $results ends_low ends_high centre
+            foreach v0 $ends_low v1 $ends_high value $centre {
+                set bound [expr {max(0.01 * abs($value), 0.4e-12)}]
+                set excess [expr {abs($value - 0.5 * ($v0 + $v1)) / $bound}]
+                set worst [expr {max($worst, $excess)}]
+            }
+        }
+        if {$worst > 1.0} {
+            lappend misses [list $middle $worst]
+        }
+    }
+    return [lsort -real -decreasing -index 1 $misses]
+}
+
+proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 6}} {
+    axis_check $index_1 "index_1"
+    axis_check $index_2 "index_2"
+    count $limit "refinement limit"
+    set cache {}
+    set added {1 0 2 0}
+    set short 0
+    while 1 {
+        set misses [dict create \
+            1 [chord_misses cache $eval_cmd $index_1 $index_2 0] \
+            2 [chord_misses cache $eval_cmd $index_2 $index_1 1]]
+        if {[llength [dict get $misses 1]] == 0 && [llength [dict get $misses 2]] == 0} {
+            break
+        }
+
+        # add the worst midpoints each axis still has room for
+        set grew 0
+        foreach axis {1 2} {
+            set room [expr {$limit - [dict get $added $axis]}]
+            set chosen [lrange [dict get $misses $axis] 0 [expr {$room - 1}]]
+            if {[llength $chosen] == 0} {
+                continue
+            }
+            set values [set index_$axis]
+            foreach miss $chosen {
+                lappend values [lindex $miss 0]
+            }
+            set index_$axis [lsort -real $values]
+            dict incr added $axis [llength $chosen]
+            set grew 1
+        }
+        if {!$grew} {
+            set short 1
+            break
+        }
+    }
+    return [dict create index_1 $index_1 index_2 $index_2 \
+        added_1 [dict get $added 1] added_2 [dict get $added 2] short $short]
+}

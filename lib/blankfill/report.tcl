@@ -1,0 +1,171 @@
+# Reports and list checks
+
+namespace eval ::blankfill::report {
+    variable arc_prefixes {sky130_fd_sc_hd__ sky130_fd_sc_hdll__}
+    variable accuracy_words {:reference :arcs held-out heldout median timed-path paths accuracy}
+}
+
+# Rows of a pending list as {key reason}
+# A row with no reason, or a key with spaces around its parts, is an error.
+proc ::blankfill::report::pending_rows {path} {
+    set rows {}
+    set number 0
+    foreach line [split [::blankfill::util::read_file $path] \n] {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} {
+            error "$path:$number: row has no reason: $text"
+        }
+        if {[llength [split [string trim $reason]]] < 3} {
+            error "$path:$number: reason of $key is shorter than three words"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# Arc rows of a pending list
+proc ::blankfill::report::pending_arcs {path} {
+    variable arc_prefixes
+    set keys {}
+    foreach row [pending_rows $path] {
+        set key [lindex $row 0]
+        foreach prefix $arc_prefixes {
+            if {[string match $prefix* $key]} {
+                lappend keys $key
+            }
+        }
+    }
+    return $keys
+}
+
+# Differences between misses and listed arcs
+proc ::blankfill::report::compare_misses {misses listed} {
+    set problems {}
+    foreach key [lsort -unique $misses] {
+        if {$key ni $listed} {
+            lappend problems "$key is missing from the library and not listed in signoff/pending"
+        }
+    }
+    foreach key [lsort -unique $listed] {
+        if {$key ni $misses} {
+            lappend problems "$key is listed in signoff/pending but is not a miss of this run"
+        }
+    }
+    return $problems
+}
+
+# Rows that name an accuracy check
+proc ::blankfill::report::accuracy_rows {path} {
+    variable accuracy_words
+    set found {}
+    foreach row [pending_rows $path] {
+        set key [string tolower [lindex $row 0]]
+        foreach word $accuracy_words {
+            if {[string first $word $key] >= 0} {
+                lappend found [lindex $row 0]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Run label for reports
+proc ::blankfill::report::run_label {} {
+    set label "run of [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    if {![catch {exec git -C $::blankfill::root rev-parse --short HEAD 2>/dev/null} commit]} {
+        set dirty [expr {[catch {exec git -C $::blankfill::root diff --quiet HEAD 2>/dev/null}] ? ", with uncommitted changes" : ""}]
+        append label " at commit $commit$dirty"
+    } else {
+        append label " outside a git checkout"
+    }
+    return $label
+}
+
+# Silent misses of a group edge
+# A held-out point that fails verification is silent when the trust map's
+# error estimate there is at most one tolerance unit.
+proc ::blankfill::report::silent_misses {group grid_transitions grid_loads} {
+    set used [dict get $group used]
+    set xy {}
+    foreach key $used {
+        lassign $key i j
+        lappend xy [list [expr {log([lindex $grid_transitions $i])}] [expr {log([lindex $grid_loads $j])}]]
+    }
+    set silent 0
+    set flagged 0
+    set transitions [dict get $group index_1]
+    set loads [dict get $group index_2]
+    set failing [dict create]
+    foreach error [dict get $group verification errors] {
+        lassign $error kind key value
+        if {abs($value) > 1.0} {
+            dict set failing $key 1
+        }
+    }
+    foreach key [dict keys $failing] {
+        lassign $key i j
+        set estimate [::blankfill::calibrate::estimate $xy [dict get $group loo] \
+            [expr {log([lindex $transitions $i])}] [expr {log([lindex $loads $j])}]]
+        if {$estimate > 1.0} {
+            incr flagged
+        } else {
+            incr silent
+        }
+    }
+    return [list $silent $flagged]
+}
+
+# Accuracy report of every group edge
+proc ::blankfill::report::accuracy {build corner cells} {
+    set lines [list "# Accuracy at $corner" "" "Made by the [run_label]." ""]
+    lappend lines "Errors are held-out errors against direct ngspice transients of every grid point that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent. A group edge is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV and the physics residual is at most 4." ""
+    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | trust | silent misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set capacitance {}
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        set kit [dict get $result kit]
+        set grid [::blankfill::flow::grid $kit $corner $name]
+        foreach group [dict get $result groups] {
+            lassign [dict get $group params] kappa dV Cp
+            set verification [dict get $group verification]
+            set tolerances [lmap error [dict get $verification errors] {expr {abs([lindex $error 2])}}]
+            set percent [dict get $verification percent]
+            lassign [silent_misses $group [dict get $grid transitions] [dict get $grid loads]] silent flagged
+            set trust [expr {[dict get $group trust trusted] ? "trusted" : "untrusted: [join [dict get $group trust reasons] {, }]"}]
+            if {[llength $tolerances]} {
+                set worst [format %.2f [::blankfill::util::largest_abs $tolerances]]
+                set median [format %.2f [::blankfill::util::median $tolerances]]
+                set worst_percent [format %.1f [::blankfill::util::largest_abs $percent]]
+                set median_percent [format %.1f [::blankfill::util::median $percent]]
+            } else {
+                lassign {none none none none} worst median worst_percent median_percent
+            }
+            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %d | %s | %s | %s | %s | %s | %d |" \
+                $name [dict get $group name] [llength [dict get $group used]] $kappa [expr {1e3 * $dV}] [expr {1e15 * $Cp}] \
+                [dict get $group physics] [dict get $verification points] $worst $median $worst_percent $median_percent $trust $silent]
+        }
+        dict for {pin edges} [dict get $result pins] {
+            dict for {edge figures} $edges {
+                if {[dict exists $figures failed]} {
+                    lappend capacitance "| $name | $pin | $edge | failed | | |"
+                } else {
+                    lappend capacitance [format "| %s | %s | %s | %.3f | %.3f | %+.1f |" $name $pin $edge \
+                        [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures worst]}]]
+                }
+            }
+        }
+    }
+    lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The limit is 10 %." ""
+    lappend lines "| cell | pin | input edge | predicted (fF) | direct (fF) | error (%) |" "|---|---|---|---|---|---|"
+    lappend lines {*}$capacitance
+    set path [file join $build report accuracy.md]
+    ::blankfill::util::write_file $path [join $lines \n]\n
+    puts [join $lines \n]
+    return $path
+}

@@ -1,0 +1,558 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use lm calibrate
+
+# compare two lists within an absolute bound
+proc near {expected actual bound} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {abs($e - $a) > $bound} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# synthetic arc predictor
+# delay = a + b T - g T dV + (C + Cp) / kappa (Q + P T), slew = s0 + e T + (C + Cp) / kappa R
+# The constants put -73, -2.6, +0.2 and +3.0 ps on the corners at kappa 1.2, dV 20 mV, Cp 3 fF.
+proc synthetic {parameters point} {
+    lassign $parameters kappa dv cp
+    set t [dict get $point transition]
+    set c [dict get $point load]
+    set g [expr {1.0 / (0.6 * 1.8)}]
+    set drive [expr {($c + $cp) / $kappa}]
+    set delay [expr {-1.7315436e-13 - 0.04732394 * $t - $g * $t * $dv
+        + $drive * (296.375839 + 5.73083716e12 * $t)}]
+    set slew [expr {5e-12 + 0.3 * $t + $drive * 650.0}]
+    return [dict create delay $delay slew $slew]
+}
+
+set transitions {0.01e-9 0.12e-9 1.5e-9}
+set loads {0.5e-15 2.2e-15 10e-15}
+
+# grid points and direct results from known parameters
+proc table {parameters} {
+    set points {}
+    set direct {}
+    foreach t $::transitions {
+        foreach c $::loads {
+            set point [dict create transition $t load $c]
+            lappend points $point
+            lappend direct [synthetic $parameters $point]
+        }
+    }
+    return [list $points $direct]
+}
+
+lassign [table {1.2 0.020 3e-15}] points direct
+set corners {}
+foreach k {0 2 6 8} {
+    lappend corners [expr {[dict get [lindex $direct $k] delay] * 1e12}]
+}
+
+# tolerance and residuals
+
+test tolerance-1 {tolerance is 5 % of -73 ps, that is 3.65 ps} -body {
+    expr {abs([blankfill::calibrate::tolerance -73e-12] - 3.65e-12) < 1e-18}
+} -result 1
+
+test tolerance-2 {tolerance of -2.6, +0.2 and +3.0 ps is the 2 ps floor} -body {
+    set result {}
+    foreach measured {-2.6e-12 0.2e-12 3.0e-12} {
+        lappend result [blankfill::calibrate::tolerance $measured]
+    }
+    set result
+} -result {2e-12 2e-12 2e-12}
+
+test tolerance-3 {tolerance just past 40 ps leaves the floor} -body {
+    list [blankfill::calibrate::tolerance 40e-12] \
+        [expr {abs([blankfill::calibrate::tolerance -40.2e-12] - 2.01e-12) < 1e-18}]
+} -result {2e-12 1}
+
+test tolerance-4 {garbled direct value is an error} -body {
+    blankfill::calibrate::tolerance 3ps
+} -returnCodes error -match glob -result {*not a number*}
+
+test residual-1 {residuals on -73, -2.6, +0.2, +3.0 ps are in tolerance units} -body {
+    set result {}
+    foreach {measured predicted} {-73e-12 -70e-12 -2.6e-12 1.4e-12 0.2e-12 -0.8e-12 3.0e-12 3.5e-12} {
+        lappend result [blankfill::calibrate::residual $measured $predicted]
+    }
+    near {-0.821918 -2.0 0.5 -0.25} $result 1e-6
+} -result 1
+
+test residual-2 {NaN predicted value is an error} -body {
+    blankfill::calibrate::residual 1e-12 NaN
+} -returnCodes error -match glob -result {*not a number*}
+
+# residual surface
+
+test surface-1 {synthetic table corners hold -73, +0.2, -2.6 and +3.0 ps} -body {
+    near {0.2 3.0 -73.0 -2.6} $corners 0.01
+} -result 1
+
+test surface-2 {spline of the residuals is exact at every calibration point} -body {
+    set xy {}
+    set values {}
+    foreach point $points measured $direct {
+        lappend xy [list [expr {log([dict get $point transition])}] [expr {log([dict get $point load])}]]
+        set predicted [synthetic {1.0 0.0 0.0} $point]
+        lappend values [blankfill::calibrate::residual [dict get $measured delay] [dict get $predicted delay]]
+    }
+    set model [blankfill::calibrate::tps_fit $xy $values]
+    set result {}
+    foreach p $xy {
+        lappend result [blankfill::calibrate::tps_eval $model {*}$p]
+    }
+    near $values $result 1e-9
+} -result 1
+
+test surface-3 {spline reproduces an affine surface between its points} -body {
+    set xy {{0 0} {1 0} {0 1} {1 1} {0.3 0.8}}
+    set values {}
+    foreach p $xy {
+        lassign $p x y
+        lappend values [expr {2.0 - 3.0 * $x + 0.5 * $y}]
+    }
+    set model [blankfill::calibrate::tps_fit $xy $values]
+    near {-2.35} [list [blankfill::calibrate::tps_eval $model 1.5 0.3]] 1e-9
+} -result 1
+
+test surface-4 {spline with two points is an error} -body {
+    blankfill::calibrate::tps_fit {{0 0} {1 1}} {1 2}
+} -returnCodes error -match glob -result {*at least 3 points*}
+
+test surface-5 {spline on collinear points is an error} -body {
+    blankfill::calibrate::tps_fit {{0 0} {1 1} {2 2} {3 3}} {1 2 3 4}
+} -returnCodes error -match glob -result {*one line*}
+
+test surface-6 {spline with a repeated point is an error} -body {
+    blankfill::calibrate::tps_fit {{0 0} {1 0} {0 1} {1 0}} {1 2 3 4}
+} -returnCodes error -match glob -result {*twice*}
+
+test surface-7 {spline with a garbled point or a missing value is an error} -body {
+    list [catch {blankfill::calibrate::tps_fit {{0 0} {1 x} {0 1}} {1 2 3}}] \
+        [catch {blankfill::calibrate::tps_fit {{0 0} {1 0} {0 1}} {1 2}}]
+} -result {1 1}
+
+# leave-one-out errors
+
+test loo-1 {three points fall back to the mean of the other two} -body {
+    blankfill::calibrate::loo {{0 0} {1 0} {0 1}} {1.0 2.0 6.0}
+} -result {3.0 1.5 4.5}
+
+test loo-2 {affine residuals give zero leave-one-out error} -body {
+    set xy {{0 0} {2 0} {0 2} {2 2} {1 1}}
+    set values {}
+    foreach p $xy {
+        lassign $p x y
+        lappend values [expr {0.4 + 0.1 * $x - 0.2 * $y}]
+    }
+    near {0 0 0 0 0} [blankfill::calibrate::loo $xy $values] 1e-9
+} -result 1
+
+test loo-3 {an outlying centre misses by its full offset} -body {
+    set errors [blankfill::calibrate::loo {{0 0} {2 0} {0 2} {2 2} {1 1}} {0 0 0 0 1}]
+    near {1.0} [list [lindex $errors 4]] 1e-9
+} -result 1
+
+test loo-4 {leave-one-out with two points is an error} -body {
+    blankfill::calibrate::loo {{0 0} {1 0}} {1 2}
+} -returnCodes error -match glob -result {*at least 3 points*}
+
+# error estimate
+
+test estimate-1 {estimate at a calibration point is its leave-one-out error} -body {
+    blankfill::calibrate::estimate {{0 0} {1 0} {0 1}} {0.3 0.7 0.9} 1 0
+} -result 0.7
+
+test estimate-2 {estimate grows with distance from the nearest point} -body {
+    set xy {{0 0} {1 0}}
+    set near_point [blankfill::calibrate::estimate $xy {0.4 0.4} -0.5 0]
+    set far_point [blankfill::calibrate::estimate $xy {0.4 0.4} -2 0]
+    list [near {0.2 0.8} [list $near_point $far_point] 1e-12] [expr {$far_point > $near_point}]
+} -result {1 1}
+
+test estimate-3 {weighting favours the nearer point, larger error at the nearer point} -body {
+    near {0.23} [list [blankfill::calibrate::estimate {{0 0} {1 0}} {1.0 0.2} 0.25 0]] 1e-12
+} -result 1
+
+test estimate-4 {weighting favours the nearer point, larger error at the farther point} -body {
+    near {0.07} [list [blankfill::calibrate::estimate {{0 0} {1 0}} {0.2 1.0} 0.25 0]] 1e-12
+} -result 1
+
+test estimate-5 {estimate with mismatched errors or no points is an error} -body {
+    list [catch {blankfill::calibrate::estimate {{0 0} {1 0}} {0.2} 0.5 0}] \
+        [catch {blankfill::calibrate::estimate {} {} 0.5 0}]
+} -result {1 1}
+
+# point choice
+
+test first-1 {first round of a 7 x 7 grid is the corners and {3 3}} -body {
+    blankfill::calibrate::first_round 7 7
+} -result {{0 0} {0 6} {6 0} {6 6} {3 3}}
+
+test first-2 {first round centre rounds down on an odd by even grid} -body {
+    blankfill::calibrate::first_round 5 8
+} -result {{0 0} {0 7} {4 0} {4 7} {2 4}}
+
+test first-3 {first round of a 2 x 2 grid holds each corner once} -body {
+    blankfill::calibrate::first_round 2 2
+} -result {{0 0} {0 1} {1 0} {1 1}}
+
+test first-4 {first round with one transition or a garbled count is an error} -body {
+    list [catch {blankfill::calibrate::first_round 1 7}] [catch {blankfill::calibrate::first_round 7 seven}]
+} -result {1 1}
+
+test next-1 {next point takes the larger estimate, second candidate larger} -body {
+    blankfill::calibrate::next_point {{1 2} {3 4}} {0.7 0.9}
+} -result {3 4}
+
+test next-2 {next point takes the larger estimate, first candidate larger} -body {
+    blankfill::calibrate::next_point {{1 2} {3 4}} {0.9 0.7}
+} -result {1 2}
+
+test next-3 {exact tie goes to the lower transition index} -body {
+    list [blankfill::calibrate::next_point {{4 0} {2 5}} {0.6 0.6}] \
+        [blankfill::calibrate::next_point {{2 5} {4 0}} {0.6 0.6}]
+} -result {{2 5} {2 5}}
+
+test next-4 {exact tie on the transition index goes to the lower load index} -body {
+    list [blankfill::calibrate::next_point {{2 5} {2 1}} {0.6 0.6}] \
+        [blankfill::calibrate::next_point {{2 1} {2 5}} {0.6 0.6}]
+} -result {{2 1} {2 1}}
+
+test next-5 {failed run is replaced by the next candidate} -body {
+    set grid {{0 0} {0 1} {0 2} {1 0} {1 1} {1 2}}
+    set estimates {0.0 0.9 0.4 0.5 0.0 0.9}
+    set first [blankfill::calibrate::next_candidates $grid {{0 0} {1 1}} {} $estimates]
+    set second [blankfill::calibrate::next_candidates $grid {{0 0} {1 1}} {{0 1}} $estimates]
+    list $first [lindex $second 0]
+} -result {{{0 1} {1 2} {1 0} {0 2}} {1 2}}
+
+test next-6 {no candidates, mismatched lists or garbled points are errors} -body {
+    list [catch {blankfill::calibrate::next_point {} {}}] \
+        [catch {blankfill::calibrate::next_point {{0 1}} {}}] \
+        [catch {blankfill::calibrate::next_point {{0 x}} {0.5}}] \
+        [catch {blankfill::calibrate::next_candidates {{0 1} {0 2}} {} {} {0.5}}] \
+        [catch {blankfill::calibrate::next_candidates {{0 1} {0}} {} {} {0.5 0.4}}]
+} -result {1 1 1 1 1}
+
+# point budget and stop rule
+
+test limit-1 {limits are twelve and five points} -body {
+    list [blankfill::calibrate::limit] [blankfill::calibrate::minimum] \
+        $blankfill::calibrate::limit $blankfill::calibrate::minimum
+} -result {12 5 12 5}
+
+test admit-1 {twelfth point is admitted} -body {
+    blankfill::calibrate::admit 11
+} -result 12
+
+test admit-2 {thirteenth point is refused} -body {
+    blankfill::calibrate::admit 12
+} -returnCodes error -result {calibration limit of 12 points reached}
+
+test admit-3 {garbled or negative count is an error} -body {
+    list [catch {blankfill::calibrate::admit twelve}] [catch {blankfill::calibrate::admit -1}]
+} -result {1 1}
+
+test stop-1 {stop at five points with every error at 0.5} -body {
+    blankfill::calibrate::stop {0.1 0.5 0.3 0.2 0.4} 5
+} -result 1
+
+test stop-2 {no stop at five points with an error just above 0.5} -body {
+    blankfill::calibrate::stop {0.1 0.501 0.3 0.2 0.4} 5
+} -result 0
+
+test stop-3 {no stop at four points with small errors} -body {
+    blankfill::calibrate::stop {0.1 0.2 0.3 0.4} 4
+} -result 0
+
+test stop-4 {stop at twelve points with a large error, not at eleven} -body {
+    list [blankfill::calibrate::stop {0.9 0.1} 12] [blankfill::calibrate::stop {0.9 0.1} 11]
+} -result {1 0}
+
+test stop-5 {missing or garbled errors are an error} -body {
+    list [catch {blankfill::calibrate::stop {} 5}] [catch {blankfill::calibrate::stop {0.1 bad} 5}]
+} -result {1 1}
+
+# table interpolation
+
+set index_1 {1.0 2.0 4.0}
+set index_2 {10.0 20.0 40.0}
+set values {{-5.0 -1.0 3.0} {-2.0 4.0 9.0} {6.0 11.0 -7.0}}
+
+test bilinear-1 {interpolation off the grid in both axes} -body {
+    blankfill::calibrate::bilinear $index_1 $index_2 $values 1.5 15.0
+} -result -1.0
+
+test bilinear-2 {interpolation in the last interval of both axes} -body {
+    blankfill::calibrate::bilinear $index_1 $index_2 $values 3.0 30.0
+} -result 4.25
+
+test bilinear-3 {interpolation with unequal fractions across a sign change} -body {
+    blankfill::calibrate::bilinear $index_1 $index_2 $values 1.25 35.0
+} -result 3.4375
+
+test bilinear-4 {extrapolation beyond the last index of each axis} -body {
+    list [blankfill::calibrate::bilinear $index_1 $index_2 $values 5.0 40.0] \
+        [blankfill::calibrate::bilinear $index_1 $index_2 $values 4.0 50.0]
+} -result {-15.0 -16.0}
+
+test bilinear-5 {extrapolation below the first index} -body {
+    blankfill::calibrate::bilinear $index_1 $index_2 $values 0.0 10.0
+} -result -8.0
+
+test bilinear-6 {grid points are returned exactly} -body {
+    list [blankfill::calibrate::bilinear $index_1 $index_2 $values 4.0 40.0] \
+        [blankfill::calibrate::bilinear $index_1 $index_2 $values 2.0 10.0]
+} -result {-7.0 -2.0}
+
+test bilinear-7 {unsorted axis, short row or garbled value is an error} -body {
+    list [catch {blankfill::calibrate::bilinear {1.0 4.0 2.0} $index_2 $values 1.5 15.0}] \
+        [catch {blankfill::calibrate::bilinear $index_1 $index_2 {{1 2 3} {4 5} {6 7 8}} 1.5 15.0}] \
+        [catch {blankfill::calibrate::bilinear $index_1 $index_2 {{1 2 3} {4 x 6} {6 7 8}} 1.5 15.0}]
+} -result {1 1 1}
+
+# group trust
+
+proc trusted {args} {
+    dict get [blankfill::calibrate::trust {*}$args] trusted
+}
+
+test trust-1 {kappa 0.667 trusted and 0.666 untrusted} -body {
+    list [trusted 0.667 0.0 1.0 0.1 5] [trusted 0.666 0.0 1.0 0.1 5]
+} -result {1 0}
+
+test trust-2 {kappa 1.499 trusted and 1.501 untrusted} -body {
+    list [trusted 1.499 0.0 1.0 0.1 5] [trusted 1.501 0.0 1.0 0.1 5]
+} -result {1 0}
+
+test trust-3 {abs(dV) just below 50 mV trusted and just above untrusted, both signs} -body {
+    list [trusted 1.0 0.0499 1.0 0.1 5] [trusted 1.0 -0.0499 1.0 0.1 5] \
+        [trusted 1.0 0.0501 1.0 0.1 5] [trusted 1.0 -0.0501 1.0 0.1 5]
+} -result {1 1 0 0}
+
+test trust-4 {physics residual 3.99 trusted and 4.01 untrusted} -body {
+    list [trusted 1.0 0.0 3.99 0.1 5] [trusted 1.0 0.0 4.01 0.1 5]
+} -result {1 0}
+
+test trust-5 {leave-one-out above 0.5 untrusted only at twelve points} -body {
+    list [trusted 1.0 0.0 1.0 0.51 12] [trusted 1.0 0.0 1.0 0.50 12] [trusted 1.0 0.0 1.0 0.9 11]
+} -result {0 1 1}
+
+test trust-6 {each reason names its figure and limit} -body {
+    dict get [blankfill::calibrate::trust 0.5 -0.06 4.5 0.8 12] reasons
+} -result {{kappa 0.5 outside 2/3 to 3/2} {abs(dV) 60 mV above 50 mV} {physics residual 4.5 above 4 tolerance units} {leave-one-out error 0.8 above 0.5 after 12 points}}
+
+test trust-7 {garbled kappa is an error} -body {
+    blankfill::calibrate::trust one 0.0 1.0 0.1 5
+} -returnCodes error -match glob -result {*kappa*}
+
+# arc parameter fit
+
+test fit-1 {fit recovers kappa, Cp and a 20 mV threshold shift to 2 mV} -body {
+    set fit [blankfill::calibrate::fit_arc synthetic $points $direct]
+    puts "    fit: kappa [dict get $fit kappa] dV [dict get $fit dV] Cp [dict get $fit Cp]\
+        physics [dict get $fit physics_residual] [dict get $fit status]"
+    list [expr {abs([dict get $fit dV] - 0.020) < 0.002}] \
+        [expr {abs([dict get $fit kappa] - 1.2) < 0.01}] \
+        [expr {abs([dict get $fit Cp] - 3e-15) < 0.1e-15}] \
+        [expr {[dict get $fit physics_residual] < 0.1}] \
+        [llength [dict get $fit delay_residuals]] [llength [dict get $fit slew_residuals]]
+} -result {1 1 1 1 9 9}
+
+test fit-2 {a 60 mV threshold shift is recovered and marked untrusted} -body {
+    lassign [table {1.2 0.060 3e-15}] shifted_points shifted_direct
+    set fit [blankfill::calibrate::fit_arc synthetic $shifted_points $shifted_direct]
+    set verdict [blankfill::calibrate::trust [dict get $fit kappa] [dict get $fit dV] \
+        [dict get $fit physics_residual] 0.1 5]
+    puts "    fit: dV [dict get $fit dV], [dict get $verdict reasons]"
+    list [expr {abs([dict get $fit dV] - 0.060) < 0.002}] [dict get $verdict trusted]
+} -result {1 0}
+
+test fit-3 {Cp stops at minus the smallest load} -body {
+    lassign [table {1.0 0.0 -2e-15}] low_points low_direct
+    set fit [blankfill::calibrate::fit_arc synthetic $low_points $low_direct]
+    list [expr {[dict get $fit Cp] >= -0.5e-15 * (1 + 1e-9)}] \
+        [expr {[dict get $fit Cp] < -0.45e-15}] [expr {[dict get $fit physics_residual] > 0.1}]
+} -result {1 1 1}
+
+test fit-4 {mismatched or garbled fit inputs are errors} -body {
+    list [catch {blankfill::calibrate::fit_arc synthetic $points [lrange $direct 1 end]}] \
+        [catch {blankfill::calibrate::fit_arc synthetic $points [lreplace $direct 0 0 {delay 1e-12}]}] \
+        [catch {blankfill::calibrate::fit_arc synthetic [lreplace $points 0 0 {transition 1e-11}] $direct}] \
+        [catch {blankfill::calibrate::fit_arc synthetic {} {}}]
+} -result {1 1 1 1}
+
+test fit-5 {failing prediction is an error} -body {
+    proc broken {parameters point} {
+        error "prediction did not converge"
+    }
+    blankfill::calibrate::fit_arc broken $points $direct
+} -returnCodes error -result {prediction did not converge}
+
+# side state ties
+
+test tied-1 {+2 and -3 ps on a 2.5 ns ramp at 1.8 V are both tied} -body {
+    list [blankfill::calibrate::tied {2e-12 -3e-12} 2.5e-9 1.8] \
+        [blankfill::calibrate::tied {-3e-12 2e-12} 2.5e-9 1.8]
+} -result {{0 1} {0 1}}
+
+test tied-2 {on a fast ramp 9.9 % slower is tied, slowest second} -body {
+    blankfill::calibrate::tied {90.1e-12 100e-12} 10e-12 1.8
+} -result {0 1}
+
+test tied-3 {on a fast ramp 10.1 % slower is not tied, both orders} -body {
+    list [blankfill::calibrate::tied {100e-12 89.9e-12} 10e-12 1.8] \
+        [blankfill::calibrate::tied {89.9e-12 100e-12} 10e-12 1.8]
+} -result {0 1}
+
+test tied-4 {negative slowest on a fast ramp keeps a 10 % window} -body {
+    blankfill::calibrate::tied {-60e-12 -50e-12 -54.9e-12 -55.1e-12} 10e-12 1.8
+} -result {1 2}
+
+test tied-5 {empty list, zero supply or garbled delay is an error} -body {
+    list [catch {blankfill::calibrate::tied {} 1e-9 1.8}] \
+        [catch {blankfill::calibrate::tied {1e-12} 1e-9 0}] \
+        [catch {blankfill::calibrate::tied {1e-12 fast} 1e-9 1.8}]
+} -result {1 1 1}
+
+# grid refinement
+
+set inv_transitions {0.01e-9 0.0230506e-9 0.0531329e-9 0.122474e-9 0.282311e-9 0.650743e-9 1.5e-9}
+set inv_loads {0.0005e-12 0.00178511e-12 0.00637323e-12 0.0227538e-12 0.081236e-12 0.29003e-12 1.03547e-12}
+set calls 0
+
+proc concave {x y} {
+    incr ::calls
+    list [expr {100e-12 * sqrt($x / 1e-9) + 400.0 * $y}] [expr {20e-12 + 300.0 * $y}]
+}
+
+proc linear {x y} {
+    list [expr {-30e-12 + 0.05 * $x + 400.0 * $y}]
+}
+
+proc kinked {x y} {
+    list [expr {50e-12 * tanh(($x - 0.4e-9) / 1e-12) + 400.0 * $y}]
+}
+
+# chord excess of every interval along the transition axis at the smallest load
+proc transition_misses {axis} {
+    set misses {}
+    set y [lindex $::inv_loads 0]
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [lindex [concave $middle $y] 0]
+        set chord [expr {0.5 * ([lindex [concave $low $y] 0] + [lindex [concave $high $y] 0])}]
+        if {abs($value - $chord) > max(0.01 * abs($value), 0.4e-12)} {
+            lappend misses [list $low $high]
+        }
+    }
+    return $misses
+}
+
+test refine-1 {concave table gets transition values only where the chord misses} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave]
+    set axis [dict get $result index_1]
+    set inside 1
+    foreach value [lrange $axis 0 end] {
+        if {$value in $inv_transitions} {
+            continue
+        }
+        set found 0
+        foreach interval [transition_misses $inv_transitions] {
+            lassign $interval low high
+            if {$value > $low && $value < $high} {
+                set found 1
+            }
+        }
+        set inside [expr {$inside && $found}]
+    }
+    puts "    added [dict get $result added_1] transitions, [dict get $result added_2] loads"
+    list [expr {[dict get $result added_1] >= 1 && [dict get $result added_1] <= 6}] \
+        [dict get $result added_2] [dict get $result short] $inside \
+        [llength [transition_misses $axis]] [expr {[llength $axis] == 7 + [dict get $result added_1]}]
+} -result {1 0 0 1 0 1}
+
+test refine-2 {every original interval that missed gets a value} -body {
+    set axis [dict get [blankfill::calibrate::refine $inv_transitions $inv_loads concave] index_1]
+    set covered 1
+    foreach interval [transition_misses $inv_transitions] {
+        lassign $interval low high
+        set found 0
+        foreach value $axis {
+            if {$value > $low && $value < $high} {
+                set found 1
+            }
+        }
+        set covered [expr {$covered && $found}]
+    }
+    list [expr {[llength [transition_misses $inv_transitions]] > 0}] $covered
+} -result {1 1}
+
+test refine-3 {evaluations are cached by point} -body {
+    set ::calls 0
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave]
+    set n1 [llength [dict get $result index_1]]
+    set n2 [llength [dict get $result index_2]]
+    # grid points plus the midpoints of the final grid along both axes
+    set bound [expr {$n1 * $n2 + ($n1 - 1) * $n2 + $n1 * ($n2 - 1)}]
+    expr {$::calls <= $bound}
+} -result 1
+
+test refine-4 {linear table gets no added values} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads linear]
+    list [dict get $result added_1] [dict get $result added_2] [dict get $result short] \
+        [expr {[dict get $result index_1] eq $inv_transitions}]
+} -result {0 0 0 1}
+
+test refine-5 {kinked table stops at six values and is short} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads kinked]
+    list [dict get $result added_1] [dict get $result added_2] [dict get $result short]
+} -result {6 0 1}
+
+test refine-6 {concave table with a limit of two is short} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave 2]
+    list [dict get $result added_1] [dict get $result short]
+} -result {2 1}
+
+proc bowed {offset curve x y} {
+    list [expr {$offset + $curve * $x * $x}]
+}
+
+test refine-7 {chord error of 0.39 ps adds nothing and 0.41 ps adds the midpoint} -body {
+    set below [blankfill::calibrate::refine {0.0 2.0} {0.0 1.0} {bowed 0.0 0.39e-12}]
+    set above [blankfill::calibrate::refine {0.0 2.0} {0.0 1.0} {bowed 0.0 0.41e-12}]
+    list [dict get $below index_1] [dict get $above index_1] [dict get $above short]
+} -result {{0.0 2.0} {0.0 1.0 2.0} 0}
+
+test refine-8 {chord error just under and just over 1 % of a 100 ps value} -body {
+    set below [blankfill::calibrate::refine {0.0 2.0} {0.0 1.0} {bowed 100e-12 1.0e-12}]
+    set above [blankfill::calibrate::refine {0.0 2.0} {0.0 1.0} {bowed 100e-12 1.03e-12}]
+    list [dict get $below added_1] [dict get $above added_1] [dict get $above added_2]
+} -result {0 1 0}
+
+test refine-9 {failing, garbled or ragged evaluation is an error} -body {
+    proc failing {x y} {
+        error "prediction failed at $x $y"
+    }
+    proc garbled {x y} {
+        list 1e-12 late
+    }
+    proc ragged {x y} {
+        if {$x > 0.1e-9} {
+            return {1e-12 2e-12}
+        }
+        return {1e-12}
+    }
+    list [catch {blankfill::calibrate::refine $inv_transitions $inv_loads failing}] \
+        [catch {blankfill::calibrate::refine $inv_transitions $inv_loads garbled}] \
+        [catch {blankfill::calibrate::refine $inv_transitions $inv_loads ragged}] \
+        [catch {blankfill::calibrate::refine {1e-9 0.5e-9} $inv_loads linear}]
+} -result {1 1 1 1}
+
+cleanupTests

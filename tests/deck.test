@@ -1,0 +1,205 @@
+# deck generator tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use pool deck
+
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set scratch [file join $::env(TMPDIR) bf-deck-[pid]]
+} else {
+    set scratch [file join /tmp bf-deck-[pid]]
+}
+file mkdir $scratch
+
+# copy one cell's subcircuit out of the kit's SPICE file
+proc kit_subcircuit {cell} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -lineanchor "^\\.subckt $cell .*?^\\.ends\$" $text subcircuit]} {
+        error "$cell not found in $path"
+    }
+    return $subcircuit
+}
+
+# make the body of an hd inv_8 deck with a rising input
+proc inv8_body {} {
+    return [join [list \
+        [::blankfill::deck::models tt] \
+        [kit_subcircuit sky130_fd_sc_hd__inv_8] \
+        "[::blankfill::deck::options] abstol=1e-12" \
+        ".temp 25" \
+        "xdut a 0 0 vdd vdd y sky130_fd_sc_hd__inv_8" \
+        "vdd vdd 0 1.8" \
+        "va a 0 pwl(0 0 0.1n 0 0.11n 1.8)" \
+        "cload y 0 1f"] \n]
+}
+
+# make one point of the inv_8 sweep
+proc inv8_point {slew load} {
+    set start 1e-10
+    set stop [expr {$start + 2.5 * $slew + 10 * $load * 1.8 / 1e-3}]
+    set step [expr {$stop / 500}]
+    return [dict create \
+        commands [list \
+            [format "alter @va\[pwl\] = \[ 0 0 %.6g 0 %.6g 1.8 \]" $start [expr {$start + $slew}]] \
+            [format "alter cload = %.6g" $load]] \
+        analysis [format "tran %.6g %.6g" $step $stop] \
+        measures {{tpd "TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1"}}]
+}
+
+proc count_lines {text pattern} {
+    return [llength [regexp -all -inline -line $pattern $text]]
+}
+
+set rc_point [dict create commands {{alter c1 = 2p}} analysis "tran 10p 5n" \
+    measures {{rise "when v(out)=0.5 rise=1"} {peak "max v(out)"}}]
+
+test deck-fill-1 {template fields are filled from the values} -body {
+    puts "checks: every \${KEY} is replaced, unused values are allowed"
+    ::blankfill::deck::fill "r1 a b \${R}\nc1 b 0 \${C} \${R}\n" {R 1k C 2p unused 7}
+} -result "r1 a b 1k\nc1 b 0 2p 1k\n"
+
+test deck-fill-2 {a template file is read} -body {
+    puts "checks: a path names a template file"
+    set path [file join $::scratch tran.sp]
+    set channel [open $path w]
+    puts $channel "* \${TITLE}\nv1 in 0 \${VDD}"
+    close $channel
+    ::blankfill::deck::fill $path {TITLE inv VDD 1.8}
+} -result "* inv\nv1 in 0 1.8\n"
+
+test deck-fill-3 {a field with no value is refused by name} -body {
+    puts "checks: an unknown template field is an error naming it"
+    set messages {}
+    foreach values {{R 1k} {}} {
+        catch {::blankfill::deck::fill "r1 a b \${R}\nc1 b 0 \${C}\n" $values} message
+        puts "  refused: $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{template field C has no value} {template fields C, R have no value}}
+
+test deck-models-1 {the model line names the kit library and the corner} -body {
+    puts "checks: .lib with the absolute sky130.lib.spice path, unknown corners refused"
+    set line [::blankfill::deck::models ss]
+    catch {::blankfill::deck::models typical} message
+    puts "  $line"
+    puts "  refused: $message"
+    list [expr {$line eq ".lib [file normalize $::env(PDK_ROOT)]/sky130A/libs.tech/combined/sky130.lib.spice ss"}] \
+        [string match "unknown corner typical*" $message]
+} -result {1 1}
+
+test deck-options-1 {the solver options match the sign-off simulations} -body {
+    puts "checks: the .option line"
+    ::blankfill::deck::options
+} -result ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+test deck-control-1 {a point loop measures and echoes each value with its index} -body {
+    puts "checks: the .control block of two points, the second a dc sweep"
+    set control [::blankfill::deck::control [list $rc_point \
+        [dict create analysis "dc v1 0 1 0.1" measures {{gain "find v(out) at=0.5"}}]]]
+    puts [dict get $control text]
+    list [dict get $control measures] [dict get $control text]
+} -result [list {rise_0 peak_0 gain_1} [join {
+    .control
+    {echo "point 0"}
+    {alter c1 = 2p}
+    {tran 10p 5n}
+    {meas tran rise_0 when v(out)=0.5 rise=1}
+    {echo "rise_0 = $&rise_0"}
+    {meas tran peak_0 max v(out)}
+    {echo "peak_0 = $&peak_0"}
+    {echo "point 1"}
+    {dc v1 0 1 0.1}
+    {meas dc gain_1 find v(out) at=0.5}
+    {echo "gain_1 = $&gain_1"}
+    quit
+    .endc
+} \n]\n]
+
+test deck-control-2 {alterparam and reset are refused in a point loop} -body {
+    puts "checks: each command that reloads the models is refused, naming it"
+    set messages {}
+    foreach command {{alterparam cl=2p} {RESET} {  reset  } {alter c1 = 1p; reset}} {
+        set point [dict replace $rc_point commands [list {alter c1 = 3p} $command]]
+        catch {::blankfill::deck::control [list $rc_point $point]} message
+        puts "  refused: $message"
+        lappend messages [lindex $message 0] [string match "* in point 1 *" $message]
+    }
+    catch {::blankfill::deck::control [list [dict replace $rc_point analysis "op"]]} message
+    puts "  refused: $message"
+    lappend messages [string match "*expected one of tran, dc, ac" $message]
+} -result {alterparam 1 RESET 1 reset 1 reset 1 1}
+
+test deck-build-1 {a deck is title, body, control block and .end} -body {
+    puts "checks: the title is the first line and .end the last"
+    set deck [::blankfill::deck::build "rc step" "v1 in 0 1\nr1 in out 1k\nc1 out 0 1p\n" [list $rc_point]]
+    set lines [split [string trimright [dict get $deck text] \n] \n]
+    list [dict get $deck name] [lindex $lines 0] [lindex $lines 1] [lindex $lines end] \
+        [dict get $deck measures]
+} -result {rc_step {* rc step} {v1 in 0 1} .end {rise_0 peak_0}}
+
+test deck-inv8-1 {a 49-point hd inv_8 deck loads the models once} -body {
+    puts "checks: 7 ramps x 7 loads in one deck, one .lib line, 49 delays, one circuit load"
+    file delete -force [file join $::scratch build]
+    ::blankfill::pool::configure -build [file join $::scratch build]
+    set slews {1e-11 2.3e-11 5.31e-11 1.233e-10 2.83e-10 6.503e-10 1.5e-09}
+    set loads {5e-16 1.58e-15 5e-15 1.58e-14 5e-14 1.58e-13 5e-13}
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [inv8_point $slew $load]
+        }
+    }
+    set deck [::blankfill::deck::build "hd inv_8 fall tt" [inv8_body] $points]
+    set text [dict get $deck text]
+    set libs [count_lines $text {^\.lib }]
+    set reloads [count_lines $text {^\s*(alterparam|reset)\M}]
+    puts "  deck has [llength [split $text \n]] lines, $libs .lib line, $reloads alterparam or reset"
+
+    set result [::blankfill::pool::run_one $deck]
+    set channel [open [dict get $result log] r]
+    set output [read $channel]
+    close $channel
+    set circuits [count_lines $output {^Circuit: }]
+    set resets [count_lines $output {^Reset re-loads circuit}]
+    set transients [count_lines $output {^Initial Transient Solution}]
+    puts "  [dict get $result status] [dict get $result error], [dict size [dict get $result values]] delays"
+    puts "  ngspice printed $circuits circuit load, $resets resets, $transients transients"
+
+    # The delay must grow with the load at every ramp, which shows that
+    # each alter took effect.
+    set rising 0
+    set values [dict get $result values]
+    for {set row 0} {$row < 7} {incr row} {
+        set grows 1
+        for {set column 1} {$column < 7} {incr column} {
+            set index [expr {7 * $row + $column}]
+            if {[dict get $values tpd_$index] <= [dict get $values tpd_[expr {$index - 1}]]} {
+                set grows 0
+            }
+        }
+        incr rising $grows
+    }
+    puts "  delay at 10 ps and 0.5 fF [dict get $values tpd_0], at 1.5 ns and 0.5 pF [dict get $values tpd_48]"
+    list $libs $reloads [dict get $result status] [dict size $values] $circuits $resets $transients $rising
+} -result {1 0 ok 49 1 0 49 7}
+
+test deck-inv8-2 {the load count sees a reset} -body {
+    puts "checks: a hand-edited deck with reset between two points shows two circuit loads"
+    set deck [::blankfill::deck::build "hd inv_8 reset" [inv8_body] \
+        [list [inv8_point 1e-11 5e-16] [inv8_point 1e-11 5e-15]]]
+    set text [string map {"echo \"point 1\"\n" "echo \"point 1\"\nreset\n"} [dict get $deck text]]
+    set result [::blankfill::pool::run_one [dict replace $deck text $text]]
+    set channel [open [dict get $result log] r]
+    set output [read $channel]
+    close $channel
+    set circuits [count_lines $output {^Circuit: }]
+    set resets [count_lines $output {^Reset re-loads circuit}]
+    puts "  ngspice printed $circuits circuit loads, $resets reset"
+    list [dict get $result status] $circuits $resets
+} -result {ok 2 1}
+
+file delete -force $scratch
+cleanupTests
