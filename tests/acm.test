@@ -102,7 +102,7 @@ namespace eval ::acmtest {
     # Source and drain symmetry
 
     foreach {label device} {nfet n pfet p} {
-        foreach zeta {nominal 0.1} {
+        foreach zeta {nominal 0.027 0.1} {
             test acm-swap-$label-$zeta "swapping source and drain negates id exactly, $label, zeta $zeta" -body {
                 set p [set $label]
                 if {$zeta ne "nominal"} {
@@ -301,6 +301,22 @@ namespace eval ::acmtest {
             if {![near $source [gate_derivative $nfet VS $VG $VS $VD] 0.01 $floor]
                     || ![near $drain [gate_derivative $nfet VD $VG $VS $VD] 0.01 $floor]} {
                 lappend faults "$VG $VS $VD"
+            }
+        }
+        set faults
+    } -result {}
+
+    test acm-cap-8 {(C.16) Cgb equals -dQG/dVB within 1 % without DIBL, nfet and pfet, off to strong inversion} -body {
+        set faults {}
+        foreach {label p VB points} [list nfet [dict replace $nfet sigma 0.0] 0.0 {0.0 0 1.8  0.4 0 0.05  0.9 0 1.8  1.8 0 0.1  1.8 0 1.8} \
+                                        pfet [dict replace $pfet sigma 0.0] 1.8 {1.8 1.8 0  1.2 1.8 1.75  0 1.8 0  0 1.8 1.7}] {
+            foreach {VG VS VD} $points {
+                set e [acm::eval $p $VG $VS $VD $VB]
+                set numeric [gate_derivative $p VB $VG $VS $VD $VB]
+                puts "    $label $VG $VS $VD: Cgb [format %.4g [dict get $e cgb]] F, -dQG/dVB [format %.4g $numeric] F"
+                if {![near [dict get $e cgb] $numeric 0.01 [expr {1e-6 * [cox $p]}]]} {
+                    lappend faults "$label $VG $VS $VD"
+                }
             }
         }
         set faults

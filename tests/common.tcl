@@ -12,3 +12,9 @@ proc use {args} {
         uplevel #0 [list source [file join $::root lib blankfill $part.tcl]]
     }
 }
+
+# Print what each test checks as it starts
+proc test {name description args} {
+    puts "-- $name: $description"
+    uplevel 1 [list ::tcltest::test $name $description {*}$args]
+}

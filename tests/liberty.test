@@ -1,11 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 use liberty
 
-# announce each test before it runs
-proc test {name description args} {
-    puts "-- $name: $description"
-    uplevel 1 [list ::tcltest::test $name $description {*}$args]
-}
 
 set cases [file join $::root tests cases]
 # scratch files under the ignored build folder
@@ -267,9 +262,13 @@ test liberty-grid-3 {max_capacitance of hdll a21oi_1 is 0.0487618 pF, not the hd
     dict get [::blankfill::liberty::kit_grid sky130hdll tt_025C_1v80 a21oi_1] max_capacitance
 } -result 0.0487618
 
-test liberty-grid-4 {hd inv_8 transition axis merges the timing and power spellings into seven values} -body {
+test liberty-grid-4 {hd inv_8 transition axis is the seven values of the timing tables} -body {
     dict get [::blankfill::liberty::kit_grid sky130hd tt_025C_1v80 inv_8] index_1
-} -result {0.01 0.0230506 0.05313293 0.1224745 0.282311 0.650743 1.5}
+} -result {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+
+test liberty-grid-5 {hdll inv_8 load axis takes the timing tables only: seven loads, no 0.001676839 beside 0.0016768} -body {
+    dict get [::blankfill::liberty::kit_grid sky130hdll tt_025C_1v80 inv_8] index_2
+} -result {0.0005 0.0016768 0.0056236 0.0188597 0.0632492 0.212118 0.711374}
 
 test liberty-merge-1 {merge_index takes 1.000009 and 1.0 as one value, keeping the larger} -body {
     ::blankfill::liberty::merge_index {1.0 1.000009}

@@ -4,11 +4,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 use netlist logic
 package require json
 
-# Print each description as its test starts
-proc test {name description args} {
-    puts "---- $name: $description"
-    uplevel 1 [list ::tcltest::test $name $description {*}$args]
-}
 
 set cases [file join $::root tests cases]
 set names {a21oi_1 mux2_1 o22ai_2 xor2_1 nand3_1 inv_8}

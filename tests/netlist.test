@@ -3,11 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 use netlist
 
-# Print each description as its test starts
-proc test {name description args} {
-    puts "---- $name: $description"
-    uplevel 1 [list ::tcltest::test $name $description {*}$args]
-}
 
 set cases [file join $::root tests cases]
 

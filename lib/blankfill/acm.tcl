@@ -227,10 +227,13 @@ proc ::blankfill::acm::eval {p VG VS VD {VB 0}} {
         lassign [list $cdrain $csource] csource cdrain
     }
 
+    # Gate-to-bulk capacitance of (C.16), equal to Cbg with n taken as constant
+    set cgate_bulk [expr {($n - 1.0) / $n * ($cox - $csource - $cdrain)}]
+
     return [dict create id $id i_f $i_f i_r $i_r q_f $qf q_r $qr vp $vp \
                 vdsat $vdsat saturated $saturated swapped $swapped is $is \
                 gms [expr {2.0 * $is * $qf / $thermal}] \
-                cgs $csource cgd $cdrain \
+                cgs $csource cgd $cdrain cgb $cgate_bulk \
                 cbs [expr {($n - 1.0) * $csource}] cbd [expr {($n - 1.0) * $cdrain}] \
                 cov [expr {$Cov * $W * $nf}]]
 }

@@ -167,7 +167,7 @@ proc ::blankfill::devfit::cap_model {params type vdd kind gate source drain} {
     set result [::blankfill::acm::eval $params $vg $vs $vd $vb]
     set overlap [dict get $result cov]
     switch -- $kind {
-        cgg {return [expr {[dict get $result cgs] + [dict get $result cgd] + 2.0 * $overlap}]}
+        cgg {return [expr {[dict get $result cgs] + [dict get $result cgd] + [dict get $result cgb] + 2.0 * $overlap}]}
         cgs {return [expr {[dict get $result cgs] + $overlap}]}
         cgd {return [expr {[dict get $result cgd] + $overlap}]}
     }
@@ -250,8 +250,13 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
             lappend strong $point
         }
     }
+    # Bound lambda below 1 / ln(1 + VDD / Vclm) at the least Vclm, so that no trial step
+    # shortens the channel to nothing.
     set result [::blankfill::lm::fit [list ::blankfill::devfit::current_residuals $base $strong $vdd] $start \
-        -maxiter 200 -lower {-30 1.0 -0.2 0.0 0.0 0.0 0.05} -upper {0 3.0 1.5 2.0 0.3 0.25 5.0}]
+        -maxiter 400 -lower {-30 1.0 -0.2 0.0 0.0 0.0 0.01} -upper {0 3.0 1.5 2.0 0.3 0.15 5.0}]
+    if {[dict get $result status] eq "singular"} {
+        error "[key $geometry]: DC fit stopped on a singular Jacobian (condition [dict get $result condition])"
+    }
     set params [params_of $base [dict get $result params]]
 
     # fit the capacitances
@@ -341,8 +346,10 @@ proc ::blankfill::devfit::run {geometries corner vdd temp folder} {
         set fitted [fit $geometry [dict get $dc_result values] $dc_biases [dict get $ac_result values] $ac_biases $vdd $temp]
         ::blankfill::util::write_json [file join $folder [key $geometry].json] $fitted
         set errors [dict get $fitted errors]
-        ::blankfill::util::log [format "devices: %s strong median %.1f %% worst %.1f %%, capacitance median %.1f %%" \
-            [key $geometry] [expr {100 * [dict get $errors strong median]}] [expr {100 * [dict get $errors strong worst]}] \
+        ::blankfill::util::log [format "devices: %s DC fit %s after %d iterations, strong median %.1f %% worst %.1f %%, moderate median %.1f %%, weak median %.1f %%, capacitance median %.1f %%" \
+            [key $geometry] [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] \
+            [expr {100 * [dict get $errors strong median]}] [expr {100 * [dict get $errors strong worst]}] \
+            [expr {100 * [dict get $errors moderate median]}] [expr {100 * [dict get $errors weak median]}] \
             [expr {100 * [dict get $errors capacitance median]}]]
         lappend fits $fitted
     }

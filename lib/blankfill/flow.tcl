@@ -784,7 +784,9 @@ proc ::blankfill::flow::liberty_cell {result} {
     set kit [dict get $result kit]
     set cell [dict create name $name area [::blankfill::liberty::lef_area $kit $name] \
         pg_pins {{VGND primary_ground} {VNB pwell} {VPB nwell} {VPWR primary_power}} pins $pins]
-    set present [expr {$pin_ok && $timing_count > 0}]
+    # A cell whose timing groups all missed is still written with its pins and
+    # function, because each group left out is listed by name.
+    set present $pin_ok
     return [list $cell $present $misses]
 }
 

@@ -476,8 +476,8 @@ proc ::blankfill::liberty::merge_index {values} {
     return $merged
 }
 
-# Collect the index values of every table below timing and internal_power groups
-proc ::blankfill::liberty::collect_index {group inside firstVar secondVar} {
+# Collect the index values of every table below groups of the given types
+proc ::blankfill::liberty::collect_index {group inside firstVar secondVar {types {timing internal_power}}} {
     upvar 1 $firstVar first $secondVar second
     if {$inside} {
         foreach pair [dict get $group attributes] {
@@ -489,22 +489,29 @@ proc ::blankfill::liberty::collect_index {group inside firstVar secondVar} {
         }
     }
     set type [dict get $group type]
-    set below [expr {$inside || $type in {timing internal_power}}]
+    set below [expr {$inside || $type in $types}]
     foreach child [dict get $group groups] {
-        collect_index $child $below first second
+        collect_index $child $below first second $types
     }
 }
 
+# The grid is that of the kit's timing tables; the power tables of the hdll
+# kit carry load values that differ from them in the seventh digit, so they
+# set only max_capacitance, the last load index over all tables.
 proc ::blankfill::liberty::kit_grid {kit corner cell} {
     set tree [kit_cell_tree $kit $corner $cell]
     set first {}
     set second {}
-    collect_index $tree 0 first second
+    collect_index $tree 0 first second timing
     if {[llength $first] == 0 || [llength $second] == 0} {
-        error "liberty: cell [full_name $kit $cell] in kit $kit has no two-axis tables"
+        error "liberty: cell [full_name $kit $cell] in kit $kit has no two-axis timing tables"
     }
+    set all_first {}
+    set all_second {}
+    collect_index $tree 0 all_first all_second
     set loads [merge_index $second]
-    return [dict create index_1 [merge_index $first] index_2 $loads max_capacitance [lindex $loads end]]
+    set largest [lindex [merge_index $all_second] end]
+    return [dict create index_1 [merge_index $first] index_2 $loads max_capacitance $largest]
 }
 
 proc ::blankfill::liberty::lef_area {kit cell} {
@@ -743,6 +750,7 @@ proc ::blankfill::liberty::write {path header cells args} {
     lappend out "\}"
 
     # write through a temporary file
+    file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
     try {

@@ -137,6 +137,7 @@ proc ::blankfill::predict::evaluate {circuit volts input params} {
         set overlap [dict get $result cov]
         lappend caps [list $gate $source [expr {[dict get $result cgs] + $overlap}]]
         lappend caps [list $gate $drain [expr {[dict get $result cgd] + $overlap}]]
+        lappend caps [list $gate $bulk [dict get $result cgb]]
         lappend caps [list $bulk $source [dict get $result cbs]]
         lappend caps [list $bulk $drain [dict get $result cbd]]
     }

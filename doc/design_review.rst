@@ -1,0 +1,115 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had only the requirements and the plan. Each fault below was shown with a failing case and the plan was changed as stated. No requirement was eased. A second review of the plan added cases R1 to R4. A row whose part is not built yet names the part that will carry its test, and its case stands in signoff/pending.
+
+Faults of the first review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - hd inv_8 cell_fall is about -73 ps at 1.5 ns and 0.5 fF and crosses zero near 0.65 ns, so a log-ratio residual is undefined there and relative errors of a few ps dominate the fit.
+     - high
+     - Residuals are in tolerance units, r = (direct - predicted) / max(5 %, 2 ps), fitted, interpolated and added in time. Refinement needs 1 % or 0.4 ps.
+     - calibrate.test tolerance-1 to -4, residual-1, surface-1 and surface-2 on a table of -73, -2.6, +0.2 and +3.0 ps; flow.test flow-corrected-1 to -4. The `make` run verifies every row of both inv_8 falls, including 0.65 ns and 1.5 ns (build/report/accuracy.md).
+   * - 2
+     - hdll's slew derate is 0.75, so a copy of hd's driver waveform would make the sign-off drive hdll inv_8 about 25 % slower at 1.5 ns than it was characterised.
+     - high
+     - Each library writes a linear normalized_driver_waveform from its own thresholds and derate.
+     - liberty.test liberty-waveform-1 and -2, liberty-write-6; predict.test predict-ramp-1 and predict-slew-1; `signoff run signoff/hdll.toml`.
+   * - 3
+     - A twin report that divides hdll by hd values at equal index compares ramps that differ by the derate, so inv_8's rise_transition ratio reads 1.18 where 20 to 80 % times give 0.88.
+     - high
+     - Twin grid at equal physical ramps, hdll at T / 0.75, slews as 20 to 80 % times, a 3 by 3 direct sample.
+     - The twin report carries the test, on one waveform written at derates 1.0 and 0.75. Not written yet.
+   * - 4
+     - hd writes devices with the drain at the rail, and a clamp and CLM that act on the card's drain only give 490 Is reversed against 547 Is forward, so swapping source and drain changes the current.
+     - high
+     - The end with the larger charge is the source, CLM uses abs(VDS), and (C.6) uses the unclamped levels.
+     - acm.test acm-swap-nfet-* and acm-swap-pfet-* at zeta 0.05, 0.027 and 0.1 up to VDS = VDD; predict.test predict-order-1 (hd inv_8 merged from either card order gives the same delay, slew and charge).
+   * - 5
+     - hdll a21oi_1 B1 rising with A1=1, A2=0 is 74 ps against 49 ps for A1=0, A2=1 because sndA1 hangs on Y, so a predictor of the conducting stack alone ranks the states wrong.
+     - high
+     - Every net of the stages on the path is an unknown, the start is a DC solve, and side states within 10 % of the slowest are tied and all simulated.
+     - calibrate.test tied-1 to -5 and next-1 to -4 cover the tie and order rules. The ranking case on hdll a21oi_1 belongs to the multi-input predictor tests. Not written yet.
+   * - 6
+     - A Cgs/Cgd swap that acts only on the AC fit is cancelled in the pin capacitance of mux2_1, so the planted fault would not be caught.
+     - high
+     - Node capacitances come from (C.6), (C.10) and (C.16), with (C.6) checked against the derivative of the Table 2.1 charges, and the trust rule bounds the physics residual at 4.
+     - acm.test acm-cap-4 to -8 and calibrate.test trust-4. The patched-copy run of mux2_1 belongs to the planted faults. Not written yet.
+   * - 7
+     - hdll inv_8 carries its multiplicity as m=8, so an Is patch that drops nf would leave it unchanged.
+     - high
+     - The reader folds m into nf and merged devices sum nf.
+     - netlist.test netlist-inv8-4, netlist-fold-1 and -2. The patched-copy run belongs to the planted faults. Not written yet.
+   * - 8
+     - Stop times taken from the prediction put the predictor into every deck's text, so each fault copy missed the whole cache and CI ran too long.
+     - high
+     - Stop times come from bench on-currents, and verification decks depend only on netlist, corner, state, edge and point.
+     - `make test` logs CPU and wall time per step. The cache hits of each fault copy are logged by the planted-fault runs. Not written yet.
+   * - 9
+     - A Tcl integration of o22ai_2 misses a bound of five transients per group, and a refit by full re-prediction costs about 1,600 predictions per group.
+     - high
+     - Sensitivities from one extra prediction per parameter and point, a variable second-order step, and the cost as a benchmark figure.
+     - `make bench` on o22ai_2 A1. Not written yet.
+   * - 10
+     - With three added values per axis hd inv_8 still has intervals with 1.2 to 1.8 % chord error.
+     - high
+     - Refinement repeats up to six values per axis, one direct run per table checks the worst interval centre, and a table still short is a miss.
+     - calibrate.test refine-1 to -9; the between-point items of `signoff run signoff/hd.toml` for every timing group that is written.
+   * - 11
+     - ``alterparam`` takes effect only after ``reset``, which reloads the model section, so a 49-point deck would load the models 49 times.
+     - high
+     - Decks set every swept quantity with ``alter``, and the generator refuses ``alterparam`` and ``reset`` in a point loop.
+     - deck.test deck-control-2, deck-inv8-1 and -2.
+   * - 12
+     - The path check could not set side inputs inside a mapped netlist, and a path through a21oi_1 B1 with A1=A2=0 is 28 to 47 % faster than the table.
+     - high
+     - Each reported path is simulated as a chain deck with side inputs tied to the state of its table entry.
+     - The chain-deck check of the mapped design. Not written yet.
+   * - 13
+     - A load axis made of both kits' union gave hdll cells the hd max_capacitance and held duplicate values.
+     - medium
+     - Each library keeps its own kit grid and max_capacitance, and index values within 1e-5 relative are merged.
+     - liberty.test liberty-grid-1 to -5 and liberty-merge-1 to -6.
+   * - 14
+     - A 20 mV error in an inverter's switching threshold moves the delay by 28 ps at hd's 1.5 ns index, and kappa can't correct it.
+     - high
+     - The arc parameters gain a threshold shift dV, bounded at 50 mV for trust.
+     - calibrate.test fit-1 (20 mV recovered to within 2 mV), fit-2 (60 mV marked untrusted) and trust-3.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - outcome
+     - test or run
+   * - R1
+     - A tie window of 10 % of the slowest delay collapses near zero delay, so on a slow ramp a state 8 ps slower than the one simulated can be missed.
+     - Fixed. The window is the larger of 10 % of abs(delay) and the delay that 50 mV represents on the input ramp.
+     - calibrate.test tied-1 (+2 and -3 ps on a 2.5 ns ramp are tied) and tied-2 to -4.
+   * - R2
+     - The error estimate is at most 0.5 d in a group that is kept, so ``--verify flagged`` can write a wrong entry as trusted.
+     - Not built yet. ``--verify flagged`` is refused, and the rule goes with it: the estimate is scaled from the held-out errors of full verification and the mode is allowed only where every measured miss was flagged.
+     - signoff/pending row blank-fill:verify-flagged.
+   * - R3
+     - A pin capacitance miss never reached build/misses.txt, so the Cgs/Cgd fault could pass the library check.
+     - Fixed for the library. A pin outside 10 % of its direct transient is a miss in build/misses.txt and its cell is left out. The planted-fault part, which judges the patched delays with the clean run's arc parameters held fixed, is not built yet.
+     - flow.test flow-cell-2; signoff/pending row blank-fill:faults:cgs-cgd-swap.
+   * - R4
+     - ACM playback compares the Verilog-A model with the Tcl evaluation of the same equations, not with the kit's transistors.
+     - Not built yet. The playback part will also simulate cells built from the exported model against the kit transistors and hold delay and slew to the specification's bounds.
+     - signoff/pending row blank-fill:acm-playback.

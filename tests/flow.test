@@ -1,0 +1,146 @@
+# Flow and list check tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use util calibrate liberty report flow
+
+namespace eval ::flowtest {
+    namespace path ::blankfill
+    variable scratch [file join $::root build tests flow-[pid]]
+    file mkdir $scratch
+
+    proc pending {text} {
+        variable scratch
+        set path [file join $scratch pending-[incr ::flowtest::count]]
+        util::write_file $path $text
+        return $path
+    }
+
+    # Table correction
+
+    test flow-corrected-1 {a residual of +1 on 100 ps gives 105.26 ps, one tolerance of the result} -body {
+        format %.2f [expr {[flow::corrected 100e-12 1.0] * 1e12}]
+    } -result 105.26
+
+    test flow-corrected-2 {a residual of -1 on -73 ps gives -76.84 ps} -body {
+        format %.2f [expr {[flow::corrected -73e-12 -1.0] * 1e12}]
+    } -result -76.84
+
+    test flow-corrected-3 {below 40 ps the 2 ps floor applies: +0.5 on 1 ps gives 2 ps} -body {
+        format %.2f [expr {[flow::corrected 1e-12 0.5] * 1e12}]
+    } -result 2.00
+
+    test flow-corrected-4 {each corrected value gives back its residual, across the floor and both signs} -body {
+        set faults {}
+        foreach predicted {-73e-12 -2.6e-12 0.2e-12 3e-12 39e-12 41e-12 300e-12} {
+            foreach residual {-1.5 -0.3 0.0 0.4 2.0} {
+                set value [flow::corrected $predicted $residual]
+                set back [calibrate::residual $value $predicted]
+                if {abs($back - $residual) > 1e-9} {
+                    lappend faults "$predicted $residual -> $back"
+                }
+            }
+        }
+        set faults
+    } -result {}
+
+    # Library check
+
+    test flow-check-1 {an arc missing from the library and not listed fails, naming it} -body {
+        report::compare_misses {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise} {}
+    } -result {{sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise is missing from the library and not listed in signoff/pending}}
+
+    test flow-check-2 {a listed arc that is present fails too} -body {
+        report::compare_misses {} {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall}
+    } -result {{sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall is listed in signoff/pending but is not a miss of this run}}
+
+    test flow-check-3 {misses that are all listed pass} -body {
+        report::compare_misses {b a} {a b}
+    } -result {}
+
+    test flow-check-4 {pending_arcs takes the cell rows and leaves the others} -body {
+        report::pending_arcs [pending "sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise worst error 6 %\nblank-fill:twin-report not built yet here\nhd:liberty:ss_n40C_1v44/present corner not characterised yet\nsky130_fd_sc_hdll__inv_8/tt_025C_1v80/A/capacitance/rise predicted 12 % low\n"]
+    } -result {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise sky130_fd_sc_hdll__inv_8/tt_025C_1v80/A/capacitance/rise}
+
+    test flow-check-5 {a row without a reason fails naming its line} -body {
+        report::pending_rows [pending "blank-fill:one has a reason here\nblank-fill:two\n"]
+    } -returnCodes error -match glob -result {*:2: row has no reason*}
+
+    test flow-check-6 {a reason of two words fails} -body {
+        report::pending_rows [pending "blank-fill:one too short\n"]
+    } -returnCodes error -match glob -result {*shorter than three words*}
+
+    test flow-check-7 {a missing pending list fails} -body {
+        report::pending_rows [file join $scratch no-such-file]
+    } -returnCodes error -match glob -result {*}
+
+    test flow-check-8 {accuracy rows are found whatever their case, other rows are not} -body {
+        report::accuracy_rows [pending "hd:reference:tt_025C_1v80 kit median not met\nblank-fill:Timed-Paths chain decks not built\nblank-fill:twin-report not built yet here\n"]
+    } -result {hd:reference:tt_025C_1v80 blank-fill:Timed-Paths}
+
+    # Pin capacitance and groups in the library
+
+    proc group {name edge worst trusted} {
+        set reasons [expr {$trusted ? {} : {{kappa 1.6 outside 2/3 to 3/2}}}]
+        dict create name $name pin A output Y sense negative_unate edge $edge short 0 \
+            trust [dict create trusted $trusted reasons $reasons] \
+            index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} delays {{1e-11 2e-11} {3e-11 4e-11}} slews {{1e-11 2e-11} {3e-11 4e-11}} \
+            verification [dict create points 2 failed {} worst [dict create tolerance $worst kind delay written 2.2e-11 direct 2e-11 transition 1e-10 load 1e-15]]
+    }
+
+    proc result {rise fall pin_rise pin_fall} {
+        dict create cell sky130_fd_sc_hd__inv_8 kit sky130hd corner tt_025C_1v80 inputs A outputs Y \
+            function {Y (!A)} max_capacitance 1.035471e-12 groups [list $rise $fall] \
+            pins [dict create A [dict create rise [dict create predicted 1e-14 worst $pin_rise direct 1e-14] \
+                fall [dict create predicted 1e-14 worst $pin_fall direct 1e-14]]]
+    }
+
+    test flow-cell-1 {a cell whose groups pass and whose pin is within 10 % is present with no misses} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.099]] cell present misses
+        list $present $misses
+    } -result {1 {}}
+
+    test flow-cell-2 {a pin capacitance 10.1 % off leaves the cell out and names the pin and edge} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.101]] cell present misses
+        list $present [lmap miss $misses {lindex $miss 0}]
+    } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/fall}
+
+    # Count the timing groups written on output Y
+    proc timings {cell} {
+        foreach pin [dict get $cell pins] {
+            if {[dict get $pin name] eq "Y"} {
+                return [llength [dict get $pin timing]]
+            }
+        }
+        error "no pin Y"
+    }
+
+    test flow-cell-3 {a held-out error of 1.01 tolerance units leaves the timing group out, rise or fall, and keeps the cell} -body {
+        set out {}
+        foreach {rise fall} {1.01 0.5 0.5 1.01 0.5 0.5} {
+            lassign [flow::liberty_cell [result [group A-Y/negative/rise rise $rise 1] [group A-Y/negative/fall fall $fall 1] 0 0]] cell present misses
+            lappend out $present [timings $cell] [lmap miss $misses {lindex $miss 0}]
+        }
+        set out
+    } -result {1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1 1 {}}
+
+    test flow-cell-4 {an untrusted group is left out with its reason even when every held-out point passes} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.2 0] [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
+        list [timings $cell] [string match *kappa* [lindex $misses 0 1]]
+    } -result {0 1}
+
+    test flow-cell-5 {the miss reason quotes the worst error in tolerance units and percent} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 1.5 1] [group A-Y/negative/fall fall 0.5 1] 0 0]] cell present misses
+        lindex $misses 0 1
+    } -match glob -result {worst held-out delay error 1.50 tolerance units (10.0 %, 22.00 ps written against 20.00 ps*}
+
+    test flow-cell-6 {a group with a held-out point that could not be simulated is left out} -body {
+        set rise [group A-Y/negative/rise rise 0.2 1]
+        dict set rise verification failed {{{1 1} {no convergence}}}
+        lassign [flow::liberty_cell [result $rise [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
+        list [timings $cell] [lindex $misses 0 0]
+    } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise}
+
+    file delete -force $scratch
+}
+
+cleanupTests

@@ -1,0 +1,136 @@
+# Predictor tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use util acm netlist logic predict
+
+namespace eval ::predicttest {
+    namespace path ::blankfill
+
+    # Device parameters of the order of the tt fits; the tests need fixed values, not the fits
+    variable nfet {type n Ish 8.8e-8 n 1.22 VT0 0.73 zeta 0.027 sigma 0.04 lambda 0.1 Vclm 0.05
+        Coxp 6.7e-3 Cov 2.5e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}
+    variable pfet {type p Ish 1.9e-8 n 1.23 VT0 0.84 zeta 0.005 sigma 0.038 lambda 0.1 Vclm 0.05
+        Coxp 8.4e-3 Cov 7.5e-11 W 1.0e-6 L 0.15e-6 nf 1 temp 25}
+    variable hd {vdd 1.8 derate 1.0 lower 0.2 upper 0.8 input 0.5 output 0.5}
+    variable hdll {vdd 1.8 derate 0.75 lower 0.2 upper 0.8 input 0.5 output 0.5}
+    variable cases [file join $::root tests cases]
+
+    # ACM parameters for each merged device of a cell
+    proc models {cell} {
+        variable nfet
+        variable pfet
+        set models {}
+        foreach device [dict get $cell devices] {
+            set p [set [dict get $device type]fet]
+            dict set p nf [dict get $device nf]
+            dict set models [dict get $device name] $p
+        }
+        return $models
+    }
+
+    proc run {cell edge transition load {library ""}} {
+        variable hd
+        if {$library eq ""} {
+            set library $hd
+        }
+        set arc [dict create pin A output Y state {} edge $edge]
+        set circuit [predict::circuit $cell [models $cell] $arc $library]
+        predict::point $circuit [dict create transition $transition load $load] \
+            {kappa 1.0 dV 0.0 Cp 0.0} [predict::guess $circuit $cell]
+    }
+
+    variable kit [netlist::read sky130hd sky130_fd_sc_hd__inv_8]
+    variable reordered [netlist::read sky130hd sky130_fd_sc_hd__inv_8 [file join $cases netlist_inv8_reordered.sp]]
+
+    test predict-order-1 {hd inv_8 merged from either card order gives the same delay and slew, both input edges} -body {
+        set faults {}
+        foreach edge {rise fall} {
+            foreach {transition load} {1e-11 5e-16  1.5e-9 5e-16  1.2e-10 2.3e-14} {
+                set a [run $kit $edge $transition $load]
+                set b [run $reordered $edge $transition $load]
+                puts "    $edge $transition $load: delay [format %.4g [dict get $a delay]] and [format %.4g [dict get $b delay]] s"
+                foreach key {delay slew charge} {
+                    if {abs([dict get $a $key] - [dict get $b $key]) > 1e-9 * abs([dict get $a $key])} {
+                        lappend faults "$edge $transition $load $key"
+                    }
+                }
+            }
+        }
+        set faults
+    } -result {}
+
+    test predict-negative-1 {hd inv_8 output falls before the input midpoint at 1.5 ns and 0.5 fF} -body {
+        set result [run $kit rise 1.5e-9 5e-16]
+        puts "    delay [format %.4g [dict get $result delay]] s, output rising [dict get $result output_rising]"
+        list [expr {[dict get $result delay] < -20e-12}] [dict get $result output_rising]
+    } -result {1 0}
+
+    test predict-negative-2 {the same inverter at 10 ps and 23 fF has a positive delay of some ps} -body {
+        set result [run $kit rise 1e-11 2.3e-14]
+        set delay [dict get $result delay]
+        puts "    delay [format %.4g $delay] s"
+        expr {$delay > 2e-12 && $delay < 1e-10}
+    } -result 1
+
+    test predict-ramp-1 {the full input swing is T x derate / (upper - lower): 1.667 T in hd and 1.25 T in hdll} -body {
+        list [format %.4f [expr {[lindex [predict::ramp $hd 1e-9] 1] / 1e-9}]] \
+            [format %.4f [expr {[lindex [predict::ramp $hdll 1e-9] 1] / 1e-9}]]
+    } -result {1.6667 1.2500}
+
+    test predict-ramp-2 {input volts at the 20 and 80 % times of a rising and a falling ramp} -body {
+        set full [lindex [predict::ramp $hdll 1e-9] 1]
+        lmap {rising share} {1 0.2 1 0.8 0 0.2 0 0.8} {
+            format %.3f [predict::input_volts $hdll $rising $full [expr {$share * $full}]]
+        }
+    } -result {0.360 1.440 1.440 0.360}
+
+    test predict-slew-1 {hd index T and hdll index T / 0.75 give one delay, and slews that differ by the derate} -body {
+        # hdll index T / 0.75 is the same physical ramp as hd index T; the reported hdll slew is the 20 to 80 % time / 0.75
+        set a [run $kit rise 3e-10 2.3e-14 $hd]
+        set b [run $kit rise 4e-10 2.3e-14 $hdll]
+        puts "    hd slew [format %.4g [dict get $a slew]], hdll slew x 0.75 [format %.4g [expr {0.75 * [dict get $b slew]}]]"
+        expr {abs([dict get $a slew] - 0.75 * [dict get $b slew]) < 1e-3 * [dict get $a slew]
+              && abs([dict get $a delay] - [dict get $b delay]) < 1e-3 * abs([dict get $a delay])}
+    } -result 1
+
+    test predict-charge-1 {input charge over swing lies between the gate capacitance of the channels and twice it with overlap} -body {
+        # A hand bound: the channels hold Coxp W L nf of each type; the Miller share of Cgd
+        # and the overlaps at most double that, so the pin capacitance must lie in between.
+        variable nfet
+        variable pfet
+        set channels [expr {8 * ([dict get $nfet Coxp] * 0.65e-6 * 0.15e-6 + [dict get $pfet Coxp] * 1.0e-6 * 0.15e-6)}]
+        set overlaps [expr {8 * 2 * ([dict get $nfet Cov] * 0.65e-6 + [dict get $pfet Cov] * 1.0e-6)}]
+        set faults {}
+        foreach edge {rise fall} {
+            set result [run $kit $edge 1e-10 5e-15]
+            set c [dict get $result capacitance]
+            puts "    $edge: [format %.4g $c] F against channels [format %.4g $channels] F and overlaps [format %.4g $overlaps] F"
+            if {$c < 0.6 * $channels || $c > 2.0 * ($channels + $overlaps)} {
+                lappend faults $edge
+            }
+        }
+        set faults
+    } -result {}
+
+    test predict-limit-1 {a step limit of 5 fails, naming the limit} -body {
+        set saved $::blankfill::predict::step_limit
+        set ::blankfill::predict::step_limit 5
+        try {
+            run $kit rise 1e-10 5e-15
+        } finally {
+            set ::blankfill::predict::step_limit $saved
+        }
+    } -returnCodes error -match regexp -result {step limit of 5|within 5 steps}
+
+    test predict-input-1 {a device without parameters fails naming it} -body {
+        set arc {pin A output Y state {} edge rise}
+        predict::circuit $kit {} $arc $hd
+    } -returnCodes error -match glob -result {no ACM parameters for device *}
+
+    test predict-input-2 {an output that no device drives fails} -body {
+        set arc {pin A output Z state {} edge rise}
+        predict::circuit $kit [models $kit] $arc $hd
+    } -returnCodes error -match glob -result {output Z *not driven*}
+}
+
+cleanupTests

@@ -1,0 +1,49 @@
+# blank-fill
+
+blank-fill characterises sky130 standard cells from a device model instead of a full SPICE sweep. It fits the ACM (current-based) MOSFET model to a few ngspice device sweeps of each transistor geometry, predicts whole NLDM delay and slew tables of the hd and hdll cells from that fit, corrects each table with a handful of direct ngspice transients, and writes Liberty libraries on the kits' own grids. Every grid point that calibration did not use is then simulated directly, and a timing group whose table misses its tolerance, or whose calibration can't be trusted, is left out of the library and listed with its measured error.
+
+The current release characterises the inv_8 twins (sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hdll__inv_8) at tt_025C_1v80. The other cells, corners and parts that are not built yet are listed in signoff/pending.
+
+## Setting up and running
+
+You need Tcl 8.6 with tcllib, GNU make, ngspice 45, OpenVAF, Yosys, OpenSTA (`sta`), the sky130A PDK with the sky130_fd_sc_hdll library under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+
+Two commands set up and run everything on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | fits the devices, characterises the cells, writes build/lib/*.lib, build/misses.txt and build/report/accuracy.md |
+| `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending, and ends with `N passed, N failed` |
+
+`make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+
+The steps can also be run one at a time:
+
+    tclsh bin/blank-fill devices --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
+    tclsh bin/blank-fill cell sky130_fd_sc_hd__inv_8
+    tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
+    tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
+
+Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). Two ngspice runs go at a time, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. Only `--verify all` is built, and it simulates every held-out grid point.
+
+## Method
+
+The device benches sweep each geometry's drain current against gate, drain and source voltage, and its gate capacitances against gate voltage, with the instance card as the cell netlist writes it. The project's own Levenberg–Marquardt routine fits Ish, n, VT0, zeta, sigma, lambda and Vclm to the currents, and C'ox and the overlap capacitance to the AC sweep. The fit errors per inversion region are written to build/CORNER/devices/*.json.
+
+The predictor integrates every net of the cell in time with the ACM currents and the capacitances of (C.6), (C.10) and (C.16) of the ACM chapter, from a DC start, driven by the library's own input waveform. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
+
+## Deviations
+
+The DC fit uses the bench points above 1 µA, not every point above 1 nA. A slope factor that is constant in gate voltage can't follow weak and strong inversion of these 0.15 µm devices at once. Fitted to all points above 1 nA the pfet reached 42 % rms error, and the delay of a switching cell is carried by the currents above 1 µA. The errors of every point above 1 nA are still reported by region. This stands in signoff/pending as blank-fill:devices:weak-inversion-floor.
+
+The written hdll library declares a linear normalized_driver_waveform, built from its own thresholds and slew derate of 0.75, where the kit's header names a predriver (driver_model snps_predriver). The predictor and the direct transients both use that linear ramp, which is also what `signoff run` drives.
+
+## Layout
+
+| path | contents |
+|---|---|
+| bin/blank-fill | command line |
+| lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, liberty, report, flow) |
+| signoff/ | the sign-off configurations, the locked limits and signoff/pending |
+| tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes, tests/pipeline.tcl for `make test` |
+| doc/design_review.rst | faults found in the design and the tests that cover them |
