@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the requirements and the plan. Each fault below was shown with a failing case and the plan was changed as stated. No requirement was eased. A second review of the plan added cases R1 to R4. A row whose part is not built yet names the part that will carry its test, and its case stands in signoff/pending.
+The architecture was reviewed against the requirements and the plan alone, before any design work. Each fault below comes with a failing case, and the plan was changed as stated. No requirement was eased. A second review of the plan added cases R1 to R4. A row whose part is not built yet names the part that will carry its test, and its case stands in signoff/pending.
 
 Faults of the first review
 --------------------------

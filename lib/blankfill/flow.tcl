@@ -756,7 +756,6 @@ proc ::blankfill::flow::liberty_cell {result} {
         }
         lappend pins $pin
     }
-    set timing_count 0
     foreach output [dict get $result outputs] {
         set timings {}
         dict for {key groups} $kept {
@@ -775,7 +774,6 @@ proc ::blankfill::flow::liberty_cell {result} {
                 dict set timing ${edge}_transition [dict merge $axes [dict create values [dict get $group slews]]]
             }
             lappend timings $timing
-            incr timing_count
         }
         lappend pins [dict create name $output direction output function [dict get $result function $output] \
             max_capacitance [dict get $result max_capacitance] related_power_pin VPWR related_ground_pin VGND timing $timings]
