@@ -5,11 +5,86 @@ use acm
 
 namespace eval ::acmtest {
     namespace path ::blankfill
-    variable nfet {type n Ish 0.6e-6 n 1.3 VT0 0.45 zeta 0.05 sigma 0.02 lambda 0.1 Vclm 0.3
-        Coxp 8.5e-3 Cov 2e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}
-    variable pfet {type p Ish 0.2e-6 n 1.4 VT0 0.65 zeta 0.03 sigma 0.015 lambda 0.08 Vclm 0.3
-        Coxp 8.2e-3 Cov 2.2e-10 W 1.0e-6 L 0.15e-6 nf 1 temp 25}
+    variable nfet [acm::core_params {type n Ish 0.6e-6 n 1.3 VT0 0.45 zeta 0.05 sigma 0.02 lambda 0.1 Vclm 0.3
+        Coxp 8.5e-3 Cov 2e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+    variable pfet [acm::core_params {type p Ish 0.2e-6 n 1.4 VT0 0.65 zeta 0.03 sigma 0.015 lambda 0.08 Vclm 0.3
+        Coxp 8.2e-3 Cov 2.2e-10 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
     variable vdd 1.8
+
+    # every refinement away from its neutral value
+    variable nfet_refined [dict merge $nfet {n 1.0 gamma 0.55 phi0 0.85 sigma 0.02 sigma_w 0.05
+        dVw 0.08 qc 2.0 theta 0.04 theta2 0.002 delta 0.02}]
+    variable pfet_refined [dict merge $pfet {n 1.0 gamma 0.45 phi0 0.8 sigma 0.015 sigma_w 0.04
+        dVw 0.06 qc 1.5 theta 0.03 theta2 0.001 delta 0.03}]
+
+    # Core model of the ACM chapter, kept apart from the package to compare with
+    proc core_model {p VG VS VD VB} {
+        dict with p {}
+        set sign [expr {$type eq "p" ? -1.0 : 1.0}]
+        set thermal [acm::phit $temp]
+        set vg [expr {$sign * ($VG - $VB)}]
+        set vs [expr {$sign * ($VS - $VB)}]
+        set vd [expr {$sign * ($VD - $VB)}]
+        set flip 1.0
+        if {$vd < $vs} {
+            lassign [list $vd $vs] vs vd
+            set flip -1.0
+        }
+        set vp [expr {($vg - $VT0 + $sigma * ($vs + $vd)) / $n}]
+        set qf [acm::charge [expr {($vp - $vs) / $thermal}]]
+        set qr [acm::charge [expr {($vp - $vd) / $thermal}]]
+        set vdsat [expr {$thermal * ($qf + log(100.0))}]
+        set leff $L
+        if {$vd - $vs > $vdsat} {
+            set leff [expr {$L * (1.0 - $lambda * log(1.0 + ($vd - $vs - $vdsat) / $Vclm))}]
+        }
+        set is [expr {$Ish * $W / $leff * $nf}]
+
+        # (2.56) written without the cancellation of its usual form
+        set e [expr {2.0 * $qf * $zeta / (1.0 + $zeta) ** 2}]
+        set root [expr {sqrt(1.0 + $e)}]
+        set clamp [expr {max($qr, $qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ((1.0 + $zeta) * (1.0 + $root)))}]
+        set id [expr {$sign * $flip * $is * ($qf - $clamp) * ($qf + $clamp + 2.0) / (1.0 + $zeta * ($qf - $clamp))}]
+
+        # charges of Table 2.1 in closed form
+        set cox [expr {$Coxp * $W * $L * $nf}]
+        set span [expr {$qf + $qr + 2.0}]
+        set total [expr {(2.0 * $qf * $qf + 2.0 * $qf * $qr + 3.0 * $qf + 2.0 * $qr * $qr + 3.0 * $qr) / (3.0 * $span)}]
+        set drain [expr {(8.0 * $qf ** 3 + 16.0 * $qf * $qf * $qr + 25.0 * $qf * $qf + 24.0 * $qf * $qr * $qr + 50.0 * $qf * $qr
+            + 20.0 * $qf + 12.0 * $qr ** 3 + 45.0 * $qr * $qr + 40.0 * $qr) / (30.0 * $span * $span)}]
+        set qi [expr {-$n * $cox * $thermal * $total}]
+        set qd [expr {-$n * $cox * $thermal * $drain}]
+        set qs [expr {$qi - $qd}]
+        if {$flip < 0} {
+            lassign [list $qd $qs] qs qd
+        }
+        set qg [expr {-$qi / $n + $cox * ($n - 1.0) * $vp}]
+        list $id [expr {$sign * $qg}] [expr {$sign * $qs}] [expr {$sign * $qd}]
+    }
+
+    # Biases of both types across the regions, VB away from the source in some
+    proc bias_set {type} {
+        if {$type eq "n"} {
+            return {0.2 0 1.8 0  0.2 0 0.05 0  0.5 0 1.8 0  0.5 0 0.1 0  0.9 0 1.8 0  1.2 0 0.05 0
+                1.8 0 1.8 0  1.8 0 0.3 0  1.8 0.4 1.2 0  1.0 0.3 0.35 0  1.5 0.2 1.8 -0.3  0.7 1.8 0.1 0
+                1.8 1.2 0.6 -0.2}
+        }
+        return {1.6 1.8 0 1.8  1.6 1.8 1.75 1.8  1.2 1.8 0 1.8  1.2 1.8 1.7 1.8  0.8 1.8 0 1.8  0.4 1.8 1.75 1.8
+            0 1.8 0 1.8  0 1.8 1.5 1.8  0 1.4 0.6 1.8  0.6 1.5 1.45 1.8  0.2 1.6 0 1.9  1.0 0 1.7 1.8
+            0 0.6 1.2 2.0}
+    }
+
+    # Central difference of one output of evaluate against one terminal
+    proc numeric {p index terminal VG VS VD VB {h 1e-5}} {
+        set prepared [acm::prepare $p]
+        set plus [dict create VG $VG VS $VS VD $VD VB $VB]
+        set minus $plus
+        dict set plus $terminal [expr {[dict get $plus $terminal] + $h}]
+        dict set minus $terminal [expr {[dict get $minus $terminal] - $h}]
+        set high [lindex [acm::evaluate $prepared {*}[dict values $plus]] $index]
+        set low [lindex [acm::evaluate $prepared {*}[dict values $minus]] $index]
+        expr {($high - $low) / (2.0 * $h)}
+    }
 
     proc cox {p} {
         expr {[dict get $p Coxp] * [dict get $p W] * [dict get $p L] * [dict get $p nf]}
@@ -223,7 +298,7 @@ namespace eval ::acmtest {
     } -result 1
 
     test acm-gms-2 {gm/ID matches the numerical derivative in long-channel saturation} -body {
-        set long [dict replace $nfet zeta 0.0 sigma 0.0 lambda 0.0]
+        set long [dict replace $nfet zeta 0.0 sigma 0.0 sigma_w 0.0 lambda 0.0]
         set thermal [acm::phit 25]
         set worst 0.0
         foreach VG {0.2 0.45 0.7 1.2 1.8} {
@@ -259,7 +334,7 @@ namespace eval ::acmtest {
     } -result {1 1 1}
 
     test acm-cap-4 {(C.6) equals -dQG/dVS and -dQG/dVD within 1 % without DIBL, nfet} -body {
-        set p [dict replace $nfet sigma 0.0]
+        set p [dict replace $nfet sigma 0.0 sigma_w 0.0]
         set floor [expr {1e-6 * [cox $p]}]
         set faults {}
         foreach {VG VS VD} {0.6 0 0.05  0.6 0 1.8  0.9 0 0.2  1.2 0 0.1  1.8 0 0.3  1.8 0 1.8  1.8 0.5 0.2  0.5 0 0.02} {
@@ -274,7 +349,7 @@ namespace eval ::acmtest {
     } -result {}
 
     test acm-cap-5 {(C.6) equals -dQG/dVS and -dQG/dVD within 1 % without DIBL, pfet} -body {
-        set p [dict replace $pfet sigma 0.0]
+        set p [dict replace $pfet sigma 0.0 sigma_w 0.0]
         set floor [expr {1e-6 * [cox $p]}]
         set faults {}
         foreach {VG VS VD} {1.0 1.8 1.75  1.0 1.8 0  0.4 1.8 1.5  0 1.8 0  0 1.8 1.7  0 1.3 1.6} {
@@ -288,7 +363,7 @@ namespace eval ::acmtest {
         set faults
     } -result {}
 
-    test acm-cap-6 {with DIBL the charge derivatives are (1 - sigma/n) Cgs - (sigma/n) Cgd and the mirror} -body {
+    test acm-cap-6 {with DIBL -dQG/dVS is Cgs less sigma/n of Cgs + Cgd + (n - 1) Cox, and the mirror at the drain} -body {
         set k [expr {0.02 / 1.3}]
         set floor [expr {1e-6 * [cox $nfet]}]
         set faults {}
@@ -296,8 +371,9 @@ namespace eval ::acmtest {
             set e [acm::eval $nfet $VG $VS $VD]
             set cgs [dict get $e cgs]
             set cgd [dict get $e cgd]
-            set source [expr {(1.0 - $k) * $cgs - $k * $cgd}]
-            set drain [expr {(1.0 - $k) * $cgd - $k * $cgs}]
+            set channel [expr {$cgs + $cgd + 0.3 * [cox $nfet]}]
+            set source [expr {$cgs - $k * $channel}]
+            set drain [expr {$cgd - $k * $channel}]
             if {![near $source [gate_derivative $nfet VS $VG $VS $VD] 0.01 $floor]
                     || ![near $drain [gate_derivative $nfet VD $VG $VS $VD] 0.01 $floor]} {
                 lappend faults "$VG $VS $VD"
@@ -308,8 +384,8 @@ namespace eval ::acmtest {
 
     test acm-cap-8 {(C.16) Cgb equals -dQG/dVB within 1 % without DIBL, nfet and pfet, off to strong inversion} -body {
         set faults {}
-        foreach {label p VB points} [list nfet [dict replace $nfet sigma 0.0] 0.0 {0.0 0 1.8  0.4 0 0.05  0.9 0 1.8  1.8 0 0.1  1.8 0 1.8} \
-                                        pfet [dict replace $pfet sigma 0.0] 1.8 {1.8 1.8 0  1.2 1.8 1.75  0 1.8 0  0 1.8 1.7}] {
+        foreach {label p VB points} [list nfet [dict replace $nfet sigma 0.0 sigma_w 0.0] 0.0 {0.0 0 1.8  0.4 0 0.05  0.9 0 1.8  1.8 0 0.1  1.8 0 1.8} \
+                                        pfet [dict replace $pfet sigma 0.0 sigma_w 0.0] 1.8 {1.8 1.8 0  1.2 1.8 1.75  0 1.8 0  0 1.8 1.7}] {
             foreach {VG VS VD} $points {
                 set e [acm::eval $p $VG $VS $VD $VB]
                 set numeric [gate_derivative $p VB $VG $VS $VD $VB]
@@ -323,7 +399,7 @@ namespace eval ::acmtest {
     } -result {}
 
     test acm-cap-7 {a Cgs and Cgd exchange is caught by the charge derivative} -body {
-        set p [dict replace $nfet sigma 0.0]
+        set p [dict replace $nfet sigma 0.0 sigma_w 0.0]
         set e [acm::eval $p 1.2 0 1.8]
         near [dict get $e cgd] [gate_derivative $p VS 1.2 0 1.8] 0.01
     } -result 0
@@ -359,7 +435,7 @@ namespace eval ::acmtest {
     } -result 1
 
     test acm-charges-3 {source charge is 60 % of QI in strong saturation and 2/3 in weak saturation} -body {
-        set long [dict replace $nfet sigma 0.0]
+        set long [dict replace $nfet sigma 0.0 sigma_w 0.0]
         set strong [acm::charges $long 3.5 0 3.5]
         set weak [acm::charges $long 0.1 0 1.8]
         list [near [expr {[dict get $strong qs] / [dict get $strong qi]}] 0.6 0.01] \
@@ -443,6 +519,157 @@ namespace eval ::acmtest {
             [dict get $e saturated]
     } -result {1 1 1 1 1}
 
+
+    # Refinements
+
+    # Each case leaves one refinement at its neutral value while its other
+    # parameters take values that must then have no effect.
+    foreach {name neutral} {
+        body-effect {gamma 0.0 phi0 0.35}
+        weak-offset {dVw 0.0 qc 3.7}
+        dibl-by-level {sigma_w {} qc 0.4}
+        mobility {theta 0.0 theta2 0.0}
+        smooth-saturation {delta 0.0}
+    } {
+        test acm-neutral-$name "$name at its neutral value gives the core model to 1e-12, both types, every region" -body {
+            set faults {}
+            foreach base [list $nfet $pfet] {
+                set p [dict merge $base $neutral]
+                if {[dict get $p sigma_w] eq ""} {
+                    dict set p sigma_w [dict get $p sigma]
+                }
+                foreach {VG VS VD VB} [bias_set [dict get $p type]] {
+                    set model [acm::evaluate [acm::prepare $p] $VG $VS $VD $VB]
+                    lassign [lrange $model 14 17] qd qg qs
+                    set values [list [lindex $model 0] $qg $qs $qd]
+                    foreach value $values reference [core_model $p $VG $VS $VD $VB] label {id qg qs qd} {
+                        if {abs($value - $reference) > 1e-12 * abs($reference) + 1e-30} {
+                            lappend faults "[dict get $p type] $VG $VS $VD $VB $label $value $reference"
+                        }
+                    }
+                }
+            }
+            set faults
+        } -result {}
+    }
+
+    test acm-refined-swap-1 {exchanging source and drain negates ID exactly with every refinement active, both types} -body {
+        set faults {}
+        foreach {label p VB cases} [list \
+                nfet $nfet_refined 0.0 {1.8 0 1.8  1.8 0 0.01  0.15 0 1.8  0.15 0 0.01  0.9 0.3 1.5} \
+                pfet $pfet_refined 1.8 {0 1.8 0  0 1.8 1.79  1.65 1.8 0  1.65 1.8 1.79  0.9 1.5 0.3}] {
+            foreach {VG VS VD} $cases {
+                set forward [dict get [acm::eval $p $VG $VS $VD $VB] id]
+                set reverse [dict get [acm::eval $p $VG $VD $VS $VB] id]
+                if {$forward != -$reverse || $forward == 0.0} {
+                    lappend faults "$label $VG $VS $VD: $forward $reverse"
+                }
+            }
+        }
+        set faults
+    } -result {}
+
+    test acm-refined-derivative-1 {closed-form dID/dV match central differences within 1e-4, every region, both types} -body {
+        set faults {}
+        set count 0
+        foreach p [list $nfet_refined $pfet_refined] {
+            foreach {VG VS VD VB} [bias_set [dict get $p type]] {
+                set model [acm::evaluate [acm::prepare $p] $VG $VS $VD $VB]
+                set largest [tcl::mathfunc::max {*}[lmap value [lrange $model 1 4] {expr {abs($value)}}]]
+                foreach terminal {VD VG VS VB} index {1 2 3 4} {
+                    set closed [lindex $model $index]
+                    set central [numeric $p 0 $terminal $VG $VS $VD $VB]
+                    incr count
+                    if {![near $closed $central 1e-4 [expr {1e-6 * $largest}]]} {
+                        lappend faults "[dict get $p type] $VG $VS $VD $VB d/d$terminal $closed $central"
+                    }
+                }
+            }
+        }
+        puts "    $count derivatives compared"
+        set faults
+    } -result {}
+
+    test acm-refined-derivative-2 {a derivative with a planted factor of 1.001 is seen by the comparison} -body {
+        set model [acm::evaluate [acm::prepare $nfet_refined] 0.9 0 1.8 0]
+        set central [numeric $nfet_refined 0 VG 0.9 0 1.8 0]
+        near [expr {1.001 * [lindex $model 2]}] $central 1e-4
+    } -result 0
+
+    test acm-refined-gms-1 {with refinements active the reported gms is within 1 % of IF/phit at i_f = 1e-4} -body {
+        set low -0.5
+        set high 0.6
+        foreach step [lrepeat 40 {}] {
+            set VG [expr {0.5 * ($low + $high)}]
+            if {[dict get [acm::eval $nfet_refined $VG 0 1.8] i_f] > 1e-4} {
+                set high $VG
+            } else {
+                set low $VG
+            }
+        }
+        set e [acm::eval $nfet_refined $VG 0 1.8]
+        set forward [expr {[dict get $e is] * [dict get $e i_f]}]
+        puts "    i_f [format %.3g [dict get $e i_f]] at VG = [format %.4f $VG] V"
+        near [dict get $e gms] [expr {$forward / [acm::phit 25]}] 0.01
+    } -result 1
+
+    test acm-refined-gms-2 {without DIBL and CLM, -dID/dVS of the refined model tends to ID/phit deep in weak inversion} -body {
+        set p [dict replace $nfet_refined sigma 0.0 sigma_w 0.0 lambda 0.0]
+        set e [acm::eval $p 0.05 0 1.8]
+        set gms [expr {-[dict get $e gs]}]
+        puts "    i_f [format %.3g [dict get $e i_f]], gms phit / ID [format %.5f [expr {$gms * [acm::phit 25] / [dict get $e id]}]]"
+        expr {[dict get $e i_f] < 1e-3 && [near $gms [expr {[dict get $e id] / [acm::phit 25]}] 0.01]}
+    } -result 1
+
+    test acm-refined-cap-1 {with refinements active Cgd tends to zero while Cgs stays finite in saturation, both types} -body {
+        set n [acm::eval $nfet_refined 1.8 0 1.8 0]
+        set p [acm::eval $pfet_refined 0 1.8 0 1.8]
+        list [expr {[dict get $n cgd] < 0.01 * [cox $nfet_refined]}] [expr {[dict get $n cgs] > 0.6 * [cox $nfet_refined]}] \
+            [expr {[dict get $p cgd] < 0.01 * [cox $pfet_refined]}] [expr {[dict get $p cgs] > 0.6 * [cox $pfet_refined]}]
+    } -result {1 1 1 1}
+
+    test acm-matrix-1 {the capacitance matrix equals the numerical derivative of the Table 2.1 charges within 1 %, every region, both types} -body {
+        set faults {}
+        set count 0
+        foreach p [list $nfet_refined $pfet_refined $nfet $pfet] {
+            set floor [expr {1e-4 * [cox $p]}]
+            foreach {VG VS VD VB} [bias_set [dict get $p type]] {
+                set matrix [lindex [acm::evaluate [acm::prepare $p] $VG $VS $VD $VB] 5]
+                foreach row {qd qg qs qb} index {14 15 16 17} k {0 1 2 3} {
+                    foreach terminal {VD VG VS VB} j {0 1 2 3} {
+                        set closed [lindex $matrix [expr {4 * $k + $j}]]
+                        set central [numeric $p $index $terminal $VG $VS $VD $VB 1e-4]
+                        incr count
+                        if {![near $closed $central 0.01 $floor]} {
+                            lappend faults "[dict get $p type] $VG $VS $VD $VB d$row/d$terminal $closed $central"
+                        }
+                    }
+                }
+            }
+        }
+        puts "    $count entries compared"
+        set faults
+    } -result {}
+
+    test acm-matrix-2 {deep saturation drain-gate entry is within 10 % of 4/15 Cox for a long channel, a hand calculation} -body {
+        set long [dict replace $nfet L 2e-6 zeta 0.0 sigma 0.0 sigma_w 0.0 lambda 0.0 n 1.3]
+        set matrix [dict get [acm::eval $long 1.8 0 1.8 0] matrix]
+
+        # In saturation q_r = 0 and dQD/dVG = -Cox (4/15) s (s^2 + 3 s + 1) / (s + 1)^3 (s - 1) / s
+        # with s = 1 + q_f, which tends to -4/15 Cox for a large q_f.
+        set cox [cox $long]
+        set entry [expr {-[lindex $matrix 1]}]
+        puts "    -dQD/dVG [format %.4g $entry] F, 4/15 Cox [format %.4g [expr {4.0 / 15.0 * $cox}]] F"
+        near $entry [expr {4.0 / 15.0 * $cox}] 0.10
+    } -result 1
+
+    test acm-matrix-3 {the gate row is the (C.6) pair, so exchanging the levels in it is seen against the charge derivative} -body {
+        set e [acm::eval [dict replace $nfet sigma 0.0 sigma_w 0.0] 1.2 0 1.8 0]
+        set matrix [dict get $e matrix]
+        list [near [expr {-[lindex $matrix 6]}] [dict get $e cgs] 1e-9] [near [expr {-[lindex $matrix 4]}] [dict get $e cgd] 1e-9 1e-25] \
+            [near [expr {-[lindex $matrix 6]}] [dict get $e cgd] 0.01]
+    } -result {1 1 0}
+
     # Early voltage
 
     test acm-early-1 {Early voltage parts are positive and combine as a parallel sum} -body {
@@ -452,7 +679,7 @@ namespace eval ::acmtest {
     } -result {1 1 1}
 
     test acm-early-2 {sigma = 0 gives an infinite DIBL Early voltage and total equals CLM} -body {
-        set v [acm::early [dict replace $nfet sigma 0.0] 1.2 1.8]
+        set v [acm::early [dict replace $nfet sigma 0.0 sigma_w 0.0] 1.2 1.8]
         list [dict get $v dibl] [near [dict get $v total] [dict get $v clm] 1e-12]
     } -result {Inf 1}
 

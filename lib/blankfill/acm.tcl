@@ -4,7 +4,15 @@ namespace eval ::blankfill::acm {
     variable boltzmann 1.380649e-23
     variable electron 1.602176634e-19
     variable xi 0.01
-    variable keys {type Ish n VT0 zeta sigma lambda Vclm Coxp Cov W L nf temp}
+    variable keys {type Ish n VT0 gamma phi0 zeta sigma sigma_w dVw qc theta theta2 delta
+        lambda Vclm Coxp Cov W L nf temp}
+
+    # refinements at these values give the core model
+    variable neutral {gamma 0.0 phi0 0.8 sigma_w {} dVw 0.0 qc 1.0 theta 0.0 theta2 0.0 delta 0.0}
+
+    # Floor of the body-effect root, in volts
+    # Below it the device is far off; the floor keeps n and its derivative finite.
+    variable pinch_floor 0.02
 
     # charge table grid in x = (Vp - V) / phit
     variable table_low -40.0
@@ -12,10 +20,6 @@ namespace eval ::blankfill::acm {
     variable table_step 0.05
     variable table_charge {}
     variable table_slope {}
-
-    # three-point Gauss-Legendre nodes and weights on [0, 1]
-    variable gauss_nodes [list [expr {0.5 - 0.5 * sqrt(0.6)}] 0.5 [expr {0.5 + 0.5 * sqrt(0.6)}]]
-    variable gauss_weights [list [expr {5.0 / 18}] [expr {8.0 / 18}] [expr {5.0 / 18}]]
 }
 
 proc ::blankfill::acm::phit {temp} {
@@ -33,6 +37,16 @@ proc ::blankfill::acm::level {q} {
 
 proc ::blankfill::acm::gm_over_id {n phit i_f} {
     return [expr {2.0 / ($n * $phit * (1.0 + sqrt(1.0 + $i_f)))}]
+}
+
+# Core parameters with every refinement neutral
+proc ::blankfill::acm::core_params {p} {
+    variable neutral
+    set result [dict merge $neutral $p]
+    if {[dict get $result sigma_w] eq ""} {
+        dict set result sigma_w [dict get $result sigma]
+    }
+    return $result
 }
 
 # Check one bias or argument value
@@ -124,12 +138,14 @@ proc ::blankfill::acm::charge {x} {
                   + (3.0 * $t2 - 2.0 * $t3) * $q1 + ($t3 - $t2) * $d1}]
 }
 
-# Check a parameter dict and copy it into the caller
-proc ::blankfill::acm::unpack {p} {
+# Check a parameter dict and flatten it for evaluation
+# The list order is the one that evaluate unpacks.
+proc ::blankfill::acm::prepare {p} {
     variable keys
     if {[catch {dict size $p}]} {
         error "device parameters are not a dict"
     }
+    set values {}
     foreach key $keys {
         if {![dict exists $p $key]} {
             error "device parameter \"$key\" is missing"
@@ -142,145 +158,327 @@ proc ::blankfill::acm::unpack {p} {
         } else {
             set value [expr {double([finite $key $value])}]
         }
-        upvar 1 $key local
-        set local $value
+        set $key $value
     }
-    foreach key {Ish n W L Vclm} {
-        if {[dict get $p $key] <= 0} {
+    foreach key {Ish n phi0 qc W L Vclm} {
+        if {[set $key] <= 0} {
             error "device parameter $key = [dict get $p $key] must be positive"
         }
     }
-    foreach key {zeta Coxp Cov} {
-        if {[dict get $p $key] < 0} {
+    foreach key {gamma zeta delta Coxp Cov} {
+        if {[set $key] < 0} {
             error "device parameter $key = [dict get $p $key] must not be negative"
         }
     }
-    if {[dict get $p nf] < 1} {
+    if {$nf < 1} {
         error "device parameter nf = [dict get $p nf] must be at least 1"
     }
+    set thermal [phit $temp]
+    set sign [expr {$type eq "p" ? -1.0 : 1.0}]
+    set specific [expr {$Ish / $n * $W / $L * $nf}]
+    set cox [expr {$Coxp * $W * $L * $nf}]
+    return [list $sign $thermal $specific $n $VT0 $gamma $phi0 [expr {sqrt($phi0)}] $zeta \
+        $sigma $sigma_w $dVw $qc $theta $theta2 $delta $lambda $Vclm $cox [expr {$Cov * $W * $nf}]]
 }
 
-# Refer the terminals to bulk and orient the channel
-proc ::blankfill::acm::bias {type VG VS VD VB} {
-    foreach name {VG VS VD VB} {
-        finite $name [set $name]
+# Pinch-off voltage of an effective gate drive
+# Returns {vp dvp n dn u}: dvp = dVp/dX, dn = dn/dVp. With gamma = 0 this is Vp = X / n0
+# of (2.9f); otherwise X = n0 Vp + gamma (sqrt(phi0 + Vp) - sqrt(phi0)), the
+# exact pinch-off relation of Section 2.2 for n0 = 1, and n = dX/dVp.
+proc ::blankfill::acm::pinch {X n0 gamma phi0 root0} {
+    variable pinch_floor
+    if {$gamma == 0.0} {
+        return [list [expr {$X / $n0}] [expr {1.0 / $n0}] $n0 0.0 0.0]
     }
-    set sign [expr {$type eq "p" ? -1.0 : 1.0}]
+    set y [expr {$X + $n0 * $phi0 + $gamma * $root0}]
+    set slope 1.0
+    if {$y < 2.0 * $pinch_floor} {
+        set slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
+        set y [expr {$pinch_floor * (1.0 + $slope)}]
+    }
+    set u [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
+    set n [expr {$n0 + 0.5 * $gamma / $u}]
+    return [list [expr {$u * $u - $phi0}] [expr {$slope / $n}] $n \
+        [expr {-0.25 * $gamma / ($u * $u * $u)}] $u]
+}
+
+# Smooth minimum of VDS and a saturation voltage
+# Returns {value d/dvds d/dsat}; delta = 0 gives the plain minimum.
+proc ::blankfill::acm::smooth_min {vds vsat delta} {
+    if {$delta == 0.0} {
+        return [expr {$vds <= $vsat ? [list $vds 1.0 0.0] : [list $vsat 0.0 1.0]}]
+    }
+    set v1 [expr {$vsat - $vds - $delta}]
+    set root [expr {sqrt($v1 * $v1 + 4.0 * $delta * $vsat)}]
+    return [list [expr {$vsat - 0.5 * ($v1 + $root)}] [expr {0.5 * (1.0 + $v1 / $root)}] \
+        [expr {0.5 * (1.0 - ($v1 + 2.0 * $delta) / $root)}]]
+}
+
+# Drain charge at velocity saturation and its slope, (2.56)
+# Evaluated without subtracting large terms, so zeta = 0 gives exactly 0 and a
+# small zeta keeps full precision.
+proc ::blankfill::acm::saturation_charge {qf zeta} {
+    set e [expr {2.0 * $qf * $zeta / ((1.0 + $zeta) * (1.0 + $zeta))}]
+    set root [expr {sqrt(1.0 + $e)}]
+    set value [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ((1.0 + $zeta) * (1.0 + $root))}]
+    return [list $value [expr {1.0 - 1.0 / ((1.0 + $zeta) * $root)}]]
+}
+
+# Intrinsic gate capacitance to one channel end, (C.6)
+# cgs takes (i_f, i_r) and cgd the same form with the levels exchanged.
+proc ::blankfill::acm::gate_cap {i_near i_far cox} {
+    set near [expr {sqrt(1.0 + $i_near)}]
+    set far [expr {sqrt(1.0 + $i_far)}]
+    set sum [expr {$near + $far}]
+    return [expr {2.0 / 3.0 * $cox * ($near - 1.0) * ($near + 2.0 * $far) / ($sum * $sum)}]
+}
+
+# Evaluate one device at card terminal voltages
+# Returns a list: id, dId/d(VD VG VS VB), the charge matrix dQ_i/dV_j with i and j in
+# card order d g s b (16 values), then qf qr vp n is swapped cgs cgd and the terminal
+# charges qd qg qs qb. With charges 0 the matrix and everything after swapped is left out.
+proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
+    lassign $prepared sign phit specific n0 VT0 gamma phi0 root0 zeta sigma sigma_w dVw qc \
+        theta theta2 delta lambda Vclm cox cov
+
+    # refer to bulk and orient by charge
     set vg [expr {$sign * ($VG - $VB)}]
     set vs [expr {$sign * ($VS - $VB)}]
     set vd [expr {$sign * ($VD - $VB)}]
-    if {$vd >= $vs} {
-        return [list $sign $vg $vs $vd $vs $vd 0]
+    set swapped 0
+    if {$vd < $vs} {
+        lassign [list $vd $vs] vs vd
+        set swapped 1
     }
-    return [list $sign $vg $vs $vd $vd $vs 1]
+    set vsum [expr {$vs + $vd}]
+
+    # weight of weak inversion from a first evaluation without the offset
+    set w 0.0
+    set wg 0.0
+    set ws 0.0
+    set wd 0.0
+    if {$dVw != 0.0 || $sigma_w != $sigma} {
+        lassign [pinch [expr {$vg - $VT0 + $sigma * $vsum}] $n0 $gamma $phi0 $root0] vp1 dvp1
+        set q1 [charge [expr {($vp1 - $vs) / $phit}]]
+        set slope [expr {-$qc / (($q1 + $qc) * ($q1 + $qc)) * $q1 / (1.0 + $q1) / $phit}]
+        set w [expr {$qc / ($q1 + $qc)}]
+        set wg [expr {$slope * $dvp1}]
+        set ws [expr {$slope * ($dvp1 * $sigma - 1.0)}]
+        set wd [expr {$slope * $dvp1 * $sigma}]
+    }
+
+    # pinch-off voltage with DIBL by level and the weak-inversion offset
+    set dibl [expr {$sigma + ($sigma_w - $sigma) * $w}]
+    set lever [expr {$dVw + ($sigma_w - $sigma) * $vsum}]
+    lassign [pinch [expr {$vg - $VT0 + $dVw * $w + $dibl * $vsum}] $n0 $gamma $phi0 $root0] vp dvp n dn u
+    set vpg [expr {$dvp * (1.0 + $lever * $wg)}]
+    set vps [expr {$dvp * ($dibl + $lever * $ws)}]
+    set vpd [expr {$dvp * ($dibl + $lever * $wd)}]
+
+    # levels at both channel ends
+    set qf [charge [expr {($vp - $vs) / $phit}]]
+    set qr [charge [expr {($vp - $vd) / $phit}]]
+    set kf [expr {$qf / (1.0 + $qf) / $phit}]
+    set kr [expr {$qr / (1.0 + $qr) / $phit}]
+    set qfg [expr {$kf * $vpg}]
+    set qfs [expr {$kf * ($vps - 1.0)}]
+    set qfd [expr {$kf * $vpd}]
+    set qrg [expr {$kr * $vpg}]
+    set qrs [expr {$kr * $vps}]
+    set qrd [expr {$kr * ($vpd - 1.0)}]
+    set vds [expr {$vd - $vs}]
+
+    # drain level under velocity saturation
+    set qe $qr
+    set qeg $qrg
+    set qes $qrs
+    set qed $qrd
+    if {$zeta > 0.0} {
+        lassign [saturation_charge $qf $zeta] qdsat qdsat_slope
+        if {$delta == 0.0} {
+            if {$qr < $qdsat} {
+                set qe $qdsat
+                set qeg [expr {$qdsat_slope * $qfg}]
+                set qes [expr {$qdsat_slope * $qfs}]
+                set qed [expr {$qdsat_slope * $qfd}]
+            }
+        } else {
+            set vsat [expr {$phit * ($qf - $qdsat + log($qf / $qdsat))}]
+            set vsat_slope [expr {$phit * (1.0 - $qdsat_slope + 1.0 / $qf - $qdsat_slope / $qdsat)}]
+            lassign [smooth_min $vds $vsat $delta] veff a b
+            if {$vds == 0.0} {
+                set veff 0.0
+            }
+            set veffg [expr {$b * $vsat_slope * $qfg}]
+            set veffs [expr {-$a + $b * $vsat_slope * $qfs}]
+            set veffd [expr {$a + $b * $vsat_slope * $qfd}]
+            set qe [charge [expr {($vp - $vs - $veff) / $phit}]]
+            set ke [expr {$qe / (1.0 + $qe) / $phit}]
+            set qeg [expr {$ke * ($vpg - $veffg)}]
+            set qes [expr {$ke * ($vps - 1.0 - $veffs)}]
+            set qed [expr {$ke * ($vpd - $veffd)}]
+        }
+    }
+
+    # channel-length modulation past the (2.29) saturation voltage
+    set shrink 0.0
+    set shrinkg 0.0
+    set shrinks 0.0
+    set shrinkd 0.0
+    if {$lambda != 0.0} {
+        set vsat [expr {$phit * ($qf + log(100.0))}]
+        lassign [smooth_min $vds $vsat $delta] veff a b
+        set excess [expr {$vds - $veff}]
+        if {$excess > 0.0} {
+            set factor [expr {$lambda / ($Vclm + $excess)}]
+            set shrink [expr {$lambda * log(1.0 + $excess / $Vclm)}]
+            set shrinkg [expr {-$factor * $b * $phit * $qfg}]
+            set shrinks [expr {$factor * (-1.0 + $a - $b * $phit * $qfs)}]
+            set shrinkd [expr {$factor * (1.0 - $a - $b * $phit * $qfd)}]
+            if {$shrink >= 1.0} {
+                error "channel-length modulation leaves no channel at VDS = $vds (lambda = $lambda)"
+            }
+        }
+    }
+
+    # mobility degradation by the mean level
+    set qm [expr {0.5 * ($qf + $qe)}]
+    set mobility [expr {1.0 + $theta * $qm + $theta2 * $qm * $qm}]
+    if {$mobility <= 0.0} {
+        error "mobility factor $mobility is not positive at a mean level of $qm"
+    }
+    set mslope [expr {0.5 * ($theta + 2.0 * $theta2 * $qm) / $mobility}]
+
+    # drain current, (2.13) with (2.54)
+    set is [expr {$specific * $n / (1.0 - $shrink) / $mobility}]
+    set diff [expr {$qf - $qe}]
+    set span [expr {$qf + $qe + 2.0}]
+    set denominator [expr {1.0 + $zeta * $diff}]
+    set current [expr {$is * $diff * $span / $denominator}]
+    set ratio [expr {$is / $denominator}]
+    foreach x {g s d} {
+        set qfx [set qf$x]
+        set qex [set qe$x]
+        set diffx [expr {$qfx - $qex}]
+        set logis [expr {$dn * [set vp$x] / $n + [set shrink$x] / (1.0 - $shrink) - $mslope * ($qfx + $qex)}]
+        set d$x [expr {$current * $logis + $ratio * ($diffx * $span + $diff * ($qfx + $qex)
+                       - $diff * $span * $zeta * $diffx / $denominator)}]
+    }
+
+    if {!$charges} {
+        set flip [expr {$swapped ? -1.0 : 1.0}]
+        if {$swapped} {
+            lassign [list $dd $ds] ds dd
+        }
+        set gd [expr {$flip * $dd}]
+        set gg [expr {$flip * $dg}]
+        set gs [expr {$flip * $ds}]
+        return [list [expr {$sign * $flip * $current}] $gd $gg $gs [expr {-($gd + $gg + $gs)}] {} \
+            $qf $qr $vp $n $is $swapped]
+    }
+
+    # charges of Table 2.1 from the unclamped levels
+    set sf [expr {1.0 + $qf}]
+    set sr [expr {1.0 + $qr}]
+    set ss [expr {$sf + $sr}]
+    set ss2 [expr {$ss * $ss}]
+    set ss3 [expr {$ss2 * $ss}]
+    set shape [expr {2.0 / 3.0 * ($sf * $sf + $sf * $sr + $sr * $sr) / $ss - 1.0}]
+    set drain_shape [expr {(8.0 * $sf * $sf * $sf + 16.0 * $sf * $sf * $sr - 15.0 * $sf * $sf
+        + 24.0 * $sf * $sr * $sr - 30.0 * $sf * $sr + 12.0 * $sr * $sr * $sr - 15.0 * $sr * $sr) / (30.0 * $ss2)}]
+    set shape_f [expr {2.0 / 3.0 * $sf * ($sf + 2.0 * $sr) / $ss2}]
+    set shape_r [expr {2.0 / 3.0 * $sr * (2.0 * $sf + $sr) / $ss2}]
+    set drain_f [expr {4.0 * $sf * ($sf * $sf + 3.0 * $sf * $sr + $sr * $sr) / (15.0 * $ss3)}]
+    set drain_r [expr {2.0 * $sr * (8.0 * $sf * $sf + 9.0 * $sf * $sr + 3.0 * $sr * $sr) / (15.0 * $ss3)}]
+    set scale [expr {$cox * $phit}]
+    set bulk_term [expr {($n0 - 1.0) * $vp + ($gamma > 0.0 ? $gamma * ($u - $root0) : 0.0)}]
+    set qi [expr {-$n * $scale * $shape}]
+    set qd [expr {-$n * $scale * $drain_shape}]
+    set qg [expr {$scale * $shape + $cox * $bulk_term}]
+
+    # gate row from (C.6), other rows by the chain through the levels and n
+    set i_f [expr {$qf * ($qf + 2.0)}]
+    set i_r [expr {$qr * ($qr + 2.0)}]
+    set cgs [gate_cap $i_f $i_r $cox]
+    set cgd [gate_cap $i_r $i_f $cox]
+    set channel [expr {$cgs + $cgd + ($n - 1.0) * $cox}]
+    foreach x {g s d} {
+        set nx [expr {$dn * [set vp$x]}]
+        set shapex [expr {$shape_f * [set qf$x] + $shape_r * [set qr$x]}]
+        set drainx [expr {$drain_f * [set qf$x] + $drain_r * [set qr$x]}]
+        set QI$x [expr {-$scale * ($nx * $shape + $n * $shapex)}]
+        set QD$x [expr {-$scale * ($nx * $drain_shape + $n * $drainx)}]
+        set QG$x [expr {$channel * [set vp$x]}]
+    }
+    set QGs [expr {$QGs - $cgs}]
+    set QGd [expr {$QGd - $cgd}]
+    foreach x {g s d} {
+        set QS$x [expr {[set QI$x] - [set QD$x]}]
+        set QB$x [expr {-[set QG$x] - [set QI$x]}]
+    }
+
+    # return to the card orientation and polarity
+    set flip [expr {$swapped ? -1.0 : 1.0}]
+    set id [expr {$sign * $flip * $current}]
+    set qs [expr {$qi - $qd}]
+    set qb [expr {-$qg - $qi}]
+    if {$swapped} {
+        lassign [list $dd $ds] ds dd
+        foreach row {QD QS QG QB} {
+            lassign [list [set ${row}d] [set ${row}s]] ${row}s ${row}d
+        }
+        lassign [list QS QD $qs $qd] row_d row_s qd qs
+        set cgs_card $cgd
+        set cgd_card $cgs
+    } else {
+        set row_d QD
+        set row_s QS
+        set cgs_card $cgs
+        set cgd_card $cgd
+    }
+    set gd [expr {$flip * $dd}]
+    set gg [expr {$flip * $dg}]
+    set gs [expr {$flip * $ds}]
+    set matrix {}
+    foreach row [list $row_d QG $row_s QB] {
+        set cd [set ${row}d]
+        set cg [set ${row}g]
+        set cs [set ${row}s]
+        lappend matrix $cd $cg $cs [expr {-($cd + $cg + $cs)}]
+    }
+    return [list $id $gd $gg $gs [expr {-($gd + $gg + $gs)}] $matrix \
+        $qf $qr $vp $n $is $swapped $cgs_card $cgd_card \
+        [expr {$sign * $qd}] [expr {$sign * $qg}] [expr {$sign * $qs}] [expr {$sign * $qb}]]
 }
 
 proc ::blankfill::acm::eval {p VG VS VD {VB 0}} {
     variable xi
-    unpack $p
-    lassign [bias $type $VG $VS $VD $VB] sign vg vs vd vsource vdrain swapped
-    set thermal [phit $temp]
-
-    # Find the levels at both channel ends
-    set vp [expr {($vg - $VT0 + $sigma * ($vs + $vd)) / $n}]
-    set qf [charge [expr {($vp - $vsource) / $thermal}]]
-    set qr [charge [expr {($vp - $vdrain) / $thermal}]]
-    set i_f [expr {$qf * ($qf + 2.0)}]
-    set i_r [expr {$qr * ($qr + 2.0)}]
-
-    # Apply the saturation voltage and CLM
-    set vds [expr {$vdrain - $vsource}]
+    foreach name {VG VS VD VB} {
+        finite $name [set $name]
+    }
+    set prepared [prepare $p]
+    lassign [evaluate $prepared $VG $VS $VD $VB] id gd gg gs gb matrix qf qr vp n is swapped cgs cgd
+    set thermal [lindex $prepared 1]
+    set cox [expr {[dict get $p Coxp] * [dict get $p W] * [dict get $p L] * [dict get $p nf]}]
+    set vds [expr {abs($VD - $VS)}]
     set vdsat [expr {$thermal * ($qf + log(1.0 / $xi))}]
-    set saturated [expr {$vds > $vdsat}]
-    set leff $L
-    if {$saturated} {
-        set leff [expr {$L * (1.0 - $lambda * log(1.0 + ($vds - $vdsat) / $Vclm))}]
-        if {$leff <= 0} {
-            error "channel-length modulation leaves no channel at VDS = $vds (lambda = $lambda)"
-        }
-    }
-    set is [expr {$Ish * $W / $leff * $nf}]
 
-    # Clamp the drain charge at velocity saturation
-    # Evaluate (2.56) without subtracting large terms, so zeta = 0 gives exactly 0 and a
-    # small zeta keeps full precision.
-    set e [expr {2.0 * $qf * $zeta / ((1.0 + $zeta) * (1.0 + $zeta))}]
-    set root [expr {sqrt(1.0 + $e)}]
-    set q_dsat [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root))
-                      / ((1.0 + $zeta) * (1.0 + $root))}]
-    set qclamp [expr {max($qr, $q_dsat)}]
-
-    # Orient the drain current to the card
-    set current [expr {$is * ($qf - $qclamp) * ($qf + $qclamp + 2.0)
-                       / (1.0 + $zeta * ($qf - $qclamp))}]
-    if {$swapped} {
-        set current [expr {-$current}]
-    }
-    set id [expr {$sign * $current}]
-
-    # Form the capacitances from the unclamped levels
-    set cox [expr {$Coxp * $W * $L * $nf}]
-    set sum [expr {($qf + $qr + 2.0) * ($qf + $qr + 2.0)}]
-    set csource [expr {2.0 / 3.0 * $cox * $qf * ($qf + 2.0 * $qr + 3.0) / $sum}]
-    set cdrain [expr {2.0 / 3.0 * $cox * $qr * ($qr + 2.0 * $qf + 3.0) / $sum}]
-    if {$swapped} {
-        lassign [list $cdrain $csource] csource cdrain
-    }
-
-    # Gate-to-bulk capacitance of (C.16), equal to Cbg with n taken as constant
-    set cgate_bulk [expr {($n - 1.0) / $n * ($cox - $csource - $cdrain)}]
-
-    return [dict create id $id i_f $i_f i_r $i_r q_f $qf q_r $qr vp $vp \
-                vdsat $vdsat saturated $saturated swapped $swapped is $is \
-                gms [expr {2.0 * $is * $qf / $thermal}] \
-                cgs $csource cgd $cdrain cgb $cgate_bulk \
-                cbs [expr {($n - 1.0) * $csource}] cbd [expr {($n - 1.0) * $cdrain}] \
-                cov [expr {$Cov * $W * $nf}]]
+    # report the oriented levels and the two-terminal forms of (C.10) and (C.16)
+    return [dict create id $id gd $gd gg $gg gs $gs gb $gb matrix $matrix \
+        i_f [expr {$qf * ($qf + 2.0)}] i_r [expr {$qr * ($qr + 2.0)}] q_f $qf q_r $qr vp $vp n $n \
+        vdsat $vdsat saturated [expr {$vds > $vdsat}] swapped $swapped is $is \
+        gms [expr {2.0 * $is * $qf / $thermal}] cgs $cgs cgd $cgd \
+        cgb [expr {($n - 1.0) / $n * ($cox - $cgs - $cgd)}] \
+        cbs [expr {($n - 1.0) * $cgs}] cbd [expr {($n - 1.0) * $cgd}] \
+        cov [lindex $prepared end]]
 }
 
 proc ::blankfill::acm::charges {p VG VS VD {VB 0}} {
-    variable gauss_nodes
-    variable gauss_weights
-    unpack $p
-    lassign [bias $type $VG $VS $VD $VB] sign vg vs vd vsource vdrain swapped
-    set thermal [phit $temp]
-
-    set vp [expr {($vg - $VT0 + $sigma * ($vs + $vd)) / $n}]
-    set qf [charge [expr {($vp - $vsource) / $thermal}]]
-    set qr [charge [expr {($vp - $vdrain) / $thermal}]]
-
-    # Integrate along the channel with q = qf - (qf - qr) u
-    # Take the position as x/L = u (qf + q + 2) / (qf + qr + 2) to avoid dividing by
-    # i_f - i_r, which vanishes at VDS = 0. The integrands are polynomials of degree 4
-    # at most, so three Gauss nodes are exact.
-    set span [expr {$qf + $qr + 2.0}]
-    set total 0.0
-    set drain 0.0
-    foreach u $gauss_nodes weight $gauss_weights {
-        set q [expr {$qf - ($qf - $qr) * $u}]
-        set density [expr {2.0 * $q * ($q + 1.0) / $span}]
-        set total [expr {$total + $weight * $density}]
-        set drain [expr {$drain + $weight * $density * $u * ($qf + $q + 2.0) / $span}]
+    foreach name {VG VS VD VB} {
+        finite $name [set $name]
     }
-
-    # Scale to coulombs and split the terminals
-    set cox [expr {$Coxp * $W * $L * $nf}]
-    set scale [expr {-$n * $cox * $thermal}]
-    set qi [expr {$scale * $total}]
-    set qd [expr {$scale * $drain}]
-    set qs [expr {$qi - $qd}]
-    if {$swapped} {
-        lassign [list $qd $qs] qs qd
-    }
-    set gate [expr {$cox * ($n - 1.0) / $n * ($vg - $VT0)}]
-    set qg [expr {-$qi / $n + $gate}]
-    set qb [expr {-($n - 1.0) / $n * $qi - $gate}]
-
-    set result {}
-    foreach {key value} [list qi $qi qg $qg qb $qb qs $qs qd $qd] {
-        dict set result $key [expr {$sign * $value}]
-    }
-    return $result
+    lassign [evaluate [prepare $p] $VG $VS $VD $VB] id gd gg gs gb matrix qf qr vp n is swapped cgs cgd qd qg qs qb
+    return [dict create qi [expr {$qs + $qd}] qg $qg qb $qb qs $qs qd $qd]
 }
 
 # Output conductance for one parameter set by central difference
@@ -293,7 +491,7 @@ proc ::blankfill::acm::conductance {p VG VD VS VB} {
 }
 
 proc ::blankfill::acm::early {p VG VD {VS 0} {VB 0}} {
-    unpack $p
+    prepare $p
     foreach name {VG VD VS VB} {
         finite $name [set $name]
     }
@@ -304,7 +502,7 @@ proc ::blankfill::acm::early {p VG VD {VS 0} {VB 0}} {
 
     # Separate the DIBL and CLM conductances
     set dibl_conductance [conductance [dict replace $p lambda 0.0] $VG $VD $VS $VB]
-    set clm_conductance [conductance [dict replace $p sigma 0.0] $VG $VD $VS $VB]
+    set clm_conductance [conductance [dict replace $p sigma 0.0 sigma_w 0.0] $VG $VD $VS $VB]
     # Report a zero conductance as an infinite Early voltage
     foreach part {dibl clm} {
         set conductance [set ${part}_conductance]

@@ -3,7 +3,11 @@
 namespace eval ::blankfill::predict {
     variable step_limit 20000
     variable newton_limit 25
-    variable dv_max 0.03
+    variable dc_limit 200
+    variable dv_max 0.3
+    variable lte_target 2e-4
+    variable gmin_steps {1e-3 1e-5 1e-7 1e-9 1e-11 0.0}
+    variable source_steps {0.1 0.2 0.35 0.5 0.65 0.8 0.9 1.0}
 }
 
 # Build the circuit of one arc
@@ -43,27 +47,26 @@ proc ::blankfill::predict::circuit {cell models arc library} {
         error "output $output of [dict get $cell cell] is not driven by any device"
     }
 
-    # list devices with terminal slots
-    set slots [dict create]
-    set index 0
-    foreach net $unknown {
-        dict set slots $net [list unknown $index]
-        incr index
-    }
-    dict for {net volts} $known {
-        dict set slots $net [list known $net]
-    }
+    # Map each terminal to an unknown index, a fixed net or the input (-1)
     set devices {}
     foreach device [dict get $cell devices] {
         set name [dict get $device name]
         if {![dict exists $models $name]} {
             error "no ACM parameters for device $name of [dict get $cell cell]"
         }
-        set terminals {}
+        set slots {}
         foreach terminal {d g s b} {
-            lappend terminals [dict get $slots [dict get $device $terminal]]
+            set net [dict get $device $terminal]
+            if {$net eq $pin} {
+                lappend slots [list input -1]
+            } elseif {[dict exists $known $net]} {
+                lappend slots [list known $net]
+            } else {
+                lappend slots [list unknown [lsearch -exact $unknown $net]]
+            }
         }
-        lappend devices [list $name [dict get $models $name] $terminals [expr {[dict get $device g] eq $pin}]]
+        set prepared [::blankfill::acm::prepare [dict get $models $name]]
+        lappend devices [list $name $prepared $slots [expr {[dict get $device g] eq $pin}]]
     }
 
     return [dict create cell [dict get $cell cell] arc $arc library $library known $known \
@@ -71,7 +74,7 @@ proc ::blankfill::predict::circuit {cell models arc library} {
 }
 
 # Input ramp of one point
-# Returns {start end rising}: the full swing lasts transition x derate / (upper - lower).
+# Returns {start end}: the full swing lasts transition x derate / (upper - lower).
 proc ::blankfill::predict::ramp {library transition} {
     set full [expr {$transition * [dict get $library derate] / ([dict get $library upper] - [dict get $library lower])}]
     return [list 0.0 $full]
@@ -89,28 +92,35 @@ proc ::blankfill::predict::input_volts {library rising full time} {
     return [expr {$rising ? $share * $vdd : (1.0 - $share) * $vdd}]
 }
 
-# Evaluate currents and capacitances at one state
-# Returns {currents caps}: currents leaving each unknown net, and a list of
-# {slotA slotB farads} two-terminal capacitances.
-proc ::blankfill::predict::evaluate {circuit volts input params} {
+# Currents, conductances and charge derivatives at one state
+# Returns {currents conductance capacitance coupling pin_row pin_self}: the current
+# leaving each unknown net into the devices, its derivative by each unknown, dQ/dV
+# of each unknown net by each unknown and by the input, and the input net's own row.
+#   scale  multiplies every fixed voltage (source stepping)
+proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
     set kappa [dict get $params kappa]
     set shift [dict get $params dV]
     set count [llength $volts]
-    set currents [lrepeat $count 0.0]
-    set caps {}
+    set zero [lrepeat $count 0.0]
+    set currents $zero
+    set conductance [lrepeat $count $zero]
+    set capacitance [lrepeat $count $zero]
+    set coupling $zero
+    set pin_row $zero
+    set pin_self 0.0
     set known [dict get $circuit known]
 
     foreach device [dict get $circuit devices] {
-        lassign $device name model terminals switching
+        lassign $device name prepared slots switching
+
+        # terminal voltages in the order d g s b
         set values {}
-        foreach slot $terminals {
+        foreach slot $slots {
             lassign $slot kind where
-            if {$kind eq "unknown"} {
-                lappend values [lindex $volts $where]
-            } elseif {$where eq [dict get $circuit arc pin]} {
-                lappend values $input
-            } else {
-                lappend values [dict get $known $where]
+            switch -- $kind {
+                unknown {lappend values [lindex $volts $where]}
+                input {lappend values $input}
+                default {lappend values [expr {$scale * [dict get $known $where]}]}
             }
         }
         lassign $values vd vg vs vb
@@ -119,68 +129,61 @@ proc ::blankfill::predict::evaluate {circuit volts input params} {
         if {$switching} {
             set vg [expr {$vg - $shift}]
         }
-        set result [::blankfill::acm::eval $model $vg $vs $vd $vb]
-        set current [expr {$kappa * [dict get $result id]}]
+        lassign [::blankfill::acm::evaluate $prepared $vg $vs $vd $vb] id gd gg gs gb matrix
+        set cov [lindex $prepared end]
+        set gradient [list [expr {$kappa * $gd}] [expr {$kappa * $gg}] [expr {$kappa * $gs}] [expr {$kappa * $gb}]]
 
-        # add drain current to its nets
-        lassign [lindex $terminals 0] kind where
-        if {$kind eq "unknown"} {
-            lset currents $where [expr {[lindex $currents $where] + $current}]
-        }
-        lassign [lindex $terminals 2] kind where
-        if {$kind eq "unknown"} {
-            lset currents $where [expr {[lindex $currents $where] - $current}]
-        }
+        # add the overlaps on both sides of the gate
+        lset matrix 0 [expr {[lindex $matrix 0] + $cov}]
+        lset matrix 1 [expr {[lindex $matrix 1] - $cov}]
+        lset matrix 4 [expr {[lindex $matrix 4] - $cov}]
+        lset matrix 5 [expr {[lindex $matrix 5] + 2.0 * $cov}]
+        lset matrix 6 [expr {[lindex $matrix 6] - $cov}]
+        lset matrix 9 [expr {[lindex $matrix 9] - $cov}]
+        lset matrix 10 [expr {[lindex $matrix 10] + $cov}]
 
-        # collect capacitances
-        lassign $terminals drain gate source bulk
-        set overlap [dict get $result cov]
-        lappend caps [list $gate $source [expr {[dict get $result cgs] + $overlap}]]
-        lappend caps [list $gate $drain [expr {[dict get $result cgd] + $overlap}]]
-        lappend caps [list $gate $bulk [dict get $result cgb]]
-        lappend caps [list $bulk $source [dict get $result cbs]]
-        lappend caps [list $bulk $drain [dict get $result cbd]]
+        # stamp rows of the drain and source currents and of every charge
+        foreach row {0 1 2 3} slot $slots {
+            lassign $slot kind k
+            if {$kind eq "input"} {
+                foreach column {0 1 2 3} other $slots {
+                    lassign $other kind_j j
+                    set entry [lindex $matrix [expr {4 * $row + $column}]]
+                    if {$kind_j eq "unknown"} {
+                        lset pin_row $j [expr {[lindex $pin_row $j] + $entry}]
+                    } elseif {$kind_j eq "input"} {
+                        set pin_self [expr {$pin_self + $entry}]
+                    }
+                }
+                continue
+            }
+            if {$kind ne "unknown"} {
+                continue
+            }
+            set sense [expr {$row == 0 ? 1.0 : $row == 2 ? -1.0 : 0.0}]
+            if {$sense != 0.0} {
+                lset currents $k [expr {[lindex $currents $k] + $sense * $kappa * $id}]
+            }
+            foreach column {0 1 2 3} other $slots {
+                lassign $other kind_j j
+                set entry [lindex $matrix [expr {4 * $row + $column}]]
+                if {$kind_j eq "unknown"} {
+                    lset capacitance $k $j [expr {[lindex $capacitance $k $j] + $entry}]
+                    if {$sense != 0.0} {
+                        lset conductance $k $j [expr {[lindex $conductance $k $j] + $sense * [lindex $gradient $column]}]
+                    }
+                } elseif {$kind_j eq "input"} {
+                    lset coupling $k [expr {[lindex $coupling $k] + $entry}]
+                }
+            }
+        }
     }
 
     # add the load and parasitic at the output
+    set output [dict get $circuit output]
     set load [expr {[dict get $params load] + [dict get $params Cp]}]
-    lappend caps [list [list unknown [dict get $circuit output]] {known ground} $load]
-    return [list $currents $caps]
-}
-
-# Capacitance matrix of the unknowns and coupling to the moving input
-proc ::blankfill::predict::matrix {circuit caps count} {
-    set pin [dict get $circuit arc pin]
-    set matrix [lrepeat $count [lrepeat $count 0.0]]
-    set coupling [lrepeat $count 0.0]
-    set input_caps {}
-    foreach cap $caps {
-        lassign $cap first second farads
-        lassign $first kind_a a
-        lassign $second kind_b b
-        if {$kind_a eq "unknown"} {
-            lset matrix $a $a [expr {[lindex $matrix $a $a] + $farads}]
-        }
-        if {$kind_b eq "unknown"} {
-            lset matrix $b $b [expr {[lindex $matrix $b $b] + $farads}]
-        }
-        if {$kind_a eq "unknown" && $kind_b eq "unknown"} {
-            lset matrix $a $b [expr {[lindex $matrix $a $b] - $farads}]
-            lset matrix $b $a [expr {[lindex $matrix $b $a] - $farads}]
-        }
-
-        # keep what ties the input to each net
-        if {$kind_a eq "unknown" && $kind_b eq "known" && $b eq $pin} {
-            lset coupling $a [expr {[lindex $coupling $a] + $farads}]
-        }
-        if {$kind_b eq "unknown" && $kind_a eq "known" && $a eq $pin} {
-            lset coupling $b [expr {[lindex $coupling $b] + $farads}]
-        }
-        if {($kind_a eq "known" && $a eq $pin) || ($kind_b eq "known" && $b eq $pin)} {
-            lappend input_caps $cap
-        }
-    }
-    return [list $matrix $coupling $input_caps]
+    lset capacitance $output $output [expr {[lindex $capacitance $output $output] + $load}]
+    return [list $currents $conductance $capacitance $coupling $pin_row $pin_self]
 }
 
 # Solve a small dense system by Gaussian elimination
@@ -227,55 +230,74 @@ proc ::blankfill::predict::solve {matrix vector} {
     return $result
 }
 
-# Take one trapezoidal step with Newton iterations
-# Returns {volts currents caps} at the end of the step, or an error when
-# Newton does not converge within the count limit.
-proc ::blankfill::predict::advance {circuit params volts currents caps input_old input_new step} {
-    variable newton_limit
-    set count [llength $volts]
-    lassign [matrix $circuit $caps $count] matrix_old coupling_old
-    set next $volts
-    set change [expr {$input_new - $input_old}]
-
-    for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
-        lassign [evaluate $circuit $next $input_new $params] currents_new caps_new
-        lassign [matrix $circuit $caps_new $count] matrix_new coupling_new
-
-        # form the residual with capacitances averaged over the step
-        set residual {}
-        for {set k 0} {$k < $count} {incr k} {
-            set sum [expr {0.5 * ([lindex $currents $k] + [lindex $currents_new $k])}]
-            for {set j 0} {$j < $count} {incr j} {
-                set farads [expr {0.5 * ([lindex $matrix_old $k $j] + [lindex $matrix_new $k $j])}]
-                set sum [expr {$sum + $farads * ([lindex $next $j] - [lindex $volts $j]) / $step}]
-            }
-            set coupled [expr {0.5 * ([lindex $coupling_old $k] + [lindex $coupling_new $k])}]
-            lappend residual [expr {$sum - $coupled * $change / $step}]
+# Add two matrices, each weighted
+proc ::blankfill::predict::blend {a b weight_a weight_b} {
+    set result {}
+    foreach row_a $a row_b $b {
+        set row {}
+        foreach x $row_a y $row_b {
+            lappend row [expr {$weight_a * $x + $weight_b * $y}]
         }
+        lappend result $row
+    }
+    return $result
+}
 
-        # differentiate the currents numerically
+# Take one step of the second-order backward difference with Newton iterations
+# The charge moves through the capacitance matrix at the end of the step, so the
+# gate row of (C.6) acts on every node. The formula is that of a variable step
+# (Gear 2, as in the direct decks); without an older point it is backward Euler.
+#   history  {volts input ...} states at t(n) and, when given, t(n-1)
+#   steps    {h(n+1) h(n)}, h(n) empty for backward Euler
+proc ::blankfill::predict::advance {circuit params history input_new steps} {
+    variable newton_limit
+    lassign $steps step previous
+    set state [lindex $history 0]
+    set volts [lindex $state 0]
+    set input_old [lindex $state 1]
+    set count [llength $volts]
+    if {$previous eq "" || [llength $history] < 2} {
+        set a0 [expr {1.0 / $step}]
+        set a1 [expr {-$a0}]
+        set a2 0.0
+        set older $volts
+    } else {
+        set ratio [expr {$step / $previous}]
+        set a0 [expr {(1.0 + 2.0 * $ratio) / ($step * (1.0 + $ratio))}]
+        set a1 [expr {-(1.0 + $ratio) / $step}]
+        set a2 [expr {$ratio * $ratio / ($step * (1.0 + $ratio))}]
+        set older [lindex $history 1 0]
+    }
+    set slope [expr {($input_new - $input_old) / $step}]
+
+    # extrapolate the start of Newton from the last two points
+    set next $volts
+    if {[llength $history] >= 2} {
+        set weight [expr {$previous eq "" ? 0.0 : $step / $previous}]
+        set next [lmap new $volts old $older {expr {$new + $weight * ($new - $old)}}]
+    }
+    for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
+        set assembled [assemble $circuit $next $input_new $params]
+        lassign $assembled currents conductance capacitance coupling
+
+        # form the residual and Jacobian of the step
+        set derivative {}
+        foreach x $next y $volts z $older {
+            lappend derivative [expr {$a0 * $x + $a1 * $y + $a2 * $z}]
+        }
+        set residual {}
         set jacobian {}
         for {set k 0} {$k < $count} {incr k} {
+            set sum [expr {[lindex $currents $k] + [lindex $coupling $k] * $slope}]
             set row {}
-            for {set j 0} {$j < $count} {incr j} {
-                lappend row [expr {0.5 * ([lindex $matrix_old $k $j] + [lindex $matrix_new $k $j]) / $step}]
+            foreach farads [lindex $capacitance $k] rate $derivative conductance_kj [lindex $conductance $k] {
+                set sum [expr {$sum + $farads * $rate}]
+                lappend row [expr {$a0 * $farads + $conductance_kj}]
             }
+            lappend residual [expr {-$sum}]
             lappend jacobian $row
         }
-        for {set j 0} {$j < $count} {incr j} {
-            set probe $next
-            lset probe $j [expr {[lindex $next $j] + 1e-6}]
-            set moved [lindex [evaluate $circuit $probe $input_new $params] 0]
-            for {set k 0} {$k < $count} {incr k} {
-                lset jacobian $k $j [expr {[lindex $jacobian $k $j] + 0.5 * ([lindex $moved $k] - [lindex $currents_new $k]) / 1e-6}]
-            }
-        }
-
-        set negative {}
-        foreach value $residual {
-            lappend negative [expr {-$value}]
-        }
-        set update [solve $jacobian $negative]
+        set update [solve $jacobian $residual]
 
         # limit the update to keep Newton in range
         set largest 0.0
@@ -283,40 +305,81 @@ proc ::blankfill::predict::advance {circuit params volts currents caps input_old
             set largest [expr {max($largest, abs($value))}]
         }
         set scale [expr {$largest > 0.2 ? 0.2 / $largest : 1.0}]
-        for {set k 0} {$k < $count} {incr k} {
-            lset next $k [expr {[lindex $next $k] + $scale * [lindex $update $k]}]
-        }
-        if {$largest < 1e-7} {
-            lassign [evaluate $circuit $next $input_new $params] currents_new caps_new
-            return [list $next $currents_new $caps_new]
+        set next [lmap value $next change $update {expr {$value + $scale * $change}}]
+        if {$largest < 1e-6} {
+            set derivative [lmap x $next y $volts z $older {expr {$a0 * $x + $a1 * $y + $a2 * $z}}]
+            return [list [list $next $input_new {*}[lrange $assembled 0 3] {*}[lrange $assembled 4 5]] $derivative $iteration]
         }
     }
     error "Newton did not converge"
 }
 
-# Settle the unknowns with the input held, from logic-level guesses
-proc ::blankfill::predict::settle {circuit params input guess} {
-    variable step_limit
+# Newton on the static equations, with a conductance to ground of gmin at each net
+proc ::blankfill::predict::newton_dc {circuit params input guess gmin scale} {
+    variable dc_limit
     set volts $guess
-    lassign [evaluate $circuit $volts $input $params] currents caps
-    set step 1e-13
-    for {set count 0} {$count < $step_limit} {incr count} {
-        if {[catch {advance $circuit $params $volts $currents $caps $input $input $step} result]} {
-            set step [expr {$step / 4.0}]
-            continue
+    set count [llength $volts]
+    for {set iteration 0} {$iteration < $dc_limit} {incr iteration} {
+        lassign [assemble $circuit $volts [expr {$scale * $input}] $params $scale] currents conductance
+        set residual {}
+        set jacobian {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend residual [expr {-([lindex $currents $k] + $gmin * [lindex $volts $k])}]
+            set row [lindex $conductance $k]
+            lset row $k [expr {[lindex $row $k] + $gmin}]
+            lappend jacobian $row
         }
-        lassign $result next currents caps
+        if {[catch {solve $jacobian $residual} update]} {
+            return [list 0 $volts]
+        }
         set largest 0.0
-        foreach old $volts new $next {
-            set largest [expr {max($largest, abs($new - $old))}]
+        foreach value $update {
+            set largest [expr {max($largest, abs($value))}]
         }
-        set volts $next
-        if {$largest < 1e-9 && $step > 1e-9} {
-            return [list $volts $currents $caps]
+        set limit [expr {$largest > 0.1 ? 0.1 / $largest : 1.0}]
+        for {set k 0} {$k < $count} {incr k} {
+            lset volts $k [expr {[lindex $volts $k] + $limit * [lindex $update $k]}]
         }
-        set step [expr {min($step * 2.0, 1e-6)}]
+        if {$largest < 1e-9} {
+            return [list 1 $volts]
+        }
     }
-    error "DC start of [dict get $circuit cell] did not settle within $step_limit steps"
+    return [list 0 $volts]
+}
+
+# Solve the unknowns with the input held, from logic-level guesses
+# Plain Newton is tried first, then gmin stepping, then source stepping.
+proc ::blankfill::predict::settle {circuit params input guess} {
+    variable gmin_steps
+    variable source_steps
+    lassign [newton_dc $circuit $params $input $guess 0.0 1.0] converged volts
+    if {!$converged} {
+        set volts $guess
+        set converged 1
+        foreach gmin $gmin_steps {
+            lassign [newton_dc $circuit $params $input $volts $gmin 1.0] converged volts
+            if {!$converged} {
+                break
+            }
+        }
+    }
+    if {!$converged} {
+        set volts [lmap value $guess {expr {0.0}}]
+        set converged 1
+        foreach scale $source_steps {
+            lassign [newton_dc $circuit $params $input $volts 1e-12 $scale] converged volts
+            if {!$converged} {
+                break
+            }
+        }
+        if {$converged} {
+            lassign [newton_dc $circuit $params $input $volts 0.0 1.0] converged volts
+        }
+    }
+    if {!$converged} {
+        error "DC start of [dict get $circuit cell] failed after Newton, gmin and source stepping"
+    }
+    return [list $volts $input {*}[assemble $circuit $volts $input $params]]
 }
 
 # First time a waveform crosses a level in one direction
@@ -337,12 +400,49 @@ proc ::blankfill::predict::crossing {times values level rising {after -1e99}} {
     return {}
 }
 
+# Crossing time of a level between two points with their slopes
+# A cubic Hermite segment is searched by bisection, so the measured times keep the
+# integrator's second order rather than that of a straight chord.
+proc ::blankfill::predict::hermite_crossing {t0 v0 d0 t1 v1 d1 level} {
+    set h [expr {$t1 - $t0}]
+    set low 0.0
+    set high 1.0
+    set rising [expr {$v1 > $v0}]
+    for {set k 0} {$k < 50} {incr k} {
+        set s [expr {0.5 * ($low + $high)}]
+        set s2 [expr {$s * $s}]
+        set s3 [expr {$s2 * $s}]
+        set value [expr {(2.0 * $s3 - 3.0 * $s2 + 1.0) * $v0 + ($s3 - 2.0 * $s2 + $s) * $h * $d0
+                         + (3.0 * $s2 - 2.0 * $s3) * $v1 + ($s3 - $s2) * $h * $d1}]
+        if {($value < $level) == $rising} {
+            set low $s
+        } else {
+            set high $s
+        }
+    }
+    return [expr {$t0 + 0.5 * ($low + $high) * $h}]
+}
+
+# First time a sampled waveform with slopes crosses a level in one direction
+proc ::blankfill::predict::smooth_crossing {times values slopes level rising} {
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set v0 [lindex $values $k-1]
+        set v1 [lindex $values $k]
+        if {($rising && $v0 < $level && $v1 >= $level) || (!$rising && $v0 > $level && $v1 <= $level)} {
+            return [hermite_crossing [lindex $times $k-1] $v0 [lindex $slopes $k-1] \
+                [lindex $times $k] $v1 [lindex $slopes $k] $level]
+        }
+    }
+    return {}
+}
+
 # Predict delay, slew and input charge of one point
 #   point   {transition T load C}
 #   params  {kappa K dV V Cp C}
 #   guess   initial voltages of the unknowns, in order
 proc ::blankfill::predict::point {circuit point params guess} {
     variable step_limit
+    variable lte_target
     variable dv_max
     set library [dict get $circuit library]
     set vdd [dict get $library vdd]
@@ -351,26 +451,30 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set params [dict merge $params [list load [dict get $point load]]]
     lassign [ramp $library $transition] start full
 
-    # start from the settled state before the edge
+    # start from the solved state before the edge
     set before [expr {$rising ? 0.0 : $vdd}]
-    lassign [settle $circuit $params $before $guess] volts currents caps
+    set state [settle $circuit $params $before $guess]
     set output [dict get $circuit output]
-    set begin [lindex $volts $output]
+    set begin [lindex $state 0 $output]
     set out_rising [expr {$begin < 0.5 * $vdd}]
+    set count [llength [lindex $state 0]]
 
     # integrate through the edge
     set time 0.0
-    set step [expr {max(1e-14, $full / 200.0)}]
-    set step_cap [expr {max($full, 1e-12) / 20.0 + 1e-9}]
+    set step [expr {max(1e-14, $full / 50.0)}]
+    set history [list $state]
+    set intervals {}
+    set points [list [list 0.0 [lindex $state 0] [lrepeat $count 0.0]]]
     set times [list 0.0]
-    set inputs [list $before]
     set outputs [list $begin]
+    set slopes [list 0.0]
     set charge 0.0
     set last [expr {$out_rising ? [dict get $library upper] * $vdd : [dict get $library lower] * $vdd}]
     set done_at {}
-    set count 0
+    set total 0
+    set rejected 0
     while {1} {
-        if {[incr count] > $step_limit} {
+        if {[incr total] > $step_limit} {
             error "prediction of [dict get $circuit cell] stopped at the step limit of $step_limit"
         }
 
@@ -380,87 +484,110 @@ proc ::blankfill::predict::point {circuit point params guess} {
             set next_time $full
         }
         set interval [expr {$next_time - $time}]
-        set input_old [input_volts $library $rising $full $time]
         set input_new [input_volts $library $rising $full $next_time]
 
-        if {[catch {advance $circuit $params $volts $currents $caps $input_old $input_new $interval} result]} {
-            set step [expr {$step / 4.0}]
+        if {[catch {advance $circuit $params $history $input_new [list $interval [lindex $intervals 0]]} result]} {
+            set step [expr {$interval / 4.0}]
             if {$step < 1e-18} {
                 error "prediction of [dict get $circuit cell] failed: $result"
             }
             continue
         }
-        lassign $result next currents_new caps_new
+        lassign $result next_state derivative
+        set volts [lindex $state 0]
+        set next [lindex $next_state 0]
 
-        # reject steps that move a net too far
+        # estimate the local truncation error from the third divided difference
         set largest 0.0
         foreach old $volts new $next {
             set largest [expr {max($largest, abs($new - $old))}]
         }
-        if {$largest > $dv_max && $interval > 1e-15} {
-            set step [expr {$interval / 2.0}]
+        set error 0.0
+        if {[llength $points] >= 3} {
+            lassign [lindex $points end-2] ta va
+            lassign [lindex $points end-1] tb vb
+            lassign [lindex $points end] tc vc
+            set td $next_time
+            foreach a $va b $vb c $vc d $next {
+                set ab [expr {($b - $a) / ($tb - $ta)}]
+                set bc [expr {($c - $b) / ($tc - $tb)}]
+                set cd [expr {($d - $c) / ($td - $tc)}]
+                set abc [expr {($bc - $ab) / ($tc - $ta)}]
+                set bcd [expr {($cd - $bc) / ($td - $tb)}]
+                set third [expr {($bcd - $abc) / ($td - $ta)}]
+                set error [expr {max($error, 4.0 / 3.0 * $interval * $interval * $interval * abs($third))}]
+            }
+        }
+        if {($error > $lte_target || $largest > $dv_max) && $interval > 1e-15} {
+            set factor [expr {$error > 0.0 ? 0.9 * pow($lte_target / $error, 1.0 / 3.0) : 0.5}]
+            if {$largest > $dv_max} {
+                set factor [expr {min($factor, 0.5 * $dv_max / $largest)}]
+            }
+            set step [expr {$interval * max(0.2, min(0.9, $factor))}]
+            incr rejected
             continue
         }
 
         # add the charge drawn from the input driver
-        set pin [dict get $circuit arc pin]
-        foreach cap_set [list $caps $caps_new] weight {0.5 0.5} {
-            foreach cap $cap_set {
-                lassign $cap first second farads
-                if {[lindex $first 1] eq $pin && [lindex $first 0] eq "known"} {
-                    set other $second
-                } elseif {[lindex $second 1] eq $pin && [lindex $second 0] eq "known"} {
-                    set other $first
-                } else {
-                    continue
-                }
-                lassign $other kind where
-                set moved [expr {$kind eq "unknown" ? [lindex $next $where] - [lindex $volts $where] : 0.0}]
-                set charge [expr {$charge + $weight * $farads * ($input_new - $input_old - $moved)}]
-            }
+        set input_old [lindex $state 1]
+        set moved [expr {0.5 * ([lindex $state 7] + [lindex $next_state 7]) * ($input_new - $input_old)}]
+        foreach a [lindex $state 6] b [lindex $next_state 6] old $volts new $next {
+            set moved [expr {$moved + 0.5 * ($a + $b) * ($new - $old)}]
         }
+        set charge [expr {$charge + $moved}]
 
+        # accept the step and restart the formula at the end of the ramp
         set time $next_time
-        set volts $next
-        set currents $currents_new
-        set caps $caps_new
+        set state $next_state
+        if {$time == $full} {
+            set history [list $state]
+            set intervals {}
+            set points {}
+        } else {
+            set history [list $state [lindex $history 0]]
+            set intervals [list $interval]
+        }
+        lappend points [list $time $next]
+        if {[llength $points] > 3} {
+            set points [lrange $points end-2 end]
+        }
         lappend times $time
-        lappend inputs $input_new
-        lappend outputs [lindex $volts $output]
+        lappend outputs [lindex $next $output]
+        lappend slopes [lindex $derivative $output]
 
         # stop once the output has passed its last threshold and settled
-        set out [lindex $volts $output]
+        set out [lindex $next $output]
         if {$done_at eq "" && $time >= $full && (($out_rising && $out >= $last) || (!$out_rising && $out <= $last))} {
             set done_at $time
         }
-        if {$done_at ne "" && $largest < 1e-4 && (($out_rising && $out > 0.98 * $vdd) || (!$out_rising && $out < 0.02 * $vdd))} {
+        if {$done_at ne "" && $largest < 1e-3 && (($out_rising && $out > 0.98 * $vdd) || (!$out_rising && $out < 0.02 * $vdd))} {
             break
         }
-        if {$largest < $dv_max / 3.0} {
-            set step [expr {min($step * 1.5, $step_cap)}]
-        }
+        set factor [expr {$error > 0.0 ? 0.9 * pow($lte_target / $error, 1.0 / 3.0) : 2.0}]
+        set step [expr {$interval * max(0.5, min(2.0, $factor))}]
     }
 
     # measure delay and slew at the library thresholds
+    # The input ramp is straight, so its crossing is exact.
     set half [expr {[dict get $library input] * $vdd}]
-    set t_in [crossing $times $inputs $half $rising]
+    set t_in [expr {$full * ($rising ? [dict get $library input] : 1.0 - [dict get $library input])}]
     set level [expr {[dict get $library output] * $vdd}]
-    set t_out [crossing $times $outputs $level $out_rising]
+    set t_out [smooth_crossing $times $outputs $slopes $level $out_rising]
     set low [expr {[dict get $library lower] * $vdd}]
     set high [expr {[dict get $library upper] * $vdd}]
     if {$out_rising} {
-        set t_first [crossing $times $outputs $low 1]
-        set t_second [crossing $times $outputs $high 1]
+        set t_first [smooth_crossing $times $outputs $slopes $low 1]
+        set t_second [smooth_crossing $times $outputs $slopes $high 1]
     } else {
-        set t_first [crossing $times $outputs $high 0]
-        set t_second [crossing $times $outputs $low 0]
+        set t_first [smooth_crossing $times $outputs $slopes $high 0]
+        set t_second [smooth_crossing $times $outputs $slopes $low 0]
     }
-    if {$t_in eq "" || $t_out eq "" || $t_first eq "" || $t_second eq ""} {
+    if {$t_out eq "" || $t_first eq "" || $t_second eq ""} {
         error "predicted output of [dict get $circuit cell] never crossed its thresholds"
     }
     set slew [expr {($t_second - $t_first) / [dict get $library derate]}]
     return [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge \
-        capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $count]
+        capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $total rejected $rejected]
 }
 
 # Initial guesses from logic levels
