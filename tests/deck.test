@@ -140,6 +140,56 @@ test deck-build-1 {a deck is title, body, control block and .end} -body {
         [dict get $deck measures]
 } -result {rc_step {* rc step} {v1 in 0 1} .end {rise_0 peak_0}}
 
+test deck-control-3 {a let measure takes a vector expression and is echoed like meas} -body {
+    puts "checks: {NAME EXPRESSION let} gives a let line, an unknown method is refused"
+    set point [dict create analysis "ac lin 1 1e6 1e6" \
+        measures {{cap "abs(imag(i(v1)))/(2*pi*1e6)" let} {gain "find vm(out) at=1e6" meas}}]
+    set control [::blankfill::deck::control [list $point]]
+    catch {::blankfill::deck::control [list [dict replace $point measures {{cap "i(v1)" print}}]]} message
+    puts "  refused: $message"
+    list [lrange [split [dict get $control text] \n] 3 6] $message
+} -result {{{let cap_0 = abs(imag(i(v1)))/(2*pi*1e6)} {echo "cap_0 = $&cap_0"} {meas ac gain_0 find vm(out) at=1e6} {echo "gain_0 = $&gain_0"}} {measurement cap in point 0 has method "print", expected meas or let}}
+
+test deck-control-4 {a reset hidden in a measurement is refused} -body {
+    puts "checks: a semicolon after a meas or let spec cannot slip a reload into the loop"
+    set messages {}
+    foreach measure {{rise "when v(out)=0.5 rise=1; reset"} {cap "1; alterparam c=1p" let}} {
+        catch {::blankfill::deck::control [list [dict replace $rc_point measures [list $measure]]]} message
+        puts "  refused: $message"
+        lappend messages [lindex $message 0]
+    }
+    set messages
+} -result {reset alterparam}
+
+test deck-compose-1 {a template deck equals the built deck of the same title and body} -body {
+    puts "checks: title line, body, point loop in place of \${POINTS}, .end, name from the title"
+    set template "* rc step \${LOAD}\nv1 in 0 1\nr1 in out 1k\nc1 out 0 \${LOAD}\n\${POINTS}\n.end\n"
+    set composed [::blankfill::deck::compose $template {LOAD 1p} [list $rc_point]]
+    set built [::blankfill::deck::build "rc step 1p" "v1 in 0 1\nr1 in out 1k\nc1 out 0 1p\n" [list $rc_point]]
+    list [expr {$composed eq $built}] [dict get $composed name]
+} -result {1 rc_step_1p}
+
+test deck-compose-2 {a template without one POINTS line, a title or .end is refused} -body {
+    puts "checks: each malformed template is named, and POINTS is not taken from the values"
+    set messages {}
+    foreach template [list \
+            "* rc\nr1 a 0 1k\n.end\n" \
+            "* rc\n\${POINTS}\n\${POINTS}\n.end\n" \
+            "r1 a 0 1k\n\${POINTS}\n.end\n" \
+            "* rc\nr1 a 0 1k\n\${POINTS}\n"] {
+        catch {::blankfill::deck::compose $template {} [list $rc_point]} message
+        lappend messages [regsub {^deck template .* must} $message {must}]
+    }
+    catch {::blankfill::deck::compose "* rc\n\${POINTS}\n.end\n" {POINTS x} [list $rc_point]} message
+    lappend messages $message
+    catch {::blankfill::deck::compose nosuchdeck {} [list $rc_point]} message
+    lappend messages $message
+    foreach message $messages {
+        puts "  refused: $message"
+    }
+    set messages
+} -result {{must hold one ${POINTS} line} {must hold one ${POINTS} line} {must begin with a title line starting with *} {must end with .end} {template value POINTS is reserved for the point loop} {no template file nosuchdeck}}
+
 test deck-inv8-1 {a 49-point hd inv_8 deck loads the models once} -body {
     puts "checks: 7 ramps x 7 loads in one deck, one .lib line, 49 delays, one circuit load"
     file delete -force [file join $::scratch build]

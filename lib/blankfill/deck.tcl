@@ -3,6 +3,7 @@
 namespace eval ::blankfill::deck {
     variable corners {tt ss ff sf fs}
     variable kinds {tran dc ac}
+    variable templates [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks]
 }
 
 proc ::blankfill::deck::fill {template values} {
@@ -28,13 +29,20 @@ proc ::blankfill::deck::fill {template values} {
 }
 
 proc ::blankfill::deck::template_text {template} {
+    variable templates
+
+    # Templates are looked up beside the package when the command line has
+    # not set the root, as in the unit tests.
+    set folder $templates
+    if {[info exists ::blankfill::root]} {
+        set folder [file join $::blankfill::root decks]
+    }
     if {[file isfile $template]} {
         set path $template
     } elseif {[string match "*\n*" $template] || [string match "*\$\{*" $template]} {
         return $template
-    } elseif {[info exists ::blankfill::root]
-            && [file isfile [file join $::blankfill::root decks $template.sp]]} {
-        set path [file join $::blankfill::root decks $template.sp]
+    } elseif {[file isfile [file join $folder $template.sp]]} {
+        set path [file join $folder $template.sp]
     } else {
         error "no template file $template"
     }
@@ -107,9 +115,12 @@ proc ::blankfill::deck::control {points} {
         lappend lines {*}$commands $analysis
 
         # measure and echo each value
+        # A measure {NAME EXPRESSION let} takes a vector expression of the
+        # analysis, for values that meas cannot find, such as an AC current
+        # at a single frequency.
         set seen {}
         foreach measure [dict get $point measures] {
-            lassign $measure name spec
+            lassign $measure name spec how
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
                 error "bad measurement name \"$name\" in point $index"
             }
@@ -118,7 +129,13 @@ proc ::blankfill::deck::control {points} {
             }
             lappend seen $name
             set label ${name}_$index
-            lappend lines "meas $kind $label $spec" "echo \"$label = \$&$label\""
+            switch -- $how {
+                "" - meas {set line "meas $kind $label $spec"}
+                let {set line "let $label = $spec"}
+                default {error "measurement $name in point $index has method \"$how\", expected meas or let"}
+            }
+            refuse_reload $line $index
+            lappend lines $line "echo \"$label = \$&$label\""
             lappend measures $label
         }
         incr index
@@ -138,11 +155,41 @@ proc ::blankfill::deck::build {title body points} {
     if {![string match "\\**" $title]} {
         set title "* $title"
     }
-    set name [string trim [regsub -all {[^A-Za-z0-9_.-]+} [string trimleft $title "* "] _] _]
 
     set text $title\n
     append text [string trim $body \n]\n
     append text [dict get $control text]
     append text .end\n
-    return [dict create name $name text $text measures [dict get $control measures]]
+    return [dict create name [title_name $title] text $text measures [dict get $control measures]]
+}
+
+# Deck name from its title line
+proc ::blankfill::deck::title_name {title} {
+    return [string trim [regsub -all {[^A-Za-z0-9_.-]+} [string trimleft $title "* "] _] _]
+}
+
+# Fill a deck template whose POINTS line takes the point loop
+proc ::blankfill::deck::compose {template values points} {
+    set raw [template_text $template]
+    set control [control $points]
+
+    # check the template
+    if {[llength [regexp -all -line -inline {^\$\{POINTS\}$} $raw]] != 1} {
+        error "deck template $template must hold one \${POINTS} line"
+    }
+    if {![regexp {^\*\s*\S} $raw]} {
+        error "deck template $template must begin with a title line starting with *"
+    }
+    if {![regexp {\n\.end\n$} $raw]} {
+        error "deck template $template must end with .end"
+    }
+
+    # fill it
+    if {[dict exists $values POINTS]} {
+        error "template value POINTS is reserved for the point loop"
+    }
+    dict set values POINTS [string trimright [dict get $control text] \n]
+    set text [fill $raw $values]
+    set title [lindex [split $text \n] 0]
+    return [dict create name [title_name $title] text $text measures [dict get $control measures]]
 }
