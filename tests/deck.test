@@ -1,7 +1,7 @@
 # deck generator tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use pool deck
+use util pool deck netlist verify
 
 if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
     set scratch [file join $::env(TMPDIR) bf-deck-[pid]]
@@ -189,6 +189,57 @@ test deck-compose-2 {a template without one POINTS line, a title or .end is refu
     }
     set messages
 } -result {{must hold one ${POINTS} line} {must hold one ${POINTS} line} {must begin with a title line starting with *} {must end with .end} {template value POINTS is reserved for the point loop} {no template file nosuchdeck}}
+
+# Templates and the direct deck
+
+set inv8_library [dict create vdd 1.8 derate 1.0 lower 0.2 upper 0.8 input 0.5 output 0.5]
+set inv8_cell [::blankfill::netlist::read sky130hd sky130_fd_sc_hd__inv_8]
+
+# make one direct point of the inv_8 output fall
+proc direct_point {transition load {charge 0}} {
+    return [dict create arc [dict create pin A output Y state {} edge fall sense negative_unate] \
+        transition $transition load $load charge $charge]
+}
+
+test deck-direct-1 {the direct deck of one inv_8 point keeps its lines} -body {
+    puts "checks: models, options, cell instance, supplies, sources, alters, tran and measurements of a falling output"
+    lassign [::blankfill::verify::deck inv8-point $inv8_cell $inv8_library tt 25 3e-4 \
+        [list [direct_point 1.233e-10 5e-15 1]]] deck plan
+    set lines [lsearch -all -inline -not -regexp [split [dict get $deck text] \n] {^X\d+ }]
+    puts "  [join $lines "\n  "]"
+    list [dict get $deck name] [dict get $deck measures] $plan [lrange $lines 0 5] [lrange $lines 6 end]
+} -result [list inv8-point {d_0 tl_0 th_0 q_0} {{0 {d tl th q}}} \
+    [list {* direct transients inv8-point} [::blankfill::deck::models tt] \
+        {.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12} .temp\ 25 \
+        {.subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y} .ends] \
+    {{xdut a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_8} {vvpwr vpwr 0 1.8} {vvpb vpb 0 1.8} {vvgnd vgnd 0 0} {vvnb vnb 0 0} {va a 0 pwl(0 0 1 0)} {cload_y y 0 1f} .control {echo "point 0"} {alter @va[pwl] = [ 0 0 2.000000e-11 0 2.255000e-10 1.8 6.255000e-09 1.8 ]} {alter cload_y = 5.000000e-15} {tran 3.1275e-13 6.255000e-10 0 3.1275e-12} {meas tran d_0 TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1} {echo "d_0 = $&d_0"} {meas tran tl_0 WHEN v(y)=0.36000000000000004 FALL=1} {echo "tl_0 = $&tl_0"} {meas tran th_0 WHEN v(y)=1.4400000000000002 FALL=1} {echo "th_0 = $&th_0"} {meas tran q_0 INTEG i(va) FROM=0 TO=6.255000e-10} {echo "q_0 = $&q_0"} quit .endc .end {}}]
+
+test deck-direct-2 {a 49-point hd inv_8 direct deck loads the models once} -body {
+    puts "checks: verify::deck with 7 ramps x 7 loads, one .lib line, one circuit load, 49 transients"
+    file delete -force [file join $::scratch build]
+    ::blankfill::pool::configure -build [file join $::scratch build]
+    set points {}
+    foreach transition {1e-11 2.3e-11 5.31e-11 1.233e-10 2.83e-10 6.503e-10 1.5e-09} {
+        foreach load {5e-16 1.58e-15 5e-15 1.58e-14 5e-14 1.58e-13 5e-13} {
+            lappend points [direct_point $transition $load]
+        }
+    }
+    lassign [::blankfill::verify::deck inv8-direct $inv8_cell $inv8_library tt 25 1e-3 $points] deck plan
+    set text [dict get $deck text]
+    set libs [count_lines $text {^\.lib }]
+    set reloads [count_lines $text {^\s*(alterparam|reset)\M}]
+
+    set result [::blankfill::pool::run_one $deck]
+    set channel [open [dict get $result log] r]
+    set output [read $channel]
+    close $channel
+    set circuits [count_lines $output {^Circuit: }]
+    set resets [count_lines $output {^Reset re-loads circuit}]
+    set transients [count_lines $output {^Initial Transient Solution}]
+    puts "  $libs .lib line, $reloads alterparam or reset, [dict get $result status] [dict get $result error]"
+    puts "  ngspice printed $circuits circuit load, $resets resets, $transients transients"
+    list $libs $reloads [dict get $result status] [dict size [dict get $result values]] $circuits $resets $transients
+} -result {1 0 ok 147 1 0 49}
 
 test deck-inv8-1 {a 49-point hd inv_8 deck loads the models once} -body {
     puts "checks: 7 ramps x 7 loads in one deck, one .lib line, 49 delays, one circuit load"

@@ -38,19 +38,23 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points}
     set ports [dict get $cell ports]
 
     # testbench around the cell
-    set lines [list "* direct transients $name" [::blankfill::deck::models $corner] \
-        "[::blankfill::deck::options] abstol=1e-12" ".temp $temp" [string trim [dict get $cell text]]]
-    lappend lines "xdut [join [lmap port $ports {node $port}]] [dict get $cell cell]"
+    set supplies {}
     foreach {rail volts} [list power $vdd nwell $vdd ground 0 pwell 0] {
         set port [dict get $cell $rail]
-        lappend lines "v[node $port] [node $port] 0 $volts"
+        lappend supplies "v[node $port] [node $port] 0 $volts"
     }
+    set inputs {}
     foreach input [dict get $cell inputs] {
-        lappend lines "v[node $input] [node $input] 0 pwl(0 0 1 0)"
+        lappend inputs "v[node $input] [node $input] 0 pwl(0 0 1 0)"
     }
+    set loads {}
     foreach output [dict get $cell outputs] {
-        lappend lines "cload_[node $output] [node $output] 0 1f"
+        lappend loads "cload_[node $output] [node $output] 0 1f"
     }
+    set fields [dict create NAME $name MODELS [::blankfill::deck::models $corner] \
+        OPTIONS [::blankfill::deck::options] TEMP $temp CELL [string trim [dict get $cell text]] \
+        PINS [join [lmap port $ports {node $port}]] SUBCKT [dict get $cell cell] \
+        SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] LOADS [join $loads \n]]
 
     # one transient per point
     set control {}
@@ -109,7 +113,7 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points}
         lappend plan [list $index [lmap item $measures {lindex $item 0}]]
         incr index
     }
-    set built [::blankfill::deck::build "* direct transients $name" [join [lrange $lines 1 end] \n] $control]
+    set built [::blankfill::deck::compose direct $fields $control]
     dict set built name $name
     return [list $built $plan]
 }
