@@ -1,7 +1,7 @@
 # deck generator tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist verify
+use util pool deck netlist devfit verify
 
 if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
     set scratch [file join $::env(TMPDIR) bf-deck-[pid]]
@@ -200,6 +200,33 @@ proc direct_point {transition load {charge 0}} {
     return [dict create arc [dict create pin A output Y state {} edge fall sense negative_unate] \
         transition $transition load $load charge $charge]
 }
+
+test deck-templates-1 {every template in decks/ fills with no field left} -body {
+    puts "checks: each decks/*.sp through its generator, no \${FIELD} in the deck, title first"
+    set geometry [dict create model sky130_fd_pr__nfet_01v8 type n w 0.65e-6 l 0.15e-6 params {}]
+    set decks [dict create \
+        direct [lindex [::blankfill::verify::deck inv8 $inv8_cell $inv8_library tt 25 1e-3 [list [direct_point 1e-10 5e-15]]] 0] \
+        dc_bench [lindex [::blankfill::devfit::dc_deck $geometry tt 1.8 25] 0] \
+        ac_bench [lindex [::blankfill::devfit::ac_deck $geometry tt 1.8 25] 0]]
+    set result {}
+    foreach path [lsort [glob -directory [file join $::root decks] *.sp]] {
+        set template [file rootname [file tail $path]]
+        if {![dict exists $decks $template]} {
+            puts "  $template: no generator in this test"
+            lappend result $template none
+            continue
+        }
+        set text [dict get $decks $template text]
+        set left [regexp -all -inline {\$\{[^{}\s]+\}} $text]
+        set channel [open $path r]
+        set title [lindex [split [read $channel] \n] 0]
+        close $channel
+        set prefix [lindex [split $title "\$"] 0]
+        puts "  $template: [llength [split $text \n]] lines, fields left: [llength $left], [lindex [split $text \n] 0]"
+        lappend result $template [llength $left] [string match "$prefix*" $text]
+    }
+    set result
+} -result {ac_bench 0 1 dc_bench 0 1 direct 0 1}
 
 test deck-direct-1 {the direct deck of one inv_8 point keeps its lines} -body {
     puts "checks: models, options, cell instance, supplies, sources, alters, tran and measurements of a falling output"

@@ -2,7 +2,7 @@
 
 namespace eval ::blankfill::devfit {
     variable sources_bulk {0.0 0.3 0.6}
-    variable drain_low 0.05
+    variable transfer_vds {0.05 0.1 0.2 0.4 0.7 1.0 1.4}
     variable output_gates {0.6 0.8 1.0 1.2 1.5 1.8}
     variable gate_step 0.05
     variable drain_step 0.1
@@ -34,89 +34,117 @@ proc ::blankfill::devfit::terminal {type vdd volts} {
 # Write the DC bench of one geometry
 proc ::blankfill::devfit::dc_deck {geometry corner vdd temp} {
     variable sources_bulk
-    variable drain_low
     variable output_gates
     variable gate_step
     variable drain_step
     set type [dict get $geometry type]
-    set bulk [terminal $type $vdd 0.0]
-    set card [::blankfill::netlist::card $geometry 1 d g s b]
-    set body [join [list [::blankfill::deck::models $corner] [::blankfill::deck::options] ".temp $temp" \
-        $card "vd d 0 0" "vg g 0 0" "vs s 0 0" "vb b 0 $bulk"] \n]
+    set fields [dict create GEOMETRY [key $geometry] CORNER $corner \
+        MODELS [::blankfill::deck::models $corner] OPTIONS [::blankfill::deck::options] TEMP $temp \
+        CARD [::blankfill::netlist::card $geometry 1 d g s b] \
+        DRAIN 0 GATE 0 SOURCE 0 BULK [volts [terminal $type $vdd 0.0]]]
 
-    # transfer curves at two drain biases and three source biases
+    # sweep the transfer curves
+    # Sweep VDS = vdd first at each source voltage, because fit takes its
+    # start values from point 0.
     set points {}
     set biases {}
     foreach source $sources_bulk {
-        foreach drain [list $drain_low $vdd] {
+        foreach drain [lreverse [transfer_drains $source $vdd]] {
             set measures {}
-            set stop [expr {$vdd}]
             for {set k 0} {$source + $k * $gate_step <= $vdd + 1e-9} {incr k} {
                 set gate [expr {$source + $k * $gate_step}]
-                lappend measures [list id$k "FIND i(vd) AT=[format %.6g [terminal $type $vdd $gate]]"]
-                lappend biases [list [llength $points] id$k $gate $source [expr {min($vdd, $source + $drain)}]]
+                lappend measures [list id$k "FIND i(vd) AT=[volts [terminal $type $vdd $gate]]"]
+                lappend biases [list [llength $points] id$k $gate $source $drain]
             }
-            set first [terminal $type $vdd $source]
-            set last [terminal $type $vdd $vdd]
             set increment [expr {$type eq "n" ? $gate_step : -$gate_step}]
             lappend points [dict create \
-                commands [list "alter vs dc = [format %.6g $first]" "alter vd dc = [format %.6g [terminal $type $vdd [expr {min($vdd, $source + $drain)}]]]"] \
-                analysis "dc vg $first $last $increment" measures $measures]
+                commands [list "alter vs dc = [volts [terminal $type $vdd $source]]" \
+                    "alter vd dc = [volts [terminal $type $vdd $drain]]"] \
+                analysis "dc vg [volts [terminal $type $vdd $source]] [volts [terminal $type $vdd $vdd]] $increment" \
+                measures $measures]
         }
     }
 
-    # output curves at six gate biases
+    # sweep the output curves at six gate voltages
     foreach gate $output_gates {
         set measures {}
         for {set k 1} {$k * $drain_step <= $vdd + 1e-9} {incr k} {
             set drain [expr {$k * $drain_step}]
-            lappend measures [list id$k "FIND i(vd) AT=[format %.6g [terminal $type $vdd $drain]]"]
+            lappend measures [list id$k "FIND i(vd) AT=[volts [terminal $type $vdd $drain]]"]
             lappend biases [list [llength $points] id$k $gate 0.0 $drain]
         }
-        set first [terminal $type $vdd $drain_step]
-        set last [terminal $type $vdd $vdd]
         set increment [expr {$type eq "n" ? $drain_step : -$drain_step}]
         lappend points [dict create \
-            commands [list "alter vs dc = [format %.6g [terminal $type $vdd 0.0]]" "alter vg dc = [format %.6g [terminal $type $vdd $gate]]"] \
-            analysis "dc vd $first $last $increment" measures $measures]
+            commands [list "alter vs dc = [volts [terminal $type $vdd 0.0]]" \
+                "alter vg dc = [volts [terminal $type $vdd $gate]]"] \
+            analysis "dc vd [volts [terminal $type $vdd $drain_step]] [volts [terminal $type $vdd $vdd]] $increment" \
+            measures $measures]
     }
 
-    set deck [::blankfill::deck::build "* DC bench [key $geometry] $corner" $body $points]
+    set deck [::blankfill::deck::compose dc_bench $fields $points]
     dict set deck name dc_[key $geometry]
     return [list $deck $biases]
 }
 
 # Write the AC bench of one geometry
 # Capacitances come from the imaginary part of the gate current at 1 MHz,
-# with the AC source moved between gate, drain and source by alter.
+# with the AC source moved between gate, drain and source by alter. meas
+# can't read a one-frequency sweep, so each value is taken with let.
 proc ::blankfill::devfit::ac_deck {geometry corner vdd temp} {
     variable ac_gate_step
     set type [dict get $geometry type]
-    set bulk [terminal $type $vdd 0.0]
-    set zero [terminal $type $vdd 0.0]
-    set card [::blankfill::netlist::card $geometry 1 d g s b]
-    set lines [list "* AC bench [key $geometry] $corner" [::blankfill::deck::models $corner] [::blankfill::deck::options] ".temp $temp" \
-        $card "vd d 0 dc $zero ac 0" "vg g 0 dc $zero ac 0" "vs s 0 dc $zero ac 0" "vb b 0 $bulk" ".control"]
-    set measures {}
+    set zero [volts [terminal $type $vdd 0.0]]
+    set fields [dict create GEOMETRY [key $geometry] CORNER $corner \
+        MODELS [::blankfill::deck::models $corner] OPTIONS [::blankfill::deck::options] TEMP $temp \
+        CARD [::blankfill::netlist::card $geometry 1 d g s b] \
+        DRAIN $zero GATE $zero SOURCE $zero BULK $zero]
+
+    # measure one capacitance per gate voltage
+    set points {}
     set biases {}
-    set index 0
     foreach {kind drain excited} [list cgg 0.0 vg cgs $vdd vs cgd $vdd vd] {
-        lappend lines "alter vd dc = [format %.6g [terminal $type $vdd $drain]]"
-        foreach source {vg vs vd} {
-            lappend lines "alter @$source\[acmag\] = [expr {$source eq $excited ? 1 : 0}]"
-        }
         for {set k 0} {$k * $ac_gate_step <= $vdd + 1e-9} {incr k} {
             set gate [expr {$k * $ac_gate_step}]
-            set name ${kind}_$index
-            lappend lines "alter vg dc = [format %.6g [terminal $type $vdd $gate]]" "ac lin 1 1e6 1e6" \
-                "let $name = abs(imag(i(vg)))/(2*pi*1e6)" "echo \"$name = \$&$name\""
-            lappend measures $name
-            lappend biases [list $name $kind $gate 0.0 $drain]
-            incr index
+            set commands [list "alter vd dc = [volts [terminal $type $vdd $drain]]"]
+            foreach source {vg vs vd} {
+                lappend commands "alter @$source\[acmag\] = [expr {$source eq $excited ? 1 : 0}]"
+            }
+            lappend commands "alter vg dc = [volts [terminal $type $vdd $gate]]"
+            lappend biases [list ${kind}_[llength $points] $kind $gate 0.0 $drain]
+            lappend points [dict create commands $commands analysis "ac lin 1 1e6 1e6" \
+                measures [list [list $kind "abs(imag(i(vg)))/(2*pi*1e6)" let]]]
         }
     }
-    lappend lines quit .endc .end
-    return [list [dict create name ac_[key $geometry] text [join $lines \n]\n measures $measures] $biases]
+
+    set deck [::blankfill::deck::compose ac_bench $fields $points]
+    dict set deck name ac_[key $geometry]
+    return [list $deck $biases]
+}
+
+# Drain voltages of the transfer sweeps at one source voltage
+# VDS is taken from the source and capped at vdd, and a drain voltage that
+# the cap repeats is written once.
+proc ::blankfill::devfit::transfer_drains {source vdd} {
+    variable transfer_vds
+    set drains {}
+    foreach vds [list {*}$transfer_vds $vdd] {
+        set drain [expr {double([volts [expr {min($vdd, $source + $vds)}]])}]
+        set repeated 0
+        foreach seen $drains {
+            if {abs($seen - $drain) < 1e-9} {
+                set repeated 1
+            }
+        }
+        if {!$repeated} {
+            lappend drains $drain
+        }
+    }
+    return $drains
+}
+
+# Voltage as written in a deck
+proc ::blankfill::devfit::volts {value} {
+    return [format %.6g $value]
 }
 
 # Bulk-referred nfet-form bias to card voltages for the model
