@@ -18,6 +18,13 @@ proc count_lines {text pattern} {
     return [llength [regexp -all -inline -line $pattern $text]]
 }
 
+proc read_case {name} {
+    set channel [open [file join $::root tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Drain voltages of each transfer sweep, by source voltage
 proc transfer_drains {biases} {
     set drains [dict create]
@@ -30,6 +37,13 @@ proc transfer_drains {biases} {
         }
     }
     return $drains
+}
+
+# Gate-charge bench of a 10 fF capacitor from gate to source
+# The capacitor needs no models, so the model line is a comment.
+proc capacitor_bench {} {
+    return [::blankfill::devfit::qg_bench cgs_10f ideal "* an ideal capacitor loads no models" \
+        "cgs g s 10f" n 1.8 25]
 }
 
 # DC bench
@@ -96,6 +110,110 @@ test bench-ac-2 {each AC point sets its own drain, excitation and gate} -body {
     set first [lsearch -exact $lines {echo "point 38"}]
     lrange $lines [expr {$first + 1}] [expr {$first + 8}]
 } -result {{alter vd dc = 0} {alter @vg[acmag] = 0} {alter @vs[acmag] = 0} {alter @vd[acmag] = 1} {alter vg dc = 1.8} {ac lin 1 1e6 1e6} {let cgd_38 = abs(imag(i(vg)))/(2*pi*1e6)} {echo "cgd_38 = $&cgd_38"}}
+
+# Gate-charge bench
+
+test bench-qg-1 {gate-charge records name every measurement with its card voltages} -body {
+    puts "checks: four points of nine measurements, keys as the pool returns them, nfet and pfet polarity"
+    set summary {}
+    foreach geometry [list $nfet $pfet] {
+        lassign [::blankfill::devfit::qg_deck $geometry tt 1.8 25] deck records
+        set keys [lmap record $records {dict get $record key}]
+        set byKey [dict create]
+        foreach record $records {
+            dict set byKey [dict get $record key] $record
+        }
+        set times [lmap record [lrange $records 0 8] {format %.4g [expr {[dict get $record time] * 1e12}]}]
+        puts "  [dict get $deck name]: [llength $records] records, times in ps $times"
+        foreach key {q4_0 q8_0 q9_1 q8_2 q8_3} {
+            puts "    $key start [dict get $byKey $key start] end [dict get $byKey $key end]"
+            lappend summary [dict get $byKey $key start] [dict get $byKey $key end]
+        }
+        lappend summary [expr {$keys eq [dict get $deck measures]}] $times \
+            [count_lines [dict get $deck text] {^tran }] [count_lines [dict get $deck text] {^\.lib }]
+    }
+    set summary
+} -result [list \
+    {0.0 0.0 1.8 0.0} {0.9 0.0 0.9 0.0} {0.0 0.0 1.8 0.0} {1.8 0.0 0.0 0.0} \
+    {1.8 0.0 0.0 0.0} {0.0 0.0 1.8 0.0} {0.0 0.0 0.0 0.0} {1.8 0.0 0.0 0.0} \
+    {0.0 0.0 1.8 0.0} {1.8 0.0 1.8 0.0} \
+    1 {175 300 425 550 675 800 925 1050 1300} 4 1 \
+    {1.8 1.8 0.0 1.8} {0.9 1.8 0.9 1.8} {1.8 1.8 0.0 1.8} {0.0 1.8 1.8 1.8} \
+    {0.0 1.8 1.8 1.8} {1.8 1.8 0.0 1.8} {1.8 1.8 1.8 1.8} {0.0 1.8 1.8 1.8} \
+    {1.8 1.8 0.0 1.8} {0.0 1.8 0.0 1.8} \
+    1 {175 300 425 550 675 800 925 1050 1300} 4 1]
+
+test bench-qg-2 {the gate-charge bench writes the DC bench's card and rails} -body {
+    puts "checks: the pfet card with nf = 1, source and bulk at VDD, both ramps of the first point"
+    lassign [::blankfill::devfit::qg_deck $pfet tt 1.8 25] deck records
+    lassign [::blankfill::devfit::dc_deck $pfet tt 1.8 25] dc biases
+    set lines [split [dict get $deck text] \n]
+    set card [lindex [split [dict get $dc text] \n] 4]
+    puts "  [join [lrange $lines 4 13] "\n  "]"
+    list [expr {[lindex $lines 4] eq $card}] [lrange $lines 5 8] [lrange $lines 11 13]
+} -result {1 {{vg g 0 pwl(0 1.8 1 1.8)} {vd d 0 pwl(0 1.8 1 1.8)} {vs s 0 1.8} {vb b 0 1.8}} {{alter @vg[pwl] = [ 0 1.8 5.000000e-11 1.8 1.050000e-09 0 1.300000e-09 0 ]} {alter @vd[pwl] = [ 0 0 5.000000e-11 0 1.050000e-09 1.8 1.300000e-09 1.8 ]} {tran 1.0000e-12 1.300000e-09 0 2.5000e-12}}}
+
+test bench-qg-3 {the template still writes the committed capacitor deck} -body {
+    puts "checks: tests/cases/gate_charge_cgs_10f.sp equals decks/gate_charge.sp filled for the capacitor"
+    lassign [capacitor_bench] deck records
+    set committed [read_case gate_charge_cgs_10f.sp]
+    if {$committed ne [dict get $deck text]} {
+        puts "  differs from the template's text"
+    }
+    expr {$committed eq [dict get $deck text]}
+} -result 1
+
+test bench-qg-4 {a 10 fF capacitor takes 18 fC on a rail-to-rail gate ramp} -body {
+    puts "checks: the committed deck in ngspice, every value within 0.5 % of 10 fF times the change of VGS"
+    # 10 fF x 1.8 V = 18 fC, and the value is minus the charge into the gate
+    set expected -18e-15
+    lassign [capacitor_bench] deck records
+    set result [::blankfill::pool::run_one [dict replace $deck text [read_case gate_charge_cgs_10f.sp]]]
+    set values [dict get $result values]
+    set ramp [dict get $values q8_2]
+    puts "  [dict get $result status] [dict get $result error], gate ramp at drain 0: [format %.5g $ramp] C"
+
+    set worst 0.0
+    foreach record $records {
+        lassign [dict get $record start] vg0 vs0
+        lassign [dict get $record end] vg1 vs1
+        set charge [expr {-10e-15 * (($vg1 - $vs1) - ($vg0 - $vs0))}]
+        set error [expr {abs([dict get $values [dict get $record key]] - $charge) / abs($charge)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    puts [format "  worst error over %d records %.3f %%" [llength $records] [expr {100 * $worst}]]
+    list [dict get $result status] [expr {abs($ramp - $expected) <= 0.005 * abs($expected)}] \
+        [expr {$worst <= 0.005}] [expr {[dict get $values q8_1] > 0}]
+} -result {ok 1 1 1}
+
+test bench-qg-5 {the value has the same sign convention for both device types} -body {
+    puts "checks: kit nfet and pfet, the value's sign is opposite to the gate step, Miller charge on the inverter path"
+    set decks {}
+    set plans {}
+    foreach geometry [list $nfet $pfet] {
+        lassign [::blankfill::devfit::qg_deck $geometry tt 1.8 25] deck records
+        lappend decks $deck
+        lappend plans $records
+    }
+    set summary {}
+    foreach result [::blankfill::pool::run $decks] records $plans {
+        set values [dict get $result values]
+        set opposite 1
+        foreach record $records {
+            set step [expr {[lindex [dict get $record end] 0] - [lindex [dict get $record start] 0]}]
+            set value [dict get $values [dict get $record key]]
+            if {$step * $value >= 0} {
+                set opposite 0
+            }
+        }
+        set inverter [expr {abs([dict get $values q8_0])}]
+        set held [expr {abs([dict get $values q8_3])}]
+        puts [format "  %s %s: inverter path %.4g C, gate ramp with the drain at VDD %.4g C" \
+            [dict get $result name] [dict get $result status] $inverter $held]
+        lappend summary [dict get $result status] $opposite [expr {$inverter > $held}]
+    }
+    set summary
+} -result {ok 1 1 ok 1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -207,7 +207,8 @@ test deck-templates-1 {every template in decks/ fills with no field left} -body 
     set decks [dict create \
         direct [lindex [::blankfill::verify::deck inv8 $inv8_cell $inv8_library tt 25 1e-3 [list [direct_point 1e-10 5e-15]]] 0] \
         dc_bench [lindex [::blankfill::devfit::dc_deck $geometry tt 1.8 25] 0] \
-        ac_bench [lindex [::blankfill::devfit::ac_deck $geometry tt 1.8 25] 0]]
+        ac_bench [lindex [::blankfill::devfit::ac_deck $geometry tt 1.8 25] 0] \
+        gate_charge [lindex [::blankfill::devfit::qg_deck $geometry tt 1.8 25] 0]]
     set result {}
     foreach path [lsort [glob -directory [file join $::root decks] *.sp]] {
         set template [file rootname [file tail $path]]
@@ -226,7 +227,7 @@ test deck-templates-1 {every template in decks/ fills with no field left} -body 
         lappend result $template [llength $left] [string match "$prefix*" $text]
     }
     set result
-} -result {ac_bench 0 1 dc_bench 0 1 direct 0 1}
+} -result {ac_bench 0 1 dc_bench 0 1 direct 0 1 gate_charge 0 1}
 
 test deck-direct-1 {the direct deck of one inv_8 point keeps its lines} -body {
     puts "checks: models, options, cell instance, supplies, sources, alters, tran and measurements of a falling output"

@@ -7,6 +7,10 @@ namespace eval ::blankfill::devfit {
     variable gate_step 0.05
     variable drain_step 0.1
     variable ac_gate_step 0.1
+    variable charge_lead 50e-12
+    variable charge_ramp 1e-9
+    variable charge_hold 250e-12
+    variable charge_steps 8
     variable floor 1e-9
     variable fit_floor 1e-6
 }
@@ -145,6 +149,84 @@ proc ::blankfill::devfit::transfer_drains {source vdd} {
 # Voltage as written in a deck
 proc ::blankfill::devfit::volts {value} {
     return [format %.6g $value]
+}
+
+# Card terminal voltages {VG VS VD VB} of an nfet-form bias with bulk at 0
+proc ::blankfill::devfit::card_volts {type vdd gate source drain} {
+    return [lmap level [list $gate $source $drain 0.0] {expr {double([volts [terminal $type $vdd $level]])}}]
+}
+
+# Gate-charge bench around one card
+# The card's gate, drain, source and bulk nodes are g, d, s and b. Paths are
+# written in nfet form and mirrored for a pfet like the DC bench.
+proc ::blankfill::devfit::qg_bench {name corner models card type vdd temp} {
+    variable charge_lead
+    variable charge_ramp
+    variable charge_hold
+    variable charge_steps
+    set rail [volts [terminal $type $vdd 0.0]]
+    set fields [dict create GEOMETRY $name CORNER $corner MODELS $models \
+        OPTIONS [::blankfill::deck::options] TEMP $temp CARD $card \
+        GATE $rail DRAIN $rail SOURCE $rail BULK $rail]
+
+    # measure at every eighth of the ramp and once after it
+    set finish [expr {$charge_lead + $charge_ramp}]
+    set stop [expr {$finish + $charge_hold}]
+    set times {}
+    for {set k 1} {$k <= $charge_steps} {incr k} {
+        lappend times [expr {$charge_lead + $k * $charge_ramp / $charge_steps}]
+    }
+    lappend times $stop
+
+    # list the inverter paths up and down, then the gate ramps at drain 0 and vdd
+    set paths [list [list 0.0 $vdd $vdd 0.0] [list $vdd 0.0 0.0 $vdd] \
+        [list 0.0 $vdd 0.0 0.0] [list 0.0 $vdd $vdd $vdd]]
+
+    set points {}
+    set records {}
+    foreach path $paths {
+        lassign $path gate_from gate_to drain_from drain_to
+        set index [llength $points]
+
+        # set both ramps
+        set commands {}
+        foreach source {vg vd} from [list $gate_from $drain_from] to [list $gate_to $drain_to] {
+            set from [volts [terminal $type $vdd $from]]
+            set to [volts [terminal $type $vdd $to]]
+            lappend commands [format "alter @%s\[pwl\] = \[ 0 %s %.6e %s %.6e %s %.6e %s \]" \
+                $source $from $charge_lead $from $finish $to $stop $to]
+        }
+
+        # measure the gate charge and note the card voltages
+        # Each value is INTEG i(vg), minus the charge delivered into the gate, for both device types.
+        set measures {}
+        set k 0
+        foreach time $times {
+            incr k
+            set along [expr {min(1.0, ($time - $charge_lead) / $charge_ramp)}]
+            set gate [expr {$gate_from + $along * ($gate_to - $gate_from)}]
+            set drain [expr {$drain_from + $along * ($drain_to - $drain_from)}]
+            lappend measures [list q$k [format "INTEG i(vg) FROM=0 TO=%.6e" $time]]
+            lappend records [dict create key q${k}_$index time $time \
+                start [card_volts $type $vdd $gate_from 0.0 $drain_from] \
+                end [card_volts $type $vdd $gate 0.0 $drain]]
+        }
+        # Hold the step to 1/400 of the ramp, because the step after a ramp
+        # corner leaves a charge error that grows with it (0.4 % of the first
+        # eighth on an ideal capacitor at 1/100 of the ramp).
+        lappend points [dict create commands $commands measures $measures \
+            analysis [format "tran %.4e %.6e 0 %.4e" [expr {$charge_ramp / 1000.0}] $stop [expr {$charge_ramp / 400.0}]]]
+    }
+
+    set deck [::blankfill::deck::compose gate_charge $fields $points]
+    dict set deck name qg_$name
+    return [list $deck $records]
+}
+
+# Write the gate-charge bench of one geometry
+proc ::blankfill::devfit::qg_deck {geometry corner vdd temp} {
+    return [qg_bench [key $geometry] $corner [::blankfill::deck::models $corner] \
+        [::blankfill::netlist::card $geometry 1 d g s b] [dict get $geometry type] $vdd $temp]
 }
 
 # Bulk-referred nfet-form bias to card voltages for the model
