@@ -46,6 +46,14 @@ proc capacitor_bench {} {
         "cgs g s 10f" n 1.8 25]
 }
 
+# Error message of a bench_values call, or ok
+proc values_error {geometry result keys} {
+    if {[catch {::blankfill::devfit::bench_values $geometry $result $keys} message]} {
+        return $message
+    }
+    return ok
+}
+
 # DC bench
 
 test bench-dc-1 {the transfer sweeps run at eight VDS values at each source voltage, less those capped onto VDD} -body {
@@ -214,6 +222,53 @@ test bench-qg-5 {the value has the same sign convention for both device types} -
     }
     set summary
 } -result {ok 1 1 ok 1 1}
+
+# Bench values
+
+set good [dict create name dc_x status ok values {id0_0 1.5e-6 id1_0 -2e-6 id0_7 3e-9} \
+    hash {} error "" log "" missing {}]
+
+test bench-values-1 {a complete result gives its values} -body {
+    puts "checks: ok and cached results pass with every key present"
+    list [::blankfill::devfit::bench_values $nfet $good {id0_0 id0_7}] \
+        [values_error $nfet [dict replace $good status cached] {id0_0 id1_0 id0_7}]
+} -result {{id0_0 1.5e-6 id1_0 -2e-6 id0_7 3e-9} ok}
+
+test bench-values-2 {a missing value fails naming the geometry, key and point} -body {
+    puts "checks: a key the fit reads but the result lacks"
+    set message [values_error $nfet $good {id0_0 id2_7}]
+    puts "  $message"
+    set message
+} -result {nfet_01v8_w0.65_l0.15: bench result has no value for id2_7 (point 7)}
+
+test bench-values-3 {a garbled value fails naming the geometry, key and point} -body {
+    puts "checks: text, an empty value, NaN and a value just past the largest double fail, the largest passes"
+    set messages {}
+    foreach value {1.2.3 {} NaN 1.8e308 1.7976931348623157e308} {
+        set result [dict replace $good values [dict create id0_0 1e-6 id1_0 $value]]
+        set message [values_error $pfet $result {id0_0 id1_0}]
+        puts "  \"$value\": $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{pfet_01v8_hvt_w1_l0.15: bench result has a garbled value for id1_0 (point 0): "1.2.3"} {pfet_01v8_hvt_w1_l0.15: bench result has a garbled value for id1_0 (point 0): ""} {pfet_01v8_hvt_w1_l0.15: bench result has a garbled value for id1_0 (point 0): "NaN"} {pfet_01v8_hvt_w1_l0.15: bench result has a garbled value for id1_0 (point 0): "1.8e308"} ok}
+
+test bench-values-4 {a failed run fails naming the geometry and the pool's error line} -body {
+    puts "checks: a deck that ngspice cannot run, through the pool"
+    set text [read_case pool_exit.sp]
+    set result [::blankfill::pool::run_one [dict create name qg_nokit text $text measures {m_0}]]
+    set message [values_error $nfet $result {m_0}]
+    puts "  pool: [dict get $result error]"
+    puts "  $message"
+    list [dict get $result status] [expr {$message eq "nfet_01v8_w0.65_l0.15: bench failed: [dict get $result error]"}] \
+        [string match "qg_nokit*" [dict get $result error]]
+} -result {failed 1 1}
+
+test bench-values-5 {a result that is not a pool result, or has an unknown status, fails} -body {
+    puts "checks: a bare value list and a status other than ok, cached and failed"
+    list [values_error $nfet {1e-6 2e-6 3e-6} {id0_0}] \
+        [values_error $nfet [dict replace $good status running] {id0_0}]
+} -result {{nfet_01v8_w0.65_l0.15: bench result is not a pool result: 1e-6 2e-6 3e-6} {nfet_01v8_w0.65_l0.15: bench result has status "running", expected ok, cached or failed}}
 
 file delete -force $scratch
 cleanupTests

@@ -229,6 +229,46 @@ proc ::blankfill::devfit::qg_deck {geometry corner vdd temp} {
         [::blankfill::netlist::card $geometry 1 d g s b] [dict get $geometry type] $vdd $temp]
 }
 
+# Values of a bench result that the fit reads
+# A failed run, a missing value and a value that is not a finite number each
+# raise an error naming the geometry, and the key and point where there is one.
+proc ::blankfill::devfit::bench_values {geometry result keys} {
+    set name [key $geometry]
+    if {[catch {dict size $result}] || ![dict exists $result status] || ![dict exists $result values]} {
+        error "$name: bench result is not a pool result: [string range $result 0 80]"
+    }
+
+    # check the run
+    set status [dict get $result status]
+    if {$status eq "failed"} {
+        set message "no error line"
+        if {[dict exists $result error] && [dict get $result error] ne ""} {
+            set message [dict get $result error]
+        }
+        error "$name: bench failed: $message"
+    }
+    if {$status ni {ok cached}} {
+        error "$name: bench result has status \"$status\", expected ok, cached or failed"
+    }
+
+    # check each value
+    set values [dict get $result values]
+    foreach wanted $keys {
+        set where $wanted
+        if {[regexp {_([0-9]+)$} $wanted -> point]} {
+            set where "$wanted (point $point)"
+        }
+        if {![dict exists $values $wanted]} {
+            error "$name: bench result has no value for $where"
+        }
+        set value [dict get $values $wanted]
+        if {![::blankfill::pool::number [string trim $value]]} {
+            error "$name: bench result has a garbled value for $where: \"$value\""
+        }
+    }
+    return $values
+}
+
 # Bulk-referred nfet-form bias to card voltages for the model
 proc ::blankfill::devfit::card_bias {type vdd gate source drain} {
     if {$type eq "n"} {
