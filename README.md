@@ -28,7 +28,9 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches sweep each geometry's drain current against gate, drain and source voltage, and its gate capacitances against gate voltage, with the instance card as the cell netlist writes it. The project's own Levenberg–Marquardt routine fits Ish, n, VT0, zeta, sigma, lambda and Vclm to the currents, and C'ox and the overlap capacitance to the AC sweep. The fit errors per inversion region are written to build/CORNER/devices/*.json.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine fits Ish, n, VT0, zeta, sigma, lambda and Vclm to the currents, and C'ox and the overlap capacitance to the AC sweep. The fit errors per inversion region are written to build/CORNER/devices/*.json.
+
+Every deck is written from a template in decks/ (direct.sp for the cell transients, dc_bench.sp, ac_bench.sp and gate_charge.sp for the devices). A template is a complete SPICE deck with `${NAME}` fields, and its `${POINTS}` line takes the `.control` loop, which sets each point with `alter` so that the models load once per deck. Read a template to see what a deck of that kind simulates.
 
 The predictor integrates every net of the cell in time with the ACM currents and the capacitances of (C.6), (C.10) and (C.16) of the ACM chapter, from a DC start, driven by the library's own input waveform. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
 
@@ -43,6 +45,7 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 | path | contents |
 |---|---|
 | bin/blank-fill | command line |
+| decks/ | the SPICE deck templates |
 | lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, liberty, report, flow) |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
 | tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes, tests/pipeline.tcl for `make test` |
