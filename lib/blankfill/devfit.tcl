@@ -2,11 +2,15 @@
 
 namespace eval ::blankfill::devfit {
     variable sources_bulk {0.0 0.3 0.6}
-    variable drain_low 0.05
+    variable transfer_vds {0.05 0.1 0.2 0.4 0.7 1.0 1.4}
     variable output_gates {0.6 0.8 1.0 1.2 1.5 1.8}
     variable gate_step 0.05
     variable drain_step 0.1
     variable ac_gate_step 0.1
+    variable charge_lead 50e-12
+    variable charge_ramp 1e-9
+    variable charge_hold 250e-12
+    variable charge_steps 8
     variable floor 1e-9
     variable fit_floor 1e-6
 }
@@ -34,89 +38,235 @@ proc ::blankfill::devfit::terminal {type vdd volts} {
 # Write the DC bench of one geometry
 proc ::blankfill::devfit::dc_deck {geometry corner vdd temp} {
     variable sources_bulk
-    variable drain_low
     variable output_gates
     variable gate_step
     variable drain_step
     set type [dict get $geometry type]
-    set bulk [terminal $type $vdd 0.0]
-    set card [::blankfill::netlist::card $geometry 1 d g s b]
-    set body [join [list [::blankfill::deck::models $corner] [::blankfill::deck::options] ".temp $temp" \
-        $card "vd d 0 0" "vg g 0 0" "vs s 0 0" "vb b 0 $bulk"] \n]
+    set fields [dict create GEOMETRY [key $geometry] CORNER $corner \
+        MODELS [::blankfill::deck::models $corner] OPTIONS [::blankfill::deck::options] TEMP $temp \
+        CARD [::blankfill::netlist::card $geometry 1 d g s b] \
+        DRAIN 0 GATE 0 SOURCE 0 BULK [volts [terminal $type $vdd 0.0]]]
 
-    # transfer curves at two drain biases and three source biases
+    # sweep the transfer curves
+    # Sweep VDS = vdd first at each source voltage, because fit takes its
+    # start values from point 0.
     set points {}
     set biases {}
     foreach source $sources_bulk {
-        foreach drain [list $drain_low $vdd] {
+        foreach drain [lreverse [transfer_drains $source $vdd]] {
             set measures {}
-            set stop [expr {$vdd}]
             for {set k 0} {$source + $k * $gate_step <= $vdd + 1e-9} {incr k} {
                 set gate [expr {$source + $k * $gate_step}]
-                lappend measures [list id$k "FIND i(vd) AT=[format %.6g [terminal $type $vdd $gate]]"]
-                lappend biases [list [llength $points] id$k $gate $source [expr {min($vdd, $source + $drain)}]]
+                lappend measures [list id$k "FIND i(vd) AT=[volts [terminal $type $vdd $gate]]"]
+                lappend biases [list [llength $points] id$k $gate $source $drain]
             }
-            set first [terminal $type $vdd $source]
-            set last [terminal $type $vdd $vdd]
             set increment [expr {$type eq "n" ? $gate_step : -$gate_step}]
             lappend points [dict create \
-                commands [list "alter vs dc = [format %.6g $first]" "alter vd dc = [format %.6g [terminal $type $vdd [expr {min($vdd, $source + $drain)}]]]"] \
-                analysis "dc vg $first $last $increment" measures $measures]
+                commands [list "alter vs dc = [volts [terminal $type $vdd $source]]" \
+                    "alter vd dc = [volts [terminal $type $vdd $drain]]"] \
+                analysis "dc vg [volts [terminal $type $vdd $source]] [volts [terminal $type $vdd $vdd]] $increment" \
+                measures $measures]
         }
     }
 
-    # output curves at six gate biases
+    # sweep the output curves at six gate voltages
     foreach gate $output_gates {
         set measures {}
         for {set k 1} {$k * $drain_step <= $vdd + 1e-9} {incr k} {
             set drain [expr {$k * $drain_step}]
-            lappend measures [list id$k "FIND i(vd) AT=[format %.6g [terminal $type $vdd $drain]]"]
+            lappend measures [list id$k "FIND i(vd) AT=[volts [terminal $type $vdd $drain]]"]
             lappend biases [list [llength $points] id$k $gate 0.0 $drain]
         }
-        set first [terminal $type $vdd $drain_step]
-        set last [terminal $type $vdd $vdd]
         set increment [expr {$type eq "n" ? $drain_step : -$drain_step}]
         lappend points [dict create \
-            commands [list "alter vs dc = [format %.6g [terminal $type $vdd 0.0]]" "alter vg dc = [format %.6g [terminal $type $vdd $gate]]"] \
-            analysis "dc vd $first $last $increment" measures $measures]
+            commands [list "alter vs dc = [volts [terminal $type $vdd 0.0]]" \
+                "alter vg dc = [volts [terminal $type $vdd $gate]]"] \
+            analysis "dc vd [volts [terminal $type $vdd $drain_step]] [volts [terminal $type $vdd $vdd]] $increment" \
+            measures $measures]
     }
 
-    set deck [::blankfill::deck::build "* DC bench [key $geometry] $corner" $body $points]
+    set deck [::blankfill::deck::compose dc_bench $fields $points]
     dict set deck name dc_[key $geometry]
     return [list $deck $biases]
 }
 
 # Write the AC bench of one geometry
 # Capacitances come from the imaginary part of the gate current at 1 MHz,
-# with the AC source moved between gate, drain and source by alter.
+# with the AC source moved between gate, drain and source by alter. meas
+# can't read a one-frequency sweep, so each value is taken with let.
 proc ::blankfill::devfit::ac_deck {geometry corner vdd temp} {
     variable ac_gate_step
     set type [dict get $geometry type]
-    set bulk [terminal $type $vdd 0.0]
-    set zero [terminal $type $vdd 0.0]
-    set card [::blankfill::netlist::card $geometry 1 d g s b]
-    set lines [list "* AC bench [key $geometry] $corner" [::blankfill::deck::models $corner] [::blankfill::deck::options] ".temp $temp" \
-        $card "vd d 0 dc $zero ac 0" "vg g 0 dc $zero ac 0" "vs s 0 dc $zero ac 0" "vb b 0 $bulk" ".control"]
-    set measures {}
+    set zero [volts [terminal $type $vdd 0.0]]
+    set fields [dict create GEOMETRY [key $geometry] CORNER $corner \
+        MODELS [::blankfill::deck::models $corner] OPTIONS [::blankfill::deck::options] TEMP $temp \
+        CARD [::blankfill::netlist::card $geometry 1 d g s b] \
+        DRAIN $zero GATE $zero SOURCE $zero BULK $zero]
+
+    # measure one capacitance per gate voltage
+    set points {}
     set biases {}
-    set index 0
     foreach {kind drain excited} [list cgg 0.0 vg cgs $vdd vs cgd $vdd vd] {
-        lappend lines "alter vd dc = [format %.6g [terminal $type $vdd $drain]]"
-        foreach source {vg vs vd} {
-            lappend lines "alter @$source\[acmag\] = [expr {$source eq $excited ? 1 : 0}]"
-        }
         for {set k 0} {$k * $ac_gate_step <= $vdd + 1e-9} {incr k} {
             set gate [expr {$k * $ac_gate_step}]
-            set name ${kind}_$index
-            lappend lines "alter vg dc = [format %.6g [terminal $type $vdd $gate]]" "ac lin 1 1e6 1e6" \
-                "let $name = abs(imag(i(vg)))/(2*pi*1e6)" "echo \"$name = \$&$name\""
-            lappend measures $name
-            lappend biases [list $name $kind $gate 0.0 $drain]
-            incr index
+            set commands [list "alter vd dc = [volts [terminal $type $vdd $drain]]"]
+            foreach source {vg vs vd} {
+                lappend commands "alter @$source\[acmag\] = [expr {$source eq $excited ? 1 : 0}]"
+            }
+            lappend commands "alter vg dc = [volts [terminal $type $vdd $gate]]"
+            lappend biases [list ${kind}_[llength $points] $kind $gate 0.0 $drain]
+            lappend points [dict create commands $commands analysis "ac lin 1 1e6 1e6" \
+                measures [list [list $kind "abs(imag(i(vg)))/(2*pi*1e6)" let]]]
         }
     }
-    lappend lines quit .endc .end
-    return [list [dict create name ac_[key $geometry] text [join $lines \n]\n measures $measures] $biases]
+
+    set deck [::blankfill::deck::compose ac_bench $fields $points]
+    dict set deck name ac_[key $geometry]
+    return [list $deck $biases]
+}
+
+# Drain voltages of the transfer sweeps at one source voltage
+# VDS is taken from the source and capped at vdd, and a drain voltage that
+# the cap repeats is written once.
+proc ::blankfill::devfit::transfer_drains {source vdd} {
+    variable transfer_vds
+    set drains {}
+    foreach vds [list {*}$transfer_vds $vdd] {
+        set drain [expr {double([volts [expr {min($vdd, $source + $vds)}]])}]
+        set repeated 0
+        foreach seen $drains {
+            if {abs($seen - $drain) < 1e-9} {
+                set repeated 1
+            }
+        }
+        if {!$repeated} {
+            lappend drains $drain
+        }
+    }
+    return $drains
+}
+
+# Voltage as written in a deck
+proc ::blankfill::devfit::volts {value} {
+    return [format %.6g $value]
+}
+
+# Card terminal voltages {VG VS VD VB} of an nfet-form bias with bulk at 0
+proc ::blankfill::devfit::card_volts {type vdd gate source drain} {
+    return [lmap level [list $gate $source $drain 0.0] {expr {double([volts [terminal $type $vdd $level]])}}]
+}
+
+# Gate-charge bench around one card
+# The card's gate, drain, source and bulk nodes are g, d, s and b. Paths are
+# written in nfet form and mirrored for a pfet like the DC bench.
+proc ::blankfill::devfit::qg_bench {name corner models card type vdd temp} {
+    variable charge_lead
+    variable charge_ramp
+    variable charge_hold
+    variable charge_steps
+    set rail [volts [terminal $type $vdd 0.0]]
+    set fields [dict create GEOMETRY $name CORNER $corner MODELS $models \
+        OPTIONS [::blankfill::deck::options] TEMP $temp CARD $card \
+        GATE $rail DRAIN $rail SOURCE $rail BULK $rail]
+
+    # measure at every eighth of the ramp and once after it
+    set finish [expr {$charge_lead + $charge_ramp}]
+    set stop [expr {$finish + $charge_hold}]
+    set times {}
+    for {set k 1} {$k <= $charge_steps} {incr k} {
+        lappend times [expr {$charge_lead + $k * $charge_ramp / $charge_steps}]
+    }
+    lappend times $stop
+
+    # list the inverter paths up and down, then the gate ramps at drain 0 and vdd
+    set paths [list [list 0.0 $vdd $vdd 0.0] [list $vdd 0.0 0.0 $vdd] \
+        [list 0.0 $vdd 0.0 0.0] [list 0.0 $vdd $vdd $vdd]]
+
+    set points {}
+    set records {}
+    foreach path $paths {
+        lassign $path gate_from gate_to drain_from drain_to
+        set index [llength $points]
+
+        # set both ramps
+        set commands {}
+        foreach source {vg vd} from [list $gate_from $drain_from] to [list $gate_to $drain_to] {
+            set from [volts [terminal $type $vdd $from]]
+            set to [volts [terminal $type $vdd $to]]
+            lappend commands [format "alter @%s\[pwl\] = \[ 0 %s %.6e %s %.6e %s %.6e %s \]" \
+                $source $from $charge_lead $from $finish $to $stop $to]
+        }
+
+        # measure the gate charge and note the card voltages
+        # Each value is INTEG i(vg), minus the charge delivered into the gate, for both device types.
+        set measures {}
+        set k 0
+        foreach time $times {
+            incr k
+            set along [expr {min(1.0, ($time - $charge_lead) / $charge_ramp)}]
+            set gate [expr {$gate_from + $along * ($gate_to - $gate_from)}]
+            set drain [expr {$drain_from + $along * ($drain_to - $drain_from)}]
+            lappend measures [list q$k [format "INTEG i(vg) FROM=0 TO=%.6e" $time]]
+            lappend records [dict create key q${k}_$index time $time \
+                start [card_volts $type $vdd $gate_from 0.0 $drain_from] \
+                end [card_volts $type $vdd $gate 0.0 $drain]]
+        }
+        # Hold the step to 1/400 of the ramp, because the step after a ramp
+        # corner leaves a charge error that grows with it (0.4 % of the first
+        # eighth on an ideal capacitor at 1/100 of the ramp).
+        lappend points [dict create commands $commands measures $measures \
+            analysis [format "tran %.4e %.6e 0 %.4e" [expr {$charge_ramp / 1000.0}] $stop [expr {$charge_ramp / 400.0}]]]
+    }
+
+    set deck [::blankfill::deck::compose gate_charge $fields $points]
+    dict set deck name qg_$name
+    return [list $deck $records]
+}
+
+# Write the gate-charge bench of one geometry
+proc ::blankfill::devfit::qg_deck {geometry corner vdd temp} {
+    return [qg_bench [key $geometry] $corner [::blankfill::deck::models $corner] \
+        [::blankfill::netlist::card $geometry 1 d g s b] [dict get $geometry type] $vdd $temp]
+}
+
+# Values of a bench result that the fit reads
+# A failed run, a missing value and a value that is not a finite number each
+# raise an error naming the geometry, and the key and point where there is one.
+proc ::blankfill::devfit::bench_values {geometry result keys} {
+    set name [key $geometry]
+    if {[catch {dict size $result}] || ![dict exists $result status] || ![dict exists $result values]} {
+        error "$name: bench result is not a pool result: [string range $result 0 80]"
+    }
+
+    # check the run
+    set status [dict get $result status]
+    if {$status eq "failed"} {
+        set message "no error line"
+        if {[dict exists $result error] && [dict get $result error] ne ""} {
+            set message [dict get $result error]
+        }
+        error "$name: bench failed: $message"
+    }
+    if {$status ni {ok cached}} {
+        error "$name: bench result has status \"$status\", expected ok, cached or failed"
+    }
+
+    # check each value
+    set values [dict get $result values]
+    foreach wanted $keys {
+        set where $wanted
+        if {[regexp {_([0-9]+)$} $wanted -> point]} {
+            set where "$wanted (point $point)"
+        }
+        if {![dict exists $values $wanted]} {
+            error "$name: bench result has no value for $where"
+        }
+        set value [dict get $values $wanted]
+        if {![::blankfill::pool::number [string trim $value]]} {
+            error "$name: bench result has a garbled value for $where: \"$value\""
+        }
+    }
+    return $values
 }
 
 # Bulk-referred nfet-form bias to card voltages for the model
