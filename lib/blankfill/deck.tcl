@@ -37,12 +37,13 @@ proc ::blankfill::deck::template_text {template} {
     if {[info exists ::blankfill::root]} {
         set folder [file join $::blankfill::root decks]
     }
-    if {[file isfile $template]} {
-        set path $template
-    } elseif {[string match "*\n*" $template] || [string match "*\$\{*" $template]} {
+    # A bare name is a template of decks/, even where the working folder holds a file of that name.
+    if {[string match "*\n*" $template] || [string match "*\$\{*" $template]} {
         return $template
-    } elseif {[file isfile [file join $folder $template.sp]]} {
+    } elseif {[file tail $template] eq $template && [file isfile [file join $folder $template.sp]]} {
         set path [file join $folder $template.sp]
+    } elseif {[file isfile $template]} {
+        set path $template
     } else {
         error "no template file $template"
     }

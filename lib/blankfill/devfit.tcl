@@ -269,7 +269,40 @@ proc ::blankfill::devfit::bench_values {geometry result keys} {
     return $values
 }
 
-# Bulk-referred nfet-form bias to card voltages for the model
+namespace eval ::blankfill::devfit {
+    variable current_floor 1e-9
+    variable weight_current 20e-9
+    variable fit_iterations {60 200}
+
+    # fitted DC parameters: name, scale (log or linear), start, lower and upper bound
+    variable dc_params {
+        Ish     log 1e-7  1e-12 1e-3
+        VT0     lin 0.5   -0.3  1.5
+        gamma   lin 0.5   0.0   3.0
+        phi0    lin 0.8   0.2   2.0
+        zeta    lin 0.05  0.0   3.0
+        sigma   lin 0.02  0.0   0.3
+        sigma_w lin 0.02  -0.1  0.4
+        dVw     lin 0.0   -0.3  0.3
+        qc      log 2.0   0.05  20.0
+        theta   lin 0.0   0.0   2.0
+        theta2  lin 0.0   0.0   0.5
+        delta   lin 0.01  0.0   0.3
+        lambda  lin 0.1   0.0   0.5
+        Vclm    lin 0.3   0.01  5.0
+    }
+
+    # the first stage fits the core with the body effect, the second every parameter
+    variable first_stage {Ish VT0 gamma zeta sigma lambda Vclm}
+
+    # bounds of the device fit, as fractions
+    variable limits {
+        strong_median 0.025 strong_worst 0.15 moderate_median 0.08 moderate_worst 0.30 switching 0.03
+    }
+    variable weak_limits {nfet_01v8 0.25 pfet_01v8_hvt 0.60}
+}
+
+# Bulk-referred nfet-form bias to card voltages {VG VS VD VB}
 proc ::blankfill::devfit::card_bias {type vdd gate source drain} {
     if {$type eq "n"} {
         return [list $gate $source $drain 0.0]
@@ -277,51 +310,109 @@ proc ::blankfill::devfit::card_bias {type vdd gate source drain} {
     return [list [expr {$vdd - $gate}] [expr {$vdd - $source}] [expr {$vdd - $drain}] $vdd]
 }
 
-# Device parameters from a parameter vector
-proc ::blankfill::devfit::params_of {base vector} {
-    lassign $vector log_ish slope vt0 zeta sigma lambda vclm
-    return [dict merge $base [dict create Ish [expr {exp($log_ish)}] n $slope VT0 $vt0 \
-        zeta $zeta sigma $sigma lambda $lambda Vclm $vclm]]
+# Parameters of the base set with the named values of a fit vector
+# A name not in the vector keeps its base value; sigma_w follows sigma when it is
+# not fitted, so the first stage has DIBL without the blend.
+proc ::blankfill::devfit::params_of {base names vector} {
+    set params $base
+    set table [table]
+    foreach name $names value $vector {
+        if {![dict exists $table $name]} {
+            error "unknown fit parameter $name"
+        }
+        set scale [lindex [dict get $table $name] 0]
+        dict set params $name [expr {$scale eq "log" ? exp($value) : $value}]
+    }
+    if {"sigma_w" ni $names} {
+        dict set params sigma_w [dict get $params sigma]
+    }
+    return $params
 }
 
-# Relative current errors of a parameter vector
-proc ::blankfill::devfit::current_residuals {base data vdd vector} {
-    set params [params_of $base $vector]
-    set type [dict get $params type]
-    set residuals {}
-    foreach point $data {
-        lassign $point gate source drain measured
-        lassign [card_bias $type $vdd $gate $source $drain] vg vs vd vb
-        set model [dict get [::blankfill::acm::eval $params $vg $vs $vd $vb] id]
-        lappend residuals [expr {($model - $measured) / abs($measured)}]
+# Parameter table as a dict of {scale start lower upper}
+proc ::blankfill::devfit::table {} {
+    variable dc_params
+    set result {}
+    foreach {name scale start lower upper} $dc_params {
+        dict set result $name [list $scale $start $lower $upper]
+    }
+    return $result
+}
+
+# Fit vector of some parameters, with bounds
+proc ::blankfill::devfit::vector {params names} {
+    set vector {}
+    set lower {}
+    set upper {}
+    foreach name $names {
+        lassign [dict get [table] $name] scale start low high
+        set value [dict get $params $name]
+        if {$scale eq "log"} {
+            lappend vector [expr {log($value)}]
+            lappend lower [expr {log($low)}]
+            lappend upper [expr {log($high)}]
+        } else {
+            lappend vector $value
+            lappend lower $low
+            lappend upper $high
+        }
+    }
+    return [list $vector $lower $upper]
+}
+
+# Weighted relative current errors of a fit vector
+# A trial that leaves the model's range gives non-finite residuals, which the
+# fitter takes as a rejected step.
+proc ::blankfill::devfit::current_residuals {base names points weights vector} {
+    set params [params_of $base $names $vector]
+    if {[catch {
+        set prepared [::blankfill::acm::prepare $params]
+        set residuals {}
+        foreach point $points weight $weights {
+            lassign $point VG VS VD VB measured
+            set model [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB 0] 0]
+            lappend residuals [expr {$weight * ($model - $measured) / abs($measured)}]
+        }
+    }]} {
+        return [lrepeat [llength $points] NaN]
     }
     return $residuals
 }
 
-# Capacitance errors of Coxp and Cov
-proc ::blankfill::devfit::cap_residuals {base data vdd vector} {
+# Gate capacitance or gate charge of the model for one capacitance point
+#   point {kind ...}: {ac KIND VG VS VD VB measured} or {charge START END measured}
+proc ::blankfill::devfit::cap_model {prepared point} {
+    set overlap [lindex $prepared end]
+    if {[lindex $point 0] eq "charge"} {
+        lassign $point kind start end
+        set total 0.0
+        foreach bias [list $end $start] sign {1.0 -1.0} {
+            lassign $bias VG VS VD VB
+            set qg [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB] 15]
+            set total [expr {$total + $sign * ($qg + $overlap * (2.0 * $VG - $VS - $VD))}]
+        }
+        return $total
+    }
+    lassign $point kind which VG VS VD VB
+    set matrix [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB] 5]
+    switch -- $which {
+        cgg {return [expr {[lindex $matrix 5] + 2.0 * $overlap}]}
+        cgs {return [expr {-[lindex $matrix 6] + $overlap}]}
+        cgd {return [expr {-[lindex $matrix 4] + $overlap}]}
+    }
+    error "unknown capacitance $which"
+}
+
+# Relative capacitance and charge errors of C'ox and the overlap
+proc ::blankfill::devfit::cap_residuals {base points vector} {
     lassign $vector coxp_scaled cov_scaled
-    set params [dict merge $base [dict create Coxp [expr {$coxp_scaled * 1e-3}] Cov [expr {$cov_scaled * 1e-10}]]]
-    set type [dict get $params type]
+    set prepared [::blankfill::acm::prepare [dict merge $base [dict create Coxp [expr {$coxp_scaled * 1e-3}] Cov [expr {$cov_scaled * 1e-10}]]]]
     set residuals {}
-    foreach point $data {
-        lassign $point kind gate source drain measured
-        set model [cap_model $params $type $vdd $kind $gate $source $drain]
-        lappend residuals [expr {($model - $measured) / $measured}]
+    foreach point $points {
+        set measured [lindex $point end]
+        lappend residuals [expr {([cap_model $prepared $point] - $measured) / abs($measured)}]
     }
     return $residuals
-}
-
-proc ::blankfill::devfit::cap_model {params type vdd kind gate source drain} {
-    lassign [card_bias $type $vdd $gate $source $drain] vg vs vd vb
-    set result [::blankfill::acm::eval $params $vg $vs $vd $vb]
-    set overlap [dict get $result cov]
-    switch -- $kind {
-        cgg {return [expr {[dict get $result cgs] + [dict get $result cgd] + [dict get $result cgb] + 2.0 * $overlap}]}
-        cgs {return [expr {[dict get $result cgs] + $overlap}]}
-        cgd {return [expr {[dict get $result cgd] + $overlap}]}
-    }
-    error "unknown capacitance $kind"
 }
 
 # Starting values from gm/ID
@@ -359,102 +450,188 @@ proc ::blankfill::devfit::start_values {transfer width length phit} {
     error "gm/ID never falls to two thirds of its maximum"
 }
 
-# Fit one geometry from its bench results
-proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases vdd temp} {
-    variable floor
-    variable fit_floor
+# Bench points of one geometry in the card's polarity
+# Returns {dc transfer capacitances}: dc holds {VG VS VD VB current bulk-form-bias},
+# transfer the nfet-form {gate current} curve at VS = 0 and VDS = VDD.
+proc ::blankfill::devfit::bench_points {geometry dc_values dc_biases ac_values ac_biases qg_values qg_records vdd} {
+    variable current_floor
     set type [dict get $geometry type]
-    set width [dict get $geometry w]
-    set length [dict get $geometry l]
-    set base [dict create type $type W $width L $length nf 1 temp $temp \
-        Ish 1e-6 n 1.3 VT0 0.4 zeta 0.05 sigma 0.02 lambda 0.1 Vclm 0.5 Coxp 8e-3 Cov 2e-10]
-    set phit [::blankfill::acm::phit $temp]
-
-    # collect currents in the card's sense
-    set data {}
+    set dc {}
     set transfer {}
     foreach bias $dc_biases {
         lassign $bias point name gate source drain
-        set value [dict get $dc_values ${name}_$point]
-        set current [expr {$type eq "n" ? -$value : $value}]
-        if {$source == 0.0 && abs($drain - $vdd) < 1e-9 && $point < 6} {
-            lappend transfer [list $gate $current]
+        set current [expr {-[dict get $dc_values ${name}_$point]}]
+        if {$source == 0.0 && abs($drain - $vdd) < 1e-9 && [string match id* $name]} {
+            dict set transfer $gate [expr {abs($current)}]
         }
-        if {$current > $floor} {
-            lappend data [list $gate $source $drain [expr {$type eq "n" ? $current : -$current}]]
+        if {abs($current) > $current_floor} {
+            lappend dc [list {*}[card_bias $type $vdd $gate $source $drain] $current [list $gate $source $drain]]
         }
     }
-    if {[llength $data] < 20} {
-        error "[key $geometry]: only [llength $data] bench points above $floor A"
-    }
+    set transfer [lsort -real -index 0 [lmap {gate current} $transfer {list $gate $current}]]
 
-    # fit the DC parameters above the fit floor
-    # A constant slope factor can't follow weak and strong inversion of these
-    # short devices at once, so the fit takes the points that carry a cell's
-    # switching current and the errors below are still reported over all.
-    lassign [start_values $transfer $width $length $phit] log_ish slope vt0
-    set start [list $log_ish $slope $vt0 0.05 0.02 0.1 0.5]
-    set strong {}
-    foreach point $data {
-        if {abs([lindex $point 3]) > $fit_floor} {
-            lappend strong $point
-        }
-    }
-    # Bound lambda below 1 / ln(1 + VDD / Vclm) at the least Vclm, so that no trial step
-    # shortens the channel to nothing.
-    set result [::blankfill::lm::fit [list ::blankfill::devfit::current_residuals $base $strong $vdd] $start \
-        -maxiter 400 -lower {-30 1.0 -0.2 0.0 0.0 0.0 0.01} -upper {0 3.0 1.5 2.0 0.3 0.15 5.0}]
-    if {[dict get $result status] eq "singular"} {
-        error "[key $geometry]: DC fit stopped on a singular Jacobian (condition [dict get $result condition])"
-    }
-    set params [params_of $base [dict get $result params]]
-
-    # fit the capacitances
     set caps {}
     foreach bias $ac_biases {
         lassign $bias name kind gate source drain
-        set value [dict get $ac_values $name]
-        if {$kind eq "cgg" && $gate < [dict get $params VT0] + 0.3} {
-            continue
-        }
-        lappend caps [list $kind $gate $source $drain $value]
+        lappend caps [list ac $kind {*}[card_bias $type $vdd $gate $source $drain] [dict get $ac_values $name]]
     }
-    set cap_fit [::blankfill::lm::fit [list ::blankfill::devfit::cap_residuals $params $caps $vdd] {8.0 2.0} \
+    foreach record $qg_records {
+        set key [dict get $record key]
+        lappend caps [list charge [dict get $record start] [dict get $record end] [expr {-[dict get $qg_values $key]}]]
+    }
+    return [list $dc $transfer $caps]
+}
+
+# Errors of the fitted model by region, over the switching range and for the capacitances
+proc ::blankfill::devfit::figures {params dc caps} {
+    set prepared [::blankfill::acm::prepare $params]
+    set regions [dict create weak {} moderate {} strong {}]
+    set difference 0.0
+    set current 0.0
+    foreach point $dc {
+        lassign $point VG VS VD VB measured bias
+        lassign $bias gate source drain
+        set result [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB 0]
+        set model [lindex $result 0]
+        set qf [lindex $result 6]
+        set level [expr {$qf * ($qf + 2.0)}]
+        set region [expr {$level < 0.1 ? "weak" : $level > 10.0 ? "strong" : "moderate"}]
+        dict lappend regions $region [expr {abs($model - $measured) / abs($measured)}]
+        if {$gate - $source >= 0.4 - 1e-9 && $drain - $source >= 0.05 - 1e-9} {
+            set difference [expr {$difference + abs($model - $measured)}]
+            set current [expr {$current + abs($measured)}]
+        }
+    }
+    set summary [dict create]
+    dict for {region values} $regions {
+        dict set summary $region [spread $values]
+    }
+    if {$current == 0.0} {
+        error "no bench point lies in the switching range"
+    }
+    dict set summary switching [dict create points -1 weighted [expr {$difference / $current}]]
+
+    # capacitances of the AC bench and charges of the gate-charge bench
+    set ac {}
+    set charge {}
+    foreach point $caps {
+        set error [expr {abs(([cap_model $prepared $point] - [lindex $point end]) / [lindex $point end])}]
+        if {[lindex $point 0] eq "charge"} {
+            lappend charge $error
+        } else {
+            lappend ac $error
+        }
+    }
+    dict set summary capacitance [spread $ac]
+    dict set summary gate_charge [spread $charge]
+    return $summary
+}
+
+# Count, median and worst of absolute errors
+proc ::blankfill::devfit::spread {values} {
+    if {![llength $values]} {
+        return [dict create points 0]
+    }
+    return [dict create points [llength $values] median [::blankfill::util::median $values] \
+        worst [::blankfill::util::largest_abs $values]]
+}
+
+# Figures of a fit that miss their bounds, as {figure value limit}
+proc ::blankfill::devfit::judge {model summary} {
+    variable limits
+    variable weak_limits
+    set name [string map {sky130_fd_pr__ {}} $model]
+    if {![dict exists $weak_limits $name]} {
+        error "no weak-inversion bound for model $model"
+    }
+    set bounds [dict merge $limits [dict create weak_median [dict get $weak_limits $name]]]
+    set misses {}
+    dict for {figure limit} $bounds {
+        if {$figure eq "switching"} {
+            set value [dict get $summary switching weighted]
+        } else {
+            lassign [split $figure _] region statistic
+            if {[dict get $summary $region points] == 0} {
+                lappend misses [list $figure none $limit]
+                continue
+            }
+            set value [dict get $summary $region $statistic]
+        }
+        if {$value > $limit} {
+            lappend misses [list $figure $value $limit]
+        }
+    }
+    return $misses
+}
+
+# Fit one geometry from its bench results
+proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases qg_values qg_records vdd temp} {
+    variable weight_current
+    variable first_stage
+    variable dc_params
+    variable fit_iterations
+    set type [dict get $geometry type]
+    set width [dict get $geometry w]
+    set length [dict get $geometry l]
+    lassign [bench_points $geometry $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records $vdd] dc transfer caps
+    if {[llength $dc] < 20} {
+        error "[key $geometry]: only [llength $dc] bench points above 1 nA"
+    }
+    set phit [::blankfill::acm::phit $temp]
+
+    # start from gm/ID with n carried by the body effect at phi0 = 0.8 V
+    lassign [start_values $transfer $width $length $phit] log_is slope gate
+    set base [dict create type $type W $width L $length nf 1 temp $temp n 1.0 Coxp 8e-3 Cov 2e-10]
+    foreach {name scale start lower upper} $dc_params {
+        dict set base $name $start
+    }
+    dict set base Ish [expr {exp($log_is) / $slope}]
+    dict set base gamma [expr {2.0 * max($slope - 1.0, 0.05) * sqrt(0.8)}]
+    dict set base VT0 [expr {$gate + [dict get $base sigma] * $vdd}]
+    dict set base sigma_w [dict get $base sigma]
+
+    # weight each point so that weak inversion counts without dominating
+    set weights {}
+    set points {}
+    foreach point $dc {
+        set measured [lindex $point 4]
+        lappend weights [expr {sqrt(abs($measured) / (abs($measured) + $weight_current * $width / $length))}]
+        lappend points $point
+    }
+
+    # fit the core first, then every parameter
+    set params $base
+    set stages {}
+    set names_all [dict keys [table]]
+    foreach names [list $first_stage $names_all] iterations $fit_iterations {
+        lassign [vector $params $names] start lower upper
+        set result [::blankfill::lm::fit [list ::blankfill::devfit::current_residuals $params $names $points $weights] $start \
+            -maxiter $iterations -lower $lower -upper $upper -xtol 1e-7]
+        if {[dict get $result status] eq "singular" && $names eq $first_stage} {
+            error "[key $geometry]: DC fit stopped on a singular Jacobian (condition [dict get $result condition])"
+        }
+        set params [params_of $params $names [dict get $result params]]
+        lappend stages [dict remove $result params]
+    }
+
+    # fit C'ox and the overlap to the AC and gate-charge points
+    set cap_fit [::blankfill::lm::fit [list ::blankfill::devfit::cap_residuals $params $caps] {8.0 2.0} \
         -maxiter 100 -lower {0.5 0.0} -upper {50.0 20.0}]
     lassign [dict get $cap_fit params] coxp_scaled cov_scaled
     dict set params Coxp [expr {$coxp_scaled * 1e-3}]
     dict set params Cov [expr {$cov_scaled * 1e-10}]
 
-    # report errors by inversion level
-    set errors [dict create weak {} moderate {} strong {} capacitance {}]
-    foreach point $data residual [current_residuals $base $data $vdd [dict get $result params]] {
-        lassign $point gate source drain
-        lassign [card_bias $type $vdd $gate $source $drain] vg vs vd vb
-        set level [dict get [::blankfill::acm::eval $params $vg $vs $vd $vb] i_f]
-        set region [expr {$level < 1 ? "weak" : $level < 100 ? "moderate" : "strong"}]
-        dict lappend errors $region [expr {abs($residual)}]
-    }
-    foreach residual [cap_residuals $params $caps $vdd [dict get $cap_fit params]] {
-        dict lappend errors capacitance [expr {abs($residual)}]
-    }
-    set summary {}
-    dict for {region values} $errors {
-        if {[llength $values]} {
-            dict set summary $region [dict create points [llength $values] \
-                median [::blankfill::util::median $values] worst [::blankfill::util::largest_abs $values]]
-        } else {
-            dict set summary $region [dict create points 0]
-        }
-    }
+    set summary [figures $params $dc $caps]
+    set misses [judge [dict get $geometry model] $summary]
 
     # take the on-current of one finger
     lassign [card_bias $type $vdd $vdd 0.0 $vdd] vg vs vd vb
     set on_model [expr {abs([dict get [::blankfill::acm::eval $params $vg $vs $vd $vb] id])}]
     set on_bench {}
-    foreach point $data {
-        lassign $point gate source drain current
+    foreach point $dc {
+        lassign [lindex $point 5] gate source drain
         if {abs($gate - $vdd) < 1e-9 && $source == 0.0 && abs($drain - $vdd) < 1e-9} {
-            set on_bench [expr {abs($current)}]
+            set on_bench [expr {abs([lindex $point 4])}]
         }
     }
     if {$on_bench eq ""} {
@@ -462,48 +639,64 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
     }
 
     # split the Early voltage into DIBL and CLM parts
-    lassign [card_bias $type $vdd $vdd 0.0 $vdd] vg vs vd vb
     set early {}
     dict for {part volts} [::blankfill::acm::early $params $vg $vd $vs $vb] {
         dict set early $part [expr {[string is double -strict $volts] && $volts < 1e30 ? $volts : {@string infinite}}]
     }
     return [dict create key [key $geometry] geometry $geometry params $params \
-        fit [dict create dc [dict remove $result params] ac [dict remove $cap_fit params]] \
-        errors $summary on_current $on_bench on_current_model $on_model early $early]
+        fit [dict create dc [lindex $stages end] core [lindex $stages 0] ac [dict remove $cap_fit params]] \
+        errors $summary misses $misses on_current $on_bench on_current_model $on_model early $early]
 }
 
-# Run the benches of every geometry and fit them
-proc ::blankfill::devfit::run {geometries corner vdd temp folder} {
+# Run the benches of every geometry and keep their results
+proc ::blankfill::devfit::benches {geometries corner vdd temp folder} {
     set decks {}
     set plans {}
     foreach geometry $geometries {
         lassign [dc_deck $geometry $corner $vdd $temp] dc dc_biases
         lassign [ac_deck $geometry $corner $vdd $temp] ac ac_biases
-        lappend decks $dc $ac
-        lappend plans [list $geometry $dc_biases $ac_biases]
+        lassign [qg_deck $geometry $corner $vdd $temp] qg qg_records
+        lappend decks $dc $ac $qg
+        lappend plans [list $geometry $dc_biases $ac_biases $qg_records]
     }
     ::blankfill::util::log "devices: [llength $geometries] geometries, [llength $decks] decks"
     set results [::blankfill::pool::run $decks]
 
-    set fits {}
-    foreach plan $plans {dc_result ac_result} $results {
-        lassign $plan geometry dc_biases ac_biases
-        foreach result [list $dc_result $ac_result] {
-            if {[dict get $result status] eq "failed"} {
-                error "device bench failed: [dict get $result error]"
-            }
-        }
-        set fitted [fit $geometry [dict get $dc_result values] $dc_biases [dict get $ac_result values] $ac_biases $vdd $temp]
-        ::blankfill::util::write_json [file join $folder [key $geometry].json] $fitted
-        set errors [dict get $fitted errors]
-        ::blankfill::util::log [format "devices: %s DC fit %s after %d iterations, strong median %.1f %% worst %.1f %%, moderate median %.1f %%, weak median %.1f %%, capacitance median %.1f %%" \
-            [key $geometry] [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] \
-            [expr {100 * [dict get $errors strong median]}] [expr {100 * [dict get $errors strong worst]}] \
-            [expr {100 * [dict get $errors moderate median]}] [expr {100 * [dict get $errors weak median]}] \
-            [expr {100 * [dict get $errors capacitance median]}]]
-        lappend fits $fitted
+    set keys {}
+    foreach plan $plans {dc_result ac_result qg_result} $results {
+        lassign $plan geometry dc_biases ac_biases qg_records
+        set dc_values [bench_values $geometry $dc_result [lmap bias $dc_biases {string cat [lindex $bias 1] _ [lindex $bias 0]}]]
+        set ac_values [bench_values $geometry $ac_result [lmap bias $ac_biases {lindex $bias 0}]]
+        set qg_values [bench_values $geometry $qg_result [lmap record $qg_records {dict get $record key}]]
+        set bench [dict create geometry $geometry vdd $vdd temp $temp \
+            dc [list $dc_values $dc_biases] ac [list $ac_values $ac_biases] qg [list $qg_values $qg_records]]
+        ::blankfill::util::write_file [file join $folder [key $geometry].bench] $bench\n
+        lappend keys [key $geometry]
     }
-    return $fits
+    return $keys
+}
+
+# Fit one geometry from its saved bench results and write its JSON
+proc ::blankfill::devfit::fit_saved {folder key} {
+    set bench [::blankfill::util::read_file [file join $folder $key.bench]]
+    set started [clock milliseconds]
+    lassign [dict get $bench dc] dc_values dc_biases
+    lassign [dict get $bench ac] ac_values ac_biases
+    lassign [dict get $bench qg] qg_values qg_records
+    set fitted [fit [dict get $bench geometry] $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records \
+        [dict get $bench vdd] [dict get $bench temp]]
+    ::blankfill::util::write_json [file join $folder $key.json] $fitted
+    set errors [dict get $fitted errors]
+    ::blankfill::util::log [format "devices: %s fit %s after %d iterations in %.0f s, strong median %.1f %% worst %.1f %%, moderate median %.1f %% worst %.1f %%, weak median %.1f %%, switching %.1f %%, gate charge median %.1f %% worst %.1f %%" \
+        $key [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [expr {([clock milliseconds] - $started) / 1000.0}] \
+        [expr {100 * [dict get $errors strong median]}] [expr {100 * [dict get $errors strong worst]}] \
+        [expr {100 * [dict get $errors moderate median]}] [expr {100 * [dict get $errors moderate worst]}] \
+        [expr {100 * [dict get $errors weak median]}] [expr {100 * [dict get $errors switching weighted]}] \
+        [expr {100 * [dict get $errors gate_charge median]}] [expr {100 * [dict get $errors gate_charge worst]}]]
+    foreach miss [dict get $fitted misses] {
+        ::blankfill::util::log "devices: $key misses [lindex $miss 0]: [lindex $miss 1] against [lindex $miss 2]"
+    }
+    return $fitted
 }
 
 # ACM parameters of every device of a cell
