@@ -7,11 +7,8 @@ set passed 0
 set failed 0
 set timings {}
 
-# read CPU ticks of waited-for children
-proc child_cpu {} {
-    set fields [split [string trim [lindex [split [exec cat /proc/self/stat] )] 1]]]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
+set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+package require blankfill
 
 # run one step and log its time
 proc step {name command {counts 1}} {
@@ -19,10 +16,10 @@ proc step {name command {counts 1}} {
     puts "\n=== $name: $command"
     flush stdout
     set wall [clock milliseconds]
-    set cpu [child_cpu]
+    set cpu [::blankfill::util::child_cpu]
     set status [catch {exec {*}$command >@stdout 2>@stderr} message]
     set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
-    set cpu [expr {[child_cpu] - $cpu}]
+    set cpu [expr {[::blankfill::util::child_cpu] - $cpu}]
     lappend timings [format "%-28s cpu %8.1f s  wall %8.1f s" $name $cpu $wall]
     if {$counts} {
         if {$status} {
@@ -42,17 +39,17 @@ proc captured {name command} {
     puts "\n=== $name: $command"
     flush stdout
     set wall [clock milliseconds]
-    set cpu [child_cpu]
+    set cpu [::blankfill::util::child_cpu]
     set status [catch {exec {*}$command 2>@1} output]
     set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
-    set cpu [expr {[child_cpu] - $cpu}]
+    set cpu [expr {[::blankfill::util::child_cpu] - $cpu}]
     lappend timings [format "%-28s cpu %8.1f s  wall %8.1f s" $name $cpu $wall]
     puts $output
     return [list $status $output]
 }
 
 set start_wall [clock milliseconds]
-set start_cpu [child_cpu]
+set start_cpu [::blankfill::util::child_cpu]
 
 # unit tests
 lassign [captured unit [list [info nameofexecutable] tests/all.tcl]] status output
@@ -100,7 +97,7 @@ puts "=== time per step"
 foreach line $timings {
     puts $line
 }
-puts [format "%-28s cpu %8.1f s  wall %8.1f s" "make test" [expr {[child_cpu] - $start_cpu}] [expr {([clock milliseconds] - $start_wall) / 1000.0}]]
+puts [format "%-28s cpu %8.1f s  wall %8.1f s" "make test" [expr {[::blankfill::util::child_cpu] - $start_cpu}] [expr {([clock milliseconds] - $start_wall) / 1000.0}]]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -128,3 +128,32 @@ proc ::blankfill::util::range {count} {
     }
     return $result
 }
+
+# CPU seconds of this process's waited-for children
+# The figures are cutime and cstime of /proc/PID/stat, read by this process itself:
+# a child such as cat would report its own children, which are none.
+proc ::blankfill::util::child_cpu {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} {
+        set clock_ticks [exec getconf CLK_TCK]
+    }
+    set channel [open /proc/[pid]/stat]
+    set text [read $channel]
+    close $channel
+    return [stat_children $text $clock_ticks]
+}
+
+# Children's CPU seconds from the text of /proc/PID/stat
+# The command name in parentheses may hold spaces, so fields are counted after its last ')'.
+proc ::blankfill::util::stat_children {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "garbled process status: no command name"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text $close+1 end]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is entier -strict $user] || ![string is entier -strict $system]} {
+        error "garbled process status: children's times \"$user\" and \"$system\""
+    }
+    return [expr {($user + $system) / double($ticks)}]
+}
