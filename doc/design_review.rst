@@ -34,7 +34,7 @@ Faults of the first review
      - hd writes devices with the drain at the rail, and a clamp and CLM that act on the card's drain only give 490 Is reversed against 547 Is forward, so swapping source and drain changes the current.
      - high
      - The end with the larger charge is the source, CLM uses abs(VDS), and (C.6) uses the unclamped levels.
-     - acm.test acm-swap-nfet-* and acm-swap-pfet-* at zeta 0.05, 0.027 and 0.1 up to VDS = VDD; predict.test predict-order-1 (hd inv_8 merged from either card order gives the same delay, slew and charge).
+     - acm.test acm-swap-nfet-* and acm-swap-pfet-* at zeta 0.05, 0.027 and 0.1 up to VDS = VDD, and acm-refined-swap-1 with every refinement active at VDS = VDD, at 10 mV and in weak inversion; predict.test predict-order-1 (hd inv_8 merged from either card order gives the same delay, slew and charge).
    * - 5
      - hdll a21oi_1 B1 rising with A1=1, A2=0 is 74 ps against 49 ps for A1=0, A2=1 because sndA1 hangs on Y, so a predictor of the conducting stack alone ranks the states wrong.
      - high
@@ -44,7 +44,7 @@ Faults of the first review
      - A Cgs/Cgd swap that acts only on the AC fit is cancelled in the pin capacitance of mux2_1, so the planted fault would not be caught.
      - high
      - Node capacitances come from (C.6), (C.10) and (C.16), with (C.6) checked against the derivative of the Table 2.1 charges, and the trust rule bounds the physics residual at 4.
-     - acm.test acm-cap-4 to -8 and calibrate.test trust-4. The patched-copy run of mux2_1 belongs to the planted faults. Not written yet.
+     - acm.test acm-cap-4 to -8, acm-matrix-1 and -3, and calibrate.test trust-4. The patched-copy run of mux2_1 belongs to the planted faults. Not written yet.
    * - 7
      - hdll inv_8 carries its multiplicity as m=8, so an Is patch that drops nf would leave it unchanged.
      - high
@@ -85,6 +85,41 @@ Faults of the first review
      - high
      - The arc parameters gain a threshold shift dV, bounded at 50 mV for trust.
      - calibrate.test fit-1 (20 mV recovered to within 2 mV), fit-2 (60 mV marked untrusted) and trust-3.
+
+Faults of the review of the predictor core
+------------------------------------------
+
+The device-model refinements, the gate-charge bench, the ACM playback, the predictor's solver, the linear sensitivity calibration, refinement to 24 index values and the cost ratios were reviewed in one round against the requirements, the whole plan and the first slice's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 15
+     - At 130 ms a prediction and about 2,500 predictions per group edge, the 76 group edges of twelve cells need about 6.9 CPU hours, and patched copies miss the cache because the verification deck lists points that depend on the patched calibration.
+     - high
+     - The cost counts predictions. The kappa and Cp sensitivities come from exact identities, so only dV takes an extra prediction, and verification simulates every kit grid point in one deck per group edge whose text does not depend on calibration.
+     - `make bench` (prediction counts and both ratios), the kappa identity test and the cache hits of the planted-fault runs belong to the prediction cost work. Not written yet.
+   * - 16
+     - Two-terminal capacitances from (C.6) and (C.10) lose the drain charge's dependence on the gate, about 4/15 of Cox in saturation, a third of the switched charge of inv_8 at light loads.
+     - high
+     - The predictor moves charge through the full, non-symmetric matrix of Appendix C with the refinement terms. The gate row stays the (C.6) pair, so the Cgs and Cgd exchange still acts on pin capacitance and delays.
+     - acm.test acm-matrix-1 (the matrix against the numerical derivative of the Table 2.1 charges within 1 % in every region, both types, refined and core), acm-matrix-2 (the drain-gate entry within 10 % of 4/15 Cox, a hand calculation) and acm-matrix-3 (the gate row is the (C.6) pair). The playback of ACM cells against the predictor belongs to the ACM playback. Not written yet.
+   * - 17
+     - The raw device model can't meet 2 ps on slow ramps near zero delay, where 2 ps is about 1.4 mV of switching threshold, and a played-back model kept with its miss on the pending list would put an accuracy figure there.
+     - high
+     - The exported device models are a model of their own: a cell is exported only when every played-back group edge passes, and each miss is listed by name with its error. The Liberty tables are judged by their own verification.
+     - The playback of both inv_8 against the kit transistors, with the export holding exactly the passing cells, belongs to the ACM playback. Not written yet.
+   * - 18
+     - A tie band of 10 % of the slowest delay is 0.3 ps at +3 ps, so on a slow ramp of o22ai_2 a state 2.5 ps slower is never simulated.
+     - medium
+     - Already handled: the band is the larger of 10 % of abs(delay) and the delay of 50 mV on the input ramp (case R1 below).
+     - calibrate.test tied-1 (+2 and -3 ps on a 2.5 ns ramp are tied) to tied-5. The ranking run on o22ai_2 belongs to the multi-input predictor. Not written yet.
 
 Cases of the second review
 --------------------------

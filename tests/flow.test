@@ -77,6 +77,37 @@ namespace eval ::flowtest {
         report::accuracy_rows [pending "hd:reference:tt_025C_1v80 kit median not met\nblank-fill:Timed-Paths chain decks not built\nblank-fill:twin-report not built yet here\n"]
     } -result {hd:reference:tt_025C_1v80 blank-fill:Timed-Paths}
 
+
+    # A build folder with device fits, each missing the named bounds
+    proc fits {label args} {
+        variable scratch
+        set build [file join $scratch build-$label]
+        file delete -force $build
+        foreach {key misses} $args {
+            util::write_json [file join $build tt_025C_1v80 devices $key.json] [dict create key $key misses [list @list {*}$misses]]
+        }
+        return $build
+    }
+
+    test flow-devices-1 {a device fit that misses a bound and is not listed fails, naming it} -body {
+        set build [fits a nfet_a {{moderate_worst 0.34 0.30}} pfet_b {}]
+        report::check_devices [pending "blank-fill:devices:other-geometries only the inv_8 geometries\n"] $build tt_025C_1v80
+    } -result {{blank-fill:devices:nfet_a misses a bound of the device fit and not listed in signoff/pending}}
+
+    test flow-devices-2 {a listed geometry whose fit meets every bound fails too} -body {
+        set build [fits b nfet_a {} pfet_b {{strong_median 0.03 0.025}}]
+        report::check_devices [pending "blank-fill:devices:nfet_a moderate worst 33 %\nblank-fill:devices:pfet_b strong median 3 %\n"] $build tt_025C_1v80
+    } -result {{blank-fill:devices:nfet_a is listed in signoff/pending but is not a miss of this run}}
+
+    test flow-devices-3 {fits that miss and are listed pass, and rows of geometries not fitted here are left alone} -body {
+        set build [fits c nfet_a {{moderate_worst 0.34 0.30}} pfet_b {}]
+        report::check_devices [pending "blank-fill:devices:nfet_a moderate worst 34 %\nblank-fill:devices:nfet_z not fitted in this build\n"] $build tt_025C_1v80
+    } -result {}
+
+    test flow-devices-4 {a build without device fits fails} -body {
+        report::check_devices [pending "blank-fill:devices:nfet_a moderate worst 34 %\n"] [fits d] tt_025C_1v80
+    } -result {{no device fits in */tt_025C_1v80/devices}} -match glob
+
     # Pin capacitance and groups in the library
 
     proc group {name edge worst trusted} {

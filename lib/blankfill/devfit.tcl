@@ -685,7 +685,7 @@ proc ::blankfill::devfit::fit_saved {folder key} {
     lassign [dict get $bench qg] qg_values qg_records
     set fitted [fit [dict get $bench geometry] $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records \
         [dict get $bench vdd] [dict get $bench temp]]
-    ::blankfill::util::write_json [file join $folder $key.json] $fitted
+    ::blankfill::util::write_json [file join $folder $key.json] [dict replace $fitted misses [list @list {*}[dict get $fitted misses]]]
     set errors [dict get $fitted errors]
     ::blankfill::util::log [format "devices: %s fit %s after %d iterations in %.0f s, strong median %.1f %% worst %.1f %%, moderate median %.1f %% worst %.1f %%, weak median %.1f %%, switching %.1f %%, gate charge median %.1f %% worst %.1f %%" \
         $key [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [expr {([clock milliseconds] - $started) / 1000.0}] \

@@ -42,12 +42,12 @@ proc ::blankfill::report::pending_arcs {path} {
     return $keys
 }
 
-# Differences between misses and listed arcs
-proc ::blankfill::report::compare_misses {misses listed} {
+# Differences between misses and listed rows
+proc ::blankfill::report::compare_misses {misses listed {what "is missing from the library"}} {
     set problems {}
     foreach key [lsort -unique $misses] {
         if {$key ni $listed} {
-            lappend problems "$key is missing from the library and not listed in signoff/pending"
+            lappend problems "$key $what and not listed in signoff/pending"
         }
     }
     foreach key [lsort -unique $listed] {
@@ -124,8 +124,8 @@ proc ::blankfill::report::silent_misses {group grid_transitions grid_loads} {
 proc ::blankfill::report::accuracy {build corner cells} {
     set lines [list "# Accuracy at $corner" "" "Made by the [run_label]." ""]
     lappend lines "Errors are held-out errors against direct ngspice transients of every grid point that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent. A group edge is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV and the physics residual is at most 4." ""
-    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | trust | silent misses |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | largest leave-one-out | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | trust | silent misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set capacitance {}
     foreach name $cells {
         set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
@@ -146,9 +146,10 @@ proc ::blankfill::report::accuracy {build corner cells} {
             } else {
                 lassign {none none none none} worst median worst_percent median_percent
             }
-            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %d | %s | %s | %s | %s | %s | %d |" \
+            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.2f | %d | %s | %s | %s | %s | %s | %d |" \
                 $name [dict get $group name] [llength [dict get $group used]] $kappa [expr {1e3 * $dV}] [expr {1e15 * $Cp}] \
-                [dict get $group physics] [dict get $verification points] $worst $median $worst_percent $median_percent $trust $silent]
+                [dict get $group physics] [::blankfill::util::largest_abs [dict get $group loo]] [dict get $verification points] \
+                $worst $median $worst_percent $median_percent $trust $silent]
         }
         dict for {pin edges} [dict get $result pins] {
             dict for {edge figures} $edges {
@@ -164,8 +165,73 @@ proc ::blankfill::report::accuracy {build corner cells} {
     lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The limit is 10 %." ""
     lappend lines "| cell | pin | input edge | predicted (fF) | direct (fF) | error (%) |" "|---|---|---|---|---|---|"
     lappend lines {*}$capacitance
+    lappend lines {*}[device_section $build $corner]
     set path [file join $build report accuracy.md]
     ::blankfill::util::write_file $path [join $lines \n]\n
     puts [join $lines \n]
     return $path
+}
+
+# Device fit figures of a corner against their bounds
+proc ::blankfill::report::device_section {build corner} {
+    set lines [list "" "## Device fits" ""]
+    lappend lines "Relative errors of the fitted ACM drain current against the DC bench at every point above 1 nA, by the model's forward level (weak below 0.1, strong above 10), the current-weighted error over the switching range (VGS 0.4 V to VDD, VDS 50 mV to VDD), and the errors of the AC capacitances and of the gate charge. The bounds are those of the architecture's Limits table." ""
+    lappend lines "| geometry | fit | strong median / worst (%) | moderate median / worst (%) | weak median (%) | switching (%) | AC capacitance median / worst (%) | gate charge median / worst (%) | misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set paths [lsort [glob -nocomplain -directory [file join $build $corner devices] *.json]]
+    if {![llength $paths]} {
+        error "no device fits in [file join $build $corner devices]"
+    }
+    foreach path $paths {
+        set fitted [::blankfill::util::read_json $path]
+        set errors [dict get $fitted errors]
+        set cells {}
+        foreach {region statistics} {strong {median worst} moderate {median worst} weak median capacitance {median worst} gate_charge {median worst}} {
+            set values {}
+            foreach statistic $statistics {
+                lappend values [expr {[dict get $errors $region points] ? [format %.1f [expr {100.0 * [dict get $errors $region $statistic]}]] : "none"}]
+            }
+            dict set cells $region [join $values " / "]
+        }
+        set misses [lmap miss [dict get $fitted misses] {
+            lassign $miss figure value limit
+            format "%s %s against %s %%" $figure [expr {[string is double -strict $value] ? [format %.1f [expr {100.0 * $value}]] : $value}] [format %g [expr {100.0 * $limit}]]
+        }]
+        lappend lines [format "| %s | %s after %d iterations | %s | %s | %s | %.1f | %s | %s | %s |" [dict get $fitted key] \
+            [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [dict get $cells strong] [dict get $cells moderate] \
+            [dict get $cells weak] [expr {100.0 * [dict get $errors switching weighted]}] [dict get $cells capacitance] \
+            [dict get $cells gate_charge] [expr {[llength $misses] ? [join $misses ", "] : "none"}]]
+    }
+    return $lines
+}
+
+# Differences between the device fits that miss and their pending rows
+# A row blank-fill:devices:KEY of a fitted geometry must name exactly the fits
+# that miss a bound; rows of geometries not fitted in this build are left alone.
+proc ::blankfill::report::check_devices {pending build corner} {
+    set fitted [lmap path [glob -nocomplain -directory [file join $build $corner devices] *.json] {file rootname [file tail $path]}]
+    if {![llength $fitted]} {
+        return [list "no device fits in [file join $build $corner devices]"]
+    }
+    set rows {}
+    foreach row [pending_rows $pending] {
+        set key [lindex $row 0]
+        if {[string match blank-fill:devices:* $key] && [string range $key 19 end] in $fitted} {
+            lappend rows $key
+        }
+    }
+    set misses [lmap key [device_misses $build $corner] {string cat blank-fill:devices: $key}]
+    return [compare_misses $misses $rows "misses a bound of the device fit"]
+}
+
+# Geometries whose fit misses a bound
+proc ::blankfill::report::device_misses {build corner} {
+    set misses {}
+    foreach path [lsort [glob -nocomplain -directory [file join $build $corner devices] *.json]] {
+        set fitted [::blankfill::util::read_json $path]
+        if {[llength [dict get $fitted misses]]} {
+            lappend misses [dict get $fitted key]
+        }
+    }
+    return $misses
 }

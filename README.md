@@ -13,13 +13,14 @@ Two commands set up and run everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | fits the devices, characterises the cells, writes build/lib/*.lib, build/misses.txt and build/report/accuracy.md |
-| `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending, and ends with `N passed, N failed` |
+| `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
-`make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, and the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries. `make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
-The steps can also be run one at a time:
+The steps can also be run one at a time. The devices step simulates the benches and then fits each geometry in its own process, which `fit GEOMETRY` repeats alone:
 
     tclsh bin/blank-fill devices --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
+    tclsh bin/blank-fill fit nfet_01v8_w0.65_l0.15
     tclsh bin/blank-fill cell sky130_fd_sc_hd__inv_8
     tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
@@ -28,15 +29,25 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine fits Ish, n, VT0, zeta, sigma, lambda and Vclm to the currents, and C'ox and the overlap capacitance to the AC sweep. The fit errors per inversion region are written to build/CORNER/devices/*.json.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
+
+The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the model carries five refinements, each evaluated on the oriented channel ends and each neutral at one value of its parameters:
+
+| refinement | parameters | neutral at |
+|---|---|---|
+| slope factor from the body effect, with the pinch-off voltage from n0 Vp + gamma (sqrt(phi0 + Vp) - sqrt(phi0)) = VG - VT0 | gamma, phi0 | gamma = 0 |
+| weak-inversion threshold offset, VT0 lowered by dVw qc / (q_f + qc) with q_f from a first evaluation without it | dVw, qc | dVw = 0 |
+| DIBL blended from sigma_w in weak inversion to sigma in strong inversion with the same weight | sigma_w | sigma_w = sigma |
+| mobility degradation, Is divided by 1 + theta qm + theta2 qm^2 with qm the mean level | theta, theta2 | theta = theta2 = 0 |
+| smooth saturation, an effective VDS with one parameter in the velocity-saturation and CLM terms | delta | delta = 0 |
+
+Every evaluation returns the derivatives of ID with respect to the four terminal voltages and the full, non-symmetric charge matrix of Appendix C in closed form. The gate row is the (C.6) pair of Cgs and Cgd, and the other rows follow the Table 2.1 charges through the levels, n and the pinch-off voltage.
 
 Every deck is written from a template in decks/ (direct.sp for the cell transients, dc_bench.sp, ac_bench.sp and gate_charge.sp for the devices). A template is a complete SPICE deck with `${NAME}` fields, and its `${POINTS}` line takes the `.control` loop, which sets each point with `alter` so that the models load once per deck. Read a template to see what a deck of that kind simulates.
 
-The predictor integrates every net of the cell in time with the ACM currents and the capacitances of (C.6), (C.10) and (C.16) of the ACM chapter, from a DC start, driven by the library's own input waveform. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), sized by the local truncation error, with Newton iterations on the closed-form Jacobian. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
 
 ## Deviations
-
-The DC fit uses the bench points above 1 µA, not every point above 1 nA. A slope factor that is constant in gate voltage can't follow weak and strong inversion of these 0.15 µm devices at once. Fitted to all points above 1 nA the pfet reached 42 % rms error, and the delay of a switching cell is carried by the currents above 1 µA. The errors of every point above 1 nA are still reported by region. This stands in signoff/pending as blank-fill:devices:weak-inversion-floor.
 
 The written hdll library declares a linear normalized_driver_waveform, built from its own thresholds and slew derate of 0.75, where the kit's header names a predriver (driver_model snps_predriver). The predictor and the direct transients both use that linear ramp, which is also what `signoff run` drives.
 
