@@ -564,7 +564,14 @@ proc ::blankfill::flow::verify {context works} {
                 }
             }
         }
-        dict set work verification [dict create points [dict size $slowest] failed $failed errors $errors percent $percent worst $worst]
+        # keep the direct figures by transition and load for the playback
+        set direct {}
+        dict for {key result} $slowest {
+            lassign $key i j
+            lappend direct [list [lindex $transitions $i] [lindex $loads $j] [dict get $result delay] [dict get $result slew]]
+        }
+        dict set work verification [dict create points [dict size $slowest] failed $failed errors $errors percent $percent \
+            worst $worst direct $direct]
         lappend outcome $work
     }
     return $outcome
