@@ -37,14 +37,19 @@ proc ::blankfill::devfit::terminal {type vdd volts} {
 
 # Write the DC bench of one geometry
 proc ::blankfill::devfit::dc_deck {geometry corner vdd temp} {
+    return [dc_bench [key $geometry] $corner [::blankfill::deck::models $corner] \
+        [::blankfill::netlist::card $geometry 1 d g s b] [dict get $geometry type] $vdd $temp]
+}
+
+# DC bench around one card
+# The card's drain, gate, source and bulk nodes are d, g, s and b.
+proc ::blankfill::devfit::dc_bench {name corner models card type vdd temp} {
     variable sources_bulk
     variable output_gates
     variable gate_step
     variable drain_step
-    set type [dict get $geometry type]
-    set fields [dict create GEOMETRY [key $geometry] CORNER $corner \
-        MODELS [::blankfill::deck::models $corner] OPTIONS [::blankfill::deck::options] TEMP $temp \
-        CARD [::blankfill::netlist::card $geometry 1 d g s b] \
+    set fields [dict create GEOMETRY $name CORNER $corner \
+        MODELS $models OPTIONS [::blankfill::deck::options] TEMP $temp CARD $card \
         DRAIN 0 GATE 0 SOURCE 0 BULK [volts [terminal $type $vdd 0.0]]]
 
     # sweep the transfer curves
@@ -86,7 +91,7 @@ proc ::blankfill::devfit::dc_deck {geometry corner vdd temp} {
     }
 
     set deck [::blankfill::deck::compose dc_bench $fields $points]
-    dict set deck name dc_[key $geometry]
+    dict set deck name dc_$name
     return [list $deck $biases]
 }
 
