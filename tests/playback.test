@@ -1,0 +1,271 @@
+# ACM playback tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use util pool deck netlist acm devfit playback
+
+# build the model into an empty scratch folder
+set scratch [file join $::root build tests playback]
+file delete -force $scratch
+file mkdir $scratch
+::blankfill::pool::configure -build $scratch
+puts "compiling models/acm.va into $scratch"
+set osdi [::blankfill::playback::compile [file join $::root models acm.va] [file join $scratch acm.osdi]]
+set loader [::blankfill::playback::loader $osdi]
+
+# parameters with every refinement away from its neutral value
+set nfet_refined [::blankfill::acm::core_params {type n Ish 0.6e-6 n 1.0 VT0 0.45 gamma 0.55 phi0 0.85
+    zeta 0.05 sigma 0.02 sigma_w 0.05 dVw 0.08 qc 2.0 theta 0.04 theta2 0.002 delta 0.02
+    lambda 0.1 Vclm 0.3 Coxp 8.5e-3 Cov 2e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+set pfet_refined [::blankfill::acm::core_params {type p Ish 0.2e-6 n 1.0 VT0 0.65 gamma 0.45 phi0 0.8
+    zeta 0.03 sigma 0.015 sigma_w 0.04 dVw 0.06 qc 1.5 theta 0.03 theta2 0.001 delta 0.03
+    lambda 0.08 Vclm 0.3 Coxp 8.2e-3 Cov 2.2e-10 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
+
+# Deck body of one ACM device between four sources
+proc device_body {params} {
+    return [join [list $::loader [::blankfill::deck::options] ".temp [dict get $params temp]" \
+        [::blankfill::playback::card dev $params] \
+        [::blankfill::playback::instance 1 d g s b dev [dict get $params W] [dict get $params L] [dict get $params nf]] \
+        "vd d 0 0" "vg g 0 0" "vs s 0 0" "vb b 0 0"] \n]
+}
+
+# Drain currents of ACM devices in ngspice at card biases {VG VS VD VB}
+# Each point is a one-value DC sweep of the gate source.
+proc ngspice_currents {name params biases} {
+    set points {}
+    foreach {VG VS VD VB} $biases {
+        lappend points [dict create \
+            commands [list "alter vd dc = $VD" "alter vs dc = $VS" "alter vb dc = $VB"] \
+            analysis "dc vg $VG $VG 0.1" measures {{id "-i(vd)" let}}]
+    }
+    set result [::blankfill::pool::run_one [::blankfill::deck::build "ACM playback test $name" [device_body $params] $points]]
+    if {[dict get $result status] ni {ok cached}} {
+        error [dict get $result error]
+    }
+    set currents {}
+    for {set index 0} {$index < [llength $biases] / 4} {incr index} {
+        lappend currents [dict get $result values id_$index]
+    }
+    return $currents
+}
+
+# Region of a bias as the Tcl model labels it
+proc region {params VG VS VD VB} {
+    set result [::blankfill::acm::eval $params $VG $VS $VD $VB]
+    set level [dict get $result i_f]
+    set name [expr {$level < 0.1 ? "weak" : $level > 10.0 ? "strong" : "moderate"}]
+    return "$name [expr {[dict get $result saturated] ? "saturated" : "linear"}]"
+}
+
+# Fit dict of one parameter set as devfit writes it
+proc fit_of {key model params} {
+    return [dict create key $key params $params geometry [dict create model $model \
+        type [dict get $params type] w [dict get $params W] l [dict get $params L] params {}]]
+}
+
+# Error message of a script, or ok
+proc message {script} {
+    if {[catch {uplevel 1 $script} text]} {
+        return $text
+    }
+    return ok
+}
+
+# Compiled model against the Tcl evaluation
+
+test playback-model-1 {the compiled model gives the Tcl current within 0.5 % in every region, both types} -body {
+    puts "checks: weak, moderate and strong inversion, linear and saturated, nfet and pfet, every refinement active"
+    set nfet_biases {0.1 0 0.05 0  0.1 0 1.8 0  0.3 0 0.05 0  0.3 0 1.8 0  1.8 0 0.05 0  1.8 0 1.8 0  1.5 0.3 1.2 -0.2}
+    set pfet_biases {1.6 1.8 1.75 1.8  1.6 1.8 0 1.8  1.2 1.8 1.75 1.8  1.2 1.8 0 1.8  0 1.8 1.75 1.8  0 1.8 0 1.8  0.3 1.5 0.6 2.0}
+    set worst 0.0
+    set regions {}
+    foreach type {nfet pfet} params [list $::nfet_refined $::pfet_refined] biases [list $nfet_biases $pfet_biases] {
+        set currents [ngspice_currents $type $params $biases]
+        foreach {VG VS VD VB} $biases simulated $currents {
+            set reference [dict get [::blankfill::acm::eval $params $VG $VS $VD $VB] id]
+            set error [expr {abs($simulated - $reference) / abs($reference)}]
+            set label [region $params $VG $VS $VD $VB]
+            puts [format "  %s %-18s VG %-4s VS %-4s VD %-4s VB %-4s ngspice %-12.6g Tcl %-12.6g error %.2e" \
+                $type $label $VG $VS $VD $VB $simulated $reference $error]
+            set worst [expr {max($worst, $error)}]
+            lappend regions "$type $label"
+        }
+    }
+    puts "  worst [format %.2e $worst]"
+    list [expr {$worst < 0.005}] [llength [lsort -unique $regions]]
+} -result {1 12}
+
+test playback-model-2 {exchanging source and drain negates the ngspice current as it does the Tcl one} -body {
+    puts "checks: nfet at VG 1.2 V with 1.0 V across, pfet mirrored, both orientations"
+    set result {}
+    foreach type {nfet pfet} params [list $::nfet_refined $::pfet_refined] \
+            biases {{1.2 0 1.0 0  1.2 1.0 0 0} {0.6 1.8 0.8 1.8  0.6 0.8 1.8 1.8}} {
+        lassign [ngspice_currents $type-swap $params $biases] forward reverse
+        set tcl_forward [dict get [::blankfill::acm::eval $params {*}[lrange $biases 0 3]] id]
+        set tcl_reverse [dict get [::blankfill::acm::eval $params {*}[lrange $biases 4 7]] id]
+        puts "  $type: ngspice $forward and $reverse, Tcl $tcl_forward and $tcl_reverse"
+        lappend result [expr {$forward == -$reverse}] [expr {$tcl_forward == -$tcl_reverse}] \
+            [expr {abs($forward - $tcl_forward) / abs($tcl_forward) < 0.005}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test playback-model-3 {the neutral branches of the refinements agree as well} -body {
+    puts "checks: the core nfet and pfet (gamma, delta, dVw 0, sigma_w = sigma), and the nfet with zeta 0 and lambda 0"
+    set core_nfet [::blankfill::acm::core_params [dict merge [dict remove $::nfet_refined gamma phi0 sigma_w dVw qc theta theta2 delta] {n 1.3}]]
+    set core_pfet [::blankfill::acm::core_params [dict merge [dict remove $::pfet_refined gamma phi0 sigma_w dVw qc theta theta2 delta] {n 1.4}]]
+    set plain_nfet [dict merge $core_nfet {zeta 0.0 lambda 0.0}]
+    set worst 0.0
+    foreach name {core_nfet core_pfet plain_nfet} params [list $core_nfet $core_pfet $plain_nfet] \
+            biases {{0.3 0 1.8 0  0.6 0 0.05 0  1.8 0 1.8 0} {1.5 1.8 0 1.8  1.2 1.8 1.75 1.8  0 1.8 0 1.8}
+                {0.3 0 1.8 0  0.6 0 0.05 0  1.8 0 1.8 0}} {
+        foreach {VG VS VD VB} $biases simulated [ngspice_currents $name $params $biases] {
+            set reference [dict get [::blankfill::acm::eval $params $VG $VS $VD $VB] id]
+            set error [expr {abs($simulated - $reference) / abs($reference)}]
+            puts [format "  %-10s VG %-4s VS %-4s VD %-4s ngspice %-12.6g Tcl %-12.6g error %.2e" \
+                $name $VG $VS $VD $simulated $reference $error]
+            set worst [expr {max($worst, $error)}]
+        }
+    }
+    expr {$worst < 0.005}
+} -result 1
+
+test playback-charge-1 {the gate charge of one inverter ramp equals the Tcl charge difference within 0.5 %} -body {
+    puts "checks: nfet gate 0 to 1.8 V while the drain falls 1.8 to 0 V in 1 ns, overlaps included, half way and at the end"
+    set params $::nfet_refined
+    set fields [dict create GEOMETRY dev CORNER tt MODELS $::loader OPTIONS [::blankfill::deck::options] TEMP 25 \
+        CARD [::blankfill::playback::card dev $params]\n[::blankfill::playback::instance 1 d g s b dev \
+            [dict get $params W] [dict get $params L] [dict get $params nf]] \
+        GATE 0 DRAIN 1.8 SOURCE 0 BULK 0]
+    set point [dict create \
+        commands {{alter @vg[pwl] = [ 0 0 5e-11 0 1.05e-09 1.8 1.3e-09 1.8 ]} {alter @vd[pwl] = [ 0 1.8 5e-11 1.8 1.05e-09 0 1.3e-09 0 ]}} \
+        analysis "tran 1e-12 1.3e-09 0 2.5e-12" \
+        measures {{half "INTEG i(vg) FROM=0 TO=5.5e-10"} {full "INTEG i(vg) FROM=0 TO=1.3e-09"}}]
+    set result [::blankfill::pool::run_one [::blankfill::deck::compose gate_charge $fields [list $point]]]
+    set prepared [::blankfill::acm::prepare $params]
+    set errors {}
+    foreach name {half full} end {{0.9 0 0.9 0} {1.8 0 0 0}} {
+        set simulated [expr {-[dict get $result values ${name}_0]}]
+        set reference [::blankfill::devfit::cap_model $prepared [list charge {0 0 1.8 0} $end $simulated]]
+        set error [expr {abs($simulated - $reference) / abs($reference)}]
+        puts [format "  %s: ngspice %.6g C, Tcl %.6g C, error %.2e" $name $simulated $reference $error]
+        lappend errors [expr {$error < 0.005}]
+    }
+    set errors
+} -result {1 1}
+
+# Card and instance lines
+
+test playback-card-1 {the card holds every model parameter in order, type as +1 or -1} -body {
+    puts "checks: the nfet card in full and the type of the pfet card"
+    set line [::blankfill::playback::card nfet_acm $::nfet_refined]
+    puts "  $line"
+    list $line [lindex [::blankfill::playback::card pfet_acm $::pfet_refined] 3]
+} -result {{.model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 phi0=0.85 zeta=0.05 sigma=0.02 sigma_w=0.05 dVw=0.08 qc=2.0 theta=0.04 theta2=0.002 delta=0.02 lambda=0.1 Vclm=0.3 Coxp=0.0085 Cov=2e-10} type=-1}
+
+test playback-card-2 {a parameter missing from the dict fails with its name} -body {
+    puts "checks: theta2 and Cov left out in turn"
+    list [message {::blankfill::playback::card dev [dict remove $::nfet_refined theta2]}] \
+        [message {::blankfill::playback::card dev [dict remove $::nfet_refined Cov]}]
+} -result {{parameter "theta2" is missing from model dev} {parameter "Cov" is missing from model dev}}
+
+test playback-card-3 {a parameter that the model does not know fails with its name} -body {
+    puts "checks: an added Rs, and a lower-case vt0 beside VT0"
+    list [message {::blankfill::playback::card dev [dict replace $::nfet_refined Rs 10.0]}] \
+        [message {::blankfill::playback::card dev [dict replace $::nfet_refined vt0 0.45]}]
+} -result {{parameter "Rs" of model dev is not a parameter of the ACM model} {parameter "vt0" of model dev is not a parameter of the ACM model}}
+
+test playback-card-4 {a garbled value or type fails with the parameter} -body {
+    puts "checks: VT0 as text and type x"
+    list [message {::blankfill::playback::card dev [dict replace $::nfet_refined VT0 abc]}] \
+        [message {::blankfill::playback::card dev [dict replace $::nfet_refined type x]}]
+} -result {{parameter VT0 of model dev "abc" is not a finite number} {device type "x" of model dev is neither n nor p}}
+
+test playback-instance-1 {the instance line takes the N prefix, W, L and nf, and no m} -body {
+    puts "checks: a two-finger device and a zero width"
+    list [::blankfill::playback::instance 3 y a vss vss nfet_acm 0.65e-6 0.15e-6 2] \
+        [message {::blankfill::playback::instance 3 y a vss vss nfet_acm 0 0.15e-6 2}]
+} -result {{N3 y a vss vss nfet_acm W=6.5e-7 L=1.5e-7 nf=2.0} {instance 3 W = 0 must be positive}}
+
+# Loading and compiling
+
+test playback-loader-1 {the deck loads the OSDI file before the circuit and carries its hash} -body {
+    puts "checks: a pre_osdi control block, and a changed OSDI file changes the deck text"
+    set copy [file join $::scratch changed.osdi]
+    file copy -force $::osdi $copy
+    set first [::blankfill::playback::loader $copy]
+    set channel [open $copy ab]
+    puts -nonewline $channel x
+    close $channel
+    set second [::blankfill::playback::loader $copy]
+    puts "  [join [split $first \n] "\n  "]"
+    list [lrange [split $first \n] 1 end] [expr {$first ne $second}] [regexp {^\* changed.osdi sha256 [0-9a-f]{64}$} [lindex [split $first \n] 0]]
+} -result [list [list .control "pre_osdi [file join $::scratch changed.osdi]" .endc] 1 1]
+
+test playback-compile-1 {a Verilog-A file that openvaf cannot compile fails with its first error} -body {
+    puts "checks: tests/cases/playback_broken.va uses an undeclared variable"
+    set target [file join $::scratch broken.osdi]
+    set text [message {::blankfill::playback::compile [file join $::root tests cases playback_broken.va] $target}]
+    puts "  $text"
+    list [string match "openvaf cannot compile *playback_broken.va: error: 'resistance' was not found in the current scope" $text] \
+        [file exists $target]
+} -result {1 0}
+
+test playback-compile-2 {a missing openvaf fails with a clear message} -body {
+    puts "checks: PATH without openvaf"
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::scratch empty]
+    auto_reset
+    try {
+        message {::blankfill::playback::compile models/acm.va [file join $::scratch none.osdi]}
+    } finally {
+        set ::env(PATH) $saved
+        auto_reset
+    }
+} -result {openvaf is not on the PATH, so models/acm.va cannot be compiled}
+
+# Worst point and limit
+
+test playback-worst-1 {the worst pick takes the larger figure in either order} -body {
+    puts "checks: 0.1 % and 0.3 % in both orders, and three points with the largest in the middle"
+    list [lindex [::blankfill::playback::worst {{0.001 0.005 a} {0.003 0.005 b}}] 2] \
+        [lindex [::blankfill::playback::worst {{0.003 0.005 b} {0.001 0.005 a}}] 2] \
+        [lindex [::blankfill::playback::worst {{0.001 0.005 a} {0.004 0.005 c} {0.002 0.005 b}}] 2]
+} -result {b b c}
+
+test playback-limit-1 {a point just inside 0.5 % passes and one just outside fails, naming the bias} -body {
+    puts "checks: 0.499 % and 0.501 % relative error"
+    set inside [::blankfill::playback::summary geo [list \
+        [list {*}[::blankfill::playback::difference 1.00499e-5 1e-5 1] "DC point 0 id1" 1.00499e-5 1e-5] \
+        [list {*}[::blankfill::playback::difference 2e-5 2e-5 1] "DC point 0 id2" 2e-5 2e-5]]]
+    puts "  inside: $inside"
+    set outside [message {::blankfill::playback::summary geo [list \
+        [list {*}[::blankfill::playback::difference 1.00501e-5 1e-5 1] "DC point 0 id1, VG 0.5" 1.00501e-5 1e-5] \
+        [list {*}[::blankfill::playback::difference 2e-5 2e-5 1] "DC point 0 id2" 2e-5 2e-5]]}]
+    puts "  outside: $outside"
+    list [dict get $inside points] [format %.5f [dict get $inside worst]] $outside
+} -result {2 0.00499 {geo: ngspice and the Tcl model differ by 0.501 % at DC point 0 id1, VG 0.5 (ngspice 1.00501e-05, Tcl 1e-05), limit 0.5 %}}
+
+test playback-limit-2 {below 1 nA a point is held to 1e-12 A, not to 0.5 %} -body {
+    puts "checks: 0.9 pA off at 0.1 nA (0.9 %) passes, 1.1 pA off at 0.5 nA (0.22 %) fails, at 1 nA the figure is relative"
+    set good [::blankfill::playback::difference 0.1009e-9 0.1e-9 1]
+    set bad [::blankfill::playback::difference 0.5011e-9 0.5e-9 1]
+    set relative [::blankfill::playback::difference 1.0011e-9 1e-9 1]
+    list [expr {[lindex $good 0] <= [lindex $good 1]}] [expr {[lindex $bad 0] <= [lindex $bad 1]}] \
+        [lindex $relative 1] \
+        [message {::blankfill::playback::summary geo [list {0.001 0.005 "DC point 1 id0" 1 1} \
+            [list {*}$bad "DC point 2 id0" 0.5011e-9 0.5e-9]]}]
+} -result {1 0 0.005 {geo: ngspice and the Tcl model differ by 1.1e-12 A at DC point 2 id0 (ngspice 5.011e-10, Tcl 5e-10), more than 1e-12 A below 1 nA}}
+
+# Device playback
+
+test playback-devices-1 {the DC and gate-charge benches of one fitted geometry agree within 0.5 %} -body {
+    puts "checks: devices on the refined nfet, both benches through the pool"
+    set summaries [::blankfill::playback::devices [list [fit_of nfet_refined sky130_fd_pr__nfet_01v8 $::nfet_refined]] \
+        tt 1.8 25 $::osdi]
+    set summary [lindex $summaries 0]
+    puts "  $summary"
+    list [llength $summaries] [dict get $summary key] [dict get $summary points] \
+        [expr {[dict get $summary worst] < 0.005}] [expr {[dict get $summary median] <= [dict get $summary worst]}]
+} -result {1 nfet_refined 863 1 1}
+
+cleanupTests
