@@ -146,5 +146,5 @@ Cases of the second review
      - flow.test flow-cell-2; signoff/pending row blank-fill:faults:cgs-cgd-swap.
    * - R4
      - ACM playback compares the Verilog-A model with the Tcl evaluation of the same equations, not with the kit's transistors.
-     - Not built yet. The playback part will also simulate cells built from the exported model against the kit transistors and hold delay and slew to the specification's bounds.
-     - signoff/pending row blank-fill:acm-playback.
+     - The device benches played back on the compiled model are held to 0.5 % of the Tcl evaluation. Cells built from the exported model are not simulated yet, against the predictor or against the kit transistors, and that part will hold delay and slew to the specification's bounds.
+     - playback.test playback-model-1 to playback-model-3, playback-charge-1, playback-devices-1; signoff/pending row blank-fill:acm-playback.

@@ -45,6 +45,15 @@ Every evaluation returns the derivatives of ID with respect to the four terminal
 
 Every deck is written from a template in decks/ (direct.sp for the cell transients, dc_bench.sp, ac_bench.sp and gate_charge.sp for the devices). A template is a complete SPICE deck with `${NAME}` fields, and its `${POINTS}` line takes the `.control` loop, which sets each point with `alter` so that the models load once per deck. Read a template to see what a deck of that kind simulates.
 
+The ACM model is also written in Verilog-A (models/acm.va) with the same equations, parameters and terminal charges, so that cells can be simulated on it in ngspice. The playback part compiles it with OpenVAF into an OSDI file, for a generic CPU, and writes one `.model` card per fitted geometry and one instance line per device:
+
+    .model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 ... Coxp=0.0085 Cov=2e-10
+    N1 d g s b nfet_acm W=6.5e-7 L=1.5e-7 nf=1.0
+
+The card carries every key of the fitted parameter dict except W, L, nf and temp, with type as 1 (nfet) or -1 (pfet). The temperature comes from the deck's `.temp`. ngspice ignores an unknown model parameter with only a warning, so the card writer refuses a missing or unknown key by name. A deck loads the OSDI file with `pre_osdi` in a control block ahead of the circuit, and it names the file's SHA-256 in a comment line, so a rebuilt model is never answered from the cache.
+
+The device playback reruns the DC and gate-charge benches of every fitted geometry on the compiled model and compares each point with the Tcl evaluation of the same parameters. Every point must agree within 0.5 %, and a current below 1 nA within 1e-12 A. A miss means that the exported model is not the one the predictor uses, and it fails with the geometry, the bias and both values.
+
 The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), sized by the local truncation error, with Newton iterations on the closed-form Jacobian. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
 
 ## Deviations
@@ -57,7 +66,8 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 |---|---|
 | bin/blank-fill | command line |
 | decks/ | the SPICE deck templates |
-| lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, liberty, report, flow) |
+| models/acm.va | the ACM model in Verilog-A |
+| lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, playback, liberty, report, flow) |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
 | tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes, tests/pipeline.tcl for `make test` |
 | doc/design_review.rst | faults found in the design and the tests that cover them |
