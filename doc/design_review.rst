@@ -109,12 +109,12 @@ The device-model refinements, the gate-charge bench, the ACM playback, the predi
      - Two-terminal capacitances from (C.6) and (C.10) lose the drain charge's dependence on the gate, about 4/15 of Cox in saturation, a third of the switched charge of inv_8 at light loads.
      - high
      - The predictor moves charge through the full, non-symmetric matrix of Appendix C with the refinement terms. The gate row stays the (C.6) pair, so the Cgs and Cgd exchange still acts on pin capacitance and delays.
-     - acm.test acm-matrix-1 (the matrix against the numerical derivative of the Table 2.1 charges within 1 % in every region, both types, refined and core), acm-matrix-2 (the drain-gate entry within 10 % of 4/15 Cox, a hand calculation) and acm-matrix-3 (the gate row is the (C.6) pair). The playback of ACM cells against the predictor belongs to the ACM playback. Not written yet.
+     - acm.test acm-matrix-1 (the matrix against the numerical derivative of the Table 2.1 charges within 1 % in every region, both types, refined and core), acm-matrix-2 (the drain-gate entry within 10 % of 4/15 Cox, a hand calculation) and acm-matrix-3 (the gate row is the (C.6) pair). The playback step of `make` holds cells of ACM devices within 1 % or 0.4 ps of the predictor at every kit grid point of both inv_8.
    * - 17
      - The raw device model can't meet 2 ps on slow ramps near zero delay, where 2 ps is about 1.4 mV of switching threshold, and a played-back model kept with its miss on the pending list would put an accuracy figure there.
      - high
      - The exported device models are a model of their own: a cell is exported only when every played-back group edge passes, and each miss is listed by name with its error. The Liberty tables are judged by their own verification.
-     - The playback of both inv_8 against the kit transistors, with the export holding exactly the passing cells, belongs to the ACM playback. Not written yet.
+     - playback.test playback-export-1 (the export leaves out a cell with an edge just outside the kit bound and writes one just inside) and the playback step of `make`, which plays back both inv_8 against the kit transistors. All four group edges miss at first and stand in signoff/pending as blank-fill:playback rows.
    * - 18
      - A tie band of 10 % of the slowest delay is 0.3 ps at +3 ps, so on a slow ramp of o22ai_2 a state 2.5 ps slower is never simulated.
      - medium
@@ -146,5 +146,5 @@ Cases of the second review
      - flow.test flow-cell-2; signoff/pending row blank-fill:faults:cgs-cgd-swap.
    * - R4
      - ACM playback compares the Verilog-A model with the Tcl evaluation of the same equations, not with the kit's transistors.
-     - The device benches played back on the compiled model are held to 0.5 % of the Tcl evaluation. Cells built from the exported model are not simulated yet, against the predictor or against the kit transistors, and that part will hold delay and slew to the specification's bounds.
-     - playback.test playback-model-1 to playback-model-3, playback-charge-1, playback-devices-1; signoff/pending row blank-fill:acm-playback.
+     - Fixed. The device benches played back on the compiled model are held to 0.5 % of the Tcl evaluation, cells of ACM devices to 1 % or 0.4 ps of the predictor, and the same cells to 5 % or 2 ps of the kit transistors at every kit grid point that calibration did not use. A cell that misses the kit is left out of the exported models and listed with its error.
+     - playback.test playback-model-1 to -3, playback-charge-1, playback-devices-1, playback-cell-1 (a hand calculation of the output slope), playback-export-1 and -2; the playback step of `make`; signoff/pending rows blank-fill:playback:*.

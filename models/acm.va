@@ -83,8 +83,9 @@ module acm(d, g, s, b);
                 else
                     smooth_min = vsat;
             end else begin
+                // vsat - (v1 + root) / 2 as a quotient: exactly zero at VDS = 0 with its slope kept
                 v1 = vsat - vds - delta;
-                smooth_min = vsat - 0.5 * (v1 + sqrt(v1 * v1 + 4.0 * delta * vsat));
+                smooth_min = 2.0 * vsat * vds / (vsat + vds + delta + sqrt(v1 * v1 + 4.0 * delta * vsat));
             end
         end
     endfunction
@@ -171,8 +172,6 @@ module acm(d, g, s, b);
             end else begin
                 vsat = phit * (qf - qdsat + ln(qf / qdsat));
                 veff = smooth_min(vds, vsat, delta);
-                if (vds == 0.0)
-                    veff = 0.0;
                 qe = charge((vp - vs - veff) / phit);
             end
         end

@@ -108,6 +108,32 @@ namespace eval ::flowtest {
         report::check_devices [pending "blank-fill:devices:nfet_a moderate worst 34 %\n"] [fits d] tt_025C_1v80
     } -result {{no device fits in */tt_025C_1v80/devices}} -match glob
 
+
+    # A build folder with playback misses of the kit comparison
+    proc played {label lines} {
+        variable scratch
+        set build [file join $scratch played-$label]
+        file delete -force $build
+        if {$lines ne "none"} {
+            util::write_file [file join $build tt_025C_1v80 playback misses.txt] $lines
+        }
+        return $build
+    }
+
+    test flow-playback-1 {a played-back group edge that misses the kit and is not listed fails, naming it} -body {
+        report::check_playback [pending "blank-fill:playback:other/ss_n40C_1v44/A-Y/negative/rise at another corner\n"] \
+            [played a "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise 3.1\n"] tt_025C_1v80
+    } -result {{blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise misses the kit transistors in the ACM playback and not listed in signoff/pending}}
+
+    test flow-playback-2 {a listed group edge that now passes fails too} -body {
+        report::check_playback [pending "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise worst 3.1 units\n"] \
+            [played b ""] tt_025C_1v80
+    } -result {{blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise is listed in signoff/pending but is not a miss of this run}}
+
+    test flow-playback-3 {a build without playback results fails} -body {
+        report::check_playback [pending "blank-fill:twin-report not built here at all\n"] [played c none] tt_025C_1v80
+    } -result {{no playback results in */tt_025C_1v80/playback: run the playback step first}} -match glob
+
     # Pin capacitance and groups in the library
 
     proc group {name edge worst trusted} {

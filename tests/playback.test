@@ -268,4 +268,108 @@ test playback-devices-1 {the DC and gate-charge benches of one fitted geometry a
         [expr {[dict get $summary worst] < 0.005}] [expr {[dict get $summary median] <= [dict get $summary worst]}]
 } -result {1 nfet_refined 863 1 1}
 
+# Cells of ACM devices
+
+# Output of an ACM inverter of one nfet and one pfet, sampled after a stepped input
+# The input steps in 1 ps at 10 ps, the output starts at its rail (uic) and the load
+# is 1 pF, so the devices' own output capacitance is under 1 % of it.
+proc inverter_slope {rising} {
+    set vdd 1.8
+    set from [expr {$rising ? 0.0 : $vdd}]
+    set to [expr {$rising ? $vdd : 0.0}]
+    set start [expr {$rising ? $vdd : 0.0}]
+    set nfet [dict replace $::nfet_refined nf 8]
+    set pfet [dict replace $::pfet_refined nf 8]
+    set body [join [list $::loader [::blankfill::deck::options] ".temp 25" \
+        [::blankfill::playback::card nmodel $nfet] [::blankfill::playback::card pmodel $pfet] \
+        [::blankfill::playback::instance n1 y a 0 0 nmodel 0.65e-6 0.15e-6 8] \
+        [::blankfill::playback::instance p1 y a vdd vdd pmodel 1e-6 0.15e-6 8] \
+        "vdd vdd 0 $vdd" "va a 0 pwl(0 $from 10p $from 11p $to 1n $to)" "cload y 0 1p" \
+        ".ic v(y)=$start v(a)=$from v(vdd)=$vdd"] \n]
+    set point [dict create analysis "tran 0.1p 60p 0 0.2p uic" \
+        measures {{early "FIND v(y) AT=15p"} {late "FIND v(y) AT=35p"}}]
+    set result [::blankfill::pool::run_one [::blankfill::deck::build "ACM inverter step $rising" $body [list $point]]]
+    if {[dict get $result status] ni {ok cached}} {
+        error [dict get $result error]
+    }
+    set early [dict get $result values early_0]
+    set late [dict get $result values late_0]
+    return [list [expr {($late - $early) / 20e-12}] [expr {0.5 * ($early + $late)}]]
+}
+
+test playback-cell-1 {an ACM inverter's output slope after a stepped input is ID / C within 2 %, both edges, a hand calculation} -body {
+    set faults {}
+    foreach rising {1 0} {
+        lassign [inverter_slope $rising] slope middle
+
+        # The conducting device alone drives 1 pF: dV/dt = -ID / C with ID taken at the
+        # mean output voltage of the measured window.
+        if {$rising} {
+            set id [dict get [::blankfill::acm::eval [dict replace $::nfet_refined nf 8] 1.8 0 $middle 0] id]
+            set expected [expr {-$id / 1e-12}]
+        } else {
+            set id [dict get [::blankfill::acm::eval [dict replace $::pfet_refined nf 8] 0 1.8 $middle 1.8] id]
+            set expected [expr {-$id / 1e-12}]
+        }
+        puts [format "  input %s: slope %.4g V/s in ngspice, ID / C %.4g V/s" [expr {$rising ? "rise" : "fall"}] $slope $expected]
+        if {abs($slope - $expected) > 0.02 * abs($expected)} {
+            lappend faults $rising
+        }
+    }
+    set faults
+} -result {}
+
+test playback-cell-2 {tolerance errors pick the larger of unequal errors in both orders} -body {
+    list [format %.3f [dict get [::blankfill::playback::tolerance_errors {{102e-12 100e-12} {110e-12 100e-12}} 0.01 0.4e-12] worst]] \
+        [format %.3f [dict get [::blankfill::playback::tolerance_errors {{110e-12 100e-12} {102e-12 100e-12}} 0.01 0.4e-12] worst]]
+} -result {10.000 10.000}
+
+test playback-cell-3 {each limit passes just inside and misses just outside} -body {
+    set result {}
+    foreach {value reference share floor} {
+        100.99e-12 100e-12 0.01 0.4e-12   101.01e-12 100e-12 0.01 0.4e-12
+        10.39e-12 10e-12 0.01 0.4e-12     10.41e-12 10e-12 0.01 0.4e-12
+        104.99e-12 100e-12 0.05 2e-12     105.01e-12 100e-12 0.05 2e-12
+        11.99e-12 10e-12 0.05 2e-12       12.01e-12 10e-12 0.05 2e-12
+    } {
+        lappend result [expr {[dict get [::blankfill::playback::tolerance_errors [list [list $value $reference]] $share $floor] worst] <= 1.0}]
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0}
+
+test playback-cell-4 {a garbled figure or no points at all fails} -body {
+    list [message {::blankfill::playback::tolerance_errors {{NaN 1e-12}} 0.01 0.4e-12}] \
+        [message {::blankfill::playback::tolerance_errors {} 0.01 0.4e-12}]
+} -result {{playback figure "NaN" is not a number} {no points to compare}}
+
+test playback-export-1 {the export leaves out a cell with one edge just outside the kit bound and writes one just inside} -body {
+    set fits {}
+    foreach {key model params} [list \
+            nfet_01v8_w0.65_l0.15 sky130_fd_pr__nfet_01v8 [dict replace $::nfet_refined W 0.65e-6 L 0.15e-6] \
+            pfet_01v8_hvt_w1_l0.15 sky130_fd_pr__pfet_01v8_hvt [dict replace $::pfet_refined W 1e-6 L 0.15e-6] \
+            nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 sky130_fd_pr__nfet_01v8 [dict replace $::nfet_refined W 0.65e-6 L 0.15e-6] \
+            pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 sky130_fd_pr__pfet_01v8_hvt [dict replace $::pfet_refined W 1e-6 L 0.18e-6]] {
+        lappend fits [fit_of $key $model $params]
+    }
+    set played [list \
+        [dict create name sky130_fd_sc_hd__inv_8 kit sky130hd groups [list \
+            {name A-Y/negative/rise predictor {worst 0.2} kit {worst 0.99}} \
+            {name A-Y/negative/fall predictor {worst 0.2} kit {worst 1.01}}]] \
+        [dict create name sky130_fd_sc_hdll__inv_8 kit sky130hdll groups [list \
+            {name A-Y/negative/rise predictor {worst 0.2} kit {worst 0.99}} \
+            {name A-Y/negative/fall predictor {worst 0.2} kit {worst 0.99}}]]]
+    set path [file join $::scratch acm_test.spice]
+    set written [::blankfill::playback::export $path test tt_025C_1v80 $played $fits "run of the test"]
+    set text [::blankfill::util::read_file $path]
+    list $written [::blankfill::playback::kit_misses $played tt_025C_1v80] \
+        [regexp -line {^\.subckt sky130_fd_sc_hdll__inv_8 } $text] [regexp {sky130_fd_sc_hd__inv_8} $text] \
+        [regexp -all -line {^\.model } $text] [regexp {\sm=} $text]
+} -result {sky130_fd_sc_hdll__inv_8 {{blank-fill:playback:sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1.01}} 1 0 2 0}
+
+test playback-export-2 {a predictor comparison outside its bound is named, one inside is not} -body {
+    set played [list [dict create name cell_a groups [list {name A-Y/negative/rise predictor {worst 1.01} kit {worst 0.1}} \
+        {name A-Y/negative/fall predictor {worst 0.99} kit {worst 0.1}}]]]
+    ::blankfill::playback::predictor_misses $played
+} -result {{cell_a A-Y/negative/rise: the ACM cell and the predictor differ by 1.01 units of 1 % or 0.4 ps}}
+
 cleanupTests

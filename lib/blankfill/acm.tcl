@@ -210,7 +210,10 @@ proc ::blankfill::acm::smooth_min {vds vsat delta} {
     }
     set v1 [expr {$vsat - $vds - $delta}]
     set root [expr {sqrt($v1 * $v1 + 4.0 * $delta * $vsat)}]
-    return [list [expr {$vsat - 0.5 * ($v1 + $root)}] [expr {0.5 * (1.0 + $v1 / $root)}] \
+
+    # Write vsat - (v1 + root) / 2 as a quotient, which is exactly zero at VDS = 0
+    # and keeps its slope there, so the drain conductance never vanishes.
+    return [list [expr {2.0 * $vsat * $vds / ($vsat + $vds + $delta + $root)}] [expr {0.5 * (1.0 + $v1 / $root)}] \
         [expr {0.5 * (1.0 - ($v1 + 2.0 * $delta) / $root)}]]
 }
 
@@ -306,9 +309,6 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
             set vsat [expr {$phit * ($qf - $qdsat + log($qf / $qdsat))}]
             set vsat_slope [expr {$phit * (1.0 - $qdsat_slope + 1.0 / $qf - $qdsat_slope / $qdsat)}]
             lassign [smooth_min $vds $vsat $delta] veff a b
-            if {$vds == 0.0} {
-                set veff 0.0
-            }
             set veffg [expr {$b * $vsat_slope * $qfg}]
             set veffs [expr {-$a + $b * $vsat_slope * $qfs}]
             set veffd [expr {$a + $b * $vsat_slope * $qfd}]

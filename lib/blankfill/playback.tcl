@@ -12,6 +12,11 @@ namespace eval ::blankfill::playback {
 
     # instance values and the deck's .temp, never on the card
     variable off_card {W L nf temp}
+
+    # cells of ACM devices against the predictor and against the kit transistors,
+    # as {relative share, absolute floor} of the tolerance
+    variable predictor_limit {0.01 0.4e-12}
+    variable kit_limit {0.05 2e-12}
 }
 
 # Compile the Verilog-A model into an OSDI file
@@ -281,4 +286,270 @@ proc ::blankfill::playback::devices {fits corner vdd temp osdi} {
         lappend summaries $summary
     }
     return $summaries
+}
+
+# Errors of one comparison in tolerance units
+#   pairs   list of {value reference}
+#   share   relative part of the tolerance
+#   floor   absolute floor of the tolerance, in seconds
+# Returns {worst median points}; the worst is the largest absolute error.
+proc ::blankfill::playback::tolerance_errors {pairs share floor} {
+    if {![llength $pairs]} {
+        error "no points to compare"
+    }
+    set errors {}
+    foreach pair $pairs {
+        lassign $pair value reference
+        foreach number [list $value $reference] {
+            if {![string is double -strict $number] || $number != $number} {
+                error "playback figure \"$number\" is not a number"
+            }
+        }
+        lappend errors [expr {abs($value - $reference) / max($share * abs($reference), $floor)}]
+    }
+    return [dict create worst [::blankfill::util::largest_abs $errors] median [::blankfill::util::median $errors] \
+        points [llength $errors]]
+}
+
+# Model name of a fitted geometry on the exported card
+proc ::blankfill::playback::model_name {key} {
+    return acm_[regsub -all {[^A-Za-z0-9_]} $key _]
+}
+
+# Fit of every device of a cell, as {device geometry-key}
+proc ::blankfill::playback::device_keys {cell} {
+    set result {}
+    foreach device [dict get $cell devices] {
+        dict set result [dict get $device name] [::blankfill::devfit::key [dict create model [dict get $device model] \
+            type [dict get $device type] w [dict get $device w] l [dict get $device l] params [dict get $device params]]]
+    }
+    return $result
+}
+
+# Subcircuit of a cell built from ACM devices, with the kit cell's name and ports
+# The merged devices carry their finger count as nf, which the model scales by, so no
+# instance needs a multiplier.
+proc ::blankfill::playback::cell_text {cell} {
+    set lines [list ".subckt [dict get $cell cell] [join [dict get $cell ports]]"]
+    set keys [device_keys $cell]
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        lappend lines [instance $name [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
+            [model_name [dict get $keys $name]] [dict get $device w] [dict get $device l] [dict get $device nf]]
+    }
+    lappend lines ".ends [dict get $cell cell]"
+    return [join $lines \n]
+}
+
+# Model cards of the geometries that some cells use
+proc ::blankfill::playback::cards {cells fits} {
+    set keys {}
+    foreach cell $cells {
+        foreach key [dict values [device_keys $cell]] {
+            if {$key ni $keys} {
+                lappend keys $key
+            }
+        }
+    }
+    set lines {}
+    foreach key $keys {
+        set found {}
+        foreach fitted $fits {
+            if {[dict get $fitted key] eq $key} {
+                set found [dict get $fitted params]
+            }
+        }
+        if {$found eq ""} {
+            error "no device fit for $key"
+        }
+        lappend lines [card [model_name $key] $found]
+    }
+    return [join $lines \n]
+}
+
+# Kit grid points of one group edge that calibration used, as {transition load} values
+proc ::blankfill::playback::used_values {group grid} {
+    set values {}
+    foreach key [dict get $group used] {
+        lassign $key i j
+        lappend values [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+    }
+    return $values
+}
+
+# Whether a {transition load} pair is among some pairs, to 1e-9 relative
+proc ::blankfill::playback::among {pair pairs} {
+    lassign $pair transition load
+    foreach other $pairs {
+        lassign $other t c
+        if {abs($t - $transition) <= 1e-9 * $transition && abs($c - $load) <= 1e-9 * $load} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Initial conditions of a circuit's DC start, as one .ic line
+# ngspice finds no operating point for a cell of these devices from its all-zero
+# first guess, so the transients start from the predictor's own DC solution (uic).
+proc ::blankfill::playback::initial_conditions {circuit ports} {
+    set library [dict get $circuit library]
+    set vdd [dict get $library vdd]
+    set before [expr {[dict get $circuit arc edge] eq "rise" ? 0.0 : $vdd}]
+    set params {kappa 1.0 dV 0.0 Cp 0.0 load 0.0}
+    set volts [lindex [::blankfill::predict::settle $circuit $params $before [dict get $circuit guess]] 0]
+    set terms {}
+    dict for {net value} [dict get $circuit known] {
+        if {$net eq [dict get $circuit arc pin]} {
+            set value $before
+        }
+        lappend terms "v([::blankfill::verify::node $net])=[format %.9g $value]"
+    }
+    foreach net [dict get $circuit unknown] value $volts {
+        set node [::blankfill::verify::node $net]
+        if {$net ni $ports} {
+            set node xdut.$node
+        }
+        lappend terms "v($node)=[format %.9g $value]"
+    }
+    return ".ic [join $terms]"
+}
+
+# Play back one characterised cell built from ACM devices
+# Returns {name cell groups}, each group edge with its figures against the predictor
+# and against the kit transistors.
+proc ::blankfill::playback::cell {build corner name fits models_text} {
+    variable predictor_limit
+    variable kit_limit
+    set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+    set kit [dict get $result kit]
+    set library [::blankfill::flow::library $kit $corner]
+    set cell [::blankfill::netlist::read $kit $name]
+    set grid [::blankfill::flow::grid $kit $corner $name]
+    set context [dict create cell $cell library $library grid $grid \
+        models [::blankfill::devfit::device_models $cell $fits]]
+    set acm_cell [dict replace $cell text [cell_text $cell]]
+    set on_current [::blankfill::flow::on_current $cell $fits]
+    set pairs {}
+    foreach transition [dict get $grid transitions] {
+        foreach load [dict get $grid loads] {
+            lappend pairs [list $transition $load]
+        }
+    }
+
+    set groups {}
+    foreach group [dict get $result groups] {
+        set arcs [::blankfill::logic::arcs $cell]
+        set match {}
+        foreach candidate $arcs {
+            if {[dict get $candidate pin] eq [dict get $group pin] && [dict get $candidate output] eq [dict get $group output]
+                    && [dict get $candidate sense] eq [dict get $group sense]} {
+                set match $candidate
+            }
+        }
+        set edge [dict get $group edge]
+
+        # simulate each side state at every kit grid point, from the predictor's DC start
+        set against_predictor {}
+        set slowest [dict create]
+        foreach state [dict get $match states] {
+            set circuit [::blankfill::flow::predictor $context $match $state $edge]
+            set points [lmap pair $pairs {
+                dict create arc [::blankfill::flow::arc $match $state $edge] transition [lindex $pair 0] load [lindex $pair 1]
+            }]
+            set label "[dict get $result cell]-playback-[string map {/ _} [dict get $group name]]-[join [dict values $state] {}]"
+            set simulated [::blankfill::verify::simulate $label $acm_cell $library [dict get $library process] \
+                [dict get $library temp] $on_current $points "$models_text\n[initial_conditions $circuit [dict get $cell ports]]" 1]
+
+            # compare with the predictor at kappa 1, dV 0 and Cp 0
+            foreach pair $pairs direct $simulated {
+                if {[lindex $direct 0] eq "failed"} {
+                    error "$name [dict get $group name]: ACM playback at $pair failed: [lindex $direct 1]"
+                }
+                set predicted [::blankfill::flow::predict $circuit {1.0 0.0 0.0} {*}$pair]
+                foreach kind {delay slew} {
+                    lappend against_predictor [list [dict get $predicted $kind] [dict get $direct $kind]]
+                }
+                if {![dict exists $slowest $pair] || [dict get $direct delay] > [dict get $slowest $pair delay]} {
+                    dict set slowest $pair $direct
+                }
+            }
+        }
+
+        # compare the slowest state with the kit transistors where calibration did not look
+        set used [used_values $group $grid]
+        set against_kit {}
+        foreach entry [dict get $group verification direct] {
+            lassign $entry transition load delay slew
+            set pair [list $transition $load]
+            if {![dict exists $slowest $pair] || [among $pair $used]} {
+                continue
+            }
+            foreach kind {delay slew} reference [list $delay $slew] {
+                lappend against_kit [list [dict get $slowest $pair $kind] $reference]
+            }
+        }
+        lappend groups [dict create name [dict get $group name] \
+            predictor [tolerance_errors $against_predictor {*}$predictor_limit] \
+            kit [tolerance_errors $against_kit {*}$kit_limit]]
+    }
+    return [dict create name $name kit $kit groups $groups]
+}
+
+# Group edges of played-back cells that miss the kit transistors, as {key worst}
+proc ::blankfill::playback::kit_misses {played corner} {
+    set misses {}
+    foreach cell $played {
+        foreach group [dict get $cell groups] {
+            set worst [dict get $group kit worst]
+            if {$worst > 1.0} {
+                lappend misses [list "blank-fill:playback:[dict get $cell name]/$corner/[dict get $group name]" $worst]
+            }
+        }
+    }
+    return $misses
+}
+
+# Group edges whose playback against the predictor misses, as messages
+proc ::blankfill::playback::predictor_misses {played} {
+    set misses {}
+    foreach cell $played {
+        foreach group [dict get $cell groups] {
+            set worst [dict get $group predictor worst]
+            if {$worst > 1.0} {
+                lappend misses [format "%s %s: the ACM cell and the predictor differ by %.2f units of 1 %% or 0.4 ps" \
+                    [dict get $cell name] [dict get $group name] $worst]
+            }
+        }
+    }
+    return $misses
+}
+
+# Write the exported device models of one library
+# Only cells whose every group edge played back within its kit bound are written.
+proc ::blankfill::playback::export {path library corner played fits label} {
+    set cells {}
+    foreach entry $played {
+        set pass 1
+        foreach group [dict get $entry groups] {
+            if {[dict get $group kit worst] > 1.0} {
+                set pass 0
+            }
+        }
+        if {$pass} {
+            lappend cells [::blankfill::netlist::read [dict get $entry kit] [dict get $entry name]]
+        }
+    }
+    set lines [list "* ACM device models of $library at $corner" \
+        "* Written by bin/blank-fill playback from the device fits of the $label." \
+        "* Each cell below played back within 5 % or 2 ps of the kit transistors at every kit grid point that calibration did not use." \
+        "* Load models/acm.va compiled by openvaf (pre_osdi) before this file."]
+    if {[llength $cells]} {
+        lappend lines [cards $cells $fits]
+    }
+    foreach cell $cells {
+        lappend lines "" [cell_text $cell]
+    }
+    ::blankfill::util::write_file $path [join $lines \n]\n
+    return [lmap cell $cells {dict get $cell cell}]
 }

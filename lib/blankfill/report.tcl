@@ -166,6 +166,7 @@ proc ::blankfill::report::accuracy {build corner cells} {
     lappend lines "| cell | pin | input edge | predicted (fF) | direct (fF) | error (%) |" "|---|---|---|---|---|---|"
     lappend lines {*}$capacitance
     lappend lines {*}[device_section $build $corner]
+    lappend lines {*}[playback_section $build $corner $cells]
     set path [file join $build report accuracy.md]
     ::blankfill::util::write_file $path [join $lines \n]\n
     puts [join $lines \n]
@@ -224,6 +225,27 @@ proc ::blankfill::report::check_devices {pending build corner} {
     return [compare_misses $misses $rows "misses a bound of the device fit"]
 }
 
+# Differences between the played-back group edges that miss the kit and their pending rows
+proc ::blankfill::report::check_playback {pending build corner} {
+    set path [file join $build $corner playback misses.txt]
+    if {![file exists $path]} {
+        return [list "no playback results in [file dirname $path]: run the playback step first"]
+    }
+    set misses {}
+    foreach line [split [::blankfill::util::read_file $path] \n] {
+        if {[string trim $line] ne ""} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    set rows {}
+    foreach row [pending_rows $pending] {
+        if {[string match "blank-fill:playback:*/$corner/*" [lindex $row 0]]} {
+            lappend rows [lindex $row 0]
+        }
+    }
+    return [compare_misses $misses $rows "misses the kit transistors in the ACM playback"]
+}
+
 # Geometries whose fit misses a bound
 proc ::blankfill::report::device_misses {build corner} {
     set misses {}
@@ -234,4 +256,46 @@ proc ::blankfill::report::device_misses {build corner} {
         }
     }
     return $misses
+}
+
+# ACM playback figures beside the calibrated held-out errors
+proc ::blankfill::report::playback_section {build corner cells} {
+    set folder [file join $build $corner playback]
+    set lines [list "" "## ACM playback" ""]
+    lappend lines "Cells built from the exported ACM devices are simulated in ngspice at every kit grid point. Against the predictor (kappa 1, dV 0, Cp 0) the errors are in units of max(1 %, 0.4 ps), and a miss fails the run. Against the kit transistors, at every kit grid point that calibration did not use, they are in units of max(5 %, 2 ps), and a miss leaves the cell out of build/models and stands in signoff/pending. The calibrated held-out errors of the written tables are in units of max(5 %, 2 ps)." ""
+    lappend lines "| cell | group edge | against the predictor, worst / median | against the kit, worst / median | calibrated tables, worst / median |"
+    lappend lines "|---|---|---|---|---|"
+    foreach name $cells {
+        set path [file join $folder $name.json]
+        if {![file exists $path]} {
+            error "no playback results for $name in $folder"
+        }
+        set played [::blankfill::util::read_json $path]
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        foreach group [dict get $played groups] {
+            set held {none}
+            foreach characterised [dict get $result groups] {
+                if {[dict get $characterised name] eq [dict get $group name]} {
+                    set tolerances [lmap error [dict get $characterised verification errors] {expr {abs([lindex $error 2])}}]
+                    if {[llength $tolerances]} {
+                        set held [format "%.2f / %.2f" [::blankfill::util::largest_abs $tolerances] [::blankfill::util::median $tolerances]]
+                    }
+                }
+            }
+            lappend lines [format "| %s | %s | %.2f / %.2f | %.2f / %.2f | %s |" $name [dict get $group name] \
+                [dict get $group predictor worst] [dict get $group predictor median] \
+                [dict get $group kit worst] [dict get $group kit median] $held]
+        }
+    }
+    lappend lines "" "Each fitted device is also run through the DC and gate-charge benches in ngspice and compared with the Tcl evaluation at every bias point. The limit is 0.5 %." ""
+    lappend lines "| geometry | points | worst (%) | median (%) |" "|---|---|---|---|"
+    set path [file join $folder devices.json]
+    if {![file exists $path]} {
+        error "no device playback results in $folder"
+    }
+    foreach summary [::blankfill::util::read_json $path] {
+        lappend lines [format "| %s | %d | %.4f | %.4f |" [dict get $summary key] [dict get $summary points] \
+            [expr {100.0 * [dict get $summary worst]}] [expr {100.0 * [dict get $summary median]}]]
+    }
+    return $lines
 }

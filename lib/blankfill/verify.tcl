@@ -31,8 +31,10 @@ proc ::blankfill::verify::node {port} {
 
 # Build one deck of direct points for a cell
 #   points  list of dicts {arc {pin P output O state S edge E sense S} transition T load C charge 0|1 stretch N}
+#   models  model lines in place of the kit's library section, for cells of other devices
+#   uic     1 to start every transient from the deck's .ic lines instead of an operating point
 # Returns the deck dict for the pool and the list of measurement names per point.
-proc ::blankfill::verify::deck {name cell library corner temp on_current points} {
+proc ::blankfill::verify::deck {name cell library corner temp on_current points {models ""} {uic 0}} {
     variable lead
     set vdd [dict get $library vdd]
     set ports [dict get $cell ports]
@@ -51,7 +53,10 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points}
     foreach output [dict get $cell outputs] {
         lappend loads "cload_[node $output] [node $output] 0 1f"
     }
-    set fields [dict create NAME $name MODELS [::blankfill::deck::models $corner] \
+    if {$models eq ""} {
+        set models [::blankfill::deck::models $corner]
+    }
+    set fields [dict create NAME $name MODELS $models \
         OPTIONS [::blankfill::deck::options] TEMP $temp CELL [string trim [dict get $cell text]] \
         PINS [join [lmap port $ports {node $port}]] SUBCKT [dict get $cell cell] \
         SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] LOADS [join $loads \n]]
@@ -108,7 +113,7 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points}
         }
         set maximum [expr {min($full / 20.0, $stop / 200.0)}]
         lappend control [dict create commands $commands \
-            analysis [format "tran %.4e %.6e 0 %.4e" [expr {$stop / 2000.0}] $stop [expr {max($maximum, 1e-13)}]] \
+            analysis [format "tran %.4e %.6e 0 %.4e%s" [expr {$stop / 2000.0}] $stop [expr {max($maximum, 1e-13)}] [expr {$uic ? " uic" : ""}]] \
             measures $measures]
         lappend plan [list $index [lmap item $measures {lindex $item 0}]]
         incr index
@@ -132,7 +137,7 @@ proc ::blankfill::verify::figures {values index library} {
 
 # Simulate points directly, rerunning unfinished ones once with four times the stop time
 # Returns a list, in point order, of figure dicts or {failed MESSAGE}.
-proc ::blankfill::verify::simulate {name cell library corner temp on_current points} {
+proc ::blankfill::verify::simulate {name cell library corner temp on_current points {models ""} {uic 0}} {
     set results [lrepeat [llength $points] {}]
     set pending [::blankfill::util::range [llength $points]]
     foreach stretch {1 4} {
@@ -145,7 +150,7 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
             dict set point stretch $stretch
             lappend batch $point
         }
-        lassign [deck $name-x$stretch $cell $library $corner $temp $on_current $batch] built plan
+        lassign [deck $name-x$stretch $cell $library $corner $temp $on_current $batch $models $uic] built plan
         set outcome [::blankfill::pool::run_one $built]
         set again {}
         if {[dict get $outcome status] ne "failed"} {
@@ -160,7 +165,7 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
         foreach index $pending {
             set point [lindex $points $index]
             dict set point stretch $stretch
-            lassign [deck $name-p$index-x$stretch $cell $library $corner $temp $on_current [list $point]] single
+            lassign [deck $name-p$index-x$stretch $cell $library $corner $temp $on_current [list $point] $models $uic] single
             set outcome [::blankfill::pool::run_one $single]
             if {[dict get $outcome status] eq "failed"} {
                 lset results $index [list failed [dict get $outcome error]]

@@ -12,16 +12,17 @@ Two commands set up and run everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | fits the devices, characterises the cells, writes build/lib/*.lib, build/misses.txt and build/report/accuracy.md |
+| `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/ and build/report/accuracy.md |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
-The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, and the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries. `make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
 The steps can also be run one at a time. The devices step simulates the benches and then fits each geometry in its own process, which `fit GEOMETRY` repeats alone:
 
     tclsh bin/blank-fill devices --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill fit nfet_01v8_w0.65_l0.15
     tclsh bin/blank-fill cell sky130_fd_sc_hd__inv_8
+    tclsh bin/blank-fill playback --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
 
@@ -52,7 +53,15 @@ The ACM model is also written in Verilog-A (models/acm.va) with the same equatio
 
 The card carries every key of the fitted parameter dict except W, L, nf and temp, with type as 1 (nfet) or -1 (pfet). The temperature comes from the deck's `.temp`. ngspice ignores an unknown model parameter with only a warning, so the card writer refuses a missing or unknown key by name. A deck loads the OSDI file with `pre_osdi` in a control block ahead of the circuit, and it names the file's SHA-256 in a comment line, so a rebuilt model is never answered from the cache.
 
-The device playback reruns the DC and gate-charge benches of every fitted geometry on the compiled model and compares each point with the Tcl evaluation of the same parameters. Every point must agree within 0.5 %, and a current below 1 nA within 1e-12 A. A miss means that the exported model is not the one the predictor uses, and it fails with the geometry, the bias and both values.
+The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`) makes three comparisons:
+
+| comparison | points | limit | on a miss |
+|---|---|---|---|
+| ACM device in ngspice against the Tcl evaluation | every DC and gate-charge bench point | 0.5 %, or 1e-12 A below 1 nA | the step fails, because the exported model is not the predictor's |
+| cell of ACM devices in ngspice against the predictor at kappa 1, dV 0 and Cp 0 | every kit grid point of every group edge and side state | 1 % or 0.4 ps, whichever is larger | the step fails, because the predictor integrates the model wrongly |
+| cell of ACM devices against the kit transistors that verification simulated | every kit grid point that calibration did not use | 5 % or 2 ps, whichever is larger | the cell is left out of build/models/CORNER/acm_LIBRARY.spice and each group edge stands in signoff/pending as blank-fill:playback:CELL/CORNER/GROUP |
+
+The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
 The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), sized by the local truncation error, with Newton iterations on the closed-form Jacobian. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
 
