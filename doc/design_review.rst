@@ -59,12 +59,12 @@ Faults of the first review
      - A Tcl integration of o22ai_2 misses a bound of five transients per group, and a refit by full re-prediction costs about 1,600 predictions per group.
      - high
      - Sensitivities from one extra prediction per parameter and point, a variable second-order step, and the cost as a benchmark figure.
-     - `make bench` on o22ai_2 A1. Not written yet.
+     - `make bench` on both inv_8 (prediction counts, point and cell ratios). The bench on o22ai_2 A1 waits for the multi-input predictor. Not written yet.
    * - 10
      - With three added values per axis hd inv_8 still has intervals with 1.2 to 1.8 % chord error.
      - high
-     - Refinement repeats up to six values per axis, one direct run per table checks the worst interval centre, and a table still short is a miss.
-     - calibrate.test refine-1 to -9; the between-point items of `signoff run signoff/hd.toml` for every timing group that is written.
+     - Refinement repeats up to 24 values per axis, one direct run per table checks the worst interval centre, and a table still short is a miss.
+     - calibrate.test refine-1 to -11 (10 and 17 values on the two axes, 25 reported short, both axes); flow.test flow-cell-7 and -8 (the interval-centre check); the between-point items of `signoff run signoff/hd.toml` and `signoff/hdll.toml`.
    * - 11
      - ``alterparam`` takes effect only after ``reset``, which reloads the model section, so a 49-point deck would load the models 49 times.
      - high
@@ -104,7 +104,7 @@ The device-model refinements, the gate-charge bench, the ACM playback, the predi
      - At 130 ms a prediction and about 2,500 predictions per group edge, the 76 group edges of twelve cells need about 6.9 CPU hours, and patched copies miss the cache because the verification deck lists points that depend on the patched calibration.
      - high
      - The cost counts predictions. The kappa and Cp sensitivities come from exact identities, so only dV takes an extra prediction, and verification simulates every kit grid point in one deck per group edge whose text does not depend on calibration.
-     - `make bench` (prediction counts and both ratios), the kappa identity test and the cache hits of the planted-fault runs belong to the prediction cost work. Not written yet.
+     - `make bench` (predictions per entry and both ratios); sensitivity.test sensitivity-kappa-1 (the identity against a full prediction at kappa 1.05 within 0.05 tolerance units at three grid points), sensitivity-model-1 and sensitivity-recompute-1; the kit grid's verification deck, whose text holds no calibration figure. The cache hits of the planted-fault runs belong to the planted faults. Not written yet.
    * - 16
      - Two-terminal capacitances from (C.6) and (C.10) lose the drain charge's dependence on the gate, about 4/15 of Cox in saturation, a third of the switched charge of inv_8 at light loads.
      - high

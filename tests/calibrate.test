@@ -473,7 +473,7 @@ test refine-1 {concave table gets transition values only where the chord misses}
         set inside [expr {$inside && $found}]
     }
     puts "    added [dict get $result added_1] transitions, [dict get $result added_2] loads"
-    list [expr {[dict get $result added_1] >= 1 && [dict get $result added_1] <= 6}] \
+    list [expr {[dict get $result added_1] >= 1 && [dict get $result added_1] <= 17}] \
         [dict get $result added_2] [dict get $result short] $inside \
         [llength [transition_misses $axis]] [expr {[llength $axis] == 7 + [dict get $result added_1]}]
 } -result {1 0 0 1 0 1}
@@ -510,13 +510,13 @@ test refine-4 {linear table gets no added values} -body {
         [expr {[dict get $result index_1] eq $inv_transitions}]
 } -result {0 0 0 1}
 
-test refine-5 {kinked table stops at six values and is short} -body {
+test refine-5 {kinked table stops at 24 transition values and is short} -body {
     set result [blankfill::calibrate::refine $inv_transitions $inv_loads kinked]
-    list [dict get $result added_1] [dict get $result added_2] [dict get $result short]
-} -result {6 0 1}
+    list [dict get $result added_1] [llength [dict get $result index_1]] [dict get $result added_2] [dict get $result short]
+} -result {17 24 0 1}
 
-test refine-6 {concave table with a limit of two is short} -body {
-    set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave 2]
+test refine-6 {concave table with a limit of nine values is short after two added} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave 9]
     list [dict get $result added_1] [dict get $result short]
 } -result {2 1}
 
@@ -554,5 +554,173 @@ test refine-9 {failing, garbled or ragged evaluation is an error} -body {
         [catch {blankfill::calibrate::refine $inv_transitions $inv_loads ragged}] \
         [catch {blankfill::calibrate::refine {1e-9 0.5e-9} $inv_loads linear}]
 } -result {1 1 1 1}
+
+# Axis parts of a table that needs a known count of values
+# A bend of 50 ps curvature after x = 1 on {0 1 2} needs eight intervals on [1, 2], ten
+# values in all; a parabola c (x^2 - x) with c = 200 ps on {0 1} needs sixteen
+# intervals, 17 values; c = 2 ns needs 25, because the 1 % bound spares the middle.
+proc bend {x} {
+    expr {$x > 1.0 ? 50e-12 * ($x - 1.0) ** 2 : 0.0}
+}
+proc bowl {curve x} {
+    expr {$curve * ($x * $x - $x)}
+}
+proc ten_seventeen {x y} {
+    list [expr {[bend $x] + [bowl 200e-12 $y]}]
+}
+proc seventeen_ten {x y} {
+    list [expr {[bowl 200e-12 $x] + [bend $y]}]
+}
+proc ten_too_many {x y} {
+    list [expr {[bend $x] + [bowl 2e-9 $y]}]
+}
+proc too_many_ten {x y} {
+    list [expr {[bowl 2e-9 $x] + [bend $y]}]
+}
+
+test refine-10 {a table that needs 10 values on one axis and 17 on the other gets them, both axes} -body {
+    set a [blankfill::calibrate::refine {0.0 1.0 2.0} {0.0 1.0} ten_seventeen]
+    set b [blankfill::calibrate::refine {0.0 1.0} {0.0 1.0 2.0} seventeen_ten]
+    list [llength [dict get $a index_1]] [llength [dict get $a index_2]] [dict get $a short] \
+        [llength [dict get $b index_1]] [llength [dict get $b index_2]] [dict get $b short]
+} -result {10 17 0 17 10 0}
+
+test refine-11 {a table that needs 25 values on one axis is reported short at 24, both axes} -body {
+    set needed [blankfill::calibrate::refine {0.0 1.0 2.0} {0.0 1.0} ten_too_many 100]
+    set a [blankfill::calibrate::refine {0.0 1.0 2.0} {0.0 1.0} ten_too_many]
+    set b [blankfill::calibrate::refine {0.0 1.0} {0.0 1.0 2.0} too_many_ten]
+    list [llength [dict get $needed index_2]] [dict get $needed short] \
+        [llength [dict get $a index_1]] [llength [dict get $a index_2]] [dict get $a short] \
+        [llength [dict get $b index_1]] [llength [dict get $b index_2]] [dict get $b short]
+} -result {25 0 10 24 1 24 10 1}
+
+# splines along one axis
+
+proc cubic {x} {
+    expr {0.5 * $x ** 3 - 2.0 * $x * $x + $x - 3.0}
+}
+proc cubic_slope {x} {
+    expr {1.5 * $x * $x - 4.0 * $x + 1.0}
+}
+
+test spline-1 {a not-a-knot spline gives the slopes of a cubic exactly on uneven nodes, ends included} -body {
+    set xs {-1.0 -0.2 0.5 1.7 2.0 3.4}
+    set slopes [blankfill::calibrate::spline_slopes $xs [lmap x $xs {cubic $x}]]
+    set worst 0.0
+    foreach x $xs slope $slopes {
+        set worst [expr {max($worst, abs($slope - [cubic_slope $x]))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test spline-2 {the spline reproduces the cubic between nodes and in the last interval, off the nodes} -body {
+    set xs {-1.0 -0.2 0.5 1.7 2.0 3.4}
+    set ys [lmap x $xs {cubic $x}]
+    set slopes [blankfill::calibrate::spline_slopes $xs $ys]
+    lmap x {-0.7 1.1 3.0} {format %.9f [expr {[blankfill::calibrate::spline_at $xs $ys $slopes $x] - [cubic $x]}]}
+} -result {0.000000000 0.000000000 0.000000000}
+
+test spline-3 {three nodes give the parabola and two a line} -body {
+    list [blankfill::calibrate::spline_slopes {0.0 1.0 3.0} {0.0 1.0 9.0}] [blankfill::calibrate::spline_slopes {0.0 2.0} {1.0 5.0}]
+} -result {{0.0 2.0 6.0} {2.0 2.0}}
+
+test spline-4 {unsorted nodes, one node or a garbled value fails} -body {
+    list [catch {blankfill::calibrate::spline_slopes {1.0 0.0 2.0} {1 2 3}}] [catch {blankfill::calibrate::spline_slopes {1.0} {1}}] \
+        [catch {blankfill::calibrate::spline_slopes {0.0 1.0 2.0} {1 x 3}}]
+} -result {1 1 1}
+
+# sensitivity model of an entry
+
+test entry-1 {an entry at its origin gives its raw value} -body {
+    set entry {50e-12 20e-12 5e-12 3e3 -1.2e-9}
+    format %.6g [blankfill::calibrate::entry_value $entry {1.02 0.004 1e-15} {1.02 0.004 1e-15}]
+} -result 5e-11
+
+test entry-2 {a delay that scales as 1/kappa is exact in kappa, and each slope acts alone} -body {
+    # A load-dominated delay of 80 ps does not change with the transition.
+    set slowed [blankfill::calibrate::entry_value {80e-12 0.0 0.0 0.0 0.0} {1.0 0.0 0.0} {0.8 0.0 0.0}]
+    set loaded [blankfill::calibrate::entry_value {80e-12 0.0 0.0 2e3 0.0} {1.0 0.0 0.0} {1.0 0.0 1e-15}]
+    set shifted [blankfill::calibrate::entry_value {80e-12 0.0 0.0 0.0 -1.4e-9} {1.0 0.0 0.0} {1.0 0.01 0.0}]
+    list [format %.4g $slowed] [format %.4g $loaded] [format %.4g $shifted]
+} -result {1e-10 8.2e-11 6.6e-11}
+
+test entry-3 {a delay quadratic in ln(T) is followed exactly through a change of kappa} -body {
+    # D(T) = a + b ln(T / T0) + c ln(T / T0)^2 predicted at kappa 1 and T0, then kappa 1.2
+    set a 100e-12
+    set b 30e-12
+    set c 8e-12
+    set entry [list $a $b [expr {2.0 * $c}] 0.0 0.0]
+    set u [expr {log(1.2)}]
+    set exact [expr {($a + $b * $u + $c * $u * $u) / 1.2}]
+    format %.6f [expr {([blankfill::calibrate::entry_value $entry {1.0 0.0 0.0} {1.2 0.0 0.0}] - $exact) * 1e12}]
+} -result 0.000000
+
+test entry-4 {the sensitivities are the derivatives of the value, by central differences} -body {
+    set entry {120e-12 25e-12 6e-12 4e3 -2e-9}
+    set origin {1.02 0.001 0.2e-15}
+    set params {1.05 0.003 0.4e-15}
+    set analytic [blankfill::calibrate::entry_sensitivity $entry $origin $params]
+    set faults {}
+    foreach index {0 1 2} step {1e-6 1e-6 1e-19} {
+        set up $params
+        set down $params
+        lset up $index [expr {[lindex $params $index] + $step}]
+        lset down $index [expr {[lindex $params $index] - $step}]
+        set numeric [expr {([blankfill::calibrate::entry_value $entry $origin $up] - [blankfill::calibrate::entry_value $entry $origin $down]) / (2.0 * $step)}]
+        if {abs($numeric - [lindex $analytic $index]) > 1e-6 * abs($numeric)} {
+            lappend faults $index
+        }
+    }
+    set faults
+} -result {}
+
+test spline-5 {curvatures at the nodes of a not-a-knot spline are those of the cubic, ends included} -body {
+    set xs {-1.0 -0.2 0.5 1.7 2.0 3.4}
+    set ys [lmap x $xs {cubic $x}]
+    set curves [blankfill::calibrate::spline_curvatures $xs $ys [blankfill::calibrate::spline_slopes $xs $ys]]
+    set worst 0.0
+    foreach x $xs curve $curves {
+        set worst [expr {max($worst, abs($curve - (3.0 * $x - 4.0)))}]
+    }
+    expr {$worst < 1e-8}
+} -result 1
+
+test moved-1 {a move just inside a tenth of each range keeps the origin and just outside does not} -body {
+    set result {}
+    foreach {params} {{1.083 0.0 0.0} {1.084 0.0 0.0} {1.0 0.0099 0.0} {1.0 -0.0101 0.0} {1.0 0.0 0.99e-16} {1.0 0.0 1.01e-16}} {
+        lappend result [blankfill::calibrate::moved {1.0 0.0 0.0} $params 1e-15]
+    }
+    set result
+} -result {0 1 0 1 0 1}
+
+test errors-1 {standard errors of a straight-line fit match the textbook formula} -body {
+    # residuals r_i = y_i - a - b x_i at the solution; se(b) = s / sqrt(sum (x - mean)^2)
+    set xs {0.0 1.0 2.0 3.0 4.0}
+    set residuals {0.1 -0.2 0.05 0.15 -0.1}
+    set jacobian [lmap x $xs {list 1.0 $x}]
+    lassign [blankfill::calibrate::standard_errors $jacobian $residuals] se_a se_b
+    set s2 [expr {(0.01 + 0.04 + 0.0025 + 0.0225 + 0.01) / 3.0}]
+    list [format %.6f $se_b] [format %.6f [expr {sqrt($s2 / 10.0)}]] [format %.6f $se_a] [format %.6f [expr {sqrt($s2 * (1.0 / 5.0 + 4.0 / 10.0))}]]
+} -result {0.053229 0.053229 0.130384 0.130384}
+
+test errors-3 {columns in volts and farads beside a unitless one give the same errors as scaled ones} -body {
+    set xs {0.0 1.0 2.0 3.0 4.0}
+    set residuals {0.1 -0.2 0.05 0.15 -0.1}
+    set plain [blankfill::calibrate::standard_errors [lmap x $xs {list 1.0 $x}] $residuals]
+    set scaled [blankfill::calibrate::standard_errors [lmap x $xs {list 1e15 [expr {$x * 1e-3}]}] $residuals]
+    list [format %.6g [expr {[lindex $scaled 0] * 1e15}]] [format %.6g [lindex $plain 0]] \
+        [format %.6g [expr {[lindex $scaled 1] * 1e-3}]] [format %.6g [lindex $plain 1]]
+} -result {0.130384 0.130384 0.0532291 0.0532291}
+
+test errors-2 {as many residuals as parameters, or a mismatched Jacobian, fails} -body {
+    list [catch {blankfill::calibrate::standard_errors {{1 0} {0 1}} {0.1 0.2}}] \
+        [catch {blankfill::calibrate::standard_errors {{1 0} {0 1}} {0.1 0.2 0.3}}]
+} -result {1 1}
+
+test term-1 {the parameter term sums the terms in quadrature, in tolerance units} -body {
+    # 1.4 ps per mV with 1.5 mV of standard error on a 2 ps tolerance is 1.05 units
+    list [format %.3f [blankfill::calibrate::parameter_term {0.0 1.4e-9 0.0} {0.02 1.5e-3 1e-16} 2e-12]] \
+        [format %.3f [blankfill::calibrate::parameter_term {3e-12 0.0 4e3} {1.0 0.0 5e-16} 2.5e-12]]
+} -result {1.050 1.442}
 
 cleanupTests

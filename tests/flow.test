@@ -136,12 +136,14 @@ namespace eval ::flowtest {
 
     # Pin capacitance and groups in the library
 
-    proc group {name edge worst trusted} {
+    proc group {name edge worst trusted {interpolation 0.2}} {
         set reasons [expr {$trusted ? {} : {{kappa 1.6 outside 2/3 to 3/2}}}]
+        set check [expr {$interpolation eq "none" ? {} : [dict create transition 5.5e-11 load 1e-15 error $interpolation]}]
         dict create name $name pin A output Y sense negative_unate edge $edge short 0 \
             trust [dict create trusted $trusted reasons $reasons] \
             index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} delays {{1e-11 2e-11} {3e-11 4e-11}} slews {{1e-11 2e-11} {3e-11 4e-11}} \
-            verification [dict create points 2 failed {} worst [dict create tolerance $worst kind delay written 2.2e-11 direct 2e-11 transition 1e-10 load 1e-15]]
+            verification [dict create points 2 failed {} worst [dict create tolerance $worst kind delay written 2.2e-11 direct 2e-11 transition 1e-10 load 1e-15] \
+                interpolation $check]
     }
 
     proc result {rise fall pin_rise pin_fall} {
@@ -198,6 +200,16 @@ namespace eval ::flowtest {
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise}
 
     file delete -force $scratch
+
+    test flow-cell-7 {an interpolation check of 1.01 tolerance units leaves the group out and 0.99 keeps it} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.3 1 1.01] [group A-Y/negative/fall fall 0.3 1 0.99] 0.01 0.01]] cell present misses
+        list $present [lmap miss $misses {lindex $miss 0}] [string match "*interpolation between grid points misses by 1.01*" [lindex $misses 0 1]]
+    } -result {1 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1}
+
+    test flow-cell-8 {an interpolation check that could not be simulated leaves the group out} -body {
+        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.3 1] [group A-Y/negative/fall fall 0.3 1 none] 0.01 0.01]] cell present misses
+        list [lmap miss $misses {lindex $miss 0}] [lindex $misses 0 1]
+    } -result {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall {the interval centre that checks the interpolation could not be simulated}}
 }
 
 cleanupTests

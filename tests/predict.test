@@ -131,6 +131,69 @@ namespace eval ::predicttest {
         set arc {pin A output Z state {} edge rise}
         predict::circuit $kit [models $kit] $arc $hd
     } -returnCodes error -match glob -result {output Z *not driven*}
+
+    # Delay and slew at nine grid points of both inv_8 edges
+    proc nine_points {} {
+        variable kit
+        set result {}
+        foreach edge {rise fall} {
+            foreach transition {1e-11 1.2e-10 1.5e-9} {
+                foreach load {5e-16 2.3e-14 1e-12} {
+                    set point [run $kit $edge $transition $load]
+                    lappend result [dict get $point delay] [dict get $point slew]
+                }
+            }
+        }
+        return $result
+    }
+
+    test predict-lte-1 {halving the truncation-error target moves no delay or slew by more than 0.1 ps at nine grid points of each edge} -body {
+        set saved [list $::blankfill::predict::lte_target $::blankfill::predict::lte_time]
+        try {
+            set coarse [nine_points]
+            set ::blankfill::predict::lte_target [expr {[lindex $saved 0] / 2.0}]
+            set ::blankfill::predict::lte_time [expr {[lindex $saved 1] / 2.0}]
+            set fine [nine_points]
+        } finally {
+            lassign $saved ::blankfill::predict::lte_target ::blankfill::predict::lte_time
+        }
+        set worst 0.0
+        foreach a $coarse b $fine {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+        puts [format "    largest change %.3f ps over 36 delays and slews" [expr {1e12 * $worst}]]
+        expr {$worst <= 0.1e-12}
+    } -result 1
+
+    variable a21oi [netlist::read sky130hd sky130_fd_sc_hd__a21oi_1]
+
+    test predict-dc-1 {the DC start reaches the same node voltages from logic-level and from mid-rail guesses} -body {
+        variable a21oi
+        variable hd
+        set faults {}
+        foreach state {{A1 1 A2 0} {A1 0 A2 1} {A1 0 A2 0}} {
+            set arc [dict create pin B1 output Y state $state edge rise]
+            set circuit [predict::circuit $a21oi [models $a21oi] $arc $hd]
+            set params {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15}
+            set logic [lindex [predict::settle $circuit $params 0.0 [predict::guess $circuit $a21oi]] 0]
+            set middle [lindex [predict::settle $circuit $params 0.0 [lrepeat [llength $logic] 0.9]] 0]
+            puts "    $state: [dict get $circuit unknown] at $logic and $middle"
+            foreach a $logic b $middle {
+                if {abs($a - $b) > 1e-6} {
+                    lappend faults $state
+                }
+            }
+        }
+        set faults
+    } -result {}
+
+    test predict-dc-2 {a circuit whose static equations have no unique solution fails after every fallback, saying so} -body {
+        variable hd
+        set cell [netlist::read sky130hd floating_gate [file join $cases netlist_floating_gate.sp]]
+        set arc [dict create pin A output Y state {} edge rise]
+        set circuit [predict::circuit $cell [models $cell] $arc $hd]
+        predict::settle $circuit {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 [predict::guess $circuit $cell]
+    } -returnCodes error -result {DC start of floating_gate failed after Newton, gmin and source stepping}
 }
 
 cleanupTests

@@ -653,7 +653,11 @@ proc ::blankfill::calibrate::chord_misses {cache_name eval_cmd axis across swap}
     return [lsort -real -decreasing -index 1 $misses]
 }
 
-proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 6}} {
+# Add interval centres to each axis where bilinear interpolation misses 1 % or 0.4 ps
+# An axis grows to at most limit index values in all; a table that still misses is short.
+# grow_cmd, when given, is called with the axis and its new values after it grows, and
+# every value is then asked for again, because the table behind eval_cmd has changed.
+proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 24} {grow_cmd {}}} {
     axis_check $index_1 "index_1"
     axis_check $index_2 "index_2"
     count $limit "refinement limit"
@@ -671,7 +675,7 @@ proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 6}} {
         # add the worst midpoints each axis still has room for
         set grew 0
         foreach axis {1 2} {
-            set room [expr {$limit - [dict get $added $axis]}]
+            set room [expr {$limit - [llength [set index_$axis]]}]
             set chosen [lrange [dict get $misses $axis] 0 [expr {$room - 1}]]
             if {[llength $chosen] == 0} {
                 continue
@@ -683,6 +687,10 @@ proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 6}} {
             set index_$axis [lsort -real $values]
             dict incr added $axis [llength $chosen]
             set grew 1
+            if {$grow_cmd ne ""} {
+                {*}$grow_cmd $axis [set index_$axis]
+                set cache {}
+            }
         }
         if {!$grew} {
             set short 1
@@ -691,4 +699,224 @@ proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 6}} {
     }
     return [dict create index_1 $index_1 index_2 $index_2 \
         added_1 [dict get $added 1] added_2 [dict get $added 2] short $short]
+}
+
+# cubic splines along one axis
+
+# Slopes at the nodes of a not-a-knot cubic spline
+# Not-a-knot ends follow a curving table to its last node, where a natural end
+# would force the curvature to zero and get the end slope wrong.
+proc ::blankfill::calibrate::spline_slopes {xs ys} {
+    axis_check $xs "spline nodes"
+    numbers $ys "spline values"
+    set n [llength $xs]
+    if {[llength $ys] != $n} {
+        error "spline has [llength $xs] nodes and [llength $ys] values"
+    }
+    if {$n < 2} {
+        error "spline needs at least 2 nodes, got $n"
+    }
+    set h {}
+    set d {}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set step [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        lappend h $step
+        lappend d [expr {([lindex $ys $i+1] - [lindex $ys $i]) / $step}]
+    }
+
+    # take a straight line through two nodes and the parabola through three
+    if {$n == 2} {
+        return [list [lindex $d 0] [lindex $d 0]]
+    }
+    if {$n == 3} {
+        lassign $h h0 h1
+        lassign $d d0 d1
+        set curve [expr {($d1 - $d0) / ($h0 + $h1)}]
+        return [list [expr {$d0 - $curve * $h0}] [expr {($d0 * $h1 + $d1 * $h0) / ($h0 + $h1)}] [expr {$d1 + $curve * $h1}]]
+    }
+
+    # solve for the slopes, the end rows from the not-a-knot condition
+    set zero [lrepeat $n 0.0]
+    set matrix {}
+    set rhs {}
+    lassign $h h0 h1
+    lassign $d d0 d1
+    set row $zero
+    lset row 0 $h1
+    lset row 1 [expr {$h0 + $h1}]
+    lappend matrix $row
+    lappend rhs [expr {(($h0 + 2.0 * ($h0 + $h1)) * $h1 * $d0 + $h0 * $h0 * $d1) / ($h0 + $h1)}]
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set left [lindex $h $i-1]
+        set right [lindex $h $i]
+        set row $zero
+        lset row $i-1 $right
+        lset row $i [expr {2.0 * ($left + $right)}]
+        lset row $i+1 $left
+        lappend matrix $row
+        lappend rhs [expr {3.0 * ($right * [lindex $d $i-1] + $left * [lindex $d $i])}]
+    }
+    set hb [lindex $h end-1]
+    set ha [lindex $h end]
+    set db [lindex $d end-1]
+    set da [lindex $d end]
+    set row $zero
+    lset row end-1 [expr {$ha + $hb}]
+    lset row end $hb
+    lappend matrix $row
+    lappend rhs [expr {($ha * $ha * $db + (2.0 * ($hb + $ha) + $ha) * $hb * $da) / ($hb + $ha)}]
+    return [solve $matrix $rhs]
+}
+
+# Value of the spline with those slopes at any x, cubic on the end segments beyond the nodes
+proc ::blankfill::calibrate::spline_at {xs ys slopes x} {
+    number $x "spline x"
+    lassign [locate $xs $x] k s
+    set h [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
+    set y0 [lindex $ys $k]
+    set y1 [lindex $ys $k+1]
+    set m0 [expr {[lindex $slopes $k] * $h}]
+    set m1 [expr {[lindex $slopes $k+1] * $h}]
+    set s2 [expr {$s * $s}]
+    set s3 [expr {$s2 * $s}]
+    return [expr {(2.0 * $s3 - 3.0 * $s2 + 1.0) * $y0 + ($s3 - 2.0 * $s2 + $s) * $m0
+                  + (3.0 * $s2 - 2.0 * $s3) * $y1 + ($s3 - $s2) * $m1}]
+}
+
+# Second derivatives at the nodes of a spline with those slopes
+proc ::blankfill::calibrate::spline_curvatures {xs ys slopes} {
+    set n [llength $xs]
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        set k [expr {$i < $n - 1 ? $i : $i - 1}]
+        set h [expr {[lindex $xs $k+1] - [lindex $xs $k]}]
+        set y0 [lindex $ys $k]
+        set y1 [lindex $ys $k+1]
+        set m0 [expr {[lindex $slopes $k] * $h}]
+        set m1 [expr {[lindex $slopes $k+1] * $h}]
+        if {$i < $n - 1} {
+            lappend result [expr {(6.0 * ($y1 - $y0) - 4.0 * $m0 - 2.0 * $m1) / ($h * $h)}]
+        } else {
+            lappend result [expr {(6.0 * ($y0 - $y1) + 2.0 * $m0 + 4.0 * $m1) / ($h * $h)}]
+        }
+    }
+    return $result
+}
+
+# sensitivity model of one table entry
+
+# Value of one entry at the arc parameters
+# Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the
+# one at (1, kappa T, C) divided by kappa, and Cp adds to the load. The entry is
+# expanded about the origin where its raw value was predicted: to second order in
+# ln(kappa) along the logarithm of the transition, and to first order in the load
+# and in dV. The division by kappa is kept exact.
+#   entry   {raw d/dlnT d2/dlnT2 d/dC d/ddV} of one quantity, at the origin
+#   origin  {kappa dV Cp} of the raw prediction
+#   params  {kappa dV Cp}
+proc ::blankfill::calibrate::entry_value {entry origin params} {
+    lassign $entry raw slope_x curve_x slope_c slope_v
+    lassign $origin kappa0 dv0 cp0
+    lassign $params kappa dv cp
+    set u [expr {log($kappa / $kappa0)}]
+    return [expr {$kappa0 * ($raw + $slope_x * $u + 0.5 * $curve_x * $u * $u
+                             + $slope_c * ($cp - $cp0) + $slope_v * ($dv - $dv0)) / $kappa}]
+}
+
+# Derivatives of one entry's value by kappa, dV and Cp at some parameters
+proc ::blankfill::calibrate::entry_sensitivity {entry origin params} {
+    lassign $entry raw slope_x curve_x slope_c slope_v
+    lassign $origin kappa0
+    set kappa [lindex $params 0]
+    set u [expr {log($kappa / $kappa0)}]
+    set value [entry_value $entry $origin $params]
+    return [list [expr {($kappa0 * ($slope_x + $curve_x * $u) / $kappa - $value) / $kappa}] \
+        [expr {$kappa0 * $slope_v / $kappa}] [expr {$kappa0 * $slope_c / $kappa}]]
+}
+
+# Whether the parameters moved far enough from the origin to predict the table again
+# A move of more than a tenth of a parameter's range counts: kappa 2/3 to 3/2, dV
+# within 50 mV, and Cp within the grid's first load interval.
+proc ::blankfill::calibrate::moved {origin params cp_range} {
+    numbers $origin "origin"
+    numbers $params "parameters"
+    number $cp_range "Cp range"
+    lassign $origin kappa0 dv0 cp0
+    lassign $params kappa dv cp
+    set limits [list [expr {(1.5 - 2.0 / 3.0) / 10.0}] 0.010 [expr {$cp_range / 10.0}]]
+    foreach a $origin b $params limit $limits {
+        if {abs($b - $a) > $limit} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Standard errors of the fitted parameters from the residuals and their Jacobian
+# The covariance is s^2 (J^T J)^-1 with s^2 the residual sum of squares over the
+# degrees of freedom.
+proc ::blankfill::calibrate::standard_errors {jacobian residuals} {
+    numbers $residuals "residuals"
+    set rows [llength $residuals]
+    if {[llength $jacobian] != $rows} {
+        error "Jacobian has [llength $jacobian] rows for $rows residuals"
+    }
+    set count [llength [lindex $jacobian 0]]
+    if {$rows <= $count} {
+        error "$rows residuals leave no degree of freedom for $count parameters"
+    }
+    set sum 0.0
+    foreach value $residuals {
+        set sum [expr {$sum + $value * $value}]
+    }
+    set variance [expr {$sum / ($rows - $count)}]
+
+    # scale every column to unit norm, so parameters in volts and farads invert alike
+    set norms {}
+    for {set a 0} {$a < $count} {incr a} {
+        set total 0.0
+        foreach line $jacobian {
+            set total [expr {$total + [lindex $line $a] ** 2}]
+        }
+        if {$total == 0.0} {
+            error "parameter $a has no effect on the residuals"
+        }
+        lappend norms [expr {sqrt($total)}]
+    }
+
+    # invert J^T J one column at a time
+    set normal {}
+    for {set a 0} {$a < $count} {incr a} {
+        set row {}
+        for {set b 0} {$b < $count} {incr b} {
+            set total 0.0
+            foreach line $jacobian {
+                set total [expr {$total + [lindex $line $a] * [lindex $line $b]}]
+            }
+            lappend row [expr {$total / ([lindex $norms $a] * [lindex $norms $b])}]
+        }
+        lappend normal $row
+    }
+    set errors {}
+    for {set a 0} {$a < $count} {incr a} {
+        set unit [lrepeat $count 0.0]
+        lset unit $a 1.0
+        set column [solve $normal $unit]
+        lappend errors [expr {sqrt(max(0.0, $variance * [lindex $column $a])) / [lindex $norms $a]}]
+    }
+    return $errors
+}
+
+# Parameter term of the error estimate at one entry, in tolerance units
+#   sensitivities  {d/dkappa d/ddV d/dCp} of the entry, in seconds per unit
+#   errors         standard errors of kappa, dV and Cp
+proc ::blankfill::calibrate::parameter_term {sensitivities errors tolerance} {
+    numbers $sensitivities "sensitivities"
+    numbers $errors "standard errors"
+    number $tolerance "tolerance"
+    set sum 0.0
+    foreach sensitivity $sensitivities error $errors {
+        set sum [expr {$sum + ($sensitivity * $error / $tolerance) ** 2}]
+    }
+    return [expr {sqrt($sum)}]
 }

@@ -8,6 +8,16 @@ namespace eval ::blankfill::flow {
         ff_100C_1v95 {process ff vdd 1.95 temp 100}
     }
     variable edges {rise fall}
+
+    # dV step of the one extra prediction per entry, in volts
+    variable dv_step 0.002
+
+    # tables of the group edges of the cell being characterised
+    variable tables
+
+    # predictions made and their CPU seconds, by the group edge they served
+    variable spent {}
+    variable current {}
 }
 
 # Kit of a cell from its prefix
@@ -128,21 +138,30 @@ proc ::blankfill::flow::predictor {context group state edge} {
     return $circuit
 }
 
-# Predict one point with a cache
-proc ::blankfill::flow::predict {circuit params transition load} {
+# Predict one point with a cache, counting predictions and their CPU
+#   settle  1 to integrate until the output settles, which the input charge needs
+proc ::blankfill::flow::predict {circuit params transition load {settle 0}} {
     variable cache
-    set key [list [dict get $circuit cell] [dict get $circuit arc] $params $transition $load]
+    variable spent
+    set key [list [dict get $circuit cell] [dict get $circuit arc] [dict get $circuit devices] $params $transition $load $settle]
     if {[info exists cache($key)]} {
         return $cache($key)
     }
-    set result [::blankfill::predict::point $circuit [dict create transition $transition load $load] \
+    variable current
+    set started [::blankfill::util::own_cpu]
+    set result [::blankfill::predict::point $circuit [dict create transition $transition load $load settle $settle] \
         [dict create kappa [lindex $params 0] dV [lindex $params 1] Cp [lindex $params 2]] [dict get $circuit guess]]
+    set who [expr {$current eq "" ? "other" : $current}]
+    dict incr spent $who
+    dict set spent $who,cpu [expr {([dict exists $spent $who,cpu] ? [dict get $spent $who,cpu] : 0.0) + [::blankfill::util::own_cpu] - $started}]
     set cache($key) $result
     return $result
 }
 
 # Slowest predicted side state at a point, with its tied states
 proc ::blankfill::flow::rank {work params transition load} {
+    variable current
+    set current [dict get $work name]
     set delays {}
     foreach circuit [dict get $work circuits] {
         lappend delays [dict get [predict $circuit $params $transition $load] delay]
@@ -159,76 +178,241 @@ proc ::blankfill::flow::rank {work params transition load} {
     return [list $slowest $tied]
 }
 
-# Linear surrogate of the predictor around the current parameters
-# Sensitivities come from one extra prediction per parameter and point, so
-# the arc fit costs four predictions a point per round.
-proc ::blankfill::flow::surrogate_predict {base sensitivities origin params point} {
-    set key [dict get $point key]
-    lassign [dict get $base $key] delay slew
-    foreach value $params start $origin derivative [dict get $sensitivities $key] {
-        lassign $derivative d_delay d_slew
-        set delay [expr {$delay + $d_delay * ($value - $start)}]
-        set slew [expr {$slew + $d_slew * ($value - $start)}]
+# table of one group edge
+
+# Start the table of a group edge at an origin of the arc parameters
+# The table holds, for each grid point it was asked for, the slowest side state at
+# the origin, its predicted delay and slew, and their slopes by dV from one more
+# prediction. Slopes by transition and load come from splines along the axes.
+proc ::blankfill::flow::table_start {work origin} {
+    variable tables
+    set name [dict get $work name]
+    set axes [list [dict get $work grid transitions] [dict get $work grid loads]]
+    if {[info exists tables($name)]} {
+        set axes [dict get $tables($name) axes]
     }
-    return [dict create delay $delay slew $slew]
+    set tables($name) [dict create origin $origin axes $axes entries {} lines {}]
 }
 
-# Fit kappa, dV and Cp of one group edge
-proc ::blankfill::flow::fit_arc {work used direct params} {
-    set steps {0.01 0.002 1e-15}
-    set grid [dict get $work grid]
-    set transitions [dict get $grid transitions]
-    set loads [dict get $grid loads]
+proc ::blankfill::flow::table_origin {work} {
+    variable tables
+    return [dict get $tables([dict get $work name]) origin]
+}
 
-    # linearise twice around the moving parameters
-    foreach pass {1 2} {
-        set base [dict create]
-        set sensitivities [dict create]
-        set points {}
-        foreach key $used {
-            lassign $key i j
-            set transition [lindex $transitions $i]
-            set load [lindex $loads $j]
-            set circuit [point_circuit $work $key]
-            set origin [predict $circuit $params $transition $load]
-            dict set base $key [list [dict get $origin delay] [dict get $origin slew]]
-            set derivatives {}
-            foreach index {0 1 2} step $steps {
-                set moved $params
-                lset moved $index [expr {[lindex $params $index] + $step}]
-                set shifted [predict $circuit $moved $transition $load]
-                lappend derivatives [list [expr {([dict get $shifted delay] - [dict get $origin delay]) / $step}] \
-                    [expr {([dict get $shifted slew] - [dict get $origin slew]) / $step}]]
-            }
-            dict set sensitivities $key $derivatives
-            lappend points [dict create transition $transition load $load key $key]
+proc ::blankfill::flow::table_axes {work} {
+    variable tables
+    return [dict get $tables([dict get $work name]) axes]
+}
+
+# Set one axis of the table, dropping the splines that no longer fit
+proc ::blankfill::flow::table_grow {work axis values} {
+    variable tables
+    set name [dict get $work name]
+    dict set tables($name) axes [lreplace [dict get $tables($name) axes] $axis-1 $axis-1 $values]
+    dict set tables($name) lines {}
+}
+
+# Raw entry {state delay slew delay_dv slew_dv} at one grid point, predicted once
+proc ::blankfill::flow::table_entry {work transition load} {
+    variable current
+    set current [dict get $work name]
+    variable tables
+    variable dv_step
+    set name [dict get $work name]
+    set key [list $transition $load]
+    if {[dict exists $tables($name) entries $key]} {
+        return [dict get $tables($name) entries $key]
+    }
+    set origin [dict get $tables($name) origin]
+    set circuits [dict get $work circuits]
+    set state 0
+    if {[llength $circuits] > 1} {
+        lassign [rank $work $origin $transition $load] state
+    }
+    set circuit [lindex $circuits $state]
+    set base [predict $circuit $origin $transition $load]
+    set shifted [predict $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
+    set entry [list $state [dict get $base delay] [dict get $base slew] \
+        [expr {([dict get $shifted delay] - [dict get $base delay]) / $dv_step}] \
+        [expr {([dict get $shifted slew] - [dict get $base slew]) / $dv_step}]]
+    dict set tables($name) entries $key $entry
+    return $entry
+}
+
+# Derivatives of the raw delay and slew along one axis line
+# Along the transitions they are by ln(T), first and second; along the loads by C.
+#   axis   1 to vary the transition at a fixed load, 2 to vary the load at a fixed transition
+proc ::blankfill::flow::table_line {work axis fixed} {
+    variable current
+    set current [dict get $work name]
+    variable tables
+    set name [dict get $work name]
+    if {[dict exists $tables($name) lines [list $axis $fixed]]} {
+        return [dict get $tables($name) lines [list $axis $fixed]]
+    }
+    set values [lindex [dict get $tables($name) axes] $axis-1]
+    set delays {}
+    set slews {}
+    foreach value $values {
+        set entry [expr {$axis == 1 ? [table_entry $work $value $fixed] : [table_entry $work $fixed $value]}]
+        lappend delays [lindex $entry 1]
+        lappend slews [lindex $entry 2]
+    }
+
+    # spline both figures in the logarithm of the axis
+    set logs [lmap value $values {expr {log($value)}}]
+    set delay_slopes [::blankfill::calibrate::spline_slopes $logs $delays]
+    set slew_slopes [::blankfill::calibrate::spline_slopes $logs $slews]
+    set line {}
+    if {$axis == 1} {
+        # Predict one guard transition a quarter beyond each end of the axis, so that the
+        # end nodes get the slope and curvature of an inner node: kappa moves the
+        # transition off the end of the grid, where the table curves most.
+        set guarded_logs [list [expr {[lindex $logs 0] - log(1.25)}] {*}$logs [expr {[lindex $logs end] + log(1.25)}]]
+        set guarded_delays $delays
+        set guarded_slews $slews
+        foreach end {0 end} scale {0.8 1.25} {
+            set state [lindex [table_entry $work [lindex $values $end] $fixed] 0]
+            set guard [predict [lindex [dict get $work circuits] $state] [dict get $tables($name) origin] \
+                [expr {[lindex $values $end] * $scale}] $fixed]
+            set position [expr {$end eq "0" ? 0 : [llength $guarded_delays]}]
+            set guarded_delays [linsert $guarded_delays $position [dict get $guard delay]]
+            set guarded_slews [linsert $guarded_slews $position [dict get $guard slew]]
         }
-        set targets [lmap key $used {dict get $direct $key}]
-        set fitted [::blankfill::calibrate::fit_arc \
-            [list ::blankfill::flow::surrogate_predict $base $sensitivities $params] $points $targets $params]
-        set params [list [dict get $fitted kappa] [dict get $fitted dV] [dict get $fitted Cp]]
+        set delay_slopes [lrange [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays] 1 end-1]
+        set slew_slopes [lrange [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews] 1 end-1]
+        set delay_curves [lrange [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_delays \
+            [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays]] 1 end-1]
+        set slew_curves [lrange [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_slews \
+            [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews]] 1 end-1]
+        foreach delay_slope $delay_slopes slew_slope $slew_slopes delay_curve $delay_curves slew_curve $slew_curves {
+            lappend line [list $delay_slope $delay_curve $slew_slope $slew_curve]
+        }
+    } else {
+        foreach delay_slope $delay_slopes slew_slope $slew_slopes value $values {
+            lappend line [list [expr {$delay_slope / $value}] [expr {$slew_slope / $value}]]
+        }
     }
-    return $params
+    dict set tables($name) lines [list $axis $fixed] $line
+    return $line
 }
 
-# Circuit of the state predicted slowest at a grid point
-proc ::blankfill::flow::point_circuit {work key} {
-    return [lindex [dict get $work circuits] [dict get $work slowest $key]]
+# Entries of the sensitivity model at one grid point, {delay-entry slew-entry}
+proc ::blankfill::flow::model_entries {work transition load} {
+    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv
+    lassign [table_axes $work] transitions loads
+    lassign [lindex [table_line $work 1 $load] [lsearch -exact -real $transitions $transition]] delay_x delay_xx slew_x slew_xx
+    lassign [lindex [table_line $work 2 $transition] [lsearch -exact -real $loads $load]] delay_c slew_c
+    return [list [list $delay $delay_x $delay_xx $delay_c $delay_dv] [list $slew $slew_x $slew_xx $slew_c $slew_dv]]
 }
 
-# Residuals of delay and slew at the calibration points
-proc ::blankfill::flow::residuals {work used direct params} {
-    set grid [dict get $work grid]
-    set delay {}
-    set slew {}
-    foreach key $used {
-        lassign $key i j
-        set predicted [predict [point_circuit $work $key] $params [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-        set measured [dict get $direct $key]
-        lappend delay [::blankfill::calibrate::residual [dict get $measured delay] [dict get $predicted delay]]
-        lappend slew [::blankfill::calibrate::residual [dict get $measured slew] [dict get $predicted slew]]
-    }
+# Delay and slew of the sensitivity model at some arc parameters
+proc ::blankfill::flow::model_value {work params transition load} {
+    set origin [table_origin $work]
+    lassign [model_entries $work $transition $load] delay_entry slew_entry
+    return [dict create delay [::blankfill::calibrate::entry_value $delay_entry $origin $params] \
+        slew [::blankfill::calibrate::entry_value $slew_entry $origin $params]]
+}
+
+# Model value of a calibration point, as the arc fit asks for it
+proc ::blankfill::flow::model_point {work params point} {
+    return [model_value $work $params [dict get $point transition] [dict get $point load]]
+}
+
+# Calibrated delay and slew at one grid point: model value and residual surface
+proc ::blankfill::flow::calibrated {work transition load} {
+    variable current
+    set current [dict get $work name]
+    set values [model_value $work [dict get $work params] $transition $load]
+    set x [expr {log($transition)}]
+    set y [expr {log($load)}]
+    set delay [corrected [dict get $values delay] [::blankfill::calibrate::tps_eval [dict get $work surface_delay] $x $y]]
+    set slew [corrected [dict get $values slew] [::blankfill::calibrate::tps_eval [dict get $work surface_slew] $x $y]]
     return [list $delay $slew]
+}
+
+# Calibrated values anywhere on a grid line, for the refinement's interval centres
+# A point on the grid is calibrated directly; a point between grid values on one axis
+# is read from a spline of the calibrated values along that axis, so no candidate
+# centre needs a prediction of its own.
+proc ::blankfill::flow::refine_value {work transition load} {
+    variable tables
+    set name [dict get $work name]
+    lassign [table_axes $work] transitions loads
+    set on_1 [expr {[lsearch -exact -real $transitions $transition] >= 0}]
+    set on_2 [expr {[lsearch -exact -real $loads $load] >= 0}]
+    if {$on_1 && $on_2} {
+        return [calibrated $work $transition $load]
+    }
+    if {!$on_1 && !$on_2} {
+        error "refinement asked for $transition, $load, which lies on no grid line"
+    }
+    set axis [expr {$on_2 ? 1 : 2}]
+    set fixed [expr {$on_2 ? $load : $transition}]
+    set at [expr {$on_2 ? $transition : $load}]
+    set key [list calibrated $axis $fixed]
+    if {![dict exists $tables($name) lines $key]} {
+        set values [lindex [table_axes $work] $axis-1]
+        set logs [lmap value $values {expr {log($value)}}]
+        set delays {}
+        set slews {}
+        foreach value $values {
+            lassign [expr {$axis == 1 ? [calibrated $work $value $fixed] : [calibrated $work $fixed $value]}] delay slew
+            lappend delays $delay
+            lappend slews $slew
+        }
+        dict set tables($name) lines $key [list $logs $delays [::blankfill::calibrate::spline_slopes $logs $delays] \
+            $slews [::blankfill::calibrate::spline_slopes $logs $slews]]
+    }
+    lassign [dict get $tables($name) lines $key] logs delays delay_slopes slews slew_slopes
+    set x [expr {log($at)}]
+    return [list [::blankfill::calibrate::spline_at $logs $delays $delay_slopes $x] \
+        [::blankfill::calibrate::spline_at $logs $slews $slew_slopes $x]]
+}
+
+# Fit kappa, dV and Cp of one group edge on the sensitivity model
+# The table is predicted again at the fitted parameters when they move more than a
+# tenth of their range from its origin, at most twice in one fit.
+proc ::blankfill::flow::fit_arc {work used direct} {
+    set grid [dict get $work grid]
+    set points [lmap key $used {
+        lassign $key i j
+        dict create transition [lindex [dict get $grid transitions] $i] load [lindex [dict get $grid loads] $j]
+    }]
+    set targets [lmap key $used {dict get $direct $key}]
+    set loads [dict get $grid loads]
+    set cp_range [expr {[lindex $loads 1] - [lindex $loads 0]}]
+    set params [dict get $work params]
+    set again 0
+    while 1 {
+        set fitted [::blankfill::calibrate::fit_arc [list ::blankfill::flow::model_point $work] $points $targets $params]
+        set params [list [dict get $fitted kappa] [dict get $fitted dV] [dict get $fitted Cp]]
+        if {$again >= 2 || ![::blankfill::calibrate::moved [table_origin $work] $params $cp_range]} {
+            break
+        }
+        incr again
+        dict incr work recomputed
+        ::blankfill::util::log [format "calibrate %s: table predicted again at kappa %.3f dV %.1f mV Cp %.2f fF" \
+            [dict get $work name] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] [expr {1e15 * [lindex $params 2]}]]
+        table_start $work $params
+        foreach key [all_points $grid] {
+            lassign $key i j
+            table_entry $work [lindex [dict get $grid transitions] $i] [lindex $loads $j]
+        }
+    }
+    dict set work params $params
+    return $work
+}
+
+# Every {i j} of a grid
+proc ::blankfill::flow::all_points {grid} {
+    set points {}
+    foreach i [::blankfill::util::range [llength [dict get $grid transitions]]] {
+        foreach j [::blankfill::util::range [llength [dict get $grid loads]]] {
+            lappend points [list $i $j]
+        }
+    }
+    return $points
 }
 
 proc ::blankfill::flow::plane {grid key} {
@@ -236,22 +420,45 @@ proc ::blankfill::flow::plane {grid key} {
     return [list [expr {log([lindex [dict get $grid transitions] $i])}] [expr {log([lindex [dict get $grid loads] $j])}]]
 }
 
-# Calibrated value at any transition and load
-proc ::blankfill::flow::calibrated {work transition load} {
-    set circuits [dict get $work circuits]
+# Residuals of delay and slew at the calibration points and their Jacobian by the arc parameters
+proc ::blankfill::flow::residuals {work used direct} {
+    set grid [dict get $work grid]
     set params [dict get $work params]
-    if {[llength $circuits] == 1} {
-        set circuit [lindex $circuits 0]
-    } else {
-        lassign [rank $work $params $transition $load] slowest
-        set circuit [lindex $circuits $slowest]
+    set origin [table_origin $work]
+    set delay {}
+    set slew {}
+    set jacobian {}
+    foreach key $used {
+        lassign $key i j
+        set transition [lindex [dict get $grid transitions] $i]
+        set load [lindex [dict get $grid loads] $j]
+        set measured [dict get $direct $key]
+        foreach kind {delay slew} entry [model_entries $work $transition $load] {
+            set value [::blankfill::calibrate::entry_value $entry $origin $params]
+            lappend $kind [::blankfill::calibrate::residual [dict get $measured $kind] $value]
+            set tolerance [::blankfill::calibrate::tolerance [dict get $measured $kind]]
+            lappend jacobian [lmap slope [::blankfill::calibrate::entry_sensitivity $entry $origin $params] {
+                expr {-$slope / $tolerance}
+            }]
+        }
     }
-    set predicted [predict $circuit $params $transition $load]
-    set x [expr {log($transition)}]
-    set y [expr {log($load)}]
-    set delay [corrected [dict get $predicted delay] [::blankfill::calibrate::tps_eval [dict get $work surface_delay] $x $y]]
-    set slew [corrected [dict get $predicted slew] [::blankfill::calibrate::tps_eval [dict get $work surface_slew] $x $y]]
-    return [list $delay $slew]
+    return [list $delay $slew $jacobian]
+}
+
+# Error estimate at one grid point, the larger of the spatial and the parameter term
+proc ::blankfill::flow::estimate {work transition load} {
+    set spatial [::blankfill::calibrate::estimate [dict get $work xy] [dict get $work loo] \
+        [expr {log($transition)}] [expr {log($load)}]]
+    set origin [table_origin $work]
+    set params [dict get $work params]
+    set term 0.0
+    foreach entry [model_entries $work $transition $load] {
+        set value [::blankfill::calibrate::entry_value $entry $origin $params]
+        set term [expr {max($term, [::blankfill::calibrate::parameter_term \
+            [::blankfill::calibrate::entry_sensitivity $entry $origin $params] [dict get $work errors] \
+            [::blankfill::calibrate::tolerance $value]])}]
+    }
+    return [expr {max($spatial, $term)}]
 }
 
 # Simulate grid points of several group edges in one deck
@@ -270,7 +477,6 @@ proc ::blankfill::flow::simulate {context label requests works} {
     if {![llength $points]} {
         return {}
     }
-    set corner [dict get $library corner]
     return [::blankfill::verify::simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
         [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
 }
@@ -278,17 +484,10 @@ proc ::blankfill::flow::simulate {context label requests works} {
 # Calibrate every group edge of a cell in rounds
 proc ::blankfill::flow::calibrate {context works} {
     set grid [dict get $context grid]
-    set count_i [llength [dict get $grid transitions]]
-    set count_j [llength [dict get $grid loads]]
-    set all_points {}
-    for {set i 0} {$i < $count_i} {incr i} {
-        for {set j 0} {$j < $count_j} {incr j} {
-            lappend all_points [list $i $j]
-        }
-    }
+    set all_points [all_points $grid]
 
-    # start every group edge on the first round
-    set first [::blankfill::calibrate::first_round $count_i $count_j]
+    # predict the kit grid and start every group edge on the first round
+    set first [::blankfill::calibrate::first_round [llength [dict get $grid transitions]] [llength [dict get $grid loads]]]
     set active {}
     for {set index 0} {$index < [llength $works]} {incr index} {
         set work [lindex $works $index]
@@ -297,7 +496,12 @@ proc ::blankfill::flow::calibrate {context works} {
         dict set work direct [dict create]
         dict set work wanted $first
         dict set work params {1.0 0.0 0.0}
-        dict set work done 0
+        dict set work recomputed 0
+        table_start $work {1.0 0.0 0.0}
+        foreach key $all_points {
+            lassign $key i j
+            table_entry $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
+        }
         lset works $index $work
         lappend active $index
     }
@@ -311,14 +515,10 @@ proc ::blankfill::flow::calibrate {context works} {
         foreach index $active {
             set work [lindex $works $index]
             foreach key [dict get $work wanted] {
-                lassign $key i j
-                set states [tied_states $work [dict get $work params] $key]
-                dict set work tied $key $states
-                foreach state $states {
+                foreach state [tied_states $work $key] {
                     lappend requests [list $index $key $state]
                 }
             }
-            lset works $index $work
         }
         ::blankfill::util::log "calibrate [dict get $context cell cell]: round $round, [llength $requests] transients"
         set results [simulate $context calibrate-r$round $requests $works]
@@ -375,29 +575,23 @@ proc ::blankfill::flow::calibrate {context works} {
                 continue
             }
 
-            # fit the arc parameters and the residual surfaces
-            set params [fit_arc $work $used [dict get $work direct] [dict get $work params]]
-            dict set work params $params
-            lassign [residuals $work $used [dict get $work direct] $params] delay_r slew_r
-            set xy [lmap key $used {plane $grid $key}]
-            dict set work surface_delay [::blankfill::calibrate::tps_fit $xy $delay_r]
-            dict set work surface_slew [::blankfill::calibrate::tps_fit $xy $slew_r]
-            set loo {}
-            foreach a [::blankfill::calibrate::loo $xy $delay_r] b [::blankfill::calibrate::loo $xy $slew_r] {
-                lappend loo [expr {max($a, $b)}]
-            }
-            set physics 0.0
-            foreach value [concat $delay_r $slew_r] {
-                set physics [expr {max($physics, abs($value))}]
-            }
-            dict set work physics $physics
-            dict set work loo $loo
-            dict set work residuals [dict create delay $delay_r slew $slew_r]
-            ::blankfill::util::log [format "calibrate %s: %d points, kappa %.3f dV %.1f mV Cp %.2f fF, physics %.2f, loo max %.2f" \
-                [dict get $work name] [llength $used] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] \
-                [expr {1e15 * [lindex $params 2]}] $physics [::blankfill::util::largest_abs $loo]]
+            # fit the arc parameters, the residual surfaces and the parameters' errors
+            set work [surfaces [fit_arc $work $used [dict get $work direct]] $used]
 
-            if {[::blankfill::calibrate::stop $loo [llength $used]]} {
+            # Before stopping, predict the table at the fitted parameters themselves, so
+            # that the surfaces and their leave-one-out errors hold no linearisation error.
+            set stopping [::blankfill::calibrate::stop [dict get $work loo] [llength $used]]
+            if {$stopping && [table_origin $work] ne [dict get $work params]} {
+                ::blankfill::util::log "calibrate [dict get $work name]: table predicted at the fitted parameters before stopping"
+                table_start $work [dict get $work params]
+                foreach key $all_points {
+                    lassign $key i j
+                    table_entry $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
+                }
+                set work [surfaces $work $used]
+                set stopping [::blankfill::calibrate::stop [dict get $work loo] [llength $used]]
+            }
+            if {$stopping} {
                 dict set work done 1
                 lset works $index $work
                 continue
@@ -406,8 +600,8 @@ proc ::blankfill::flow::calibrate {context works} {
             # pick the next point by the largest error estimate
             set estimates {}
             foreach key $all_points {
-                lassign [plane $grid $key] x y
-                lappend estimates [::blankfill::calibrate::estimate $xy $loo $x $y]
+                lassign $key i j
+                lappend estimates [estimate $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
             }
             set candidates [::blankfill::calibrate::next_candidates $all_points $used [dict get $work failed] $estimates]
             if {![llength $candidates]} {
@@ -425,153 +619,240 @@ proc ::blankfill::flow::calibrate {context works} {
     return $works
 }
 
-# Side states simulated at a point
-# Every state is simulated at the first-round points; elsewhere the slowest
-# predicted state and those tied with it.
-proc ::blankfill::flow::tied_states {work params key} {
+# Residual surfaces, leave-one-out and standard errors of a group edge at its fitted parameters
+proc ::blankfill::flow::surfaces {work used} {
+    set grid [dict get $work grid]
+    lassign [residuals $work $used [dict get $work direct]] delay_r slew_r jacobian
+    set xy [lmap key $used {plane $grid $key}]
+    dict set work xy $xy
+    dict set work surface_delay [::blankfill::calibrate::tps_fit $xy $delay_r]
+    dict set work surface_slew [::blankfill::calibrate::tps_fit $xy $slew_r]
+    set loo {}
+    foreach a [::blankfill::calibrate::loo $xy $delay_r] b [::blankfill::calibrate::loo $xy $slew_r] {
+        lappend loo [expr {max($a, $b)}]
+    }
+    set physics 0.0
+    set combined {}
+    foreach a $delay_r b $slew_r {
+        set physics [expr {max($physics, abs($a), abs($b))}]
+        lappend combined $a $b
+    }
+    dict set work physics $physics
+    dict set work loo $loo
+    dict set work errors [::blankfill::calibrate::standard_errors $jacobian $combined]
+    dict set work residuals [dict create delay $delay_r slew $slew_r]
+    set params [dict get $work params]
+    set errors [dict get $work errors]
+    ::blankfill::util::log [format "calibrate %s: %d points, kappa %.3f dV %.1f mV Cp %.2f fF, physics %.2f, loo max %.2f, standard errors %.3f %.2f mV %.2f fF" \
+        [dict get $work name] [llength $used] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] \
+        [expr {1e15 * [lindex $params 2]}] $physics [::blankfill::util::largest_abs $loo] \
+        [lindex $errors 0] [expr {1e3 * [lindex $errors 1]}] [expr {1e15 * [lindex $errors 2]}]]
+    return $work
+}
+
+# Side states simulated at a calibration point: the slowest at the origin and those tied with it
+proc ::blankfill::flow::tied_states {work key} {
     set states [dict get $work states]
     if {[llength $states] == 1} {
         return {0}
     }
     set grid [dict get $work grid]
     lassign $key i j
-    lassign [rank $work $params [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]] slowest tied
+    lassign [rank $work [table_origin $work] [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]] slowest tied
     return $tied
 }
 
-# Trust, refinement and verification of one group edge
+# Interval centre with the largest chord excess left after refinement, as {transition load excess}
+proc ::blankfill::flow::worst_centre {work} {
+    lassign [table_axes $work] transitions loads
+    set best {}
+    foreach axis {1 2} along [list $transitions $loads] across [list $loads $transitions] {
+        foreach low [lrange $along 0 end-1] high [lrange $along 1 end] {
+            set middle [expr {0.5 * ($low + $high)}]
+            foreach other $across {
+                set points [expr {$axis == 1 ? [list $low $other $high $other $middle $other] : [list $other $low $other $high $other $middle]}]
+                lassign [refine_value $work {*}[lrange $points 0 1]] d0 s0
+                lassign [refine_value $work {*}[lrange $points 2 3]] d1 s1
+                lassign [refine_value $work {*}[lrange $points 4 5]] dm sm
+                foreach v0 [list $d0 $s0] v1 [list $d1 $s1] value [list $dm $sm] {
+                    set excess [expr {abs($value - 0.5 * ($v0 + $v1)) / max(0.01 * abs($value), 0.4e-12)}]
+                    if {$best eq "" || $excess > [lindex $best 2]} {
+                        set best [list {*}[lrange $points 4 5] $excess]
+                    }
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# Trust, refinement and tables of one group edge
 proc ::blankfill::flow::finish {context work} {
     set grid [dict get $work grid]
-    set library [dict get $context library]
     set used [dict get $work used]
-    set params [dict get $work params]
-    lassign $params kappa dV Cp
+    lassign [dict get $work params] kappa dV Cp
     set loo_max [::blankfill::util::largest_abs [dict get $work loo]]
     set trust [::blankfill::calibrate::trust $kappa $dV [dict get $work physics] $loo_max [llength $used]]
     dict set work trust $trust
 
-    # refine the axes where interpolation misses
+    # refine the axes where interpolation misses, predicting only the added grid lines
     set refined [::blankfill::calibrate::refine [dict get $grid transitions] [dict get $grid loads] \
-        [list ::blankfill::flow::calibrated $work]]
+        [list ::blankfill::flow::refine_value $work] 24 [list ::blankfill::flow::table_grow $work]]
     dict set work axes $refined
     set transitions [dict get $refined index_1]
     set loads [dict get $refined index_2]
+    dict set work centre [worst_centre $work]
 
-    # fill the tables
+    # fill the tables and the error estimate of every entry
     set delays {}
     set slews {}
+    set estimates {}
     foreach transition $transitions {
         set delay_row {}
         set slew_row {}
+        set estimate_row {}
         foreach load $loads {
             lassign [calibrated $work $transition $load] delay slew
             lappend delay_row $delay
             lappend slew_row $slew
+            lappend estimate_row [estimate $work $transition $load]
         }
         lappend delays $delay_row
         lappend slews $slew_row
+        lappend estimates $estimate_row
     }
     dict set work delays $delays
     dict set work slews $slews
+    dict set work estimates $estimates
     return $work
 }
 
-# Held-out points of one group edge on its refined grid
-proc ::blankfill::flow::held_out {work} {
-    set grid [dict get $work grid]
-    set used_values {}
-    foreach key [dict get $work used] {
-        lassign $key i j
-        lappend used_values [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-    }
-    set points {}
-    set transitions [dict get $work axes index_1]
-    set loads [dict get $work axes index_2]
-    for {set i 0} {$i < [llength $transitions]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            set pair [list [lindex $transitions $i] [lindex $loads $j]]
-            set seen 0
-            foreach value $used_values {
-                if {abs([lindex $value 0] - [lindex $pair 0]) <= 1e-6 * [lindex $pair 0] && abs([lindex $value 1] - [lindex $pair 1]) <= 1e-6 * [lindex $pair 1]} {
-                    set seen 1
-                }
-            }
-            if {!$seen} {
-                lappend points [list $i $j]
-            }
-        }
-    }
-    return $points
-}
-
-# Verify every held-out point of every group edge directly
+# Verify every grid point of every group edge directly
+# The kit's grid points go into one deck per group edge that holds every side state,
+# so its text depends only on netlist, corner, arc and grid and a patched copy of the
+# project finds it in the cache. The added index values and the worst interval
+# centre go into a second deck. Points that calibration used are simulated again and
+# not counted.
 proc ::blankfill::flow::verify {context works} {
     set library [dict get $context library]
+    set grid [dict get $context grid]
     set outcome {}
     foreach work $works {
         set transitions [dict get $work axes index_1]
         set loads [dict get $work axes index_2]
-        set points {}
-        set keys {}
-        foreach key [held_out $work] {
-            lassign $key i j
-            set transition [lindex $transitions $i]
-            set load [lindex $loads $j]
-            if {[llength [dict get $work states]] == 1} {
-                set states {0}
-            } else {
-                lassign [rank $work [dict get $work params] $transition $load] slowest states
-            }
-            foreach state $states {
-                lappend points [dict create arc [arc [dict get $work group] [lindex [dict get $work states] $state] [dict get $work edge]] \
-                    transition $transition load $load]
-                lappend keys [list $key $state]
-            }
-        }
-        ::blankfill::util::log "verify [dict get $work name]: [llength $points] held-out transients"
-        set label "verify-[string map {/ _} [dict get $work name]]"
-        set results [::blankfill::verify::simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
-            [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+        set group [dict get $work group]
+        set edge [dict get $work edge]
+        set name [string map {/ _} [dict get $work name]]
 
-        # compare with the slowest simulated state at each point
-        set slowest [dict create]
-        set failed {}
-        foreach entry $keys result $results {
-            lassign $entry key state
-            if {[lindex $result 0] eq "failed"} {
-                lappend failed [list $key [lindex $result 1]]
-                continue
-            }
-            if {![dict exists $slowest $key] || [dict get $result delay] > [dict get $slowest $key delay]} {
-                dict set slowest $key $result
-            }
-        }
-        set errors {}
-        set percent {}
-        set worst [dict create tolerance 0.0]
-        dict for {key result} $slowest {
-            lassign $key i j
-            set written_delay [lindex [dict get $work delays] $i $j]
-            set written_slew [lindex [dict get $work slews] $i $j]
-            foreach kind {delay slew} written [list $written_delay $written_slew] {
-                set direct [dict get $result $kind]
-                set error [::blankfill::calibrate::residual $written $direct]
-                lappend errors [list $kind $key $error]
-                lappend percent [expr {100.0 * abs($written - $direct) / max(abs($direct), 1e-15)}]
-                if {abs($error) > [dict get $worst tolerance]} {
-                    set worst [dict create tolerance [expr {abs($error)}] kind $kind key $key \
-                        written $written direct $direct transition [lindex $transitions $i] load [lindex $loads $j]]
+        # kit grid, every side state
+        set kit_points {}
+        set kit_keys {}
+        foreach state_index [::blankfill::util::range [llength [dict get $work states]]] {
+            foreach transition [dict get $grid transitions] {
+                foreach load [dict get $grid loads] {
+                    lappend kit_points [dict create arc [arc $group [lindex [dict get $work states] $state_index] $edge] \
+                        transition $transition load $load]
+                    lappend kit_keys [list $transition $load $state_index]
                 }
             }
         }
-        # keep the direct figures by transition and load for the playback
-        set direct {}
-        dict for {key result} $slowest {
-            lassign $key i j
-            lappend direct [list [lindex $transitions $i] [lindex $loads $j] [dict get $result delay] [dict get $result slew]]
+
+        # added values and the worst centre, the slowest state and its ties
+        set added_points {}
+        set added_keys {}
+        set extra {}
+        foreach transition $transitions {
+            foreach load $loads {
+                if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
+                        || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
+                    lappend extra [list $transition $load]
+                }
+            }
         }
-        dict set work verification [dict create points [dict size $slowest] failed $failed errors $errors percent $percent \
-            worst $worst direct $direct]
+        lassign [dict get $work centre] centre_transition centre_load
+        lappend extra [list $centre_transition $centre_load]
+        foreach pair $extra {
+            lassign $pair transition load
+            set states {0}
+            if {[llength [dict get $work states]] > 1} {
+                lassign [rank $work [table_origin $work] $transition $load] slowest states
+            }
+            foreach state_index $states {
+                lappend added_points [dict create arc [arc $group [lindex [dict get $work states] $state_index] $edge] \
+                    transition $transition load $load]
+                lappend added_keys [list $transition $load $state_index]
+            }
+        }
+        ::blankfill::util::log "verify [dict get $work name]: [llength $kit_points] kit grid and [llength $added_points] added transients"
+        set cell_name [dict get $context cell cell]
+        set results [::blankfill::verify::simulate "$cell_name-verify-kit-$name" [dict get $context cell] $library \
+            [dict get $library process] [dict get $library temp] [dict get $context on_current] $kit_points]
+        lappend results {*}[::blankfill::verify::simulate "$cell_name-verify-added-$name" [dict get $context cell] $library \
+            [dict get $library process] [dict get $library temp] [dict get $context on_current] $added_points]
+
+        # take the slowest simulated state of each point
+        set slowest [dict create]
+        set failed {}
+        foreach entry [concat $kit_keys $added_keys] result $results {
+            lassign $entry transition load state_index
+            set pair [list $transition $load]
+            if {[lindex $result 0] eq "failed"} {
+                lappend failed [list $pair [lindex $result 1]]
+                continue
+            }
+            if {![dict exists $slowest $pair] || [dict get $result delay] > [dict get $slowest $pair delay]} {
+                dict set slowest $pair $result
+            }
+        }
+
+        # compare the written tables at every grid point that calibration did not use
+        set used_pairs [lmap key [dict get $work used] {
+            lassign $key i j
+            list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
+        }]
+        set errors {}
+        set percent {}
+        set direct {}
+        set worst [dict create tolerance 0.0]
+        for {set i 0} {$i < [llength $transitions]} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set pair [list [lindex $transitions $i] [lindex $loads $j]]
+                if {![dict exists $slowest $pair]} {
+                    continue
+                }
+                set result [dict get $slowest $pair]
+                lappend direct [list {*}$pair [dict get $result delay] [dict get $result slew]]
+                if {$pair in $used_pairs} {
+                    continue
+                }
+                foreach kind {delay slew} table {delays slews} {
+                    set written [lindex [dict get $work $table] $i $j]
+                    set value [dict get $result $kind]
+                    set error [::blankfill::calibrate::residual $written $value]
+                    lappend errors [list $kind [list $i $j] $error]
+                    lappend percent [expr {100.0 * abs($written - $value) / max(abs($value), 1e-15)}]
+                    if {abs($error) > [dict get $worst tolerance]} {
+                        set worst [dict create tolerance [expr {abs($error)}] kind $kind key [list $i $j] \
+                            written $written direct $value transition [lindex $pair 0] load [lindex $pair 1]]
+                    }
+                }
+            }
+        }
+
+        # check the interpolation at the worst interval centre
+        set centre_pair [list $centre_transition $centre_load]
+        set interpolation {}
+        if {[dict exists $slowest $centre_pair]} {
+            set result [dict get $slowest $centre_pair]
+            set worst_interpolation 0.0
+            foreach kind {delay slew} table {delays slews} {
+                set between [::blankfill::calibrate::bilinear $transitions $loads [dict get $work $table] $centre_transition $centre_load]
+                set worst_interpolation [expr {max($worst_interpolation, abs([::blankfill::calibrate::residual $between [dict get $result $kind]]))}]
+            }
+            set interpolation [dict create transition $centre_transition load $centre_load error $worst_interpolation]
+        }
+        dict set work verification [dict create points [expr {[llength [lsort -unique [lmap e $errors {lindex $e 1}]]]}] \
+            failed $failed errors $errors percent $percent worst $worst direct $direct interpolation $interpolation]
         lappend outcome $work
     }
     return $outcome
@@ -579,6 +860,8 @@ proc ::blankfill::flow::verify {context works} {
 
 # Predicted and direct input capacitance of every pin, edge and side state
 proc ::blankfill::flow::pin_capacitance {context works} {
+    variable current
+    set current "pin capacitance"
     set library [dict get $context library]
     set grid [dict get $context grid]
     set ci [expr {[llength [dict get $grid transitions]] / 2}]
@@ -592,7 +875,7 @@ proc ::blankfill::flow::pin_capacitance {context works} {
         set group [dict get $work group]
         foreach state [dict get $work states] circuit [dict get $work circuits] {
             set arc [arc $group $state [dict get $work edge]]
-            set result [predict $circuit [dict get $work params] $transition $load]
+            set result [predict $circuit [dict get $work params] $transition $load 1]
             lappend points [dict create arc $arc transition $transition load $load charge 1]
             lappend predicted [list [dict get $group pin] [dict get $arc input_edge] $state [dict get $result capacitance]]
         }
@@ -622,10 +905,14 @@ proc ::blankfill::flow::pin_capacitance {context works} {
     return $pins
 }
 
-# Characterise one cell at one corner
-proc ::blankfill::flow::characterise {name corner_name fits build} {
+# Context and work items of one cell at one corner, with the caches emptied
+proc ::blankfill::flow::prepare {name corner_name fits build} {
     variable cache
+    variable tables
+    variable spent
     array unset cache
+    array unset tables
+    set spent {}
     set kit [kit_of $name]
     set library [library $kit $corner_name]
     set cell [::blankfill::netlist::read $kit $name]
@@ -644,23 +931,19 @@ proc ::blankfill::flow::characterise {name corner_name fits build} {
         foreach state [dict get $group states] {
             lappend circuits [predictor $context $group $state [dict get $item edge]]
         }
-        set work [dict merge $item [dict create states [dict get $group states] circuits $circuits \
-            grid $grid library $library slowest [dict create]]]
-
-        # rank side states once with the raw model
-        foreach i [::blankfill::util::range [llength [dict get $grid transitions]]] {
-            foreach j [::blankfill::util::range [llength [dict get $grid loads]]] {
-                if {[llength $circuits] == 1} {
-                    dict set work slowest [list $i $j] 0
-                } else {
-                    lassign [rank $work {1.0 0.0 0.0} [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]] slowest
-                    dict set work slowest [list $i $j] $slowest
-                }
-            }
-        }
-        lappend works $work
+        lappend works [dict merge $item [dict create states [dict get $group states] circuits $circuits \
+            grid $grid library $library]]
     }
+    return [list $context $works]
+}
 
+# Characterise one cell at one corner
+proc ::blankfill::flow::characterise {name corner_name fits build} {
+    variable spent
+    lassign [prepare $name $corner_name $fits $build] context works
+    set kit [dict get $context library kit]
+    set cell [dict get $context cell]
+    set grid [dict get $context grid]
     set works [calibrate $context $works]
     set finished {}
     foreach work $works {
@@ -678,17 +961,16 @@ proc ::blankfill::flow::characterise {name corner_name fits build} {
             physics [dict get $work physics] loo [dict get $work loo] trust [dict get $work trust] \
             index_1 [dict get $work axes index_1] index_2 [dict get $work axes index_2] \
             added_1 [dict get $work axes added_1] added_2 [dict get $work axes added_2] short [dict get $work axes short] \
-            delays [dict get $work delays] slews [dict get $work slews] verification [dict get $work verification]]
+            delays [dict get $work delays] slews [dict get $work slews] estimates [dict get $work estimates] \
+            errors [dict get $work errors] recomputed [dict get $work recomputed] verification [dict get $work verification]]
     }
     set result [dict create cell $name kit $kit corner $corner_name function [dict create] \
         inputs [dict get $cell inputs] outputs [dict get $cell outputs] \
-        max_capacitance [dict get $grid max_capacitance] groups $groups pins $pins]
+        max_capacitance [dict get $grid max_capacitance] groups $groups pins $pins predictions $spent]
     foreach output [dict get $cell outputs] {
         dict set result function $output [::blankfill::logic::function $cell $output]
     }
-    set channel [open [file join $folder result.tcl] w]
-    puts $channel $result
-    close $channel
+    ::blankfill::util::write_file [file join $build $corner_name cells $name result.tcl] $result\n
     return $result
 }
 
@@ -711,7 +993,14 @@ proc ::blankfill::flow::group_misses {group} {
         lappend reasons "untrusted: [join [dict get $group trust reasons] {, }]"
     }
     if {[dict get $group short]} {
-        lappend reasons "interpolation still misses 1 % or 0.4 ps after six added values on an axis"
+        lappend reasons "interpolation still misses 1 % or 0.4 ps at 24 index values on an axis"
+    }
+    set interpolation [dict get $verification interpolation]
+    if {$interpolation eq ""} {
+        lappend reasons "the interval centre that checks the interpolation could not be simulated"
+    } elseif {[dict get $interpolation error] > 1.0} {
+        lappend reasons [format "interpolation between grid points misses by %.2f tolerance units at %.4g ns, %.4g pF" \
+            [dict get $interpolation error] [expr {1e9 * [dict get $interpolation transition]}] [expr {1e12 * [dict get $interpolation load]}]]
     }
     return $reasons
 }

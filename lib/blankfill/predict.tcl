@@ -4,8 +4,12 @@ namespace eval ::blankfill::predict {
     variable step_limit 20000
     variable newton_limit 25
     variable dc_limit 200
-    variable dv_max 0.3
+    variable dv_max 0.1
+    # Error target of one step: the voltage that a node moving at its present slope
+    # covers in lte_time, so that a slow edge is held to the same timing error as a
+    # fast one, kept between a hundredth of lte_target and lte_target itself.
     variable lte_target 2e-4
+    variable lte_time 0.002e-12
     variable gmin_steps {1e-3 1e-5 1e-7 1e-9 1e-11 0.0}
     variable source_steps {0.1 0.2 0.35 0.5 0.65 0.8 0.9 1.0}
 }
@@ -437,18 +441,21 @@ proc ::blankfill::predict::smooth_crossing {times values slopes level rising} {
 }
 
 # Predict delay, slew and input charge of one point
-#   point   {transition T load C}
+#   point   {transition T load C ?settle 0|1?}; with settle 0 the integration stops at
+#           the output's last threshold, so the input charge it returns is partial
 #   params  {kappa K dV V Cp C}
 #   guess   initial voltages of the unknowns, in order
 proc ::blankfill::predict::point {circuit point params guess} {
     variable step_limit
     variable lte_target
+    variable lte_time
     variable dv_max
     set library [dict get $circuit library]
     set vdd [dict get $library vdd]
     set rising [expr {[dict get $circuit arc edge] eq "rise"}]
     set transition [dict get $point transition]
     set params [dict merge $params [list load [dict get $point load]]]
+    set settled [expr {[dict exists $point settle] ? [dict get $point settle] : 1}]
     lassign [ramp $library $transition] start full
 
     # start from the solved state before the edge
@@ -503,23 +510,25 @@ proc ::blankfill::predict::point {circuit point params guess} {
             set largest [expr {max($largest, abs($new - $old))}]
         }
         set error 0.0
-        if {[llength $points] >= 3} {
+        set estimated [expr {[llength $points] >= 3}]
+        if {$estimated} {
             lassign [lindex $points end-2] ta va
             lassign [lindex $points end-1] tb vb
             lassign [lindex $points end] tc vc
             set td $next_time
-            foreach a $va b $vb c $vc d $next {
+            foreach a $va b $vb c $vc d $next rate $derivative {
                 set ab [expr {($b - $a) / ($tb - $ta)}]
                 set bc [expr {($c - $b) / ($tc - $tb)}]
                 set cd [expr {($d - $c) / ($td - $tc)}]
                 set abc [expr {($bc - $ab) / ($tc - $ta)}]
                 set bcd [expr {($cd - $bc) / ($td - $tb)}]
                 set third [expr {($bcd - $abc) / ($td - $ta)}]
-                set error [expr {max($error, 4.0 / 3.0 * $interval * $interval * $interval * abs($third))}]
+                set local [expr {4.0 / 3.0 * $interval * $interval * $interval * abs($third)}]
+                set error [expr {max($error, $local / min($lte_target, max(0.01 * $lte_target, $lte_time * abs($rate))))}]
             }
         }
-        if {($error > $lte_target || $largest > $dv_max) && $interval > 1e-15} {
-            set factor [expr {$error > 0.0 ? 0.9 * pow($lte_target / $error, 1.0 / 3.0) : 0.5}]
+        if {($error > 1.0 || $largest > $dv_max) && $interval > 1e-15} {
+            set factor [expr {$error > 0.0 ? 0.9 * pow($error, -1.0 / 3.0) : 0.5}]
             if {$largest > $dv_max} {
                 set factor [expr {min($factor, 0.5 * $dv_max / $largest)}]
             }
@@ -543,6 +552,7 @@ proc ::blankfill::predict::point {circuit point params guess} {
             set history [list $state]
             set intervals {}
             set points {}
+            set interval [expr {$interval / 4.0}]
         } else {
             set history [list $state [lindex $history 0]]
             set intervals [list $interval]
@@ -555,15 +565,25 @@ proc ::blankfill::predict::point {circuit point params guess} {
         lappend outputs [lindex $next $output]
         lappend slopes [lindex $derivative $output]
 
-        # stop once the output has passed its last threshold and settled
+        # stop once the output has passed its last threshold and, for the charge, settled
         set out [lindex $next $output]
-        if {$done_at eq "" && $time >= $full && (($out_rising && $out >= $last) || (!$out_rising && $out <= $last))} {
+        set passed [expr {($out_rising && $out >= $last) || (!$out_rising && $out <= $last)}]
+        if {$passed && !$settled} {
+            break
+        }
+        if {$done_at eq "" && $time >= $full && $passed} {
             set done_at $time
         }
         if {$done_at ne "" && $largest < 1e-3 && (($out_rising && $out > 0.98 * $vdd) || (!$out_rising && $out < 0.02 * $vdd))} {
             break
         }
-        set factor [expr {$error > 0.0 ? 0.9 * pow($lte_target / $error, 1.0 / 3.0) : 2.0}]
+        # Grow gently while too few points follow the last restart to estimate the error,
+        # because those steps are backward Euler and only first order.
+        if {!$estimated} {
+            set factor 1.25
+        } else {
+            set factor [expr {$error > 0.0 ? 0.9 * pow($error, -1.0 / 3.0) : 2.0}]
+        }
         set step [expr {$interval * max(0.5, min(2.0, $factor))}]
     }
 

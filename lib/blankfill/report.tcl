@@ -89,17 +89,7 @@ proc ::blankfill::report::run_label {} {
 # Silent misses of a group edge
 # A held-out point that fails verification is silent when the trust map's
 # error estimate there is at most one tolerance unit.
-proc ::blankfill::report::silent_misses {group grid_transitions grid_loads} {
-    set used [dict get $group used]
-    set xy {}
-    foreach key $used {
-        lassign $key i j
-        lappend xy [list [expr {log([lindex $grid_transitions $i])}] [expr {log([lindex $grid_loads $j])}]]
-    }
-    set silent 0
-    set flagged 0
-    set transitions [dict get $group index_1]
-    set loads [dict get $group index_2]
+proc ::blankfill::report::silent_misses {group} {
     set failing [dict create]
     foreach error [dict get $group verification errors] {
         lassign $error kind key value
@@ -107,11 +97,11 @@ proc ::blankfill::report::silent_misses {group grid_transitions grid_loads} {
             dict set failing $key 1
         }
     }
+    set silent 0
+    set flagged 0
     foreach key [dict keys $failing] {
         lassign $key i j
-        set estimate [::blankfill::calibrate::estimate $xy [dict get $group loo] \
-            [expr {log([lindex $transitions $i])}] [expr {log([lindex $loads $j])}]]
-        if {$estimate > 1.0} {
+        if {[lindex [dict get $group estimates] $i $j] > 1.0} {
             incr flagged
         } else {
             incr silent
@@ -120,23 +110,34 @@ proc ::blankfill::report::silent_misses {group grid_transitions grid_loads} {
     return [list $silent $flagged]
 }
 
+# Entries of a group edge that the trust map flags
+proc ::blankfill::report::flagged {group} {
+    set count 0
+    foreach row [dict get $group estimates] {
+        foreach value $row {
+            if {$value > 1.0} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
 # Accuracy report of every group edge
 proc ::blankfill::report::accuracy {build corner cells} {
     set lines [list "# Accuracy at $corner" "" "Made by the [run_label]." ""]
-    lappend lines "Errors are held-out errors against direct ngspice transients of every grid point that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent. A group edge is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV and the physics residual is at most 4." ""
-    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | largest leave-one-out | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | trust | silent misses |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "Errors are held-out errors against direct ngspice transients of every grid point that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent. A group edge is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV and the physics residual is at most 4. The index values are those of the written table (transition by load), refined from the kit's grid until bilinear interpolation holds 1 % or 0.4 ps, and the interpolation check is one direct run at the interval centre with the largest remaining chord excess. An entry is flagged when its error estimate exceeds 1, and a silent miss is a held-out point that fails without being flagged." ""
+    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | largest leave-one-out | index values | flagged entries | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | interpolation check (tol) | trust | silent misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set capacitance {}
     foreach name $cells {
         set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
-        set kit [dict get $result kit]
-        set grid [::blankfill::flow::grid $kit $corner $name]
         foreach group [dict get $result groups] {
             lassign [dict get $group params] kappa dV Cp
             set verification [dict get $group verification]
             set tolerances [lmap error [dict get $verification errors] {expr {abs([lindex $error 2])}}]
             set percent [dict get $verification percent]
-            lassign [silent_misses $group [dict get $grid transitions] [dict get $grid loads]] silent flagged
+            lassign [silent_misses $group] silent flagged
             set trust [expr {[dict get $group trust trusted] ? "trusted" : "untrusted: [join [dict get $group trust reasons] {, }]"}]
             if {[llength $tolerances]} {
                 set worst [format %.2f [::blankfill::util::largest_abs $tolerances]]
@@ -146,10 +147,13 @@ proc ::blankfill::report::accuracy {build corner cells} {
             } else {
                 lassign {none none none none} worst median worst_percent median_percent
             }
-            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.2f | %d | %s | %s | %s | %s | %s | %d |" \
+            set interpolation [dict get $verification interpolation]
+            set check [expr {$interpolation eq "" ? "not simulated" : [format %.2f [dict get $interpolation error]]}]
+            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.2f | %d x %d | %d | %d | %s | %s | %s | %s | %s | %s | %d |" \
                 $name [dict get $group name] [llength [dict get $group used]] $kappa [expr {1e3 * $dV}] [expr {1e15 * $Cp}] \
-                [dict get $group physics] [::blankfill::util::largest_abs [dict get $group loo]] [dict get $verification points] \
-                $worst $median $worst_percent $median_percent $trust $silent]
+                [dict get $group physics] [::blankfill::util::largest_abs [dict get $group loo]] \
+                [llength [dict get $group index_1]] [llength [dict get $group index_2]] [flagged $group] [dict get $verification points] \
+                $worst $median $worst_percent $median_percent $check $trust $silent]
         }
         dict for {pin edges} [dict get $result pins] {
             dict for {edge figures} $edges {

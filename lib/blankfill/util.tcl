@@ -157,3 +157,16 @@ proc ::blankfill::util::stat_children {text ticks} {
     }
     return [expr {($user + $system) / double($ticks)}]
 }
+
+# CPU seconds of this process itself, user and system
+proc ::blankfill::util::own_cpu {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} {
+        set clock_ticks [exec getconf CLK_TCK]
+    }
+    set channel [open /proc/[pid]/stat]
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($clock_ticks)}]
+}

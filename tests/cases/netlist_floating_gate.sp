@@ -1,0 +1,7 @@
+* Inverter with a second nfet whose gate net touches no source or drain
+* The net fl is held by gate charge alone, so the static equations have no unique solution.
+.subckt floating_gate A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y fl VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,169 @@
+# Sensitivity model tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+use util pool deck netlist acm lm logic liberty predict calibrate verify devfit flow
+
+namespace eval ::sensitivitytest {
+    namespace path ::blankfill
+
+    # Device parameters of the order of the tt fits, as in the predictor tests
+    variable nfet [acm::core_params {type n Ish 8.8e-8 n 1.22 VT0 0.73 zeta 0.027 sigma 0.04 lambda 0.1 Vclm 0.05
+        Coxp 6.7e-3 Cov 2.5e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+    variable pfet [acm::core_params {type p Ish 1.9e-8 n 1.23 VT0 0.84 zeta 0.005 sigma 0.038 lambda 0.1 Vclm 0.05
+        Coxp 8.4e-3 Cov 7.5e-11 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
+    variable library {kit sky130hd corner tt_025C_1v80 vdd 1.8 derate 1.0 lower 0.2 upper 0.8 input 0.5 output 0.5}
+    variable cell [netlist::read sky130hd sky130_fd_sc_hd__inv_8]
+    variable grid [flow::grid sky130hd tt_025C_1v80 sky130_fd_sc_hd__inv_8]
+
+    # ACM parameters for each merged device, with an optional threshold offset on the nfet
+    proc models {{nfet_shift 0.0}} {
+        variable cell
+        variable nfet
+        variable pfet
+        set models {}
+        foreach device [dict get $cell devices] {
+            set p [set [dict get $device type]fet]
+            if {[dict get $device type] eq "n"} {
+                dict set p VT0 [expr {[dict get $p VT0] + $nfet_shift}]
+            }
+            dict set p nf [dict get $device nf]
+            dict set models [dict get $device name] $p
+        }
+        return $models
+    }
+
+    # Work item of the output fall of hd inv_8, its table started at the origin
+    proc work {name {nfet_shift 0.0}} {
+        variable cell
+        variable library
+        variable grid
+        set context [dict create cell $cell library $library models [models $nfet_shift]]
+        set group [lindex [logic::arcs $cell] 0]
+        set circuit [flow::predictor $context $group {} fall]
+        set work [dict create name $name group $group edge fall states [list {}] circuits [list $circuit] \
+            grid $grid library $library params {1.0 0.0 0.0} recomputed 0]
+        flow::table_start $work {1.0 0.0 0.0}
+        return $work
+    }
+
+    # Nine grid points, the corners, edge centres and centre
+    proc nine {} {
+        variable grid
+        set points {}
+        foreach i {0 3 6} {
+            foreach j {0 3 6} {
+                lappend points [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+            }
+        }
+        return $points
+    }
+
+    test sensitivity-model-1 {the model reproduces a full prediction within 0.1 tolerance units for steps of a tenth of each range} -body {
+        variable grid
+        set work [work model-1]
+        set cp_step [expr {0.1 * ([lindex [dict get $grid loads] 1] - [lindex [dict get $grid loads] 0])}]
+        set worst 0.0
+        foreach params [list {1.0833 0.0 0.0} {0.9167 0.0 0.0} {1.0 0.010 0.0} {1.0 -0.010 0.0} [list 1.0 0.0 $cp_step]] {
+            foreach pair [nine] {
+                set model [flow::model_value $work $params {*}$pair]
+                set full [flow::predict [lindex [dict get $work circuits] 0] $params {*}$pair]
+                foreach kind {delay slew} {
+                    set error [expr {abs([calibrate::residual [dict get $full $kind] [dict get $model $kind]])}]
+                    if {$error > 0.1} {
+                        puts [format "    %s %s at %s: %.3f units" $params $kind $pair $error]
+                    }
+                    set worst [expr {max($worst, $error)}]
+                }
+            }
+        }
+        puts [format "    worst %.3f tolerance units over 45 points and both figures" $worst]
+        expr {$worst <= 0.1}
+    } -result 1
+
+    test sensitivity-kappa-1 {the identity-based kappa sensitivity matches a full prediction at kappa 1.05 within 0.05 tolerance units at three grid points} -body {
+        variable grid
+        set work [work kappa-1]
+        set worst 0.0
+        foreach key {{1 1} {3 3} {5 5}} {
+            lassign $key i j
+            set pair [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+            set origin [flow::model_value $work {1.0 0.0 0.0} {*}$pair]
+            set full [flow::predict [lindex [dict get $work circuits] 0] {1.05 0.0 0.0} {*}$pair]
+            foreach kind {delay slew} entry [flow::model_entries $work {*}$pair] {
+                set slope [lindex [calibrate::entry_sensitivity $entry {1.0 0.0 0.0} {1.0 0.0 0.0}] 0]
+                set linear [expr {[dict get $origin $kind] + 0.05 * $slope}]
+                set error [expr {abs([calibrate::residual [dict get $full $kind] $linear])}]
+                puts [format "    %s at %s: %.2f ps from the identity, %.2f ps predicted, %.3f units" $kind $pair \
+                    [expr {1e12 * $linear}] [expr {1e12 * [dict get $full $kind]}] $error]
+                set worst [expr {max($worst, $error)}]
+            }
+        }
+        expr {$worst <= 0.05}
+    } -result 1
+
+    test sensitivity-recompute-1 {a fit that moves dV by 30 mV predicts the table again, and one of 5 mV does not} -body {
+        variable grid
+        set result {}
+        foreach shift {0.030 0.005} {
+            set work [work recompute-[expr {int($shift * 1000)}]]
+            set direct [dict create]
+            set used [calibrate::first_round 7 7]
+            foreach key $used {
+                lassign $key i j
+                dict set direct $key [flow::predict [lindex [dict get $work circuits] 0] [list 1.0 $shift 0.0] \
+                    [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+            }
+            set fitted [flow::fit_arc $work $used $direct]
+            lappend result [expr {[dict get $fitted recomputed] > 0}] [format %.1f [expr {1e3 * [lindex [dict get $fitted params] 1]}]]
+        }
+        set result
+    } -result {1 30.0 0 5.0}
+
+    test sensitivity-flag-1 {a table with a 20 mV threshold error is flagged near its slow-ramp light-load corner and the next point goes there} -body {
+        variable grid
+        set work [work flag-1]
+        set truth [work flag-1-truth 0.020]
+        set used [calibrate::first_round 7 7]
+        set direct [dict create]
+        foreach key $used {
+            lassign $key i j
+            dict set direct $key [flow::predict [lindex [dict get $truth circuits] 0] {1.0 0.0 0.0} \
+                [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+        }
+        set work [flow::fit_arc $work $used $direct]
+        lassign [flow::residuals $work $used $direct] delay_r slew_r jacobian
+        set xy [lmap key $used {flow::plane $grid $key}]
+        set loo {}
+        foreach a [calibrate::loo $xy $delay_r] b [calibrate::loo $xy $slew_r] {
+            lappend loo [expr {max($a, $b)}]
+        }
+        set combined {}
+        foreach a $delay_r b $slew_r {
+            lappend combined $a $b
+        }
+        dict set work xy $xy
+        dict set work loo $loo
+        dict set work errors [calibrate::standard_errors $jacobian $combined]
+        set estimates {}
+        set all [flow::all_points $grid]
+        foreach key $all {
+            lassign $key i j
+            lappend estimates [flow::estimate $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+        }
+        set next [lindex [calibrate::next_candidates $all $used {} $estimates] 0]
+        set flagged {}
+        foreach key $all estimate $estimates {
+            if {$estimate > 1.0 && $key ni $used} {
+                lappend flagged $key
+            }
+        }
+        puts [format "    dV %.1f mV with standard error %.2f mV, flagged %s, next %s" [expr {1e3 * [lindex [dict get $work params] 1]}] \
+            [expr {1e3 * [lindex [dict get $work errors] 1]}] $flagged $next]
+
+        # the slow-ramp light-load corner is {6 0}; its neighbours are within two steps
+        lassign $next i j
+        list [expr {[llength $flagged] > 0}] [expr {$i >= 4 && $j <= 2}]
+    } -result {1 1}
+}
+
+cleanupTests

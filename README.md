@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine:
 | `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/ and build/report/accuracy.md |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
-The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `make unit` runs the unit tests alone. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `make unit` runs the unit tests alone, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
 The steps can also be run one at a time. The devices step simulates the benches and then fits each geometry in its own process, which `fit GEOMETRY` repeats alone:
 
@@ -63,7 +63,15 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
-The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), sized by the local truncation error, with Newton iterations on the closed-form Jacobian. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp, fitted to direct transients at the four corners and the centre of the grid and then at the points of largest estimated error, up to twelve. A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+
+Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then one at a time at the grid point of largest estimated error, up to twelve. The fit does not predict again for each trial. Every grid entry is predicted once at an origin of the three parameters (kappa 1, dV 0, Cp 0 at first), and once more with dV raised by 2 mV. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. Cp adds to the load. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), along the load to first order, and in dV to first order, divided by kappa. The slopes along each axis come from a not-a-knot cubic spline of the raw table in the logarithm of the axis, with one guard transition predicted a quarter beyond each end of the transition axis. When a fit moves kappa by more than a tenth of its trust range (1/12), dV by more than 10 mV, or Cp by more than a tenth of the grid's first load interval, the table is predicted again at the fitted parameters and the fit repeated, at most twice in one fit.
+
+A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term comes from the leave-one-out errors of the calibration points, weighted by inverse distance and scaled by the distance to the nearest of them. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
+
+After calibration each axis gains the centre of every interval where bilinear interpolation of the calibrated table misses 1 % or 0.4 ps, repeatedly, up to 24 index values per axis. A candidate centre is read from a spline of the calibrated values along its axis, so only the grid lines that are added are predicted. A table still short at 24 values is a miss. Verification simulates every kit grid point of a group edge, for every side state, in one deck whose text depends only on the netlist, corner, arc and grid, so a patched copy of the project finds it in the cache. The added index values go into a second deck, with one point at the interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every grid point that calibration did not use counts as held out.
+
+`make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench. For each group edge it gives the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell the cell ratio (the CPU of its device benches and fits, calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). It writes build/bench/report.md.
 
 ## Deviations
 
