@@ -15,11 +15,11 @@ namespace eval ::blankfill::acm {
     variable pinch_floor 0.02
 
     # charge table grid in x = (Vp - V) / phit
+    # Each segment holds {q0 d0 q1 d1}, the end levels and their slopes times the step.
     variable table_low -40.0
     variable table_high 200.0
     variable table_step 0.05
-    variable table_charge {}
-    variable table_slope {}
+    variable table_segments {}
 }
 
 proc ::blankfill::acm::phit {temp} {
@@ -80,20 +80,22 @@ proc ::blankfill::acm::charge_exact {x} {
     error "charge solve did not converge at x = $x"
 }
 
-# Fill the charge table with values and slopes
+# Fill the charge table with levels and scaled slopes
 proc ::blankfill::acm::build_table {} {
     variable table_low
     variable table_high
     variable table_step
-    variable table_charge
-    variable table_slope
+    variable table_segments
     set count [expr {int(round(($table_high - $table_low) / $table_step))}]
-    set table_charge {}
-    set table_slope {}
+    set table_segments {}
     for {set k 0} {$k <= $count} {incr k} {
         set q [charge_exact [expr {$table_low + $k * $table_step}]]
-        lappend table_charge $q
-        lappend table_slope [expr {$q / (1.0 + $q)}]
+        set d [expr {$q / (1.0 + $q) * $table_step}]
+        if {$k > 0} {
+            lappend table_segments [list $q0 $d0 $q $d]
+        }
+        set q0 $q
+        set d0 $d
     }
 }
 
@@ -101,8 +103,7 @@ proc ::blankfill::acm::charge {x} {
     variable table_low
     variable table_high
     variable table_step
-    variable table_charge
-    variable table_slope
+    variable table_segments
     if {![string is double -strict $x] || $x != $x} {
         error "x \"$x\" is not a number"
     }
@@ -128,10 +129,7 @@ proc ::blankfill::acm::charge {x} {
     set position [expr {($x - $table_low) / $table_step}]
     set k [expr {int($position)}]
     set t [expr {$position - $k}]
-    set q0 [lindex $table_charge $k]
-    set q1 [lindex $table_charge $k+1]
-    set d0 [expr {[lindex $table_slope $k] * $table_step}]
-    set d1 [expr {[lindex $table_slope $k+1] * $table_step}]
+    lassign [lindex $table_segments $k] q0 d0 q1 d1
     set t2 [expr {$t * $t}]
     set t3 [expr {$t2 * $t}]
     return [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $q0 + ($t3 - 2.0 * $t2 + $t) * $d0
@@ -181,66 +179,20 @@ proc ::blankfill::acm::prepare {p} {
         $sigma $sigma_w $dVw $qc $theta $theta2 $delta $lambda $Vclm $cox [expr {$Cov * $W * $nf}]]
 }
 
-# Pinch-off voltage of an effective gate drive
-# Returns {vp dvp n dn u}: dvp = dVp/dX, dn = dn/dVp. With gamma = 0 this is Vp = X / n0
-# of (2.9f); otherwise X = n0 Vp + gamma (sqrt(phi0 + Vp) - sqrt(phi0)), the
-# exact pinch-off relation of Section 2.2 for n0 = 1, and n = dX/dVp.
-proc ::blankfill::acm::pinch {X n0 gamma phi0 root0} {
-    variable pinch_floor
-    if {$gamma == 0.0} {
-        return [list [expr {$X / $n0}] [expr {1.0 / $n0}] $n0 0.0 0.0]
-    }
-    set y [expr {$X + $n0 * $phi0 + $gamma * $root0}]
-    set slope 1.0
-    if {$y < 2.0 * $pinch_floor} {
-        set slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
-        set y [expr {$pinch_floor * (1.0 + $slope)}]
-    }
-    set u [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
-    set n [expr {$n0 + 0.5 * $gamma / $u}]
-    return [list [expr {$u * $u - $phi0}] [expr {$slope / $n}] $n \
-        [expr {-0.25 * $gamma / ($u * $u * $u)}] $u]
-}
-
-# Smooth minimum of VDS and a saturation voltage
-# Returns {value d/dvds d/dsat}; delta = 0 gives the plain minimum.
-proc ::blankfill::acm::smooth_min {vds vsat delta} {
-    if {$delta == 0.0} {
-        return [expr {$vds <= $vsat ? [list $vds 1.0 0.0] : [list $vsat 0.0 1.0]}]
-    }
-    set v1 [expr {$vsat - $vds - $delta}]
-    set root [expr {sqrt($v1 * $v1 + 4.0 * $delta * $vsat)}]
-
-    # Write vsat - (v1 + root) / 2 as a quotient, which is exactly zero at VDS = 0
-    # and keeps its slope there, so the drain conductance never vanishes.
-    return [list [expr {2.0 * $vsat * $vds / ($vsat + $vds + $delta + $root)}] [expr {0.5 * (1.0 + $v1 / $root)}] \
-        [expr {0.5 * (1.0 - ($v1 + 2.0 * $delta) / $root)}]]
-}
-
-# Drain charge at velocity saturation and its slope, (2.56)
-# Evaluated without subtracting large terms, so zeta = 0 gives exactly 0 and a
-# small zeta keeps full precision.
-proc ::blankfill::acm::saturation_charge {qf zeta} {
-    set e [expr {2.0 * $qf * $zeta / ((1.0 + $zeta) * (1.0 + $zeta))}]
-    set root [expr {sqrt(1.0 + $e)}]
-    set value [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ((1.0 + $zeta) * (1.0 + $root))}]
-    return [list $value [expr {1.0 - 1.0 / ((1.0 + $zeta) * $root)}]]
-}
-
-# Intrinsic gate capacitance to one channel end, (C.6)
-# cgs takes (i_f, i_r) and cgd the same form with the levels exchanged.
-proc ::blankfill::acm::gate_cap {i_near i_far cox} {
-    set near [expr {sqrt(1.0 + $i_near)}]
-    set far [expr {sqrt(1.0 + $i_far)}]
-    set sum [expr {$near + $far}]
-    return [expr {2.0 / 3.0 * $cox * ($near - 1.0) * ($near + 2.0 * $far) / ($sum * $sum)}]
-}
-
 # Evaluate one device at card terminal voltages
 # Returns a list: id, dId/d(VD VG VS VB), the charge matrix dQ_i/dV_j with i and j in
 # card order d g s b (16 values), then qf qr vp n is swapped cgs cgd and the terminal
 # charges qd qg qs qb. With charges 0 the matrix and everything after swapped is left out.
+# The pinch-off, table lookup, saturation level, smooth minimum and gate capacitance
+# steps are written out in place, because a proc call costs more here than the
+# arithmetic. Each lookup repeats the interpolation of charge term for term, so both
+# give the same bits. Change them together.
 proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
+    variable pinch_floor
+    variable table_low
+    variable table_high
+    variable table_step
+    variable table_segments
     lassign $prepared sign phit specific n0 VT0 gamma phi0 root0 zeta sigma sigma_w dVw qc \
         theta theta2 delta lambda Vclm cox cov
 
@@ -248,10 +200,11 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set vg [expr {$sign * ($VG - $VB)}]
     set vs [expr {$sign * ($VS - $VB)}]
     set vd [expr {$sign * ($VD - $VB)}]
-    set swapped 0
-    if {$vd < $vs} {
-        lassign [list $vd $vs] vs vd
-        set swapped 1
+    set swapped [expr {$vd < $vs}]
+    if {$swapped} {
+        set low $vd
+        set vd $vs
+        set vs $low
     }
     set vsum [expr {$vs + $vd}]
 
@@ -261,26 +214,105 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set ws 0.0
     set wd 0.0
     if {$dVw != 0.0 || $sigma_w != $sigma} {
-        lassign [pinch [expr {$vg - $VT0 + $sigma * $vsum}] $n0 $gamma $phi0 $root0] vp1 dvp1
-        set q1 [charge [expr {($vp1 - $vs) / $phit}]]
-        set slope [expr {-$qc / (($q1 + $qc) * ($q1 + $qc)) * $q1 / (1.0 + $q1) / $phit}]
-        set w [expr {$qc / ($q1 + $qc)}]
-        set wg [expr {$slope * $dvp1}]
-        set ws [expr {$slope * ($dvp1 * $sigma - 1.0)}]
-        set wd [expr {$slope * $dvp1 * $sigma}]
+        set drive [expr {$vg - $VT0 + $sigma * $vsum}]
+        if {$gamma == 0.0} {
+            set vp_weak [expr {$drive / $n0}]
+            set dvp_weak [expr {1.0 / $n0}]
+        } else {
+            set y [expr {$drive + $n0 * $phi0 + $gamma * $root0}]
+            set floor_slope 1.0
+            if {$y < 2.0 * $pinch_floor} {
+                set floor_slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
+                set y [expr {$pinch_floor * (1.0 + $floor_slope)}]
+            }
+            set u_weak [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
+            set vp_weak [expr {$u_weak * $u_weak - $phi0}]
+            set dvp_weak [expr {$floor_slope / ($n0 + 0.5 * $gamma / $u_weak)}]
+        }
+
+        # look up the level in the table, or call charge outside it
+        set x [expr {($vp_weak - $vs) / $phit}]
+        if {$x >= $table_low && $x < $table_high} {
+            set position [expr {($x - $table_low) / $table_step}]
+            set k [expr {int($position)}]
+            set t [expr {$position - $k}]
+            lassign [lindex $table_segments $k] q0 d0 q1 d1
+            set t2 [expr {$t * $t}]
+            set t3 [expr {$t2 * $t}]
+            set q_weak [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $q0 + ($t3 - 2.0 * $t2 + $t) * $d0
+                              + (3.0 * $t2 - 2.0 * $t3) * $q1 + ($t3 - $t2) * $d1}]
+        } else {
+            set q_weak [charge $x]
+        }
+
+        set slope [expr {-$qc / (($q_weak + $qc) * ($q_weak + $qc)) * $q_weak / (1.0 + $q_weak) / $phit}]
+        set w [expr {$qc / ($q_weak + $qc)}]
+        set wg [expr {$slope * $dvp_weak}]
+        set ws [expr {$slope * ($dvp_weak * $sigma - 1.0)}]
+        set wd [expr {$slope * $dvp_weak * $sigma}]
     }
 
     # pinch-off voltage with DIBL by level and the weak-inversion offset
+    # With gamma = 0 this is Vp = X / n0 of (2.9f). Otherwise X = n0 Vp + gamma
+    # (sqrt(phi0 + Vp) - sqrt(phi0)), the exact relation of Section 2.2 for n0 = 1, and
+    # n = dX/dVp. Below the floor the root is held up, which keeps n and dn finite.
     set dibl [expr {$sigma + ($sigma_w - $sigma) * $w}]
     set lever [expr {$dVw + ($sigma_w - $sigma) * $vsum}]
-    lassign [pinch [expr {$vg - $VT0 + $dVw * $w + $dibl * $vsum}] $n0 $gamma $phi0 $root0] vp dvp n dn u
+    set drive [expr {$vg - $VT0 + $dVw * $w + $dibl * $vsum}]
+    if {$gamma == 0.0} {
+        set vp [expr {$drive / $n0}]
+        set dvp [expr {1.0 / $n0}]
+        set n $n0
+        set dn 0.0
+        set u 0.0
+    } else {
+        set y [expr {$drive + $n0 * $phi0 + $gamma * $root0}]
+        set floor_slope 1.0
+        if {$y < 2.0 * $pinch_floor} {
+            set floor_slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
+            set y [expr {$pinch_floor * (1.0 + $floor_slope)}]
+        }
+        set u [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
+        set n [expr {$n0 + 0.5 * $gamma / $u}]
+        set vp [expr {$u * $u - $phi0}]
+        set dvp [expr {$floor_slope / $n}]
+        set dn [expr {-0.25 * $gamma / ($u * $u * $u)}]
+    }
     set vpg [expr {$dvp * (1.0 + $lever * $wg)}]
     set vps [expr {$dvp * ($dibl + $lever * $ws)}]
     set vpd [expr {$dvp * ($dibl + $lever * $wd)}]
 
-    # levels at both channel ends
-    set qf [charge [expr {($vp - $vs) / $phit}]]
-    set qr [charge [expr {($vp - $vd) / $phit}]]
+    # look up the source-end level
+    set x [expr {($vp - $vs) / $phit}]
+    if {$x >= $table_low && $x < $table_high} {
+        set position [expr {($x - $table_low) / $table_step}]
+        set k [expr {int($position)}]
+        set t [expr {$position - $k}]
+        lassign [lindex $table_segments $k] q0 d0 q1 d1
+        set t2 [expr {$t * $t}]
+        set t3 [expr {$t2 * $t}]
+        set qf [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $q0 + ($t3 - 2.0 * $t2 + $t) * $d0
+                      + (3.0 * $t2 - 2.0 * $t3) * $q1 + ($t3 - $t2) * $d1}]
+    } else {
+        set qf [charge $x]
+    }
+
+    # look up the drain-end level
+    set x [expr {($vp - $vd) / $phit}]
+    if {$x >= $table_low && $x < $table_high} {
+        set position [expr {($x - $table_low) / $table_step}]
+        set k [expr {int($position)}]
+        set t [expr {$position - $k}]
+        lassign [lindex $table_segments $k] q0 d0 q1 d1
+        set t2 [expr {$t * $t}]
+        set t3 [expr {$t2 * $t}]
+        set qr [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $q0 + ($t3 - 2.0 * $t2 + $t) * $d0
+                      + (3.0 * $t2 - 2.0 * $t3) * $q1 + ($t3 - $t2) * $d1}]
+    } else {
+        set qr [charge $x]
+    }
+
+    # differentiate the levels
     set kf [expr {$qf / (1.0 + $qf) / $phit}]
     set kr [expr {$qr / (1.0 + $qr) / $phit}]
     set qfg [expr {$kf * $vpg}]
@@ -292,12 +324,17 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set vds [expr {$vd - $vs}]
 
     # drain level under velocity saturation
+    # The saturation level of (2.56) is written without subtracting large terms, so
+    # zeta = 0 gives exactly 0 and a small zeta keeps full precision.
     set qe $qr
     set qeg $qrg
     set qes $qrs
     set qed $qrd
     if {$zeta > 0.0} {
-        lassign [saturation_charge $qf $zeta] qdsat qdsat_slope
+        set e [expr {2.0 * $qf * $zeta / ((1.0 + $zeta) * (1.0 + $zeta))}]
+        set root [expr {sqrt(1.0 + $e)}]
+        set qdsat [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ((1.0 + $zeta) * (1.0 + $root))}]
+        set qdsat_slope [expr {1.0 - 1.0 / ((1.0 + $zeta) * $root)}]
         if {$delta == 0.0} {
             if {$qr < $qdsat} {
                 set qe $qdsat
@@ -308,11 +345,34 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
         } else {
             set vsat [expr {$phit * ($qf - $qdsat + log($qf / $qdsat))}]
             set vsat_slope [expr {$phit * (1.0 - $qdsat_slope + 1.0 / $qf - $qdsat_slope / $qdsat)}]
-            lassign [smooth_min $vds $vsat $delta] veff a b
+
+            # take the smooth minimum of VDS and vsat, with a = d/dVDS and b = d/dvsat
+            # It is written as a quotient that is exactly zero at VDS = 0 and keeps its
+            # slope there, so the drain conductance never vanishes.
+            set v1 [expr {$vsat - $vds - $delta}]
+            set root [expr {sqrt($v1 * $v1 + 4.0 * $delta * $vsat)}]
+            set veff [expr {2.0 * $vsat * $vds / ($vsat + $vds + $delta + $root)}]
+            set a [expr {0.5 * (1.0 + $v1 / $root)}]
+            set b [expr {0.5 * (1.0 - ($v1 + 2.0 * $delta) / $root)}]
             set veffg [expr {$b * $vsat_slope * $qfg}]
             set veffs [expr {-$a + $b * $vsat_slope * $qfs}]
             set veffd [expr {$a + $b * $vsat_slope * $qfd}]
-            set qe [charge [expr {($vp - $vs - $veff) / $phit}]]
+
+            # look up the level at the effective drain
+            set x [expr {($vp - $vs - $veff) / $phit}]
+            if {$x >= $table_low && $x < $table_high} {
+                set position [expr {($x - $table_low) / $table_step}]
+                set k [expr {int($position)}]
+                set t [expr {$position - $k}]
+                lassign [lindex $table_segments $k] q0 d0 q1 d1
+                set t2 [expr {$t * $t}]
+                set t3 [expr {$t2 * $t}]
+                set qe [expr {(2.0 * $t3 - 3.0 * $t2 + 1.0) * $q0 + ($t3 - 2.0 * $t2 + $t) * $d0
+                              + (3.0 * $t2 - 2.0 * $t3) * $q1 + ($t3 - $t2) * $d1}]
+            } else {
+                set qe [charge $x]
+            }
+
             set ke [expr {$qe / (1.0 + $qe) / $phit}]
             set qeg [expr {$ke * ($vpg - $veffg)}]
             set qes [expr {$ke * ($vps - 1.0 - $veffs)}]
@@ -321,14 +381,24 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     }
 
     # channel-length modulation past the (2.29) saturation voltage
+    # This smooth minimum is the one above, and delta = 0 gives the plain minimum.
     set shrink 0.0
     set shrinkg 0.0
     set shrinks 0.0
     set shrinkd 0.0
     if {$lambda != 0.0} {
         set vsat [expr {$phit * ($qf + log(100.0))}]
-        lassign [smooth_min $vds $vsat $delta] veff a b
-        set excess [expr {$vds - $veff}]
+        if {$delta == 0.0} {
+            set excess [expr {$vds <= $vsat ? 0.0 : $vds - $vsat}]
+            set a 0.0
+            set b 1.0
+        } else {
+            set v1 [expr {$vsat - $vds - $delta}]
+            set root [expr {sqrt($v1 * $v1 + 4.0 * $delta * $vsat)}]
+            set excess [expr {$vds - 2.0 * $vsat * $vds / ($vsat + $vds + $delta + $root)}]
+            set a [expr {0.5 * (1.0 + $v1 / $root)}]
+            set b [expr {0.5 * (1.0 - ($v1 + 2.0 * $delta) / $root)}]
+        }
         if {$excess > 0.0} {
             set factor [expr {$lambda / ($Vclm + $excess)}]
             set shrink [expr {$lambda * log(1.0 + $excess / $Vclm)}]
@@ -350,31 +420,41 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set mslope [expr {0.5 * ($theta + 2.0 * $theta2 * $qm) / $mobility}]
 
     # drain current, (2.13) with (2.54)
-    set is [expr {$specific * $n / (1.0 - $shrink) / $mobility}]
+    set remaining [expr {1.0 - $shrink}]
+    set is [expr {$specific * $n / $remaining / $mobility}]
     set diff [expr {$qf - $qe}]
     set span [expr {$qf + $qe + 2.0}]
     set denominator [expr {1.0 + $zeta * $diff}]
     set current [expr {$is * $diff * $span / $denominator}]
     set ratio [expr {$is / $denominator}]
-    foreach x {g s d} {
-        set qfx [set qf$x]
-        set qex [set qe$x]
-        set diffx [expr {$qfx - $qex}]
-        set logis [expr {$dn * [set vp$x] / $n + [set shrink$x] / (1.0 - $shrink) - $mslope * ($qfx + $qex)}]
-        set d$x [expr {$current * $logis + $ratio * ($diffx * $span + $diff * ($qfx + $qex)
-                       - $diff * $span * $zeta * $diffx / $denominator)}]
-    }
+    set damping [expr {$diff * $span * $zeta}]
 
+    # differentiate the current through n, the shrink and the levels
+    set dng [expr {$dn * $vpg}]
+    set dns [expr {$dn * $vps}]
+    set dnd [expr {$dn * $vpd}]
+    set sumg [expr {$qfg + $qeg}]
+    set sums [expr {$qfs + $qes}]
+    set sumd [expr {$qfd + $qed}]
+    set diffg [expr {$qfg - $qeg}]
+    set diffs [expr {$qfs - $qes}]
+    set diffd [expr {$qfd - $qed}]
+    set dg [expr {$current * ($dng / $n + $shrinkg / $remaining - $mslope * $sumg)
+                  + $ratio * ($diffg * $span + $diff * $sumg - $damping * $diffg / $denominator)}]
+    set ds [expr {$current * ($dns / $n + $shrinks / $remaining - $mslope * $sums)
+                  + $ratio * ($diffs * $span + $diff * $sums - $damping * $diffs / $denominator)}]
+    set dd [expr {$current * ($dnd / $n + $shrinkd / $remaining - $mslope * $sumd)
+                  + $ratio * ($diffd * $span + $diff * $sumd - $damping * $diffd / $denominator)}]
+
+    # return the current to the card orientation and polarity
+    set flip [expr {$swapped ? -1.0 : 1.0}]
+    set id [expr {$sign * $flip * $current}]
+    set gd [expr {$flip * ($swapped ? $ds : $dd)}]
+    set gg [expr {$flip * $dg}]
+    set gs [expr {$flip * ($swapped ? $dd : $ds)}]
+    set gb [expr {-($gd + $gg + $gs)}]
     if {!$charges} {
-        set flip [expr {$swapped ? -1.0 : 1.0}]
-        if {$swapped} {
-            lassign [list $dd $ds] ds dd
-        }
-        set gd [expr {$flip * $dd}]
-        set gg [expr {$flip * $dg}]
-        set gs [expr {$flip * $ds}]
-        return [list [expr {$sign * $flip * $current}] $gd $gg $gs [expr {-($gd + $gg + $gs)}] {} \
-            $qf $qr $vp $n $is $swapped]
+        return [list $id $gd $gg $gs $gb {} $qf $qr $vp $n $is $swapped]
     }
 
     # charges of Table 2.1 from the unclamped levels
@@ -395,59 +475,51 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set qi [expr {-$n * $scale * $shape}]
     set qd [expr {-$n * $scale * $drain_shape}]
     set qg [expr {$scale * $shape + $cox * $bulk_term}]
-
-    # gate row from (C.6), other rows by the chain through the levels and n
-    set i_f [expr {$qf * ($qf + 2.0)}]
-    set i_r [expr {$qr * ($qr + 2.0)}]
-    set cgs [gate_cap $i_f $i_r $cox]
-    set cgd [gate_cap $i_r $i_f $cox]
-    set channel [expr {$cgs + $cgd + ($n - 1.0) * $cox}]
-    foreach x {g s d} {
-        set nx [expr {$dn * [set vp$x]}]
-        set shapex [expr {$shape_f * [set qf$x] + $shape_r * [set qr$x]}]
-        set drainx [expr {$drain_f * [set qf$x] + $drain_r * [set qr$x]}]
-        set QI$x [expr {-$scale * ($nx * $shape + $n * $shapex)}]
-        set QD$x [expr {-$scale * ($nx * $drain_shape + $n * $drainx)}]
-        set QG$x [expr {$channel * [set vp$x]}]
-    }
-    set QGs [expr {$QGs - $cgs}]
-    set QGd [expr {$QGd - $cgd}]
-    foreach x {g s d} {
-        set QS$x [expr {[set QI$x] - [set QD$x]}]
-        set QB$x [expr {-[set QG$x] - [set QI$x]}]
-    }
-
-    # return to the card orientation and polarity
-    set flip [expr {$swapped ? -1.0 : 1.0}]
-    set id [expr {$sign * $flip * $current}]
     set qs [expr {$qi - $qd}]
     set qb [expr {-$qg - $qi}]
+
+    # intrinsic gate capacitance to each channel end, (C.6)
+    set root_f [expr {sqrt(1.0 + $qf * ($qf + 2.0))}]
+    set root_r [expr {sqrt(1.0 + $qr * ($qr + 2.0))}]
+    set gate_scale [expr {2.0 / 3.0 * $cox}]
+    set root_square [expr {($root_f + $root_r) * ($root_f + $root_r)}]
+    set cgs [expr {$gate_scale * ($root_f - 1.0) * ($root_f + 2.0 * $root_r) / $root_square}]
+    set cgd [expr {$gate_scale * ($root_r - 1.0) * ($root_r + 2.0 * $root_f) / $root_square}]
+    set channel [expr {$cgs + $cgd + ($n - 1.0) * $cox}]
+
+    # gate row from (C.6), other rows by the chain through the levels and n
+    set QIg [expr {-$scale * ($dng * $shape + $n * ($shape_f * $qfg + $shape_r * $qrg))}]
+    set QIs [expr {-$scale * ($dns * $shape + $n * ($shape_f * $qfs + $shape_r * $qrs))}]
+    set QId [expr {-$scale * ($dnd * $shape + $n * ($shape_f * $qfd + $shape_r * $qrd))}]
+    set QDg [expr {-$scale * ($dng * $drain_shape + $n * ($drain_f * $qfg + $drain_r * $qrg))}]
+    set QDs [expr {-$scale * ($dns * $drain_shape + $n * ($drain_f * $qfs + $drain_r * $qrs))}]
+    set QDd [expr {-$scale * ($dnd * $drain_shape + $n * ($drain_f * $qfd + $drain_r * $qrd))}]
+    set QGg [expr {$channel * $vpg}]
+    set QGs [expr {$channel * $vps - $cgs}]
+    set QGd [expr {$channel * $vpd - $cgd}]
+    set QSg [expr {$QIg - $QDg}]
+    set QSs [expr {$QIs - $QDs}]
+    set QSd [expr {$QId - $QDd}]
+    set QBg [expr {-$QGg - $QIg}]
+    set QBs [expr {-$QGs - $QIs}]
+    set QBd [expr {-$QGd - $QId}]
+
+    # return the matrix and charges in card order, the bulk column closing each row
     if {$swapped} {
-        lassign [list $dd $ds] ds dd
-        foreach row {QD QS QG QB} {
-            lassign [list [set ${row}d] [set ${row}s]] ${row}s ${row}d
-        }
-        lassign [list QS QD $qs $qd] row_d row_s qd qs
-        set cgs_card $cgd
-        set cgd_card $cgs
-    } else {
-        set row_d QD
-        set row_s QS
-        set cgs_card $cgs
-        set cgd_card $cgd
+        set matrix [list \
+            $QSs $QSg $QSd [expr {-($QSs + $QSg + $QSd)}] \
+            $QGs $QGg $QGd [expr {-($QGs + $QGg + $QGd)}] \
+            $QDs $QDg $QDd [expr {-($QDs + $QDg + $QDd)}] \
+            $QBs $QBg $QBd [expr {-($QBs + $QBg + $QBd)}]]
+        return [list $id $gd $gg $gs $gb $matrix $qf $qr $vp $n $is $swapped $cgd $cgs \
+            [expr {$sign * $qs}] [expr {$sign * $qg}] [expr {$sign * $qd}] [expr {$sign * $qb}]]
     }
-    set gd [expr {$flip * $dd}]
-    set gg [expr {$flip * $dg}]
-    set gs [expr {$flip * $ds}]
-    set matrix {}
-    foreach row [list $row_d QG $row_s QB] {
-        set cd [set ${row}d]
-        set cg [set ${row}g]
-        set cs [set ${row}s]
-        lappend matrix $cd $cg $cs [expr {-($cd + $cg + $cs)}]
-    }
-    return [list $id $gd $gg $gs [expr {-($gd + $gg + $gs)}] $matrix \
-        $qf $qr $vp $n $is $swapped $cgs_card $cgd_card \
+    set matrix [list \
+        $QDd $QDg $QDs [expr {-($QDd + $QDg + $QDs)}] \
+        $QGd $QGg $QGs [expr {-($QGd + $QGg + $QGs)}] \
+        $QSd $QSg $QSs [expr {-($QSd + $QSg + $QSs)}] \
+        $QBd $QBg $QBs [expr {-($QBd + $QBg + $QBs)}]]
+    return [list $id $gd $gg $gs $gb $matrix $qf $qr $vp $n $is $swapped $cgs $cgd \
         [expr {$sign * $qd}] [expr {$sign * $qg}] [expr {$sign * $qs}] [expr {$sign * $qb}]]
 }
 
