@@ -89,7 +89,7 @@ Faults of the first review
 Faults of the review of the predictor core
 ------------------------------------------
 
-The device-model refinements, the gate-charge bench, the ACM playback, the predictor's solver, the linear sensitivity calibration, refinement to 24 index values and the cost ratios were reviewed in one round against the requirements, the whole plan and the first slice's measured figures.
+A second round of review took the changes that followed the first measured slice: the device-model refinements, the gate-charge bench, the ACM playback, the predictor's solver, the linear sensitivity calibration, refinement to 24 index values and the cost ratios. It worked from the requirements, the whole plan and the slice's measured figures.
 
 .. list-table::
    :header-rows: 1

@@ -16,18 +16,22 @@ namespace eval ::utiltest {
         expr {$wall > 0.5 && abs($cpu - $wall) <= 0.2 * $wall}
     } -result 1
 
-    test util-cpu-2 {children's times are read after the command name, which may hold spaces and a parenthesis} -body {
+    test util-cpu-2 {own and children's times are read after the command name, which may hold spaces and a parenthesis} -body {
         set text "4242 (tcl sh) x) S 1 2 3 4 5 6 7 8 9 10 120 30 250 50 20 0 1\n"
-        util::stat_children $text 100
-    } -result 3.0
+        util::stat_times $text 100
+    } -result {1.5 3.0}
 
     test util-cpu-3 {a status line without its children's times fails} -body {
-        util::stat_children "4242 (tclsh) S 1 2 3" 100
+        util::stat_times "4242 (tclsh) S 1 2 3" 100
     } -returnCodes error -match glob -result {garbled process status*}
 
     test util-cpu-4 {a status line without a command name fails} -body {
-        util::stat_children "4242 tclsh S 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16" 100
+        util::stat_times "4242 tclsh S 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16" 100
     } -returnCodes error -result {garbled process status: no command name}
+
+    test util-cpu-5 {a garbled time fails naming it} -body {
+        util::stat_times "4242 (tclsh) S 1 2 3 4 5 6 7 8 9 10 12x 30 250 50 20" 100
+    } -returnCodes error -result {garbled process status: time "12x" is not a count of ticks}
 }
 
 cleanupTests

@@ -133,6 +133,16 @@ proc ::blankfill::util::range {count} {
 # The figures are cutime and cstime of /proc/PID/stat, read by this process itself:
 # a child such as cat would report its own children, which are none.
 proc ::blankfill::util::child_cpu {} {
+    return [lindex [process_times] 1]
+}
+
+# CPU seconds of this process itself, user and system
+proc ::blankfill::util::own_cpu {} {
+    return [lindex [process_times] 0]
+}
+
+# CPU seconds {own children} of this process from /proc/PID/stat
+proc ::blankfill::util::process_times {} {
     variable clock_ticks
     if {![info exists clock_ticks]} {
         set clock_ticks [exec getconf CLK_TCK]
@@ -140,33 +150,26 @@ proc ::blankfill::util::child_cpu {} {
     set channel [open /proc/[pid]/stat]
     set text [read $channel]
     close $channel
-    return [stat_children $text $clock_ticks]
+    return [stat_times $text $clock_ticks]
 }
 
-# Children's CPU seconds from the text of /proc/PID/stat
+# CPU seconds {own children} from the text of /proc/PID/stat
 # The command name in parentheses may hold spaces, so fields are counted after its last ')'.
-proc ::blankfill::util::stat_children {text ticks} {
+proc ::blankfill::util::stat_times {text ticks} {
     set close [string last ")" $text]
     if {$close < 0} {
         error "garbled process status: no command name"
     }
     set fields [regexp -all -inline {\S+} [string range $text $close+1 end]]
-    lassign [lrange $fields 13 14] user system
-    if {![string is entier -strict $user] || ![string is entier -strict $system]} {
-        error "garbled process status: children's times \"$user\" and \"$system\""
+    set times [lrange $fields 11 14]
+    if {[llength $times] != 4} {
+        error "garbled process status: [llength $times] of the four times"
     }
-    return [expr {($user + $system) / double($ticks)}]
-}
-
-# CPU seconds of this process itself, user and system
-proc ::blankfill::util::own_cpu {} {
-    variable clock_ticks
-    if {![info exists clock_ticks]} {
-        set clock_ticks [exec getconf CLK_TCK]
+    foreach value $times {
+        if {![string is entier -strict $value]} {
+            error "garbled process status: time \"$value\" is not a count of ticks"
+        }
     }
-    set channel [open /proc/[pid]/stat]
-    set text [read $channel]
-    close $channel
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($clock_ticks)}]
+    lassign $times user system children_user children_system
+    return [list [expr {($user + $system) / double($ticks)}] [expr {($children_user + $children_system) / double($ticks)}]]
 }
