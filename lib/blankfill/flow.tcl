@@ -204,6 +204,17 @@ proc ::blankfill::flow::table_axes {work} {
     return [dict get $tables([dict get $work name]) axes]
 }
 
+# Start the table at an origin and predict every point of the kit grid
+proc ::blankfill::flow::table_fill {work origin} {
+    set grid [dict get $work grid]
+    table_start $work $origin
+    foreach transition [dict get $grid transitions] {
+        foreach load [dict get $grid loads] {
+            table_entry $work $transition $load
+        }
+    }
+}
+
 # Set one axis of the table, dropping the splines that no longer fit
 proc ::blankfill::flow::table_grow {work axis values} {
     variable tables
@@ -261,8 +272,6 @@ proc ::blankfill::flow::table_line {work axis fixed} {
 
     # spline both figures in the logarithm of the axis
     set logs [lmap value $values {expr {log($value)}}]
-    set delay_slopes [::blankfill::calibrate::spline_slopes $logs $delays]
-    set slew_slopes [::blankfill::calibrate::spline_slopes $logs $slews]
     set line {}
     if {$axis == 1} {
         # Predict one guard transition a quarter beyond each end of the axis, so that the
@@ -279,17 +288,17 @@ proc ::blankfill::flow::table_line {work axis fixed} {
             set guarded_delays [linsert $guarded_delays $position [dict get $guard delay]]
             set guarded_slews [linsert $guarded_slews $position [dict get $guard slew]]
         }
-        set delay_slopes [lrange [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays] 1 end-1]
-        set slew_slopes [lrange [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews] 1 end-1]
-        set delay_curves [lrange [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_delays \
-            [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays]] 1 end-1]
-        set slew_curves [lrange [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_slews \
-            [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews]] 1 end-1]
-        foreach delay_slope $delay_slopes slew_slope $slew_slopes delay_curve $delay_curves slew_curve $slew_curves {
+        set delay_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays]
+        set slew_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews]
+        set delay_curves [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_delays $delay_slopes]
+        set slew_curves [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_slews $slew_slopes]
+        foreach delay_slope [lrange $delay_slopes 1 end-1] slew_slope [lrange $slew_slopes 1 end-1] \
+                delay_curve [lrange $delay_curves 1 end-1] slew_curve [lrange $slew_curves 1 end-1] {
             lappend line [list $delay_slope $delay_curve $slew_slope $slew_curve]
         }
     } else {
-        foreach delay_slope $delay_slopes slew_slope $slew_slopes value $values {
+        foreach delay_slope [::blankfill::calibrate::spline_slopes $logs $delays] \
+                slew_slope [::blankfill::calibrate::spline_slopes $logs $slews] value $values {
             lappend line [list [expr {$delay_slope / $value}] [expr {$slew_slope / $value}]]
         }
     }
@@ -394,11 +403,7 @@ proc ::blankfill::flow::fit_arc {work used direct} {
         dict incr work recomputed
         ::blankfill::util::log [format "calibrate %s: table predicted again at kappa %.3f dV %.1f mV Cp %.2f fF" \
             [dict get $work name] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] [expr {1e15 * [lindex $params 2]}]]
-        table_start $work $params
-        foreach key [all_points $grid] {
-            lassign $key i j
-            table_entry $work [lindex [dict get $grid transitions] $i] [lindex $loads $j]
-        }
+        table_fill $work $params
     }
     dict set work params $params
     return $work
@@ -497,11 +502,7 @@ proc ::blankfill::flow::calibrate {context works} {
         dict set work wanted $first
         dict set work params {1.0 0.0 0.0}
         dict set work recomputed 0
-        table_start $work {1.0 0.0 0.0}
-        foreach key $all_points {
-            lassign $key i j
-            table_entry $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
-        }
+        table_fill $work {1.0 0.0 0.0}
         lset works $index $work
         lappend active $index
     }
@@ -583,11 +584,7 @@ proc ::blankfill::flow::calibrate {context works} {
             set stopping [::blankfill::calibrate::stop [dict get $work loo] [llength $used]]
             if {$stopping && [table_origin $work] ne [dict get $work params]} {
                 ::blankfill::util::log "calibrate [dict get $work name]: table predicted at the fitted parameters before stopping"
-                table_start $work [dict get $work params]
-                foreach key $all_points {
-                    lassign $key i j
-                    table_entry $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
-                }
+                table_fill $work [dict get $work params]
                 set work [surfaces $work $used]
                 set stopping [::blankfill::calibrate::stop [dict get $work loo] [llength $used]]
             }

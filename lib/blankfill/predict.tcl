@@ -234,19 +234,6 @@ proc ::blankfill::predict::solve {matrix vector} {
     return $result
 }
 
-# Add two matrices, each weighted
-proc ::blankfill::predict::blend {a b weight_a weight_b} {
-    set result {}
-    foreach row_a $a row_b $b {
-        set row {}
-        foreach x $row_a y $row_b {
-            lappend row [expr {$weight_a * $x + $weight_b * $y}]
-        }
-        lappend result $row
-    }
-    return $result
-}
-
 # Take one step of the second-order backward difference with Newton iterations
 # The charge moves through the capacitance matrix at the end of the step, so the
 # gate row of (C.6) acts on every node. The formula is that of a variable step
@@ -386,24 +373,6 @@ proc ::blankfill::predict::settle {circuit params input guess} {
     return [list $volts $input {*}[assemble $circuit $volts $input $params]]
 }
 
-# First time a waveform crosses a level in one direction
-proc ::blankfill::predict::crossing {times values level rising {after -1e99}} {
-    set previous_time {}
-    foreach time $times value $values {
-        if {$previous_time ne "" && $time > $after} {
-            if {$rising && $previous_value < $level && $value >= $level} {
-                return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
-            }
-            if {!$rising && $previous_value > $level && $value <= $level} {
-                return [expr {$previous_time + ($previous_value - $level) * ($time - $previous_time) / ($previous_value - $value)}]
-            }
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return {}
-}
-
 # Crossing time of a level between two points with their slopes
 # A cubic Hermite segment is searched by bisection, so the measured times keep the
 # integrator's second order rather than that of a straight chord.
@@ -471,7 +440,7 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set step [expr {max(1e-14, $full / 50.0)}]
     set history [list $state]
     set intervals {}
-    set points [list [list 0.0 [lindex $state 0] [lrepeat $count 0.0]]]
+    set points [list [list 0.0 [lindex $state 0]]]
     set times [list 0.0]
     set outputs [list $begin]
     set slopes [list 0.0]
