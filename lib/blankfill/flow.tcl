@@ -825,7 +825,7 @@ proc ::blankfill::flow::verify {context works} {
                 foreach kind {delay slew} table {delays slews} {
                     set written [lindex [dict get $work $table] $i $j]
                     set value [dict get $result $kind]
-                    set error [::blankfill::calibrate::residual $written $value]
+                    set error [::blankfill::calibrate::residual $value $written]
                     lappend errors [list $kind [list $i $j] $error]
                     lappend percent [expr {100.0 * abs($written - $value) / max(abs($value), 1e-15)}]
                     if {abs($error) > [dict get $worst tolerance]} {
@@ -844,7 +844,7 @@ proc ::blankfill::flow::verify {context works} {
             set worst_interpolation 0.0
             foreach kind {delay slew} table {delays slews} {
                 set between [::blankfill::calibrate::bilinear $transitions $loads [dict get $work $table] $centre_transition $centre_load]
-                set worst_interpolation [expr {max($worst_interpolation, abs([::blankfill::calibrate::residual $between [dict get $result $kind]]))}]
+                set worst_interpolation [expr {max($worst_interpolation, abs([::blankfill::calibrate::residual [dict get $result $kind] $between]))}]
             }
             set interpolation [dict create transition $centre_transition load $centre_load error $worst_interpolation]
         }
