@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8
 TCLSH ?= tclsh
 
-.PHONY: all unit test check-library signoff bench clean
+.PHONY: all unit test check-library check-trust coverage signoff bench clean
 
 all:
 	$(TCLSH) bin/blank-fill run --corner $(CORNER) --cells "$(CELLS)"
@@ -14,6 +14,12 @@ unit:
 
 check-library:
 	$(TCLSH) bin/blank-fill check-library
+
+check-trust:
+	$(TCLSH) bin/blank-fill check-trust --corner $(CORNER) --cells "$(CELLS)"
+
+coverage:
+	$(TCLSH) bin/blank-fill coverage --build build/coverage --corner $(CORNER) --cells "$(CELLS)"
 
 bench:
 	BLANK_FILL_JOBS=1 $(TCLSH) bin/blank-fill bench --build build/bench --corner $(CORNER) --cells "$(CELLS)"

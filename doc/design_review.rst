@@ -138,8 +138,8 @@ Cases of the second review
      - calibrate.test tied-1 (+2 and -3 ps on a 2.5 ns ramp are tied) and tied-2 to -4.
    * - R2
      - The error estimate is at most 0.5 d in a group that is kept, so ``--verify flagged`` can write a wrong entry as trusted.
-     - Not built yet. ``--verify flagged`` is refused, and the rule goes with it: the estimate is scaled from the held-out errors of full verification and the mode is allowed only where every measured miss was flagged.
-     - signoff/pending row blank-fill:verify-flagged.
+     - Fixed by rows 20, 23 and 24 below. The spatial term is scaled from the leave-one-out residuals times a coverage factor set from a full verification, and ``--verify flagged`` runs only on a coverage record that shows no held-out entry above its estimate.
+     - verify.test verify-gate-1 to -9.
    * - R3
      - A pin capacitance miss never reached build/misses.txt, so the Cgs/Cgd fault could pass the library check.
      - Fixed for the library. A pin outside 10 % of its direct transient is a miss in build/misses.txt and its cell is left out. The planted-fault part, which judges the patched delays with the clean run's arc parameters held fixed, is not built yet.
@@ -148,3 +148,54 @@ Cases of the second review
      - ACM playback compares the Verilog-A model with the Tcl evaluation of the same equations, not with the kit's transistors.
      - Fixed. The device benches played back on the compiled model are held to 0.5 % of the Tcl evaluation, cells of ACM devices to 1 % or 0.4 ps of the predictor, and the same cells to 5 % or 2 ps of the kit transistors at every kit grid point that calibration did not use. A cell that misses the kit is left out of the exported models and listed with its error.
      - playback.test playback-model-1 to -3, playback-charge-1, playback-devices-1, playback-cell-1 (a hand calculation of the output slope), playback-export-1 and -2; the playback step of `make`; signoff/pending rows blank-fill:playback:*.
+
+Faults of the review of trust and verification
+----------------------------------------------
+
+The measured inv_8 slice wrote no timing group, although every grid point verified, so trust and verification were redesigned. The trust map now decides what is simulated, and verification decides what is written. Rows 19 and 20 are the measured cases behind the change, and rows 21 to 25 came from one reviewer who worked from the requirements, the whole plan, the changes and the slice's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 19
+     - Both inv_8 fall edges stop at twelve points with a largest leave-one-out error of 0.507 (hd) and 0.509 (hdll) against 0.5 and are left out, while every held-out point lies within 0.49 to 0.68 tolerance units. The largest leave-one-out errors sit on the grid's boundary and measure the surface as it was before that point was added.
+     - high
+     - Calibration stops when the largest error estimate over the kit grid entries not yet simulated is at most 0.5, or at twelve points. A flagged entry no longer removes a verified group.
+     - calibrate.test stop-1 to -6 (0.501 goes on and 0.499 stops, with unequal estimates in both orders). The `make` run writes both inv_8 groups of both libraries (build/report/accuracy.md).
+   * - 20
+     - The old entry estimate is too low in places: over the four inv_8 group edges the held-out error reached 1.70 to 2.53 times its estimate, with 19 to 37 entries per group edge above it.
+     - high
+     - The spatial term is the power function of the thin-plate-spline residual surface, scaled so that the standardized leave-one-out residuals have a root mean square of 1, times a coverage factor. The report gives the coverage of every group edge.
+     - calibrate.test power-1 to -7 (zero at the points, growing away from them, the one-dimensional two-point closed form within 1e-9) and scale-1 to -4. accuracy.md gives the share of held-out entries above their estimate and the largest and 99th percentile ratio for every group edge.
+   * - 21
+     - With verification deciding alone, the drawn-width fault is not caught: kappa absorbs the factor of 8 up to its bound of 5, every point verifies and the group is written.
+     - high
+     - kappa, dV or the physics residual out of range make a model miss, which is left out whatever verification shows.
+     - calibrate.test fit-6 (a table built with kappa 8 is a model miss although the fit ran), trust-1 to -8 and miss-1 to -3; flow.test flow-cell-4 (a model miss with every held-out point passing is left out). The planted drawn-width fault in `signoff run signoff/hd.toml` belongs to the stack cells. Not written yet.
+   * - 22
+     - The CI projection of 40 minutes scaled by cell count, while the twelve cells have 76 group edges and 124 group-edge side states against 4 for inv_8.
+     - high
+     - Predictions run in as many processes as there are cores, sharing one pool of two ngspice jobs, and the CI time is projected from group-edge side states.
+     - `make test` logs CPU and wall time per step. The projection and the shared pool belong to the stack cells. Not written yet.
+   * - 23
+     - No single coverage factor fits inv_8. The five-point rises need about 8 and the twelve-point falls about 4, and "no silent miss" holds at every factor, so it can't select one.
+     - high
+     - The coverage factor is a committed table with one value per calibration-point count, set by a coverage run and used unchanged in calibration and in both verification modes. A flagged run needs a coverage record with no held-out entry above its estimate.
+     - calibrate.test factor-1 to -7 and needs-1 to -7; lib/blankfill/coverage.txt names the run that set it; verify.test verify-gate-2 and -3 (a record with one entry above its estimate is refused) and verify-record-1 and -2.
+   * - 24
+     - The audit sample of kit positions 0, 3 and 6 on both axes is made of calibration points once a group edge has nine or more, so it holds no held-out entry.
+     - medium
+     - Each audit position takes the nearest kit entry that calibration did not use, ties to the lower transition index and then the lower load index, and an audit entry above its estimate sends its group edge to full verification.
+     - verify.test verify-audit-1 to -4, verify-selection-2 (a calibration that holds all nine positions) and verify-flagged-1 to -3 (the deck holds exactly the selected points, and an audit entry above its estimate brings in the whole group edge).
+   * - 25
+     - A flagged run that first needs a full verification of the same corner costs more than the sweep at every new corner, so the production ratio was not what a user pays.
+     - medium
+     - The coverage record belongs to the version of the project, written by the full verification of the CI corners, and a flagged run at any corner rests on it. `make bench` reports the production ratio and the cost of the full verification beside it.
+     - `make bench` (production ratio with its numerator and denominator, and the full verification's CPU over the sweep).
+

@@ -162,31 +162,216 @@ test loo-4 {leave-one-out with two points is an error} -body {
     blankfill::calibrate::loo {{0 0} {1 0}} {1 2}
 } -returnCodes error -match glob -result {*at least 3 points*}
 
-# error estimate
+# power function
 
-test estimate-1 {estimate at a calibration point is its leave-one-out error} -body {
-    blankfill::calibrate::estimate {{0 0} {1 0} {0 1}} {0.3 0.7 0.9} 1 0
-} -result 0.7
+set square {{0 0} {2 0} {0 2} {2 2} {1 1}}
 
-test estimate-2 {estimate grows with distance from the nearest point} -body {
-    set xy {{0 0} {1 0}}
-    set near_point [blankfill::calibrate::estimate $xy {0.4 0.4} -0.5 0]
-    set far_point [blankfill::calibrate::estimate $xy {0.4 0.4} -2 0]
-    list [near {0.2 0.8} [list $near_point $far_point] 1e-12] [expr {$far_point > $near_point}]
-} -result {1 1}
+test power-1 {power function is zero at every calibration point of a 2-D set} -body {
+    lmap point $square {blankfill::calibrate::power $square $point}
+} -result {0.0 0.0 0.0 0.0 0.0}
 
-test estimate-3 {weighting favours the nearer point, larger error at the nearer point} -body {
-    near {0.23} [list [blankfill::calibrate::estimate {{0 0} {1 0}} {1.0 0.2} 0.25 0]] 1e-12
+test power-2 {power function grows along a ray leaving the hull at {2 2}} -body {
+    set model [blankfill::calibrate::power_model $square]
+    set powers [lmap distance {0.5 1.0 2.0 4.0} {
+        blankfill::calibrate::power_at $model [list [expr {2.0 + 0.6 * $distance}] [expr {2.0 + 0.8 * $distance}]]
+    }]
+    puts "    powers: $powers"
+    set rising [expr {[lindex $powers 0] > 0.0}]
+    foreach low [lrange $powers 0 end-1] high [lrange $powers 1 end] {
+        set rising [expr {$rising && $high > $low}]
+    }
+    set rising
 } -result 1
 
-test estimate-4 {weighting favours the nearer point, larger error at the farther point} -body {
-    near {0.07} [list [blankfill::calibrate::estimate {{0 0} {1 0}} {0.2 1.0} 0.25 0]] 1e-12
+test power-3 {two points in 1-D follow the closed form across the interval} -body {
+    # P^2(s) = -2 h^2 s (1 - s) [s ln s + (1 - s) ln(1 - s)] with x1 = 1 and h = 2
+    set faults {}
+    foreach s {0.1 0.3 0.5 0.75 0.9} {
+        set exact [expr {sqrt(-8.0 * $s * (1.0 - $s) * ($s * log($s) + (1.0 - $s) * log(1.0 - $s)))}]
+        set power [blankfill::calibrate::power {1.0 3.0} [expr {1.0 + 2.0 * $s}]]
+        if {abs($power - $exact) > 1e-9 * $exact} {
+            lappend faults [list $s $power $exact]
+        }
+    }
+    set faults
+} -result {}
+
+test power-4 {two points in 2-D are too few} -body {
+    blankfill::calibrate::power {{0 0} {1 1}} {0.5 0.5}
+} -returnCodes error -match glob -result {*at least 3 points in 2 dimensions, got 2}
+
+test power-5 {a repeated point fails} -body {
+    blankfill::calibrate::power_model {{0 0} {1 0} {0 1} {1 0}}
+} -returnCodes error -match glob -result {*point {1 0} appears twice}
+
+test power-6 {collinear points in 2-D fail} -body {
+    blankfill::calibrate::power_model {{0 0} {1 1} {2 2} {3 3}}
+} -returnCodes error -match glob -result {*do not fix a linear trend*}
+
+test power-7 {a garbled coordinate fails} -body {
+    blankfill::calibrate::power_model {{0 0} {1 x} {0 1}}
+} -returnCodes error -match glob -result {*not a number: 'x'}
+
+# leave-one-out scale
+
+set six {{0 0} {2 0} {0 2} {2 2} {1 1} {0.5 1.5}}
+set bumps {0.3 -0.2 0.5 0.1 -0.4 0.25}
+
+test scale-1 {standardized leave-one-out residuals have unit root mean square after scaling} -body {
+    set scale [blankfill::calibrate::loo_scale $six $bumps]
+    set sum 0.0
+    for {set k 0} {$k < 6} {incr k} {
+        set rest [lreplace $six $k $k]
+        set point [lindex $six $k]
+        set guess [blankfill::calibrate::tps_eval [blankfill::calibrate::tps_fit $rest [lreplace $bumps $k $k]] {*}$point]
+        set standard [expr {([lindex $bumps $k] - $guess) / [blankfill::calibrate::power $rest $point]}]
+        set sum [expr {$sum + ($standard / $scale) ** 2}]
+    }
+    puts "    scale $scale"
+    expr {abs(sqrt($sum / 6.0) - 1.0) < 1e-9}
 } -result 1
 
-test estimate-5 {estimate with mismatched errors or no points is an error} -body {
-    list [catch {blankfill::calibrate::estimate {{0 0} {1 0}} {0.2} 0.5 0}] \
-        [catch {blankfill::calibrate::estimate {} {} 0.5 0}]
+test scale-2 {three times the residuals give three times the scale} -body {
+    set scale [blankfill::calibrate::loo_scale $six $bumps]
+    set tripled [blankfill::calibrate::loo_scale $six [lmap value $bumps {expr {3.0 * $value}}]]
+    expr {abs($tripled - 3.0 * $scale) < 1e-9 * $scale}
+} -result 1
+
+test scale-3 {three calibration points fail} -body {
+    blankfill::calibrate::loo_scale {{0 0} {1 0} {0 1}} {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*at least 4 calibration points, got 3}
+
+test scale-4 {affine residuals fail} -body {
+    blankfill::calibrate::loo_scale $six [lmap point $six {
+        lassign $point x y
+        expr {0.4 + 0.1 * $x - 0.2 * $y}
+    }]
+} -returnCodes error -match glob -result {*every leave-one-out residual is zero*}
+
+# coverage factors
+
+set cases [file join $::root tests cases]
+
+# point coverage_factor at another table, dropping the one it has read
+proc coverage_from {path} {
+    set ::blankfill::calibrate::coverage_path $path
+    unset -nocomplain ::blankfill::calibrate::coverage
+}
+set shipped $::blankfill::calibrate::coverage_path
+
+test factor-1 {a good table gives its factors, skipping comments and blank lines} -body {
+    blankfill::calibrate::read_coverage [file join $cases coverage_good.txt]
+} -result {5 2.5 6 1.8 7 1.25 12 1}
+
+test factor-2 {coverage_factor looks up each count of the table} -setup {
+    coverage_from [file join $cases coverage_good.txt]
+} -body {
+    lmap count {5 6 7 12} {blankfill::calibrate::coverage_factor $count}
+} -cleanup {
+    coverage_from $shipped
+} -result {2.5 1.8 1.25 1}
+
+test factor-3 {a count not in the table fails} -setup {
+    coverage_from [file join $cases coverage_good.txt]
+} -body {
+    blankfill::calibrate::coverage_factor 8
+} -cleanup {
+    coverage_from $shipped
+} -returnCodes error -result {the coverage table has no factor for 8 calibration points}
+
+test factor-4 {a garbled line fails with its line number} -body {
+    blankfill::calibrate::read_coverage [file join $cases coverage_garbled.txt]
+} -returnCodes error -match glob -result {*coverage_garbled.txt:2: not a count and a positive factor: 6 1.8x}
+
+test factor-5 {a zero or negative factor fails} -body {
+    lmap name {coverage_zero.txt coverage_negative.txt} {
+        catch {blankfill::calibrate::read_coverage [file join $cases $name]} message
+        string match {*not a count and a positive factor*} $message
+    }
 } -result {1 1}
+
+test factor-6 {an empty table fails} -body {
+    blankfill::calibrate::read_coverage [file join $cases coverage_empty.txt]
+} -returnCodes error -match glob -result {*coverage_empty.txt holds no factor}
+
+test factor-7 {a missing table fails when a factor is asked for} -setup {
+    coverage_from [file join $cases coverage_missing.txt]
+} -body {
+    blankfill::calibrate::coverage_factor 5
+} -cleanup {
+    coverage_from $shipped
+} -returnCodes error -match glob -result {missing coverage table *coverage_missing.txt}
+
+# coverage table from the rounds of a run
+
+# Every direct value on the 3 x 3 grid is 100 ps delay and 40 ps slew, so a
+# predicted delay of 90 ps misses by 2 tolerance units and 95 ps by 1.
+set grid_transitions {1e-10 2e-10 4e-10}
+set grid_loads {1e-15 2e-15 4e-15}
+set first [blankfill::calibrate::first_round 3 3]
+
+# one kit entry of a snapshot
+proc entry {key delay spatial parameter} {
+    lassign $key i j
+    list $key [lindex $::grid_transitions $i] [lindex $::grid_loads $j] $delay 40e-12 $spatial $parameter
+}
+
+# one group edge with its snapshots
+proc edge {name args} {
+    set direct {}
+    foreach transition $::grid_transitions {
+        foreach load $::grid_loads {
+            lappend direct [list $transition $load 100e-12 40e-12]
+        }
+    }
+    set snapshots [lmap entries $args {dict create used $::first coverage 1.0 entries $entries}]
+    dict create name $name snapshots $snapshots verification [dict create direct $direct]
+}
+
+# rows of the coverage table, rounded
+proc factors {groups} {
+    set result {}
+    dict for {count row} [blankfill::calibrate::coverage_table $groups] {
+        lappend result $count [format %.6g [dict get $row factor]] [format %.6g [dict get $row need]] [dict get $row edges]
+    }
+    return $result
+}
+
+set wide [edge a [list [entry {0 1} 90e-12 0.5 0.1]]]
+set narrow [edge b [list [entry {1 0} 95e-12 0.4 0.1]]]
+
+test needs-1 {a count takes the largest need over its groups, in both orders} -body {
+    list [factors [list $wide $narrow]] [factors [list $narrow $wide]]
+} -result {{5 4 4 2} {5 4 4 2}}
+
+test needs-2 {a need below 1 gives a factor of 1} -body {
+    factors [list [edge a [list [entry {0 1} 95e-12 2.0 0.1]]]]
+} -result {5 1 0.5 1}
+
+test needs-3 {an entry covered by its parameter term needs nothing} -body {
+    factors [list [edge a [list [entry {0 1} 90e-12 0.1 2.5] [entry {1 0} 95e-12 0.5 0.2]]]]
+} -result {5 2 2 1}
+
+test needs-4 {an entry at a calibration point is skipped} -body {
+    factors [list [edge a [list [entry {1 1} 50e-12 0.1 0.0] [entry {0 1} 90e-12 0.5 0.1]]]]
+} -result {5 4 4 1}
+
+test needs-5 {each calibration-point count gets its own row} -body {
+    set group [edge a [list [entry {0 1} 90e-12 0.5 0.1]]]
+    dict lappend group snapshots [dict create used [concat $first {{0 1}}] coverage 1.0 \
+        entries [list [entry {0 1} 10e-12 0.1 0.0] [entry {1 0} 95e-12 0.25 0.1]]]
+    factors [list $group]
+} -result {5 4 4 1 6 4 4 1}
+
+test needs-6 {a group with no snapshots fails} -body {
+    blankfill::calibrate::coverage_table [list [edge a] $wide]
+} -returnCodes error -match glob -result {a has no calibration rounds kept*}
+
+test needs-7 {a missing direct value fails} -body {
+    set short $wide
+    dict set short verification direct [lrange [dict get $wide verification direct] 0 0]
+    blankfill::calibrate::coverage_table [list $short]
+} -returnCodes error -match glob -result {a has no direct value at 1.000000e-10 2.000000e-15}
 
 # point choice
 
@@ -259,25 +444,33 @@ test admit-3 {garbled or negative count is an error} -body {
     list [catch {blankfill::calibrate::admit twelve}] [catch {blankfill::calibrate::admit -1}]
 } -result {1 1}
 
-test stop-1 {stop at five points with every error at 0.5} -body {
+test stop-1 {stop at five points with every open estimate at 0.5} -body {
     blankfill::calibrate::stop {0.1 0.5 0.3 0.2 0.4} 5
 } -result 1
 
-test stop-2 {no stop at five points with an error just above 0.5} -body {
-    blankfill::calibrate::stop {0.1 0.501 0.3 0.2 0.4} 5
-} -result 0
+test stop-2 {at five points 0.501 goes on and 0.499 stops, beside 0.2 in both orders} -body {
+    lmap estimates {{0.501 0.2} {0.2 0.501} {0.499 0.2} {0.2 0.499}} {
+        blankfill::calibrate::stop $estimates 5
+    }
+} -result {0 0 1 1}
 
-test stop-3 {no stop at four points with small errors} -body {
-    blankfill::calibrate::stop {0.1 0.2 0.3 0.4} 4
-} -result 0
+test stop-3 {no stop at four points, with small estimates or none left} -body {
+    list [blankfill::calibrate::stop {0.1 0.2 0.3 0.4} 4] [blankfill::calibrate::stop {} 4]
+} -result {0 0}
 
-test stop-4 {stop at twelve points with a large error, not at eleven} -body {
-    list [blankfill::calibrate::stop {0.9 0.1} 12] [blankfill::calibrate::stop {0.9 0.1} 11]
-} -result {1 0}
+test stop-4 {stop at twelve points with a large estimate, not at eleven} -body {
+    list [blankfill::calibrate::stop {0.9 0.1} 12] [blankfill::calibrate::stop {0.9 0.1} 11] \
+        [blankfill::calibrate::stop {7.5} 12]
+} -result {1 0 1}
 
-test stop-5 {missing or garbled errors are an error} -body {
-    list [catch {blankfill::calibrate::stop {} 5}] [catch {blankfill::calibrate::stop {0.1 bad} 5}]
-} -result {1 1}
+test stop-5 {garbled estimates or a garbled count fail} -body {
+    list [catch {blankfill::calibrate::stop {0.1 bad} 5}] [catch {blankfill::calibrate::stop {0.1 {0.2 0.3}} 5}] \
+        [catch {blankfill::calibrate::stop {0.1} five}]
+} -result {1 1 1}
+
+test stop-6 {stop at five points with no open estimate left} -body {
+    blankfill::calibrate::stop {} 5
+} -result 1
 
 # table interpolation
 
@@ -319,38 +512,58 @@ test bilinear-7 {unsorted axis, short row or garbled value is an error} -body {
 
 # group trust
 
-proc trusted {args} {
-    dict get [blankfill::calibrate::trust {*}$args] trusted
+proc level {args} {
+    dict get [blankfill::calibrate::trust {*}$args] level
 }
 
-test trust-1 {kappa 0.667 trusted and 0.666 untrusted} -body {
-    list [trusted 0.667 0.0 1.0 0.1 5] [trusted 0.666 0.0 1.0 0.1 5]
-} -result {1 0}
+test trust-1 {kappa 0.667 is trusted and 0.666 a model miss} -body {
+    list [level 0.667 0.0 1.0 0] [level 0.666 0.0 1.0 0]
+} -result {trusted {model miss}}
 
-test trust-2 {kappa 1.499 trusted and 1.501 untrusted} -body {
-    list [trusted 1.499 0.0 1.0 0.1 5] [trusted 1.501 0.0 1.0 0.1 5]
-} -result {1 0}
+test trust-2 {kappa 1.499 is trusted and 1.501 a model miss} -body {
+    list [level 1.499 0.0 1.0 0] [level 1.501 0.0 1.0 0]
+} -result {trusted {model miss}}
 
-test trust-3 {abs(dV) just below 50 mV trusted and just above untrusted, both signs} -body {
-    list [trusted 1.0 0.0499 1.0 0.1 5] [trusted 1.0 -0.0499 1.0 0.1 5] \
-        [trusted 1.0 0.0501 1.0 0.1 5] [trusted 1.0 -0.0501 1.0 0.1 5]
-} -result {1 1 0 0}
+test trust-3 {dV of 49.9 mV is trusted and 50.1 mV a model miss, both signs} -body {
+    list [level 1.0 0.0499 1.0 0] [level 1.0 -0.0499 1.0 0] \
+        [level 1.0 0.0501 1.0 0] [level 1.0 -0.0501 1.0 0]
+} -result {trusted trusted {model miss} {model miss}}
 
-test trust-4 {physics residual 3.99 trusted and 4.01 untrusted} -body {
-    list [trusted 1.0 0.0 3.99 0.1 5] [trusted 1.0 0.0 4.01 0.1 5]
-} -result {1 0}
+test trust-4 {physics residual 3.99 is trusted and 4.01 a model miss} -body {
+    list [level 1.0 0.0 3.99 0] [level 1.0 0.0 4.01 0]
+} -result {trusted {model miss}}
 
-test trust-5 {leave-one-out above 0.5 untrusted only at twelve points} -body {
-    list [trusted 1.0 0.0 1.0 0.51 12] [trusted 1.0 0.0 1.0 0.50 12] [trusted 1.0 0.0 1.0 0.9 11]
-} -result {0 1 1}
+test trust-5 {flagged entries make a fit partly trusted and leave a model miss as it is} -body {
+    list [blankfill::calibrate::trust 1.0 0.0 1.0 0] [level 1.0 0.0 1.0 1] [level 1.0 0.0 1.0 30] \
+        [level 1.6 0.0 1.0 0] [level 1.6 0.0 1.0 1]
+} -result {{level trusted model_miss 0 reasons {} flagged 0} {partly trusted} {partly trusted} {model miss} {model miss}}
 
 test trust-6 {each reason names its figure and limit} -body {
-    dict get [blankfill::calibrate::trust 0.5 -0.06 4.5 0.8 12] reasons
-} -result {{kappa 0.5 outside 2/3 to 3/2} {abs(dV) 60 mV above 50 mV} {physics residual 4.5 above 4 tolerance units} {leave-one-out error 0.8 above 0.5 after 12 points}}
+    set verdict [blankfill::calibrate::trust 0.5 -0.06 4.5 2]
+    list [dict get $verdict model_miss] [dict get $verdict flagged] [dict get $verdict reasons]
+} -result {1 2 {{kappa 0.5 outside 2/3 to 3/2} {abs(dV) 60 mV above 50 mV} {physics residual 4.5 above 4 tolerance units}}}
 
 test trust-7 {garbled kappa is an error} -body {
-    blankfill::calibrate::trust one 0.0 1.0 0.1 5
+    blankfill::calibrate::trust one 0.0 1.0 0
 } -returnCodes error -match glob -result {*kappa*}
+
+test trust-8 {garbled dV, physics residual or flagged count is an error} -body {
+    list [catch {blankfill::calibrate::trust 1.0 20mV 1.0 0}] [catch {blankfill::calibrate::trust 1.0 0.0 NaN 0}] \
+        [catch {blankfill::calibrate::trust 1.0 0.0 1.0 -1}] [catch {blankfill::calibrate::trust 1.0 0.0 1.0 two}]
+} -result {1 1 1 1}
+
+test miss-1 {model_miss gives no reason just inside every bound} -body {
+    list [blankfill::calibrate::model_miss 0.667 0.0499 3.99] [blankfill::calibrate::model_miss 1.499 -0.0499 0.0]
+} -result {{} {}}
+
+test miss-2 {model_miss gives one reason for each bound just outside} -body {
+    list [blankfill::calibrate::model_miss 0.666 0.0 1.0] [blankfill::calibrate::model_miss 1.501 0.0 1.0] \
+        [blankfill::calibrate::model_miss 1.0 -0.0501 1.0] [blankfill::calibrate::model_miss 1.0 0.0 4.01]
+} -result {{{kappa 0.666 outside 2/3 to 3/2}} {{kappa 1.501 outside 2/3 to 3/2}} {{abs(dV) 50.1 mV above 50 mV}} {{physics residual 4.01 above 4 tolerance units}}}
+
+test miss-3 {garbled model_miss input is an error} -body {
+    blankfill::calibrate::model_miss 1.0 {} 1.0
+} -returnCodes error -match glob -result {dV is not a number*}
 
 # arc parameter fit
 
@@ -365,14 +578,14 @@ test fit-1 {fit recovers kappa, Cp and a 20 mV threshold shift to 2 mV} -body {
         [llength [dict get $fit delay_residuals]] [llength [dict get $fit slew_residuals]]
 } -result {1 1 1 1 9 9}
 
-test fit-2 {a 60 mV threshold shift is recovered and marked untrusted} -body {
+test fit-2 {a 60 mV threshold shift is recovered and is a model miss} -body {
     lassign [table {1.2 0.060 3e-15}] shifted_points shifted_direct
     set fit [blankfill::calibrate::fit_arc synthetic $shifted_points $shifted_direct]
     set verdict [blankfill::calibrate::trust [dict get $fit kappa] [dict get $fit dV] \
-        [dict get $fit physics_residual] 0.1 5]
+        [dict get $fit physics_residual] 0]
     puts "    fit: dV [dict get $fit dV], [dict get $verdict reasons]"
-    list [expr {abs([dict get $fit dV] - 0.060) < 0.002}] [dict get $verdict trusted]
-} -result {1 0}
+    list [expr {abs([dict get $fit dV] - 0.060) < 0.002}] [dict get $verdict level] [dict get $verdict model_miss]
+} -result {1 {model miss} 1}
 
 test fit-3 {Cp stops at minus the smallest load} -body {
     lassign [table {1.0 0.0 -2e-15}] low_points low_direct
@@ -394,6 +607,17 @@ test fit-5 {failing prediction is an error} -body {
     }
     blankfill::calibrate::fit_arc broken $points $direct
 } -returnCodes error -result {prediction did not converge}
+
+test fit-6 {a table at kappa 8 stops the fit at the kappa bound of 5 and is a model miss} -body {
+    lassign [table {8.0 0.020 3e-15}] fast_points fast_direct
+    set fit [blankfill::calibrate::fit_arc synthetic $fast_points $fast_direct]
+    set verdict [blankfill::calibrate::trust [dict get $fit kappa] [dict get $fit dV] \
+        [dict get $fit physics_residual] 0]
+    puts "    fit: kappa [dict get $fit kappa] physics [dict get $fit physics_residual]\
+        [dict get $fit status], [dict get $verdict reasons]"
+    list [expr {abs([dict get $fit kappa] - 5.0) < 1e-9}] [llength [dict get $fit delay_residuals]] \
+        [dict get $verdict level] [lindex [dict get $verdict reasons] 0]
+} -result {1 9 {model miss} {kappa 5 outside 2/3 to 3/2}}
 
 # side state ties
 

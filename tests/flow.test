@@ -1,7 +1,7 @@
 # Flow and list check tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util calibrate liberty report flow
+use util calibrate liberty verify report flow
 
 namespace eval ::flowtest {
     namespace path ::blankfill
@@ -18,22 +18,22 @@ namespace eval ::flowtest {
     # Table correction
 
     test flow-corrected-1 {a residual of +1 on 100 ps gives 105.26 ps, one tolerance of the result} -body {
-        format %.2f [expr {[flow::corrected 100e-12 1.0] * 1e12}]
+        format %.2f [expr {[calibrate::corrected 100e-12 1.0] * 1e12}]
     } -result 105.26
 
     test flow-corrected-2 {a residual of -1 on -73 ps gives -76.84 ps} -body {
-        format %.2f [expr {[flow::corrected -73e-12 -1.0] * 1e12}]
+        format %.2f [expr {[calibrate::corrected -73e-12 -1.0] * 1e12}]
     } -result -76.84
 
     test flow-corrected-3 {below 40 ps the 2 ps floor applies: +0.5 on 1 ps gives 2 ps} -body {
-        format %.2f [expr {[flow::corrected 1e-12 0.5] * 1e12}]
+        format %.2f [expr {[calibrate::corrected 1e-12 0.5] * 1e12}]
     } -result 2.00
 
     test flow-corrected-4 {each corrected value gives back its residual, across the floor and both signs} -body {
         set faults {}
         foreach predicted {-73e-12 -2.6e-12 0.2e-12 3e-12 39e-12 41e-12 300e-12} {
             foreach residual {-1.5 -0.3 0.0 0.4 2.0} {
-                set value [flow::corrected $predicted $residual]
+                set value [calibrate::corrected $predicted $residual]
                 set back [calibrate::residual $value $predicted]
                 if {abs($back - $residual) > 1e-9} {
                     lappend faults "$predicted $residual -> $back"
@@ -136,14 +136,18 @@ namespace eval ::flowtest {
 
     # Pin capacitance and groups in the library
 
+    # A group edge as the characterisation leaves it
+    #   trusted  1 for a trusted edge, 0 for a model miss at kappa 1.6, partly for one flagged entry
     proc group {name edge worst trusted {interpolation 0.2}} {
-        set reasons [expr {$trusted ? {} : {{kappa 1.6 outside 2/3 to 3/2}}}]
+        set kappa [expr {$trusted eq "0" ? 1.6 : 1.0}]
+        set flagged [expr {$trusted eq "partly" ? 1 : 0}]
         set check [expr {$interpolation eq "none" ? {} : [dict create transition 5.5e-11 load 1e-15 error $interpolation]}]
         dict create name $name pin A output Y sense negative_unate edge $edge short 0 \
-            trust [dict create trusted $trusted reasons $reasons] \
+            trust [calibrate::trust $kappa 0.0 0.5 $flagged] \
             index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} delays {{1e-11 2e-11} {3e-11 4e-11}} slews {{1e-11 2e-11} {3e-11 4e-11}} \
+            estimates [list {0.0 0.3} [list 0.4 [expr {$flagged ? 1.2 : 0.5}]]] \
             verification [dict create points 2 failed {} worst [dict create tolerance $worst kind delay written 2.2e-11 direct 2e-11 transition 1e-10 load 1e-15] \
-                interpolation $check]
+                interpolation $check calibration {{0 0 0.1}} held [list [list 1 1 $worst 0.5]] mode all escalated {}]
     }
 
     proc result {rise fall pin_rise pin_fall} {
@@ -154,12 +158,12 @@ namespace eval ::flowtest {
     }
 
     test flow-cell-1 {a cell whose groups pass and whose pin is within 10 % is present with no misses} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.099]] cell present misses
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.099]] cell present misses
         list $present $misses
     } -result {1 {}}
 
     test flow-cell-2 {a pin capacitance 10.1 % off leaves the cell out and names the pin and edge} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.101]] cell present misses
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.101]] cell present misses
         list $present [lmap miss $misses {lindex $miss 0}]
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/fall}
 
@@ -176,38 +180,61 @@ namespace eval ::flowtest {
     test flow-cell-3 {a held-out error of 1.01 tolerance units leaves the timing group out, rise or fall, and keeps the cell} -body {
         set out {}
         foreach {rise fall} {1.01 0.5 0.5 1.01 0.5 0.5} {
-            lassign [flow::liberty_cell [result [group A-Y/negative/rise rise $rise 1] [group A-Y/negative/fall fall $fall 1] 0 0]] cell present misses
+            lassign [liberty::assemble [result [group A-Y/negative/rise rise $rise 1] [group A-Y/negative/fall fall $fall 1] 0 0]] cell present misses
             lappend out $present [timings $cell] [lmap miss $misses {lindex $miss 0}]
         }
         set out
     } -result {1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1 1 {}}
 
-    test flow-cell-4 {an untrusted group is left out with its reason even when every held-out point passes} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.2 0] [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
-        list [timings $cell] [string match *kappa* [lindex $misses 0 1]]
-    } -result {0 1}
+    test flow-cell-4 {a model miss is left out with its reason even when every held-out point passes} -body {
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.2 0] [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
+        list [timings $cell] [lindex $misses 0 1]
+    } -result {0 {model miss: kappa 1.6 outside 2/3 to 3/2}}
+
+    test flow-cell-9 {a verified partly trusted group is written, and the report counts its flagged entry} -body {
+        set rise [group A-Y/negative/rise rise 0.4 partly]
+        set result [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]
+        lassign [liberty::assemble $result] cell present misses
+        list $present [timings $cell] $misses [dict get $rise trust level] [report::flagged $rise] [report::written $result]
+    } -result {1 1 {} {partly trusted} {1 4} {A-Y/negative/rise 1 A-Y/negative/fall 1}}
+
+    test flow-cell-10 {a calibration point that misses its slowest simulated state by 1.01 units leaves the group out, 0.99 keeps it} -body {
+        set out {}
+        foreach error {1.01 0.99} {
+            set rise [group A-Y/negative/rise rise 0.3 1]
+            dict set rise verification calibration [list [list 0 1 $error]]
+            lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
+            lappend out [timings $cell] [lmap miss $misses {lindex $miss 1}]
+        }
+        set out
+    } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units}} 1 {}}
+
+    test flow-cell-11 {a group left out is reported as not written, with its timing-group twin} -body {
+        set result [result [group A-Y/negative/rise rise 1.2 1] [group A-Y/negative/fall fall 0.3 1] 0 0]
+        report::written $result
+    } -result {A-Y/negative/rise 0 A-Y/negative/fall 0}
 
     test flow-cell-5 {the miss reason quotes the worst error in tolerance units and percent} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 1.5 1] [group A-Y/negative/fall fall 0.5 1] 0 0]] cell present misses
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 1.5 1] [group A-Y/negative/fall fall 0.5 1] 0 0]] cell present misses
         lindex $misses 0 1
     } -match glob -result {worst held-out delay error 1.50 tolerance units (10.0 %, 22.00 ps written against 20.00 ps*}
 
     test flow-cell-6 {a group with a held-out point that could not be simulated is left out} -body {
         set rise [group A-Y/negative/rise rise 0.2 1]
         dict set rise verification failed {{{1 1} {no convergence}}}
-        lassign [flow::liberty_cell [result $rise [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
+        lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
         list [timings $cell] [lindex $misses 0 0]
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise}
 
     file delete -force $scratch
 
     test flow-cell-7 {an interpolation check of 1.01 tolerance units leaves the group out and 0.99 keeps it} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.3 1 1.01] [group A-Y/negative/fall fall 0.3 1 0.99] 0.01 0.01]] cell present misses
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.3 1 1.01] [group A-Y/negative/fall fall 0.3 1 0.99] 0.01 0.01]] cell present misses
         list $present [lmap miss $misses {lindex $miss 0}] [string match "*interpolation between grid points misses by 1.01*" [lindex $misses 0 1]]
     } -result {1 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1}
 
     test flow-cell-8 {an interpolation check that could not be simulated leaves the group out} -body {
-        lassign [flow::liberty_cell [result [group A-Y/negative/rise rise 0.3 1] [group A-Y/negative/fall fall 0.3 1 none] 0.01 0.01]] cell present misses
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.3 1] [group A-Y/negative/fall fall 0.3 1 none] 0.01 0.01]] cell present misses
         list [lmap miss $misses {lindex $miss 0}] [lindex $misses 0 1]
     } -result {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall {the interval centre that checks the interpolation could not be simulated}}
 }

@@ -70,6 +70,9 @@ step "make (inv_8 twins)" {make all}
 # project library check
 step "library check" {make check-library}
 
+# silent misses of the trust map
+step "trust check" {make check-trust}
+
 # sign-off of both libraries
 foreach config {hd hdll} {
     lassign [captured "signoff $config" [list signoff run signoff/$config.toml]] status output

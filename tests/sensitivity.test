@@ -39,10 +39,10 @@ namespace eval ::sensitivitytest {
         variable grid
         set context [dict create cell $cell library $library models [models $nfet_shift]]
         set group [lindex [logic::arcs $cell] 0]
-        set circuit [flow::predictor $context $group {} fall]
+        set circuit [predict::side_circuit $context $group {} fall]
         set work [dict create name $name group $group edge fall states [list {}] circuits [list $circuit] \
             grid $grid library $library params {1.0 0.0 0.0} recomputed 0]
-        flow::table_start $work {1.0 0.0 0.0}
+        predict::table_start $work {1.0 0.0 0.0}
         return $work
     }
 
@@ -65,8 +65,8 @@ namespace eval ::sensitivitytest {
         set worst 0.0
         foreach params [list {1.0833 0.0 0.0} {0.9167 0.0 0.0} {1.0 0.010 0.0} {1.0 -0.010 0.0} [list 1.0 0.0 $cp_step]] {
             foreach pair [nine] {
-                set model [flow::model_value $work $params {*}$pair]
-                set full [flow::predict [lindex [dict get $work circuits] 0] $params {*}$pair]
+                set model [predict::model_value $work $params {*}$pair]
+                set full [predict::cached [lindex [dict get $work circuits] 0] $params {*}$pair]
                 foreach kind {delay slew} {
                     set error [expr {abs([calibrate::residual [dict get $full $kind] [dict get $model $kind]])}]
                     if {$error > 0.1} {
@@ -87,9 +87,9 @@ namespace eval ::sensitivitytest {
         foreach key {{1 1} {3 3} {5 5}} {
             lassign $key i j
             set pair [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-            set origin [flow::model_value $work {1.0 0.0 0.0} {*}$pair]
-            set full [flow::predict [lindex [dict get $work circuits] 0] {1.05 0.0 0.0} {*}$pair]
-            foreach kind {delay slew} entry [flow::model_entries $work {*}$pair] {
+            set origin [predict::model_value $work {1.0 0.0 0.0} {*}$pair]
+            set full [predict::cached [lindex [dict get $work circuits] 0] {1.05 0.0 0.0} {*}$pair]
+            foreach kind {delay slew} entry [predict::model_entries $work {*}$pair] {
                 set slope [lindex [calibrate::entry_sensitivity $entry {1.0 0.0 0.0} {1.0 0.0 0.0}] 0]
                 set linear [expr {[dict get $origin $kind] + 0.05 * $slope}]
                 set error [expr {abs([calibrate::residual [dict get $full $kind] $linear])}]
@@ -110,10 +110,10 @@ namespace eval ::sensitivitytest {
             set used [calibrate::first_round 7 7]
             foreach key $used {
                 lassign $key i j
-                dict set direct $key [flow::predict [lindex [dict get $work circuits] 0] [list 1.0 $shift 0.0] \
+                dict set direct $key [predict::cached [lindex [dict get $work circuits] 0] [list 1.0 $shift 0.0] \
                     [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
             }
-            set fitted [flow::fit_arc $work $used $direct]
+            set fitted [calibrate::fit_edge $work $used $direct]
             lappend result [expr {[dict get $fitted recomputed] > 0}] [format %.1f [expr {1e3 * [lindex [dict get $fitted params] 1]}]]
         }
         set result
@@ -127,29 +127,14 @@ namespace eval ::sensitivitytest {
         set direct [dict create]
         foreach key $used {
             lassign $key i j
-            dict set direct $key [flow::predict [lindex [dict get $truth circuits] 0] {1.0 0.0 0.0} \
+            dict set direct $key [predict::cached [lindex [dict get $truth circuits] 0] {1.0 0.0 0.0} \
                 [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
         }
-        set work [flow::fit_arc $work $used $direct]
-        lassign [flow::residuals $work $used $direct] delay_r slew_r jacobian
-        set xy [lmap key $used {flow::plane $grid $key}]
-        set loo {}
-        foreach a [calibrate::loo $xy $delay_r] b [calibrate::loo $xy $slew_r] {
-            lappend loo [expr {max($a, $b)}]
-        }
-        set combined {}
-        foreach a $delay_r b $slew_r {
-            lappend combined $a $b
-        }
-        dict set work xy $xy
-        dict set work loo $loo
-        dict set work errors [calibrate::standard_errors $jacobian $combined]
-        set estimates {}
-        set all [flow::all_points $grid]
-        foreach key $all {
-            lassign $key i j
-            lappend estimates [flow::estimate $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-        }
+        set work [calibrate::fit_edge $work $used $direct]
+        dict set work direct $direct
+        set work [calibrate::surfaces $work $used]
+        set estimates [calibrate::kit_estimates $work]
+        set all [calibrate::all_points $grid]
         set next [lindex [calibrate::next_candidates $all $used {} $estimates] 0]
         set flagged {}
         foreach key $all estimate $estimates {

@@ -3,6 +3,7 @@
 namespace eval ::blankfill::calibrate {
     variable limit 12
     variable minimum 5
+    variable coverage_path [file join [file dirname [file normalize [info script]]] coverage.txt]
 }
 
 # calibration point counts
@@ -253,33 +254,190 @@ proc ::blankfill::calibrate::loo {xy values} {
     return $errors
 }
 
-# error estimate at a point
-proc ::blankfill::calibrate::estimate {xy loo x y} {
-    points $xy "calibration points"
-    numbers $loo "leave-one-out errors"
-    number $x "estimate x"
-    number $y "estimate y"
-    if {[llength $xy] == 0} {
-        error "no calibration points"
+# Bordered kernel system of thin-plate interpolation, inverted once
+# The kernel is r^2 ln r with a linear trend, in one or two coordinates, so that the
+# power function needs only a product with the inverse at each point asked for.
+proc ::blankfill::calibrate::power_model {xy} {
+    if {[catch {llength $xy} count] || $count == 0} {
+        error "power function needs a list of points"
     }
-    if {[llength $xy] != [llength $loo]} {
-        error "[llength $xy] calibration points but [llength $loo] leave-one-out errors"
+    set dimension [llength [lindex $xy 0]]
+    if {$dimension < 1 || $dimension > 2} {
+        error "power function takes points of one or two coordinates, got '[lindex $xy 0]'"
     }
-    set weighted 0.0
-    set total 0.0
-    set nearest Inf
-    foreach point $xy error $loo {
-        lassign $point px py
-        set distance [expr {hypot($x - $px, $y - $py)}]
-        if {$distance == 0.0} {
-            return $error
+    foreach point $xy {
+        if {[catch {llength $point} size] || $size != $dimension} {
+            error "power function points differ in dimension: '$point'"
         }
-        set weight [expr {1.0 / ($distance * $distance)}]
-        set weighted [expr {$weighted + $weight * $error}]
-        set total [expr {$total + $weight}]
-        set nearest [expr {min($nearest, $distance)}]
+        numbers $point "power function point"
     }
-    return [expr {$weighted / $total * $nearest}]
+    if {$count < $dimension + 1} {
+        error "power function needs at least [expr {$dimension + 1}] points in $dimension dimensions, got $count"
+    }
+    set seen {}
+    foreach point $xy {
+        set key [lmap value $point {expr {double($value)}}]
+        if {[dict exists $seen $key]} {
+            error "power function point {$point} appears twice"
+        }
+        dict set seen $key 1
+    }
+
+    # build the bordered system
+    set size [expr {$count + $dimension + 1}]
+    set matrix {}
+    foreach point $xy {
+        set row {}
+        foreach other $xy {
+            lappend row [radial [distance2 $point $other]]
+        }
+        lappend matrix [concat $row 1.0 $point]
+    }
+    for {set column 0} {$column <= $dimension} {incr column} {
+        set row {}
+        foreach point $xy {
+            lappend row [expr {$column == 0 ? 1.0 : [lindex $point $column-1]}]
+        }
+        lappend matrix [concat $row [lrepeat [expr {$dimension + 1}] 0.0]]
+    }
+
+    # invert it one column at a time
+    set columns {}
+    for {set column 0} {$column < $size} {incr column} {
+        set unit [lrepeat $size 0.0]
+        lset unit $column 1.0
+        if {[catch {solve $matrix $unit} solution]} {
+            error "power function points do not fix a linear trend: $xy"
+        }
+        lappend columns $solution
+    }
+    return [dict create points $xy dimension $dimension inverse $columns]
+}
+
+proc ::blankfill::calibrate::distance2 {a b} {
+    set sum 0.0
+    foreach u $a v $b {
+        set sum [expr {$sum + ($u - $v) * ($u - $v)}]
+    }
+    return $sum
+}
+
+# r^2 ln r from the squared distance
+proc ::blankfill::calibrate::radial {square} {
+    if {$square == 0.0} {
+        return 0.0
+    }
+    return [expr {0.5 * $square * log($square)}]
+}
+
+# Power function at one point: zero at a calibration point, growing away from them
+# It is sqrt(phi(0) - b' M^-1 b) with b the kernel values and trend terms at the point.
+proc ::blankfill::calibrate::power_at {model point} {
+    numbers $point "power function point"
+    if {[llength $point] != [dict get $model dimension]} {
+        error "power function point '$point' has not [dict get $model dimension] coordinates"
+    }
+    set vector {}
+    foreach other [dict get $model points] {
+        set square [distance2 $point $other]
+        if {$square == 0.0} {
+            return 0.0
+        }
+        lappend vector [radial $square]
+    }
+    lappend vector 1.0 {*}$point
+    set sum 0.0
+    foreach column [dict get $model inverse] b $vector {
+        set dot 0.0
+        foreach m $column a $vector {
+            set dot [expr {$dot + $m * $a}]
+        }
+        set sum [expr {$sum + $b * $dot}]
+    }
+    return [expr {sqrt(max(0.0, -$sum))}]
+}
+
+proc ::blankfill::calibrate::power {xy point} {
+    return [power_at [power_model $xy] $point]
+}
+
+# Scale of the spatial term of the error estimate
+# Each calibration point is left out in turn, its residual predicted by the spline of
+# the others and divided by their power function there; the scale is the root mean
+# square of these standardized residuals, so that they come out at 1 after scaling.
+proc ::blankfill::calibrate::loo_scale {xy values} {
+    points $xy "calibration points"
+    numbers $values "residuals"
+    set count [llength $xy]
+    if {[llength $values] != $count} {
+        error "$count calibration points but [llength $values] residuals"
+    }
+    if {$count < 4} {
+        error "the leave-one-out scale needs at least 4 calibration points, got $count"
+    }
+    set sum 0.0
+    set largest_miss 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set rest [lreplace $xy $k $k]
+        set point [lindex $xy $k]
+        if {![planar $rest]} {
+            error "calibration points other than {$point} lie on one line, so the leave-one-out scale has no spline"
+        }
+        set miss [expr {[lindex $values $k] - [tps_eval [tps_fit $rest [lreplace $values $k $k]] {*}$point]}]
+        set largest_miss [expr {max($largest_miss, abs($miss))}]
+        set sum [expr {$sum + ($miss / [power $rest $point]) ** 2}]
+    }
+
+    # Take misses at rounding level as zero: residuals that lie on a plane leave nothing to scale.
+    set largest_value 0.0
+    foreach value $values {
+        set largest_value [expr {max($largest_value, abs($value))}]
+    }
+    if {$largest_miss <= 1e-9 * $largest_value || $sum == 0.0} {
+        error "every leave-one-out residual is zero, so the spatial term has no scale"
+    }
+    return [expr {sqrt($sum / $count)}]
+}
+
+# Coverage factors of the spatial term by calibration-point count, from lib/blankfill/coverage.txt
+proc ::blankfill::calibrate::coverage_factor {used} {
+    variable coverage
+    variable coverage_path
+    count $used "calibration points used"
+    if {![info exists coverage]} {
+        set coverage [read_coverage $coverage_path]
+    }
+    if {![dict exists $coverage $used]} {
+        error "the coverage table has no factor for $used calibration points"
+    }
+    return [dict get $coverage $used]
+}
+
+proc ::blankfill::calibrate::read_coverage {path} {
+    if {![file exists $path]} {
+        error "missing coverage table $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} size] || $size != 2 || ![string is entier -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]] || [lindex $line 1] <= 0} {
+            error "$path:$number: not a count and a positive factor: $line"
+        }
+        dict set table [lindex $line 0] [lindex $line 1]
+    }
+    if {![dict size $table]} {
+        error "coverage table $path holds no factor"
+    }
+    return $table
 }
 
 # point choice
@@ -375,22 +533,21 @@ proc ::blankfill::calibrate::admit {used} {
     return [expr {$used + 1}]
 }
 
-proc ::blankfill::calibrate::stop {loo used} {
+# Whether calibration of a group edge stops
+#   estimates  error estimates of the kit grid entries not simulated yet
+proc ::blankfill::calibrate::stop {estimates used} {
     variable limit
     variable minimum
     count $used "calibration points used"
-    numbers $loo "leave-one-out errors"
-    if {[llength $loo] == 0} {
-        error "no leave-one-out errors"
-    }
+    numbers $estimates "error estimates"
     if {$used >= $limit} {
         return 1
     }
     if {$used < $minimum} {
         return 0
     }
-    foreach error $loo {
-        if {$error > 0.5} {
+    foreach estimate $estimates {
+        if {$estimate > 0.5} {
             return 0
         }
     }
@@ -492,14 +649,11 @@ proc ::blankfill::calibrate::fit_arc {predict_cmd points direct {start {1.0 0.0 
         status [dict get $result status] iterations [dict get $result iterations]]
 }
 
-# group trust
-proc ::blankfill::calibrate::trust {kappa dV physics loo_max used} {
-    variable limit
+# Reasons why the device fit no longer explains a group edge
+proc ::blankfill::calibrate::model_miss {kappa dV physics} {
     number $kappa "kappa"
     number $dV "dV"
     number $physics "physics residual"
-    number $loo_max "largest leave-one-out error"
-    count $used "calibration points used"
     set reasons {}
     if {$kappa < 2.0 / 3.0 || $kappa > 1.5} {
         lappend reasons [format "kappa %.4g outside 2/3 to 3/2" $kappa]
@@ -510,10 +664,24 @@ proc ::blankfill::calibrate::trust {kappa dV physics loo_max used} {
     if {$physics > 4.0} {
         lappend reasons [format "physics residual %.4g above 4 tolerance units" $physics]
     }
-    if {$used >= $limit && $loo_max > 0.5} {
-        lappend reasons [format "leave-one-out error %.4g above 0.5 after %d points" $loo_max $used]
+    return $reasons
+}
+
+# Trust of a group edge at the stop
+# A model miss is left out whatever verification shows. Otherwise the edge is trusted
+# when no kit grid entry is flagged, and partly trusted when some are.
+#   flagged  kit grid entries whose error estimate exceeds 1
+proc ::blankfill::calibrate::trust {kappa dV physics flagged} {
+    set reasons [model_miss $kappa $dV $physics]
+    count $flagged "flagged entries"
+    if {[llength $reasons]} {
+        set level "model miss"
+    } elseif {$flagged} {
+        set level "partly trusted"
+    } else {
+        set level trusted
     }
-    return [dict create trusted [expr {[llength $reasons] == 0}] reasons $reasons]
+    return [dict create level $level model_miss [expr {[llength $reasons] > 0}] reasons $reasons flagged $flagged]
 }
 
 # side states tied with the slowest
@@ -919,4 +1087,537 @@ proc ::blankfill::calibrate::parameter_term {sensitivities errors tolerance} {
         set sum [expr {$sum + ($sensitivity * $error / $tolerance) ** 2}]
     }
     return [expr {sqrt($sum)}]
+}
+
+# Value written back from a residual in tolerance units
+# The tolerance belongs to the corrected value itself, so both branches of
+# max(5 %, 2 ps) are tried and the consistent one is kept.
+proc ::blankfill::calibrate::corrected {predicted residual} {
+    set flat [expr {$predicted + $residual * 2e-12}]
+    if {0.05 * abs($flat) <= 2e-12} {
+        return $flat
+    }
+    foreach sign {1 -1} {
+        set denominator [expr {1.0 - $sign * 0.05 * $residual}]
+        if {$denominator <= 0} {
+            continue
+        }
+        set value [expr {$predicted / $denominator}]
+        if {$value * $sign > 0 && 0.05 * abs($value) >= 2e-12} {
+            return $value
+        }
+    }
+    return $flat
+}
+
+# Calibrated delay and slew at one grid point: model value and residual surface
+proc ::blankfill::calibrate::calibrated {work transition load} {
+    set ::blankfill::predict::current [dict get $work name]
+    set values [::blankfill::predict::model_value $work [dict get $work params] $transition $load]
+    set x [expr {log($transition)}]
+    set y [expr {log($load)}]
+    set delay [corrected [dict get $values delay] [tps_eval [dict get $work surface_delay] $x $y]]
+    set slew [corrected [dict get $values slew] [tps_eval [dict get $work surface_slew] $x $y]]
+    return [list $delay $slew]
+}
+
+# Calibrated values anywhere on a grid line, for the refinement's interval centres
+# A point on the grid is calibrated directly; a point between grid values on one axis
+# is read from a spline of the calibrated values along that axis, so no candidate
+# centre needs a prediction of its own.
+proc ::blankfill::calibrate::refine_value {work transition load} {
+    namespace upvar ::blankfill::predict tables tables
+    set name [dict get $work name]
+    lassign [::blankfill::predict::table_axes $work] transitions loads
+    set on_1 [expr {[lsearch -exact -real $transitions $transition] >= 0}]
+    set on_2 [expr {[lsearch -exact -real $loads $load] >= 0}]
+    if {$on_1 && $on_2} {
+        return [calibrated $work $transition $load]
+    }
+    if {!$on_1 && !$on_2} {
+        error "refinement asked for $transition, $load, which lies on no grid line"
+    }
+    set axis [expr {$on_2 ? 1 : 2}]
+    set fixed [expr {$on_2 ? $load : $transition}]
+    set at [expr {$on_2 ? $transition : $load}]
+    set key [list calibrated $axis $fixed]
+    if {![dict exists $tables($name) lines $key]} {
+        set values [lindex [::blankfill::predict::table_axes $work] $axis-1]
+        set logs [lmap value $values {expr {log($value)}}]
+        set delays {}
+        set slews {}
+        foreach value $values {
+            lassign [expr {$axis == 1 ? [calibrated $work $value $fixed] : [calibrated $work $fixed $value]}] delay slew
+            lappend delays $delay
+            lappend slews $slew
+        }
+        dict set tables($name) lines $key [list $logs $delays [spline_slopes $logs $delays] \
+            $slews [spline_slopes $logs $slews]]
+    }
+    lassign [dict get $tables($name) lines $key] logs delays delay_slopes slews slew_slopes
+    set x [expr {log($at)}]
+    return [list [spline_at $logs $delays $delay_slopes $x] \
+        [spline_at $logs $slews $slew_slopes $x]]
+}
+
+# Fit kappa, dV and Cp of one group edge on the sensitivity model
+# The table is predicted again at the fitted parameters when they move more than a
+# tenth of their range from its origin, at most twice in one fit.
+proc ::blankfill::calibrate::fit_edge {work used direct} {
+    set grid [dict get $work grid]
+    set points [lmap key $used {
+        lassign $key i j
+        dict create transition [lindex [dict get $grid transitions] $i] load [lindex [dict get $grid loads] $j]
+    }]
+    set targets [lmap key $used {dict get $direct $key}]
+    set loads [dict get $grid loads]
+    set cp_range [expr {[lindex $loads 1] - [lindex $loads 0]}]
+    set params [dict get $work params]
+    set again 0
+    while 1 {
+        set fitted [fit_arc [list ::blankfill::predict::model_point $work] $points $targets $params]
+        set params [list [dict get $fitted kappa] [dict get $fitted dV] [dict get $fitted Cp]]
+        if {$again >= 2 || ![moved [::blankfill::predict::table_origin $work] $params $cp_range]} {
+            break
+        }
+        incr again
+        dict incr work recomputed
+        ::blankfill::util::log [format "calibrate %s: table predicted again at kappa %.3f dV %.1f mV Cp %.2f fF" \
+            [dict get $work name] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] [expr {1e15 * [lindex $params 2]}]]
+        ::blankfill::predict::table_fill $work $params
+    }
+    dict set work params $params
+    return $work
+}
+
+# Every {i j} of a grid
+proc ::blankfill::calibrate::all_points {grid} {
+    set points {}
+    foreach i [::blankfill::util::range [llength [dict get $grid transitions]]] {
+        foreach j [::blankfill::util::range [llength [dict get $grid loads]]] {
+            lappend points [list $i $j]
+        }
+    }
+    return $points
+}
+
+proc ::blankfill::calibrate::plane {grid key} {
+    lassign $key i j
+    return [list [expr {log([lindex [dict get $grid transitions] $i])}] [expr {log([lindex [dict get $grid loads] $j])}]]
+}
+
+# Residuals of delay and slew at the calibration points and their Jacobian by the arc parameters
+proc ::blankfill::calibrate::residuals {work used direct} {
+    set grid [dict get $work grid]
+    set params [dict get $work params]
+    set origin [::blankfill::predict::table_origin $work]
+    set delay {}
+    set slew {}
+    set jacobian {}
+    foreach key $used {
+        lassign $key i j
+        set transition [lindex [dict get $grid transitions] $i]
+        set load [lindex [dict get $grid loads] $j]
+        set measured [dict get $direct $key]
+        foreach kind {delay slew} entry [::blankfill::predict::model_entries $work $transition $load] {
+            set value [entry_value $entry $origin $params]
+            lappend $kind [residual [dict get $measured $kind] $value]
+            set tolerance [tolerance [dict get $measured $kind]]
+            lappend jacobian [lmap slope [entry_sensitivity $entry $origin $params] {
+                expr {-$slope / $tolerance}
+            }]
+        }
+    }
+    return [list $delay $slew $jacobian]
+}
+
+# Spatial term before the coverage factor, and parameter term, of one entry's error estimate
+# The spatial term is the power function of the calibration points scaled by the
+# standardized leave-one-out residuals. The parameter term is the entry's sensitivity
+# to kappa, dV and Cp times their standard errors, summed in quadrature.
+proc ::blankfill::calibrate::entry_terms {work transition load} {
+    set spatial [expr {[dict get $work scale] \
+        * [power_at [dict get $work power] [list [expr {log($transition)}] [expr {log($load)}]]]}]
+    set origin [::blankfill::predict::table_origin $work]
+    set params [dict get $work params]
+    set term 0.0
+    foreach entry [::blankfill::predict::model_entries $work $transition $load] {
+        set value [entry_value $entry $origin $params]
+        set term [expr {max($term, [parameter_term \
+            [entry_sensitivity $entry $origin $params] [dict get $work errors] \
+            [tolerance $value]])}]
+    }
+    return [list $spatial $term]
+}
+
+# Error estimate of one entry in tolerance units, the larger of its two terms
+proc ::blankfill::calibrate::entry_estimate {work transition load} {
+    lassign [entry_terms $work $transition $load] spatial parameter
+    return [expr {max([dict get $work coverage] * $spatial, $parameter)}]
+}
+
+# Simulate grid points of several group edges in one deck
+# requests: list of {work_index key state_index}
+proc ::blankfill::calibrate::simulate {context label requests works} {
+    set library [dict get $context library]
+    set grid [dict get $context grid]
+    set points {}
+    foreach request $requests {
+        lassign $request index key state
+        set work [lindex $works $index]
+        lassign $key i j
+        lappend points [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex [dict get $work states] $state] [dict get $work edge]] \
+            transition [lindex [dict get $grid transitions] $i] load [lindex [dict get $grid loads] $j]]
+    }
+    if {![llength $points]} {
+        return {}
+    }
+    return [::blankfill::verify::simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
+        [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+}
+
+# Calibrate every group edge of a cell in rounds
+#   mode  normal, or coverage to go on to the point limit and keep a snapshot of every
+#         round from the fifth point, for the coverage table
+proc ::blankfill::calibrate::rounds {context works {mode normal}} {
+    set grid [dict get $context grid]
+    set all_points [all_points $grid]
+
+    # predict the kit grid and start every group edge on the first round
+    set first [first_round [llength [dict get $grid transitions]] [llength [dict get $grid loads]]]
+    set active {}
+    for {set index 0} {$index < [llength $works]} {incr index} {
+        set work [lindex $works $index]
+        dict set work used {}
+        dict set work failed {}
+        dict set work direct [dict create]
+        dict set work wanted $first
+        dict set work params {1.0 0.0 0.0}
+        dict set work recomputed 0
+        ::blankfill::predict::table_fill $work {1.0 0.0 0.0}
+        lset works $index $work
+        lappend active $index
+    }
+
+    set round 0
+    while {[llength $active]} {
+        incr round
+
+        # simulate the wanted points of every active group edge and its tied states
+        set requests {}
+        foreach index $active {
+            set work [lindex $works $index]
+            foreach key [dict get $work wanted] {
+                foreach state [tied_states $work $key] {
+                    lappend requests [list $index $key $state]
+                }
+            }
+        }
+        ::blankfill::util::log "calibrate [dict get $context cell cell]: round $round, [llength $requests] transients"
+        set results [simulate $context calibrate-r$round $requests $works]
+
+        # keep the slowest simulated state of each point
+        set found [dict create]
+        foreach request $requests result $results {
+            lassign $request index key state
+            if {[lindex $result 0] eq "failed"} {
+                dict lappend found $index [list $key failed [lindex $result 1]]
+                continue
+            }
+            dict lappend found $index [list $key ok $result]
+        }
+        set still {}
+        foreach index $active {
+            set work [lindex $works $index]
+            set merged [dict create]
+            foreach entry [expr {[dict exists $found $index] ? [dict get $found $index] : {}}] {
+                lassign $entry key status result
+                if {$status eq "failed"} {
+                    dict set merged $key failed
+                    ::blankfill::util::log "calibrate [dict get $work name]: point $key failed: $result"
+                    continue
+                }
+                if {[dict exists $merged $key] && [dict get $merged $key] eq "failed"} {
+                    continue
+                }
+                if {![dict exists $merged $key] || [dict get $result delay] > [dict get $merged $key delay]} {
+                    dict set merged $key $result
+                }
+            }
+            dict for {key result} $merged {
+                if {$result eq "failed"} {
+                    dict lappend work failed $key
+                } else {
+                    dict set work direct $key $result
+                    dict set work used [linsert [dict get $work used] end $key]
+                }
+            }
+            dict set work wanted {}
+
+            # take another candidate where a first-round point failed
+            set used [dict get $work used]
+            if {[llength $used] < [minimum]} {
+                set candidates [next_candidates $all_points $used [dict get $work failed] \
+                    [lrepeat [llength $all_points] 0.0]]
+                if {![llength $candidates]} {
+                    error "[dict get $work name]: no grid point left to calibrate on"
+                }
+                dict set work wanted [list [lindex $candidates 0]]
+                lset works $index $work
+                lappend still $index
+                continue
+            }
+
+            # fit the arc parameters, the residual surfaces and the parameters' errors
+            set work [surfaces [fit_edge $work $used [dict get $work direct]] $used]
+            set estimates [kit_estimates $work]
+            set stopping [expr {$mode eq "coverage" ? [llength $used] >= [limit] : [stop [open_estimates $work $estimates] [llength $used]]}]
+
+            # Before stopping, predict the table at the fitted parameters themselves, so
+            # that the surfaces and the estimates hold no linearisation error.
+            if {($stopping || $mode eq "coverage") && [::blankfill::predict::table_origin $work] ne [dict get $work params]} {
+                ::blankfill::util::log "calibrate [dict get $work name]: table predicted at the fitted parameters"
+                ::blankfill::predict::table_fill $work [dict get $work params]
+                set work [surfaces $work $used]
+                set estimates [kit_estimates $work]
+                if {$mode ne "coverage"} {
+                    set stopping [stop [open_estimates $work $estimates] [llength $used]]
+                }
+            }
+            if {$mode eq "coverage"} {
+                dict lappend work snapshots [snapshot $work]
+            }
+            if {$stopping} {
+                set work [stopped $work $estimates]
+                lset works $index $work
+                continue
+            }
+
+            # pick the next point by the largest error estimate
+            set candidates [next_candidates $all_points $used [dict get $work failed] $estimates]
+            if {![llength $candidates]} {
+                set work [stopped $work $estimates]
+                lset works $index $work
+                continue
+            }
+            admit [llength $used]
+            dict set work wanted [list [lindex $candidates 0]]
+            lset works $index $work
+            lappend still $index
+        }
+        set active $still
+    }
+    return $works
+}
+
+# Error estimates of every kit grid entry, in the order of all_points
+proc ::blankfill::calibrate::kit_estimates {work} {
+    set grid [dict get $work grid]
+    set estimates {}
+    foreach key [all_points $grid] {
+        lassign $key i j
+        lappend estimates [entry_estimate $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+    }
+    return $estimates
+}
+
+# Estimates of the kit grid entries that have not been simulated
+proc ::blankfill::calibrate::open_estimates {work estimates} {
+    set open {}
+    foreach key [all_points [dict get $work grid]] estimate $estimates {
+        if {$key ni [dict get $work used]} {
+            lappend open $estimate
+        }
+    }
+    return $open
+}
+
+# Mark a group edge stopped, with its trust at the stop
+proc ::blankfill::calibrate::stopped {work estimates} {
+    set flagged 0
+    foreach estimate $estimates {
+        if {$estimate > 1.0} {
+            incr flagged
+        }
+    }
+    lassign [dict get $work params] kappa dV
+    dict set work trust [trust $kappa $dV [dict get $work physics] $flagged]
+    dict set work done 1
+    return $work
+}
+
+# Calibrated kit grid with the two terms of its estimates, at one round
+proc ::blankfill::calibrate::snapshot {work} {
+    set grid [dict get $work grid]
+    set entries {}
+    foreach key [all_points $grid] {
+        lassign $key i j
+        set transition [lindex [dict get $grid transitions] $i]
+        set load [lindex [dict get $grid loads] $j]
+        lassign [calibrated $work $transition $load] delay slew
+        lappend entries [list $key $transition $load $delay $slew {*}[entry_terms $work $transition $load]]
+    }
+    return [dict create used [dict get $work used] coverage [dict get $work coverage] entries $entries]
+}
+
+
+# Residual surfaces, leave-one-out and standard errors of a group edge at its fitted parameters
+proc ::blankfill::calibrate::surfaces {work used} {
+    set grid [dict get $work grid]
+    lassign [residuals $work $used [dict get $work direct]] delay_r slew_r jacobian
+    set xy [lmap key $used {plane $grid $key}]
+    dict set work xy $xy
+    dict set work surface_delay [tps_fit $xy $delay_r]
+    dict set work surface_slew [tps_fit $xy $slew_r]
+    set loo {}
+    foreach a [loo $xy $delay_r] b [loo $xy $slew_r] {
+        lappend loo [expr {max($a, $b)}]
+    }
+    dict set work power [power_model $xy]
+    dict set work scale [expr {max([loo_scale $xy $delay_r], [loo_scale $xy $slew_r])}]
+    dict set work coverage [coverage_factor [llength $used]]
+    set physics 0.0
+    set combined {}
+    foreach a $delay_r b $slew_r {
+        set physics [expr {max($physics, abs($a), abs($b))}]
+        lappend combined $a $b
+    }
+    dict set work physics $physics
+    dict set work loo $loo
+    dict set work errors [standard_errors $jacobian $combined]
+    dict set work residuals [dict create delay $delay_r slew $slew_r]
+    set params [dict get $work params]
+    set errors [dict get $work errors]
+    ::blankfill::util::log [format "calibrate %s: %d points, kappa %.3f dV %.1f mV Cp %.2f fF, physics %.2f, loo max %.2f, scale %.3f times %.3g, standard errors %.3f %.2f mV %.2f fF" \
+        [dict get $work name] [llength $used] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] \
+        [expr {1e15 * [lindex $params 2]}] $physics [::blankfill::util::largest_abs $loo] \
+        [dict get $work scale] [dict get $work coverage] \
+        [lindex $errors 0] [expr {1e3 * [lindex $errors 1]}] [expr {1e15 * [lindex $errors 2]}]]
+    return $work
+}
+
+# Side states simulated at a calibration point: the slowest at the origin and those tied with it
+proc ::blankfill::calibrate::tied_states {work key} {
+    set states [dict get $work states]
+    if {[llength $states] == 1} {
+        return {0}
+    }
+    set grid [dict get $work grid]
+    lassign $key i j
+    lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]] slowest tied
+    return $tied
+}
+
+# Interval centre with the largest chord excess left after refinement, as {transition load excess}
+proc ::blankfill::calibrate::worst_centre {work} {
+    lassign [::blankfill::predict::table_axes $work] transitions loads
+    set best {}
+    foreach axis {1 2} along [list $transitions $loads] across [list $loads $transitions] {
+        foreach low [lrange $along 0 end-1] high [lrange $along 1 end] {
+            set middle [expr {0.5 * ($low + $high)}]
+            foreach other $across {
+                set points [expr {$axis == 1 ? [list $low $other $high $other $middle $other] : [list $other $low $other $high $other $middle]}]
+                lassign [refine_value $work {*}[lrange $points 0 1]] d0 s0
+                lassign [refine_value $work {*}[lrange $points 2 3]] d1 s1
+                lassign [refine_value $work {*}[lrange $points 4 5]] dm sm
+                foreach v0 [list $d0 $s0] v1 [list $d1 $s1] value [list $dm $sm] {
+                    set excess [expr {abs($value - 0.5 * ($v0 + $v1)) / max(0.01 * abs($value), 0.4e-12)}]
+                    if {$best eq "" || $excess > [lindex $best 2]} {
+                        set best [list {*}[lrange $points 4 5] $excess]
+                    }
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# Trust, refinement and tables of one group edge
+proc ::blankfill::calibrate::finish {context work} {
+    set grid [dict get $work grid]
+    set used [dict get $work used]
+
+    # refine the axes where interpolation misses, predicting only the added grid lines
+    set refined [refine [dict get $grid transitions] [dict get $grid loads] \
+        [list ::blankfill::calibrate::refine_value $work] 24 [list ::blankfill::predict::table_grow $work]]
+    dict set work axes $refined
+    set transitions [dict get $refined index_1]
+    set loads [dict get $refined index_2]
+    dict set work centre [worst_centre $work]
+
+    # fill the tables and the error estimate of every entry
+    set delays {}
+    set slews {}
+    set estimates {}
+    foreach transition $transitions {
+        set delay_row {}
+        set slew_row {}
+        set estimate_row {}
+        foreach load $loads {
+            lassign [calibrated $work $transition $load] delay slew
+            lappend delay_row $delay
+            lappend slew_row $slew
+            lappend estimate_row [entry_estimate $work $transition $load]
+        }
+        lappend delays $delay_row
+        lappend slews $slew_row
+        lappend estimates $estimate_row
+    }
+    dict set work delays $delays
+    dict set work slews $slews
+    dict set work estimates $estimates
+    return $work
+}
+
+# Coverage factor of each calibration-point count, from the rounds of a coverage run
+# At each round, every kit entry not simulated yet needs the factor that lifts its
+# spatial term to its measured error, or none where the parameter term already covers
+# it. A count's factor is the largest need over every round of that count, and never
+# less than 1, the scale that the leave-one-out residuals give by themselves.
+#   groups  characterised group edges, each with its snapshots and verified direct values
+# Returns a dict from count to {factor need edges}.
+proc ::blankfill::calibrate::coverage_table {groups} {
+    set needs [dict create]
+    foreach group $groups {
+        set direct [dict create]
+        foreach item [dict get $group verification direct] {
+            lassign $item transition load delay slew
+            dict set direct [format "%.6e %.6e" $transition $load] [list $delay $slew]
+        }
+        if {![llength [dict get $group snapshots]]} {
+            error "[dict get $group name] has no calibration rounds kept, so it was not calibrated for the coverage table"
+        }
+        foreach snapshot [dict get $group snapshots] {
+            set used [dict get $snapshot used]
+            set count [llength $used]
+            set need 0.0
+            foreach entry [dict get $snapshot entries] {
+                lassign $entry key transition load delay slew spatial parameter
+                if {$key in $used} {
+                    continue
+                }
+                set pair [format "%.6e %.6e" $transition $load]
+                if {![dict exists $direct $pair]} {
+                    error "[dict get $group name] has no direct value at $pair"
+                }
+                lassign [dict get $direct $pair] direct_delay direct_slew
+                set error [expr {max(abs([residual $direct_delay $delay]), abs([residual $direct_slew $slew]))}]
+                if {$error <= $parameter} {
+                    continue
+                }
+                if {$spatial <= 0.0} {
+                    error "[dict get $group name] has a spatial term of zero at the unsimulated entry $pair"
+                }
+                set need [expr {max($need, $error / $spatial)}]
+            }
+            dict lappend needs $count $need
+        }
+    }
+    set table [dict create]
+    foreach count [lsort -integer [dict keys $needs]] {
+        set values [dict get $needs $count]
+        dict set table $count [dict create factor [::tcl::mathfunc::max 1.0 {*}$values] need [::tcl::mathfunc::max {*}$values] \
+            edges [llength $values]]
+    }
+    return $table
 }

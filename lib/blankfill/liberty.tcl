@@ -866,3 +866,145 @@ proc ::blankfill::liberty::cell_lines {cell supplies ramp time load} {
     lappend out "    \}"
     return $out
 }
+
+# Reasons why a group edge stays out of the library
+proc ::blankfill::liberty::group_misses {group} {
+    set reasons {}
+    set verification [dict get $group verification]
+    set worst [dict get $verification worst]
+    if {[dict get $worst tolerance] > 1.0} {
+        lappend reasons [format "worst held-out %s error %.2f tolerance units (%.1f %%, %.2f ps written against %.2f ps at %.4g ns, %.4g pF)" \
+            [dict get $worst kind] [dict get $worst tolerance] \
+            [expr {100.0 * abs([dict get $worst written] - [dict get $worst direct]) / max(abs([dict get $worst direct]), 1e-15)}] \
+            [expr {1e12 * [dict get $worst written]}] [expr {1e12 * [dict get $worst direct]}] \
+            [expr {1e9 * [dict get $worst transition]}] [expr {1e12 * [dict get $worst load]}]]
+    }
+    if {[llength [dict get $verification failed]]} {
+        lappend reasons "[llength [dict get $verification failed]] verification points could not be simulated"
+    }
+    foreach entry [dict get $verification calibration] {
+        lassign $entry i j error
+        if {$error > 1.0} {
+            lappend reasons [format "calibration point at %.4g ns, %.4g pF misses its slowest side state by %.2f tolerance units" \
+                [expr {1e9 * [lindex [dict get $group index_1] $i]}] [expr {1e12 * [lindex [dict get $group index_2] $j]}] $error]
+        }
+    }
+    if {[dict get $group trust model_miss]} {
+        lappend reasons "model miss: [join [dict get $group trust reasons] {, }]"
+    }
+    if {[dict get $group short]} {
+        lappend reasons "interpolation still misses 1 % or 0.4 ps at 24 index values on an axis"
+    }
+    set interpolation [dict get $verification interpolation]
+    if {$interpolation eq ""} {
+        lappend reasons "the interval centre that checks the interpolation could not be simulated"
+    } elseif {[dict get $interpolation error] > 1.0} {
+        lappend reasons [format "interpolation between grid points misses by %.2f tolerance units at %.4g ns, %.4g pF" \
+            [dict get $interpolation error] [expr {1e9 * [dict get $interpolation transition]}] [expr {1e12 * [dict get $interpolation load]}]]
+    }
+    return $reasons
+}
+
+# Liberty cell and misses of one characterised cell
+# A group is written when it is no model miss, every point that verification simulated
+# passes, the interpolation check passes and refinement was not short.
+proc ::blankfill::liberty::assemble {result} {
+    set name [dict get $result cell]
+    set corner [dict get $result corner]
+    set misses {}
+
+    # decide which groups are kept
+    set kept [dict create]
+    set left [dict create]
+    foreach group [dict get $result groups] {
+        set key "[dict get $group pin]-[dict get $group output]/[dict get $group sense]"
+        set reasons [group_misses $group]
+        if {[llength $reasons]} {
+            lappend misses [list "$name/$corner/[dict get $group name]" [join $reasons "; "]]
+            dict set left $key 1
+        }
+        dict lappend kept $key $group
+    }
+
+    # check pin capacitance
+    set pin_ok 1
+    dict for {pin edges} [dict get $result pins] {
+        dict for {edge figures} $edges {
+            if {[dict exists $figures failed]} {
+                lappend misses [list "$name/$corner/$pin/capacitance/$edge" "direct run failed: [dict get $figures failed]"]
+                set pin_ok 0
+            } elseif {abs([dict get $figures worst]) > 0.10} {
+                lappend misses [list "$name/$corner/$pin/capacitance/$edge" [format "predicted %.3f fF against %.3f fF direct (%+.1f %%)" \
+                    [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures worst]}]]]
+                set pin_ok 0
+            }
+        }
+    }
+
+    # build pins
+    set pins {}
+    foreach input [dict get $result inputs] {
+        set pin [dict create name $input direction input related_power_pin VPWR related_ground_pin VGND]
+        if {[dict exists $result pins $input]} {
+            set rise [dict get $result pins $input rise predicted]
+            set fall [dict get $result pins $input fall predicted]
+            dict set pin rise_capacitance $rise
+            dict set pin fall_capacitance $fall
+            dict set pin capacitance [expr {0.5 * ($rise + $fall)}]
+        }
+        lappend pins $pin
+    }
+    foreach output [dict get $result outputs] {
+        set timings {}
+        dict for {key groups} $kept {
+            if {[dict exists $left $key]} {
+                continue
+            }
+            set first [lindex $groups 0]
+            if {[dict get $first output] ne $output} {
+                continue
+            }
+            set timing [dict create related_pin [dict get $first pin] timing_sense [dict get $first sense] timing_type combinational]
+            foreach group $groups {
+                set edge [dict get $group edge]
+                set axes [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2]]
+                dict set timing cell_$edge [dict merge $axes [dict create values [dict get $group delays]]]
+                dict set timing ${edge}_transition [dict merge $axes [dict create values [dict get $group slews]]]
+            }
+            lappend timings $timing
+        }
+        lappend pins [dict create name $output direction output function [dict get $result function $output] \
+            max_capacitance [dict get $result max_capacitance] related_power_pin VPWR related_ground_pin VGND timing $timings]
+    }
+
+    set kit [dict get $result kit]
+    set cell [dict create name $name area [lef_area $kit $name] \
+        pg_pins {{VGND primary_ground} {VNB pwell} {VPB nwell} {VPWR primary_power}} pins $pins]
+    # A cell whose timing groups all missed is still written with its pins and
+    # function, because each group left out is listed by name.
+    set present $pin_ok
+    return [list $cell $present $misses]
+}
+
+# Write the library of one kit and corner
+proc ::blankfill::liberty::write_library {kit corner results path} {
+    set cells {}
+    set misses {}
+    set absent {}
+    foreach result $results {
+        lassign [assemble $result] cell present cell_misses
+        lappend misses {*}$cell_misses
+        if {$present} {
+            lappend cells $cell
+        } else {
+            lappend absent [dict get $result cell]
+        }
+    }
+    set header [kit_header $kit $corner]
+    if {[llength $cells]} {
+        write $path $header $cells
+    } else {
+        file delete -force $path
+    }
+    return [list $misses $absent]
+}

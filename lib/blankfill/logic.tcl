@@ -4,6 +4,7 @@ package require json::write
 
 namespace eval ::blankfill::logic {
     variable max_inputs 8
+    variable edges {rise fall}
 }
 
 proc ::blankfill::logic::rails {cell} {
@@ -600,4 +601,24 @@ proc ::blankfill::logic::write_arcs {cell path} {
     close $channel
     file rename -force $temporary $path
     return $path
+}
+
+# One group edge under characterisation
+proc ::blankfill::logic::group_edges {groups} {
+    variable edges
+    set result {}
+    foreach group $groups {
+        foreach edge $edges {
+            lappend result [dict create group $group edge $edge \
+                name "[dict get $group pin]-[dict get $group output]/[string map {_unate {}} [dict get $group sense]]/$edge"]
+        }
+    }
+    return $result
+}
+
+# Arc of one side state for the predictor and the decks
+proc ::blankfill::logic::arc {group state edge} {
+    set sense [dict get $group sense]
+    return [dict create pin [dict get $group pin] output [dict get $group output] state $state \
+        sense $sense edge $edge input_edge [::blankfill::verify::input_edge $sense $edge]]
 }

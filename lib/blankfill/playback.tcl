@@ -453,9 +453,9 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         set against_predictor {}
         set slowest [dict create]
         foreach state [dict get $match states] {
-            set circuit [::blankfill::flow::predictor $context $match $state $edge]
+            set circuit [::blankfill::predict::side_circuit $context $match $state $edge]
             set points [lmap pair $pairs {
-                dict create arc [::blankfill::flow::arc $match $state $edge] transition [lindex $pair 0] load [lindex $pair 1]
+                dict create arc [::blankfill::logic::arc $match $state $edge] transition [lindex $pair 0] load [lindex $pair 1]
             }]
             set label "[dict get $result cell]-playback-[string map {/ _} [dict get $group name]]-[join [dict values $state] {}]"
             set simulated [::blankfill::verify::simulate $label $acm_cell $library [dict get $library process] \
@@ -466,7 +466,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
                 if {[lindex $direct 0] eq "failed"} {
                     error "$name [dict get $group name]: ACM playback at $pair failed: [lindex $direct 1]"
                 }
-                set predicted [::blankfill::flow::predict $circuit {1.0 0.0 0.0} {*}$pair]
+                set predicted [::blankfill::predict::cached $circuit {1.0 0.0 0.0} {*}$pair]
                 foreach kind {delay slew} {
                     lappend against_predictor [list [dict get $predicted $kind] [dict get $direct $kind]]
                 }

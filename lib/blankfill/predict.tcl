@@ -12,6 +12,17 @@ namespace eval ::blankfill::predict {
     variable lte_time 0.002e-12
     variable gmin_steps {1e-3 1e-5 1e-7 1e-9 1e-11 0.0}
     variable source_steps {0.1 0.2 0.35 0.5 0.65 0.8 0.9 1.0}
+
+    # dV step of the one extra prediction per entry, in volts
+    variable dv_step 0.002
+
+    # tables of the group edges of the cell being characterised, and predictions by key
+    variable tables
+    variable cache
+
+    # predictions made and their CPU seconds, by the group edge they served
+    variable spent {}
+    variable current {}
 }
 
 # Build the circuit of one arc
@@ -595,4 +606,215 @@ proc ::blankfill::predict::guess {circuit cell} {
         lappend guess [expr {$level eq "1" ? $vdd : $level eq "0" ? 0.0 : 0.5 * $vdd}]
     }
     return $guess
+}
+
+# Empty the tables, the prediction cache and the counts before the next cell
+proc ::blankfill::predict::reset {} {
+    variable cache
+    variable tables
+    variable spent
+    variable current
+    array unset cache
+    array unset tables
+    set spent {}
+    set current {}
+}
+
+# Predictor circuit of one side state
+proc ::blankfill::predict::side_circuit {context group state edge} {
+    set arc [::blankfill::logic::arc $group $state $edge]
+    set circuit_arc [dict create pin [dict get $arc pin] output [dict get $arc output] \
+        state $state edge [dict get $arc input_edge]]
+    set cell [dict get $context cell]
+    set circuit [circuit $cell [dict get $context models] $circuit_arc [dict get $context library]]
+    dict set circuit guess [guess $circuit $cell]
+    return $circuit
+}
+
+# Predict one point with a cache, counting predictions and their CPU
+#   settle  1 to integrate until the output settles, which the input charge needs
+proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
+    variable cache
+    variable spent
+    set key [list [dict get $circuit cell] [dict get $circuit arc] [dict get $circuit devices] $params $transition $load $settle]
+    if {[info exists cache($key)]} {
+        return $cache($key)
+    }
+    variable current
+    set started [::blankfill::util::own_cpu]
+    set result [point $circuit [dict create transition $transition load $load settle $settle] \
+        [dict create kappa [lindex $params 0] dV [lindex $params 1] Cp [lindex $params 2]] [dict get $circuit guess]]
+    set who [expr {$current eq "" ? "other" : $current}]
+    dict incr spent $who
+    dict set spent $who,cpu [expr {([dict exists $spent $who,cpu] ? [dict get $spent $who,cpu] : 0.0) + [::blankfill::util::own_cpu] - $started}]
+    set cache($key) $result
+    return $result
+}
+
+# Slowest predicted side state at a point, with its tied states
+proc ::blankfill::predict::rank {work params transition load} {
+    variable current
+    set current [dict get $work name]
+    set delays {}
+    foreach circuit [dict get $work circuits] {
+        lappend delays [dict get [cached $circuit $params $transition $load] delay]
+    }
+    set library [dict get $work library]
+    set ramp [expr {$transition * [dict get $library derate] / ([dict get $library upper] - [dict get $library lower])}]
+    set tied [::blankfill::calibrate::tied $delays $ramp [dict get $library vdd]]
+    set slowest [lindex $tied 0]
+    foreach index $tied {
+        if {[lindex $delays $index] > [lindex $delays $slowest]} {
+            set slowest $index
+        }
+    }
+    return [list $slowest $tied]
+}
+
+# Start the table of a group edge at an origin of the arc parameters
+# The table holds, for each grid point it was asked for, the slowest side state at
+# the origin, its predicted delay and slew, and their slopes by dV from one more
+# prediction. Slopes by transition and load come from splines along the axes.
+proc ::blankfill::predict::table_start {work origin} {
+    variable tables
+    set name [dict get $work name]
+    set axes [list [dict get $work grid transitions] [dict get $work grid loads]]
+    if {[info exists tables($name)]} {
+        set axes [dict get $tables($name) axes]
+    }
+    set tables($name) [dict create origin $origin axes $axes entries {} lines {}]
+}
+
+proc ::blankfill::predict::table_origin {work} {
+    variable tables
+    return [dict get $tables([dict get $work name]) origin]
+}
+
+proc ::blankfill::predict::table_axes {work} {
+    variable tables
+    return [dict get $tables([dict get $work name]) axes]
+}
+
+# Start the table at an origin and predict every point of the kit grid
+proc ::blankfill::predict::table_fill {work origin} {
+    set grid [dict get $work grid]
+    table_start $work $origin
+    foreach transition [dict get $grid transitions] {
+        foreach load [dict get $grid loads] {
+            table_entry $work $transition $load
+        }
+    }
+}
+
+# Set one axis of the table, dropping the splines that no longer fit
+proc ::blankfill::predict::table_grow {work axis values} {
+    variable tables
+    set name [dict get $work name]
+    dict set tables($name) axes [lreplace [dict get $tables($name) axes] $axis-1 $axis-1 $values]
+    dict set tables($name) lines {}
+}
+
+# Raw entry {state delay slew delay_dv slew_dv} at one grid point, predicted once
+proc ::blankfill::predict::table_entry {work transition load} {
+    variable current
+    set current [dict get $work name]
+    variable tables
+    variable dv_step
+    set name [dict get $work name]
+    set key [list $transition $load]
+    if {[dict exists $tables($name) entries $key]} {
+        return [dict get $tables($name) entries $key]
+    }
+    set origin [dict get $tables($name) origin]
+    set circuits [dict get $work circuits]
+    set state 0
+    if {[llength $circuits] > 1} {
+        lassign [rank $work $origin $transition $load] state
+    }
+    set circuit [lindex $circuits $state]
+    set base [cached $circuit $origin $transition $load]
+    set shifted [cached $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
+    set entry [list $state [dict get $base delay] [dict get $base slew] \
+        [expr {([dict get $shifted delay] - [dict get $base delay]) / $dv_step}] \
+        [expr {([dict get $shifted slew] - [dict get $base slew]) / $dv_step}]]
+    dict set tables($name) entries $key $entry
+    return $entry
+}
+
+# Derivatives of the raw delay and slew along one axis line
+# Along the transitions they are by ln(T), first and second; along the loads by C.
+#   axis   1 to vary the transition at a fixed load, 2 to vary the load at a fixed transition
+proc ::blankfill::predict::table_line {work axis fixed} {
+    variable current
+    set current [dict get $work name]
+    variable tables
+    set name [dict get $work name]
+    if {[dict exists $tables($name) lines [list $axis $fixed]]} {
+        return [dict get $tables($name) lines [list $axis $fixed]]
+    }
+    set values [lindex [dict get $tables($name) axes] $axis-1]
+    set delays {}
+    set slews {}
+    foreach value $values {
+        set entry [expr {$axis == 1 ? [table_entry $work $value $fixed] : [table_entry $work $fixed $value]}]
+        lappend delays [lindex $entry 1]
+        lappend slews [lindex $entry 2]
+    }
+
+    # spline both figures in the logarithm of the axis
+    set logs [lmap value $values {expr {log($value)}}]
+    set line {}
+    if {$axis == 1} {
+        # Predict one guard transition a quarter beyond each end of the axis, so that the
+        # end nodes get the slope and curvature of an inner node: kappa moves the
+        # transition off the end of the grid, where the table curves most.
+        set guarded_logs [list [expr {[lindex $logs 0] - log(1.25)}] {*}$logs [expr {[lindex $logs end] + log(1.25)}]]
+        set guarded_delays $delays
+        set guarded_slews $slews
+        foreach end {0 end} scale {0.8 1.25} {
+            set state [lindex [table_entry $work [lindex $values $end] $fixed] 0]
+            set guard [cached [lindex [dict get $work circuits] $state] [dict get $tables($name) origin] \
+                [expr {[lindex $values $end] * $scale}] $fixed]
+            set position [expr {$end eq "0" ? 0 : [llength $guarded_delays]}]
+            set guarded_delays [linsert $guarded_delays $position [dict get $guard delay]]
+            set guarded_slews [linsert $guarded_slews $position [dict get $guard slew]]
+        }
+        set delay_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays]
+        set slew_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews]
+        set delay_curves [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_delays $delay_slopes]
+        set slew_curves [::blankfill::calibrate::spline_curvatures $guarded_logs $guarded_slews $slew_slopes]
+        foreach delay_slope [lrange $delay_slopes 1 end-1] slew_slope [lrange $slew_slopes 1 end-1] \
+                delay_curve [lrange $delay_curves 1 end-1] slew_curve [lrange $slew_curves 1 end-1] {
+            lappend line [list $delay_slope $delay_curve $slew_slope $slew_curve]
+        }
+    } else {
+        foreach delay_slope [::blankfill::calibrate::spline_slopes $logs $delays] \
+                slew_slope [::blankfill::calibrate::spline_slopes $logs $slews] value $values {
+            lappend line [list [expr {$delay_slope / $value}] [expr {$slew_slope / $value}]]
+        }
+    }
+    dict set tables($name) lines [list $axis $fixed] $line
+    return $line
+}
+
+# Entries of the sensitivity model at one grid point, {delay-entry slew-entry}
+proc ::blankfill::predict::model_entries {work transition load} {
+    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv
+    lassign [table_axes $work] transitions loads
+    lassign [lindex [table_line $work 1 $load] [lsearch -exact -real $transitions $transition]] delay_x delay_xx slew_x slew_xx
+    lassign [lindex [table_line $work 2 $transition] [lsearch -exact -real $loads $load]] delay_c slew_c
+    return [list [list $delay $delay_x $delay_xx $delay_c $delay_dv] [list $slew $slew_x $slew_xx $slew_c $slew_dv]]
+}
+
+# Delay and slew of the sensitivity model at some arc parameters
+proc ::blankfill::predict::model_value {work params transition load} {
+    set origin [table_origin $work]
+    lassign [model_entries $work $transition $load] delay_entry slew_entry
+    return [dict create delay [::blankfill::calibrate::entry_value $delay_entry $origin $params] \
+        slew [::blankfill::calibrate::entry_value $slew_entry $origin $params]]
+}
+
+# Model value of a calibration point, as the arc fit asks for it
+proc ::blankfill::predict::model_point {work params point} {
+    return [model_value $work $params [dict get $point transition] [dict get $point load]]
 }

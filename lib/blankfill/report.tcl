@@ -86,59 +86,62 @@ proc ::blankfill::report::run_label {} {
     return $label
 }
 
-# Silent misses of a group edge
-# A held-out point that fails verification is silent when the trust map's
-# error estimate there is at most one tolerance unit.
-proc ::blankfill::report::silent_misses {group} {
-    set failing [dict create]
-    foreach error [dict get $group verification errors] {
-        lassign $error kind key value
-        if {abs($value) > 1.0} {
-            dict set failing $key 1
-        }
-    }
-    set silent 0
-    set flagged 0
-    foreach key [dict keys $failing] {
-        lassign $key i j
-        if {[lindex [dict get $group estimates] $i $j] > 1.0} {
-            incr flagged
-        } else {
-            incr silent
-        }
-    }
-    return [list $silent $flagged]
-}
-
 # Entries of a group edge that the trust map flags
 proc ::blankfill::report::flagged {group} {
     set count 0
+    set total 0
     foreach row [dict get $group estimates] {
         foreach value $row {
+            incr total
             if {$value > 1.0} {
                 incr count
             }
         }
     }
-    return $count
+    return [list $count $total]
+}
+
+# Whether each group edge of a result is written, by its name
+# Both edges of a timing group are written or left out together, and a cell whose
+# pin capacitance misses is left out whole.
+proc ::blankfill::report::written {result} {
+    lassign [::blankfill::liberty::assemble $result] cell present misses
+    set out [lmap miss $misses {lindex $miss 0}]
+    set written [dict create]
+    foreach group [dict get $result groups] {
+        set key "[dict get $group pin]-[dict get $group output]/[dict get $group sense]"
+        dict set written [dict get $group name] [expr {$present ? 1 : 0}]
+        foreach other [dict get $result groups] {
+            set other_key "[dict get $other pin]-[dict get $other output]/[dict get $other sense]"
+            if {$other_key eq $key && "[dict get $result cell]/[dict get $result corner]/[dict get $other name]" in $out} {
+                dict set written [dict get $group name] 0
+            }
+        }
+    }
+    return $written
 }
 
 # Accuracy report of every group edge
 proc ::blankfill::report::accuracy {build corner cells} {
     set lines [list "# Accuracy at $corner" "" "Made by the [run_label]." ""]
-    lappend lines "Errors are held-out errors against direct ngspice transients of every grid point that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent. A group edge is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV and the physics residual is at most 4. The index values are those of the written table (transition by load), refined from the kit's grid until bilinear interpolation holds 1 % or 0.4 ps, and the interpolation check is one direct run at the interval centre with the largest remaining chord excess. An entry is flagged when its error estimate exceeds 1, and a silent miss is a held-out point that fails without being flagged." ""
-    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | largest leave-one-out | index values | flagged entries | held-out points | worst (tol) | median (tol) | worst (%) | median (%) | interpolation check (tol) | trust | silent misses |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "Errors are held-out errors against direct ngspice transients of the grid points that calibration did not use, in tolerance units (tol = max(5 %, 2 ps)) and in percent, and an entry's error is the larger of its delay and slew errors. A group edge is a model miss when kappa lies outside 2/3 to 3/2, abs(dV) exceeds 50 mV or the physics residual exceeds 4, and it is left out of the library whatever verification shows. Otherwise it is trusted when no kit grid entry is flagged at the stop of calibration, and partly trusted when some are. An entry is flagged when its error estimate exceeds 1. The estimate is the larger of the spatial term (scale times coverage factor times the power function of the calibration points) and the parameter term. A held-out entry is above its estimate when its error exceeds the estimate, and a silent miss is a held-out entry over 1 unit whose estimate is at most 1. The index values are those of the written table (transition by load), refined from the kit's grid until bilinear interpolation holds 1 % or 0.4 ps, and the interpolation check is one direct run at the interval centre with the largest remaining chord excess." ""
+    lappend lines "| cell | group edge | calibration points | kappa | dV (mV) | Cp (fF) | physics residual | scale | coverage factor | index values | flagged entries | verification | held-out entries | worst (tol) | median (tol) | worst (%) | median (%) | interpolation check (tol) | above estimate | largest ratio | 99th percentile ratio | silent misses | trust | written |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set capacitance {}
     foreach name $cells {
         set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        set written [written $result]
         foreach group [dict get $result groups] {
             lassign [dict get $group params] kappa dV Cp
             set verification [dict get $group verification]
             set tolerances [lmap error [dict get $verification errors] {expr {abs([lindex $error 2])}}]
             set percent [dict get $verification percent]
-            lassign [silent_misses $group] silent flagged
-            set trust [expr {[dict get $group trust trusted] ? "trusted" : "untrusted: [join [dict get $group trust reasons] {, }]"}]
+            set figures [::blankfill::verify::coverage [dict get $verification held]]
+            lassign [flagged $group] flagged total
+            set trust [dict get $group trust level]
+            if {[llength [dict get $group trust reasons]]} {
+                append trust ": [join [dict get $group trust reasons] {, }]"
+            }
             if {[llength $tolerances]} {
                 set worst [format %.2f [::blankfill::util::largest_abs $tolerances]]
                 set median [format %.2f [::blankfill::util::median $tolerances]]
@@ -147,13 +150,24 @@ proc ::blankfill::report::accuracy {build corner cells} {
             } else {
                 lassign {none none none none} worst median worst_percent median_percent
             }
+            set mode [dict get $verification mode]
+            if {$mode eq "flagged"} {
+                append mode ", [dict get $verification unsimulated] entries written without a direct run"
+            } elseif {[llength [dict get $verification escalated]]} {
+                append mode ", sent from flagged by an audit entry above its estimate"
+            }
             set interpolation [dict get $verification interpolation]
             set check [expr {$interpolation eq "" ? "not simulated" : [format %.2f [dict get $interpolation error]]}]
-            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.2f | %d x %d | %d | %d | %s | %s | %s | %s | %s | %s | %d |" \
+            set held [dict get $figures held]
+            lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.3f | %.2f | %d x %d | %d of %d (%.1f %%) | %s | %d | %s | %s | %s | %s | %s | %d (%.1f %%) | %.2f | %.2f | %d | %s | %s |" \
                 $name [dict get $group name] [llength [dict get $group used]] $kappa [expr {1e3 * $dV}] [expr {1e15 * $Cp}] \
-                [dict get $group physics] [::blankfill::util::largest_abs [dict get $group loo]] \
-                [llength [dict get $group index_1]] [llength [dict get $group index_2]] [flagged $group] [dict get $verification points] \
-                $worst $median $worst_percent $median_percent $check $trust $silent]
+                [dict get $group physics] [dict get $group scale] [dict get $group coverage] \
+                [llength [dict get $group index_1]] [llength [dict get $group index_2]] \
+                $flagged $total [expr {$total ? 100.0 * $flagged / $total : 0.0}] $mode $held \
+                $worst $median $worst_percent $median_percent $check \
+                [dict get $figures above] [expr {$held ? 100.0 * [dict get $figures above] / $held : 0.0}] \
+                [dict get $figures largest] [dict get $figures p99] [llength [dict get $figures silent]] $trust \
+                [expr {[dict get $written [dict get $group name]] ? "yes" : "no"}]]
         }
         dict for {pin edges} [dict get $result pins] {
             dict for {edge figures} $edges {

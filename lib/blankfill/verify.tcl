@@ -1,5 +1,7 @@
 # Direct transient decks and held-out checks
 
+package require sha256
+
 namespace eval ::blankfill::verify {
     variable lead 2e-11
     variable settle_factor 10.0
@@ -177,4 +179,491 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
         set pending $again
     }
     return $results
+}
+
+# Verify the written tables of every group edge of a cell
+#   mode  all to simulate every entry, flagged to simulate the flagged entries, the model
+#         misses, the first-round points and an audit sample
+proc ::blankfill::verify::run {context works mode} {
+    if {$mode ni {all flagged}} {
+        error "unknown verification mode $mode: use all or flagged"
+    }
+    set outcome {}
+    foreach work $works {
+        if {$mode eq "all"} {
+            lappend outcome [full_edge $context $work]
+        } else {
+            lappend outcome [flagged_edge $context $work]
+        }
+    }
+    return $outcome
+}
+
+# Deck points of one group edge at some pairs of transition and load
+# Each pair gets every side state when every is set, and otherwise the slowest state
+# predicted at the table's origin with the states tied with it.
+proc ::blankfill::verify::edge_points {work pairs every} {
+    set states [dict get $work states]
+    set keys {}
+    set points {}
+    foreach pair $pairs {
+        lassign $pair transition load
+        if {$every || [llength $states] == 1} {
+            set chosen [::blankfill::util::range [llength $states]]
+        } else {
+            lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] $transition $load] slowest chosen
+        }
+        foreach state_index $chosen {
+            lappend points [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex $states $state_index] \
+                [dict get $work edge]] transition $transition load $load]
+            lappend keys [list $transition $load $state_index]
+        }
+    }
+    return [list $keys $points]
+}
+
+# Simulate keyed points of a cell and keep the slowest simulated state of each pair
+# Returns {slowest failed count}: a dict from pair to figures, a list of {pair message}
+# and the number of transients.
+proc ::blankfill::verify::slowest_states {context label keys points} {
+    set library [dict get $context library]
+    set results {}
+    if {[llength $points]} {
+        set results [simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
+            [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+    }
+    set slowest [dict create]
+    set failed {}
+    foreach key $keys result $results {
+        lassign $key transition load
+        set pair [list $transition $load]
+        if {[lindex $result 0] eq "failed"} {
+            lappend failed [list $pair [lindex $result 1]]
+            continue
+        }
+        if {![dict exists $slowest $pair] || [dict get $result delay] > [dict get $slowest $pair delay]} {
+            dict set slowest $pair $result
+        }
+    }
+    return [list $slowest $failed [llength $points]]
+}
+
+# Written entries of a group edge that are kit grid points, and the kit pairs calibration used
+proc ::blankfill::verify::used_pairs {work} {
+    set grid [dict get $work grid]
+    return [lmap key [dict get $work used] {
+        lassign $key i j
+        list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
+    }]
+}
+
+# Compare the written tables with the slowest simulated states
+# Every simulated entry that calibration did not use is held out. An entry's error is
+# the larger of its delay and slew errors, in tolerance units of the direct value, and
+# it is kept beside the entry's error estimate for the coverage of the trust map. A
+# calibration point simulated again is checked too, because verification may simulate
+# side states there that calibration did not.
+proc ::blankfill::verify::judge {work slowest failed} {
+    set transitions [dict get $work axes index_1]
+    set loads [dict get $work axes index_2]
+    set used [used_pairs $work]
+    set errors {}
+    set percent {}
+    set direct {}
+    set held {}
+    set calibration {}
+    set worst [dict create tolerance 0.0]
+    for {set i 0} {$i < [llength $transitions]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set pair [list [lindex $transitions $i] [lindex $loads $j]]
+            if {![dict exists $slowest $pair]} {
+                continue
+            }
+            set result [dict get $slowest $pair]
+            lappend direct [list {*}$pair [dict get $result delay] [dict get $result slew]]
+            set entry_error 0.0
+            set entry_errors {}
+            foreach kind {delay slew} table {delays slews} {
+                set written [lindex [dict get $work $table] $i $j]
+                set value [dict get $result $kind]
+                set error [::blankfill::calibrate::residual $value $written]
+                set entry_error [expr {max($entry_error, abs($error))}]
+                lappend entry_errors [list $kind $written $value $error]
+            }
+            if {$pair in $used} {
+                lappend calibration [list $i $j $entry_error]
+                continue
+            }
+            lappend held [list $i $j $entry_error [lindex [dict get $work estimates] $i $j]]
+            foreach item $entry_errors {
+                lassign $item kind written value error
+                lappend errors [list $kind [list $i $j] $error]
+                lappend percent [expr {100.0 * abs($written - $value) / max(abs($value), 1e-15)}]
+                if {abs($error) > [dict get $worst tolerance]} {
+                    set worst [dict create tolerance [expr {abs($error)}] kind $kind key [list $i $j] \
+                        written $written direct $value transition [lindex $pair 0] load [lindex $pair 1]]
+                }
+            }
+        }
+    }
+
+    # check the interpolation at the worst interval centre
+    lassign [dict get $work centre] centre_transition centre_load
+    set centre_pair [list $centre_transition $centre_load]
+    set interpolation {}
+    if {[dict exists $slowest $centre_pair]} {
+        set result [dict get $slowest $centre_pair]
+        set worst_interpolation 0.0
+        foreach kind {delay slew} table {delays slews} {
+            set between [::blankfill::calibrate::bilinear $transitions $loads [dict get $work $table] $centre_transition $centre_load]
+            set worst_interpolation [expr {max($worst_interpolation, abs([::blankfill::calibrate::residual [dict get $result $kind] $between]))}]
+        }
+        set interpolation [dict create transition $centre_transition load $centre_load error $worst_interpolation]
+    }
+    set simulated [llength $direct]
+    return [dict create points [llength $held] failed $failed errors $errors percent $percent worst $worst \
+        direct $direct interpolation $interpolation held $held calibration $calibration \
+        simulated $simulated unsimulated [expr {[llength $transitions] * [llength $loads] - $simulated}]]
+}
+
+# Verify every entry of one group edge directly
+# The kit's grid points go into one deck that holds every side state, so its text
+# depends only on netlist, corner, arc and grid and a patched copy of the project finds
+# it in the cache. The added index values and the worst interval centre go into a
+# second deck. Points that calibration used are simulated again and not held out.
+proc ::blankfill::verify::full_edge {context work} {
+    set grid [dict get $context grid]
+    set group [dict get $work group]
+    set edge [dict get $work edge]
+    set name [string map {/ _} [dict get $work name]]
+
+    # kit grid, every side state
+    set kit_points {}
+    set kit_keys {}
+    foreach state_index [::blankfill::util::range [llength [dict get $work states]]] {
+        foreach transition [dict get $grid transitions] {
+            foreach load [dict get $grid loads] {
+                lappend kit_points [dict create arc [::blankfill::logic::arc $group [lindex [dict get $work states] $state_index] $edge] \
+                    transition $transition load $load]
+                lappend kit_keys [list $transition $load $state_index]
+            }
+        }
+    }
+
+    # added values and the worst centre, the slowest state and its ties
+    set extra {}
+    foreach transition [dict get $work axes index_1] {
+        foreach load [dict get $work axes index_2] {
+            if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
+                    || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
+                lappend extra [list $transition $load]
+            }
+        }
+    }
+    lappend extra [lrange [dict get $work centre] 0 1]
+    lassign [edge_points $work $extra 0] added_keys added_points
+    ::blankfill::util::log "verify [dict get $work name]: [llength $kit_points] kit grid and [llength $added_points] added transients"
+
+    lassign [slowest_states $context verify-kit-$name $kit_keys $kit_points] slowest failed kit_count
+    lassign [slowest_states $context verify-added-$name $added_keys $added_points] added added_failed added_count
+    set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
+    dict set verification mode all
+    dict set verification escalated {}
+    dict set verification transients [expr {$kit_count + $added_count}]
+    dict set work verification $verification
+    return $work
+}
+
+# Kit grid positions of the audit sample along an axis of count values: first, middle and last
+proc ::blankfill::verify::audit_positions {count} {
+    return [lsort -unique -integer [list 0 [expr {($count - 1) / 2}] [expr {$count - 1}]]]
+}
+
+# Kit entry nearest to a position that calibration did not use, as {i j}
+# Distance is counted in index steps; ties go to the lower transition index, then the
+# lower load index.
+proc ::blankfill::verify::nearest_unused {i0 j0 ni nj used} {
+    set best {}
+    for {set i 0} {$i < $ni} {incr i} {
+        for {set j 0} {$j < $nj} {incr j} {
+            if {[list $i $j] in $used} {
+                continue
+            }
+            set distance [expr {($i - $i0) ** 2 + ($j - $j0) ** 2}]
+            if {$best eq "" || $distance < [lindex $best 2]} {
+                set best [list $i $j $distance]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "calibration used every kit grid entry, so the audit sample has none left"
+    }
+    return [lrange $best 0 1]
+}
+
+# Entries that flagged verification simulates for one group edge
+# Returns a dict of pair lists: flagged (estimate above 1), miss (every entry of a model
+# miss), first (the first-round kit points, every side state), audit (the nearest unused
+# kit entry to each audit position) and centre (the interval centre of the interpolation
+# check). Calibration points are left out of flagged, since they were simulated.
+proc ::blankfill::verify::flagged_selection {work} {
+    set grid [dict get $work grid]
+    set kit_t [dict get $grid transitions]
+    set kit_c [dict get $grid loads]
+    set transitions [dict get $work axes index_1]
+    set loads [dict get $work axes index_2]
+    set used_pairs [used_pairs $work]
+    set estimates [dict get $work estimates]
+    if {[llength $estimates] != [llength $transitions]} {
+        error "[dict get $work name]: [llength $estimates] rows of estimates for [llength $transitions] transitions"
+    }
+    set selection [dict create flagged {} miss {} first {} audit {} centre {}]
+    for {set i 0} {$i < [llength $transitions]} {incr i} {
+        set row [lindex $estimates $i]
+        if {[llength $row] != [llength $loads]} {
+            error "[dict get $work name]: row $i of the estimates has [llength $row] values for [llength $loads] loads"
+        }
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set pair [list [lindex $transitions $i] [lindex $loads $j]]
+            set estimate [::blankfill::calibrate::number [lindex $row $j] "error estimate"]
+            if {[dict get $work trust model_miss]} {
+                dict lappend selection miss $pair
+            }
+            if {$estimate > 1.0 && $pair ni $used_pairs} {
+                dict lappend selection flagged $pair
+            }
+        }
+    }
+    foreach key [::blankfill::calibrate::first_round [llength $kit_t] [llength $kit_c]] {
+        lassign $key i j
+        dict lappend selection first [list [lindex $kit_t $i] [lindex $kit_c $j]]
+    }
+    foreach i0 [audit_positions [llength $kit_t]] {
+        foreach j0 [audit_positions [llength $kit_c]] {
+            lassign [nearest_unused $i0 $j0 [llength $kit_t] [llength $kit_c] [dict get $work used]] i j
+            set pair [list [lindex $kit_t $i] [lindex $kit_c $j]]
+            if {$pair ni [dict get $selection audit]} {
+                dict lappend selection audit $pair
+            }
+        }
+    }
+    dict set selection centre [list [lrange [dict get $work centre] 0 1]]
+    return $selection
+}
+
+# Verify one group edge in flagged mode
+# An audit entry whose error exceeds its estimate shows that the map does not bound
+# this edge, so the whole edge is verified in the same run.
+proc ::blankfill::verify::flagged_edge {context work} {
+    set name [string map {/ _} [dict get $work name]]
+    set selection [flagged_selection $work]
+    set every [dict get $selection first]
+    set others {}
+    foreach part {flagged miss audit centre} {
+        foreach pair [dict get $selection $part] {
+            if {$pair ni $every && $pair ni $others} {
+                lappend others $pair
+            }
+        }
+    }
+    lassign [edge_points $work $every 1] keys points
+    lassign [edge_points $work $others 0] more_keys more_points
+    ::blankfill::util::log "verify [dict get $work name]: flagged mode, [llength [dict get $selection flagged]] flagged, [llength [dict get $selection miss]] of a model miss, [llength $every] first-round and [llength [dict get $selection audit]] audit entries, [expr {[llength $points] + [llength $more_points]}] transients"
+    lassign [slowest_states $context verify-flagged-$name [concat $keys $more_keys] [concat $points $more_points]] slowest failed count
+    set verification [judge $work $slowest $failed]
+    dict set verification transients $count
+
+    # audit entries against their estimates
+    set above {}
+    foreach entry [dict get $verification held] {
+        lassign $entry i j error estimate
+        set pair [list [lindex [dict get $work axes index_1] $i] [lindex [dict get $work axes index_2] $j]]
+        if {$pair in [dict get $selection audit] && $error > $estimate} {
+            lappend above [format "%.4g ns, %.4g pF: error %.2f above estimate %.2f" [expr {1e9 * [lindex $pair 0]}] \
+                [expr {1e12 * [lindex $pair 1]}] $error $estimate]
+        }
+    }
+    if {[llength $above]} {
+        ::blankfill::util::log "verify [dict get $work name]: audit entry above its estimate ([join $above {; }]), so the whole group edge is verified"
+        set work [full_edge $context $work]
+        dict set work verification escalated $above
+        dict set work verification transients [expr {$count + [dict get $work verification transients]}]
+        return $work
+    }
+    dict set verification mode flagged
+    dict set verification escalated {}
+    dict set verification selection $selection
+    dict set work verification $verification
+    return $work
+}
+
+# Coverage of the trust map over the held-out entries of one group edge
+# Returns the count of held-out entries, the count whose error exceeds its estimate,
+# the largest and 99th percentile ratio of error to estimate, and the silent misses
+# (entries over 1 unit whose estimate is at most 1) as {i j error estimate}.
+proc ::blankfill::verify::coverage {held} {
+    set ratios {}
+    set above 0
+    set silent {}
+    foreach entry $held {
+        if {[llength $entry] != 4} {
+            error "held-out entry is not {i j error estimate}: '$entry'"
+        }
+        lassign $entry i j error estimate
+        ::blankfill::calibrate::number $error "held-out error"
+        ::blankfill::calibrate::number $estimate "error estimate"
+        if {$error > $estimate} {
+            incr above
+        }
+        if {$error > 1.0 && $estimate <= 1.0} {
+            lappend silent $entry
+        }
+        lappend ratios [expr {$estimate > 0.0 ? $error / $estimate : ($error > 0.0 ? Inf : 0.0)}]
+    }
+    set sorted [lsort -real $ratios]
+    set count [llength $sorted]
+    set largest [expr {$count ? [lindex $sorted end] : 0.0}]
+    set p99 [expr {$count ? [lindex $sorted [expr {int(ceil(0.99 * $count)) - 1}]] : 0.0}]
+    return [dict create held $count above $above largest $largest p99 $p99 silent $silent]
+}
+
+# Silent misses of the characterised cells, each named with its entry
+proc ::blankfill::verify::silent_misses {results} {
+    set names {}
+    foreach result $results {
+        foreach group [dict get $result groups] {
+            set figures [coverage [dict get $group verification held]]
+            foreach entry [dict get $figures silent] {
+                lassign $entry i j error estimate
+                lappend names [format "%s/%s/%s at %.4g ns, %.4g pF: held-out error %.2f tolerance units, estimate %.2f" \
+                    [dict get $result cell] [dict get $result corner] [dict get $group name] \
+                    [expr {1e9 * [lindex [dict get $group index_1] $i]}] [expr {1e12 * [lindex [dict get $group index_2] $j]}] \
+                    $error $estimate]
+            }
+        }
+    }
+    return $names
+}
+
+# Version of the project that the coverage record belongs to, from its sources
+proc ::blankfill::verify::version {root} {
+    set files [lsort [concat [glob -nocomplain -directory [file join $root lib blankfill] *.tcl *.txt] \
+        [glob -nocomplain -directory [file join $root decks] *.sp] [list [file join $root bin blank-fill] [file join $root models acm.va]]]]
+    set text {}
+    foreach path $files {
+        if {![file exists $path]} {
+            error "source file $path is missing"
+        }
+        append text [file tail $path] \n [::blankfill::util::read_file $path]
+    }
+    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+# Coverage record of a full verification of one corner
+proc ::blankfill::verify::record {results corner version commit label} {
+    set held 0
+    set above 0
+    set largest 0.0
+    set groups {}
+    foreach result $results {
+        foreach group [dict get $result groups] {
+            set verification [dict get $group verification]
+            if {[dict get $verification mode] ne "all"} {
+                error "[dict get $result cell] [dict get $group name] was verified in [dict get $verification mode] mode, so it can't enter a coverage record"
+            }
+            set figures [coverage [dict get $verification held]]
+            incr held [dict get $figures held]
+            incr above [dict get $figures above]
+            set largest [expr {max($largest, [dict get $figures largest])}]
+            lappend groups [dict create cell [dict get $result cell] group [dict get $group name] \
+                calibration_points [llength [dict get $group used]] held [dict get $figures held] above [dict get $figures above] \
+                largest [dict get $figures largest] p99 [dict get $figures p99] silent [llength [dict get $figures silent]]]
+        }
+    }
+    set factors {}
+    foreach count [::blankfill::util::range [expr {[::blankfill::calibrate::limit] + 1}]] {
+        if {$count >= [::blankfill::calibrate::minimum]} {
+            lappend factors [list $count [::blankfill::calibrate::coverage_factor $count]]
+        }
+    }
+    return [dict create corner $corner version $version commit $commit run $label written [clock seconds] \
+        cells [lmap result $results {dict get $result cell}] coverage $factors \
+        held $held above $above largest_ratio $largest silent [silent_misses $results] groups $groups]
+}
+
+# Refuse flagged verification without a clean coverage record of this version
+# The newest record of this version decides. It must show no held-out entry above its
+# estimate, because a flagged run writes unsimulated entries on the map's word alone.
+proc ::blankfill::verify::gate {build version} {
+    set newest {}
+    foreach path [glob -nocomplain -directory $build */coverage.json] {
+        if {[catch {::blankfill::util::read_json $path} record]} {
+            error "coverage record $path can't be read: $record"
+        }
+        foreach key {version written corner held above largest_ratio} {
+            if {![dict exists $record $key]} {
+                error "coverage record $path has no $key"
+            }
+        }
+        if {[dict get $record version] ne $version} {
+            continue
+        }
+        if {$newest eq "" || [dict get $record written] > [dict get $newest written]} {
+            set newest $record
+        }
+    }
+    if {$newest eq ""} {
+        error "no coverage record of this version of the project under $build: run a full verification (--verify all) first"
+    }
+    if {[dict get $newest above] > 0 || [dict get $newest largest_ratio] > 1.0} {
+        error [format "the coverage record of %s shows %d of %d held-out entries above their estimate (largest ratio %.2f), so a flagged run would write entries that the trust map does not bound" \
+            [dict get $newest corner] [dict get $newest above] [dict get $newest held] [dict get $newest largest_ratio]]
+    }
+    return $newest
+}
+
+# Predicted and direct input capacitance of every pin, edge and side state
+proc ::blankfill::verify::pin_capacitance {context works} {
+    set ::blankfill::predict::current "pin capacitance"
+    set library [dict get $context library]
+    set grid [dict get $context grid]
+    set ci [expr {[llength [dict get $grid transitions]] / 2}]
+    set cj [expr {[llength [dict get $grid loads]] / 2}]
+    set transition [lindex [dict get $grid transitions] $ci]
+    set load [lindex [dict get $grid loads] $cj]
+
+    set points {}
+    set predicted {}
+    foreach work $works {
+        set group [dict get $work group]
+        foreach state [dict get $work states] circuit [dict get $work circuits] {
+            set arc [::blankfill::logic::arc $group $state [dict get $work edge]]
+            set result [::blankfill::predict::cached $circuit [dict get $work params] $transition $load 1]
+            lappend points [dict create arc $arc transition $transition load $load charge 1]
+            lappend predicted [list [dict get $group pin] [dict get $arc input_edge] $state [dict get $result capacitance]]
+        }
+    }
+    ::blankfill::util::log "pin capacitance [dict get $context cell cell]: [llength $points] transients"
+    set results [simulate "[dict get $context cell cell]-capacitance" [dict get $context cell] $library \
+        [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+
+    # keep the largest of each pin and input edge
+    set pins [dict create]
+    foreach entry $predicted result $results {
+        lassign $entry pin edge state value
+        if {[lindex $result 0] eq "failed"} {
+            dict set pins $pin $edge failed [lindex $result 1]
+            continue
+        }
+        set direct [dict get $result capacitance]
+        set error [expr {($value - $direct) / $direct}]
+        if {![dict exists $pins $pin $edge predicted] || $value > [dict get $pins $pin $edge predicted]} {
+            dict set pins $pin $edge predicted $value
+        }
+        if {![dict exists $pins $pin $edge worst] || abs($error) > abs([dict get $pins $pin $edge worst])} {
+            dict set pins $pin $edge worst $error
+            dict set pins $pin $edge direct $direct
+        }
+    }
+    return $pins
 }

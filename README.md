@@ -1,6 +1,6 @@
 # blank-fill
 
-blank-fill characterises sky130 standard cells from a device model instead of a full SPICE sweep. It fits the ACM (current-based) MOSFET model to a few ngspice device sweeps of each transistor geometry, predicts whole NLDM delay and slew tables of the hd and hdll cells from that fit, corrects each table with a handful of direct ngspice transients, and writes Liberty libraries on the kits' own grids. Every grid point that calibration did not use is then simulated directly, and a timing group whose table misses its tolerance, or whose calibration can't be trusted, is left out of the library and listed with its measured error.
+blank-fill characterises sky130 standard cells from a device model instead of a full SPICE sweep. It fits the ACM (current-based) MOSFET model to a few ngspice device sweeps of each transistor geometry, predicts whole NLDM delay and slew tables of the hd and hdll cells from that fit, corrects each table with a handful of direct ngspice transients, and writes Liberty libraries on the kits' own grids. Every grid point that calibration did not use is then simulated directly, and a timing group whose table misses its tolerance, or whose arc parameters show that the device fit no longer explains it, is left out of the library and listed with its measured error. A trust map says which entries the prediction is expected to hold without a direct run, and production runs at other corners simulate only those it flags and an audit sample.
 
 The current release characterises the inv_8 twins (sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hdll__inv_8) at tt_025C_1v80. The other cells, corners and parts that are not built yet are listed in signoff/pending.
 
@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/ and build/report/accuracy.md |
-| `make test` | runs the unit tests, `make` from an empty cache, the library check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
+| `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
 The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `make unit` runs the unit tests alone, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
@@ -26,7 +26,7 @@ The steps can also be run one at a time. The devices step simulates the benches 
     tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
 
-Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). Two ngspice runs go at a time, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. Only `--verify all` is built, and it simulates every held-out grid point.
+Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). Two ngspice runs go at a time, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. `run` and `cell` take `--verify all` (the default) or `--verify flagged`, described under Method.
 
 ## Method
 
@@ -67,11 +67,30 @@ The predictor integrates every net of the cell in time with the ACM currents, mo
 
 Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then one at a time at the grid point of largest estimated error, up to twelve. The fit does not predict again for each trial. Every grid entry is predicted once at an origin of the three parameters (kappa 1, dV 0, Cp 0 at first), and once more with dV raised by 2 mV. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. Cp adds to the load. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), along the load to first order, and in dV to first order, divided by kappa. The slopes along each axis come from a not-a-knot cubic spline of the raw table in the logarithm of the axis, with one guard transition predicted a quarter beyond each end of the transition axis. When a fit moves kappa by more than a tenth of its trust range (1/12), dV by more than 10 mV, or Cp by more than a tenth of the grid's first load interval, the table is predicted again at the fitted parameters and the fit repeated, at most twice in one fit.
 
-A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term comes from the leave-one-out errors of the calibration points, weighted by inverse distance and scaled by the distance to the nearest of them. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1. A group is trusted when kappa lies within 2/3 to 3/2, abs(dV) is at most 50 mV, the largest residual after the fit is at most 4 tolerance units, and calibration did not stop at twelve points with a leave-one-out error above 0.5.
+A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term is the power function of the calibration points, the kriging standard deviation of thin-plate interpolation, which is zero at a calibration point and grows with the distance from the others, in (ln T, ln C). It is scaled so that the leave-one-out residuals of the calibration points, each divided by the power function of the other points at its place, have a root mean square of 1 (the larger of the delay and slew scales is taken), and multiplied by the coverage factor of the calibration-point count. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1.
 
-After calibration each axis gains the centre of every interval where bilinear interpolation of the calibrated table misses 1 % or 0.4 ps, repeatedly, up to 24 index values per axis. A candidate centre is read from a spline of the calibrated values along its axis, so only the grid lines that are added are predicted. A table still short at 24 values is a miss. Verification simulates every kit grid point of a group edge, for every side state, in one deck whose text depends only on the netlist, corner, arc and grid, so a patched copy of the project finds it in the cache. The added index values go into a second deck, with one point at the interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every grid point that calibration did not use counts as held out.
+Calibration stops when the largest estimate over the kit grid entries that have not been simulated is at most 0.5, or at twelve points, and the next point is the unsimulated entry of largest estimate. A group edge is a model miss when kappa lies outside 2/3 to 3/2, abs(dV) exceeds 50 mV or the largest residual after the fit exceeds 4 tolerance units. The device fit then no longer explains the arc, so the group is left out of the library whatever its verification shows. Otherwise the group edge is trusted when no kit grid entry is flagged at the stop, and partly trusted when some are. Trust decides what a flagged run simulates. Verification decides what is written.
 
-`make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench. For each group edge it gives the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell the cell ratio (the CPU of its device benches and fits, calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). It writes build/bench/report.md.
+The coverage factors are a committed table, lib/blankfill/coverage.txt, with one value per calibration-point count, because with five points four of the five leave-one-out residuals are corner extrapolations. `make coverage` sets it from a coverage run: every group edge is calibrated to twelve points, each round from the fifth keeps its calibrated kit grid and the two terms of every estimate, and the kit grid is then verified in full. A count's factor is the smallest that lifts every unsimulated entry's estimate to its measured error at every round of that count, and never less than 1. The file names the run that set it. CI uses the table unchanged and never derives it from the run that it judges.
+
+After calibration each axis gains the centre of every interval where bilinear interpolation of the calibrated table misses 1 % or 0.4 ps, repeatedly, up to 24 index values per axis. A candidate centre is read from a spline of the calibrated values along its axis, so only the grid lines that are added are predicted. A table still short at 24 values is a miss.
+
+Verification has two modes, chosen with `--verify`:
+
+| mode | simulated | use |
+|---|---|---|
+| `all` | every entry of the written table | the default, and what CI runs |
+| `flagged` | every flagged entry, every entry of a model miss, the five first-round points with every side state, an audit sample and the interval centre of the interpolation check | production runs at a corner that CI does not verify |
+
+In `all` mode every kit grid point of a group edge, for every side state, goes into one deck whose text depends only on the netlist, corner, arc and grid, so a patched copy of the project finds it in the cache. The added index values go into a second deck, with one point at the interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every entry that calibration did not use counts as held out. A calibration point simulated again must also agree with its slowest side state, because verification may simulate states there that calibration did not.
+
+The audit sample of `flagged` mode takes, for each of the kit grid positions first, middle and last (0, 3 and 6 on a 7 by 7 grid) on both axes, the kit entry nearest to it that calibration did not use, with ties to the lower transition index and then the lower load index. An audit entry whose error exceeds its estimate sends its whole group edge to full verification in the same run, and the report says so. The report also gives the number of entries written without a direct run.
+
+A full verification writes a coverage record, build/CORNER/coverage.json, with the commit, the version of the project (the SHA-256 of its sources, decks and model), the cells, the coverage table, the silent misses and the held-out entries above their estimate. `--verify flagged` refuses to run without a record of the same version, and with one whose newest record of that version shows any held-out entry above its estimate. A silent miss is a held-out entry over 1 tolerance unit whose estimate is at most 1. The trust check (`make check-trust`, run by `make test`) fails on every silent miss and names the entry.
+
+A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
+
+`make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench. For each group edge it gives the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell the cell ratio (the CPU of its device benches and fits, calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
 
 ## Deviations
 
