@@ -909,13 +909,49 @@ test spline-5 {curvatures at the nodes of a not-a-knot spline are those of the c
     expr {$worst < 1e-8}
 } -result 1
 
-test moved-1 {a move just inside a tenth of each range keeps the origin and just outside does not} -body {
+test range-1 {the linear model holds just inside each range and not just outside, on both sides} -body {
     set result {}
-    foreach {params} {{1.083 0.0 0.0} {1.084 0.0 0.0} {1.0 0.0099 0.0} {1.0 -0.0101 0.0} {1.0 0.0 0.99e-16} {1.0 0.0 1.01e-16}} {
-        lappend result [blankfill::calibrate::moved {1.0 0.0 0.0} $params 1e-15]
+    set origin {1.0 0.002 1e-15}
+    foreach params [list [list [expr {exp(0.199)}] 0.002 1e-15] [list [expr {exp(0.201)}] 0.002 1e-15] \
+            [list [expr {exp(-0.199)}] 0.002 1e-15] [list [expr {exp(-0.201)}] 0.002 1e-15] \
+            {1.0 0.0269 1e-15} {1.0 0.0271 1e-15} {1.0 -0.0229 1e-15} {1.0 -0.0231 1e-15} \
+            {1.0 0.002 2.99e-15} {1.0 0.002 3.01e-15} {1.0 0.002 -0.99e-15} {1.0 0.002 -1.01e-15}] {
+        lappend result [llength [blankfill::calibrate::model_range $origin $params 1e-15]]
     }
     set result
-} -result {0 1 0 1 0 1}
+} -result {0 1 0 1 0 1 0 1 0 1 0 1}
+
+test range-2 {each reason names its parameter and its range} -body {
+    blankfill::calibrate::model_range {1.0 0.0 0.0} {1.3 0.03 3e-15} 1e-15
+} -result {{kappa 1.3 is more than a factor of exp(0.2) from 1} {dV 30.0 mV is more than 25 mV from 0.0 mV} {Cp 3 fF is more than two first load intervals (2 fF) from 0 fF}}
+
+test range-3 {a garbled origin, a short parameter list or a kappa of zero fails} -body {
+    list [catch {blankfill::calibrate::model_range {1.0 x 0.0} {1.0 0.0 0.0} 1e-15}] \
+        [catch {blankfill::calibrate::model_range {1.0 0.0 0.0} {1.0 0.0} 1e-15}] \
+        [catch {blankfill::calibrate::model_range {1.0 0.0 0.0} {0.0 0.0 0.0} 1e-15}]
+} -result {1 1 1}
+
+# points a round
+
+test round-1 {a round of transients that cost less than half a model load takes three points, less than one two, else one} -body {
+    # 4 s a load and 0.124 s a transient: 16 transients cost 1.98 s, 17 cost 2.11 s, 33 cost 4.09 s
+    list [blankfill::calibrate::per_round 1] [blankfill::calibrate::per_round 16] [blankfill::calibrate::per_round 17] \
+        [blankfill::calibrate::per_round 32] [blankfill::calibrate::per_round 33]
+} -result {3 3 2 2 1}
+
+test round-2 {a garbled transient count fails} -body {
+    blankfill::calibrate::per_round two
+} -returnCodes error -match glob -result {*not a count*}
+
+test spaced-1 {points are taken in estimate order, each at least a third of a 7 x 7 grid from the others} -body {
+    # {6 1} is one step from {6 0}, {4 0} two steps; {3 3} is far from both
+    list [blankfill::calibrate::spaced {{6 0} {6 1} {4 0} {3 3}} 3 7 7] \
+        [blankfill::calibrate::spaced {{4 0} {6 1} {6 0} {3 3}} 3 7 7]
+} -result {{{6 0} {4 0} {3 3}} {{4 0} {6 1} {3 3}}}
+
+test spaced-2 {a count of one takes the first candidate, and too few spaced candidates give fewer points} -body {
+    list [blankfill::calibrate::spaced {{2 2} {0 0}} 1 7 7] [blankfill::calibrate::spaced {{2 2} {2 3} {3 2}} 3 7 7]
+} -result {{{2 2}} {{2 2}}}
 
 test errors-1 {standard errors of a straight-line fit match the textbook formula} -body {
     # residuals r_i = y_i - a - b x_i at the solution; se(b) = s / sqrt(sum (x - mean)^2)

@@ -149,6 +149,97 @@ namespace eval ::sensitivitytest {
         lassign $next i j
         list [expr {[llength $flagged] > 0}] [expr {$i >= 4 && $j <= 2}]
     } -result {1 1}
+
+    # Work item of one edge of either inv_8, its table filled at the first origin
+    proc edge_work {name cell_name edge} {
+        variable nfet
+        variable pfet
+        set kit [flow::kit_of $cell_name]
+        set cell [netlist::read $kit $cell_name]
+        set grid [flow::grid $kit tt_025C_1v80 $cell_name]
+        set library [flow::library $kit tt_025C_1v80]
+        set models {}
+        foreach device [dict get $cell devices] {
+            set p [set [dict get $device type]fet]
+            dict set p nf [dict get $device nf]
+            dict set models [dict get $device name] $p
+        }
+        set context [dict create cell $cell library $library models $models]
+        set group [lindex [logic::arcs $cell] 0]
+        set circuit [predict::side_circuit $context $group {} $edge]
+        set work [dict create name $name group $group edge $edge states [list {}] circuits [list $circuit] \
+            grid $grid library $library params {1.0 0.0 0.0} recomputed 0]
+        predict::table_fill $work {1.0 0.0 0.0}
+        return $work
+    }
+
+    test sensitivity-final-1 {the linear model about the first origin reproduces a full prediction at final parameters within 0.1 tolerance units at nine grid points of each inv_8 edge} -body {
+        # final parameters as the make run at commit 8e26a2a fitted them on each edge
+        set worst {}
+        foreach {cell_name edge params} {
+            sky130_fd_sc_hd__inv_8 rise {1.000 -0.0031 1.61e-15}
+            sky130_fd_sc_hd__inv_8 fall {1.023 0.0026 1.65e-15}
+            sky130_fd_sc_hdll__inv_8 rise {0.988 -0.0020 1.68e-15}
+            sky130_fd_sc_hdll__inv_8 fall {1.024 0.0050 1.49e-15}
+        } {
+            set work [edge_work final-$cell_name-$edge $cell_name $edge]
+            set grid [dict get $work grid]
+            set pairs {}
+            foreach i {0 3 6} {
+                foreach j {0 3 6} {
+                    lappend pairs [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+                }
+            }
+            set error [predict::model_check $work $params $pairs]
+            puts [format "    %s %s at {%s}: worst %.3f tolerance units" $cell_name $edge $params $error]
+            lappend worst [expr {$error <= 0.1}]
+        }
+        set worst
+    } -result {1 1 1 1}
+
+    test sensitivity-final-2 {a step past the model's range fails the check and names the parameter} -body {
+        set work [edge_work final-range sky130_fd_sc_hd__inv_8 fall]
+        predict::model_check $work {1.0 0.030 0.0} [list [list 1e-11 5e-16]]
+    } -returnCodes error -match glob -result {*can't stand in at {1.0 0.030 0.0}: dV 30.0 mV is more than 25 mV from 0.0 mV}
+
+    # A two-state work item whose predictions are canned delays, by state and origin
+    proc canned_work {name delays} {
+        variable grid
+        variable library
+        set ::sensitivitytest::canned $delays
+        set ::sensitivitytest::asked {}
+        set work [dict create name $name group {pin A output Y sense negative_unate} edge fall states {{B 0} {B 1}} \
+            circuits {{state 0} {state 1}} grid $grid library $library params {1.0 0.0 0.0} recomputed 0]
+        return $work
+    }
+
+    test sensitivity-ties-1 {at the final origin only the states tied at the first are predicted again, in both orders} -setup {
+        rename ::blankfill::predict::cached ::sensitivitytest::real_cached
+        proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
+            set state [dict get $circuit state]
+            lappend ::sensitivitytest::asked [list $state $params]
+            set delay [lindex $::sensitivitytest::canned $state]
+            return [dict create delay $delay slew 2e-11]
+        }
+    } -body {
+        set out {}
+        # 100 and 50 ps on a 10 ps ramp are not tied, 100 and 95 ps are
+        foreach delays {{100e-12 50e-12} {50e-12 100e-12} {100e-12 95e-12}} {
+            set work [canned_work ties $delays]
+            predict::reset
+            predict::table_start $work {1.0 0.0 0.0}
+            set first [predict::table_entry $work 1e-11 5e-16]
+            predict::table_start $work {1.02 0.003 1.5e-15}
+            set ::sensitivitytest::asked {}
+            set final [predict::table_entry $work 1e-11 5e-16]
+            lappend out [lindex $first 0] [lsort -unique [lmap ask $::sensitivitytest::asked {lindex $ask 0}]]
+        }
+        set out
+    } -cleanup {
+        rename ::blankfill::predict::cached {}
+        rename ::sensitivitytest::real_cached ::blankfill::predict::cached
+        predict::reset
+    } -result {0 0 1 1 0 {0 1}}
 }
 
 cleanupTests

@@ -253,12 +253,12 @@ namespace eval ::verifytest {
             [dict get $verification unsimulated] [format %.2f [dict get $verification worst tolerance]]
     } -result {flagged {} 1 47 1.30}
 
-    test verify-run-1 {full verification of two edges simulates the kit grid, then the added entries and the centre} -body {
+    test verify-run-1 {full verification of two edges simulates both kit grids in one deck, then the added entries and centres in a second} -body {
         prepare [work] {}
         set works [verify::run $context [list [work] [work]] all]
         list [lmap work $works {dict get $work verification mode}] [lmap work $works {dict get $work verification transients}] \
             [lmap points $calls {llength $points}] [dict get [lindex $works 0] verification unsimulated]
-    } -result {{all all} {65 65} {49 16 49 16} 0}
+    } -result {{all all} {65 65} {98 32} 0}
 
     test verify-run-2 {an unknown mode fails} -body {
         verify::run $context [list [work]] some

@@ -3,6 +3,11 @@
 namespace eval ::blankfill::calibrate {
     variable limit 12
     variable minimum 5
+
+    # Costs that decide how many points a round takes: the model load of one deck and
+    # the dearest transient, hd inv_8 with its 16 kit devices (run at commit ac28ba7).
+    variable load_seconds 4.0
+    variable transient_seconds 0.124
     variable coverage_path [file join [file dirname [file normalize [info script]]] coverage.txt]
 }
 
@@ -977,47 +982,72 @@ proc ::blankfill::calibrate::spline_curvatures {xs ys slopes} {
 # Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the
 # one at (1, kappa T, C) divided by kappa, and Cp adds to the load. The entry is
 # expanded about the origin where its raw value was predicted: to second order in
-# ln(kappa) along the logarithm of the transition, and to first order in the load
-# and in dV. The division by kappa is kept exact.
-#   entry   {raw d/dlnT d2/dlnT2 d/dC d/ddV} of one quantity, at the origin
+# ln(kappa) along the logarithm of the transition, to first order in dV, and in Cp by
+# the parabola through predictions at steps 0, s and 2 s of added load (a straight line
+# where no third prediction was made). The division by kappa is kept exact.
+#   entry   {raw d/dlnT d2/dlnT2 secant-by-Cp d/ddV ?second-difference-by-Cp step?} of one
+#           quantity, at the origin
 #   origin  {kappa dV Cp} of the raw prediction
 #   params  {kappa dV Cp}
 proc ::blankfill::calibrate::entry_value {entry origin params} {
-    lassign $entry raw slope_x curve_x slope_c slope_v
+    lassign $entry raw slope_x curve_x slope_c slope_v curve_c step
+    if {$curve_c eq ""} {
+        set curve_c 0.0
+        set step 0.0
+    }
     lassign $origin kappa0 dv0 cp0
     lassign $params kappa dv cp
     set u [expr {log($kappa / $kappa0)}]
+    set x [expr {$cp - $cp0}]
     return [expr {$kappa0 * ($raw + $slope_x * $u + 0.5 * $curve_x * $u * $u
-                             + $slope_c * ($cp - $cp0) + $slope_v * ($dv - $dv0)) / $kappa}]
+                             + $slope_c * $x + 0.5 * $curve_c * $x * ($x - $step) + $slope_v * ($dv - $dv0)) / $kappa}]
 }
 
 # Derivatives of one entry's value by kappa, dV and Cp at some parameters
 proc ::blankfill::calibrate::entry_sensitivity {entry origin params} {
-    lassign $entry raw slope_x curve_x slope_c slope_v
-    lassign $origin kappa0
+    lassign $entry raw slope_x curve_x slope_c slope_v curve_c step
+    if {$curve_c eq ""} {
+        set curve_c 0.0
+        set step 0.0
+    }
+    lassign $origin kappa0 dv0 cp0
     set kappa [lindex $params 0]
+    set x [expr {[lindex $params 2] - $cp0}]
     set u [expr {log($kappa / $kappa0)}]
     set value [entry_value $entry $origin $params]
     return [list [expr {($kappa0 * ($slope_x + $curve_x * $u) / $kappa - $value) / $kappa}] \
-        [expr {$kappa0 * $slope_v / $kappa}] [expr {$kappa0 * $slope_c / $kappa}]]
+        [expr {$kappa0 * $slope_v / $kappa}] [expr {$kappa0 * ($slope_c + 0.5 * $curve_c * (2.0 * $x - $step)) / $kappa}]]
 }
 
-# Whether the parameters moved far enough from the origin to predict the table again
-# A move of more than a tenth of a parameter's range counts: kappa 2/3 to 3/2, dV
-# within 50 mV, and Cp within the grid's first load interval.
-proc ::blankfill::calibrate::moved {origin params cp_range} {
+# Reasons why the linear model of a table can't stand in for a prediction at some parameters
+# The model holds kappa within a factor of exp(0.2) of its origin, dV within 25 mV and
+# Cp within two of the grid's first load intervals. Past that the table is predicted
+# again at the parameters.
+#   cp_range  the grid's first load interval
+proc ::blankfill::calibrate::model_range {origin params cp_range} {
     numbers $origin "origin"
     numbers $params "parameters"
     number $cp_range "Cp range"
+    if {[llength $origin] != 3 || [llength $params] != 3} {
+        error "origin and parameters must be {kappa dV Cp}, got '$origin' and '$params'"
+    }
     lassign $origin kappa0 dv0 cp0
     lassign $params kappa dv cp
-    set limits [list [expr {(1.5 - 2.0 / 3.0) / 10.0}] 0.010 [expr {$cp_range / 10.0}]]
-    foreach a $origin b $params limit $limits {
-        if {abs($b - $a) > $limit} {
-            return 1
-        }
+    if {$kappa <= 0.0 || $kappa0 <= 0.0} {
+        error "kappa must be positive, got $kappa0 and $kappa"
     }
-    return 0
+    set reasons {}
+    if {abs(log($kappa / $kappa0)) > 0.2} {
+        lappend reasons [format "kappa %.4g is more than a factor of exp(0.2) from %.4g" $kappa $kappa0]
+    }
+    if {abs($dv - $dv0) > 0.025} {
+        lappend reasons [format "dV %.1f mV is more than 25 mV from %.1f mV" [expr {1e3 * $dv}] [expr {1e3 * $dv0}]]
+    }
+    if {abs($cp - $cp0) > 2.0 * $cp_range} {
+        lappend reasons [format "Cp %.3g fF is more than two first load intervals (%.3g fF) from %.3g fF" \
+            [expr {1e15 * $cp}] [expr {2e15 * $cp_range}] [expr {1e15 * $cp0}]]
+    }
+    return $reasons
 }
 
 # Standard errors of the fitted parameters from the residuals and their Jacobian
@@ -1161,8 +1191,8 @@ proc ::blankfill::calibrate::refine_value {work transition load} {
 }
 
 # Fit kappa, dV and Cp of one group edge on the sensitivity model
-# The table is predicted again at the fitted parameters when they move more than a
-# tenth of their range from its origin, at most twice in one fit.
+# The table is predicted again at the fitted parameters when they leave the linear
+# model's range about its origin, at most twice in one fit.
 proc ::blankfill::calibrate::fit_edge {work used direct} {
     set grid [dict get $work grid]
     set points [lmap key $used {
@@ -1170,24 +1200,30 @@ proc ::blankfill::calibrate::fit_edge {work used direct} {
         dict create transition [lindex [dict get $grid transitions] $i] load [lindex [dict get $grid loads] $j]
     }]
     set targets [lmap key $used {dict get $direct $key}]
-    set loads [dict get $grid loads]
-    set cp_range [expr {[lindex $loads 1] - [lindex $loads 0]}]
     set params [dict get $work params]
     set again 0
     while 1 {
         set fitted [fit_arc [list ::blankfill::predict::model_point $work] $points $targets $params]
         set params [list [dict get $fitted kappa] [dict get $fitted dV] [dict get $fitted Cp]]
-        if {$again >= 2 || ![moved [::blankfill::predict::table_origin $work] $params $cp_range]} {
+        set reasons [model_range [::blankfill::predict::table_origin $work] $params [cp_range $grid]]
+        if {$again >= 2 || ![llength $reasons]} {
             break
         }
         incr again
         dict incr work recomputed
-        ::blankfill::util::log [format "calibrate %s: table predicted again at kappa %.3f dV %.1f mV Cp %.2f fF" \
-            [dict get $work name] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] [expr {1e15 * [lindex $params 2]}]]
+        ::blankfill::util::log [format "calibrate %s: table predicted again at kappa %.3f dV %.1f mV Cp %.2f fF, because %s" \
+            [dict get $work name] [lindex $params 0] [expr {1e3 * [lindex $params 1]}] [expr {1e15 * [lindex $params 2]}] \
+            [join $reasons {, }]]
         ::blankfill::predict::table_fill $work $params
     }
     dict set work params $params
     return $work
+}
+
+# First load interval of a grid, the unit of Cp's model range
+proc ::blankfill::calibrate::cp_range {grid} {
+    set loads [dict get $grid loads]
+    return [expr {[lindex $loads 1] - [lindex $loads 0]}]
 }
 
 # Every {i j} of a grid
@@ -1277,8 +1313,8 @@ proc ::blankfill::calibrate::simulate {context label requests works} {
 }
 
 # Calibrate every group edge of a cell in rounds
-#   mode  normal, or coverage to go on to the point limit and keep a snapshot of every
-#         round from the fifth point, for the coverage table
+#   mode  normal, or coverage to go on to the point limit one point a round and keep a
+#         snapshot of every round from the fifth point, for the coverage table
 proc ::blankfill::calibrate::rounds {context works {mode normal}} {
     set grid [dict get $context grid]
     set all_points [all_points $grid]
@@ -1393,21 +1429,89 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
                 continue
             }
 
-            # pick the next point by the largest error estimate
+            # rank the candidates by the largest error estimate
             set candidates [next_candidates $all_points $used [dict get $work failed] $estimates]
             if {![llength $candidates]} {
                 set work [stopped $work $estimates]
                 lset works $index $work
                 continue
             }
-            admit [llength $used]
-            dict set work wanted [list [lindex $candidates 0]]
+            dict set work candidates $candidates
             lset works $index $work
             lappend still $index
+        }
+
+        # take two or three points a round where the model load outweighs the transients
+        set transients 0
+        foreach index $still {
+            set work [lindex $works $index]
+            if {![dict exists $work candidates]} {
+                continue
+            }
+            incr transients [llength [tied_states $work [lindex [dict get $work candidates] 0]]]
+        }
+        set take [expr {$mode eq "coverage" ? 1 : [per_round $transients]}]
+        foreach index $still {
+            set work [lindex $works $index]
+            if {![dict exists $work candidates]} {
+                continue
+            }
+            set room [expr {[limit] - [llength [dict get $work used]]}]
+            set chosen [spaced [dict get $work candidates] [expr {min($take, $room)}] \
+                [llength [dict get $grid transitions]] [llength [dict get $grid loads]]]
+            admit [expr {[llength [dict get $work used]] + [llength $chosen] - 1}]
+            dict set work wanted $chosen
+            dict unset work candidates
+            lset works $index $work
         }
         set active $still
     }
     return $works
+}
+
+# Points a round takes for each group edge
+# A round is one deck and one model load. Where the transients of one point per group
+# edge cost less than the load, two or three points are taken, so that fewer loads are
+# paid for the same points.
+#   transients  transients of one point for every active group edge of the cell
+proc ::blankfill::calibrate::per_round {transients} {
+    variable load_seconds
+    variable transient_seconds
+    count $transients "transients"
+    set cost [expr {$transients * $transient_seconds}]
+    if {$cost >= $load_seconds} {
+        return 1
+    }
+    if {2.0 * $cost >= $load_seconds} {
+        return 2
+    }
+    return 3
+}
+
+# Up to count candidates in their order, each at least a third of the grid from those taken
+# The distance is the larger of the index steps on the two axes, as a share of each axis.
+proc ::blankfill::calibrate::spaced {candidates count ni nj} {
+    count $count "points to take"
+    set chosen {}
+    foreach candidate $candidates {
+        if {[llength $chosen] >= $count} {
+            break
+        }
+        lassign $candidate i j
+        set far 1
+        foreach taken $chosen {
+            lassign $taken ti tj
+            set share [expr {max(abs($i - $ti) / double(max(1, $ni - 1)), abs($j - $tj) / double(max(1, $nj - 1)))}]
+            if {$share < 1.0 / 3.0 - 1e-12} {
+                set far 0
+                break
+            }
+        }
+        if {$far} {
+            lappend chosen $candidate
+        }
+    }
+    return $chosen
 }
 
 # Error estimates of every kit grid entry, in the order of all_points

@@ -23,6 +23,9 @@ namespace eval ::blankfill::predict {
     # predictions made and their CPU seconds, by the group edge they served
     variable spent {}
     variable current {}
+
+    # device evaluations so far
+    variable evaluations 0
 }
 
 # Build the circuit of one arc
@@ -113,6 +116,8 @@ proc ::blankfill::predict::input_volts {library rising full time} {
 # of each unknown net by each unknown and by the input, and the input net's own row.
 #   scale  multiplies every fixed voltage (source stepping)
 proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
+    variable evaluations
+    incr evaluations [llength [dict get $circuit devices]]
     set kappa [dict get $params kappa]
     set shift [dict get $params dV]
     set count [llength $volts]
@@ -426,6 +431,8 @@ proc ::blankfill::predict::smooth_crossing {times values slopes level rising} {
 #   params  {kappa K dV V Cp C}
 #   guess   initial voltages of the unknowns, in order
 proc ::blankfill::predict::point {circuit point params guess} {
+    variable evaluations
+    set evaluations_before $evaluations
     variable step_limit
     variable lte_target
     variable lte_time
@@ -587,7 +594,8 @@ proc ::blankfill::predict::point {circuit point params guess} {
     }
     set slew [expr {($t_second - $t_first) / [dict get $library derate]}]
     return [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge \
-        capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $total rejected $rejected]
+        capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $total rejected $rejected \
+        evaluations [expr {$evaluations - $evaluations_before}]]
 }
 
 # Initial guesses from logic levels
@@ -646,25 +654,31 @@ proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
         [dict create kappa [lindex $params 0] dV [lindex $params 1] Cp [lindex $params 2]] [dict get $circuit guess]]
     set who [expr {$current eq "" ? "other" : $current}]
     dict incr spent $who
+    dict incr spent $who,evaluations [dict get $result evaluations]
     dict set spent $who,cpu [expr {([dict exists $spent $who,cpu] ? [dict get $spent $who,cpu] : 0.0) + [::blankfill::util::own_cpu] - $started}]
     set cache($key) $result
     return $result
 }
 
 # Slowest predicted side state at a point, with its tied states
-proc ::blankfill::predict::rank {work params transition load} {
+#   among  state indices to rank, every state when empty
+proc ::blankfill::predict::rank {work params transition load {among {}}} {
     variable current
     set current [dict get $work name]
+    set circuits [dict get $work circuits]
+    if {![llength $among]} {
+        set among [::blankfill::util::range [llength $circuits]]
+    }
     set delays {}
-    foreach circuit [dict get $work circuits] {
-        lappend delays [dict get [cached $circuit $params $transition $load] delay]
+    foreach index $among {
+        lappend delays [dict get [cached [lindex $circuits $index] $params $transition $load] delay]
     }
     set library [dict get $work library]
     set ramp [expr {$transition * [dict get $library derate] / ([dict get $library upper] - [dict get $library lower])}]
-    set tied [::blankfill::calibrate::tied $delays $ramp [dict get $library vdd]]
+    set tied [lmap position [::blankfill::calibrate::tied $delays $ramp [dict get $library vdd]] {lindex $among $position}]
     set slowest [lindex $tied 0]
     foreach index $tied {
-        if {[lindex $delays $index] > [lindex $delays $slowest]} {
+        if {[lindex $delays [lsearch -exact $among $index]] > [lindex $delays [lsearch -exact $among $slowest]]} {
             set slowest $index
         }
     }
@@ -673,16 +687,25 @@ proc ::blankfill::predict::rank {work params transition load} {
 
 # Start the table of a group edge at an origin of the arc parameters
 # The table holds, for each grid point it was asked for, the slowest side state at
-# the origin, its predicted delay and slew, and their slopes by dV from one more
-# prediction. Slopes by transition and load come from splines along the axes.
+# the origin, its predicted delay and slew, and their slopes by dV. At the first
+# origin each kit entry takes one more prediction with dV raised, and keeps its slopes
+# and tied states for every later origin, where only the tied states are predicted
+# again and the slopes are carried over. Slopes by transition and load come from
+# splines along the axes.
 proc ::blankfill::predict::table_start {work origin} {
     variable tables
     set name [dict get $work name]
     set axes [list [dict get $work grid transitions] [dict get $work grid loads]]
+    set first 1
+    set ties {}
+    set slopes {}
     if {[info exists tables($name)]} {
         set axes [dict get $tables($name) axes]
+        set first 0
+        set ties [dict get $tables($name) ties]
+        set slopes [dict get $tables($name) slopes]
     }
-    set tables($name) [dict create origin $origin axes $axes entries {} lines {}]
+    set tables($name) [dict create origin $origin axes $axes entries {} lines {} first $first ties $ties slopes $slopes]
 }
 
 proc ::blankfill::predict::table_origin {work} {
@@ -714,7 +737,7 @@ proc ::blankfill::predict::table_grow {work axis values} {
     dict set tables($name) lines {}
 }
 
-# Raw entry {state delay slew delay_dv slew_dv} at one grid point, predicted once
+# Raw entry {state delay slew delay_dv slew_dv delay_cp slew_cp delay_cpp slew_cpp} at one grid point, predicted once
 proc ::blankfill::predict::table_entry {work transition load} {
     variable current
     set current [dict get $work name]
@@ -726,19 +749,86 @@ proc ::blankfill::predict::table_entry {work transition load} {
         return [dict get $tables($name) entries $key]
     }
     set origin [dict get $tables($name) origin]
+    set first [dict get $tables($name) first]
     set circuits [dict get $work circuits]
+
+    # rank the states, at later origins only those tied at the first
     set state 0
     if {[llength $circuits] > 1} {
-        lassign [rank $work $origin $transition $load] state
+        set among {}
+        if {!$first && [dict exists $tables($name) ties $key]} {
+            set among [dict get $tables($name) ties $key]
+        }
+        lassign [rank $work $origin $transition $load $among] state tied
+        if {$first} {
+            dict set tables($name) ties $key $tied
+        }
     }
-    set circuit [lindex $circuits $state]
-    set base [cached $circuit $origin $transition $load]
-    set shifted [cached $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
-    set entry [list $state [dict get $base delay] [dict get $base slew] \
-        [expr {([dict get $shifted delay] - [dict get $base delay]) / $dv_step}] \
-        [expr {([dict get $shifted slew] - [dict get $base slew]) / $dv_step}]]
+    set base [cached [lindex $circuits $state] $origin $transition $load]
+
+    # take the dV and Cp slopes from more predictions at the first origin, and carry them later
+    set kit_loads [dict get $work grid loads]
+    set kit [expr {[lsearch -exact -real [dict get $work grid transitions] $transition] >= 0
+        && [lsearch -exact -real $kit_loads $load] >= 0}]
+    if {$first || ($kit && ![dict exists $tables($name) slopes $key])} {
+        set circuit [lindex $circuits $state]
+        set step [::blankfill::calibrate::cp_range [dict get $work grid]]
+        set shifted [cached $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
+        set loaded [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + $step}]] $transition $load]
+        set slope [list [expr {([dict get $shifted delay] - [dict get $base delay]) / $dv_step}] \
+            [expr {([dict get $shifted slew] - [dict get $base slew]) / $dv_step}] \
+            [expr {([dict get $loaded delay] - [dict get $base delay]) / $step}] \
+            [expr {([dict get $loaded slew] - [dict get $base slew]) / $step}] 0.0 0.0]
+
+        # Take the curvature by Cp at the two smallest loads from a third point, because
+        # there Cp changes the load several times over and a straight line misses.
+        if {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0} {
+            set far [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + 2.0 * $step}]] $transition $load]
+            lset slope 4 [expr {([dict get $far delay] - 2.0 * [dict get $loaded delay] + [dict get $base delay]) / ($step * $step)}]
+            lset slope 5 [expr {([dict get $far slew] - 2.0 * [dict get $loaded slew] + [dict get $base slew]) / ($step * $step)}]
+        }
+        dict set tables($name) slopes $key $slope
+    } else {
+        set slope [carried_slopes $work $transition $load]
+    }
+    set entry [list $state [dict get $base delay] [dict get $base slew] {*}$slope]
     dict set tables($name) entries $key $entry
     return $entry
+}
+
+# dV and Cp slopes at any point of a table, from those of the kit grid at the first origin
+# A kit point takes its own, predicted at the present origin if the first had none.
+# Elsewhere a spline along the transitions at every kit load, then along the loads, both
+# in the logarithm of the axis, gives each slope. The slopes act only in the linear
+# model and the parameter term of the estimate, never in a written value.
+proc ::blankfill::predict::carried_slopes {work transition load} {
+    variable tables
+    set name [dict get $work name]
+    set key [list $transition $load]
+    if {[dict exists $tables($name) slopes $key]} {
+        return [dict get $tables($name) slopes $key]
+    }
+    set transitions [dict get $work grid transitions]
+    set loads [dict get $work grid loads]
+    set logs_t [lmap value $transitions {expr {log($value)}}]
+    set logs_c [lmap value $loads {expr {log($value)}}]
+    set result {}
+    foreach kind {0 1 2 3 4 5} {
+        set column {}
+        foreach kit_load $loads {
+            set values [lmap kit_transition $transitions {
+                if {![dict exists $tables($name) slopes [list $kit_transition $kit_load]]} {
+                    table_entry $work $kit_transition $kit_load
+                }
+                lindex [dict get $tables($name) slopes [list $kit_transition $kit_load]] $kind
+            }]
+            lappend column [::blankfill::calibrate::spline_at $logs_t $values \
+                [::blankfill::calibrate::spline_slopes $logs_t $values] [expr {log($transition)}]]
+        }
+        lappend result [::blankfill::calibrate::spline_at $logs_c $column \
+            [::blankfill::calibrate::spline_slopes $logs_c $column] [expr {log($load)}]]
+    }
+    return $result
 }
 
 # Derivatives of the raw delay and slew along one axis line
@@ -764,10 +854,11 @@ proc ::blankfill::predict::table_line {work axis fixed} {
     # spline both figures in the logarithm of the axis
     set logs [lmap value $values {expr {log($value)}}]
     set line {}
-    if {$axis == 1} {
+    if {$axis == 1 && [dict get $tables($name) first]} {
         # Predict one guard transition a quarter beyond each end of the axis, so that the
         # end nodes get the slope and curvature of an inner node: kappa moves the
-        # transition off the end of the grid, where the table curves most.
+        # transition off the end of the grid, where the table curves most. At a later
+        # origin the slopes serve only the parameter term, so the ends go unguarded.
         set guarded_logs [list [expr {[lindex $logs 0] - log(1.25)}] {*}$logs [expr {[lindex $logs end] + log(1.25)}]]
         set guarded_delays $delays
         set guarded_slews $slews
@@ -787,6 +878,14 @@ proc ::blankfill::predict::table_line {work axis fixed} {
                 delay_curve [lrange $delay_curves 1 end-1] slew_curve [lrange $slew_curves 1 end-1] {
             lappend line [list $delay_slope $delay_curve $slew_slope $slew_curve]
         }
+    } elseif {$axis == 1} {
+        set delay_slopes [::blankfill::calibrate::spline_slopes $logs $delays]
+        set slew_slopes [::blankfill::calibrate::spline_slopes $logs $slews]
+        foreach delay_slope $delay_slopes slew_slope $slew_slopes \
+                delay_curve [::blankfill::calibrate::spline_curvatures $logs $delays $delay_slopes] \
+                slew_curve [::blankfill::calibrate::spline_curvatures $logs $slews $slew_slopes] {
+            lappend line [list $delay_slope $delay_curve $slew_slope $slew_curve]
+        }
     } else {
         foreach delay_slope [::blankfill::calibrate::spline_slopes $logs $delays] \
                 slew_slope [::blankfill::calibrate::spline_slopes $logs $slews] value $values {
@@ -798,12 +897,17 @@ proc ::blankfill::predict::table_line {work axis fixed} {
 }
 
 # Entries of the sensitivity model at one grid point, {delay-entry slew-entry}
+# Slopes by ln(T) come from the splines of the table's transition lines. Slopes by Cp
+# come from predictions with the grid's first load interval added, because a spline
+# through the kit's loads, 3.6 times apart, gives the slope at the smallest loads 40 %
+# wrong.
 proc ::blankfill::predict::model_entries {work transition load} {
-    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv
+    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv delay_c slew_c delay_cc slew_cc
     lassign [table_axes $work] transitions loads
     lassign [lindex [table_line $work 1 $load] [lsearch -exact -real $transitions $transition]] delay_x delay_xx slew_x slew_xx
-    lassign [lindex [table_line $work 2 $transition] [lsearch -exact -real $loads $load]] delay_c slew_c
-    return [list [list $delay $delay_x $delay_xx $delay_c $delay_dv] [list $slew $slew_x $slew_xx $slew_c $slew_dv]]
+    set step [::blankfill::calibrate::cp_range [dict get $work grid]]
+    return [list [list $delay $delay_x $delay_xx $delay_c $delay_dv $delay_cc $step] \
+        [list $slew $slew_x $slew_xx $slew_c $slew_dv $slew_cc $step]]
 }
 
 # Delay and slew of the sensitivity model at some arc parameters
@@ -817,4 +921,26 @@ proc ::blankfill::predict::model_value {work params transition load} {
 # Model value of a calibration point, as the arc fit asks for it
 proc ::blankfill::predict::model_point {work params point} {
     return [model_value $work $params [dict get $point transition] [dict get $point load]]
+}
+
+# Worst difference between the linear model and full predictions at some parameters
+# Returns the largest difference in tolerance units of the full prediction, over the
+# pairs and both figures, and refuses parameters past the model's range.
+proc ::blankfill::predict::model_check {work params pairs} {
+    set origin [table_origin $work]
+    set reasons [::blankfill::calibrate::model_range $origin $params [::blankfill::calibrate::cp_range [dict get $work grid]]]
+    if {[llength $reasons]} {
+        error "[dict get $work name]: the linear model about {$origin} can't stand in at {$params}: [join $reasons {, }]"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair transition load
+        set state [lindex [table_entry $work $transition $load] 0]
+        set model [model_value $work $params $transition $load]
+        set full [cached [lindex [dict get $work circuits] $state] $params $transition $load]
+        foreach kind {delay slew} {
+            set worst [expr {max($worst, abs([::blankfill::calibrate::residual [dict get $full $kind] [dict get $model $kind]]))}]
+        }
+    }
+    return $worst
 }

@@ -5,6 +5,17 @@ package require sha256
 namespace eval ::blankfill::verify {
     variable lead 2e-11
     variable settle_factor 10.0
+
+    # decks and transients sent to the pool, for the cost figures
+    variable decks 0
+    variable transients 0
+}
+
+# Decks and transients sent to the pool so far, as {decks transients}
+proc ::blankfill::verify::counts {} {
+    variable decks
+    variable transients
+    return [list $decks $transients]
 }
 
 # Input and output edges of a group edge
@@ -140,6 +151,8 @@ proc ::blankfill::verify::figures {values index library} {
 # Simulate points directly, rerunning unfinished ones once with four times the stop time
 # Returns a list, in point order, of figure dicts or {failed MESSAGE}.
 proc ::blankfill::verify::simulate {name cell library corner temp on_current points {models ""} {uic 0}} {
+    variable decks
+    variable transients
     set results [lrepeat [llength $points] {}]
     set pending [::blankfill::util::range [llength $points]]
     foreach stretch {1 4} {
@@ -153,6 +166,8 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
             lappend batch $point
         }
         lassign [deck $name-x$stretch $cell $library $corner $temp $on_current $batch $models $uic] built plan
+        incr decks
+        incr transients [llength $batch]
         set outcome [::blankfill::pool::run_one $built]
         set again {}
         if {[dict get $outcome status] ne "failed"} {
@@ -168,6 +183,8 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
             set point [lindex $points $index]
             dict set point stretch $stretch
             lassign [deck $name-p$index-x$stretch $cell $library $corner $temp $on_current [list $point] $models $uic] single
+            incr decks
+            incr transients
             set outcome [::blankfill::pool::run_one $single]
             if {[dict get $outcome status] eq "failed"} {
                 lset results $index [list failed [dict get $outcome error]]
@@ -188,15 +205,10 @@ proc ::blankfill::verify::run {context works mode} {
     if {$mode ni {all flagged}} {
         error "unknown verification mode $mode: use all or flagged"
     }
-    set outcome {}
-    foreach work $works {
-        if {$mode eq "all"} {
-            lappend outcome [full_edge $context $work]
-        } else {
-            lappend outcome [flagged_edge $context $work]
-        }
+    if {$mode eq "all"} {
+        return [full_edges $context $works]
     }
-    return $outcome
+    return [lmap work $works {flagged_edge $context $work}]
 }
 
 # Deck points of one group edge at some pairs of transition and load
@@ -222,16 +234,19 @@ proc ::blankfill::verify::edge_points {work pairs every} {
     return [list $keys $points]
 }
 
-# Simulate keyed points of a cell and keep the slowest simulated state of each pair
-# Returns {slowest failed count}: a dict from pair to figures, a list of {pair message}
-# and the number of transients.
-proc ::blankfill::verify::slowest_states {context label keys points} {
-    set library [dict get $context library]
-    set results {}
-    if {[llength $points]} {
-        set results [simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
-            [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+# Simulate points of a cell in one deck, returning figure dicts or {failed MESSAGE}
+proc ::blankfill::verify::simulate_cell {context label points} {
+    if {![llength $points]} {
+        return {}
     }
+    set library [dict get $context library]
+    return [simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
+        [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+}
+
+# Slowest simulated state of each pair from keyed results
+# Returns {slowest failed}: a dict from pair to figures, and a list of {pair message}.
+proc ::blankfill::verify::slowest_of {keys results} {
     set slowest [dict create]
     set failed {}
     foreach key $keys result $results {
@@ -245,6 +260,14 @@ proc ::blankfill::verify::slowest_states {context label keys points} {
             dict set slowest $pair $result
         }
     }
+    return [list $slowest $failed]
+}
+
+# Simulate keyed points of a cell and keep the slowest simulated state of each pair
+# Returns {slowest failed count}: a dict from pair to figures, a list of {pair message}
+# and the number of transients.
+proc ::blankfill::verify::slowest_states {context label keys points} {
+    lassign [slowest_of $keys [simulate_cell $context $label $points]] slowest failed
     return [list $slowest $failed [llength $points]]
 }
 
@@ -326,52 +349,73 @@ proc ::blankfill::verify::judge {work slowest failed} {
         simulated $simulated unsimulated [expr {[llength $transitions] * [llength $loads] - $simulated}]]
 }
 
-# Verify every entry of one group edge directly
-# The kit's grid points go into one deck that holds every side state, so its text
-# depends only on netlist, corner, arc and grid and a patched copy of the project finds
-# it in the cache. The added index values and the worst interval centre go into a
-# second deck. Points that calibration used are simulated again and not held out.
-proc ::blankfill::verify::full_edge {context work} {
+# Verify every entry of some group edges of a cell directly
+# The kit's grid points of every group edge and side state go into one deck, so its
+# text depends only on netlist, corner, arcs and grid and a patched copy of the
+# project finds it in the cache. The added index values and the worst interval centre
+# of every group edge go into a second deck, with the slowest predicted state and its
+# ties. Points that calibration used are simulated again and not held out.
+#   label  added to the deck names, to tell a single group edge's decks from the cell's
+proc ::blankfill::verify::full_edges {context works {label ""}} {
     set grid [dict get $context grid]
-    set group [dict get $work group]
-    set edge [dict get $work edge]
-    set name [string map {/ _} [dict get $work name]]
-
-    # kit grid, every side state
     set kit_points {}
-    set kit_keys {}
-    foreach state_index [::blankfill::util::range [llength [dict get $work states]]] {
-        foreach transition [dict get $grid transitions] {
-            foreach load [dict get $grid loads] {
-                lappend kit_points [dict create arc [::blankfill::logic::arc $group [lindex [dict get $work states] $state_index] $edge] \
-                    transition $transition load $load]
-                lappend kit_keys [list $transition $load $state_index]
+    set added_points {}
+    set parts {}
+    foreach work $works {
+        set group [dict get $work group]
+        set edge [dict get $work edge]
+
+        # kit grid, every side state
+        set kit_keys {}
+        foreach state_index [::blankfill::util::range [llength [dict get $work states]]] {
+            foreach transition [dict get $grid transitions] {
+                foreach load [dict get $grid loads] {
+                    lappend kit_points [dict create arc [::blankfill::logic::arc $group [lindex [dict get $work states] $state_index] $edge] \
+                        transition $transition load $load]
+                    lappend kit_keys [list $transition $load $state_index]
+                }
             }
         }
-    }
 
-    # added values and the worst centre, the slowest state and its ties
-    set extra {}
-    foreach transition [dict get $work axes index_1] {
-        foreach load [dict get $work axes index_2] {
-            if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
-                    || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
-                lappend extra [list $transition $load]
+        # added values and the worst centre, the slowest state and its ties
+        set extra {}
+        foreach transition [dict get $work axes index_1] {
+            foreach load [dict get $work axes index_2] {
+                if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
+                        || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
+                    lappend extra [list $transition $load]
+                }
             }
         }
+        lappend extra [lrange [dict get $work centre] 0 1]
+        lassign [edge_points $work $extra 0] added_keys points
+        lappend added_points {*}$points
+        lappend parts [list $kit_keys $added_keys]
+        ::blankfill::util::log "verify [dict get $work name]: [llength $kit_keys] kit grid and [llength $added_keys] added transients"
     }
-    lappend extra [lrange [dict get $work centre] 0 1]
-    lassign [edge_points $work $extra 0] added_keys added_points
-    ::blankfill::util::log "verify [dict get $work name]: [llength $kit_points] kit grid and [llength $added_points] added transients"
+    set kit_results [simulate_cell $context verify-kit$label $kit_points]
+    set added_results [simulate_cell $context verify-added$label $added_points]
 
-    lassign [slowest_states $context verify-kit-$name $kit_keys $kit_points] slowest failed kit_count
-    lassign [slowest_states $context verify-added-$name $added_keys $added_points] added added_failed added_count
-    set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
-    dict set verification mode all
-    dict set verification escalated {}
-    dict set verification transients [expr {$kit_count + $added_count}]
-    dict set work verification $verification
-    return $work
+    # judge each group edge on its share of both decks
+    set outcome {}
+    set kit_at 0
+    set added_at 0
+    foreach work $works part $parts {
+        lassign $part kit_keys added_keys
+        set kit_end [expr {$kit_at + [llength $kit_keys] - 1}]
+        set added_end [expr {$added_at + [llength $added_keys] - 1}]
+        lassign [slowest_of $kit_keys [lrange $kit_results $kit_at $kit_end]] slowest failed
+        lassign [slowest_of $added_keys [lrange $added_results $added_at $added_end]] added added_failed
+        set kit_at [expr {$kit_end + 1}]
+        set added_at [expr {$added_end + 1}]
+        set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
+        dict set verification mode all
+        dict set verification escalated {}
+        dict set verification transients [expr {[llength $kit_keys] + [llength $added_keys]}]
+        dict set work verification $verification
+        lappend outcome $work
+    }
+    return $outcome
 }
 
 # Kit grid positions of the audit sample along an axis of count values: first, middle and last
@@ -485,7 +529,7 @@ proc ::blankfill::verify::flagged_edge {context work} {
     }
     if {[llength $above]} {
         ::blankfill::util::log "verify [dict get $work name]: audit entry above its estimate ([join $above {; }]), so the whole group edge is verified"
-        set work [full_edge $context $work]
+        set work [lindex [full_edges $context [list $work] -$name] 0]
         dict set work verification escalated $above
         dict set work verification transients [expr {$count + [dict get $work verification transients]}]
         return $work
