@@ -2,6 +2,7 @@
 
 CORNER ?= tt_025C_1v80
 CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8
+BENCH_CELLS ?= $(CELLS) sky130_fd_sc_hd__o22ai_2/A1 sky130_fd_sc_hdll__o22ai_2/A1
 TCLSH ?= tclsh
 
 .PHONY: all unit test check-library check-trust coverage signoff bench clean
@@ -22,7 +23,7 @@ coverage:
 	$(TCLSH) bin/blank-fill coverage --build build/coverage --corner $(CORNER) --cells "$(CELLS)"
 
 bench:
-	BLANK_FILL_JOBS=1 $(TCLSH) bin/blank-fill bench --build build/bench --corner $(CORNER) --cells "$(CELLS)"
+	BLANK_FILL_JOBS=1 $(TCLSH) bin/blank-fill bench --build build/bench --corner $(CORNER) --cells "$(BENCH_CELLS)"
 
 signoff:
 	signoff run signoff/hd.toml

@@ -175,8 +175,13 @@ proc ::blankfill::acm::prepare {p} {
     set sign [expr {$type eq "p" ? -1.0 : 1.0}]
     set specific [expr {$Ish / $n * $W / $L * $nf}]
     set cox [expr {$Coxp * $W * $L * $nf}]
-    return [list $sign $thermal $specific $n $VT0 $gamma $phi0 [expr {sqrt($phi0)}] $zeta \
-        $sigma $sigma_w $dVw $qc $theta $theta2 $delta $lambda $Vclm $cox [expr {$Cov * $W * $nf}]]
+    # Keep the overlap last, where the predictor and the fit read it.
+    set root0 [expr {sqrt($phi0)}]
+    return [list $sign $thermal $specific $n $VT0 $gamma $phi0 $root0 $zeta \
+        $sigma $sigma_w $dVw $qc $theta $theta2 $delta $lambda $Vclm $cox \
+        [expr {$dVw != 0.0 || $sigma_w != $sigma}] [expr {$n * $phi0}] [expr {$gamma * $root0}] [expr {$gamma * $gamma}] \
+        [expr {4.0 * $n}] [expr {1.0 + $zeta}] [expr {(1.0 + $zeta) * (1.0 + $zeta)}] [expr {log(100.0)}] \
+        [expr {$Cov * $W * $nf}]]
 }
 
 # Evaluate one device at card terminal voltages
@@ -194,7 +199,7 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     variable table_step
     variable table_segments
     lassign $prepared sign phit specific n0 VT0 gamma phi0 root0 zeta sigma sigma_w dVw qc \
-        theta theta2 delta lambda Vclm cox cov
+        theta theta2 delta lambda Vclm cox weak n0phi0 groot gamma2 four_n0 zeta1 zeta1sq log100 cov
 
     # refer to bulk and orient by charge
     set vg [expr {$sign * ($VG - $VB)}]
@@ -213,19 +218,19 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set wg 0.0
     set ws 0.0
     set wd 0.0
-    if {$dVw != 0.0 || $sigma_w != $sigma} {
+    if {$weak} {
         set drive [expr {$vg - $VT0 + $sigma * $vsum}]
         if {$gamma == 0.0} {
             set vp_weak [expr {$drive / $n0}]
             set dvp_weak [expr {1.0 / $n0}]
         } else {
-            set y [expr {$drive + $n0 * $phi0 + $gamma * $root0}]
+            set y [expr {$drive + $n0phi0 + $groot}]
             set floor_slope 1.0
             if {$y < 2.0 * $pinch_floor} {
                 set floor_slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
                 set y [expr {$pinch_floor * (1.0 + $floor_slope)}]
             }
-            set u_weak [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
+            set u_weak [expr {2.0 * $y / (sqrt($gamma2 + $four_n0 * $y) + $gamma)}]
             set vp_weak [expr {$u_weak * $u_weak - $phi0}]
             set dvp_weak [expr {$floor_slope / ($n0 + 0.5 * $gamma / $u_weak)}]
         }
@@ -266,13 +271,13 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
         set dn 0.0
         set u 0.0
     } else {
-        set y [expr {$drive + $n0 * $phi0 + $gamma * $root0}]
+        set y [expr {$drive + $n0phi0 + $groot}]
         set floor_slope 1.0
         if {$y < 2.0 * $pinch_floor} {
             set floor_slope [expr {exp(($y - 2.0 * $pinch_floor) / $pinch_floor)}]
             set y [expr {$pinch_floor * (1.0 + $floor_slope)}]
         }
-        set u [expr {2.0 * $y / (sqrt($gamma * $gamma + 4.0 * $n0 * $y) + $gamma)}]
+        set u [expr {2.0 * $y / (sqrt($gamma2 + $four_n0 * $y) + $gamma)}]
         set n [expr {$n0 + 0.5 * $gamma / $u}]
         set vp [expr {$u * $u - $phi0}]
         set dvp [expr {$floor_slope / $n}]
@@ -331,10 +336,10 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set qes $qrs
     set qed $qrd
     if {$zeta > 0.0} {
-        set e [expr {2.0 * $qf * $zeta / ((1.0 + $zeta) * (1.0 + $zeta))}]
+        set e [expr {2.0 * $qf * $zeta / $zeta1sq}]
         set root [expr {sqrt(1.0 + $e)}]
-        set qdsat [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ((1.0 + $zeta) * (1.0 + $root))}]
-        set qdsat_slope [expr {1.0 - 1.0 / ((1.0 + $zeta) * $root)}]
+        set qdsat [expr {$qf * ($zeta * (1.0 + $root) + $e / (1.0 + $root)) / ($zeta1 * (1.0 + $root))}]
+        set qdsat_slope [expr {1.0 - 1.0 / ($zeta1 * $root)}]
         if {$delta == 0.0} {
             if {$qr < $qdsat} {
                 set qe $qdsat
@@ -387,7 +392,7 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     set shrinks 0.0
     set shrinkd 0.0
     if {$lambda != 0.0} {
-        set vsat [expr {$phit * ($qf + log(100.0))}]
+        set vsat [expr {$phit * ($qf + $log100)}]
         if {$delta == 0.0} {
             set excess [expr {$vds <= $vsat ? 0.0 : $vds - $vsat}]
             set a 0.0

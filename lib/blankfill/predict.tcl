@@ -3,6 +3,10 @@
 namespace eval ::blankfill::predict {
     variable step_limit 20000
     variable newton_limit 25
+    # Largest Newton update at which a step is taken as converged, in volts. Newton
+    # converges quadratically, so the update just applied leaves an error near 1e-8 V,
+    # far below the error target of a step.
+    variable newton_tolerance 1e-4
     variable dc_limit 200
     variable dv_max 0.1
     # Error target of one step: the voltage that a node moving at its present slope
@@ -88,7 +92,79 @@ proc ::blankfill::predict::circuit {cell models arc library} {
     }
 
     return [dict create cell [dict get $cell cell] arc $arc library $library known $known \
-        unknown $unknown output [lsearch -exact $unknown $output] devices $devices]
+        unknown $unknown output [lsearch -exact $unknown $output] devices $devices plans [plans $devices $known]]
+}
+
+# Stamp plans of the devices, so that assembly needs no lookups or branches per entry
+# Each plan holds the prepared model, the source of each terminal voltage (an unknown
+# index, the input, or a fixed voltage to be scaled), whether the gate is the switching
+# input, and lists of stamps in the order that assembly adds them:
+#   currents     {sense k}                     rows d (+) and s (-) that are unknowns
+#   conductance  {k j column sense}            current rows by unknown columns
+#   capacitance  {k j entry overlap}           charge rows by unknown columns
+#   coupling     {k entry overlap}             charge rows by the input column
+#   pin_row      {j entry overlap}             the input's charge row by unknown columns
+#   pin_self     {entry overlap}               the input's charge row by its own column
+# The overlap is the constant that the gate overlaps add to that matrix entry.
+proc ::blankfill::predict::plans {devices known} {
+    set plans {}
+    foreach device $devices {
+        lassign $device name prepared slots switching
+        set cov [lindex $prepared end]
+        set overlaps [list $cov [expr {-$cov}] 0.0 0.0 [expr {-$cov}] [expr {2.0 * $cov}] [expr {-$cov}] 0.0 \
+            0.0 [expr {-$cov}] $cov 0.0 0.0 0.0 0.0 0.0]
+        set sources {}
+        foreach slot $slots {
+            lassign $slot kind where
+            switch -- $kind {
+                unknown {lappend sources [list unknown $where]}
+                input {lappend sources {input 0}}
+                default {lappend sources [list known [dict get $known $where]]}
+            }
+        }
+        set currents {}
+        set conductance {}
+        set capacitance {}
+        set coupling {}
+        set pin_row {}
+        set pin_self {}
+        foreach row {0 1 2 3} slot $slots {
+            lassign $slot kind k
+            if {$kind eq "input"} {
+                foreach column {0 1 2 3} other $slots {
+                    lassign $other kind_j j
+                    set entry [expr {4 * $row + $column}]
+                    if {$kind_j eq "unknown"} {
+                        lappend pin_row [list $j $entry [lindex $overlaps $entry]]
+                    } elseif {$kind_j eq "input"} {
+                        lappend pin_self [list $entry [lindex $overlaps $entry]]
+                    }
+                }
+                continue
+            }
+            if {$kind ne "unknown"} {
+                continue
+            }
+            set sense [expr {$row == 0 ? 1.0 : $row == 2 ? -1.0 : 0.0}]
+            if {$sense != 0.0} {
+                lappend currents [list $sense $k]
+            }
+            foreach column {0 1 2 3} other $slots {
+                lassign $other kind_j j
+                set entry [expr {4 * $row + $column}]
+                if {$kind_j eq "unknown"} {
+                    lappend capacitance [list $k $j $entry [lindex $overlaps $entry]]
+                    if {$sense != 0.0} {
+                        lappend conductance [list $k $j $column $sense]
+                    }
+                } elseif {$kind_j eq "input"} {
+                    lappend coupling [list $k $entry [lindex $overlaps $entry]]
+                }
+            }
+        }
+        lappend plans [list $prepared $sources $switching $currents $conductance $capacitance $coupling $pin_row $pin_self]
+    }
+    return $plans
 }
 
 # Input ramp of one point
@@ -117,7 +193,8 @@ proc ::blankfill::predict::input_volts {library rising full time} {
 #   scale  multiplies every fixed voltage (source stepping)
 proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
     variable evaluations
-    incr evaluations [llength [dict get $circuit devices]]
+    set plans [dict get $circuit plans]
+    incr evaluations [llength $plans]
     set kappa [dict get $params kappa]
     set shift [dict get $params dV]
     set count [llength $volts]
@@ -128,19 +205,19 @@ proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
     set coupling $zero
     set pin_row $zero
     set pin_self 0.0
-    set known [dict get $circuit known]
 
-    foreach device [dict get $circuit devices] {
-        lassign $device name prepared slots switching
+    foreach plan $plans {
+        lassign $plan prepared sources switching current_stamps conductance_stamps capacitance_stamps \
+            coupling_stamps pin_row_stamps pin_self_stamps
 
         # terminal voltages in the order d g s b
         set values {}
-        foreach slot $slots {
-            lassign $slot kind where
+        foreach source $sources {
+            lassign $source kind where
             switch -- $kind {
                 unknown {lappend values [lindex $volts $where]}
                 input {lappend values $input}
-                default {lappend values [expr {$scale * [dict get $known $where]}]}
+                default {lappend values [expr {$scale * $where}]}
             }
         }
         lassign $values vd vg vs vb
@@ -150,52 +227,32 @@ proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
             set vg [expr {$vg - $shift}]
         }
         lassign [::blankfill::acm::evaluate $prepared $vg $vs $vd $vb] id gd gg gs gb matrix
-        set cov [lindex $prepared end]
         set gradient [list [expr {$kappa * $gd}] [expr {$kappa * $gg}] [expr {$kappa * $gs}] [expr {$kappa * $gb}]]
 
-        # add the overlaps on both sides of the gate
-        lset matrix 0 [expr {[lindex $matrix 0] + $cov}]
-        lset matrix 1 [expr {[lindex $matrix 1] - $cov}]
-        lset matrix 4 [expr {[lindex $matrix 4] - $cov}]
-        lset matrix 5 [expr {[lindex $matrix 5] + 2.0 * $cov}]
-        lset matrix 6 [expr {[lindex $matrix 6] - $cov}]
-        lset matrix 9 [expr {[lindex $matrix 9] - $cov}]
-        lset matrix 10 [expr {[lindex $matrix 10] + $cov}]
-
-        # stamp rows of the drain and source currents and of every charge
-        foreach row {0 1 2 3} slot $slots {
-            lassign $slot kind k
-            if {$kind eq "input"} {
-                foreach column {0 1 2 3} other $slots {
-                    lassign $other kind_j j
-                    set entry [lindex $matrix [expr {4 * $row + $column}]]
-                    if {$kind_j eq "unknown"} {
-                        lset pin_row $j [expr {[lindex $pin_row $j] + $entry}]
-                    } elseif {$kind_j eq "input"} {
-                        set pin_self [expr {$pin_self + $entry}]
-                    }
-                }
-                continue
-            }
-            if {$kind ne "unknown"} {
-                continue
-            }
-            set sense [expr {$row == 0 ? 1.0 : $row == 2 ? -1.0 : 0.0}]
-            if {$sense != 0.0} {
-                lset currents $k [expr {[lindex $currents $k] + $sense * $kappa * $id}]
-            }
-            foreach column {0 1 2 3} other $slots {
-                lassign $other kind_j j
-                set entry [lindex $matrix [expr {4 * $row + $column}]]
-                if {$kind_j eq "unknown"} {
-                    lset capacitance $k $j [expr {[lindex $capacitance $k $j] + $entry}]
-                    if {$sense != 0.0} {
-                        lset conductance $k $j [expr {[lindex $conductance $k $j] + $sense * [lindex $gradient $column]}]
-                    }
-                } elseif {$kind_j eq "input"} {
-                    lset coupling $k [expr {[lindex $coupling $k] + $entry}]
-                }
-            }
+        # stamp the drain and source currents, the conductances and every charge row
+        foreach stamp $current_stamps {
+            lassign $stamp sense k
+            lset currents $k [expr {[lindex $currents $k] + $sense * $kappa * $id}]
+        }
+        foreach stamp $capacitance_stamps {
+            lassign $stamp k j entry overlap
+            lset capacitance $k $j [expr {[lindex $capacitance $k $j] + ([lindex $matrix $entry] + $overlap)}]
+        }
+        foreach stamp $conductance_stamps {
+            lassign $stamp k j column sense
+            lset conductance $k $j [expr {[lindex $conductance $k $j] + $sense * [lindex $gradient $column]}]
+        }
+        foreach stamp $coupling_stamps {
+            lassign $stamp k entry overlap
+            lset coupling $k [expr {[lindex $coupling $k] + ([lindex $matrix $entry] + $overlap)}]
+        }
+        foreach stamp $pin_row_stamps {
+            lassign $stamp j entry overlap
+            lset pin_row $j [expr {[lindex $pin_row $j] + ([lindex $matrix $entry] + $overlap)}]
+        }
+        foreach stamp $pin_self_stamps {
+            lassign $stamp entry overlap
+            set pin_self [expr {$pin_self + ([lindex $matrix $entry] + $overlap)}]
         }
     }
 
@@ -258,6 +315,7 @@ proc ::blankfill::predict::solve {matrix vector} {
 #   steps    {h(n+1) h(n)}, h(n) empty for backward Euler
 proc ::blankfill::predict::advance {circuit params history input_new steps} {
     variable newton_limit
+    variable newton_tolerance
     lassign $steps step previous
     set state [lindex $history 0]
     set volts [lindex $state 0]
@@ -313,7 +371,7 @@ proc ::blankfill::predict::advance {circuit params history input_new steps} {
         }
         set scale [expr {$largest > 0.2 ? 0.2 / $largest : 1.0}]
         set next [lmap value $next change $update {expr {$value + $scale * $change}}]
-        if {$largest < 1e-6} {
+        if {$largest < $newton_tolerance} {
             set derivative [lmap x $next y $volts z $older {expr {$a0 * $x + $a1 * $y + $a2 * $z}}]
             return [list [list $next $input_new {*}[lrange $assembled 0 3] {*}[lrange $assembled 4 5]] $derivative $iteration]
         }
