@@ -199,3 +199,43 @@ The measured inv_8 slice wrote no timing group, although every grid point verifi
      - The coverage record belongs to the version of the project, written by the full verification of the CI corners, and a flagged run at any corner rests on it. `make bench` reports the production ratio and the cost of the full verification beside it.
      - `make bench` (production ratio with its numerator and denominator, and the full verification's CPU over the sweep).
 
+
+Faults of the review of the prediction cost
+-------------------------------------------
+
+A plan to cut prediction cost by filling the added index values from a spline of the kit grid, ranking side states at kit points only, reusing Jacobians and bypassing devices was reviewed in one round against the stored results of the run at commit ac28ba7 and the project's own measured costs. The spline fill, the kit-point ranking, Jacobian reuse and bypass were dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 26
+     - A not-a-knot bicubic in (ln T, ln C) through the 7 by 7 kit entries misses 0.1 tolerance units at 181 to 356 of the 382 to 684 added values of each inv_8 group edge, by up to 1.18 units.
+     - high
+     - Every written entry is predicted. Refinement reads interval centres from splines through predicted values along one axis.
+     - The held-out errors of the four inv_8 group edges before and after the cost changes, quoted with their runs in the closing note of the change. The dV and Cp slopes of added entries are read from splines of the kit grid's slopes, which act only in the parameter term of the estimate and never in a written value.
+   * - 27
+     - Tied side states differ by half in slew (hdll a21oi_1 B1 rising at 1.5 ns and 0.5 fF: 128 and 189 ps), so calibration that models the predicted state while keeping the slowest simulated one leaves a slew residual of 6.5 units.
+     - high
+     - Each delay entry is the slowest state's delay and each slew entry the largest slew over the states tied at that entry, in the written table, the calibration residual and the verification reference alike.
+     - Belongs to the stack cells, with the calibration test on the case above. Not written yet.
+   * - 28
+     - Kit-grid re-prediction dominates: 424 to 768 predictions remain per inv_8 group edge, from 4 to 7 origins, because Cp settles near 1.5 fF, past the re-prediction threshold, on every edge.
+     - high
+     - The kit grid is predicted at the first origin and once at the final parameters, the fit using the linear model between. Only the states tied at the first origin are predicted again, and the dV and Cp slopes of the first origin are carried. Cp enters through predictions with one and two first load intervals added, because a spline through the kit's loads gives the slope at the smallest loads 40 % wrong.
+     - sensitivity.test sensitivity-final-1 (the linear model within 0.1 tolerance units of a full prediction at final parameters, nine grid points of each inv_8 edge) and -2 (a step past the model's range fails with its reason), sensitivity-ties-1 (two states in both orders), calibrate.test range-1 to -3; `make bench` (predictions per entry, CPU and device evaluations per prediction on both inv_8 and o22ai_2 A1).
+   * - 29
+     - The budget priced every transient at 40 ms, while the hd netlists cost 56 to 124 ms, and hdll inv_8's single-point calibration rounds load the models eight times.
+     - medium
+     - Each netlist is budgeted at its measured cost. A cell's kit-grid verification points share one deck, and a cell whose rounds cost more in model loads than in transients takes two or three points per round, at least a third of the grid apart.
+     - calibrate.test round-1 and -2, spaced-1 and -2; verify.test verify-run-1 (both kit grids in one deck); `make bench` (calibration decks and transients per cell).
+   * - 30
+     - No hdll point of the twin grid lies on the hdll kit grid, so with predictions at kit points only, all 72 hdll twin values would be spline fills.
+     - medium
+     - Both calibrated predictors are run on the twin grid at their final parameters, and the twin grid enters the budget.
+     - Belongs to the twin report, with its 3 by 3 direct sample. Not written yet.

@@ -63,9 +63,11 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
-The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
 
-Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then one at a time at the grid point of largest estimated error, up to twelve. The fit does not predict again for each trial. Every grid entry is predicted once at an origin of the three parameters (kappa 1, dV 0, Cp 0 at first), and once more with dV raised by 2 mV. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. Cp adds to the load. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), along the load to first order, and in dV to first order, divided by kappa. The slopes along each axis come from a not-a-knot cubic spline of the raw table in the logarithm of the axis, with one guard transition predicted a quarter beyond each end of the transition axis. When a fit moves kappa by more than a tenth of its trust range (1/12), dV by more than 10 mV, or Cp by more than a tenth of the grid's first load interval, the table is predicted again at the fitted parameters and the fit repeated, at most twice in one fit.
+Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then at the grid points of largest estimated error, up to twelve. A round is one deck and one model load of about 4 s, so where the transients of one point per group edge cost less than the load (at 124 ms a transient, the dearest measured), a round takes two or three points per group edge, each at least a third of the grid from the others.
+
+The fit does not predict again for each trial. The kit grid is predicted at a first origin of the three parameters (kappa 1, dV 0, Cp 0), with one more prediction per entry with dV raised by 2 mV and one with the grid's first load interval added to the load, and a third at two intervals for the two smallest loads, where Cp changes the load several times over. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), in dV to first order and in Cp along the parabola of those predictions, divided by kappa. The slopes along the transition axis come from a not-a-knot cubic spline of the raw table in ln(T), with one guard transition predicted a quarter beyond each end of the axis. The linear model holds kappa within a factor of exp(0.2), dV within 25 mV and Cp within two first load intervals of its origin. A fit that leaves that range predicts the table again there, and calibration predicts the kit grid once more at the final parameters before it stops. At that origin only the side states tied at the first are predicted again, and the dV and Cp slopes of the first origin are carried over, read from splines of the kit grid's slopes at added index values.
 
 A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term is the power function of the calibration points, the kriging standard deviation of thin-plate interpolation, which is zero at a calibration point and grows with the distance from the others, in (ln T, ln C). It is scaled so that the leave-one-out residuals of the calibration points, each divided by the power function of the other points at its place, have a root mean square of 1 (the larger of the delay and slew scales is taken), and multiplied by the coverage factor of the calibration-point count. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1.
 
@@ -82,7 +84,7 @@ Verification has two modes, chosen with `--verify`:
 | `all` | every entry of the written table | the default, and what CI runs |
 | `flagged` | every flagged entry, every entry of a model miss, the five first-round points with every side state, an audit sample and the interval centre of the interpolation check | production runs at a corner that CI does not verify |
 
-In `all` mode every kit grid point of a group edge, for every side state, goes into one deck whose text depends only on the netlist, corner, arc and grid, so a patched copy of the project finds it in the cache. The added index values go into a second deck, with one point at the interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every entry that calibration did not use counts as held out. A calibration point simulated again must also agree with its slowest side state, because verification may simulate states there that calibration did not.
+In `all` mode every kit grid point of every group edge of a cell, for every side state, goes into one deck whose text depends only on the netlist, corner, arcs and grid, so a patched copy of the project finds it in the cache. The added index values of every group edge go into a second deck, with one point at each interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every entry that calibration did not use counts as held out. A calibration point simulated again must also agree with its slowest side state, because verification may simulate states there that calibration did not.
 
 The audit sample of `flagged` mode takes, for each of the kit grid positions first, middle and last (0, 3 and 6 on a 7 by 7 grid) on both axes, the kit entry nearest to it that calibration did not use, with ties to the lower transition index and then the lower load index. An audit entry whose error exceeds its estimate sends its whole group edge to full verification in the same run, and the report says so. The report also gives the number of entries written without a direct run.
 
@@ -90,7 +92,7 @@ A full verification writes a coverage record, build/CORNER/coverage.json, with t
 
 A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
 
-`make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench. For each group edge it gives the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell the cell ratio (the CPU of its device benches and fits, calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
+`make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
 
 ## Deviations
 
