@@ -94,6 +94,22 @@ A group is written when it is no model miss, every point that verification simul
 
 `make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
 
+## CI time
+
+The cost of a run grows with its group edges and their side states, not with its cells. The twelve cells have 76 group edges and 124 group-edge side states, 120 of them in the five stack and multi-stage pairs and 4 in the inv_8 twins. The projection below multiplies those counts by the costs per group-edge side state that `make bench` measured on one core at commit 7c42dab, characterisation without the device benches plus full verification:
+
+| netlists | side states | characterisation (CPU s each) | full verification (CPU s each) | projected CPU (s) |
+|---|---|---|---|---|
+| hd stack and multi-stage cells, at hd o22ai_2 A1's cost | 60 | 61.5 | 10.6 | 4,326 |
+| hdll stack and multi-stage cells, at hdll o22ai_2 A1's cost | 60 | 51.2 | 5.2 | 3,384 |
+| hd inv_8 | 2 | 26.2 | 32.3 | 117 |
+| hdll inv_8 | 2 | 29.4 | 11.6 | 82 |
+| device benches and fits, 8 geometries | | | | 456 |
+| drawn-width fault copy, both inv_8 again with their kit-grid decks cached | 4 | | | 120 |
+| gate-capacitance fault copy, both mux2_1 again | 24 | 61.5 | | 1,476 |
+
+That is about 10,000 CPU seconds. Cells run one input a process, as many processes as the machine has cores, so on 8 cores the run takes about 21 minutes of wall time before the unit tests (about 1.5 minutes) and sign-off, and on 2 cores about 84 minutes, past the 60-minute budget. The `make test` of the inv_8 twins alone took 365 s of wall time on an 8-core machine at commit 3c269d6.
+
 ## Deviations
 
 The written hdll library declares a linear normalized_driver_waveform, built from its own thresholds and slew derate of 0.75, where the kit's header names a predriver (driver_model snps_predriver). The predictor and the direct transients both use that linear ramp, which is also what `signoff run` drives.
