@@ -1,8 +1,8 @@
 # blank-fill
 
 CORNER ?= tt_025C_1v80
-CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8
-BENCH_CELLS ?= $(CELLS) sky130_fd_sc_hd__o22ai_2/A1 sky130_fd_sc_hdll__o22ai_2/A1
+CELLS ?= $(foreach name,a21oi_1 mux2_1 o22ai_2 xor2_1 nand3_1 inv_8,sky130_fd_sc_hd__$(name) sky130_fd_sc_hdll__$(name))
+BENCH_CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hd__o22ai_2/A1 sky130_fd_sc_hdll__o22ai_2/A1
 TCLSH ?= tclsh
 
 .PHONY: all unit test check-library check-trust coverage signoff bench clean

@@ -39,7 +39,7 @@ Faults of the first review
      - hdll a21oi_1 B1 rising with A1=1, A2=0 is 74 ps against 49 ps for A1=0, A2=1 because sndA1 hangs on Y, so a predictor of the conducting stack alone ranks the states wrong.
      - high
      - Every net of the stages on the path is an unknown, the start is a DC solve, and side states within 10 % of the slowest are tied and all simulated.
-     - calibrate.test tied-1 to -5 and next-1 to -4 cover the tie and order rules. The ranking case on hdll a21oi_1 belongs to the multi-input predictor tests. Not written yet.
+     - calibrate.test tied-1 to -5 and next-1 to -4 cover the tie and order rules. stack.test stack-rank-1 predicts the output rise of hdll a21oi_1 B1 at 10 ps and 0.5 fF with A1=1, A2=0 more than 20 % slower than with A1=0, A2=1, and a direct run of both states confirms the order.
    * - 6
      - A Cgs/Cgd swap that acts only on the AC fit is cancelled in the pin capacitance of mux2_1, so the planted fault would not be caught.
      - high
@@ -49,7 +49,7 @@ Faults of the first review
      - hdll inv_8 carries its multiplicity as m=8, so an Is patch that drops nf would leave it unchanged.
      - high
      - The reader folds m into nf and merged devices sum nf.
-     - netlist.test netlist-inv8-4, netlist-fold-1 and -2. The patched-copy run belongs to the planted faults. Not written yet.
+     - netlist.test netlist-inv8-4, netlist-fold-1 and -2; the [[fault]] is_drawn_width of signoff/hd.toml, whose patch (tests/faults/is_drawn_width.patch) drops nf from Is and whose library check must name both inv_8 as left out.
    * - 8
      - Stop times taken from the prediction put the predictor into every deck's text, so each fault copy missed the whole cache and CI ran too long.
      - high
@@ -119,7 +119,7 @@ A second round of review took the changes that followed the first measured slice
      - A tie band of 10 % of the slowest delay is 0.3 ps at +3 ps, so on a slow ramp of o22ai_2 a state 2.5 ps slower is never simulated.
      - medium
      - Already handled: the band is the larger of 10 % of abs(delay) and the delay of 50 mV on the input ramp (case R1 below).
-     - calibrate.test tied-1 (+2 and -3 ps on a 2.5 ns ramp are tied) to tied-5. The ranking run on o22ai_2 belongs to the multi-input predictor. Not written yet.
+     - calibrate.test tied-1 (+2 and -3 ps on a 2.5 ns ramp are tied) to tied-5; stack.test stack-ties-1 (on o22ai_2 A1 at 1.5 ns every predicted state within the band is tied and simulated at the calibration point).
 
 Cases of the second review
 --------------------------
@@ -177,12 +177,12 @@ The measured inv_8 slice wrote no timing group, although every grid point verifi
      - With verification deciding alone, the drawn-width fault is not caught: kappa absorbs the factor of 8 up to its bound of 5, every point verifies and the group is written.
      - high
      - kappa, dV or the physics residual out of range make a model miss, which is left out whatever verification shows.
-     - calibrate.test fit-6 (a table built with kappa 8 is a model miss although the fit ran), trust-1 to -8 and miss-1 to -3; flow.test flow-cell-4 (a model miss with every held-out point passing is left out). The planted drawn-width fault in `signoff run signoff/hd.toml` belongs to the stack cells. Not written yet.
+     - calibrate.test fit-6 (a table built with kappa 8 is a model miss although the fit ran), trust-1 to -8 and miss-1 to -3; flow.test flow-cell-4 (a model miss with every held-out point passing is left out); the [[fault]] is_drawn_width in `signoff run signoff/hd.toml`.
    * - 22
      - The CI projection of 40 minutes scaled by cell count, while the twelve cells have 76 group edges and 124 group-edge side states against 4 for inv_8.
      - high
      - Predictions run in as many processes as there are cores, sharing one pool of two ngspice jobs, and the CI time is projected from group-edge side states.
-     - `make test` logs CPU and wall time per step. The projection and the shared pool belong to the stack cells. Not written yet.
+     - pool.test pool-processes-1 (two processes that each submit four decks never run more than two ngspice jobs at once) and -2 (a process killed with its jobs running leaves the other with its results and no partial cache entry); the README's CI time, projected from group-edge side states; `make test` logs CPU and wall time per step.
    * - 23
      - No single coverage factor fits inv_8. The five-point rises need about 8 and the twelve-point falls about 4, and "no silent miss" holds at every factor, so it can't select one.
      - high
@@ -203,7 +203,7 @@ The measured inv_8 slice wrote no timing group, although every grid point verifi
 Faults of the review of the prediction cost
 -------------------------------------------
 
-A plan to cut prediction cost by filling the added index values from a spline of the kit grid, ranking side states at kit points only, reusing Jacobians and bypassing devices was reviewed in one round against the stored results of the run at commit ac28ba7 and the project's own measured costs. The spline fill, the kit-point ranking, Jacobian reuse and bypass were dropped.
+A plan to cut prediction cost by filling the added index values from a spline of the kit grid, ranking side states at kit points only, reusing Jacobians and bypassing devices went through one round of review against the stored results of the run at commit ac28ba7 and the project's own measured costs. The spline fill, the kit-point ranking, Jacobian reuse and bypass were dropped.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ A plan to cut prediction cost by filling the added index values from a spline of
      - Tied side states differ by half in slew (hdll a21oi_1 B1 rising at 1.5 ns and 0.5 fF: 128 and 189 ps), so calibration that models the predicted state while keeping the slowest simulated one leaves a slew residual of 6.5 units.
      - high
      - Each delay entry is the slowest state's delay and each slew entry the largest slew over the states tied at that entry, in the written table, the calibration residual and the verification reference alike.
-     - Belongs to the stack cells, with the calibration test on the case above. Not written yet.
+     - calibrate.test combine-1 and -2 (three tied states give the largest slew in both orders, a state outside the band gives none); verify.test verify-slowest-1; stack.test stack-slew-1 (hdll a21oi_1 B1 at 1.5 ns and 0.5 fF: the three states are tied, the written slew is the largest, and its residual against the direct runs is under 1 unit); logic.test logic-json-3 (arcs.json names the state of each written delay and slew).
    * - 28
      - Kit-grid re-prediction dominates: 424 to 768 predictions remain per inv_8 group edge, from 4 to 7 origins, because Cp settles near 1.5 fF, past the re-prediction threshold, on every edge.
      - high

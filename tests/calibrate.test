@@ -472,6 +472,32 @@ test stop-6 {stop at five points with no open estimate left} -body {
     blankfill::calibrate::stop {} 5
 } -result 1
 
+# side states of a direct point
+
+test combine-1 {three tied states give the slowest delay and the largest slew, in both orders} -body {
+    # delays of 74, 73 and 72 ps on a 2.5 ns ramp at 1.8 V are tied; slews 128, 189 and 150 ps
+    set figures {{0 {delay 74e-12 slew 128e-12}} {1 {delay 73e-12 slew 189e-12}} {2 {delay 72e-12 slew 150e-12}}}
+    set forward [blankfill::calibrate::combine $figures 2.5e-9 1.8]
+    set reverse [blankfill::calibrate::combine [lreverse $figures] 2.5e-9 1.8]
+    list $forward $reverse
+} -result {{delay 74e-12 slew 189e-12 delay_state 0 slew_state 1} {delay 74e-12 slew 189e-12 delay_state 0 slew_state 1}}
+
+test combine-2 {a state outside the tie window gives no slew, however large} -body {
+    # on a 10 ps ramp 80 ps is 20 % faster than 100 ps, outside the 10 % window
+    blankfill::calibrate::combine {{0 {delay 100e-12 slew 50e-12}} {1 {delay 80e-12 slew 90e-12}}} 1.667e-11 1.8
+} -result {delay 100e-12 slew 50e-12 delay_state 0 slew_state 0}
+
+test combine-3 {no state, a state without its slew or a garbled delay fails} -body {
+    list [catch {blankfill::calibrate::combine {} 1e-9 1.8}] \
+        [catch {blankfill::calibrate::combine {{0 {delay 1e-11}}} 1e-9 1.8}] \
+        [catch {blankfill::calibrate::combine {{0 {delay x slew 1e-11}}} 1e-9 1.8}]
+} -result {1 1 1}
+
+test ramp-1 {the full swing of a 1.5 ns index is 2.5 ns in hd and 1.875 ns in hdll} -body {
+    list [format %.4g [blankfill::calibrate::ramp {derate 1.0 lower 0.2 upper 0.8} 1.5e-9]] \
+        [format %.4g [blankfill::calibrate::ramp {derate 0.75 lower 0.2 upper 0.8} 1.5e-9]]
+} -result {2.5e-09 1.875e-09}
+
 # table interpolation
 
 set index_1 {1.0 2.0 4.0}
@@ -734,10 +760,27 @@ test refine-4 {linear table gets no added values} -body {
         [expr {[dict get $result index_1] eq $inv_transitions}]
 } -result {0 0 0 1}
 
-test refine-5 {kinked table stops at 24 transition values and is short} -body {
+test refine-5 {a table with a step stalls after three passes and is short before 24 values} -body {
     set result [blankfill::calibrate::refine $inv_transitions $inv_loads kinked]
-    list [dict get $result added_1] [llength [dict get $result index_1]] [dict get $result added_2] [dict get $result short]
-} -result {17 24 0 1}
+    list [dict get $result added_1] [llength [dict get $result index_1]] [dict get $result added_2] [dict get $result short] [dict get $result stalled]
+} -result {3 10 0 1 1}
+
+proc corner {x y} {
+    list [expr {50e-12 + 0.5 * abs($x - 0.4e-9) + 400.0 * $y}]
+}
+test refine-12 {a kink, whose excess halves with each pass, refines without stalling until interpolation holds} -body {
+    set result [blankfill::calibrate::refine $inv_transitions $inv_loads corner]
+    puts "    [llength [dict get $result index_1]] transition values"
+    list [expr {[llength [dict get $result index_1]] > 10}] [dict get $result short] [dict get $result stalled]
+} -result {1 0 0}
+
+proc stepped {x y} {
+    list [expr {$x < 0.4e-9 ? 60e-12 : 90e-12}]
+}
+test refine-13 {a step stalls the refinement on its fourth pass, after three added values} -body {
+    set result [blankfill::calibrate::refine {1e-11 1e-10 1e-9 1.5e-9} {1e-15 1e-14} stepped]
+    list [dict get $result short] [dict get $result stalled] [dict get $result added_1]
+} -result {1 1 3}
 
 test refine-6 {concave table with a limit of nine values is short after two added} -body {
     set result [blankfill::calibrate::refine $inv_transitions $inv_loads concave 9]

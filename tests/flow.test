@@ -209,6 +209,21 @@ namespace eval ::flowtest {
         set out
     } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units}} 1 {}}
 
+    test flow-cell-12 {a short table left without an interpolation check is listed as short alone} -body {
+        set rise [group A-Y/negative/rise rise 0.3 1 none]
+        dict set rise short 1
+        lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
+        list [timings $cell] [lindex $misses 0 1]
+    } -result {0 {interpolation still misses 1 % or 0.4 ps at 24 index values on an axis}}
+
+    test flow-cell-13 {a table whose refinement stalled is listed with the stall as its reason} -body {
+        set rise [group A-Y/negative/rise rise 0.3 1 none]
+        dict set rise short 1
+        dict set rise stalled 1
+        lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
+        lindex $misses 0 1
+    } -match glob -result {interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half*}
+
     test flow-cell-11 {a group left out is reported as not written, with its timing-group twin} -body {
         set result [result [group A-Y/negative/rise rise 1.2 1] [group A-Y/negative/fall fall 0.3 1] 0 0]
         report::written $result

@@ -1,7 +1,7 @@
 # Cell analysis tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use netlist logic
+use netlist logic liberty
 package require json
 
 
@@ -82,6 +82,28 @@ foreach key [dict keys $cells] {
         }
         set mismatches
     } -result 0
+}
+
+# Functions and timing arcs against the kit Liberty, read for names only
+foreach key [dict keys $cells] {
+    test logic-kit-arcs-$key "$key function and timing arcs agree with the kit Liberty at tt_025C_1v80" -body {
+        set cell [cell $key]
+        set kit [dict get $cell kit]
+        set kit_cell [blankfill::liberty::kit_cell $kit tt_025C_1v80 [dict get $cell cell]]
+        set output [lindex [dict get $cell outputs] 0]
+        set function [dict get $kit_cell pins $output function]
+        set mismatches 0
+        foreach row [blankfill::logic::truth $cell $output] {
+            lassign $row vector value
+            if {[blankfill::logic::expr_value $function $vector] != $value} {
+                incr mismatches
+            }
+        }
+        set kit_arcs [lsort -unique [lmap table [dict get $kit_cell tables] {list [dict get $table related_pin] [dict get $table timing_sense]}]]
+        set arcs [lsort -unique [lmap group [blankfill::logic::arcs $cell] {list [dict get $group pin] [dict get $group sense]}]]
+        puts "    kit function $function, kit arcs $kit_arcs"
+        list $mismatches [expr {$arcs eq $kit_arcs}]
+    } -result {0 1}
 }
 
 test logic-function-1 {inv_8 of both kits gives (!A)} -body {
@@ -311,6 +333,31 @@ test logic-json-1 {write_arcs writes functions, groups with states and stages fo
 } -cleanup {
     removeDirectory arcs_mux2
 } -result {arcs.json {X {(A0&!S) | (A1&S)}} 4 negative_unate {{A0 1 A1 0}} 3 {}}
+
+test logic-json-3 {write_arcs records the side state of each written delay and slew} -setup {
+    set directory [makeDirectory arcs_a21oi]
+} -body {
+    # hdll a21oi_1 B1 output fall: delay from A1=1 A2=0 (state 2), slew from A1=0 A2=0 (state 0)
+    set written [list [dict create name B1-Y/negative/fall pin B1 sense negative_unate index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-14} \
+        sources {{0 0 2 2} {1 0 2 0}}]]
+    set path [blankfill::logic::write_arcs [cell hdll/a21oi_1] $directory $written]
+    set channel [open $path r]
+    set data [json::json2dict [read $channel]]
+    close $channel
+    set entries [dict get $data tables B1-Y/negative/fall]
+    lmap entry $entries {list [dict get $entry transition] [dict get $entry load] [dict get $entry delay_state] [dict get $entry slew_state]}
+} -cleanup {
+    removeDirectory arcs_a21oi
+} -result {{1e-11 5e-16 {A1 1 A2 0} {A1 1 A2 0}} {1.5e-9 5e-16 {A1 1 A2 0} {A1 0 A2 0}}}
+
+test logic-json-4 {write_arcs of an edge whose pin and sense have no group fails} -setup {
+    set directory [makeDirectory arcs_bad]
+} -body {
+    blankfill::logic::write_arcs [cell hdll/a21oi_1] $directory [list [dict create name B1-Y/positive/fall pin B1 sense positive_unate \
+        index_1 {1e-11} index_2 {5e-16} sources {{0 0 0 0}}]]
+} -cleanup {
+    removeDirectory arcs_bad
+} -returnCodes error -match glob -result {*has no group of B1 positive_unate*}
 
 test logic-json-2 {write_arcs of a cell with a floating output fails and leaves no file} -setup {
     set directory [makeDirectory arcs_float]

@@ -65,7 +65,7 @@ if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> unit_passed unit_fai
 file delete -force build
 
 # main job
-step "make (inv_8 twins)" {make all}
+step "make (twelve cells)" {make all}
 
 # project library check
 step "library check" {make check-library}

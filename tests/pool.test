@@ -38,13 +38,28 @@ proc cache_files {} {
     return [lsort [glob -nocomplain -tails -directory [file join $::scratch cache] *]]
 }
 
-# count ngspice children of this process, from outside the pool
+# count ngspice processes under this one, from outside the pool
+# Each job runs as sh, then flock, then ngspice, so the whole tree below this process is walked.
 proc watch {} {
     set count 0
     catch {
-        foreach line [split [exec ps -o comm= --ppid [pid]] \n] {
-            if {[string trim $line] in {ngspice stdbuf}} {
-                incr count
+        set children [dict create]
+        set names [dict create]
+        foreach line [split [exec ps -e -o pid=,ppid=,comm=] \n] {
+            lassign $line child parent name
+            dict lappend children $parent $child
+            dict set names $child $name
+        }
+        set queue [list [pid]]
+        while {[llength $queue]} {
+            set queue [lassign $queue parent]
+            if {[dict exists $children $parent]} {
+                foreach child [dict get $children $parent] {
+                    if {[dict get $names $child] eq "ngspice"} {
+                        incr count
+                    }
+                    lappend queue $child
+                }
             }
         }
     }
@@ -237,6 +252,127 @@ test pool-jobs-3 {the watcher sees three runs when three are allowed} -body {
     list [dict get [::blankfill::pool::stats] max_running] $::peak \
         [lmap result $results {dict get $result status}]
 } -result {3 3 {ok ok ok}}
+
+# A process that submits four RC decks to the pool of a shared build folder
+proc submitter {label stops} {
+    set script [file join $::scratch $label.tcl]
+    set lines [list "source [list [file join $::root lib blankfill pool.tcl]]" \
+        "::blankfill::pool::configure -build [list $::scratch] -jobs 2" "set decks {}"]
+    foreach stop $stops {
+        lappend lines "lappend decks [list [rc_deck $label-$stop $stop]]"
+    }
+    lappend lines {puts [lmap result [::blankfill::pool::run $decks] {dict get $result status}]}
+    file mkdir $::scratch
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [open |[list [info nameofexecutable] $script 2>@1] r]
+}
+
+# Pids of the ngspice processes below some processes
+proc ngspice_below {roots} {
+    set found {}
+    catch {
+        set children [dict create]
+        set names [dict create]
+        foreach line [split [exec ps -e -o pid=,ppid=,comm=] \n] {
+            lassign $line child parent name
+            dict lappend children $parent $child
+            dict set names $child $name
+        }
+        set queue $roots
+        while {[llength $queue]} {
+            set queue [lassign $queue parent]
+            if {[dict exists $children $parent]} {
+                foreach child [dict get $children $parent] {
+                    if {[dict get $names $child] eq "ngspice"} {
+                        lappend found $child
+                    }
+                    lappend queue $child
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc watch_roots {roots} {
+    set count [llength [ngspice_below $roots]]
+    if {$count > $::peak} {
+        set ::peak $count
+    }
+    set ::watcher [after 40 [list watch_roots $roots]]
+}
+
+# Read every channel to its end while the event loop runs
+proc read_all {channels} {
+    set ::open_channels [llength $channels]
+    foreach channel $channels {
+        set ::channel_output($channel) ""
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list apply {{channel} {
+            append ::channel_output($channel) [read $channel]
+            if {[eof $channel]} {
+                fileevent $channel readable {}
+                incr ::open_channels -1
+            }
+        }} $channel]
+    }
+    while {$::open_channels > 0} {
+        vwait ::open_channels
+    }
+    set outputs {}
+    foreach channel $channels {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        lappend outputs [string trim $::channel_output($channel)]
+    }
+    return $outputs
+}
+
+test pool-processes-1 {two processes that each submit four decks never run more than two ngspice jobs at once} -body {
+    puts "checks: two processes with -jobs 2 each share the two slots of one build folder"
+    file delete -force $::scratch
+    set ::peak 0
+    set first [submitter first {200n 250n 300n 350n}]
+    set second [submitter second {210n 260n 310n 360n}]
+    watch_roots [concat [pid $first] [pid $second]]
+    set outputs [read_all [list $first $second]]
+    after cancel $::watcher
+    puts "  ngspice jobs seen at once $::peak, results $outputs"
+    list [expr {$::peak <= 2}] [expr {$::peak == 2}] $outputs
+} -result {1 1 {{ok ok ok ok} {ok ok ok ok}}}
+
+test pool-processes-2 {a process killed while its jobs run leaves the other with its results and no partial cache entry} -body {
+    puts "checks: the first process is killed once its jobs have started, the second runs on"
+    file delete -force $::scratch
+    set first [submitter first {400n 400n 400n 400n}]
+    set second [submitter second {100n 120n 140n 160n}]
+    set killed [pid $first]
+    while {![llength [set orphans [ngspice_below $killed]]]} {
+        after 20
+    }
+    exec kill -9 {*}$killed
+    set output [lindex [read_all [list $second]] 0]
+    catch {close $first}
+
+    # wait for the jobs that the killed process left running
+    while {[llength [lmap orphan $orphans {expr {[file exists /proc/$orphan] ? $orphan : [continue]}}]]} {
+        after 50
+    }
+    set partial [glob -nocomplain -directory [file join $::scratch cache] *.tmp]
+    set unreadable 0
+    foreach path [glob -nocomplain -directory [file join $::scratch cache] *.json] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp {^\{.*\}\s*$} $text]} {
+            incr unreadable
+        }
+    }
+    puts "  second process $output, partial entries [llength $partial], unreadable entries $unreadable"
+    list $output [llength $partial] $unreadable
+} -result {{ok ok ok ok} 0 0}
 
 test pool-configure-1 {the job count comes from BLANK_FILL_JOBS and is checked} -body {
     puts "checks: BLANK_FILL_JOBS sets the default, bad counts and options are refused"

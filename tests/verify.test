@@ -16,7 +16,7 @@ namespace eval ::verifytest {
     variable axis_c {5e-16 1e-15 2e-15 3e-15 5e-15 1e-14 2e-14 5e-14}
     variable centre {1.5e-10 7e-15}
     variable context [dict create cell [dict create cell sky130_fd_sc_hd__inv_8] \
-        library [dict create process tt temp 25] grid [dict create transitions $kit_t loads $kit_c] on_current 1e-4]
+        library [dict create process tt temp 25 vdd 1.8 derate 1.0 lower 0.2 upper 0.8] grid [dict create transitions $kit_t loads $kit_c] on_current 1e-4]
 
     # Group edge calibrated at the nine audit positions
     # Written values stay below 40 ps, so one tolerance unit is the 2 ps floor.
@@ -47,7 +47,7 @@ namespace eval ::verifytest {
         }
         return [dict create name A-Y/negative/fall group {pin A output Y sense negative_unate} edge fall \
             states {{}} library [dict create process tt temp 25] \
-            grid [dict create transitions $kit_t loads $kit_c] axes [dict create index_1 $axis_t index_2 $axis_c] \
+            grid [dict create transitions $kit_t loads $kit_c] axes [dict create index_1 $axis_t index_2 $axis_c short 0] \
             used $used trust [dict create model_miss $model_miss] centre [list {*}$centre 4.2] \
             delays $delays slews $slews estimates $estimates]
     }
@@ -260,6 +260,27 @@ namespace eval ::verifytest {
             [lmap points $calls {llength $points}] [dict get [lindex $works 0] verification unsimulated]
     } -result {{all all} {65 65} {98 32} 0}
 
+    test verify-run-3 {a short table has only its kit grid verified, with no interpolation check} -body {
+        prepare [work] {}
+        set short [work]
+        dict set short axes short 1
+        set works [verify::run $context [list $short [work]] all]
+        list [lmap work $works {dict get $work verification transients}] [lmap points $calls {llength $points}] \
+            [dict get [lindex $works 0] verification interpolation]
+    } -result {{49 65} {98 16} {}}
+
+    test verify-run-4 {with decks of at most 8 points, 49 kit points take seven decks and 16 added points two} -body {
+        prepare [work] {}
+        set saved $::blankfill::verify::deck_points
+        set ::blankfill::verify::deck_points 8
+        try {
+            verify::run $context [list [work]] all
+        } finally {
+            set ::blankfill::verify::deck_points $saved
+        }
+        lmap points $calls {llength $points}
+    } -result {8 8 8 8 8 8 1 8 8}
+
     test verify-run-2 {an unknown mode fails} -body {
         verify::run $context [list [work]] some
     } -returnCodes error -result {unknown verification mode some: use all or flagged}
@@ -274,7 +295,7 @@ namespace eval ::verifytest {
             lappend out $slowest $failed $count
         }
         set out
-    } -result {{{1e-11 5e-16} {delay 3e-11 slew 4e-11}} {{{3e-11 5e-16} {no convergence}}} 3 {{1e-11 5e-16} {delay 3e-11 slew 4e-11}} {{{3e-11 5e-16} {no convergence}}} 3}
+    } -result {{{1e-11 5e-16} {delay 3e-11 slew 4e-11 delay_state 1 slew_state 1}} {{{3e-11 5e-16} {no convergence}}} 3 {{1e-11 5e-16} {delay 3e-11 slew 4e-11 delay_state 0 slew_state 0}} {{{3e-11 5e-16} {no convergence}}} 3}
 
     # Judging the written tables
 
@@ -408,7 +429,7 @@ namespace eval ::verifytest {
         set groups [list [group A-Y/negative/rise all {}] [group A-Y/negative/fall flagged {{0 0 0.2 0.5}}]]
         verify::record [list [dict create cell sky130_fd_sc_hd__inv_8 corner tt_025C_1v80 groups $groups]] \
             tt_025C_1v80 made-up-version-a none test
-    } -returnCodes error -result {sky130_fd_sc_hd__inv_8 A-Y/negative/fall was verified in flagged mode, so it can't enter a coverage record}
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_8 A-Y/negative/fall had flagged verification, so it can't enter a coverage record}
 
     test verify-record-2 {held, above and largest ratio add up over two groups in both orders} -body {
         set rise [group A-Y/negative/rise all {{0 0 0.4 0.5} {0 1 0.9 0.6}}]

@@ -721,6 +721,52 @@ proc ::blankfill::calibrate::tied {delays ramp vdd} {
     return $indices
 }
 
+# Delay and slew of one point from the directly simulated side states
+# The delay is the slowest state's, and the slew the largest over the states tied with
+# it by the tie rule, the same rule that builds the predicted table.
+#   figures  {state {delay D slew S}} of each simulated state
+#   ramp     full swing time of the input, for the tie window
+proc ::blankfill::calibrate::combine {figures ramp vdd} {
+    if {![llength $figures]} {
+        error "no simulated side state to combine"
+    }
+    set states {}
+    set delays {}
+    foreach item $figures {
+        if {[llength $item] != 2} {
+            error "simulated state is not {state figures}: '$item'"
+        }
+        lassign $item state result
+        foreach key {delay slew} {
+            if {![dict exists $result $key]} {
+                error "simulated state $state has no $key"
+            }
+            number [dict get $result $key] "simulated $key"
+        }
+        lappend states $state
+        lappend delays [dict get $result delay]
+    }
+    set tied [tied $delays $ramp $vdd]
+    set slowest [lindex $tied 0]
+    set widest $slowest
+    foreach position $tied {
+        set result [lindex $figures $position 1]
+        if {[dict get $result delay] > [dict get [lindex $figures $slowest 1] delay]} {
+            set slowest $position
+        }
+        if {[dict get $result slew] > [dict get [lindex $figures $widest 1] slew]} {
+            set widest $position
+        }
+    }
+    return [dict create delay [dict get [lindex $figures $slowest 1] delay] slew [dict get [lindex $figures $widest 1] slew] \
+        delay_state [lindex $states $slowest] slew_state [lindex $states $widest]]
+}
+
+# Full swing time of the input ramp at one transition index
+proc ::blankfill::calibrate::ramp {library transition} {
+    return [expr {$transition * [dict get $library derate] / ([dict get $library upper] - [dict get $library lower])}]
+}
+
 # table interpolation
 proc ::blankfill::calibrate::axis_check {axis what} {
     numbers $axis $what
@@ -827,7 +873,8 @@ proc ::blankfill::calibrate::chord_misses {cache_name eval_cmd axis across swap}
 }
 
 # Add interval centres to each axis where bilinear interpolation misses 1 % or 0.4 ps
-# An axis grows to at most limit index values in all; a table that still misses is short.
+# An axis grows to at most limit index values in all; a table that still misses, or
+# whose largest excess stalls, is short.
 # grow_cmd, when given, is called with the axis and its new values after it grows, and
 # every value is then asked for again, because the table behind eval_cmd has changed.
 proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 24} {grow_cmd {}}} {
@@ -837,11 +884,29 @@ proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 24} {grow_c
     set cache {}
     set added {1 0 2 0}
     set short 0
+    set stalled 0
+    set history {}
     while 1 {
         set misses [dict create \
             1 [chord_misses cache $eval_cmd $index_1 $index_2 0] \
             2 [chord_misses cache $eval_cmd $index_2 $index_1 1]]
         if {[llength [dict get $misses 1]] == 0 && [llength [dict get $misses 2]] == 0} {
+            break
+        }
+
+        # Stop as short once three passes have left the largest excess above half of what
+        # it was, because halving an interval quarters a smooth table's chord error and
+        # halves a kink's, while a step in the table never shrinks.
+        set worst 0.0
+        foreach axis {1 2} {
+            foreach miss [dict get $misses $axis] {
+                set worst [expr {max($worst, [lindex $miss 1])}]
+            }
+        }
+        lappend history $worst
+        if {[llength $history] >= 4 && $worst >= 0.5 * [lindex $history end-3]} {
+            set short 1
+            set stalled 1
             break
         }
 
@@ -871,7 +936,7 @@ proc ::blankfill::calibrate::refine {index_1 index_2 eval_cmd {limit 24} {grow_c
         }
     }
     return [dict create index_1 $index_1 index_2 $index_2 \
-        added_1 [dict get $added 1] added_2 [dict get $added 2] short $short]
+        added_1 [dict get $added 1] added_2 [dict get $added 2] short $short stalled $stalled]
 }
 
 # cubic splines along one axis
@@ -1308,13 +1373,16 @@ proc ::blankfill::calibrate::simulate {context label requests works} {
     if {![llength $points]} {
         return {}
     }
-    return [::blankfill::verify::simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
+    set unit [expr {[dict exists $context unit] ? [dict get $context unit] : [dict get $context cell cell]}]
+    return [::blankfill::verify::simulate "$unit-$label" [dict get $context cell] $library \
         [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
 }
 
 # Calibrate every group edge of a cell in rounds
-#   mode  normal, or coverage to go on to the point limit one point a round and keep a
-#         snapshot of every round from the fifth point, for the coverage table
+#   mode  normal; coverage to go on to the point limit one point a round and keep a
+#         snapshot of every round from the fifth point, for the coverage table; or fixed
+#         to take each group edge's parameters and points from its key fixed, simulate
+#         the points once and fit nothing
 proc ::blankfill::calibrate::rounds {context works {mode normal}} {
     set grid [dict get $context grid]
     set all_points [all_points $grid]
@@ -1330,7 +1398,17 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
         dict set work wanted $first
         dict set work params {1.0 0.0 0.0}
         dict set work recomputed 0
-        ::blankfill::predict::table_fill $work {1.0 0.0 0.0}
+
+        # Hold the parameters and points of an earlier run where asked, so that a changed
+        # predictor is judged without a fit that could absorb the change.
+        if {$mode eq "fixed"} {
+            if {![dict exists $work fixed]} {
+                error "[dict get $work name] has no earlier parameters to hold"
+            }
+            dict set work params [dict get $work fixed params]
+            dict set work wanted [dict get $work fixed used]
+        }
+        ::blankfill::predict::table_fill $work [dict get $work params]
         lset works $index $work
         lappend active $index
     }
@@ -1352,7 +1430,7 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
         ::blankfill::util::log "calibrate [dict get $context cell cell]: round $round, [llength $requests] transients"
         set results [simulate $context calibrate-r$round $requests $works]
 
-        # keep the slowest simulated state of each point
+        # combine the simulated states of each point
         set found [dict create]
         foreach request $requests result $results {
             lassign $request index key state
@@ -1360,14 +1438,14 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
                 dict lappend found $index [list $key failed [lindex $result 1]]
                 continue
             }
-            dict lappend found $index [list $key ok $result]
+            dict lappend found $index [list $key ok $result $state]
         }
         set still {}
         foreach index $active {
             set work [lindex $works $index]
             set merged [dict create]
             foreach entry [expr {[dict exists $found $index] ? [dict get $found $index] : {}}] {
-                lassign $entry key status result
+                lassign $entry key status result state
                 if {$status eq "failed"} {
                     dict set merged $key failed
                     ::blankfill::util::log "calibrate [dict get $work name]: point $key failed: $result"
@@ -1376,15 +1454,15 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
                 if {[dict exists $merged $key] && [dict get $merged $key] eq "failed"} {
                     continue
                 }
-                if {![dict exists $merged $key] || [dict get $result delay] > [dict get $merged $key delay]} {
-                    dict set merged $key $result
-                }
+                dict lappend merged $key [list $state $result]
             }
-            dict for {key result} $merged {
-                if {$result eq "failed"} {
+            dict for {key figures} $merged {
+                if {$figures eq "failed"} {
                     dict lappend work failed $key
                 } else {
-                    dict set work direct $key $result
+                    lassign $key i j
+                    set ramp [ramp [dict get $context library] [lindex [dict get $grid transitions] $i]]
+                    dict set work direct $key [combine $figures $ramp [dict get $context library vdd]]
                     dict set work used [linsert [dict get $work used] end $key]
                 }
             }
@@ -1405,6 +1483,12 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
             }
 
             # fit the arc parameters, the residual surfaces and the parameters' errors
+            if {$mode eq "fixed"} {
+                set work [surfaces $work $used]
+                set work [stopped $work [kit_estimates $work]]
+                lset works $index $work
+                continue
+            }
             set work [surfaces [fit_edge $work $used [dict get $work direct]] $used]
             set estimates [kit_estimates $work]
             set stopping [expr {$mode eq "coverage" ? [llength $used] >= [limit] : [stop [open_estimates $work $estimates] [llength $used]]}]

@@ -76,7 +76,8 @@ proc ::blankfill::flow::on_current {cell fits} {
 }
 
 # Context and work items of one cell at one corner, with the caches emptied
-proc ::blankfill::flow::prepare {name corner_name fits build} {
+#   pin  the input whose group edges are characterised, every input when empty
+proc ::blankfill::flow::prepare {name corner_name fits build {pin ""}} {
     ::blankfill::predict::reset
     set kit [kit_of $name]
     set library [library $kit $corner_name]
@@ -85,13 +86,16 @@ proc ::blankfill::flow::prepare {name corner_name fits build} {
     set folder [file join $build $corner_name cells $name]
     file mkdir $folder
     ::blankfill::logic::write_arcs $cell [file join $folder arcs.json]
-    set context [dict create cell $cell library $library grid $grid \
+    set context [dict create cell $cell library $library grid $grid unit [expr {$pin eq "" ? $name : "$name-$pin"}] \
         models [::blankfill::devfit::device_models $cell $fits] on_current [on_current $cell $fits]]
 
     # set up one work item per group edge
     set works {}
     foreach item [::blankfill::logic::group_edges [::blankfill::logic::arcs $cell]] {
         set group [dict get $item group]
+        if {$pin ne "" && [dict get $group pin] ne $pin} {
+            continue
+        }
         set circuits {}
         foreach state [dict get $group states] {
             lappend circuits [::blankfill::predict::side_circuit $context $group $state [dict get $item edge]]
@@ -99,16 +103,35 @@ proc ::blankfill::flow::prepare {name corner_name fits build} {
         lappend works [dict merge $item [dict create states [dict get $group states] circuits $circuits \
             grid $grid library $library]]
     }
+    if {![llength $works]} {
+        error "$name has no timing group on input [expr {$pin eq "" ? "any" : $pin}]"
+    }
     return [list $context $works]
 }
 
 # Characterise one cell at one corner
 #   verify       all or flagged
-#   calibration  normal, or coverage to calibrate every group edge to the point limit
-#                and keep each round for the coverage table
-proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {calibration normal}} {
-    lassign [prepare $name $corner_name $fits $build] context works
+#   calibration  normal; coverage to calibrate every group edge to the point limit and
+#                keep each round for the coverage table; or fixed to hold the arc
+#                parameters and calibration points of the result already in the build
+#   pin          one input whose group edges alone are characterised, into result.PIN.tcl
+proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {calibration normal} {pin ""}} {
+    lassign [prepare $name $corner_name $fits $build $pin] context works
     set kit [dict get $context library kit]
+
+    # hold the parameters and points of the result already in the build
+    if {$calibration eq "fixed"} {
+        set earlier [::blankfill::util::read_file [file join $build $corner_name cells $name \
+            [expr {$pin eq "" ? "result.tcl" : "result.$pin.tcl"}]]]
+        set works [lmap work $works {
+            foreach group [dict get $earlier groups] {
+                if {[dict get $group name] eq [dict get $work name]} {
+                    dict set work fixed [dict create params [dict get $group params] used [dict get $group used]]
+                }
+            }
+            set work
+        }]
+    }
     set cell [dict get $context cell]
     set grid [dict get $context grid]
 
@@ -121,18 +144,35 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
     set works [::blankfill::verify::run $context $finished $verify]
     set pins [::blankfill::verify::pin_capacitance $context $works]
 
-    # keep what the writer and the report need
+    # probe the internal nets of every model miss at its worst point
+    set works [lmap work $works {
+        if {[dict get $work trust model_miss]} {
+            dict set work miss_probe [::blankfill::verify::miss_probe $context $work]
+        }
+        set work
+    }]
+
+    # keep what the writer and the report need, with the side state of every entry
     set groups {}
     foreach work $works {
+        set sources {}
+        for {set i 0} {$i < [llength [dict get $work axes index_1]]} {incr i} {
+            for {set j 0} {$j < [llength [dict get $work axes index_2]]} {incr j} {
+                set entry [::blankfill::predict::table_entry $work [lindex [dict get $work axes index_1] $i] [lindex [dict get $work axes index_2] $j]]
+                lappend sources [list $i $j [lindex $entry 0] [lindex $entry end]]
+            }
+        }
         lappend groups [dict create name [dict get $work name] pin [dict get $work group pin] \
             output [dict get $work group output] sense [dict get $work group sense] edge [dict get $work edge] \
             used [dict get $work used] failed [dict get $work failed] params [dict get $work params] \
             physics [dict get $work physics] loo [dict get $work loo] trust [dict get $work trust] \
             index_1 [dict get $work axes index_1] index_2 [dict get $work axes index_2] \
             added_1 [dict get $work axes added_1] added_2 [dict get $work axes added_2] short [dict get $work axes short] \
+            stalled [dict get $work axes stalled] \
             delays [dict get $work delays] slews [dict get $work slews] estimates [dict get $work estimates] \
             errors [dict get $work errors] recomputed [dict get $work recomputed] verification [dict get $work verification] \
-            scale [dict get $work scale] coverage [dict get $work coverage] \
+            scale [dict get $work scale] coverage [dict get $work coverage] sources $sources \
+            miss_probe [expr {[dict exists $work miss_probe] ? [dict get $work miss_probe] : {}}] \
             snapshots [expr {[dict exists $work snapshots] ? [dict get $work snapshots] : {}}]]
     }
     set result [dict create cell $name kit $kit corner $corner_name function [dict create] \
@@ -141,7 +181,66 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
     foreach output [dict get $cell outputs] {
         dict set result function $output [::blankfill::logic::function $cell $output]
     }
-    ::blankfill::util::write_file [file join $build $corner_name cells $name result.tcl] $result\n
+    set file [expr {$pin eq "" ? "result.tcl" : "result.$pin.tcl"}]
+    ::blankfill::util::write_file [file join $build $corner_name cells $name $file] $result\n
+    if {$pin eq ""} {
+        ::blankfill::logic::write_arcs $cell [file join $build $corner_name cells $name arcs.json] $groups
+    }
     return $result
+}
+
+# Units of work of some cells, one per input with a timing group, dearest first
+# A unit's cost is taken as its group-edge side states times the cell's devices.
+proc ::blankfill::flow::units {cells} {
+    set units {}
+    foreach name $cells {
+        set cell [::blankfill::netlist::read [kit_of $name] $name]
+        set costs [dict create]
+        foreach group [::blankfill::logic::arcs $cell] {
+            dict incr costs [dict get $group pin] [expr {[llength [dict get $group states]] * [llength [dict get $cell devices]]}]
+        }
+        dict for {pin cost} $costs {
+            lappend units [list $name/$pin $cost]
+        }
+    }
+    return [lmap unit [lsort -integer -decreasing -index 1 $units] {lindex $unit 0}]
+}
+
+# Join the results of a cell's inputs into its result.tcl, in the cell's input order
+proc ::blankfill::flow::merge {build corner_name name} {
+    set folder [file join $build $corner_name cells $name]
+    set cell [::blankfill::netlist::read [kit_of $name] $name]
+    set pins {}
+    foreach group [::blankfill::logic::arcs $cell] {
+        if {[dict get $group pin] ni $pins} {
+            lappend pins [dict get $group pin]
+        }
+    }
+    set merged {}
+    foreach pin [dict get $cell inputs] {
+        if {$pin ni $pins} {
+            continue
+        }
+        set part [::blankfill::util::read_file [file join $folder result.$pin.tcl]]
+        if {$merged eq ""} {
+            set merged $part
+            continue
+        }
+        dict set merged groups [concat [dict get $merged groups] [dict get $part groups]]
+        dict set merged pins [dict merge [dict get $merged pins] [dict get $part pins]]
+        dict for {key value} [dict get $part predictions] {
+            if {[dict exists $merged predictions $key]} {
+                dict set merged predictions $key [expr {[dict get $merged predictions $key] + $value}]
+            } else {
+                dict set merged predictions $key $value
+            }
+        }
+    }
+    if {$merged eq ""} {
+        error "$name has no timing group to merge"
+    }
+    ::blankfill::util::write_file [file join $folder result.tcl] $merged\n
+    ::blankfill::logic::write_arcs $cell [file join $folder arcs.json] [dict get $merged groups]
+    return $merged
 }
 

@@ -892,12 +892,17 @@ proc ::blankfill::liberty::group_misses {group} {
     if {[dict get $group trust model_miss]} {
         lappend reasons "model miss: [join [dict get $group trust reasons] {, }]"
     }
-    if {[dict get $group short]} {
+    if {[dict exists $group stalled] && [dict get $group stalled]} {
+        lappend reasons "interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half of its value, as a step in the table does"
+    } elseif {[dict get $group short]} {
         lappend reasons "interpolation still misses 1 % or 0.4 ps at 24 index values on an axis"
     }
     set interpolation [dict get $verification interpolation]
     if {$interpolation eq ""} {
-        lappend reasons "the interval centre that checks the interpolation could not be simulated"
+        # A short table's centre is never simulated, because the table is left out anyway.
+        if {![dict get $group short]} {
+            lappend reasons "the interval centre that checks the interpolation could not be simulated"
+        }
     } elseif {[dict get $interpolation error] > 1.0} {
         lappend reasons [format "interpolation between grid points misses by %.2f tolerance units at %.4g ns, %.4g pF" \
             [dict get $interpolation error] [expr {1e9 * [dict get $interpolation transition]}] [expr {1e12 * [dict get $interpolation load]}]]

@@ -542,7 +542,10 @@ proc ::blankfill::logic::vector {pins values} {
     return $result
 }
 
-proc ::blankfill::logic::write_arcs {cell path} {
+#   written  characterised group edges, each with its name, pin, sense, index_1, index_2
+#            and sources {i j delay_state slew_state}, to record which side state gave
+#            each written delay and slew
+proc ::blankfill::logic::write_arcs {cell path {written {}}} {
     if {[file isdirectory $path]} {
         set path [file join $path arcs.json]
     }
@@ -584,6 +587,29 @@ proc ::blankfill::logic::write_arcs {cell path} {
         }
         dict set strings $key [json::write array {*}$items]
     }
+    # side states of every written entry
+    set tables {}
+    foreach edge $written {
+        set group {}
+        foreach candidate [arcs $cell] {
+            if {[dict get $candidate pin] eq [dict get $edge pin] && [dict get $candidate sense] eq [dict get $edge sense]} {
+                set group $candidate
+            }
+        }
+        if {$group eq ""} {
+            error "[dict get $cell cell] has no group of [dict get $edge pin] [dict get $edge sense] for [dict get $edge name]"
+        }
+        set entries {}
+        foreach source [dict get $edge sources] {
+            lassign $source i j delay_state slew_state
+            lappend entries [json::write object \
+                transition [lindex [dict get $edge index_1] $i] load [lindex [dict get $edge index_2] $j] \
+                delay_state [json::write object {*}[lindex [dict get $group states] $delay_state]] \
+                slew_state [json::write object {*}[lindex [dict get $group states] $slew_state]]]
+        }
+        lappend tables [dict get $edge name] [json::write array {*}$entries]
+    }
+
     set text [json::write object \
         cell [json::write string [dict get $cell cell]] \
         kit [json::write string [dict get $cell kit]] \
@@ -591,7 +617,8 @@ proc ::blankfill::logic::write_arcs {cell path} {
         outputs [dict get $strings outputs] \
         functions [json::write object {*}$functions] \
         groups [json::write array {*}$groups] \
-        stages [json::write array {*}$stages]]
+        stages [json::write array {*}$stages] \
+        tables [json::write object {*}$tables]]
 
     # Write through a temporary file so a crash leaves no partial file
     file mkdir [file dirname $path]

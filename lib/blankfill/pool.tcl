@@ -6,6 +6,7 @@ package require json::write
 
 namespace eval ::blankfill::pool {
     variable jobs 2
+    variable slots ""
     variable build ""
     variable command {}
     variable ordered 0
@@ -18,6 +19,28 @@ namespace eval ::blankfill::pool {
     variable outcome
     variable done 0
     variable busy 0
+
+    # Run a command in the first free slot of a run's pool, waiting for one when all
+    # are taken. A slot is a lock file that flock holds while the command runs, so
+    # every process of a run that shares the build folder shares the same slots. A
+    # waiting process blocks on one slot and then tries them all again.
+    variable slot_script {
+        count=$1
+        dir=$2
+        shift 2
+        while :; do
+            slot=0
+            while [ "$slot" -lt "$count" ]; do
+                flock -n -E 75 "$dir/slot-$slot" "$@"
+                status=$?
+                if [ "$status" -ne 75 ]; then
+                    exit "$status"
+                fi
+                slot=$((slot + 1))
+            done
+            flock "$dir/slot-$(($$ % count))" true
+        done
+    }
 
     # lines that make a run fail wherever they appear
     variable phrases {
@@ -32,6 +55,8 @@ namespace eval ::blankfill::pool {
 
 proc ::blankfill::pool::configure {args} {
     variable jobs
+    variable slots
+    variable slot_script
     variable build
     variable command
     variable ordered
@@ -63,10 +88,14 @@ proc ::blankfill::pool::configure {args} {
         error "job count must be a positive integer, got \"$count\""
     }
 
-    # find ngspice
+    # find ngspice and flock
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
         error "ngspice is not on the PATH"
+    }
+    set flock [auto_execok flock]
+    if {$flock eq ""} {
+        error "flock is not on the PATH, so the run's ngspice jobs can't be counted across processes"
     }
 
     # Line-buffer ngspice's stdout so that its errors (stderr) stay in order
@@ -81,9 +110,12 @@ proc ::blankfill::pool::configure {args} {
         set ordered 0
     }
 
+    # take every job through the slots of the build folder
     set jobs $count
     set build [file normalize $folder]
-    file mkdir [file join $build cache] [file join $build runs]
+    set slots [file join $build pool]
+    file mkdir [file join $build cache] [file join $build runs] $slots
+    set command [list sh -c $slot_script blank-fill-slot $count $slots {*}$command]
     set stats [dict create runs 0 cached 0 failed 0 max_running 0]
     return
 }

@@ -15,6 +15,11 @@ namespace eval ::blankfill::predict {
     variable lte_target 2e-4
     variable lte_time 0.002e-12
     variable gmin_steps {1e-3 1e-5 1e-7 1e-9 1e-11 0.0}
+
+    # Conductance across every drain and source junction to its bulk, ngspice's default
+    # gmin. A net between two devices that are both off (sndPSb of hdll mux2_1) then
+    # settles where its wells hold it instead of leaving the DC Jacobian singular.
+    variable junction_gmin 1e-12
     variable source_steps {0.1 0.2 0.35 0.5 0.65 0.8 0.9 1.0}
 
     # dV step of the one extra prediction per entry, in volts
@@ -105,6 +110,7 @@ proc ::blankfill::predict::circuit {cell models arc library} {
 #   coupling     {k entry overlap}             charge rows by the input column
 #   pin_row      {j entry overlap}             the input's charge row by unknown columns
 #   pin_self     {entry overlap}               the input's charge row by its own column
+#   junctions    {k bulk}                      drain and source unknowns and their bulk voltage
 # The overlap is the constant that the gate overlaps add to that matrix entry.
 proc ::blankfill::predict::plans {devices known} {
     set plans {}
@@ -162,7 +168,18 @@ proc ::blankfill::predict::plans {devices known} {
                 }
             }
         }
-        lappend plans [list $prepared $sources $switching $currents $conductance $capacitance $coupling $pin_row $pin_self]
+        # drain and source nets with their bulk voltage, for the junction conductance
+        set junctions {}
+        lassign [lindex $slots 3] bulk_kind bulk_where
+        if {$bulk_kind eq "known"} {
+            foreach row {0 2} {
+                lassign [lindex $slots $row] kind k
+                if {$kind eq "unknown"} {
+                    lappend junctions [list $k [dict get $known $bulk_where]]
+                }
+            }
+        }
+        lappend plans [list $prepared $sources $switching $currents $conductance $capacitance $coupling $pin_row $pin_self $junctions]
     }
     return $plans
 }
@@ -193,6 +210,7 @@ proc ::blankfill::predict::input_volts {library rising full time} {
 #   scale  multiplies every fixed voltage (source stepping)
 proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
     variable evaluations
+    variable junction_gmin
     set plans [dict get $circuit plans]
     incr evaluations [llength $plans]
     set kappa [dict get $params kappa]
@@ -208,7 +226,7 @@ proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
 
     foreach plan $plans {
         lassign $plan prepared sources switching current_stamps conductance_stamps capacitance_stamps \
-            coupling_stamps pin_row_stamps pin_self_stamps
+            coupling_stamps pin_row_stamps pin_self_stamps junctions
 
         # terminal voltages in the order d g s b
         set values {}
@@ -253,6 +271,11 @@ proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
         foreach stamp $pin_self_stamps {
             lassign $stamp entry overlap
             set pin_self [expr {$pin_self + ([lindex $matrix $entry] + $overlap)}]
+        }
+        foreach junction $junctions {
+            lassign $junction k bulk
+            lset currents $k [expr {[lindex $currents $k] + $junction_gmin * ([lindex $volts $k] - $scale * $bulk)}]
+            lset conductance $k $k [expr {[lindex $conductance $k $k] + $junction_gmin}]
         }
     }
 
@@ -484,8 +507,12 @@ proc ::blankfill::predict::smooth_crossing {times values slopes level rising} {
 }
 
 # Predict delay, slew and input charge of one point
-#   point   {transition T load C ?settle 0|1?}; with settle 0 the integration stops at
-#           the output's last threshold, so the input charge it returns is partial
+#   point   {transition T load C ?settle 0|1? ?probe_at TIME?}; with settle 0 the
+#           integration stops at the output's last threshold, so the input charge it
+#           returns is partial. With probe_at it returns the voltage of every unknown net
+#           at that time, counted from the start of the input ramp, as probes. With
+#           cross_net NET it returns as cross the time from the input's threshold to the
+#           net's first crossing of mid-rail
 #   params  {kappa K dV V Cp C}
 #   guess   initial voltages of the unknowns, in order
 proc ::blankfill::predict::point {circuit point params guess} {
@@ -501,6 +528,13 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set transition [dict get $point transition]
     set params [dict merge $params [list load [dict get $point load]]]
     set settled [expr {[dict exists $point settle] ? [dict get $point settle] : 1}]
+    set probe_at [expr {[dict exists $point probe_at] ? [dict get $point probe_at] : ""}]
+    set probes {}
+    set cross_index [expr {[dict exists $point cross_net] ? [lsearch -exact [dict get $circuit unknown] [dict get $point cross_net]] : -1}]
+    if {[dict exists $point cross_net] && $cross_index < 0} {
+        error "[dict get $point cross_net] is no internal net of [dict get $circuit cell]"
+    }
+    set cross_at {}
     lassign [ramp $library $transition] start full
 
     # start from the solved state before the edge
@@ -510,6 +544,9 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set begin [lindex $state 0 $output]
     set out_rising [expr {$begin < 0.5 * $vdd}]
     set count [llength [lindex $state 0]]
+    if {$probe_at ne "" && $probe_at <= 0.0} {
+        set probes [lindex $state 0]
+    }
 
     # integrate through the edge
     set time 0.0
@@ -590,6 +627,22 @@ proc ::blankfill::predict::point {circuit point params guess} {
         }
         set charge [expr {$charge + $moved}]
 
+        # time the first mid-rail crossing of the asked net, straight between the two steps
+        if {$cross_index >= 0 && $cross_at eq ""} {
+            set old [lindex $volts $cross_index]
+            set new [lindex $next $cross_index]
+            set half_rail [expr {0.5 * $vdd}]
+            if {($old - $half_rail) * ($new - $half_rail) <= 0.0 && $old != $new} {
+                set cross_at [expr {$time + ($half_rail - $old) / ($new - $old) * ($next_time - $time)}]
+            }
+        }
+
+        # keep the voltages at the probe time, straight between the two steps
+        if {$probe_at ne "" && ![llength $probes] && $next_time >= $probe_at} {
+            set share [expr {($probe_at - $time) / ($next_time - $time)}]
+            set probes [lmap old $volts new $next {expr {$old + $share * ($new - $old)}}]
+        }
+
         # accept the step and restart the formula at the end of the ramp
         set time $next_time
         set state $next_state
@@ -613,7 +666,7 @@ proc ::blankfill::predict::point {circuit point params guess} {
         # stop once the output has passed its last threshold and, for the charge, settled
         set out [lindex $next $output]
         set passed [expr {($out_rising && $out >= $last) || (!$out_rising && $out <= $last)}]
-        if {$passed && !$settled} {
+        if {$passed && !$settled && ($probe_at eq "" || [llength $probes]) && ($cross_index < 0 || $cross_at ne "")} {
             break
         }
         if {$done_at eq "" && $time >= $full && $passed} {
@@ -651,7 +704,12 @@ proc ::blankfill::predict::point {circuit point params guess} {
         error "predicted output of [dict get $circuit cell] never crossed its thresholds"
     }
     set slew [expr {($t_second - $t_first) / [dict get $library derate]}]
-    return [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge \
+    set result_probes {}
+    foreach net [dict get $circuit unknown] volts $probes {
+        lappend result_probes $net $volts
+    }
+    return [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge probes $result_probes \
+        cross [expr {$cross_at eq "" ? "" : $cross_at - $t_in}] \
         capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $total rejected $rejected \
         evaluations [expr {$evaluations - $evaluations_before}]]
 }
@@ -795,7 +853,8 @@ proc ::blankfill::predict::table_grow {work axis values} {
     dict set tables($name) lines {}
 }
 
-# Raw entry {state delay slew delay_dv slew_dv delay_cp slew_cp delay_cpp slew_cpp} at one grid point, predicted once
+# Raw entry {state delay slew delay_dv slew_dv delay_cp slew_cp delay_cpp slew_cpp slew_state} at one grid point, predicted once
+# The delay is the slowest state's and the slew the largest over the states tied with it.
 proc ::blankfill::predict::table_entry {work transition load} {
     variable current
     set current [dict get $work name]
@@ -812,6 +871,7 @@ proc ::blankfill::predict::table_entry {work transition load} {
 
     # rank the states, at later origins only those tied at the first
     set state 0
+    set tied {0}
     if {[llength $circuits] > 1} {
         set among {}
         if {!$first && [dict exists $tables($name) ties $key]} {
@@ -822,36 +882,57 @@ proc ::blankfill::predict::table_entry {work transition load} {
             dict set tables($name) ties $key $tied
         }
     }
+
+    # take the delay of the slowest state and the largest slew over the states tied with it
     set base [cached [lindex $circuits $state] $origin $transition $load]
+    set slew_state $state
+    set slew_base $base
+    foreach index $tied {
+        set result [cached [lindex $circuits $index] $origin $transition $load]
+        if {[dict get $result slew] > [dict get $slew_base slew]} {
+            set slew_state $index
+            set slew_base $result
+        }
+    }
 
     # take the dV and Cp slopes from more predictions at the first origin, and carry them later
     set kit_loads [dict get $work grid loads]
     set kit [expr {[lsearch -exact -real [dict get $work grid transitions] $transition] >= 0
         && [lsearch -exact -real $kit_loads $load] >= 0}]
     if {$first || ($kit && ![dict exists $tables($name) slopes $key])} {
-        set circuit [lindex $circuits $state]
-        set step [::blankfill::calibrate::cp_range [dict get $work grid]]
-        set shifted [cached $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
-        set loaded [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + $step}]] $transition $load]
-        set slope [list [expr {([dict get $shifted delay] - [dict get $base delay]) / $dv_step}] \
-            [expr {([dict get $shifted slew] - [dict get $base slew]) / $dv_step}] \
-            [expr {([dict get $loaded delay] - [dict get $base delay]) / $step}] \
-            [expr {([dict get $loaded slew] - [dict get $base slew]) / $step}] 0.0 0.0]
-
-        # Take the curvature by Cp at the two smallest loads from a third point, because
-        # there Cp changes the load several times over and a straight line misses.
-        if {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0} {
-            set far [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + 2.0 * $step}]] $transition $load]
-            lset slope 4 [expr {([dict get $far delay] - 2.0 * [dict get $loaded delay] + [dict get $base delay]) / ($step * $step)}]
-            lset slope 5 [expr {([dict get $far slew] - 2.0 * [dict get $loaded slew] + [dict get $base slew]) / ($step * $step)}]
+        set far [expr {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0}]
+        lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far] delay_dv delay_cp delay_cpp
+        if {$slew_state == $state} {
+            lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far slew] slew_dv slew_cp slew_cpp
+        } else {
+            lassign [shifts $work [lindex $circuits $slew_state] $origin $transition $load $slew_base $far slew] slew_dv slew_cp slew_cpp
         }
+        set slope [list $delay_dv $slew_dv $delay_cp $slew_cp $delay_cpp $slew_cpp]
         dict set tables($name) slopes $key $slope
     } else {
         set slope [carried_slopes $work $transition $load]
     }
-    set entry [list $state [dict get $base delay] [dict get $base slew] {*}$slope]
+    set entry [list $state [dict get $base delay] [dict get $slew_base slew] {*}$slope $slew_state]
     dict set tables($name) entries $key $entry
     return $entry
+}
+
+# Slopes of one figure by dV and by Cp, and its second difference by Cp, from shifted predictions
+# The second difference is taken only where far is set, at the two smallest loads,
+# because there Cp changes the load several times over and a straight line misses.
+#   kind  delay or slew
+proc ::blankfill::predict::shifts {work circuit origin transition load base far {kind delay}} {
+    variable dv_step
+    set step [::blankfill::calibrate::cp_range [dict get $work grid]]
+    set shifted [cached $circuit [lreplace $origin 1 1 [expr {[lindex $origin 1] + $dv_step}]] $transition $load]
+    set loaded [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + $step}]] $transition $load]
+    set value [dict get $base $kind]
+    set result [list [expr {([dict get $shifted $kind] - $value) / $dv_step}] [expr {([dict get $loaded $kind] - $value) / $step}] 0.0]
+    if {$far} {
+        set farther [cached $circuit [lreplace $origin 2 2 [expr {[lindex $origin 2] + 2.0 * $step}]] $transition $load]
+        lset result 2 [expr {([dict get $farther $kind] - 2.0 * [dict get $loaded $kind] + $value) / ($step * $step)}]
+    }
+    return $result
 }
 
 # dV and Cp slopes at any point of a table, from those of the kit grid at the first origin
@@ -921,12 +1002,14 @@ proc ::blankfill::predict::table_line {work axis fixed} {
         set guarded_delays $delays
         set guarded_slews $slews
         foreach end {0 end} scale {0.8 1.25} {
-            set state [lindex [table_entry $work [lindex $values $end] $fixed] 0]
-            set guard [cached [lindex [dict get $work circuits] $state] [dict get $tables($name) origin] \
-                [expr {[lindex $values $end] * $scale}] $fixed]
+            set entry [table_entry $work [lindex $values $end] $fixed]
+            set guard_at [expr {[lindex $values $end] * $scale}]
+            set origin [dict get $tables($name) origin]
+            set delay_guard [cached [lindex [dict get $work circuits] [lindex $entry 0]] $origin $guard_at $fixed]
+            set slew_guard [cached [lindex [dict get $work circuits] [lindex $entry end]] $origin $guard_at $fixed]
             set position [expr {$end eq "0" ? 0 : [llength $guarded_delays]}]
-            set guarded_delays [linsert $guarded_delays $position [dict get $guard delay]]
-            set guarded_slews [linsert $guarded_slews $position [dict get $guard slew]]
+            set guarded_delays [linsert $guarded_delays $position [dict get $delay_guard delay]]
+            set guarded_slews [linsert $guarded_slews $position [dict get $slew_guard slew]]
         }
         set delay_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_delays]
         set slew_slopes [::blankfill::calibrate::spline_slopes $guarded_logs $guarded_slews]
@@ -960,7 +1043,7 @@ proc ::blankfill::predict::table_line {work axis fixed} {
 # through the kit's loads, 3.6 times apart, gives the slope at the smallest loads 40 %
 # wrong.
 proc ::blankfill::predict::model_entries {work transition load} {
-    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv delay_c slew_c delay_cc slew_cc
+    lassign [table_entry $work $transition $load] state delay slew delay_dv slew_dv delay_c slew_c delay_cc slew_cc slew_state
     lassign [table_axes $work] transitions loads
     lassign [lindex [table_line $work 1 $load] [lsearch -exact -real $transitions $transition]] delay_x delay_xx slew_x slew_xx
     set step [::blankfill::calibrate::cp_range [dict get $work grid]]
@@ -993,10 +1076,10 @@ proc ::blankfill::predict::model_check {work params pairs} {
     set worst 0.0
     foreach pair $pairs {
         lassign $pair transition load
-        set state [lindex [table_entry $work $transition $load] 0]
+        set entry [table_entry $work $transition $load]
         set model [model_value $work $params $transition $load]
-        set full [cached [lindex [dict get $work circuits] $state] $params $transition $load]
-        foreach kind {delay slew} {
+        foreach kind {delay slew} state [list [lindex $entry 0] [lindex $entry end]] {
+            set full [cached [lindex [dict get $work circuits] $state] $params $transition $load]
             set worst [expr {max($worst, abs([::blankfill::calibrate::residual [dict get $full $kind] [dict get $model $kind]]))}]
         }
     }

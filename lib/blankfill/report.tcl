@@ -180,6 +180,28 @@ proc ::blankfill::report::accuracy {build corner cells} {
             }
         }
     }
+    lappend lines "" "## Model misses" "" "For every group edge whose kappa, dV or physics residual is out of range, the calibration point of its largest residual, with the predicted (at the fitted parameters) and direct voltage of every internal net at the input's 50 % point." ""
+    lappend lines "| cell | group edge | transition (ns) | load (pF) | side state | residual (tol) | net | predicted (V) | direct (V) |" "|---|---|---|---|---|---|---|---|---|"
+    set probed 0
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        foreach group [dict get $result groups] {
+            set probe [dict get $group miss_probe]
+            if {$probe eq ""} {
+                continue
+            }
+            incr probed
+            dict for {net figures} [dict get $probe nets] {
+                lappend lines [format "| %s | %s | %.4g | %.4g | %s | %.2f | %s | %.3f | %.3f |" $name [dict get $group name] \
+                    [expr {1e9 * [dict get $probe transition]}] [expr {1e12 * [dict get $probe load]}] \
+                    [expr {[dict size [dict get $probe state]] ? [dict get $probe state] : "none"}] [dict get $probe residual] \
+                    $net [dict get $figures predicted] [dict get $figures direct]]
+            }
+        }
+    }
+    if {!$probed} {
+        lappend lines "| none | | | | | | | | |"
+    }
     lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The limit is 10 %." ""
     lappend lines "| cell | pin | input edge | predicted (fF) | direct (fF) | error (%) |" "|---|---|---|---|---|---|"
     lappend lines {*}$capacitance

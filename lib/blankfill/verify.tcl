@@ -6,6 +6,9 @@ namespace eval ::blankfill::verify {
     variable lead 2e-11
     variable settle_factor 10.0
 
+    # most transients in one deck of a verification
+    variable deck_points 400
+
     # decks and transients sent to the pool, for the cost figures
     variable decks 0
     variable transients 0
@@ -43,7 +46,10 @@ proc ::blankfill::verify::node {port} {
 }
 
 # Build one deck of direct points for a cell
-#   points  list of dicts {arc {pin P output O state S edge E sense S} transition T load C charge 0|1 stretch N}
+#   points  list of dicts {arc {pin P output O state S edge E sense S} transition T load C charge 0|1 stretch N
+#           ?probe_nets {NET ...} probe_at TIME? ?cross_net NET?}, where the probe gives the
+#           voltage of each internal net at that time and cross the time from the input's
+#           threshold to the internal net's first crossing of mid-rail
 #   models  model lines in place of the kit's library section, for cells of other devices
 #   uic     1 to start every transient from the deck's .ic lines instead of an operating point
 # Returns the deck dict for the pool and the list of measurement names per point.
@@ -124,6 +130,19 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points 
         if {[dict exists $point charge] && [dict get $point charge]} {
             lappend measures [list q "INTEG i(v[node $pin]) FROM=0 TO=[format %.6e $stop]"]
         }
+
+        # time an internal net's first crossing of mid-rail from the input's threshold
+        if {[dict exists $point cross_net]} {
+            lappend measures [list c "TRIG $in_node VAL=$half_in $in_word=1 TARG [probe_node $cell [dict get $point cross_net]] VAL=[expr {0.5 * $vdd}] CROSS=1"]
+        }
+
+        # probe internal nets at one time
+        if {[dict exists $point probe_nets]} {
+            set at [format %.6e [dict get $point probe_at]]
+            foreach net [dict get $point probe_nets] number [::blankfill::util::range [llength [dict get $point probe_nets]]] {
+                lappend measures [list v$number "FIND [probe_node $cell $net] AT=$at"]
+            }
+        }
         set maximum [expr {min($full / 20.0, $stop / 200.0)}]
         lappend control [dict create commands $commands \
             analysis [format "tran %.4e %.6e 0 %.4e%s" [expr {$stop / 2000.0}] $stop [expr {max($maximum, 1e-13)}] [expr {$uic ? " uic" : ""}]] \
@@ -137,7 +156,8 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points 
 }
 
 # Read the figures of one point from a pool result
-proc ::blankfill::verify::figures {values index library} {
+#   nets  internal nets probed at this point, returned as probes {NET volts ...}
+proc ::blankfill::verify::figures {values index library {nets {}}} {
     set delay [dict get $values d_$index]
     set low [dict get $values tl_$index]
     set high [dict get $values th_$index]
@@ -145,7 +165,29 @@ proc ::blankfill::verify::figures {values index library} {
     if {[dict exists $values q_$index]} {
         dict set result capacitance [expr {abs([dict get $values q_$index]) / [dict get $library vdd]}]
     }
+    if {[dict exists $values c_$index]} {
+        dict set result cross [dict get $values c_$index]
+    }
+    if {[llength $nets]} {
+        set probes {}
+        foreach net $nets number [::blankfill::util::range [llength $nets]] {
+            lappend probes $net [dict get $values v${number}_$index]
+        }
+        dict set result probes $probes
+    }
     return $result
+}
+
+# Voltage of a net in the testbench: a port is a node of its own, an internal net is inside xdut
+proc ::blankfill::verify::probe_node {cell net} {
+    if {$net in [dict get $cell ports]} {
+        return "v([node $net])"
+    }
+    return "v(xdut.[node $net])"
+}
+
+proc ::blankfill::verify::probe_nets {point} {
+    return [expr {[dict exists $point probe_nets] ? [dict get $point probe_nets] : {}}]
 }
 
 # Simulate points directly, rerunning unfinished ones once with four times the stop time
@@ -172,7 +214,7 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
         set again {}
         if {[dict get $outcome status] ne "failed"} {
             foreach index $pending position [::blankfill::util::range [llength $pending]] {
-                lset results $index [figures [dict get $outcome values] $position $library]
+                lset results $index [figures [dict get $outcome values] $position $library [probe_nets [lindex $points $index]]]
             }
             set pending {}
             break
@@ -190,7 +232,7 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
                 lset results $index [list failed [dict get $outcome error]]
                 lappend again $index
             } else {
-                lset results $index [figures [dict get $outcome values] 0 $library]
+                lset results $index [figures [dict get $outcome values] 0 $library [probe_nets $point]]
             }
         }
         set pending $again
@@ -234,40 +276,58 @@ proc ::blankfill::verify::edge_points {work pairs every} {
     return [list $keys $points]
 }
 
-# Simulate points of a cell in one deck, returning figure dicts or {failed MESSAGE}
+# Simulate points of a cell, returning figure dicts or {failed MESSAGE}
+# Points go into decks of at most deck_points transients, so that a long verification
+# holds an ngspice slot of the run for half a minute at most and the calibration
+# rounds of other cells pass between its decks.
 proc ::blankfill::verify::simulate_cell {context label points} {
-    if {![llength $points]} {
-        return {}
-    }
+    variable deck_points
     set library [dict get $context library]
-    return [simulate "[dict get $context cell cell]-$label" [dict get $context cell] $library \
-        [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
+    set unit [expr {[dict exists $context unit] ? [dict get $context unit] : [dict get $context cell cell]}]
+    set results {}
+    set part 0
+    for {set first 0} {$first < [llength $points]} {incr first $deck_points} {
+        set name "$unit-$label[expr {[llength $points] > $deck_points ? "-part[incr part]" : ""}]"
+        lappend results {*}[simulate $name [dict get $context cell] $library [dict get $library process] \
+            [dict get $library temp] [dict get $context on_current] [lrange $points $first [expr {$first + $deck_points - 1}]]]
+    }
+    return $results
 }
 
-# Slowest simulated state of each pair from keyed results
-# Returns {slowest failed}: a dict from pair to figures, and a list of {pair message}.
-proc ::blankfill::verify::slowest_of {keys results} {
-    set slowest [dict create]
+# Delay and slew of each pair from keyed results of its simulated states
+# The delay is the slowest state's and the slew the largest over the states tied with
+# it, by calibrate::combine. A pair with a failed state is failed whole.
+# Returns {figures failed}: a dict from pair to {delay slew delay_state slew_state},
+# and a list of {pair message}.
+proc ::blankfill::verify::slowest_of {keys results library} {
+    set states [dict create]
     set failed {}
     foreach key $keys result $results {
-        lassign $key transition load
+        lassign $key transition load state
         set pair [list $transition $load]
         if {[lindex $result 0] eq "failed"} {
             lappend failed [list $pair [lindex $result 1]]
             continue
         }
-        if {![dict exists $slowest $pair] || [dict get $result delay] > [dict get $slowest $pair delay]} {
-            dict set slowest $pair $result
-        }
+        dict lappend states $pair [list $state $result]
     }
-    return [list $slowest $failed]
+    set figures [dict create]
+    set failed_pairs [lmap item $failed {lindex $item 0}]
+    dict for {pair simulated} $states {
+        if {$pair in $failed_pairs} {
+            continue
+        }
+        dict set figures $pair [::blankfill::calibrate::combine $simulated \
+            [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
+    }
+    return [list $figures $failed]
 }
 
 # Simulate keyed points of a cell and keep the slowest simulated state of each pair
 # Returns {slowest failed count}: a dict from pair to figures, a list of {pair message}
 # and the number of transients.
 proc ::blankfill::verify::slowest_states {context label keys points} {
-    lassign [slowest_of $keys [simulate_cell $context $label $points]] slowest failed
+    lassign [slowest_of $keys [simulate_cell $context $label $points] [dict get $context library]] slowest failed
     return [list $slowest $failed [llength $points]]
 }
 
@@ -377,17 +437,21 @@ proc ::blankfill::verify::full_edges {context works {label ""}} {
             }
         }
 
-        # added values and the worst centre, the slowest state and its ties
+        # Take the added values and the worst centre, the slowest state and its ties. A
+        # table still short at 24 values is left out whatever they show, so only its kit
+        # grid is simulated, which measures its error.
         set extra {}
-        foreach transition [dict get $work axes index_1] {
-            foreach load [dict get $work axes index_2] {
-                if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
-                        || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
-                    lappend extra [list $transition $load]
+        if {![dict get $work axes short]} {
+            foreach transition [dict get $work axes index_1] {
+                foreach load [dict get $work axes index_2] {
+                    if {[lsearch -exact -real [dict get $grid transitions] $transition] < 0
+                            || [lsearch -exact -real [dict get $grid loads] $load] < 0} {
+                        lappend extra [list $transition $load]
+                    }
                 }
             }
+            lappend extra [lrange [dict get $work centre] 0 1]
         }
-        lappend extra [lrange [dict get $work centre] 0 1]
         lassign [edge_points $work $extra 0] added_keys points
         lappend added_points {*}$points
         lappend parts [list $kit_keys $added_keys]
@@ -404,8 +468,8 @@ proc ::blankfill::verify::full_edges {context works {label ""}} {
         lassign $part kit_keys added_keys
         set kit_end [expr {$kit_at + [llength $kit_keys] - 1}]
         set added_end [expr {$added_at + [llength $added_keys] - 1}]
-        lassign [slowest_of $kit_keys [lrange $kit_results $kit_at $kit_end]] slowest failed
-        lassign [slowest_of $added_keys [lrange $added_results $added_at $added_end]] added added_failed
+        lassign [slowest_of $kit_keys [lrange $kit_results $kit_at $kit_end] [dict get $context library]] slowest failed
+        lassign [slowest_of $added_keys [lrange $added_results $added_at $added_end] [dict get $context library]] added added_failed
         set kit_at [expr {$kit_end + 1}]
         set added_at [expr {$added_end + 1}]
         set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
@@ -497,7 +561,7 @@ proc ::blankfill::verify::flagged_selection {work} {
 
 # Verify one group edge in flagged mode
 # An audit entry whose error exceeds its estimate shows that the map does not bound
-# this edge, so the whole edge is verified in the same run.
+# this edge, so the whole edge goes to full verification in the same run.
 proc ::blankfill::verify::flagged_edge {context work} {
     set name [string map {/ _} [dict get $work name]]
     set selection [flagged_selection $work]
@@ -528,7 +592,7 @@ proc ::blankfill::verify::flagged_edge {context work} {
         }
     }
     if {[llength $above]} {
-        ::blankfill::util::log "verify [dict get $work name]: audit entry above its estimate ([join $above {; }]), so the whole group edge is verified"
+        ::blankfill::util::log "verify [dict get $work name]: audit entry above its estimate ([join $above {; }]), so the whole group edge goes to full verification"
         set work [lindex [full_edges $context [list $work] -$name] 0]
         dict set work verification escalated $above
         dict set work verification transients [expr {$count + [dict get $work verification transients]}]
@@ -613,7 +677,7 @@ proc ::blankfill::verify::record {results corner version commit label} {
         foreach group [dict get $result groups] {
             set verification [dict get $group verification]
             if {[dict get $verification mode] ne "all"} {
-                error "[dict get $result cell] [dict get $group name] was verified in [dict get $verification mode] mode, so it can't enter a coverage record"
+                error "[dict get $result cell] [dict get $group name] had [dict get $verification mode] verification, so it can't enter a coverage record"
             }
             set figures [coverage [dict get $verification held]]
             incr held [dict get $figures held]
@@ -664,6 +728,52 @@ proc ::blankfill::verify::gate {build version} {
             [dict get $newest corner] [dict get $newest above] [dict get $newest held] [dict get $newest largest_ratio]]
     }
     return $newest
+}
+
+# Internal nets of a model miss at its worst calibration point, predicted and direct
+# The worst point is the calibration point of the largest residual, and every unknown
+# net of the slowest side state there is probed at the input's 50 % point, so that the
+# physics the device fit lacks can be named.
+# Returns {transition T load C state S nets {NET {predicted P direct D} ...}}.
+proc ::blankfill::verify::miss_probe {context work} {
+    variable lead
+    set grid [dict get $work grid]
+    set residuals [dict get $work residuals]
+    set worst -1.0
+    set at {}
+    foreach key [dict get $work used] delay [dict get $residuals delay] slew [dict get $residuals slew] {
+        set size [expr {max(abs($delay), abs($slew))}]
+        if {$size > $worst} {
+            set worst $size
+            set at $key
+        }
+    }
+    lassign $at i j
+    set transition [lindex [dict get $grid transitions] $i]
+    set load [lindex [dict get $grid loads] $j]
+    set state [lindex [::blankfill::predict::table_entry $work $transition $load] 0]
+    set circuit [lindex [dict get $work circuits] $state]
+    set nets [dict get $circuit unknown]
+
+    # probe both at the input's 50 % point
+    set library [dict get $context library]
+    set full [::blankfill::calibrate::ramp $library $transition]
+    set rising [expr {[input_edge [dict get $work group sense] [dict get $work edge]] eq "rise"}]
+    set share [expr {$rising ? [dict get $library input] : 1.0 - [dict get $library input]}]
+    lassign [dict get $work params] kappa dV Cp
+    set predicted [::blankfill::predict::point $circuit [dict create transition $transition load $load settle 0 \
+        probe_at [expr {$share * $full}]] [dict create kappa $kappa dV $dV Cp $Cp] [dict get $circuit guess]]
+    set point [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex [dict get $work states] $state] [dict get $work edge]] \
+        transition $transition load $load probe_nets $nets probe_at [expr {$lead + $share * $full}]]
+    set result [lindex [simulate_cell $context miss-[string map {/ _} [dict get $work name]] [list $point]] 0]
+    if {[lindex $result 0] eq "failed"} {
+        error "[dict get $work name]: the direct run that probes the model miss failed: [lindex $result 1]"
+    }
+    set probes {}
+    foreach net $nets {
+        dict set probes $net [dict create predicted [dict get $predicted probes $net] direct [dict get $result probes $net]]
+    }
+    return [dict create transition $transition load $load state [lindex [dict get $work states] $state] residual $worst nets $probes]
 }
 
 # Predicted and direct input capacitance of every pin, edge and side state

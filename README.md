@@ -2,7 +2,7 @@
 
 blank-fill characterises sky130 standard cells from a device model instead of a full SPICE sweep. It fits the ACM (current-based) MOSFET model to a few ngspice device sweeps of each transistor geometry, predicts whole NLDM delay and slew tables of the hd and hdll cells from that fit, corrects each table with a handful of direct ngspice transients, and writes Liberty libraries on the kits' own grids. Every grid point that calibration did not use is then simulated directly, and a timing group whose table misses its tolerance, or whose arc parameters show that the device fit no longer explains it, is left out of the library and listed with its measured error. A trust map says which entries the prediction is expected to hold without a direct run, and production runs at other corners simulate only those it flags and an audit sample.
 
-The current release characterises the inv_8 twins (sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hdll__inv_8) at tt_025C_1v80. The other cells, corners and parts that are not built yet are listed in signoff/pending.
+The current release characterises the six twin pairs of sky130_fd_sc_hd and sky130_fd_sc_hdll (a21oi_1, mux2_1, o22ai_2, xor2_1, nand3_1 and inv_8) at tt_025C_1v80. The cells, corners, timing groups and parts that are not built or not met yet are listed in signoff/pending with their measured figures.
 
 ## Setting up and running
 
@@ -22,11 +22,12 @@ The steps can also be run one at a time. The devices step simulates the benches 
     tclsh bin/blank-fill devices --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill fit nfet_01v8_w0.65_l0.15
     tclsh bin/blank-fill cell sky130_fd_sc_hd__inv_8
+    tclsh bin/blank-fill cell sky130_fd_sc_hd__o22ai_2/A1
     tclsh bin/blank-fill playback --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
 
-Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). Two ngspice runs go at a time, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. `run` and `cell` take `--verify all` (the default) or `--verify flagged`, described under Method.
+Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). `cell CELL/PIN` characterises the group edges of one input into result.PIN.tcl, and `run` does so for every input of every cell, dearest first, in as many processes as the machine has cores (BLANK_FILL_PROCESSES changes the count), then joins each cell's results. Every process submits its decks to the pool of the build folder, whose slots are lock files held with flock while ngspice runs, so two ngspice runs go at a time over all the processes of a run, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. A verification deck holds at most 400 transients, so that a long verification passes the slots on to the calibration rounds of other cells between its decks. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. `run` and `cell` take `--verify all` (the default) or `--verify flagged`, described under Method. `rebuild --cells "..."` characterises the named cells again and writes the libraries of every cell in the build, which the planted faults use, and `--calibration fixed` holds the arc parameters and calibration points of the results already in the build.
 
 ## Method
 
@@ -63,7 +64,9 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
-The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+
+A cell with side inputs has several side states per timing group. The predictor ranks them at every entry it predicts, and the states whose delay lies within the larger of 10 % of the slowest's and the delay that 50 mV represents on the input ramp are tied with it. Each delay entry is the slowest state's delay and each slew entry the largest slew over the tied states, by the same rule in the predicted table, the direct values of calibration and the reference of verification. build/CORNER/cells/CELL/arcs.json gives, beside the function, groups and stages, the state behind every written delay and slew.
 
 Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then at the grid points of largest estimated error, up to twelve. A round is one deck and one model load of about 4 s, so where the transients of one point per group edge cost less than the load (at 124 ms a transient, the dearest measured), a round takes two or three points per group edge, each at least a third of the grid from the others.
 
@@ -90,9 +93,22 @@ The audit sample of `flagged` mode takes, for each of the kit grid positions fir
 
 A full verification writes a coverage record, build/CORNER/coverage.json, with the commit, the version of the project (the SHA-256 of its sources, decks and model), the cells, the coverage table, the silent misses and the held-out entries above their estimate. `--verify flagged` refuses to run without a record of the same version, and with one whose newest record of that version shows any held-out entry above its estimate. A silent miss is a held-out entry over 1 tolerance unit whose estimate is at most 1. The trust check (`make check-trust`, run by `make test`) fails on every silent miss and names the entry.
 
+For every model miss, the run takes the calibration point of its largest residual and compares the predicted and direct voltage of every internal net there at the input's 50 % point, which build/report/accuracy.md lists under Model misses, so that the physics the device fit lacks can be named.
+
 A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
 
 `make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
+
+## Planted faults
+
+signoff/hd.toml plants two faults, each as a patch that a copy of the project takes, with a build that remakes only the cells it should break and the library check as its command. The check must fail naming both cells of the pair as left out of the library and not listed.
+
+| fault | patch | build | expected effect |
+|---|---|---|---|
+| Is scaled by the drawn width instead of nf times W | tests/faults/is_drawn_width.patch | `rebuild` of both inv_8 | both inv_8 groups leave the library as model misses, kappa at its bound |
+| Cgs and Cgd exchange their forward and reverse levels | tests/faults/cgs_cgd_swap.patch | `rebuild --calibration fixed` of both mux2_1, holding the clean run's arc parameters so that no fit absorbs the change | the predicted pin capacitance of mux2_1 misses its direct transient by more than 10 % and its physics residual grows |
+
+`rebuild` prints each rebuilt pin capacitance and arc parameter beside its clean value, which signoff keeps in the fault's log.
 
 ## CI time
 
@@ -123,5 +139,5 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 | models/acm.va | the ACM model in Verilog-A |
 | lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, playback, liberty, report, flow) |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
-| tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes, tests/pipeline.tcl for `make test` |
+| tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes (among them the device fits that tests/stack.test reads), tests/faults/ for the planted faults, tests/pipeline.tcl for `make test` |
 | doc/design_review.rst | faults found in the design and the tests that cover them |
