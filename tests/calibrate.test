@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use lm calibrate
+use util lm calibrate
 
 # compare two lists within an absolute bound
 proc near {expected actual bound} {

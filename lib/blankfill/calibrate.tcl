@@ -422,9 +422,7 @@ proc ::blankfill::calibrate::read_coverage {path} {
     if {![file exists $path]} {
         error "missing coverage table $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::blankfill::util::read_file $path]
     set table [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -1725,13 +1723,24 @@ proc ::blankfill::calibrate::finish {context work} {
     set grid [dict get $work grid]
     set used [dict get $work used]
 
-    # refine the axes where interpolation misses, predicting only the added grid lines
-    set refined [refine [dict get $grid transitions] [dict get $grid loads] \
-        [list ::blankfill::calibrate::refine_value $work] 24 [list ::blankfill::predict::table_grow $work]]
-    dict set work axes $refined
+    # Refine the axes where interpolation misses, predicting only the added grid lines. A
+    # group edge held at an earlier run's parameters keeps that run's axes and centre,
+    # so that its verification decks are the earlier ones.
+    if {[dict exists $work fixed axes]} {
+        set refined [dict get $work fixed axes]
+        foreach axis {1 2} {
+            ::blankfill::predict::table_grow $work $axis [dict get $refined index_$axis]
+        }
+        dict set work axes $refined
+        dict set work centre [dict get $work fixed centre]
+    } else {
+        set refined [refine [dict get $grid transitions] [dict get $grid loads] \
+            [list ::blankfill::calibrate::refine_value $work] 24 [list ::blankfill::predict::table_grow $work]]
+        dict set work axes $refined
+        dict set work centre [worst_centre $work]
+    }
     set transitions [dict get $refined index_1]
     set loads [dict get $refined index_2]
-    dict set work centre [worst_centre $work]
 
     # fill the tables and the error estimate of every entry
     set delays {}

@@ -113,7 +113,7 @@ proc ::blankfill::flow::prepare {name corner_name fits build {pin ""}} {
 #   verify       all or flagged
 #   calibration  normal; coverage to calibrate every group edge to the point limit and
 #                keep each round for the coverage table; or fixed to hold the arc
-#                parameters and calibration points of the result already in the build
+#                parameters, calibration points, axes and interval centre of the result already in the build
 #   pin          one input whose group edges alone are characterised, into result.PIN.tcl
 proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {calibration normal} {pin ""}} {
     lassign [prepare $name $corner_name $fits $build $pin] context works
@@ -126,7 +126,11 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
         set works [lmap work $works {
             foreach group [dict get $earlier groups] {
                 if {[dict get $group name] eq [dict get $work name]} {
-                    dict set work fixed [dict create params [dict get $group params] used [dict get $group used]]
+                    dict set work fixed [dict create params [dict get $group params] used [dict get $group used] \
+                        axes [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
+                            added_1 [dict get $group added_1] added_2 [dict get $group added_2] \
+                            short [dict get $group short] stalled [dict get $group stalled]] \
+                        centre [dict get $group centre]]
                 }
             }
             set work
@@ -152,9 +156,21 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
         set work
     }]
 
-    # keep what the writer and the report need, with the side state of every entry
+    # keep what the writer and the report need, with the side state of every entry and the
+    # predictions of every state at the kit grid at kappa 1, dV 0 and Cp 0 for the playback
     set groups {}
     foreach work $works {
+        set origin_predictions {}
+        foreach circuit [dict get $work circuits] {
+            set values {}
+            foreach transition [dict get $grid transitions] {
+                foreach load [dict get $grid loads] {
+                    set predicted [::blankfill::predict::cached $circuit {1.0 0.0 0.0} $transition $load]
+                    lappend values [list [dict get $predicted delay] [dict get $predicted slew]]
+                }
+            }
+            lappend origin_predictions $values
+        }
         set sources {}
         for {set i 0} {$i < [llength [dict get $work axes index_1]]} {incr i} {
             for {set j 0} {$j < [llength [dict get $work axes index_2]]} {incr j} {
@@ -171,7 +187,8 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
             stalled [dict get $work axes stalled] \
             delays [dict get $work delays] slews [dict get $work slews] estimates [dict get $work estimates] \
             errors [dict get $work errors] recomputed [dict get $work recomputed] verification [dict get $work verification] \
-            scale [dict get $work scale] coverage [dict get $work coverage] sources $sources \
+            scale [dict get $work scale] coverage [dict get $work coverage] sources $sources centre [dict get $work centre] \
+            origin_predictions $origin_predictions \
             miss_probe [expr {[dict exists $work miss_probe] ? [dict get $work miss_probe] : {}}] \
             snapshots [expr {[dict exists $work snapshots] ? [dict get $work snapshots] : {}}]]
     }

@@ -451,8 +451,8 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
 
         # simulate each side state at every kit grid point, from the predictor's DC start
         set against_predictor {}
-        set slowest [dict create]
-        foreach state [dict get $match states] {
+        set states [dict create]
+        foreach state [dict get $match states] state_index [::blankfill::util::range [llength [dict get $match states]]] {
             set circuit [::blankfill::predict::side_circuit $context $match $state $edge]
             set points [lmap pair $pairs {
                 dict create arc [::blankfill::logic::arc $match $state $edge] transition [lindex $pair 0] load [lindex $pair 1]
@@ -461,22 +461,36 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
             set simulated [::blankfill::verify::simulate $label $acm_cell $library [dict get $library process] \
                 [dict get $library temp] $on_current $points "$models_text\n[initial_conditions $circuit [dict get $cell ports]]" 1]
 
-            # compare with the predictor at kappa 1, dV 0 and Cp 0
-            foreach pair $pairs direct $simulated {
+            # Compare with the predictor at kappa 1, dV 0 and Cp 0, whose values the
+            # characterisation kept where it made them.
+            set kept {}
+            if {[dict exists $group origin_predictions]} {
+                set kept [lindex [dict get $group origin_predictions] $state_index]
+            }
+            foreach pair $pairs direct $simulated position [::blankfill::util::range [llength $pairs]] {
                 if {[lindex $direct 0] eq "failed"} {
                     error "$name [dict get $group name]: ACM playback at $pair failed: [lindex $direct 1]"
                 }
-                set predicted [::blankfill::predict::cached $circuit {1.0 0.0 0.0} {*}$pair]
+                if {[llength $kept] == [llength $pairs]} {
+                    lassign [lindex $kept $position] delay slew
+                    set predicted [dict create delay $delay slew $slew]
+                } else {
+                    set predicted [::blankfill::predict::cached $circuit {1.0 0.0 0.0} {*}$pair]
+                }
                 foreach kind {delay slew} {
                     lappend against_predictor [list [dict get $predicted $kind] [dict get $direct $kind]]
                 }
-                if {![dict exists $slowest $pair] || [dict get $direct delay] > [dict get $slowest $pair delay]} {
-                    dict set slowest $pair $direct
-                }
+                dict lappend states $pair [list $state $direct]
             }
         }
 
-        # compare the slowest state with the kit transistors where calibration did not look
+        # Compare with the kit transistors where calibration did not look, each point's delay
+        # the slowest state's and its slew the largest over the states tied with it.
+        set slowest [dict create]
+        dict for {pair simulated} $states {
+            dict set slowest $pair [::blankfill::calibrate::combine $simulated \
+                [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
+        }
         set used [used_values $group $grid]
         set against_kit {}
         foreach entry [dict get $group verification direct] {
