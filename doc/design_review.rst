@@ -44,7 +44,7 @@ Faults of the first review
      - A Cgs/Cgd swap that acts only on the AC fit is cancelled in the pin capacitance of mux2_1, so the planted fault would not be caught.
      - high
      - Node capacitances come from (C.6), (C.10) and (C.16), with (C.6) checked against the derivative of the Table 2.1 charges, and the trust rule bounds the physics residual at 4.
-     - acm.test acm-cap-4 to -8, acm-matrix-1 and -3, and calibrate.test trust-4. The patched-copy run of mux2_1 belongs to the planted faults. Not written yet.
+     - acm.test acm-cap-4 to -8, acm-matrix-1 and -3, and calibrate.test trust-4; the [[fault]] cgs_cgd_swap of signoff/hd.toml, whose rebuild of both mux2_1 holds the clean run's arc parameters and prints the A0, A1 and S pin capacitance and the physics residual of every group edge beside the clean values; stack.test stack-pin-1 (the predicted S capacitance of hd mux2_1 within 10 % of a sum of the gate charges of the four devices on S).
    * - 7
      - hdll inv_8 carries its multiplicity as m=8, so an Is patch that drops nf would leave it unchanged.
      - high
@@ -54,12 +54,12 @@ Faults of the first review
      - Stop times taken from the prediction put the predictor into every deck's text, so each fault copy missed the whole cache and CI ran too long.
      - high
      - Stop times come from bench on-currents, and verification decks depend only on netlist, corner, state, edge and point.
-     - `make test` logs CPU and wall time per step. The cache hits of each fault copy are logged by the planted-fault runs. Not written yet.
+     - `make test` logs CPU and wall time per step. The rebuild of each planted fault logs, for every input it characterises again, its ngspice runs and cache hits (runs N cached M), which signoff keeps in the fault's log.
    * - 9
      - A Tcl integration of o22ai_2 misses a bound of five transients per group, and a refit by full re-prediction costs about 1,600 predictions per group.
      - high
      - Sensitivities from one extra prediction per parameter and point, a variable second-order step, and the cost as a benchmark figure.
-     - `make bench` on both inv_8 (prediction counts, point and cell ratios). The bench on o22ai_2 A1 waits for the multi-input predictor. Not written yet.
+     - `make bench` on both inv_8 and on pin A1 of both o22ai_2 (prediction counts, point and cell ratios).
    * - 10
      - With three added values per axis hd inv_8 still has intervals with 1.2 to 1.8 % chord error.
      - high
@@ -104,12 +104,12 @@ A second round of review took the changes that followed the first measured slice
      - At 130 ms a prediction and about 2,500 predictions per group edge, the 76 group edges of twelve cells need about 6.9 CPU hours, and patched copies miss the cache because the verification deck lists points that depend on the patched calibration.
      - high
      - The cost counts predictions. The kappa and Cp sensitivities come from exact identities, so only dV takes an extra prediction, and verification simulates every kit grid point in one deck per group edge whose text does not depend on calibration.
-     - `make bench` (predictions per entry and both ratios); sensitivity.test sensitivity-kappa-1 (the identity against a full prediction at kappa 1.05 within 0.05 tolerance units at three grid points), sensitivity-model-1 and sensitivity-recompute-1; the kit grid's verification deck, whose text holds no calibration figure. The cache hits of the planted-fault runs belong to the planted faults. Not written yet.
+     - `make bench` (predictions per entry and both ratios); sensitivity.test sensitivity-kappa-1 (the identity against a full prediction at kappa 1.05 within 0.05 tolerance units at three grid points), sensitivity-model-1 and sensitivity-recompute-1; the kit grid's verification deck, whose text holds no calibration figure. The rebuild of each planted fault logs its ngspice runs and cache hits.
    * - 16
      - Two-terminal capacitances from (C.6) and (C.10) lose the drain charge's dependence on the gate, about 4/15 of Cox in saturation, a third of the switched charge of inv_8 at light loads.
      - high
      - The predictor moves charge through the full, non-symmetric matrix of Appendix C with the refinement terms. The gate row stays the (C.6) pair, so the Cgs and Cgd exchange still acts on pin capacitance and delays.
-     - acm.test acm-matrix-1 (the matrix against the numerical derivative of the Table 2.1 charges within 1 % in every region, both types, refined and core), acm-matrix-2 (the drain-gate entry within 10 % of 4/15 Cox, a hand calculation) and acm-matrix-3 (the gate row is the (C.6) pair). The playback step of `make` holds cells of ACM devices within 1 % or 0.4 ps of the predictor at every kit grid point of both inv_8.
+     - acm.test acm-matrix-1 (the matrix against the numerical derivative of the Table 2.1 charges within 1 % in every region, both types, refined and core), acm-matrix-2 (the drain-gate entry within 10 % of 4/15 Cox, a hand calculation) and acm-matrix-3 (the gate row is the (C.6) pair). The playback step of `make` holds cells of ACM devices within 1 % or 0.4 ps of the predictor at every kit grid point of every group edge and side state of the twelve cells.
    * - 17
      - The raw device model can't meet 2 ps on slow ramps near zero delay, where 2 ps is about 1.4 mV of switching threshold, and a played-back model kept with its miss on the pending list would put an accuracy figure there.
      - high
@@ -142,8 +142,8 @@ Cases of the second review
      - verify.test verify-gate-1 to -9.
    * - R3
      - A pin capacitance miss never reached build/misses.txt, so the Cgs/Cgd fault could pass the library check.
-     - Fixed for the library. A pin outside 10 % of its direct transient is a miss in build/misses.txt and its cell is left out. The planted-fault part, which judges the patched delays with the clean run's arc parameters held fixed, is not built yet.
-     - flow.test flow-cell-2; signoff/pending row blank-fill:faults:cgs-cgd-swap.
+     - Fixed for the library. A pin outside 10 % of its direct transient is a miss in build/misses.txt and its cell is left out. The planted fault that exchanges Cgs and Cgd is judged with the clean run's arc parameters, calibration points and axes held fixed (`rebuild --calibration fixed`), so that no fit absorbs it.
+     - flow.test flow-cell-2; the [[fault]] cgs_cgd_swap of signoff/hd.toml.
    * - R4
      - ACM playback compares the Verilog-A model with the Tcl evaluation of the same equations, not with the kit's transistors.
      - Fixed. The device benches played back on the compiled model are held to 0.5 % of the Tcl evaluation, cells of ACM devices to 1 % or 0.4 ps of the predictor, and the same cells to 5 % or 2 ps of the kit transistors at every kit grid point that calibration did not use. A cell that misses the kit is left out of the exported models and listed with its error.

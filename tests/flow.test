@@ -224,6 +224,28 @@ namespace eval ::flowtest {
         lindex $misses 0 1
     } -match glob -result {interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half*}
 
+    test flow-failure-1 {the predictor's own failures leave a unit out, other errors stop the run} -body {
+        lmap message {{prediction of sky130_fd_sc_hdll__mux2_1 failed: Newton did not converge}
+                {DC start of sky130_fd_sc_hd__mux2_1 failed after Newton, gmin and source stepping}
+                {predicted output of sky130_fd_sc_hd__inv_8 never crossed its thresholds}
+                {prediction of sky130_fd_sc_hd__inv_8 stopped at the step limit of 20000}
+                {can't read "work": no such variable} {missing file build/x}} {flow::prediction_failure $message}
+    } -result {1 1 1 1 0 0}
+
+    test flow-failure-2 {a unit whose prediction failed is left out with its message and its pins without a capacitance} -body {
+        set grid [dict create transitions {1e-11 1e-10} loads {1e-15 1e-14}]
+        set work [dict create name A-Y/negative/rise group {pin A output Y sense negative_unate} edge rise]
+        set rise [flow::failed_group $work $grid "the prediction failed: Newton did not converge"]
+        dict set work name A-Y/negative/fall
+        dict set work edge fall
+        set fall [flow::failed_group $work $grid "the prediction failed: Newton did not converge"]
+        set result [dict create cell sky130_fd_sc_hd__inv_8 kit sky130hd corner tt_025C_1v80 inputs A outputs Y \
+            function {Y (!A)} max_capacitance 1e-12 groups [list $rise $fall] \
+            pins {A {rise {failed {the prediction failed: Newton did not converge}} fall {failed {the prediction failed: Newton did not converge}}}}]
+        lassign [liberty::assemble $result] cell present misses
+        list $present [lmap miss $misses {lindex $miss 0}] [lindex $misses 0 1]
+    } -result {0 {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/rise sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/fall} {the prediction failed: Newton did not converge}}
+
     test flow-cell-11 {a group left out is reported as not written, with its timing-group twin} -body {
         set result [result [group A-Y/negative/rise rise 1.2 1] [group A-Y/negative/fall fall 0.3 1] 0 0]
         report::written $result

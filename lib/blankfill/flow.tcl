@@ -139,7 +139,42 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
     set cell [dict get $context cell]
     set grid [dict get $context grid]
 
-    # calibrate, refine, verify and measure the pins
+    # Calibrate, refine, verify and measure the pins. A prediction that fails leaves every
+    # group edge of the unit out with its message, because no table can be written
+    # without it, and its pins without a capacitance.
+    if {[catch {characterise_works $context $works $calibration $verify} outcome options]} {
+        if {![prediction_failure $outcome]} {
+            return -options $options $outcome
+        }
+        ::blankfill::util::log "cell [dict get $context unit]: the prediction failed: $outcome"
+        set groups [lmap work $works {failed_group $work $grid "the prediction failed: $outcome"}]
+        set pins [dict create]
+        foreach work $works {
+            foreach edge {rise fall} {
+                dict set pins [dict get $work group pin] $edge failed "the prediction failed: $outcome"
+            }
+        }
+    } else {
+        lassign $outcome groups pins
+    }
+    set result [dict create cell $name kit $kit corner $corner_name function [dict create] \
+        inputs [dict get $cell inputs] outputs [dict get $cell outputs] \
+        max_capacitance [dict get $grid max_capacitance] groups $groups pins $pins predictions $::blankfill::predict::spent]
+    foreach output [dict get $cell outputs] {
+        dict set result function $output [::blankfill::logic::function $cell $output]
+    }
+    set file [expr {$pin eq "" ? "result.tcl" : "result.$pin.tcl"}]
+    ::blankfill::util::write_file [file join $build $corner_name cells $name $file] $result\n
+    if {$pin eq ""} {
+        ::blankfill::logic::write_arcs $cell [file join $build $corner_name cells $name arcs.json] $groups
+    }
+    return $result
+}
+
+# Calibrate, refine, verify and measure the pins of a unit's group edges
+# Returns {groups pins} as the result keeps them.
+proc ::blankfill::flow::characterise_works {context works calibration verify} {
+    set grid [dict get $context grid]
     set works [::blankfill::calibrate::rounds $context $works $calibration]
     set finished {}
     foreach work $works {
@@ -192,18 +227,31 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
             miss_probe [expr {[dict exists $work miss_probe] ? [dict get $work miss_probe] : {}}] \
             snapshots [expr {[dict exists $work snapshots] ? [dict get $work snapshots] : {}}]]
     }
-    set result [dict create cell $name kit $kit corner $corner_name function [dict create] \
-        inputs [dict get $cell inputs] outputs [dict get $cell outputs] \
-        max_capacitance [dict get $grid max_capacitance] groups $groups pins $pins predictions $::blankfill::predict::spent]
-    foreach output [dict get $cell outputs] {
-        dict set result function $output [::blankfill::logic::function $cell $output]
+    return [list $groups $pins]
+}
+
+# Whether an error is one of the predictor's own failures, which leave a unit out, rather
+# than a fault of the code, which stops the run
+proc ::blankfill::flow::prediction_failure {message} {
+    foreach pattern {{prediction of * failed: *} {prediction of * stopped at the step limit*}
+            {predicted output of * never crossed its thresholds} {DC start of * failed after *}} {
+        if {[string match $pattern $message]} {
+            return 1
+        }
     }
-    set file [expr {$pin eq "" ? "result.tcl" : "result.$pin.tcl"}]
-    ::blankfill::util::write_file [file join $build $corner_name cells $name $file] $result\n
-    if {$pin eq ""} {
-        ::blankfill::logic::write_arcs $cell [file join $build $corner_name cells $name arcs.json] $groups
-    }
-    return $result
+    return 0
+}
+
+# Group edge as the result keeps it when its unit could not be characterised
+proc ::blankfill::flow::failed_group {work grid message} {
+    return [dict create name [dict get $work name] pin [dict get $work group pin] output [dict get $work group output] \
+        sense [dict get $work group sense] edge [dict get $work edge] failure $message used {} failed {} \
+        params {1.0 0.0 0.0} physics 0.0 loo {} trust [dict create level failed model_miss 0 reasons {} flagged 0] \
+        index_1 [dict get $grid transitions] index_2 [dict get $grid loads] added_1 0 added_2 0 short 0 stalled 0 \
+        delays {} slews {} estimates {} errors {0.0 0.0 0.0} recomputed 0 \
+        verification [dict create points 0 failed {} errors {} percent {} worst [dict create tolerance 0.0] direct {} \
+            interpolation {} held {} calibration {} mode all escalated {} transients 0 simulated 0 unsimulated 0] \
+        scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} miss_probe {} snapshots {}]
 }
 
 # Units of work of some cells, one per input with a timing group, dearest first

@@ -869,6 +869,9 @@ proc ::blankfill::liberty::cell_lines {cell supplies ramp time load} {
 
 # Reasons why a group edge stays out of the library
 proc ::blankfill::liberty::group_misses {group} {
+    if {[dict exists $group failure]} {
+        return [list [dict get $group failure]]
+    }
     set reasons {}
     set verification [dict get $group verification]
     set worst [dict get $verification worst]
@@ -936,7 +939,7 @@ proc ::blankfill::liberty::assemble {result} {
     dict for {pin edges} [dict get $result pins] {
         dict for {edge figures} $edges {
             if {[dict exists $figures failed]} {
-                lappend misses [list "$name/$corner/$pin/capacitance/$edge" "direct run failed: [dict get $figures failed]"]
+                lappend misses [list "$name/$corner/$pin/capacitance/$edge" [dict get $figures failed]]
                 set pin_ok 0
             } elseif {abs([dict get $figures worst]) > 0.10} {
                 lappend misses [list "$name/$corner/$pin/capacitance/$edge" [format "predicted %.3f fF against %.3f fF direct (%+.1f %%)" \
@@ -950,7 +953,7 @@ proc ::blankfill::liberty::assemble {result} {
     set pins {}
     foreach input [dict get $result inputs] {
         set pin [dict create name $input direction input related_power_pin VPWR related_ground_pin VGND]
-        if {[dict exists $result pins $input]} {
+        if {[dict exists $result pins $input rise predicted] && [dict exists $result pins $input fall predicted]} {
             set rise [dict get $result pins $input rise predicted]
             set fall [dict get $result pins $input fall predicted]
             dict set pin rise_capacitance $rise

@@ -439,6 +439,10 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
 
     set groups {}
     foreach group [dict get $result groups] {
+        # A group edge that could not be predicted has nothing to play back against.
+        if {[dict exists $group failure]} {
+            continue
+        }
         set arcs [::blankfill::logic::arcs $cell]
         set match {}
         foreach candidate $arcs {

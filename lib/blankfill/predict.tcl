@@ -859,7 +859,6 @@ proc ::blankfill::predict::table_entry {work transition load} {
     variable current
     set current [dict get $work name]
     variable tables
-    variable dv_step
     set name [dict get $work name]
     set key [list $transition $load]
     if {[dict exists $tables($name) entries $key]} {
@@ -902,11 +901,7 @@ proc ::blankfill::predict::table_entry {work transition load} {
     if {$first || ($kit && ![dict exists $tables($name) slopes $key])} {
         set far [expr {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0}]
         lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far] delay_dv delay_cp delay_cpp
-        if {$slew_state == $state} {
-            lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far slew] slew_dv slew_cp slew_cpp
-        } else {
-            lassign [shifts $work [lindex $circuits $slew_state] $origin $transition $load $slew_base $far slew] slew_dv slew_cp slew_cpp
-        }
+        lassign [shifts $work [lindex $circuits $slew_state] $origin $transition $load $slew_base $far slew] slew_dv slew_cp slew_cpp
         set slope [list $delay_dv $slew_dv $delay_cp $slew_cp $delay_cpp $slew_cpp]
         dict set tables($name) slopes $key $slope
     } else {

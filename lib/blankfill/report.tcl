@@ -132,6 +132,10 @@ proc ::blankfill::report::accuracy {build corner cells} {
         set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
         set written [written $result]
         foreach group [dict get $result groups] {
+            if {[dict exists $group failure]} {
+                lappend lines "| $name | [dict get $group name] | [dict get $group failure] |||||||||||||||||||||| no |"
+                continue
+            }
             lassign [dict get $group params] kappa dV Cp
             set verification [dict get $group verification]
             set tolerances [lmap error [dict get $verification errors] {expr {abs([lindex $error 2])}}]

@@ -806,7 +806,7 @@ proc ::blankfill::verify::pin_capacitance {context works} {
     foreach entry $predicted result $results {
         lassign $entry pin edge state value
         if {[lindex $result 0] eq "failed"} {
-            dict set pins $pin $edge failed [lindex $result 1]
+            dict set pins $pin $edge failed "direct run failed: [lindex $result 1]"
             continue
         }
         set direct [dict get $result capacitance]
