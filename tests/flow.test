@@ -1,7 +1,7 @@
 # Flow and list check tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util calibrate liberty verify report flow
+use util netlist logic calibrate liberty verify report flow
 
 namespace eval ::flowtest {
     namespace path ::blankfill
@@ -262,6 +262,30 @@ namespace eval ::flowtest {
         lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
         list [timings $cell] [lindex $misses 0 0]
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise}
+
+    test flow-units-1 {units are one per input with a timing group, the dearest first} -body {
+        flow::units {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__a21oi_1}
+    } -result {sky130_fd_sc_hdll__a21oi_1/B1 sky130_fd_sc_hdll__a21oi_1/A1 sky130_fd_sc_hdll__a21oi_1/A2 sky130_fd_sc_hd__inv_8/A}
+
+    test flow-merge-1 {merge joins the inputs' results in the cell's input order, sums the predictions and writes arcs.json} -body {
+        set build [file join $scratch merge]
+        set folder [file join $build tt_025C_1v80 cells sky130_fd_sc_hdll__a21oi_1]
+        foreach pin {B1 A2 A1} count {3 2 1} {
+            set group [dict create name $pin-Y/negative/rise pin $pin sense negative_unate index_1 {1e-11} index_2 {5e-16} sources {{0 0 0 0}}]
+            util::write_file [file join $folder result.$pin.tcl] [dict create cell sky130_fd_sc_hdll__a21oi_1 groups [list $group] \
+                pins [dict create $pin {rise {predicted 1e-15}}] predictions [dict create $pin-Y/negative/rise $count other $count]]\n
+        }
+        set merged [flow::merge $build tt_025C_1v80 sky130_fd_sc_hdll__a21oi_1]
+        list [lmap group [dict get $merged groups] {dict get $group pin}] [dict keys [dict get $merged pins]] \
+            [dict get $merged predictions other] [file exists [file join $folder arcs.json]] [file exists [file join $folder result.tcl]]
+    } -result {{A1 A2 B1} {A1 A2 B1} 6 1 1}
+
+    test flow-merge-2 {merge fails when an input's result is missing} -body {
+        set build [file join $scratch merge-missing]
+        set folder [file join $build tt_025C_1v80 cells sky130_fd_sc_hdll__a21oi_1]
+        util::write_file [file join $folder result.A1.tcl] [dict create groups {} pins {} predictions {}]\n
+        flow::merge $build tt_025C_1v80 sky130_fd_sc_hdll__a21oi_1
+    } -returnCodes error -match glob -result {missing file *result.A2.tcl}
 
     file delete -force $scratch
 

@@ -314,6 +314,10 @@ test logic-arcs-6 {every side state of every twelve-cell group flips the output 
     set bad
 } -result 0
 
+test logic-arcs-8 {a pin that the output does not depend on gets no timing group} -body {
+    lmap group [blankfill::logic::arcs [case unused_pin]] {list [dict get $group pin] [dict get $group sense]}
+} -result {{A negative_unate}}
+
 test logic-arcs-7 {a cell whose output floats for some vector has no arcs} -body {
     blankfill::logic::arcs [case float_pair]
 } -returnCodes error -match glob -result {*Y is X*}

@@ -21,3 +21,10 @@ X1 Q QN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X2 QN Q VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X3 QN Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+
+* Inverter on A beside a pin B whose device is shorted to ground, so Y does not depend on B
+.subckt unused_pin A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VGND B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
