@@ -134,6 +134,87 @@ namespace eval ::flowtest {
         report::check_playback [pending "blank-fill:twin-report not built here at all\n"] [played c none] tt_025C_1v80
     } -result {{no playback results in */tt_025C_1v80/playback: run the playback step first}} -match glob
 
+    # Rows that a build decides
+
+    # A build with one arc miss, one device fit short of a bound, one that meets
+    # every bound and one played-back group edge short of the kit
+    proc decided {label {arcs default} {playback default}} {
+        variable scratch
+        set build [file join $scratch decided-$label]
+        file delete -force $build
+        if {$arcs ne "none"} {
+            util::write_file [file join $build misses.txt] [expr {$arcs eq "default" ?
+                "sky130_fd_sc_hd__nand3_1/tt_025C_1v80/B-Y/negative/fall        interpolation misses by 1.00 tolerance units\n" : $arcs}]
+        }
+        util::write_json [file join $build tt_025C_1v80 devices nfet_a.json] [dict create key nfet_a misses [list @list {moderate_worst 0.327 0.30}]]
+        util::write_json [file join $build tt_025C_1v80 devices pfet_b.json] [dict create key pfet_b misses [list @list]]
+        util::write_file [file join $build tt_025C_1v80 playback misses.txt] [expr {$playback eq "default" ?
+            "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise 3.21\n" : $playback}]
+        util::write_json [file join $build tt_025C_1v80 playback cell_a.json] [dict create groups [list @list \
+            [dict create name A-Y/negative/fall kit [dict create worst 0.4 median 0.2]] \
+            [dict create name A-Y/negative/rise kit [dict create worst 3.21 median 0.57]]]]
+        return $build
+    }
+
+    test flow-rows-1 {a build gives its arc, device and playback rows, with the run named in each header} -body {
+        lsearch -all -inline -not [report::build_rows [decided a] tt_025C_1v80 "run of X at commit Y"] {}
+    } -result [list \
+        "# arcs left out of the libraries at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of the run of X at commit Y)" \
+        "sky130_fd_sc_hd__nand3_1/tt_025C_1v80/B-Y/negative/fall interpolation misses by 1.00 tolerance units" \
+        "# device fits short of a bound at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of the run of X at commit Y)" \
+        "blank-fill:devices:nfet_a moderate worst 32.7 % against 30 %" \
+        "# ACM cells that miss the kit transistors, left out of build/models, at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of the run of X at commit Y)" \
+        "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise worst error 3.21 units of max(5 %, 2 ps) against the kit transistors, median 0.57"]
+
+    test flow-rows-2 {a build without its list of misses fails} -body {
+        report::build_rows [decided b none] tt_025C_1v80 "run"
+    } -returnCodes error -result {no list of misses in * run the liberty step first} -match glob
+
+    test flow-rows-3 {a garbled playback line fails} -body {
+        report::build_rows [decided c default "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise lots\n"] tt_025C_1v80 "run"
+    } -returnCodes error -result {*line not understood*} -match glob
+
+    test flow-rows-4 {an arc miss without a reason fails} -body {
+        report::build_rows [decided d "sky130_fd_sc_hd__nand3_1/tt_025C_1v80/B-Y/negative/fall\n"] tt_025C_1v80 "run"
+    } -returnCodes error -result {*a miss has no reason*} -match glob
+
+    test flow-rows-5 {replacing drops the old rows of the corner and its generated headers, keeps the rest, and inserts before the parts not built} -body {
+        set text [join {
+            "# Open items"
+            ""
+            "hd:liberty:ss_n40C_1v44/present the ss corner has no library yet"
+            ""
+            "# arcs left out of the libraries at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of an old run)"
+            "sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise old reason of it"
+            "sky130_fd_sc_hd__inv_8/ss_n40C_1v44/A-Y/negative/rise kept since not decided here"
+            ""
+            "blank-fill:devices:nfet_old moderate worst 40 % against 30 %"
+            "blank-fill:devices:other-geometries kept as the brief's row"
+            "blank-fill:playback:cell_b/tt_025C_1v80/A-Y/negative/fall worst error 2 units"
+            "blank-fill:playback:cell_b/ff_100C_1v95/A-Y/negative/fall worst error 2 units"
+            ""
+            "# parts of the method not built yet"
+            "blank-fill:twin-report the twin report is not built"
+        } \n]
+        report::replace_build_rows $text {{# new header at tt_025C_1v80 here} {sky130_fd_sc_hdll__inv_8/tt_025C_1v80/A-Y/negative/fall new reason here}} tt_025C_1v80
+    } -result [join {
+            "# Open items"
+            ""
+            "hd:liberty:ss_n40C_1v44/present the ss corner has no library yet"
+            ""
+            "sky130_fd_sc_hd__inv_8/ss_n40C_1v44/A-Y/negative/rise kept since not decided here"
+            ""
+            "blank-fill:devices:other-geometries kept as the brief's row"
+            "blank-fill:playback:cell_b/ff_100C_1v95/A-Y/negative/fall worst error 2 units"
+            ""
+            "# new header at tt_025C_1v80 here"
+            "sky130_fd_sc_hdll__inv_8/tt_025C_1v80/A-Y/negative/fall new reason here"
+            ""
+            "# parts of the method not built yet"
+            "blank-fill:twin-report the twin report is not built"
+            ""
+        } \n]
+
     # Pin capacitance and groups in the library
 
     # A group edge as the characterisation leaves it

@@ -343,3 +343,111 @@ proc ::blankfill::report::playback_section {build corner cells} {
     }
     return $lines
 }
+
+# Rows of the pending list that a build decides: arcs left out of the libraries,
+# device fits short of a bound and played-back group edges short of the kit.
+# Returns the lines of three sections, each headed by a comment that names the
+# build and the run. A build without one of its files is an error.
+proc ::blankfill::report::build_rows {build corner label} {
+    set origin "written by `tclsh bin/blank-fill pending-rows` from the build of the $label"
+    set lines [list "# arcs left out of the libraries at $corner ($origin)"]
+    set path [file join $build misses.txt]
+    if {![file exists $path]} {
+        error "no list of misses in $build: run the liberty step first"
+    }
+    foreach line [split [::blankfill::util::read_file $path] \n] {
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} {
+            error "$path: a miss has no reason: $text"
+        }
+        lappend lines "$key $reason"
+    }
+
+    lappend lines "" "# device fits short of a bound at $corner ($origin)"
+    set paths [lsort [glob -nocomplain -directory [file join $build $corner devices] *.json]]
+    if {![llength $paths]} {
+        error "no device fits in [file join $build $corner devices]"
+    }
+    foreach path $paths {
+        set fitted [::blankfill::util::read_json $path]
+        set misses [lmap miss [dict get $fitted misses] {
+            lassign $miss figure value limit
+            format "%s %s against %s %%" [string map {_ " "} $figure] \
+                [expr {[string is double -strict $value] ? [format "%.1f %%" [expr {100.0 * $value}]] : $value}] \
+                [format %g [expr {100.0 * $limit}]]
+        }]
+        if {[llength $misses]} {
+            lappend lines "blank-fill:devices:[dict get $fitted key] [join $misses {, }]"
+        }
+    }
+
+    lappend lines "" "# ACM cells that miss the kit transistors, left out of build/models, at $corner ($origin)"
+    set folder [file join $build $corner playback]
+    set path [file join $folder misses.txt]
+    if {![file exists $path]} {
+        error "no playback results in $folder: run the playback step first"
+    }
+    foreach line [split [::blankfill::util::read_file $path] \n] {
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        if {![regexp {^blank-fill:playback:([^/]+)/[^/]+/(\S+)\s+([0-9.]+)$} $text -> cell name worst]} {
+            error "$path: line not understood: $text"
+        }
+        set median ""
+        set cell_path [file join $folder $cell.json]
+        if {[file exists $cell_path]} {
+            foreach group [dict get [::blankfill::util::read_json $cell_path] groups] {
+                if {[dict get $group name] eq $name} {
+                    set median [format ", median %.2f" [dict get $group kit median]]
+                }
+            }
+        }
+        lappend lines "[lindex $text 0] worst error $worst units of max(5 %, 2 ps) against the kit transistors$median"
+    }
+    return $lines
+}
+
+# A pending list with the rows that a build decides replaced by those of build_rows:
+# rows of cells of both libraries and of playback at the corner, and of device fits, go,
+# with the headers that an earlier pending-rows wrote, and the new sections go in
+# before the header of the parts not built yet, or at the end.
+proc ::blankfill::report::replace_build_rows {text rows corner} {
+    variable arc_prefixes
+    set kept {}
+    foreach line [split [string trimright $text \n] \n] {
+        set key [lindex [split [string trim $line]] 0]
+        set drop [expr {[string match "#*bin/blank-fill pending-rows*" $line] && [string match "* at $corner *" $line]}]
+        foreach prefix $arc_prefixes {
+            if {[string match $prefix*/$corner/* $key]} {
+                set drop 1
+            }
+        }
+        if {([string match blank-fill:devices:* $key] && $key ne "blank-fill:devices:other-geometries")
+                || [string match blank-fill:playback:*/$corner/* $key]} {
+            set drop 1
+        }
+        if {!$drop} {
+            lappend kept $line
+        }
+    }
+    # fold runs of blank lines left by the dropped sections
+    set folded {}
+    foreach line $kept {
+        if {[string trim $line] eq "" && [llength $folded] && [string trim [lindex $folded end]] eq ""} {
+            continue
+        }
+        lappend folded $line
+    }
+    set at [lsearch -glob $folded "# parts of the method not built yet*"]
+    if {$at < 0} {
+        set at [llength $folded]
+        lappend folded ""
+        incr at
+    }
+    return [join [linsert $folded $at {*}$rows ""] \n]\n
+}
