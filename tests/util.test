@@ -6,14 +6,36 @@ use util
 namespace eval ::utiltest {
     namespace path ::blankfill
 
-    test util-cpu-1 {a child that runs a fixed busy loop reports a CPU time within 20 % of its wall time} -body {
+    test util-cpu-1 {a child's CPU time as its parent reads it agrees within 20 % with the time the child reads of itself} -body {
         set cpu [util::child_cpu]
-        set wall [clock milliseconds]
-        exec [info nameofexecutable] << {set x 0; for {set i 0} {$i < 3000000} {incr i} {incr x}}
-        set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+        set own [exec [info nameofexecutable] << [string map [list @LIB@ [file join $::root lib]] {
+            set ::auto_path [linsert $::auto_path 0 @LIB@]
+            package require blankfill
+            set x 0
+            for {set i 0} {$i < 3000000} {incr i} {incr x}
+            puts [::blankfill::util::own_cpu]
+        }]]
         set cpu [expr {[util::child_cpu] - $cpu}]
-        puts "    child cpu [format %.2f $cpu] s, wall [format %.2f $wall] s"
-        expr {$wall > 0.5 && abs($cpu - $wall) <= 0.2 * $wall}
+        puts "    child cpu [format %.2f $cpu] s as read by the parent, [format %.2f $own] s as read by itself"
+        expr {$own > 0.3 && abs($cpu - $own) <= 0.2 * $own}
+    } -result 1
+
+    test util-processes-1 {BLANK_FILL_PROCESSES sets the count of processes} -body {
+        set ::env(BLANK_FILL_PROCESSES) 3
+        util::processes
+    } -cleanup {unset ::env(BLANK_FILL_PROCESSES)} -result 3
+
+    test util-processes-2 {a count that is no positive integer fails} -body {
+        set ::env(BLANK_FILL_PROCESSES) 0x
+        util::processes
+    } -cleanup {unset ::env(BLANK_FILL_PROCESSES)} -returnCodes error -result {process count must be a positive integer, got "0x"}
+
+    test util-processes-3 {without the variable the count is the machine's cores} -body {
+        set saved [expr {[info exists ::env(BLANK_FILL_PROCESSES)] ? $::env(BLANK_FILL_PROCESSES) : ""}]
+        unset -nocomplain ::env(BLANK_FILL_PROCESSES)
+        set count [util::processes]
+        if {$saved ne ""} {set ::env(BLANK_FILL_PROCESSES) $saved}
+        expr {$count == [exec getconf _NPROCESSORS_ONLN]}
     } -result 1
 
     test util-cpu-2 {own and children's times are read after the command name, which may hold spaces and a parenthesis} -body {

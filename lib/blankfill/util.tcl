@@ -173,3 +173,16 @@ proc ::blankfill::util::stat_times {text ticks} {
     lassign $times user system children_user children_system
     return [list [expr {($user + $system) / double($ticks)}] [expr {($children_user + $children_system) / double($ticks)}]]
 }
+
+# Processes that run at once, one a core unless BLANK_FILL_PROCESSES says otherwise
+proc ::blankfill::util::processes {} {
+    if {[info exists ::env(BLANK_FILL_PROCESSES)] && $::env(BLANK_FILL_PROCESSES) ne ""} {
+        set count $::env(BLANK_FILL_PROCESSES)
+    } elseif {[catch {exec getconf _NPROCESSORS_ONLN} count]} {
+        error "can't count the cores: $count"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "process count must be a positive integer, got \"$count\""
+    }
+    return $count
+}
