@@ -330,16 +330,37 @@ proc ::blankfill::predict::solve {matrix vector} {
     return $result
 }
 
+# Start of Newton at t(n+1) from the voltages at t(n), t(n-1) and t(n-2)
+# The parabola through three points, the line through two, or the last voltages.
+#   points  {volts(n) volts(n-1) volts(n-2)}, as many as are known
+#   steps   {h(n+1) h(n) h(n-1)}
+proc ::blankfill::predict::start {points steps} {
+    lassign $steps step previous earlier
+    lassign $points now before oldest
+    if {[llength $points] >= 3 && $earlier ne ""} {
+        set span [expr {$previous + $earlier}]
+        set l0 [expr {($step + $previous) * ($step + $span) / ($previous * $span)}]
+        set l1 [expr {-$step * ($step + $span) / ($previous * $earlier)}]
+        set l2 [expr {$step * ($step + $previous) / ($span * $earlier)}]
+        return [lmap a $now b $before c $oldest {expr {$l0 * $a + $l1 * $b + $l2 * $c}}]
+    }
+    if {[llength $points] >= 2 && $previous ne ""} {
+        set weight [expr {$step / $previous}]
+        return [lmap a $now b $before {expr {$a + $weight * ($a - $b)}}]
+    }
+    return $now
+}
+
 # Take one step of the second-order backward difference with Newton iterations
 # The charge moves through the capacitance matrix at the end of the step, so the
 # gate row of (C.6) acts on every node. The formula is that of a variable step
 # (Gear 2, as in the direct decks); without an older point it is backward Euler.
-#   history  {volts input ...} states at t(n) and, when given, t(n-1)
-#   steps    {h(n+1) h(n)}, h(n) empty for backward Euler
+#   history  {volts input ...} states at t(n) and, when given, t(n-1) and t(n-2)
+#   steps    {h(n+1) h(n) h(n-1)}, h(n) empty for backward Euler, h(n-1) given with t(n-2)
 proc ::blankfill::predict::advance {circuit params history input_new steps} {
     variable newton_limit
     variable newton_tolerance
-    lassign $steps step previous
+    lassign $steps step previous earlier
     set state [lindex $history 0]
     set volts [lindex $state 0]
     set input_old [lindex $state 1]
@@ -358,12 +379,11 @@ proc ::blankfill::predict::advance {circuit params history input_new steps} {
     }
     set slope [expr {($input_new - $input_old) / $step}]
 
-    # extrapolate the start of Newton from the last two points
-    set next $volts
-    if {[llength $history] >= 2} {
-        set weight [expr {$previous eq "" ? 0.0 : $step / $previous}]
-        set next [lmap new $volts old $older {expr {$new + $weight * ($new - $old)}}]
-    }
+    # Start Newton from the parabola through the last three points, or the line through
+    # the last two after a restart. The parabola's error is of the order of a step's
+    # truncation error, so most steps take one Newton iteration; the convergence test
+    # is the same whatever the start.
+    set next [start [lmap state $history {lindex $state 0}] $steps]
     for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
         set assembled [assemble $circuit $next $input_new $params]
         lassign $assembled currents conductance capacitance coupling
@@ -575,7 +595,7 @@ proc ::blankfill::predict::point {circuit point params guess} {
         set interval [expr {$next_time - $time}]
         set input_new [input_volts $library $rising $full $next_time]
 
-        if {[catch {advance $circuit $params $history $input_new [list $interval [lindex $intervals 0]]} result]} {
+        if {[catch {advance $circuit $params $history $input_new [list $interval {*}$intervals]} result]} {
             set step [expr {$interval / 4.0}]
             if {$step < 1e-18} {
                 error "prediction of [dict get $circuit cell] failed: $result"
@@ -652,8 +672,8 @@ proc ::blankfill::predict::point {circuit point params guess} {
             set points {}
             set interval [expr {$interval / 4.0}]
         } else {
-            set history [list $state [lindex $history 0]]
-            set intervals [list $interval]
+            set history [lrange [list $state {*}$history] 0 2]
+            set intervals [lrange [list $interval {*}$intervals] 0 1]
         }
         lappend points [list $time $next]
         if {[llength $points] > 3} {
@@ -776,6 +796,59 @@ proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
     return $result
 }
 
+# Side states to rank at a point of a table
+# At the first origin every state is ranked. At a later origin a kit point ranks the
+# states that were tied there at the first origin, and a point between kit values ranks
+# the states tied at the first origin at any of the kit points around it (the kit values
+# just below and just above it on each axis, or the end value beyond the grid). Two
+# states whose delays cross inside a kit interval are each tied at one of its corners,
+# so both are ranked; a kit point without ties of its own brings in every state.
+proc ::blankfill::predict::candidates {work transition load} {
+    variable tables
+    set name [dict get $work name]
+    set every [::blankfill::util::range [llength [dict get $work states]]]
+    if {[llength $every] == 1 || ![info exists tables($name)] || [dict get $tables($name) first]} {
+        return $every
+    }
+    set ties [dict get $tables($name) ties]
+    if {[dict exists $ties [list $transition $load]]} {
+        return [dict get $ties [list $transition $load]]
+    }
+    set union {}
+    foreach kit_transition [around [dict get $work grid transitions] $transition] {
+        foreach kit_load [around [dict get $work grid loads] $load] {
+            if {![dict exists $ties [list $kit_transition $kit_load]]} {
+                return $every
+            }
+            foreach state [dict get $ties [list $kit_transition $kit_load]] {
+                if {$state ni $union} {
+                    lappend union $state
+                }
+            }
+        }
+    }
+    return [lsort -integer $union]
+}
+
+# Kit values around a value: itself when it is one, else those just below and just
+# above it, or the end value when it lies beyond the axis
+proc ::blankfill::predict::around {axis value} {
+    set at [lsearch -exact -real $axis $value]
+    if {$at >= 0} {
+        return [list [lindex $axis $at]]
+    }
+    set below {}
+    set above {}
+    foreach kit $axis {
+        if {$kit < $value} {
+            set below $kit
+        } elseif {$above eq ""} {
+            set above $kit
+        }
+    }
+    return [lsearch -all -inline -not [list $below $above] {}]
+}
+
 # Slowest predicted side state at a point, with its tied states
 #   among  state indices to rank, every state when empty
 proc ::blankfill::predict::rank {work params transition load {among {}}} {
@@ -872,11 +945,7 @@ proc ::blankfill::predict::table_entry {work transition load} {
     set state 0
     set tied {0}
     if {[llength $circuits] > 1} {
-        set among {}
-        if {!$first && [dict exists $tables($name) ties $key]} {
-            set among [dict get $tables($name) ties $key]
-        }
-        lassign [rank $work $origin $transition $load $among] state tied
+        lassign [rank $work $origin $transition $load [candidates $work $transition $load]] state tied
         if {$first} {
             dict set tables($name) ties $key $tied
         }
