@@ -195,43 +195,6 @@ namespace eval ::predicttest {
         predict::settle $circuit {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 [predict::guess $circuit $cell]
     } -returnCodes error -result {DC start of floating_gate failed after Newton, gmin and source stepping}
 
-    # Side states ranked at a later origin
-
-    # A table of three states at a later origin, with first-origin ties on a 3 by 2 kit grid
-    proc later_table {} {
-        set ::blankfill::predict::tables(fake) [dict create origin {1.0 0.0 0.0} first 0 \
-            ties [dict create {1.0 10.0} {0} {2.0 10.0} {0 2} {4.0 10.0} {2} {1.0 20.0} {1} {2.0 20.0} {0} {4.0 20.0} {2}]]
-        return [dict create name fake states {a b c} grid {transitions {1.0 2.0 4.0} loads {10.0 20.0}}]
-    }
-
-    test predict-candidates-1 {a kit point at a later origin ranks the states tied there at the first origin} -body {
-        predict::candidates [later_table] 2.0 10.0
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {0 2}
-
-    test predict-candidates-2 {a point between kit values on both axes ranks the union over the four kit points around it} -body {
-        predict::candidates [later_table] 1.5 15.0
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {0 1 2}
-
-    test predict-candidates-3 {a point between kit transitions on a kit load ranks the union of its two neighbours, in either interval} -body {
-        list [predict::candidates [later_table] 3.0 20.0] [predict::candidates [later_table] 1.5 10.0]
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {{0 2} {0 2}}
-
-    test predict-candidates-4 {past the last kit value, and below the first, the end values stand in} -body {
-        list [predict::candidates [later_table] 5.0 25.0] [predict::candidates [later_table] 0.5 5.0]
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {2 0}
-
-    test predict-candidates-5 {a kit point around the value without ties of its own brings in every state} -body {
-        set work [later_table]
-        dict unset ::blankfill::predict::tables(fake) ties {4.0 20.0}
-        predict::candidates $work 3.0 15.0
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {0 1 2}
-
-    test predict-candidates-6 {at the first origin every state is ranked} -body {
-        set work [later_table]
-        dict set ::blankfill::predict::tables(fake) first 1
-        predict::candidates $work 2.0 10.0
-    } -cleanup {unset ::blankfill::predict::tables(fake)} -result {0 1 2}
-
     # Start of Newton
 
     test predict-start-1 {three points of a parabola at unequal steps extrapolate to it exactly, and in reverse order of steps} -body {

@@ -1690,10 +1690,7 @@ proc ::blankfill::calibrate::tied_states {work key} {
     }
     set grid [dict get $work grid]
     lassign $key i j
-    set transition [lindex [dict get $grid transitions] $i]
-    set load [lindex [dict get $grid loads] $j]
-    lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] $transition $load \
-        [::blankfill::predict::candidates $work $transition $load]] slowest tied
+    lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]] slowest tied
     return $tied
 }
 

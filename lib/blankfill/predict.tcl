@@ -796,59 +796,6 @@ proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
     return $result
 }
 
-# Side states to rank at a point of a table
-# At the first origin every state is ranked. At a later origin a kit point ranks the
-# states that were tied there at the first origin, and a point between kit values ranks
-# the states tied at the first origin at any of the kit points around it (the kit values
-# just below and just above it on each axis, or the end value beyond the grid). Two
-# states whose delays cross inside a kit interval are each tied at one of its corners,
-# so both are ranked; a kit point without ties of its own brings in every state.
-proc ::blankfill::predict::candidates {work transition load} {
-    variable tables
-    set name [dict get $work name]
-    set every [::blankfill::util::range [llength [dict get $work states]]]
-    if {[llength $every] == 1 || ![info exists tables($name)] || [dict get $tables($name) first]} {
-        return $every
-    }
-    set ties [dict get $tables($name) ties]
-    if {[dict exists $ties [list $transition $load]]} {
-        return [dict get $ties [list $transition $load]]
-    }
-    set union {}
-    foreach kit_transition [around [dict get $work grid transitions] $transition] {
-        foreach kit_load [around [dict get $work grid loads] $load] {
-            if {![dict exists $ties [list $kit_transition $kit_load]]} {
-                return $every
-            }
-            foreach state [dict get $ties [list $kit_transition $kit_load]] {
-                if {$state ni $union} {
-                    lappend union $state
-                }
-            }
-        }
-    }
-    return [lsort -integer $union]
-}
-
-# Kit values around a value: itself when it is one, else those just below and just
-# above it, or the end value when it lies beyond the axis
-proc ::blankfill::predict::around {axis value} {
-    set at [lsearch -exact -real $axis $value]
-    if {$at >= 0} {
-        return [list [lindex $axis $at]]
-    }
-    set below {}
-    set above {}
-    foreach kit $axis {
-        if {$kit < $value} {
-            set below $kit
-        } elseif {$above eq ""} {
-            set above $kit
-        }
-    }
-    return [lsearch -all -inline -not [list $below $above] {}]
-}
-
 # Slowest predicted side state at a point, with its tied states
 #   among  state indices to rank, every state when empty
 proc ::blankfill::predict::rank {work params transition load {among {}}} {
@@ -945,7 +892,11 @@ proc ::blankfill::predict::table_entry {work transition load} {
     set state 0
     set tied {0}
     if {[llength $circuits] > 1} {
-        lassign [rank $work $origin $transition $load [candidates $work $transition $load]] state tied
+        set among {}
+        if {!$first && [dict exists $tables($name) ties $key]} {
+            set among [dict get $tables($name) ties $key]
+        }
+        lassign [rank $work $origin $transition $load $among] state tied
         if {$first} {
             dict set tables($name) ties $key $tied
         }

@@ -255,8 +255,7 @@ proc ::blankfill::verify::run {context works mode} {
 
 # Deck points of one group edge at some pairs of transition and load
 # Each pair gets every side state when every is set, and otherwise the slowest state
-# predicted at the table's origin with the states tied with it, ranked among the
-# states that the table ranks there.
+# predicted at the table's origin with the states tied with it.
 proc ::blankfill::verify::edge_points {work pairs every} {
     set states [dict get $work states]
     set keys {}
@@ -266,8 +265,7 @@ proc ::blankfill::verify::edge_points {work pairs every} {
         if {$every || [llength $states] == 1} {
             set chosen [::blankfill::util::range [llength $states]]
         } else {
-            lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] $transition $load \
-                [::blankfill::predict::candidates $work $transition $load]] slowest chosen
+            lassign [::blankfill::predict::rank $work [::blankfill::predict::table_origin $work] $transition $load] slowest chosen
         }
         foreach state_index $chosen {
             lappend points [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex $states $state_index] \

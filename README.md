@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine:
 | `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/ and build/report/accuracy.md |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
-The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `make unit` runs the unit tests alone, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
 The steps can also be run one at a time. The devices step simulates the benches and then fits each geometry in its own process, which `fit GEOMETRY` repeats alone:
 
@@ -64,7 +64,7 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
-The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Newton starts from the parabola through the last three accepted points (the line through two after a restart), whose error is of the order of a step's truncation error, so most steps take one iteration; the convergence test is the same whatever the start. `make bench` prints the device evaluations per prediction. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
 
 A cell with side inputs has several side states per timing group. The predictor ranks them at every entry it predicts, and the states whose delay lies within the larger of 10 % of the slowest's and the delay that 50 mV represents on the input ramp are tied with it. Each delay entry is the slowest state's delay and each slew entry the largest slew over the tied states, by the same rule in the predicted table, the direct values of calibration and the reference of verification. build/CORNER/cells/CELL/arcs.json gives, beside the function, groups and stages, the state behind every written delay and slew.
 
