@@ -344,6 +344,14 @@ proc ::blankfill::report::playback_section {build corner cells} {
     return $lines
 }
 
+# Trimmed lines of a file that are not blank, or the error message when it is missing
+proc ::blankfill::report::filled_lines {path missing} {
+    if {![file exists $path]} {
+        error $missing
+    }
+    return [lsearch -all -inline -not [lmap line [split [::blankfill::util::read_file $path] \n] {string trim $line}] {}]
+}
+
 # Rows of the pending list that a build decides: arcs left out of the libraries,
 # device fits short of a bound and played-back group edges short of the kit.
 # Returns the lines of three sections, each headed by a comment that names the
@@ -352,14 +360,7 @@ proc ::blankfill::report::build_rows {build corner label} {
     set origin "written by `tclsh bin/blank-fill pending-rows` from the build of the $label"
     set lines [list "# arcs left out of the libraries at $corner ($origin)"]
     set path [file join $build misses.txt]
-    if {![file exists $path]} {
-        error "no list of misses in $build: run the liberty step first"
-    }
-    foreach line [split [::blankfill::util::read_file $path] \n] {
-        set text [string trim $line]
-        if {$text eq ""} {
-            continue
-        }
+    foreach text [filled_lines $path "no list of misses in $build: run the liberty step first"] {
         if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} {
             error "$path: a miss has no reason: $text"
         }
@@ -387,14 +388,7 @@ proc ::blankfill::report::build_rows {build corner label} {
     lappend lines "" "# ACM cells that miss the kit transistors, left out of build/models, at $corner ($origin)"
     set folder [file join $build $corner playback]
     set path [file join $folder misses.txt]
-    if {![file exists $path]} {
-        error "no playback results in $folder: run the playback step first"
-    }
-    foreach line [split [::blankfill::util::read_file $path] \n] {
-        set text [string trim $line]
-        if {$text eq ""} {
-            continue
-        }
+    foreach text [filled_lines $path "no playback results in $folder: run the playback step first"] {
         if {![regexp {^blank-fill:playback:([^/]+)/[^/]+/(\S+)\s+([0-9.]+)$} $text -> cell name worst]} {
             error "$path: line not understood: $text"
         }
