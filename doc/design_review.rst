@@ -228,7 +228,7 @@ A plan to cut prediction cost by filling the added index values from a spline of
      - Kit-grid re-prediction dominates: 424 to 768 predictions remain per inv_8 group edge, from 4 to 7 origins, because Cp settles near 1.5 fF, past the re-prediction threshold, on every edge.
      - high
      - The kit grid is predicted at the first origin and once at the final parameters, the fit using the linear model between. Only the states tied at the first origin are predicted again, and the dV and Cp slopes of the first origin are carried. Cp enters through predictions with one and two first load intervals added, because a spline through the kit's loads gives the slope at the smallest loads 40 % wrong.
-     - sensitivity.test sensitivity-final-1 (the linear model within 0.1 tolerance units of a full prediction at final parameters, nine grid points of each inv_8 edge) and -2 (a step past the model's range fails with its reason), sensitivity-ties-1 (two states in both orders), calibrate.test range-1 to -3; `make bench` (predictions per entry, CPU and device evaluations per prediction on both inv_8 and o22ai_2 A1).
+     - sensitivity.test sensitivity-final-1 (the linear model within 0.1 tolerance units of a full prediction at final parameters, nine grid points of each inv_8 edge) and -2 (a step past the model's range fails with its reason), sensitivity-ties-1 (two states in both orders), calibrate.test range-1 to -3; `make bench` (predictions per entry, CPU and device evaluations per prediction on both inv_8 and o22ai_2 A1). Newton now starts each step from the parabola through the last three points, so most steps take one evaluation of every device instead of two; predict.test predict-start-1 and -2 (a parabola at unequal steps in both orders, a line, a single point) and predict-lte-1 (the error-target test, unchanged) cover it.
    * - 29
      - The budget priced every transient at 40 ms, while the hd netlists cost 56 to 124 ms, and hdll inv_8's single-point calibration rounds load the models eight times.
      - medium
