@@ -240,6 +240,55 @@ namespace eval ::sensitivitytest {
         rename ::sensitivitytest::real_cached ::blankfill::predict::cached
         predict::reset
     } -result {0 0 1 1 0 {0 1}}
+
+    test sensitivity-fixed-1 {a group edge held at earlier parameters predicts an entry at its origin alone, where a fitted one also predicts its dV, Cp and second Cp shifts, and carries zero slopes} -setup {
+        rename ::blankfill::predict::cached ::sensitivitytest::real_cached
+        proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
+            lappend ::sensitivitytest::asked [list [dict get $circuit state] $params]
+            return [dict create delay [lindex $::sensitivitytest::canned [dict get $circuit state]] slew 2e-11]
+        }
+    } -body {
+        set out {}
+        foreach held {0 1} {
+            set work [canned_work fixed-$held {100e-12 95e-12}]
+            if {$held} {
+                dict set work fixed {params {1.02 0.003 1.5e-15}}
+            }
+            predict::reset
+            predict::table_start $work {1.02 0.003 1.5e-15}
+            set ::sensitivitytest::asked {}
+            set entry [predict::table_entry $work 1e-11 5e-16]
+            lappend out [llength [lsort -unique [lmap ask $::sensitivitytest::asked {lindex $ask 1}]]] [lrange $entry 3 8]
+        }
+        set out
+    } -cleanup {
+        rename ::blankfill::predict::cached {}
+        rename ::sensitivitytest::real_cached ::blankfill::predict::cached
+        predict::reset
+    } -match glob -result {4 * 1 {0.0 0.0 0.0 0.0 0.0 0.0}}
+
+    test sensitivity-fixed-2 {a held group edge keeps its earlier standard errors while its residuals, and so its physics residual, are those of the present predictor} -body {
+        variable grid
+        set used [calibrate::first_round 7 7]
+        set out {}
+        foreach held {0 1} {
+            predict::reset
+            set work [work fixed-surfaces-$held]
+            if {$held} {
+                dict set work fixed [dict create params {1.0 0.0 0.0} errors {0.5 0.1 1e-15}]
+            }
+            set direct [dict create]
+            foreach key $used {
+                lassign $key i j
+                dict set direct $key [predict::cached [lindex [dict get $work circuits] 0] {1.0 0.020 0.0} \
+                    [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+            }
+            dict set work direct $direct
+            set work [calibrate::surfaces $work $used]
+            lappend out [expr {[dict get $work errors] eq {0.5 0.1 1e-15}}] [expr {[dict get $work physics] > 0.5}]
+        }
+        set out
+    } -cleanup {predict::reset} -result {0 1 1 1}
 }
 
 cleanupTests

@@ -1379,8 +1379,8 @@ proc ::blankfill::calibrate::simulate {context label requests works} {
 # Calibrate every group edge of a cell in rounds
 #   mode  normal; coverage to go on to the point limit one point a round and keep a
 #         snapshot of every round from the fifth point, for the coverage table; or fixed
-#         to take each group edge's parameters and points from its key fixed, simulate
-#         the points once and fit nothing
+#         to take each group edge's parameters, points, standard errors and trust from
+#         its key fixed, simulate the points once and fit nothing
 proc ::blankfill::calibrate::rounds {context works {mode normal}} {
     set grid [dict get $context grid]
     set all_points [all_points $grid]
@@ -1483,7 +1483,8 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
             # fit the arc parameters, the residual surfaces and the parameters' errors
             if {$mode eq "fixed"} {
                 set work [surfaces $work $used]
-                set work [stopped $work [kit_estimates $work]]
+                dict set work trust [dict get $work fixed trust]
+                dict set work done 1
                 lset works $index $work
                 continue
             }
@@ -1670,7 +1671,13 @@ proc ::blankfill::calibrate::surfaces {work used} {
     }
     dict set work physics $physics
     dict set work loo $loo
-    dict set work errors [standard_errors $jacobian $combined]
+    # A group edge held at an earlier run's parameters keeps that run's standard errors,
+    # since it is not fitted.
+    if {[dict exists $work fixed errors]} {
+        dict set work errors [dict get $work fixed errors]
+    } else {
+        dict set work errors [standard_errors $jacobian $combined]
+    }
     dict set work residuals [dict create delay $delay_r slew $slew_r]
     set params [dict get $work params]
     set errors [dict get $work errors]
@@ -1754,7 +1761,9 @@ proc ::blankfill::calibrate::finish {context work} {
             lassign [calibrated $work $transition $load] delay slew
             lappend delay_row $delay
             lappend slew_row $slew
-            lappend estimate_row [entry_estimate $work $transition $load]
+            if {![dict exists $work fixed estimates]} {
+                lappend estimate_row [entry_estimate $work $transition $load]
+            }
         }
         lappend delays $delay_row
         lappend slews $slew_row
@@ -1762,7 +1771,7 @@ proc ::blankfill::calibrate::finish {context work} {
     }
     dict set work delays $delays
     dict set work slews $slews
-    dict set work estimates $estimates
+    dict set work estimates [expr {[dict exists $work fixed estimates] ? [dict get $work fixed estimates] : $estimates}]
     return $work
 }
 

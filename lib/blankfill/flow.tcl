@@ -113,7 +113,8 @@ proc ::blankfill::flow::prepare {name corner_name fits build {pin ""}} {
 #   verify       all or flagged
 #   calibration  normal; coverage to calibrate every group edge to the point limit and
 #                keep each round for the coverage table; or fixed to hold the arc
-#                parameters, calibration points, axes and interval centre of the result already in the build
+#                parameters, calibration points, axes, interval centre, standard errors,
+#                error estimates and trust of the result already in the build
 #   pin          one input whose group edges alone are characterised, into result.PIN.tcl
 proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {calibration normal} {pin ""}} {
     lassign [prepare $name $corner_name $fits $build $pin] context works
@@ -125,12 +126,13 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
             [expr {$pin eq "" ? "result.tcl" : "result.$pin.tcl"}]]]
         set works [lmap work $works {
             foreach group [dict get $earlier groups] {
-                if {[dict get $group name] eq [dict get $work name]} {
+                if {[dict get $group name] eq [dict get $work name] && ![dict exists $group failure]} {
                     dict set work fixed [dict create params [dict get $group params] used [dict get $group used] \
                         axes [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2] \
                             added_1 [dict get $group added_1] added_2 [dict get $group added_2] \
                             short [dict get $group short] stalled [dict get $group stalled]] \
-                        centre [dict get $group centre]]
+                        centre [dict get $group centre] errors [dict get $group errors] \
+                        estimates [dict get $group estimates] trust [dict get $group trust]]
                 }
             }
             set work

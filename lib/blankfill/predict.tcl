@@ -914,11 +914,15 @@ proc ::blankfill::predict::table_entry {work transition load} {
         }
     }
 
-    # take the dV and Cp slopes from more predictions at the first origin, and carry them later
+    # Take the dV and Cp slopes from more predictions at the first origin, and carry them
+    # later. A group edge held at an earlier run's parameters, standard errors and
+    # estimates is never fitted and needs no slopes, so it predicts each entry once.
     set kit_loads [dict get $work grid loads]
     set kit [expr {[lsearch -exact -real [dict get $work grid transitions] $transition] >= 0
         && [lsearch -exact -real $kit_loads $load] >= 0}]
-    if {$first || ($kit && ![dict exists $tables($name) slopes $key])} {
+    if {[dict exists $work fixed]} {
+        set slope {0.0 0.0 0.0 0.0 0.0 0.0}
+    } elseif {$first || ($kit && ![dict exists $tables($name) slopes $key])} {
         set far [expr {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0}]
         lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far] delay_dv delay_cp delay_cpp
         lassign [shifts $work [lindex $circuits $slew_state] $origin $transition $load $slew_base $far slew] slew_dv slew_cp slew_cpp
