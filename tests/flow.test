@@ -344,9 +344,13 @@ namespace eval ::flowtest {
         list [timings $cell] [lindex $misses 0 0]
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise}
 
-    test flow-units-1 {units are one per input with a timing group, the dearest first} -body {
+    test flow-units-1 {units are one per input with a timing group, the dearest first and the cheapest fourth} -body {
         flow::units {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__a21oi_1}
     } -result {sky130_fd_sc_hdll__a21oi_1/B1 sky130_fd_sc_hdll__a21oi_1/A1 sky130_fd_sc_hdll__a21oi_1/A2 sky130_fd_sc_hd__inv_8/A}
+
+    test flow-units-2 {with more units, every fourth is the cheapest left and the rest go dearest first} -body {
+        flow::units {sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hd__o22ai_2 sky130_fd_sc_hd__nand3_1}
+    } -result {sky130_fd_sc_hd__o22ai_2/A1 sky130_fd_sc_hd__o22ai_2/A2 sky130_fd_sc_hd__o22ai_2/B1 sky130_fd_sc_hdll__inv_8/A sky130_fd_sc_hd__o22ai_2/B2 sky130_fd_sc_hd__nand3_1/A sky130_fd_sc_hd__nand3_1/B sky130_fd_sc_hd__inv_8/A sky130_fd_sc_hd__nand3_1/C}
 
     test flow-merge-1 {merge joins the inputs' results in the cell's input order, sums the predictions and writes arcs.json} -body {
         set build [file join $scratch merge]

@@ -256,7 +256,8 @@ proc ::blankfill::flow::failed_group {work grid message} {
         scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} miss_probe {} snapshots {}]
 }
 
-# Units of work of some cells, one per input with a timing group, dearest first
+# Units of work of some cells, one per input with a timing group, dearest first except
+# that every fourth is the cheapest left
 # A unit's cost is taken as its group-edge side states times the cell's devices.
 proc ::blankfill::flow::units {cells} {
     set units {}
@@ -270,7 +271,22 @@ proc ::blankfill::flow::units {cells} {
             lappend units [list $name/$pin $cost]
         }
     }
-    return [lmap unit [lsort -integer -decreasing -index 1 $units] {lindex $unit 0}]
+    # Every fourth unit is the cheapest left, so that the transients of small units keep
+    # the pool busy while the dearest ones are still predicting their first tables.
+    set sorted [lmap unit [lsort -integer -decreasing -index 1 $units] {lindex $unit 0}]
+    set order {}
+    set front 0
+    set back [expr {[llength $sorted] - 1}]
+    while {$front <= $back} {
+        if {[llength $order] % 4 == 3} {
+            lappend order [lindex $sorted $back]
+            incr back -1
+        } else {
+            lappend order [lindex $sorted $front]
+            incr front
+        }
+    }
+    return $order
 }
 
 # Join the results of a cell's inputs into its result.tcl, in the cell's input order

@@ -27,7 +27,7 @@ The steps can also be run one at a time. The devices step simulates the benches 
     tclsh bin/blank-fill liberty --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
     tclsh bin/blank-fill report --cells "sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8"
 
-Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). `cell CELL/PIN` characterises the group edges of one input into result.PIN.tcl, and `run` does so for every input of every cell, dearest first, in as many processes as the machine has cores (BLANK_FILL_PROCESSES changes the count), then joins each cell's results. Every process submits its decks to the pool of the build folder, whose slots are lock files held with flock while ngspice runs, so two ngspice runs go at a time over all the processes of a run, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. A verification deck holds at most 400 transients, so that a long verification passes the slots on to the calibration rounds of other cells between its decks. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. `run` and `cell` take `--verify all` (the default) or `--verify flagged`, described under Method. `rebuild --cells "..."` characterises the named cells again and writes the libraries of every cell in the build, which the planted faults use, and `--calibration fixed` holds the arc parameters, calibration points, axes, interval centres, standard errors, error estimates and trust of the results already in the build. Nothing is fitted then, so each entry is predicted once at the held parameters, with no dV or Cp shift, while the calibration points are simulated again (from the cache) to give the physics residual of the present predictor.
+Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/). `cell CELL/PIN` characterises the group edges of one input into result.PIN.tcl, and `run` does so for every input of every cell, dearest first, in as many processes as the machine has cores (BLANK_FILL_PROCESSES changes the count), joins each cell's results as soon as its last input is done, and starts that cell's playback then, beside the processes that the cores allow, because a playback process mostly waits for the pool. Every process submits its decks to the pool of the build folder, whose slots are lock files held with flock while ngspice runs, so two ngspice runs go at a time over all the processes of a run, each in its own folder with one thread, and BLANK_FILL_JOBS changes the count. A verification deck holds at most 400 transients, so that a long verification passes the slots on to the calibration rounds of other cells between its decks. Results are cached under build/cache by the SHA-256 of the deck text, so a second run of the same decks simulates nothing. `run` and `cell` take `--verify all` (the default) or `--verify flagged`, described under Method. `rebuild --cells "..."` characterises the named cells again and writes the libraries of every cell in the build, which the planted faults use, and `--calibration fixed` holds the arc parameters, calibration points, axes, interval centres, standard errors, error estimates and trust of the results already in the build. Nothing is fitted then, so each entry is predicted once at the held parameters, with no dV or Cp shift, while the calibration points are simulated again (from the cache) to give the physics residual of the present predictor.
 
 ## Method
 
