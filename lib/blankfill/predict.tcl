@@ -1012,11 +1012,12 @@ proc ::blankfill::predict::table_line {work axis fixed} {
     # spline both figures in the logarithm of the axis
     set logs [lmap value $values {expr {log($value)}}]
     set line {}
-    if {$axis == 1 && [dict get $tables($name) first]} {
+    if {$axis == 1 && [dict get $tables($name) first] && ![dict exists $work fixed]} {
         # Predict one guard transition a quarter beyond each end of the axis, so that the
         # end nodes get the slope and curvature of an inner node: kappa moves the
         # transition off the end of the grid, where the table curves most. At a later
-        # origin the slopes serve only the parameter term, so the ends go unguarded.
+        # origin, and for a group edge held at an earlier run's parameters, the slopes
+        # serve only the parameter term, so the ends go unguarded.
         set guarded_logs [list [expr {[lindex $logs 0] - log(1.25)}] {*}$logs [expr {[lindex $logs end] + log(1.25)}]]
         set guarded_delays $delays
         set guarded_slews $slews
