@@ -124,7 +124,16 @@ The cost of a run grows with its group edges and their side states, not with its
 | drawn-width fault copy, both inv_8 again with their kit-grid decks cached | 4 | | | 120 |
 | gate-capacitance fault copy, both mux2_1 again | 24 | 61.5 | | 1,476 |
 
-That is about 10,000 CPU seconds. Cells run one input a process, as many processes as the machine has cores, so on 8 cores the run takes about 21 minutes of wall time before the unit tests (about 1.5 minutes) and sign-off, and on 2 cores about 84 minutes, past the 60-minute budget. The `make test` of the inv_8 twins alone took 365 s of wall time on an 8-core machine at commit 3c269d6.
+That is about 10,000 CPU seconds. Cells run one input a process, as many processes as the machine has cores, so on 8 cores the projection gave about 21 minutes of wall time before the unit tests and sign-off, and on 2 cores about 84 minutes.
+
+The measured runs, all `.ci/run` on a clean clone on an 8-core machine:
+
+| run | unit tests (wall s) | make of the twelve cells (CPU s / wall s) | sign-off of hd with both fault copies (CPU s / wall s) | make test (wall s) | notes |
+|---|---|---|---|---|---|
+| commit dcf20b1 | 206 | 23,494 / 3,560 | not reached | 3,776 | other work shared the cores; the library check failed on a stale pending list, so the faults did not run |
+| commit c2eb741 | 100 | 17,427 / 2,878 | 6,151 / 1,143 | 4,127 | Newton's parabolic start; green, 606 passed, 0 failed, but 68.8 minutes in all against 60 |
+
+The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. Its CI time is not measured here yet, and signoff/pending holds the budget as blank-fill:ci-time until a run meets it. On 2 cores the run would take about four times as long and miss the budget by far.
 
 ## Deviations
 
