@@ -231,11 +231,16 @@ namespace eval ::flowtest {
                 interpolation $check calibration {{0 0 0.1}} held [list [list 1 1 $worst 0.5]] mode all escalated {}]
     }
 
-    proc result {rise fall pin_rise pin_fall} {
+    #   pin_rise, pin_fall  side state error of each input edge
+    #   written             error of the written value against the largest direct one
+    proc result {rise fall pin_rise pin_fall {written 0.0}} {
+        set pins {}
+        foreach edge {rise fall} error [list $pin_rise $pin_fall] {
+            dict set pins A $edge [dict create predicted [expr {1e-14 * (1.0 + $written)}] direct 1e-14 written $written \
+                worst $error state_predicted [expr {1e-14 * (1.0 + $error)}] state_direct 1e-14]
+        }
         dict create cell sky130_fd_sc_hd__inv_8 kit sky130hd corner tt_025C_1v80 inputs A outputs Y \
-            function {Y (!A)} max_capacitance 1.035471e-12 groups [list $rise $fall] \
-            pins [dict create A [dict create rise [dict create predicted 1e-14 worst $pin_rise direct 1e-14] \
-                fall [dict create predicted 1e-14 worst $pin_fall direct 1e-14]]]
+            function {Y (!A)} max_capacitance 1.035471e-12 groups [list $rise $fall] pins $pins
     }
 
     test flow-cell-1 {a cell whose groups pass and whose pin is within 10 % is present with no misses} -body {
@@ -247,6 +252,16 @@ namespace eval ::flowtest {
         lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.099 -0.101]] cell present misses
         list $present [lmap miss $misses {lindex $miss 0}]
     } -result {0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/fall}
+
+    test flow-pin-1 {a written capacitance 10.1 % above the largest direct value leaves the cell out although each side state is within 10 %} -body {
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.05 -0.05 0.101]] cell present misses
+        list $present [lmap miss $misses {lindex $miss 0}] [lindex $misses 0 1]
+    } -result {0 {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/rise sky130_fd_sc_hd__inv_8/tt_025C_1v80/A/capacitance/fall} {predicted 11.010 fF against 10.000 fF direct, largest over side states (+10.1 %); side state of largest error 10.500 fF against 10.000 fF (+5.0 %)}}
+
+    test flow-pin-2 {a written capacitance 9.9 % below the largest direct value is kept} -body {
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.9 1] [group A-Y/negative/fall fall 0.5 1] 0.05 -0.05 -0.099]] cell present misses
+        list $present $misses
+    } -result {1 {}}
 
     # Count the timing groups written on output Y
     proc timings {cell} {

@@ -445,6 +445,39 @@ namespace eval ::verifytest {
         set out
     } -result {5 2 3.00 1 {5 5} 5 2 3.00 1 {5 5}}
 
+    # Pin capacitance figures over side states
+    # State a predicts 2.0 fF against 2.1 fF direct (-4.8 %), state b 2.2 fF against
+    # 1.95 fF (+12.8 %), so the written 2.2 fF is +4.8 % against the largest direct 2.1 fF.
+    proc pin_cases {} {
+        list {{A rise a 2.0e-15} {A rise b 2.2e-15}} [list [dict create capacitance 2.1e-15] [dict create capacitance 1.95e-15]]
+    }
+
+    test verify-pins-1 {the written value, the largest direct value and the side state of largest error, in both orders} -body {
+        lassign [pin_cases] predicted results
+        set out {}
+        foreach order {{0 1} {1 0}} {
+            set figures [dict get [verify::pin_figures [lmap i $order {lindex $predicted $i}] [lmap i $order {lindex $results $i}]] A rise]
+            lappend out [format "%.2f %.2f %+.1f %.2f %.2f %+.1f" [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] \
+                [expr {100.0 * [dict get $figures written]}] [expr {1e15 * [dict get $figures state_predicted]}] \
+                [expr {1e15 * [dict get $figures state_direct]}] [expr {100.0 * [dict get $figures worst]}]]
+        }
+        set out
+    } -result {{2.20 2.10 +4.8 2.20 1.95 +12.8} {2.20 2.10 +4.8 2.20 1.95 +12.8}}
+
+    test verify-pins-2 {a failed direct run marks its pin and edge failed} -body {
+        lassign [pin_cases] predicted results
+        dict get [verify::pin_figures $predicted [list [lindex $results 0] {failed "no convergence"}]] A rise failed
+    } -result {direct run failed: no convergence}
+
+    test verify-pins-3 {a garbled or missing direct value fails} -body {
+        lassign [pin_cases] predicted results
+        set out {}
+        foreach bad [list [dict create capacitance abc] [dict create capacitance 0.0] [dict create other 1]] {
+            lappend out [catch {verify::pin_figures $predicted [list [lindex $results 0] $bad]}]
+        }
+        lappend out [catch {verify::pin_figures $predicted [lrange $results 0 0]} message] $message
+    } -result {1 1 1 1 {pin capacitance: 2 predicted values against 1 direct results}}
+
     file delete -force $scratch
 }
 

@@ -941,9 +941,8 @@ proc ::blankfill::liberty::assemble {result} {
             if {[dict exists $figures failed]} {
                 lappend misses [list "$name/$corner/$pin/capacitance/$edge" [dict get $figures failed]]
                 set pin_ok 0
-            } elseif {abs([dict get $figures worst]) > 0.10} {
-                lappend misses [list "$name/$corner/$pin/capacitance/$edge" [format "predicted %.3f fF against %.3f fF direct (%+.1f %%)" \
-                    [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures worst]}]]]
+            } elseif {abs([dict get $figures written]) > 0.10 || abs([dict get $figures worst]) > 0.10} {
+                lappend misses [list "$name/$corner/$pin/capacitance/$edge" [::blankfill::verify::pin_text $figures]]
                 set pin_ok 0
             }
         }

@@ -176,10 +176,11 @@ proc ::blankfill::report::accuracy {build corner cells} {
         dict for {pin edges} [dict get $result pins] {
             dict for {edge figures} $edges {
                 if {[dict exists $figures failed]} {
-                    lappend capacitance "| $name | $pin | $edge | failed | | |"
+                    lappend capacitance "| $name | $pin | $edge | failed | | | | | |"
                 } else {
-                    lappend capacitance [format "| %s | %s | %s | %.3f | %.3f | %+.1f |" $name $pin $edge \
-                        [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures worst]}]]
+                    lappend capacitance [format "| %s | %s | %s | %.3f | %.3f | %+.1f | %.3f | %.3f | %+.1f |" $name $pin $edge \
+                        [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures written]}] \
+                        [expr {1e15 * [dict get $figures state_predicted]}] [expr {1e15 * [dict get $figures state_direct]}] [expr {100.0 * [dict get $figures worst]}]]
                 }
             }
         }
@@ -206,8 +207,8 @@ proc ::blankfill::report::accuracy {build corner cells} {
     if {!$probed} {
         lappend lines "| none | | | | | | | | |"
     }
-    lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The limit is 10 %." ""
-    lappend lines "| cell | pin | input edge | predicted (fF) | direct (fF) | error (%) |" "|---|---|---|---|---|---|"
+    lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The written value is the largest predicted over the side states, compared with the largest direct value; the side state of largest error is given beside it. The limit, 10 %, holds for both errors." ""
+    lappend lines "| cell | pin | input edge | written (fF) | largest direct (fF) | error (%) | side state predicted (fF) | side state direct (fF) | side state error (%) |" "|---|---|---|---|---|---|---|---|---|"
     lappend lines {*}$capacitance
     lappend lines {*}[device_section $build $corner]
     lappend lines {*}[playback_section $build $corner $cells]

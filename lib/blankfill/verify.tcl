@@ -801,7 +801,22 @@ proc ::blankfill::verify::pin_capacitance {context works} {
     set results [simulate "[dict get $context cell cell]-capacitance" [dict get $context cell] $library \
         [dict get $library process] [dict get $library temp] [dict get $context on_current] $points]
 
-    # keep the largest of each pin and input edge
+    return [pin_figures $predicted $results]
+}
+
+# Pin and input-edge figures from the predicted capacitance of each side state
+# and its direct transient
+#   predicted  list of {pin edge state value}
+#   results    direct results in the same order, each a dict with capacitance
+#              or a list {failed reason}
+# Each pin and edge gets predicted, the largest predicted value over its side
+# states (the value that the library writes), direct, the largest direct value,
+# written, the error of the one against the other, and worst, the side state
+# error of largest magnitude, with state_predicted and state_direct of that state
+proc ::blankfill::verify::pin_figures {predicted results} {
+    if {[llength $predicted] != [llength $results]} {
+        error "pin capacitance: [llength $predicted] predicted values against [llength $results] direct results"
+    }
     set pins [dict create]
     foreach entry $predicted result $results {
         lassign $entry pin edge state value
@@ -810,14 +825,35 @@ proc ::blankfill::verify::pin_capacitance {context works} {
             continue
         }
         set direct [dict get $result capacitance]
+        if {![string is double -strict $direct] || $direct <= 0.0} {
+            error "pin capacitance of $pin $edge, state $state: direct value '$direct' is not a positive number"
+        }
         set error [expr {($value - $direct) / $direct}]
         if {![dict exists $pins $pin $edge predicted] || $value > [dict get $pins $pin $edge predicted]} {
             dict set pins $pin $edge predicted $value
         }
+        if {![dict exists $pins $pin $edge direct] || $direct > [dict get $pins $pin $edge direct]} {
+            dict set pins $pin $edge direct $direct
+        }
         if {![dict exists $pins $pin $edge worst] || abs($error) > abs([dict get $pins $pin $edge worst])} {
             dict set pins $pin $edge worst $error
-            dict set pins $pin $edge direct $direct
+            dict set pins $pin $edge state_predicted $value
+            dict set pins $pin $edge state_direct $direct
+        }
+    }
+    dict for {pin edges} $pins {
+        dict for {edge figures} $edges {
+            if {![dict exists $figures failed]} {
+                dict set pins $pin $edge written [expr {([dict get $figures predicted] - [dict get $figures direct]) / [dict get $figures direct]}]
+            }
         }
     }
     return $pins
+}
+
+# One line of a pin and input edge's capacitance figures
+proc ::blankfill::verify::pin_text {figures} {
+    format "predicted %.3f fF against %.3f fF direct, largest over side states (%+.1f %%); side state of largest error %.3f fF against %.3f fF (%+.1f %%)" \
+        [expr {1e15 * [dict get $figures predicted]}] [expr {1e15 * [dict get $figures direct]}] [expr {100.0 * [dict get $figures written]}] \
+        [expr {1e15 * [dict get $figures state_predicted]}] [expr {1e15 * [dict get $figures state_direct]}] [expr {100.0 * [dict get $figures worst]}]
 }
