@@ -31,7 +31,7 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit at a residual cost of 2.95 against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
 
 The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the model carries five refinements, each evaluated on the oriented channel ends and each neutral at one value of its parameters:
 
