@@ -132,6 +132,7 @@ The measured runs, all `.ci/run` on a clean clone on an 8-core machine:
 |---|---|---|---|---|---|
 | commit dcf20b1 | 206 | 23,494 / 3,560 | not reached | 3,776 | other work shared the cores; the library check failed on a stale pending list, so the faults did not run |
 | commit c2eb741 | 100 | 17,427 / 2,878 | 6,151 / 1,143 | 4,127 | Newton's parabolic start; green, 606 passed, 0 failed, but 68.8 minutes in all against 60 |
+| commit c91df25 | 120 | 19,018 / 2,940 | 3,231 / 606 | 3,671 | fixed rebuilds without shifts, playback beside the cells; green, 609 passed, 0 failed, 61.3 minutes in all; device-fit trials at nice 19 shared the cores in its last 25 minutes. The CI of the landing of c91df25 took 3,107 s in all |
 
 The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. Its CI time is not measured here yet, and signoff/pending holds the budget as blank-fill:ci-time until a run meets it. On 2 cores the run would take about four times as long and miss the budget by far.
 
