@@ -133,9 +133,10 @@ The measured runs, all `.ci/run` on a clean clone on an 8-core machine:
 | commit dcf20b1 | 206 | 23,494 / 3,560 | not reached | 3,776 | other work shared the cores; the library check failed on a stale pending list, so the faults did not run |
 | commit c2eb741 | 100 | 17,427 / 2,878 | 6,151 / 1,143 | 4,127 | Newton's parabolic start; green, 606 passed, 0 failed, but 68.8 minutes in all against 60 |
 | commit c91df25 | 120 | 19,018 / 2,940 | 3,231 / 606 | 3,671 | fixed rebuilds without shifts, playback beside the cells; green, 609 passed, 0 failed, 61.3 minutes in all, with device-fit trials at nice 19 on the same cores in its last 25 minutes. The CI of the landing of c91df25 took 3,107 s in all |
+| commit ed10619 | 57 | 8,177 / 1,411 | 1,449 / 269 | 1,742 | the run of c91df25 with the pin capacitance compared as written; green, 614 passed, 0 failed, 29.1 minutes in all (`/usr/bin/time` of `.ci/run`), on an 8-core machine whose cores took 0.43 of the CPU seconds of the earlier ones for the same work |
 | commit a837818 (branch fit-bound, not on main) | 130 | 20,956 / 3,189 | 3,877 / 873 | 4,198 | a Levenberg–Marquardt step that holds a parameter on its bound; green, 616 passed, 0 failed, but 70.0 minutes in all: the new pfet fits make predictions of mux2_1 dearer, and the fixed rebuild of hd mux2_1 A0 and A1 took 850 s against 590 s |
 
-The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. On this machine the run of c91df25 took 61.3 minutes and the landing CI of the same commit 51.8, and signoff/pending holds the budget as blank-fill:ci-time until a run here meets it. On 2 cores the run would take about four times as long and miss the budget by far.
+The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. The run of c91df25 took 61.3 minutes on the machine of the earlier runs and the landing CI of the same commit 51.8; the run of ed10619, which does the same work, took 29.1 minutes on the 8-core machine of that run, so the budget of 60 minutes is met there and at landing. On 2 cores of the same speed the run of ed10619 would take about 9,800 CPU seconds over two cores, about 81 minutes, and miss the budget.
 
 ## Deviations
 
