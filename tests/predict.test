@@ -195,6 +195,44 @@ namespace eval ::predicttest {
         predict::settle $circuit {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 [predict::guess $circuit $cell]
     } -returnCodes error -result {DC start of floating_gate failed after Newton, gmin and source stepping}
 
+    test predict-dc-3 {a second DC start of the same circuit, parameters, input and guess reuses the first solve at another load, and gives the same state as a fresh solve} -body {
+        variable a21oi
+        variable hd
+        predict::reset
+        set arc [dict create pin B1 output Y state {A1 1 A2 0} edge rise]
+        set circuit [predict::circuit $a21oi [models $a21oi] $arc $hd]
+        set guess [predict::guess $circuit $a21oi]
+        predict::settle $circuit {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 $guess
+        set before $::blankfill::predict::evaluations
+        set reused [predict::settle $circuit {kappa 1.0 dV 0.0 Cp 2e-16 load 4e-15} 0.0 $guess]
+        set count [expr {($::blankfill::predict::evaluations - $before) / [llength [dict get $circuit plans]]}]
+        predict::reset
+        set fresh [predict::settle $circuit {kappa 1.0 dV 0.0 Cp 2e-16 load 4e-15} 0.0 $guess]
+        # a changed kappa, dV or input is solved again
+        set before $::blankfill::predict::evaluations
+        predict::settle $circuit {kappa 1.0 dV 0.001 Cp 2e-16 load 4e-15} 0.0 $guess
+        set again [expr {($::blankfill::predict::evaluations - $before) / [llength [dict get $circuit plans]]}]
+        list $count [expr {$reused eq $fresh}] [expr {$again > 1}]
+    } -result {1 1 1}
+
+    test predict-dc-4 {a failed DC start is not kept, so the same start fails again} -body {
+        variable hd
+        predict::reset
+        set cell [netlist::read sky130hd floating_gate [file join $cases netlist_floating_gate.sp]]
+        set arc [dict create pin A output Y state {} edge rise]
+        set circuit [predict::circuit $cell [models $cell] $arc $hd]
+        set outcomes {}
+        foreach attempt {1 2} {
+            lappend outcomes [catch {predict::settle $circuit {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 [predict::guess $circuit $cell]}]
+        }
+        set kept [array size ::blankfill::predict::solved]
+        # a start that succeeds is kept, so the count above can see one
+        variable a21oi
+        set good [predict::circuit $a21oi [models $a21oi] [dict create pin B1 output Y state {A1 1 A2 0} edge rise] $hd]
+        predict::settle $good {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15} 0.0 [predict::guess $good $a21oi]
+        list $outcomes $kept [array size ::blankfill::predict::solved]
+    } -result {{1 1} 0 1}
+
     # Start of Newton
 
     test predict-start-1 {three points of a parabola at unequal steps extrapolate to it exactly, and in reverse order of steps} -body {

@@ -29,6 +29,11 @@ namespace eval ::blankfill::predict {
     variable tables
     variable cache
 
+    # DC solutions by circuit, parameters, input and guess (see settle), and a number
+    # for each circuit's device plans
+    variable solved
+    variable circuit_ids
+
     # predictions made and their CPU seconds, by the group edge they served
     variable spent {}
     variable current {}
@@ -456,10 +461,27 @@ proc ::blankfill::predict::newton_dc {circuit params input guess gmin scale} {
 }
 
 # Solve the unknowns with the input held, from logic-level guesses
-# Plain Newton is tried first, then gmin stepping, then source stepping.
+# Plain Newton is tried first, then gmin stepping, then source stepping. The solved
+# voltages depend only on the devices, kappa, dV, the input, the guess and the solver's
+# settings, not on the load or Cp, so every point of a table that shares them reuses
+# one solve; a failed solve is never kept.
 proc ::blankfill::predict::settle {circuit params input guess} {
     variable gmin_steps
     variable source_steps
+    variable dc_limit
+    variable junction_gmin
+    variable solved
+    variable circuit_ids
+    set plans [dict get $circuit plans]
+    if {![info exists circuit_ids($plans)]} {
+        set circuit_ids($plans) [array size circuit_ids]
+    }
+    set key [list $circuit_ids($plans) [dict get $params kappa] [dict get $params dV] $input $guess \
+        $dc_limit $gmin_steps $source_steps $junction_gmin]
+    if {[info exists solved($key)]} {
+        set volts $solved($key)
+        return [list $volts $input {*}[assemble $circuit $volts $input $params]]
+    }
     lassign [newton_dc $circuit $params $input $guess 0.0 1.0] converged volts
     if {!$converged} {
         set volts $guess
@@ -487,6 +509,7 @@ proc ::blankfill::predict::settle {circuit params input guess} {
     if {!$converged} {
         error "DC start of [dict get $circuit cell] failed after Newton, gmin and source stepping"
     }
+    set solved($key) $volts
     return [list $volts $input {*}[assemble $circuit $volts $input $params]]
 }
 
@@ -758,8 +781,12 @@ proc ::blankfill::predict::reset {} {
     variable tables
     variable spent
     variable current
+    variable solved
+    variable circuit_ids
     array unset cache
     array unset tables
+    array unset solved
+    array unset circuit_ids
     set spent {}
     set current {}
 }
