@@ -199,6 +199,35 @@ namespace eval ::lmtest {
         lindex $seen 0
     } -result {1.0}
 
+    # A steep valley y = x whose minimum along it lies beyond the bound x >= 0
+    proc valley {params} {
+        lassign $params x y
+        list [expr {10.0 * ($y - $x)}] [expr {$x + 1.0}] [expr {0.1 * ($y - 2.0)}]
+    }
+
+    # The same valley mirrored, with its minimum beyond the bound x <= 0
+    proc mirrored {params} {
+        lassign $params x y
+        valley [list [expr {-$x}] [expr {-$y}]]
+    }
+
+    test lm-bounds-4 {a parameter on its bound whose descent points outside is held, and the other reaches the bounded minimum, at a lower and at an upper bound} -body {
+        # At x = 0 the cost 100 y^2 + 1 + 0.01 (y - 2)^2 is least at y = 0.04 / 200.02.
+        # A step cut by the clamp alone stops at y = -0.48, cost 24.6.
+        set out {}
+        foreach command {valley mirrored} start {{0.0 1.0} {0.0 -1.0}} lower {{0.0 {}} {}} upper {{} {0.0 {}}} sign {1 -1} {
+            set result [lm::fit $command $start -lower $lower -upper $upper -maxiter 200]
+            lassign [dict get $result params] x y
+            lappend out $x [expr {abs($y - $sign * 0.04 / 200.02) < 1e-9}] [dict get $result status] [expr {[dict get $result iterations] <= 10}]
+        }
+        set out
+    } -result {0.0 1 converged 1 0.0 1 converged 1}
+
+    test lm-bounds-5 {a parameter on its bound whose descent points inside leaves the bound} -body {
+        set result [lm::fit [list parabola 0.5 {}] {-1.0} -lower {-1.0}]
+        expr {abs([lindex [dict get $result params] 0] - 0.5) < 1e-9}
+    } -result 1
+
     # Non-finite residuals
 
     test lm-nan-1 {a non-finite residual at the start fails} -body {

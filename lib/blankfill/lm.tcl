@@ -421,12 +421,19 @@ proc ::blankfill::lm::fit {residual_cmd start args} {
             lappend gradient [lindex $column 0]
         }
 
-        # Stop when the residual is orthogonal to every column
+        # Hold a parameter that sits on a bound while the descent direction points
+        # outside it, so that the clamp does not cut every trial step
+        set held {}
+        foreach value $params low $lower high $upper g $gradient {
+            lappend held [expr {($low ne {} && $value <= $low && $g > 0) || ($high ne {} && $value >= $high && $g < 0)}]
+        }
+
+        # Stop when the residual is orthogonal to every free column
         set cosine 0.0
         set norm [expr {sqrt($cost)}]
         for {set j 0} {$j < $count} {incr j} {
             set diagonal [lindex $normal $j $j]
-            if {$diagonal > 0} {
+            if {$diagonal > 0 && ![lindex $held $j]} {
                 set cosine [expr {max($cosine, abs([lindex $gradient $j]) / (sqrt($diagonal) * $norm))}]
             }
         }
@@ -452,14 +459,18 @@ proc ::blankfill::lm::fit {residual_cmd start args} {
         for {set i 0} {$i < $count} {incr i} {
             set row {}
             for {set j 0} {$j < $count} {incr j} {
-                set value [expr {[lindex $normal $i $j] / ([lindex $scales $i] * [lindex $scales $j])}]
-                if {$i == $j} {
-                    set value [expr {$value + $damping}]
+                if {[lindex $held $i] || [lindex $held $j]} {
+                    set value [expr {$i == $j ? 1.0 : 0.0}]
+                } else {
+                    set value [expr {[lindex $normal $i $j] / ([lindex $scales $i] * [lindex $scales $j])}]
+                    if {$i == $j} {
+                        set value [expr {$value + $damping}]
+                    }
                 }
                 lappend row $value
             }
             lappend system $row
-            lappend right [expr {-[lindex $gradient $i] / [lindex $scales $i]}]
+            lappend right [expr {[lindex $held $i] ? 0.0 : -[lindex $gradient $i] / [lindex $scales $i]}]
         }
         if {[catch {solve $system $right} scaled]} {
             set damping [expr {$damping * 10.0}]

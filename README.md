@@ -31,7 +31,7 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
 
 The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the model carries five refinements, each evaluated on the oriented channel ends and each neutral at one value of its parameters:
 
@@ -134,9 +134,10 @@ The measured runs, all `.ci/run` on a clean clone on an 8-core machine:
 | commit c2eb741 | 100 | 17,427 / 2,878 | 6,151 / 1,143 | 4,127 | Newton's parabolic start; green, 606 passed, 0 failed, but 68.8 minutes in all against 60 |
 | commit c91df25 | 120 | 19,018 / 2,940 | 3,231 / 606 | 3,671 | fixed rebuilds without shifts, playback beside the cells; green, 609 passed, 0 failed, 61.3 minutes in all, with device-fit trials at nice 19 on the same cores in its last 25 minutes. The CI of the landing of c91df25 took 3,107 s in all |
 | commit ed10619 | 57 | 8,177 / 1,411 | 1,449 / 269 | 1,742 | the run of c91df25 with the pin capacitance compared as written; green, 614 passed, 0 failed, 29.1 minutes in all (`/usr/bin/time` of `.ci/run`), on an 8-core machine whose cores took 0.43 of the CPU seconds of the earlier ones for the same work |
-| commit a837818 (branch fit-bound, not on main) | 130 | 20,956 / 3,189 | 3,877 / 873 | 4,198 | a Levenberg–Marquardt step that holds a parameter on its bound; green, 616 passed, 0 failed, but 70.0 minutes in all: the new pfet fits make predictions of mux2_1 dearer, and the fixed rebuild of hd mux2_1 A0 and A1 took 850 s against 590 s |
+| commit a837818 (branch fit-bound) | 130 | 20,956 / 3,189 | 3,877 / 873 | 4,198 | a Levenberg–Marquardt step that holds a parameter on its bound; green, 616 passed, 0 failed, but 70.0 minutes in all on the machine of the earlier runs: hd mux2_1 A0 and A1 refine to more entries with the new pfet fits, and their fixed rebuild took 850 s against 590 s |
+| commit a837818 again, on the machine of the run of ed10619 | 53 | 8,162 / 1,432 | 1,537 / 348 | 1,838 | green, 616 passed, 0 failed, 30.7 minutes in all; hd mux2_1 made 5,254 predictions against 3,940 at ed10619, and its fixed rebuild of A0 and A1 took 342 s against 240 s |
 
-The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. The run of c91df25 took 61.3 minutes on the machine of the earlier runs and the landing CI of the same commit 51.8; the run of ed10619, which does the same work, took 29.1 minutes on the 8-core machine of that run, so the budget of 60 minutes is met there and at landing. On 2 cores of the same speed the run of ed10619 would take about 9,800 CPU seconds over two cores, about 81 minutes, and miss the budget.
+The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. The run of c91df25 took 61.3 minutes on the machine of the earlier runs and the landing CI of the same commit 51.8; the run of ed10619, which does the same work, took 29.1 minutes on the 8-core machine of that run, so the budget of 60 minutes is met there and at landing. On 2 cores of the same speed the run of ed10619 would take about 9,800 CPU seconds over two cores, about 81 minutes, and miss the budget. The bound-holding device fit of a837818 came onto main once its run on that machine took 30.7 minutes, 1.05 times the run of ed10619. With it came a DC start solved once for every point that shares a circuit, kappa, dV, input and guess, since the solved voltages depend on neither the load nor Cp: on hd mux2_1 A0 at 21 grid points it gave the same delays to the last printed digit in 15 to 17 % less CPU, and on hd nand3_1 A 3 % less.
 
 ## Deviations
 
