@@ -233,6 +233,54 @@ namespace eval ::predicttest {
         list $outcomes $kept [array size ::blankfill::predict::solved]
     } -result {{1 1} 0 1}
 
+    # Assembly procedures
+
+    test predict-assemble-1 {the written assembly of a21oi_1 B1 gives each unknown's current as the hand sum of its devices' currents and junctions, with kappa, the dV shift and the load in place} -body {
+        variable a21oi
+        variable hd
+        set arc [dict create pin B1 output Y state {A1 1 A2 0} edge rise]
+        set circuit [predict::circuit $a21oi [models $a21oi] $arc $hd]
+        set unknown [dict get $circuit unknown]
+        set volts [lmap net $unknown {expr {0.3 + 0.2 * [lsearch -exact $unknown $net]}}]
+        set params {kappa 1.1 dV 0.02 Cp 3e-16 load 2e-15}
+        lassign [predict::assemble $circuit $volts 0.7 $params] currents conductance capacitance
+        set hand [lrepeat [llength $unknown] 0.0]
+        foreach device [dict get $a21oi devices] {
+            set v {}
+            foreach terminal {d g s b} {
+                set net [dict get $device $terminal]
+                if {$net eq "B1"} {
+                    dict set v $terminal [expr {$terminal eq "g" ? 0.7 - 0.02 : 0.7}]
+                } elseif {[dict exists $circuit known $net]} {
+                    dict set v $terminal [dict get $circuit known $net]
+                } else {
+                    dict set v $terminal [lindex $volts [lsearch -exact $unknown $net]]
+                }
+            }
+            set prepared [acm::prepare [dict get [models $a21oi] [dict get $device name]]]
+            set id [lindex [acm::evaluate $prepared [dict get $v g] [dict get $v s] [dict get $v d] [dict get $v b]] 0]
+            foreach terminal {d s} sense {1.0 -1.0} {
+                set k [lsearch -exact $unknown [dict get $device $terminal]]
+                if {$k >= 0} {
+                    lset hand $k [expr {[lindex $hand $k] + $sense * 1.1 * $id + 1e-12 * ([dict get $v $terminal] - [dict get $v b])}]
+                }
+            }
+        }
+        set worst 0.0
+        foreach a $currents b $hand {
+            set worst [expr {max($worst, abs($a - $b) / max(abs($b), 1e-12))}]
+        }
+        # the output's own capacitance holds the load and Cp: 2.3 fF more than at no load
+        set bare [lindex [predict::assemble $circuit $volts 0.7 [dict replace $params load 0.0 Cp 0.0]] 2]
+        set output [dict get $circuit output]
+        set added [expr {[lindex $capacitance $output $output] - [lindex $bare $output $output]}]
+        list [expr {$worst < 1e-9}] [expr {abs($added - 2.3e-15) < 1e-21}]
+    } -result {1 1}
+
+    test predict-assemble-2 {a plan constant that is not a number fails when the assembly is written} -body {
+        predict::assembler [list [list {} {{unknown 0} {known 1.8} {known x} {known 0.0}} 0 {} {} {} {} {} {} {}]] 1 0
+    } -returnCodes error -result {plan constant x is not a number}
+
     # Start of Newton
 
     test predict-start-1 {three points of a parabola at unequal steps extrapolate to it exactly, and in reverse order of steps} -body {

@@ -40,7 +40,11 @@ namespace eval ::blankfill::predict {
 
     # device evaluations so far
     variable evaluations 0
+
+    # assembly procedures written so far, one a circuit (see assembler)
+    variable assemblers 0
 }
+namespace eval ::blankfill::predict::assembly {}
 
 # Build the circuit of one arc
 #   cell      netlist::read dict
@@ -101,8 +105,11 @@ proc ::blankfill::predict::circuit {cell models arc library} {
         lappend devices [list $name $prepared $slots [expr {[dict get $device g] eq $pin}]]
     }
 
+    set plans [plans $devices $known]
+    set output_index [lsearch -exact $unknown $output]
     return [dict create cell [dict get $cell cell] arc $arc library $library known $known \
-        unknown $unknown output [lsearch -exact $unknown $output] devices $devices plans [plans $devices $known]]
+        unknown $unknown output $output_index devices $devices plans $plans \
+        assembler [assembler $plans [llength $unknown] $output_index]]
 }
 
 # Stamp plans of the devices, so that assembly needs no lookups or branches per entry
@@ -213,92 +220,149 @@ proc ::blankfill::predict::input_volts {library rising full time} {
 # leaving each unknown net into the devices, its derivative by each unknown, dQ/dV
 # of each unknown net by each unknown and by the input, and the input net's own row.
 #   scale  multiplies every fixed voltage (source stepping)
+# The work is done by the circuit's own procedure, written from its plans by assembler.
 proc ::blankfill::predict::assemble {circuit volts input params {scale 1.0}} {
-    variable evaluations
-    variable junction_gmin
-    set plans [dict get $circuit plans]
-    incr evaluations [llength $plans]
-    set kappa [dict get $params kappa]
-    set shift [dict get $params dV]
-    set count [llength $volts]
-    set zero [lrepeat $count 0.0]
-    set currents $zero
-    set conductance [lrepeat $count $zero]
-    set capacitance [lrepeat $count $zero]
-    set coupling $zero
-    set pin_row $zero
-    set pin_self 0.0
+    return [[dict get $circuit assembler] $circuit $volts $input $params $scale]
+}
 
+# Write the assembly procedure of one circuit's plans and return its name
+# The procedure is straight-line Tcl with one variable per matrix entry: it adds the
+# stamps of each device in plan order, as the plans list them, so every entry gets the
+# same sums in the same order as a loop over the plans would give. Constants of the
+# plans (senses, overlaps, fixed voltages) are written as literals, which Tcl reads back
+# as the same doubles.
+#   count   number of unknowns
+#   output  index of the output among them
+proc ::blankfill::predict::assembler {plans count output} {
+    variable assemblers
+    set name ::blankfill::predict::assembly::c[incr assemblers]
+    set body {}
+    append body "variable ::blankfill::predict::evaluations\n"
+    append body "variable ::blankfill::predict::junction_gmin\n"
+    append body "incr evaluations [llength $plans]\n"
+    append body "set kappa \[dict get \$params kappa\]\n"
+    append body "set shift \[dict get \$params dV\]\n"
+    append body "set plans \[dict get \$circuit plans\]\n"
+    # every entry that a stamp reaches starts at 0.0, the others stay 0.0
+    set used {}
+    set index 0
     foreach plan $plans {
         lassign $plan prepared sources switching current_stamps conductance_stamps capacitance_stamps \
             coupling_stamps pin_row_stamps pin_self_stamps junctions
-
-        # terminal voltages in the order d g s b
+        append body "# device $index\n"
         set values {}
         foreach source $sources {
             lassign $source kind where
             switch -- $kind {
-                unknown {lappend values [lindex $volts $where]}
-                input {lappend values $input}
-                default {lappend values [expr {$scale * $where}]}
+                unknown {lappend values "\[lindex \$volts $where\]"}
+                input {lappend values "\$input"}
+                default {lappend values "\[expr {\$scale * ([literal $where])}\]"}
             }
         }
         lassign $values vd vg vs vb
-
-        # shift the switching gate to move the effective threshold
+        append body "set vd $vd\nset vg $vg\nset vs $vs\nset vb $vb\n"
         if {$switching} {
-            set vg [expr {$vg - $shift}]
+            append body "set vg \[expr {\$vg - \$shift}\]\n"
         }
-        lassign [::blankfill::acm::evaluate $prepared $vg $vs $vd $vb] id gd gg gs gb matrix
-        set gradient [list [expr {$kappa * $gd}] [expr {$kappa * $gg}] [expr {$kappa * $gs}] [expr {$kappa * $gb}]]
-
-        # stamp the drain and source currents, the conductances and every charge row
+        append body "lassign \[::blankfill::acm::evaluate \[lindex \$plans $index 0\] \$vg \$vs \$vd \$vb\] id gd gg gs gb matrix\n"
+        append body "set k0 \[expr {\$kappa * \$gd}\]\nset k1 \[expr {\$kappa * \$gg}\]\nset k2 \[expr {\$kappa * \$gs}\]\nset k3 \[expr {\$kappa * \$gb}\]\n"
         foreach stamp $current_stamps {
             lassign $stamp sense k
-            lset currents $k [expr {[lindex $currents $k] + $sense * $kappa * $id}]
+            append body [accumulate i_$k "([literal $sense]) * \$kappa * \$id" used]
         }
         foreach stamp $capacitance_stamps {
             lassign $stamp k j entry overlap
-            lset capacitance $k $j [expr {[lindex $capacitance $k $j] + ([lindex $matrix $entry] + $overlap)}]
+            append body [accumulate c_${k}_$j "(\[lindex \$matrix $entry\] + ([literal $overlap]))" used]
         }
         foreach stamp $conductance_stamps {
             lassign $stamp k j column sense
-            lset conductance $k $j [expr {[lindex $conductance $k $j] + $sense * [lindex $gradient $column]}]
+            append body [accumulate g_${k}_$j "([literal $sense]) * \$k$column" used]
         }
         foreach stamp $coupling_stamps {
             lassign $stamp k entry overlap
-            lset coupling $k [expr {[lindex $coupling $k] + ([lindex $matrix $entry] + $overlap)}]
+            append body [accumulate u_$k "(\[lindex \$matrix $entry\] + ([literal $overlap]))" used]
         }
         foreach stamp $pin_row_stamps {
             lassign $stamp j entry overlap
-            lset pin_row $j [expr {[lindex $pin_row $j] + ([lindex $matrix $entry] + $overlap)}]
+            append body [accumulate p_$j "(\[lindex \$matrix $entry\] + ([literal $overlap]))" used]
         }
         foreach stamp $pin_self_stamps {
             lassign $stamp entry overlap
-            set pin_self [expr {$pin_self + ([lindex $matrix $entry] + $overlap)}]
+            append body [accumulate pin_self "(\[lindex \$matrix $entry\] + ([literal $overlap]))" used]
         }
         foreach junction $junctions {
             lassign $junction k bulk
-            lset currents $k [expr {[lindex $currents $k] + $junction_gmin * ([lindex $volts $k] - $scale * $bulk)}]
-            lset conductance $k $k [expr {[lindex $conductance $k $k] + $junction_gmin}]
+            append body [accumulate i_$k "\$junction_gmin * (\[lindex \$volts $k\] - \$scale * ([literal $bulk]))" used]
+            append body [accumulate g_${k}_$k "\$junction_gmin" used]
         }
+        incr index
     }
+    # the load and parasitic at the output
+    append body "set load \[expr {\[dict get \$params load\] + \[dict get \$params Cp\]}\]\n"
+    append body [accumulate c_${output}_$output "\$load" used]
 
-    # add the load and parasitic at the output
-    set output [dict get $circuit output]
-    set load [expr {[dict get $params load] + [dict get $params Cp]}]
-    lset capacitance $output $output [expr {[lindex $capacitance $output $output] + $load}]
-    return [list $currents $conductance $capacitance $coupling $pin_row $pin_self]
+    # gather the entries into the lists of the result
+    set initial {}
+    foreach variable $used {
+        append initial "set $variable 0.0\n"
+    }
+    set rows {}
+    set lists {}
+    foreach prefix {i u p} {
+        set row {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend row [expr {"${prefix}_$k" in $used ? "\$${prefix}_$k" : "0.0"}]
+        }
+        dict set lists $prefix "\[list [join $row]\]"
+    }
+    foreach prefix {g c} {
+        set matrix_rows {}
+        for {set k 0} {$k < $count} {incr k} {
+            set row {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend row [expr {"${prefix}_${k}_$j" in $used ? "\$${prefix}_${k}_$j" : "0.0"}]
+            }
+            lappend matrix_rows "\[list [join $row]\]"
+        }
+        dict set lists $prefix "\[list [join $matrix_rows]\]"
+    }
+    set self [expr {"pin_self" in $used ? "\$pin_self" : "0.0"}]
+    append body "return \[list [dict get $lists i] [dict get $lists g] [dict get $lists c] [dict get $lists u] [dict get $lists p] $self\]\n"
+    proc $name {circuit volts input params scale} $initial$body
+    return $name
 }
 
-# Solve a small dense system by Gaussian elimination
+# One line of an assembly procedure that adds a term to an entry, noting the entry
+proc ::blankfill::predict::accumulate {variable term usedName} {
+    upvar 1 $usedName used
+    if {$variable ni $used} {
+        lappend used $variable
+    }
+    return "set $variable \[expr {\$$variable + $term}\]\n"
+}
+
+# A number of the plans as a literal that Tcl reads back as the same double
+proc ::blankfill::predict::literal {value} {
+    if {![string is double -strict $value]} {
+        error "plan constant $value is not a number"
+    }
+    return $value
+}
+
+# Solve a small dense system by Gaussian elimination with partial pivoting
+# Each elimination works on whole rows: the entries left of the pivot column are never
+# read again, so they are updated along with the rest, and every entry that is read
+# gets the same operations in the same order as a loop over the columns from the pivot.
 proc ::blankfill::predict::solve {matrix vector} {
     set size [llength $vector]
     for {set column 0} {$column < $size} {incr column} {
         set pivot $column
+        set largest [expr {abs([lindex $matrix $column $column])}]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+            set magnitude [expr {abs([lindex $matrix $row $column])}]
+            if {$magnitude > $largest} {
                 set pivot $row
+                set largest $magnitude
             }
         }
         if {[lindex $matrix $pivot $column] == 0.0} {
@@ -312,25 +376,27 @@ proc ::blankfill::predict::solve {matrix vector} {
             lset vector $pivot [lindex $vector $column]
             lset vector $column $swap
         }
-        set head [lindex $matrix $column $column]
+        set top [lindex $matrix $column]
+        set head [lindex $top $column]
+        set head_value [lindex $vector $column]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / $head}]
+            set current [lindex $matrix $row]
+            set factor [expr {[lindex $current $column] / $head}]
             if {$factor == 0.0} {
                 continue
             }
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+            lset matrix $row [lmap a $current b $top {expr {$a - $factor * $b}}]
+            lset vector $row [expr {[lindex $vector $row] - $factor * $head_value}]
         }
     }
     set result [lrepeat $size 0.0]
     for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set current [lindex $matrix $row]
         set sum [lindex $vector $row]
         for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+            set sum [expr {$sum - [lindex $current $k] * [lindex $result $k]}]
         }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+        lset result $row [expr {$sum / [lindex $current $row]}]
     }
     return $result
 }
