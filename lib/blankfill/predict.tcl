@@ -29,10 +29,9 @@ namespace eval ::blankfill::predict {
     variable tables
     variable cache
 
-    # DC solutions by circuit, parameters, input and guess (see settle), and a number
-    # for each circuit's device plans
+    # DC solutions by circuit, parameters, input and guess (see settle); a circuit is
+    # named by its assembly procedure, which no other circuit of the process shares
     variable solved
-    variable circuit_ids
 
     # predictions made and their CPU seconds, by the group edge they served
     variable spent {}
@@ -537,12 +536,7 @@ proc ::blankfill::predict::settle {circuit params input guess} {
     variable dc_limit
     variable junction_gmin
     variable solved
-    variable circuit_ids
-    set plans [dict get $circuit plans]
-    if {![info exists circuit_ids($plans)]} {
-        set circuit_ids($plans) [array size circuit_ids]
-    }
-    set key [list $circuit_ids($plans) [dict get $params kappa] [dict get $params dV] $input $guess \
+    set key [list [dict get $circuit assembler] [dict get $params kappa] [dict get $params dV] $input $guess \
         $dc_limit $gmin_steps $source_steps $junction_gmin]
     if {[info exists solved($key)]} {
         set volts $solved($key)
@@ -848,11 +842,9 @@ proc ::blankfill::predict::reset {} {
     variable spent
     variable current
     variable solved
-    variable circuit_ids
     array unset cache
     array unset tables
     array unset solved
-    array unset circuit_ids
     set spent {}
     set current {}
 }
