@@ -305,7 +305,6 @@ proc ::blankfill::predict::assembler {plans count output} {
     foreach variable $used {
         append initial "set $variable 0.0\n"
     }
-    set rows {}
     set lists {}
     foreach prefix {i u p} {
         set row {}
@@ -526,10 +525,9 @@ proc ::blankfill::predict::newton_dc {circuit params input guess gmin scale} {
 }
 
 # Solve the unknowns with the input held, from logic-level guesses
-# Plain Newton is tried first, then gmin stepping, then source stepping. The solved
-# voltages depend only on the devices, kappa, dV, the input, the guess and the solver's
-# settings, not on the load or Cp, so every point of a table that shares them reuses
-# one solve; a failed solve is never kept.
+# The solved voltages depend only on the devices, kappa, dV, the input, the guess and
+# the solver's settings, not on the load or Cp, so every point of a table that shares
+# them reuses one solve; a failed solve is never kept.
 proc ::blankfill::predict::settle {circuit params input guess} {
     variable gmin_steps
     variable source_steps
@@ -538,10 +536,18 @@ proc ::blankfill::predict::settle {circuit params input guess} {
     variable solved
     set key [list [dict get $circuit assembler] [dict get $params kappa] [dict get $params dV] $input $guess \
         $dc_limit $gmin_steps $source_steps $junction_gmin]
-    if {[info exists solved($key)]} {
-        set volts $solved($key)
-        return [list $volts $input {*}[assemble $circuit $volts $input $params]]
+    if {![info exists solved($key)]} {
+        set solved($key) [dc_start $circuit $params $input $guess]
     }
+    set volts $solved($key)
+    return [list $volts $input {*}[assemble $circuit $volts $input $params]]
+}
+
+# The static solve of settle: plain Newton first, then gmin stepping, then source
+# stepping; an error when all three fail
+proc ::blankfill::predict::dc_start {circuit params input guess} {
+    variable gmin_steps
+    variable source_steps
     lassign [newton_dc $circuit $params $input $guess 0.0 1.0] converged volts
     if {!$converged} {
         set volts $guess
@@ -569,8 +575,7 @@ proc ::blankfill::predict::settle {circuit params input guess} {
     if {!$converged} {
         error "DC start of [dict get $circuit cell] failed after Newton, gmin and source stepping"
     }
-    set solved($key) $volts
-    return [list $volts $input {*}[assemble $circuit $volts $input $params]]
+    return $volts
 }
 
 # Crossing time of a level between two points with their slopes
