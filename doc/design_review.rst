@@ -222,8 +222,8 @@ A plan to cut prediction cost by filling the added index values from a spline of
    * - 27
      - Tied side states differ by half in slew (hdll a21oi_1 B1 rising at 1.5 ns and 0.5 fF: 128 and 189 ps), so calibration that models the predicted state while keeping the slowest simulated one leaves a slew residual of 6.5 units.
      - high
-     - Each delay entry is the slowest state's delay and each slew entry the largest slew over the states tied at that entry, in the written table, the calibration residual and the verification reference alike.
-     - calibrate.test combine-1 and -2 (three tied states give the largest slew in both orders, a state outside the band gives none); verify.test verify-slowest-1; stack.test stack-slew-1 (hdll a21oi_1 B1 at 1.5 ns and 0.5 fF: the three states are tied, the written slew is the largest, and its residual against the direct runs is under 1 unit); logic.test logic-json-3 (arcs.json names the state of each written delay and slew).
+     - Each delay entry is the slowest state's delay and each slew entry the largest weighted slew over the states within two bands of it (row 31), in the written table, the calibration residual and the verification reference alike.
+     - calibrate.test combine-1 and -2 (three tied states give the largest slew in both orders, a state two bands behind gives none); verify.test verify-slowest-1; stack.test stack-slew-1 (hdll a21oi_1 B1 rising at 1.5 ns and 0.5 fF: the three states lie within one band, the written slew is the largest weighted slew, and its calibration residual against the direct runs is under 1 unit); logic.test logic-json-3 (arcs.json names the state of each written delay and of the largest weighted slew).
    * - 28
      - Kit-grid re-prediction dominates: 424 to 768 predictions remain per inv_8 group edge, from 4 to 7 origins, because Cp settles near 1.5 fF, past the re-prediction threshold, on every edge.
      - high
@@ -239,3 +239,54 @@ A plan to cut prediction cost by filling the added index values from a spline of
      - medium
      - Both calibrated predictors are run on the twin grid at their final parameters, and the twin grid enters the budget.
      - Belongs to the twin report, with its 3 by 3 direct sample. Not written yet.
+
+
+Faults of the review of the trust study, continuous slew and cost changes
+-------------------------------------------------------------------------
+
+The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its entries, so the plan gained a continuous slew rule, an estimator chosen by a study, production accounting, prediction shifts without predictions of their own, a mixed hd and hdll design with SDF, and a plan for the ss and ff corners. The review read the code and the stored results of that run and ran no simulation. Rows 32 to 37 belong to parts that are not built yet, and each names the part that will carry its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 31
+     - A slew rule that takes the largest slew inside the tie band steps where a state crosses the band's edge, and one that fades each state toward an anchor state still steps where two states swap while a third is partly counted. On constructed paths of three states the band rule jumps by up to 80 slew units.
+     - high
+     - Each state has the weight w = min(1, max(0, 2 - d/b)), d being how much faster it is than the slowest and b the tie band, and each slew entry is the largest w S over the states, with no anchor state. Every state within two bands is predicted at the final parameters, simulated at each calibration point and verified at each held-out point.
+     - calibrate.test weight-1 to -4 (1 at one band, 0.5 at one and a half, 0 at two; just inside and past two bands; garbled input), combine-4 and -5 (either order, an exact tie, a state at 1.5 bands), combine-6 (three states along a path: the largest change between neighbouring points shrinks tenfold with the step, where the band rule keeps a jump of about 45 ps), tied-1 to -5 (two bands, both orders); stack.test stack-slew-1 and stack-ties-1. calibrate.test refine-14 and -15 (two states whose delays cross inside the grid, with slews ten times and one and a half times apart) show that the weighted slew still changes within one band, which refinement cannot resolve within 24 values on those tables, and both stand in signoff/pending as listed misses.
+   * - 32
+     - A coverage factor set by the largest need of the group edges that set it leaves the library with the larger worst need above the other's estimate, so a choice that wants no entry above its estimate in both directions can choose nothing.
+     - high
+     - Each direction gives its transfer ratio, and the factors from all twelve cells are multiplied by the larger of 1 and both ratios.
+     - Belongs to the trust study. Not written yet.
+   * - 33
+     - write_sdf's default three digits in a 1 ns unit round hd inv_8's 14.82 ps arc to 15 ps, 0.18 ps off after the round trip.
+     - medium
+     - write_sdf -digits 6.
+     - Belongs to the timed paths. Not written yet.
+   * - 34
+     - The check of the load-axis Cp and the in-transient dV sensitivity covered abs(dV) up to 25 mV and Cp up to two first load intervals, while 18 of 76 group edges ended beyond that.
+     - medium
+     - The check covers abs(dV) up to 50 mV and Cp up to four first intervals, with guard loads beyond each end of the load axis.
+     - Belongs to the one-prediction-per-entry change. Not written yet.
+   * - 35
+     - Before any flagged entry a flagged run spends about 0.29 transients per written entry, so a 25 % flagged share gives 0.55 to 0.67 against 0.35.
+     - low
+     - The flagged share target is 10 % with a median of 8 calibration points.
+     - Belongs to the trust study and build/report/production.md. Not written yet.
+   * - 36
+     - Flagged twelve-cell runs at ss and ff add at least 25 minutes of CI on 8 cores.
+     - high
+     - CI builds ss and ff for the inv_8 twins, fully verified, and `make release` builds every cell at every corner outside CI.
+     - Belongs to the corners. Not written yet.
+   * - 37
+     - `abc -liberty` crashes in `&nf` and `map` can't match both phases of an AIG node on the six cells, with the kit's cells as well.
+     - high
+     - ABC maps onto NAND, XOR, MUX, AOI3 and OAI4, and a techmap written from each library places the cells.
+     - Belongs to the timed paths. Not written yet.

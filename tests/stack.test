@@ -68,13 +68,15 @@ namespace eval ::stacktest {
         list [expr {$p_slow > 1.2 * $p_fast}] [expr {$d_slow > $d_fast}]
     } -result {1 1}
 
-    test stack-slew-1 {hdll a21oi_1 B1 falling output at 1.5 ns and 0.5 fF: the states are tied, the written slew is the largest, and its calibration residual is under 1 unit} -body {
+    test stack-slew-1 {hdll a21oi_1 B1 falling output at 1.5 ns and 0.5 fF: the states are tied, the written slew is the largest weighted slew, and its calibration residual is under 1 unit} -body {
         lassign [cell sky130_fd_sc_hdll__a21oi_1] context works
         set work [edge $works B1 fall]
         predict::table_fill $work {1.0 0.0 0.0}
         set entry [predict::table_entry $work 1.5e-9 5e-16]
-        lassign [predict::rank $work {1.0 0.0 0.0} 1.5e-9 5e-16] slowest tied
-        set slews [lmap state $tied {dict get [predict::cached [lindex [dict get $work circuits] $state] {1.0 0.0 0.0} 1.5e-9 5e-16] slew}]
+        lassign [predict::rank $work {1.0 0.0 0.0} 1.5e-9 5e-16] slowest tied weights
+        set slews [lmap state $tied weight $weights {
+            expr {$weight * [dict get [predict::cached [lindex [dict get $work circuits] $state] {1.0 0.0 0.0} 1.5e-9 5e-16] slew]}
+        }]
 
         # calibrate on the first round, every tied state simulated at each point
         set grid [dict get $work grid]
@@ -95,13 +97,13 @@ namespace eval ::stacktest {
         dict set work direct $direct
         lassign [calibrate::residuals $work $used $direct] delay_r slew_r
         set residual [lindex $slew_r [lsearch -exact $used {6 0}]]
-        puts [format "    tied states %s, predicted slews %s ps, written %.1f ps, direct %.1f ps, slew residual after the fit %.2f units" $tied \
-            [lmap value $slews {format %.1f [expr {1e12 * $value}]}] [expr {1e12 * [lindex $entry 2]}] \
+        puts [format "    states within two bands %s, weights %s, weighted slews %s ps, written %.1f ps, direct %.1f ps, slew residual after the fit %.2f units" $tied \
+            [lmap value $weights {format %.2f $value}] [lmap value $slews {format %.1f [expr {1e12 * $value}]}] [expr {1e12 * [lindex $entry 2]}] \
             [expr {1e12 * [dict get $direct {6 0} slew]}] $residual]
-        list [llength $tied] [expr {[lindex $entry 2] == [::tcl::mathfunc::max {*}$slews]}] [expr {abs($residual) < 1.0}]
+        list [llength $tied] [expr {abs([lindex $entry 2] - [::tcl::mathfunc::max {*}$slews]) <= 1e-6 * [lindex $entry 2]}] [expr {abs($residual) < 1.0}]
     } -result {3 1 1}
 
-    test stack-ties-1 {o22ai_2 A1 at 1.5 ns: every state within the band of the slowest is tied and simulated, none outside} -body {
+    test stack-ties-1 {o22ai_2 A1 at 1.5 ns: every state within two bands of the slowest is simulated, none beyond} -body {
         lassign [cell sky130_fd_sc_hd__o22ai_2] context works
         set work [edge $works A1 fall]
         set delays [lmap circuit [dict get $work circuits] {dict get [predict::cached $circuit {1.0 0.0 0.0} 1.5e-9 5e-16] delay}]
@@ -110,7 +112,7 @@ namespace eval ::stacktest {
         set band [expr {max(0.1 * abs([lindex $delays $slowest]), 0.05 / 1.8 * $ramp)}]
         set expected {}
         foreach delay $delays index [util::range [llength $delays]] {
-            if {[lindex $delays $slowest] - $delay <= $band} {
+            if {[lindex $delays $slowest] - $delay <= 2.0 * $band} {
                 lappend expected $index
             }
         }

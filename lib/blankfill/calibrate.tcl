@@ -687,8 +687,31 @@ proc ::blankfill::calibrate::trust {kappa dV physics flagged} {
     return [dict create level $level model_miss [expr {[llength $reasons] > 0}] reasons $reasons flagged $flagged]
 }
 
-# side states tied with the slowest
-proc ::blankfill::calibrate::tied {delays ramp vdd} {
+# Tie band of a point, from the slowest side state's delay
+# The band is widened to 50 mV of threshold on the input ramp, so that a near-zero
+# slowest delay still ties the states that a small threshold error could reorder.
+proc ::blankfill::calibrate::tie_band {slowest ramp vdd} {
+    return [expr {max(0.10 * abs($slowest), 0.05 / $vdd * $ramp)}]
+}
+
+# Weight of a side state in the slew rule, d behind the slowest in a band b
+# A state counts fully within one band, with its slew scaled down between one and two
+# bands, and not at all beyond two, so the written slew has no step where a state
+# crosses a band's edge.
+proc ::blankfill::calibrate::slew_weight {behind band} {
+    number $behind "delay behind the slowest"
+    number $band "tie band"
+    if {$behind < 0.0} {
+        error "a side state can't be faster than the slowest by a negative delay, got $behind"
+    }
+    if {$band <= 0.0} {
+        return [expr {$behind == 0.0 ? 1.0 : 0.0}]
+    }
+    return [expr {min(1.0, max(0.0, 2.0 - $behind / $band))}]
+}
+
+# Slew-rule weight of every side state, in the order of the delays
+proc ::blankfill::calibrate::weights {delays ramp vdd} {
     numbers $delays "side state delays"
     number $ramp "ramp"
     number $vdd "vdd"
@@ -701,17 +724,20 @@ proc ::blankfill::calibrate::tied {delays ramp vdd} {
     if {$ramp < 0.0} {
         error "ramp must not be negative, got $ramp"
     }
-    set slowest -Inf
-    foreach delay $delays {
-        set slowest [expr {max($slowest, $delay)}]
-    }
+    set slowest [::tcl::mathfunc::max {*}$delays]
+    set band [tie_band $slowest $ramp $vdd]
+    return [lmap delay $delays {slew_weight [expr {$slowest - $delay}] $band}]
+}
 
-    # Widen the window to 50 mV of threshold on the ramp, so that a near-zero slowest delay still ties.
-    set window [expr {max(0.10 * abs($slowest), 0.05 / $vdd * $ramp)}]
+# Side states within two tie bands of the slowest, which the slew rule may count
+proc ::blankfill::calibrate::tied {delays ramp vdd} {
+    set weights [weights $delays $ramp $vdd]
+    set slowest [::tcl::mathfunc::max {*}$delays]
+    set band [tie_band $slowest $ramp $vdd]
     set indices {}
     set index 0
     foreach delay $delays {
-        if {$slowest - $delay <= $window} {
+        if {$slowest - $delay <= 2.0 * $band} {
             lappend indices $index
         }
         incr index
@@ -720,16 +746,17 @@ proc ::blankfill::calibrate::tied {delays ramp vdd} {
 }
 
 # Delay and slew of one point from the directly simulated side states
-# The delay is the slowest state's, and the slew the largest over the states tied with
-# it by the tie rule, the same rule that builds the predicted table.
+# The delay is the slowest state's, and the slew the largest weighted slew w S over
+# the states, the same rule that builds the predicted table.
 #   figures  {state {delay D slew S}} of each simulated state
-#   ramp     full swing time of the input, for the tie window
+#   ramp     full swing time of the input, for the tie band
 proc ::blankfill::calibrate::combine {figures ramp vdd} {
     if {![llength $figures]} {
         error "no simulated side state to combine"
     }
     set states {}
     set delays {}
+    set slews {}
     foreach item $figures {
         if {[llength $item] != 2} {
             error "simulated state is not {state figures}: '$item'"
@@ -743,21 +770,30 @@ proc ::blankfill::calibrate::combine {figures ramp vdd} {
         }
         lappend states $state
         lappend delays [dict get $result delay]
+        lappend slews [dict get $result slew]
     }
-    set tied [tied $delays $ramp $vdd]
-    set slowest [lindex $tied 0]
-    set widest $slowest
-    foreach position $tied {
-        set result [lindex $figures $position 1]
-        if {[dict get $result delay] > [dict get [lindex $figures $slowest 1] delay]} {
+    lassign [weighted $delays $slews [weights $delays $ramp $vdd]] slowest widest slew
+    return [dict create delay [lindex $delays $slowest] slew $slew \
+        delay_state [lindex $states $slowest] slew_state [lindex $states $widest]]
+}
+
+# Positions of the slowest state and of the largest weighted slew, and that slew
+# Ties go to the earlier position, so the pick does not depend on the order of equal states.
+proc ::blankfill::calibrate::weighted {delays slews weights} {
+    set slowest 0
+    set widest 0
+    set largest -Inf
+    foreach delay $delays slew $slews weight $weights position [::blankfill::util::range [llength $delays]] {
+        if {$delay > [lindex $delays $slowest]} {
             set slowest $position
         }
-        if {[dict get $result slew] > [dict get [lindex $figures $widest 1] slew]} {
+        set value [expr {$weight == 1.0 ? $slew : $weight * $slew}]
+        if {$value > $largest} {
+            set largest $value
             set widest $position
         }
     }
-    return [dict create delay [dict get [lindex $figures $slowest 1] delay] slew [dict get [lindex $figures $widest 1] slew] \
-        delay_state [lindex $states $slowest] slew_state [lindex $states $widest]]
+    return [list $slowest $widest $largest]
 }
 
 # Full swing time of the input ramp at one transition index
@@ -1415,7 +1451,7 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
     while {[llength $active]} {
         incr round
 
-        # simulate the wanted points of every active group edge and its tied states
+        # simulate the wanted points of every active group edge and its states within two bands
         set requests {}
         foreach index $active {
             set work [lindex $works $index]
@@ -1689,7 +1725,7 @@ proc ::blankfill::calibrate::surfaces {work used} {
     return $work
 }
 
-# Side states simulated at a calibration point: the slowest at the origin and those tied with it
+# Side states simulated at a calibration point: the slowest at the origin and those within two bands of it
 proc ::blankfill::calibrate::tied_states {work key} {
     set states [dict get $work states]
     if {[llength $states] == 1} {

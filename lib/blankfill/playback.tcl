@@ -489,7 +489,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         }
 
         # Compare with the kit transistors where calibration did not look, each point's delay
-        # the slowest state's and its slew the largest over the states tied with it.
+        # the slowest state's and its slew the largest weighted slew over the states.
         set slowest [dict create]
         dict for {pair simulated} $states {
             dict set slowest $pair [::blankfill::calibrate::combine $simulated \

@@ -886,7 +886,7 @@ proc ::blankfill::predict::cached {circuit params transition load {settle 0}} {
     return $result
 }
 
-# Slowest predicted side state at a point, with its tied states
+# Slowest predicted side state at a point, the states within two tie bands of it and their slew weights
 #   among  state indices to rank, every state when empty
 proc ::blankfill::predict::rank {work params transition load {among {}}} {
     variable current
@@ -901,22 +901,24 @@ proc ::blankfill::predict::rank {work params transition load {among {}}} {
     }
     set library [dict get $work library]
     set ramp [expr {$transition * [dict get $library derate] / ([dict get $library upper] - [dict get $library lower])}]
-    set tied [lmap position [::blankfill::calibrate::tied $delays $ramp [dict get $library vdd]] {lindex $among $position}]
+    set positions [::blankfill::calibrate::tied $delays $ramp [dict get $library vdd]]
+    set weights [::blankfill::calibrate::weights $delays $ramp [dict get $library vdd]]
+    set tied [lmap position $positions {lindex $among $position}]
     set slowest [lindex $tied 0]
     foreach index $tied {
         if {[lindex $delays [lsearch -exact $among $index]] > [lindex $delays [lsearch -exact $among $slowest]]} {
             set slowest $index
         }
     }
-    return [list $slowest $tied]
+    return [list $slowest $tied [lmap position $positions {lindex $weights $position}]]
 }
 
 # Start the table of a group edge at an origin of the arc parameters
 # The table holds, for each grid point it was asked for, the slowest side state at
 # the origin, its predicted delay and slew, and their slopes by dV. At the first
 # origin each kit entry takes one more prediction with dV raised, and keeps its slopes
-# and tied states for every later origin, where only the tied states are predicted
-# again and the slopes are carried over. Slopes by transition and load come from
+# and the states within two tie bands for every later origin, where only those are
+# predicted again and the slopes are carried over. Slopes by transition and load come from
 # splines along the axes.
 proc ::blankfill::predict::table_start {work origin} {
     variable tables
@@ -964,7 +966,8 @@ proc ::blankfill::predict::table_grow {work axis values} {
 }
 
 # Raw entry {state delay slew delay_dv slew_dv delay_cp slew_cp delay_cpp slew_cpp slew_state} at one grid point, predicted once
-# The delay is the slowest state's and the slew the largest over the states tied with it.
+# The delay is the slowest state's and the slew the largest weighted slew over the states
+# within two tie bands of it, by the rule of calibrate::combine.
 proc ::blankfill::predict::table_entry {work transition load} {
     variable current
     set current [dict get $work name]
@@ -978,29 +981,34 @@ proc ::blankfill::predict::table_entry {work transition load} {
     set first [dict get $tables($name) first]
     set circuits [dict get $work circuits]
 
-    # rank the states, at later origins only those tied at the first
+    # rank the states, at later origins only those within two bands at the first
     set state 0
     set tied {0}
+    set weights {1.0}
     if {[llength $circuits] > 1} {
         set among {}
         if {!$first && [dict exists $tables($name) ties $key]} {
             set among [dict get $tables($name) ties $key]
         }
-        lassign [rank $work $origin $transition $load $among] state tied
+        lassign [rank $work $origin $transition $load $among] state tied weights
         if {$first} {
             dict set tables($name) ties $key $tied
         }
     }
 
-    # take the delay of the slowest state and the largest slew over the states tied with it
+    # take the delay of the slowest state and the largest weighted slew w S over the states
     set base [cached [lindex $circuits $state] $origin $transition $load]
     set slew_state $state
     set slew_base $base
-    foreach index $tied {
+    set slew_weight 1.0
+    set largest [dict get $base slew]
+    foreach index $tied weight $weights {
         set result [cached [lindex $circuits $index] $origin $transition $load]
-        if {[dict get $result slew] > [dict get $slew_base slew]} {
+        if {$weight * [dict get $result slew] > $largest} {
+            set largest [expr {$weight * [dict get $result slew]}]
             set slew_state $index
             set slew_base $result
+            set slew_weight $weight
         }
     }
 
@@ -1016,12 +1024,14 @@ proc ::blankfill::predict::table_entry {work transition load} {
         set far [expr {[lsearch -exact -real [lrange $kit_loads 0 1] $load] >= 0}]
         lassign [shifts $work [lindex $circuits $state] $origin $transition $load $base $far] delay_dv delay_cp delay_cpp
         lassign [shifts $work [lindex $circuits $slew_state] $origin $transition $load $slew_base $far slew] slew_dv slew_cp slew_cpp
-        set slope [list $delay_dv $slew_dv $delay_cp $slew_cp $delay_cpp $slew_cpp]
+        # The weight is held, because the linear model needs the slopes of the written slew alone.
+        set slope [list $delay_dv [expr {$slew_weight * $slew_dv}] $delay_cp [expr {$slew_weight * $slew_cp}] \
+            $delay_cpp [expr {$slew_weight * $slew_cpp}]]
         dict set tables($name) slopes $key $slope
     } else {
         set slope [carried_slopes $work $transition $load]
     }
-    set entry [list $state [dict get $base delay] [dict get $slew_base slew] {*}$slope $slew_state]
+    set entry [list $state [dict get $base delay] $largest {*}$slope $slew_state]
     dict set tables($name) entries $key $entry
     return $entry
 }

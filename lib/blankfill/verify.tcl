@@ -255,7 +255,7 @@ proc ::blankfill::verify::run {context works mode} {
 
 # Deck points of one group edge at some pairs of transition and load
 # Each pair gets every side state when every is set, and otherwise the slowest state
-# predicted at the table's origin with the states tied with it.
+# predicted at the table's origin with the states within two tie bands of it.
 proc ::blankfill::verify::edge_points {work pairs every} {
     set states [dict get $work states]
     set keys {}
@@ -295,8 +295,8 @@ proc ::blankfill::verify::simulate_cell {context label points} {
 }
 
 # Delay and slew of each pair from keyed results of its simulated states
-# The delay is the slowest state's and the slew the largest over the states tied with
-# it, by calibrate::combine. A pair with a failed state is failed whole.
+# The delay is the slowest state's and the slew the largest weighted slew over the
+# states, by calibrate::combine. A pair with a failed state is failed whole.
 # Returns {figures failed}: a dict from pair to {delay slew delay_state slew_state},
 # and a list of {pair message}.
 proc ::blankfill::verify::slowest_of {keys results library} {

@@ -66,11 +66,11 @@ The exported file holds the fitted cards and a subcircuit of ACM devices for eac
 
 The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Newton starts from the parabola through the last three accepted points (the line through two after a restart), whose error is of the order of a step's truncation error, so most steps take one iteration; the convergence test is the same whatever the start. `make bench` prints the device evaluations per prediction. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
 
-A cell with side inputs has several side states per timing group. The predictor ranks them at every entry it predicts, and the states whose delay lies within the larger of 10 % of the slowest's and the delay that 50 mV represents on the input ramp are tied with it. Each delay entry is the slowest state's delay and each slew entry the largest slew over the tied states, by the same rule in the predicted table, the direct values of calibration and the reference of verification. build/CORNER/cells/CELL/arcs.json gives, beside the function, groups and stages, the state behind every written delay and slew.
+A cell with side inputs has several side states per timing group. The predictor ranks them at every entry it predicts. The tie band b is the larger of 10 % of the magnitude of the slowest state's delay and the delay that 50 mV represents on the input ramp, and a state d faster than the slowest has the weight w = min(1, max(0, 2 - d/b)), so it counts fully within one band, in part between one and two, and not beyond. Each delay entry is the slowest state's delay and each slew entry the largest w S over the states, S being a state's own slew, by the same rule in the predicted table, the direct values of calibration and the reference of verification. The rule has no anchor state, so the slew table has no step where a state crosses a band's edge. Every state within two bands is predicted at the final parameters, simulated at each calibration point and verified at each held-out point. Note that the weighted slew still changes within one band, so where two states of very different slews part quickly the table bends sharply, and refinement may need more than 24 values there. build/CORNER/cells/CELL/arcs.json gives, beside the function, groups and stages, the state behind every written delay and slew.
 
 Each timing group and output edge is calibrated with a drive factor kappa, a threshold shift dV and an output capacitance Cp. These are fitted to direct transients at the four corners and the centre of the kit's grid, and then at the grid points of largest estimated error, up to twelve. A round is one deck and one model load of about 4 s, so where the transients of one point per group edge cost less than the load (at 124 ms a transient, the dearest measured), a round takes two or three points per group edge, each at least a third of the grid from the others.
 
-The fit does not predict again for each trial. The kit grid is predicted at a first origin of the three parameters (kappa 1, dV 0, Cp 0), with one more prediction per entry with dV raised by 2 mV and one with the grid's first load interval added to the load, and a third at two intervals for the two smallest loads, where Cp changes the load several times over. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), in dV to first order and in Cp along the parabola of those predictions, divided by kappa. The slopes along the transition axis come from a not-a-knot cubic spline of the raw table in ln(T), with one guard transition predicted a quarter beyond each end of the axis. The linear model holds kappa within a factor of exp(0.2), dV within 25 mV and Cp within two first load intervals of its origin. A fit that leaves that range predicts the table again there, and calibration predicts the kit grid once more at the final parameters before it stops. At that origin only the side states tied at the first are predicted again, and the dV and Cp slopes of the first origin are carried over, read from splines of the kit grid's slopes at added index values.
+The fit does not predict again for each trial. The kit grid is predicted at a first origin of the three parameters (kappa 1, dV 0, Cp 0), with one more prediction per entry with dV raised by 2 mV and one with the grid's first load interval added to the load, and a third at two intervals for the two smallest loads, where Cp changes the load several times over. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), in dV to first order and in Cp along the parabola of those predictions, divided by kappa. The slopes along the transition axis come from a not-a-knot cubic spline of the raw table in ln(T), with one guard transition predicted a quarter beyond each end of the axis. The linear model holds kappa within a factor of exp(0.2), dV within 25 mV and Cp within two first load intervals of its origin. A fit that leaves that range predicts the table again there, and calibration predicts the kit grid once more at the final parameters before it stops. At that origin only the side states within two bands at the first are predicted again, and the dV and Cp slopes of the first origin are carried over, read from splines of the kit grid's slopes at added index values.
 
 A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term is the power function of the calibration points, the kriging standard deviation of thin-plate interpolation, which is zero at a calibration point and grows with the distance from the others, in (ln T, ln C). It is scaled so that the leave-one-out residuals of the calibration points, each divided by the power function of the other points at its place, have a root mean square of 1 (the larger of the delay and slew scales is taken), and multiplied by the coverage factor of the calibration-point count. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1.
 
