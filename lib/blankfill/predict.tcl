@@ -620,7 +620,9 @@ proc ::blankfill::predict::smooth_crossing {times values slopes level rising} {
 #           returns is partial. With probe_at it returns the voltage of every unknown net
 #           at that time, counted from the start of the input ramp, as probes. With
 #           cross_net NET it returns as cross the time from the input's threshold to the
-#           net's first crossing of mid-rail
+#           net's first crossing of mid-rail. With trace 1 it runs on until settled and
+#           returns as trace a row {t v1 v2 ...} of the unknown nets at the DC start (t = 0)
+#           and at every accepted step, t counted from the start of the input ramp
 #   params  {kappa K dV V Cp C}
 #   guess   initial voltages of the unknowns, in order
 proc ::blankfill::predict::point {circuit point params guess} {
@@ -636,6 +638,10 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set transition [dict get $point transition]
     set params [dict merge $params [list load [dict get $point load]]]
     set settled [expr {[dict exists $point settle] ? [dict get $point settle] : 1}]
+    set tracing [expr {[dict exists $point trace] && [dict get $point trace]}]
+    if {$tracing} {
+        set settled 1
+    }
     set probe_at [expr {[dict exists $point probe_at] ? [dict get $point probe_at] : ""}]
     set probes {}
     set cross_index [expr {[dict exists $point cross_net] ? [lsearch -exact [dict get $circuit unknown] [dict get $point cross_net]] : -1}]
@@ -654,6 +660,9 @@ proc ::blankfill::predict::point {circuit point params guess} {
     set count [llength [lindex $state 0]]
     if {$probe_at ne "" && $probe_at <= 0.0} {
         set probes [lindex $state 0]
+    }
+    if {$tracing} {
+        set trace [list [list 0.0 {*}[lindex $state 0]]]
     }
 
     # integrate through the edge
@@ -770,6 +779,9 @@ proc ::blankfill::predict::point {circuit point params guess} {
         lappend times $time
         lappend outputs [lindex $next $output]
         lappend slopes [lindex $derivative $output]
+        if {$tracing} {
+            lappend trace [list $time {*}$next]
+        }
 
         # stop once the output has passed its last threshold and, for the charge, settled
         set out [lindex $next $output]
@@ -816,10 +828,14 @@ proc ::blankfill::predict::point {circuit point params guess} {
     foreach net [dict get $circuit unknown] volts $probes {
         lappend result_probes $net $volts
     }
-    return [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge probes $result_probes \
+    set result [dict create delay [expr {$t_out - $t_in}] slew $slew charge $charge probes $result_probes \
         cross [expr {$cross_at eq "" ? "" : $cross_at - $t_in}] \
         capacitance [expr {abs($charge) / $vdd}] output_rising $out_rising steps $total rejected $rejected \
         evaluations [expr {$evaluations - $evaluations_before}]]
+    if {$tracing} {
+        dict set result trace $trace
+    }
+    return $result
 }
 
 # Initial guesses from logic levels
