@@ -229,7 +229,46 @@ proc ::blankfill::flow::characterise_works {context works calibration verify} {
             miss_probe [expr {[dict exists $work miss_probe] ? [dict get $work miss_probe] : {}}] \
             snapshots [expr {[dict exists $work snapshots] ? [dict get $work snapshots] : {}}]]
     }
-    return [list $groups $pins]
+
+    # diagnose the group edges left out
+    return [list [diagnose_groups $context $groups $works] $pins]
+}
+
+# Groups with the diagnosis of every group edge that misses for a reason of its own,
+# and an empty one for the others
+#   works  the work items of the groups, in the same order
+proc ::blankfill::flow::diagnose_groups {context groups works} {
+    if {[llength $groups] != [llength $works]} {
+        error "[llength $groups] groups against [llength $works] work items"
+    }
+    return [lmap group $groups work $works {
+        set diagnosis {}
+        if {[llength [::blankfill::liberty::group_misses $group]]} {
+            set diagnosis [diagnosis $context $work]
+        }
+        dict set group diagnosis $diagnosis
+        set group
+    }]
+}
+
+# Diagnosis of a group edge left out of the library
+# A failed direct run, or a prediction that fails in the predictor's own way, is kept as
+# the diagnosis's failed message instead of stopping the cell, because the diagnosis
+# only explains a miss that is already recorded. The unit's other group edges would
+# otherwise be left out as failed predictions too.
+proc ::blankfill::flow::diagnosis {context work} {
+    try {
+        return [::blankfill::verify::diagnose $context $work]
+    } trap {BLANKFILL DIRECT} message {
+        ::blankfill::util::log "diagnose $message"
+        return [dict create failed $message]
+    } on error {message options} {
+        if {![prediction_failure $message]} {
+            return -options $options $message
+        }
+        ::blankfill::util::log "diagnose [dict get $work name]: $message"
+        return [dict create failed "[dict get $work name]: $message"]
+    }
 }
 
 # Whether an error is one of the predictor's own failures, which leave a unit out, rather
@@ -253,7 +292,7 @@ proc ::blankfill::flow::failed_group {work grid message} {
         delays {} slews {} estimates {} errors {0.0 0.0 0.0} recomputed 0 \
         verification [dict create points 0 failed {} errors {} percent {} worst [dict create tolerance 0.0] direct {} \
             interpolation {} held {} calibration {} mode all escalated {} transients 0 simulated 0 unsimulated 0] \
-        scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} miss_probe {} snapshots {}]
+        scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} miss_probe {} snapshots {} diagnosis {}]
 }
 
 # Units of work of some cells, one per input with a timing group, dearest first except

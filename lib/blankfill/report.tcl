@@ -207,6 +207,7 @@ proc ::blankfill::report::accuracy {build corner cells} {
     if {!$probed} {
         lappend lines "| none | | | | | | | | |"
     }
+    lappend lines {*}[diagnosis_section $build $corner $cells]
     lappend lines "" "## Pin capacitance" "" "Predicted charge over swing against one direct transient per pin, input edge and side state, at the centre of the grid. The written value is the largest predicted over the side states, compared with the largest direct value; the side state of largest error is given beside it. The limit, 10 %, holds for both errors." ""
     lappend lines "| cell | pin | input edge | written (fF) | largest direct (fF) | error (%) | side state predicted (fF) | side state direct (fF) | side state error (%) |" "|---|---|---|---|---|---|---|---|---|"
     lappend lines {*}$capacitance
@@ -216,6 +217,86 @@ proc ::blankfill::report::accuracy {build corner cells} {
     ::blankfill::util::write_file $path [join $lines \n]\n
     puts [join $lines \n]
     return $path
+}
+
+# Diagnosis table of the group edges left out of the library, under Model misses
+proc ::blankfill::report::diagnosis_section {build corner cells} {
+    set shares [lmap share $::blankfill::verify::crossing_levels {format "%g %%" [expr {100.0 * $share}]}]
+    set lines [list "" "Every group edge left out of the library for a reason of its own is diagnosed at its worst held-out point (the calibration point of largest residual when none was held out), for every side state tied there with the slowest. Each net of the predictor's circuit is timed where it crosses [join $shares {, }] of its own swing, predicted at the fitted parameters and read from $::blankfill::verify::sample_count samples of the direct transient, in ps after the input's threshold, so the net and the moment where the prediction departs from ngspice can be read off. A net that moves less than [format %g [expr {100.0 * $::blankfill::verify::swing_floor}]] % of VDD has no swing. The last column is the predicted minus the direct time of largest magnitude over the levels of that net." ""]
+    set header "| cell | group edge | transition (ns) | load (pF) | worst point | side state | net | predicted initial (V) | direct initial (V) | predicted final (V) | direct final (V) |"
+    foreach share $shares {
+        append header " predicted $share (ps) | direct $share (ps) |"
+    }
+    append header " largest difference (ps) |"
+    lappend lines $header "|[string repeat ---| [expr {12 + 2 * [llength $shares]}]]"
+    set diagnosed 0
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        foreach group [dict get $result groups] {
+            set rows [diagnosis_rows $name $group]
+            incr diagnosed [expr {[llength $rows] > 0}]
+            lappend lines {*}$rows
+        }
+    }
+    if {!$diagnosed} {
+        lappend lines "| none |[string repeat " |" [expr {11 + 2 * [llength $shares]}]]"
+    }
+    return $lines
+}
+
+# Rows of the diagnosis table for one group edge, none when it has no diagnosis
+proc ::blankfill::report::diagnosis_rows {name group} {
+    if {![dict exists $group diagnosis]} {
+        error "$name [dict get $group name]: the result has no diagnosis, so it was written by an older version"
+    }
+    set diagnosis [dict get $group diagnosis]
+    if {$diagnosis eq ""} {
+        return {}
+    }
+    set levels [llength $::blankfill::verify::crossing_levels]
+    if {[dict exists $diagnosis failed]} {
+        return [list "| $name | [dict get $group name] | [string map {| /} [dict get $diagnosis failed]] |[string repeat " |" [expr {9 + 2 * $levels}]]"]
+    }
+    set rows {}
+    foreach state [dict get $diagnosis states] {
+        set side [expr {[dict size [dict get $state state]] ? [dict get $state state] : "none"}]
+        if {[dict get $state slowest]} {
+            append side " (slowest)"
+        }
+        dict for {net figures} [dict get $state nets] {
+            set predicted [dict get $figures predicted]
+            set direct [dict get $figures direct]
+            set row [format "| %s | %s | %.4g | %.4g | %s %s | %s | %s | %.3f | %.3f | %.3f | %.3f |" $name [dict get $group name] \
+                [expr {1e9 * [dict get $diagnosis transition]}] [expr {1e12 * [dict get $diagnosis load]}] \
+                [dict get $diagnosis source] [dict get $diagnosis kind] $side $net \
+                [dict get $predicted initial] [dict get $direct initial] [dict get $predicted final] [dict get $direct final]]
+            set largest {}
+            for {set k 0} {$k < $levels} {incr k} {
+                set times {}
+                foreach timed [list $predicted $direct] {
+                    set time [lindex [dict get $timed times] $k]
+                    lappend times $time
+                    if {![dict get $timed swing]} {
+                        append row " no swing |"
+                    } elseif {$time eq ""} {
+                        append row " not crossed |"
+                    } else {
+                        append row [format " %.2f |" [expr {1e12 * $time}]]
+                    }
+                }
+                lassign $times predicted_time direct_time
+                if {$predicted_time ne "" && $direct_time ne ""} {
+                    set difference [expr {$predicted_time - $direct_time}]
+                    if {$largest eq "" || abs($difference) > abs($largest)} {
+                        set largest $difference
+                    }
+                }
+            }
+            append row [expr {$largest eq "" ? " none |" : [format " %+.2f |" [expr {1e12 * $largest}]]}]
+            lappend rows $row
+        }
+    }
+    return $rows
 }
 
 # Device fit figures of a corner against their bounds

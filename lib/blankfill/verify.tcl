@@ -9,6 +9,19 @@ namespace eval ::blankfill::verify {
     # most transients in one deck of a verification
     variable deck_points 400
 
+    # samples of every net in a diagnosis, spread evenly from the start of the input
+    # ramp to the stop of the transient
+    variable sample_count 400
+
+    # shares of a net's swing that a diagnosis times, and the smallest swing it times,
+    # as a share of vdd
+    variable crossing_levels {0.2 0.5 0.8}
+    variable swing_floor 0.05
+
+    # largest difference between the direct output's threshold crossing from the samples
+    # and the deck's own delay, in seconds
+    variable check_limit 1e-12
+
     # decks and transients sent to the pool, for the cost figures
     variable decks 0
     variable transients 0
@@ -47,9 +60,11 @@ proc ::blankfill::verify::node {port} {
 
 # Build one deck of direct points for a cell
 #   points  list of dicts {arc {pin P output O state S edge E sense S} transition T load C charge 0|1 stretch N
-#           ?probe_nets {NET ...} probe_at TIME? ?cross_net NET?}, where the probe gives the
-#           voltage of each internal net at that time and cross the time from the input's
-#           threshold to the internal net's first crossing of mid-rail
+#           ?probe_nets {NET ...} probe_at TIME? ?cross_net NET? ?sample_nets {NET ...}
+#           sample_times {TIME ...}?}, where the probe gives the voltage of each internal net
+#           at that time, cross the time from the input's threshold to the internal net's
+#           first crossing of mid-rail, and the samples the voltage of each sampled net at
+#           each sample time, counted from the start of the input ramp
 #   models  model lines in place of the kit's library section, for cells of other devices
 #   uic     1 to start every transient from the deck's .ic lines instead of an operating point
 # Returns the deck dict for the pool and the list of measurement names per point.
@@ -143,6 +158,11 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points 
                 lappend measures [list v$number "FIND [probe_node $cell $net] AT=$at"]
             }
         }
+
+        # sample nets at times counted from the start of the ramp
+        if {[dict exists $point sample_nets] || [dict exists $point sample_times]} {
+            lappend measures {*}[sample_measures $cell $point $stop]
+        }
         set maximum [expr {min($full / 20.0, $stop / 200.0)}]
         lappend control [dict create commands $commands \
             analysis [format "tran %.4e %.6e 0 %.4e%s" [expr {$stop / 2000.0}] $stop [expr {max($maximum, 1e-13)}] [expr {$uic ? " uic" : ""}]] \
@@ -155,9 +175,55 @@ proc ::blankfill::verify::deck {name cell library corner temp on_current points 
     return [list $built $plan]
 }
 
+# FIND measurements of the sampled nets of one point
+# The deck's ramp starts at lead, so every time is shifted by it. A time must lie before
+# the stop as the tran line writes it, because ngspice 45 finds no value at the stop
+# itself ("out of interval").
+proc ::blankfill::verify::sample_measures {cell point stop} {
+    variable lead
+    foreach key {sample_nets sample_times} {
+        if {![dict exists $point $key]} {
+            error "a sampled point needs both sample_nets and sample_times, and $key is missing"
+        }
+    }
+    set nets [dict get $point sample_nets]
+    set times [dict get $point sample_times]
+    if {![llength $nets] || ![llength $times]} {
+        error "a sampled point needs at least one net and one time"
+    }
+    set ats {}
+    set written [format %.6e $stop]
+    foreach time $times {
+        ::blankfill::calibrate::number $time "sample time"
+        set at [format %.6e [expr {$lead + $time}]]
+        if {$at < 0.0 || $at >= $written} {
+            error [format "sample time %.6e s lies outside the transient, which runs from %.6e s up to but not including %.6e s of the ramp" \
+                $time [expr {-$lead}] [expr {$written - $lead}]]
+        }
+        lappend ats $at
+    }
+    set measures {}
+    foreach net $nets n [::blankfill::util::range [llength $nets]] {
+        set node [probe_node $cell $net]
+        foreach at $ats k [::blankfill::util::range [llength $ats]] {
+            lappend measures [list n${n}s$k "FIND $node AT=$at"]
+        }
+    }
+    return $measures
+}
+
+# Sampled nets and sample count of a point, {} when it samples none
+proc ::blankfill::verify::sample_plan {point} {
+    if {![dict exists $point sample_nets]} {
+        return {}
+    }
+    return [list [dict get $point sample_nets] [llength [dict get $point sample_times]]]
+}
+
 # Read the figures of one point from a pool result
-#   nets  internal nets probed at this point, returned as probes {NET volts ...}
-proc ::blankfill::verify::figures {values index library {nets {}}} {
+#   nets     internal nets probed at this point, returned as probes {NET volts ...}
+#   sampled  {nets count} of a sampled point, returned as samples {NET {volts ...} ...}
+proc ::blankfill::verify::figures {values index library {nets {}} {sampled {}}} {
     set delay [dict get $values d_$index]
     set low [dict get $values tl_$index]
     set high [dict get $values th_$index]
@@ -174,6 +240,14 @@ proc ::blankfill::verify::figures {values index library {nets {}}} {
             lappend probes $net [dict get $values v${number}_$index]
         }
         dict set result probes $probes
+    }
+    if {[llength $sampled]} {
+        lassign $sampled sample_nets count
+        set samples {}
+        foreach net $sample_nets n [::blankfill::util::range [llength $sample_nets]] {
+            dict set samples $net [lmap k [::blankfill::util::range $count] {dict get $values n${n}s${k}_$index}]
+        }
+        dict set result samples $samples
     }
     return $result
 }
@@ -214,7 +288,8 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
         set again {}
         if {[dict get $outcome status] ne "failed"} {
             foreach index $pending position [::blankfill::util::range [llength $pending]] {
-                lset results $index [figures [dict get $outcome values] $position $library [probe_nets [lindex $points $index]]]
+                set point [lindex $points $index]
+                lset results $index [figures [dict get $outcome values] $position $library [probe_nets $point] [sample_plan $point]]
             }
             set pending {}
             break
@@ -232,7 +307,7 @@ proc ::blankfill::verify::simulate {name cell library corner temp on_current poi
                 lset results $index [list failed [dict get $outcome error]]
                 lappend again $index
             } else {
-                lset results $index [figures [dict get $outcome values] 0 $library [probe_nets $point]]
+                lset results $index [figures [dict get $outcome values] 0 $library [probe_nets $point] [sample_plan $point]]
             }
         }
         set pending $again
@@ -738,16 +813,7 @@ proc ::blankfill::verify::gate {build version} {
 proc ::blankfill::verify::miss_probe {context work} {
     variable lead
     set grid [dict get $work grid]
-    set residuals [dict get $work residuals]
-    set worst -1.0
-    set at {}
-    foreach key [dict get $work used] delay [dict get $residuals delay] slew [dict get $residuals slew] {
-        set size [expr {max(abs($delay), abs($slew))}]
-        if {$size > $worst} {
-            set worst $size
-            set at $key
-        }
-    }
+    lassign [largest_residual $work] at worst
     lassign $at i j
     set transition [lindex [dict get $grid transitions] $i]
     set load [lindex [dict get $grid loads] $j]
@@ -774,6 +840,253 @@ proc ::blankfill::verify::miss_probe {context work} {
         dict set probes $net [dict create predicted [dict get $predicted probes $net] direct [dict get $result probes $net]]
     }
     return [dict create transition $transition load $load state [lindex [dict get $work states] $state] residual $worst nets $probes]
+}
+
+# Calibration point of the largest residual, as {key size kind}
+# size is the larger of abs(delay) and abs(slew) residual, and kind names the one that
+# gave it. The first of equal sizes is kept.
+proc ::blankfill::verify::largest_residual {work} {
+    set residuals [dict get $work residuals]
+    set used [dict get $work used]
+    foreach kind {delay slew} {
+        if {[llength [dict get $residuals $kind]] != [llength $used]} {
+            error "[dict get $work name]: [llength [dict get $residuals $kind]] $kind residuals for [llength $used] calibration points"
+        }
+    }
+    if {![llength $used]} {
+        error "[dict get $work name] has no calibration point"
+    }
+    set worst -1.0
+    set at {}
+    set kind {}
+    foreach key $used delay [dict get $residuals delay] slew [dict get $residuals slew] {
+        ::blankfill::calibrate::number $delay "delay residual"
+        ::blankfill::calibrate::number $slew "slew residual"
+        set size [expr {max(abs($delay), abs($slew))}]
+        if {$size > $worst} {
+            set worst $size
+            set at $key
+            set kind [expr {abs($delay) >= abs($slew) ? "delay" : "slew"}]
+        }
+    }
+    return [list $at $worst $kind]
+}
+
+# Initial and final value of every net of a sampled waveform and its first crossings
+#   times   sample times, increasing
+#   waves   NET -> volts at those times
+#   vdd     supply voltage, which sets the smallest swing that is timed
+#   levels  shares of each net's own swing to time, crossing_levels when empty
+# Returns NET -> {initial V final V swing 0|1 times {T ...}}. The initial and final
+# values are the first and last samples, and each time is the first crossing of
+# initial + share (final - initial) in the direction of the swing, on the straight line
+# between the two samples around it. A net that moves less than swing_floor of vdd has
+# swing 0 and no times. A level that is never crossed has an empty time, which only a
+# share outside 0 to 1 can give, because the samples run from the initial to the final
+# value.
+proc ::blankfill::verify::crossings {times waves vdd {levels {}}} {
+    variable crossing_levels
+    variable swing_floor
+    if {![llength $levels]} {
+        set levels $crossing_levels
+    }
+    ::blankfill::calibrate::numbers $levels "crossing level"
+    ::blankfill::calibrate::number $vdd "supply voltage"
+    if {$vdd <= 0.0} {
+        error "supply voltage $vdd V is not positive"
+    }
+
+    # check the times
+    if {[catch {llength $times} count]} {
+        error "sample times are not a list"
+    }
+    if {$count < 2} {
+        error "a waveform needs at least two samples, got $count"
+    }
+    set previous {}
+    foreach time $times {
+        ::blankfill::calibrate::number $time "sample time"
+        if {$previous ne "" && $time <= $previous} {
+            error "sample times must increase, but $time s follows $previous s"
+        }
+        set previous $time
+    }
+    if {[catch {dict size $waves} nets]} {
+        error "nets of a waveform must be pairs of a net and its volts"
+    }
+    if {!$nets} {
+        error "a waveform needs at least one net"
+    }
+
+    # time every net
+    set result {}
+    dict for {net volts} $waves {
+        if {[catch {llength $volts} length]} {
+            error "volts of net $net are not a list"
+        }
+        if {$length != $count} {
+            error "net $net has $length samples against $count sample times"
+        }
+        foreach value $volts {
+            ::blankfill::calibrate::number $value "voltage of net $net"
+        }
+        set initial [lindex $volts 0]
+        set final [lindex $volts end]
+        set swing [expr {$final - $initial}]
+        if {abs($swing) < $swing_floor * $vdd} {
+            dict set result $net [dict create initial $initial final $final swing 0 times {}]
+            continue
+        }
+        set crossed [lmap share $levels {
+            first_crossing $times $volts [expr {$initial + $share * $swing}] [expr {$swing > 0.0}]
+        }]
+        dict set result $net [dict create initial $initial final $final swing 1 times $crossed]
+    }
+    return $result
+}
+
+# First time a sampled waveform reaches a level from below (rising) or above, on the
+# straight line between samples, or empty when it never does
+proc ::blankfill::verify::first_crossing {times volts level rising} {
+    set before [lindex $volts 0]
+    for {set k 1} {$k < [llength $volts]} {incr k} {
+        set after [lindex $volts $k]
+        if {$rising ? ($before < $level && $after >= $level) : ($before > $level && $after <= $level)} {
+            set start [lindex $times $k-1]
+            return [expr {$start + ($level - $before) / ($after - $before) * ([lindex $times $k] - $start)}]
+        }
+        set before $after
+    }
+    return {}
+}
+
+# Crossing figures with every time counted from a reference time
+proc ::blankfill::verify::refer {figures reference} {
+    dict for {net values} $figures {
+        dict set figures $net times [lmap time [dict get $values times] {
+            expr {$time eq "" ? "" : $time - $reference}
+        }]
+    }
+    return $figures
+}
+
+# Check the direct output's threshold crossing from the samples against the deck's delay
+#   what     names the output in the message
+#   sampled  crossing from the samples, empty when the samples show none
+proc ::blankfill::verify::check_delay {what sampled delay} {
+    variable check_limit
+    ::blankfill::calibrate::number $delay "measured delay"
+    if {$sampled eq ""} {
+        error [format "%s: the samples show no threshold crossing, so they can't be checked against the measured delay of %.3f ps" \
+            $what [expr {1e12 * $delay}]]
+    }
+    ::blankfill::calibrate::number $sampled "sampled crossing"
+    if {abs($sampled - $delay) > $check_limit} {
+        error [format "%s: the samples cross the threshold %.3f ps after the input, but the deck measured a delay of %.3f ps" \
+            $what [expr {1e12 * $sampled}] [expr {1e12 * $delay}]]
+    }
+    return [expr {$sampled - $delay}]
+}
+
+# Every net of a group edge's worst point, predicted and direct, timed at shares of its swing
+# The point is the worst held-out entry of verification, or without one the calibration
+# point of the largest residual. Each side state that the predictor ranks as tied with
+# the slowest there, at the fitted parameters, is predicted with a trace and simulated
+# with sample_count samples of every unknown net of its circuit, in one deck for the
+# group edge. Times are counted from the input's threshold, as delay is.
+# Returns {transition T load C kind delay|slew source held-out|calibration states LIST},
+# each state {state S slowest 0|1 delay D sampled X nets {NET {predicted P direct Q} ...}}
+# with P and Q as crossings gives them, D the deck's own delay and X the direct output's
+# crossing of the output threshold's share of its swing from the samples. X must lie
+# within check_limit of D. A failed direct run raises an error with the code
+# {BLANKFILL DIRECT}.
+proc ::blankfill::verify::diagnose {context work} {
+    variable lead
+    variable sample_count
+    variable crossing_levels
+    set name [dict get $work name]
+    set library [dict get $context library]
+    set vdd [dict get $library vdd]
+
+    # pick the point
+    set worst [dict get $work verification worst]
+    if {[dict exists $worst transition]} {
+        set transition [dict get $worst transition]
+        set load [dict get $worst load]
+        set kind [dict get $worst kind]
+        set source held-out
+    } else {
+        lassign [largest_residual $work] key size kind
+        lassign $key i j
+        set transition [lindex [dict get $work grid transitions] $i]
+        set load [lindex [dict get $work grid loads] $j]
+        set source calibration
+    }
+    set middle [lsearch -exact -real $crossing_levels [dict get $library output]]
+    if {$middle < 0} {
+        error "the output threshold [dict get $library output] is none of the crossing levels $crossing_levels, so the delay can't be checked"
+    }
+
+    # rank the side states at the fitted parameters
+    set params [dict get $work params]
+    lassign [::blankfill::predict::rank $work $params $transition $load] slowest states
+
+    # Sample evenly from the start of the ramp, the last sample one spacing short of the
+    # stop, where FIND has no value.
+    set stop [stop_time $library $transition $load [dict get $context on_current]]
+    set times [lmap k [::blankfill::util::range $sample_count] {
+        expr {($stop - $lead) * $k / $sample_count}
+    }]
+
+    # predict every state with a trace
+    lassign $params kappa dV Cp
+    set predictions {}
+    set points {}
+    foreach state $states {
+        set circuit [lindex [dict get $work circuits] $state]
+        set nets [dict get $circuit unknown]
+        set predicted [::blankfill::predict::point $circuit [dict create transition $transition load $load trace 1] \
+            [dict create kappa $kappa dV $dV Cp $Cp] [dict get $circuit guess]]
+        set rows [dict get $predicted trace]
+        set waves {}
+        foreach net $nets column [::blankfill::util::range [llength $nets]] {
+            dict set waves $net [lmap row $rows {lindex $row $column+1}]
+        }
+        lappend predictions [crossings [lmap row $rows {lindex $row 0}] $waves $vdd]
+        lappend points [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex [dict get $work states] $state] \
+            [dict get $work edge]] transition $transition load $load sample_nets $nets sample_times $times]
+    }
+
+    # simulate every state in one deck
+    set results [simulate_cell $context diagnose-[string map {/ _} $name] $points]
+    foreach result $results {
+        if {[lindex $result 0] eq "failed"} {
+            return -code error -errorcode {BLANKFILL DIRECT} [format "%s: the direct run of the diagnosis at %.4g ns, %.4g pF failed: %s" \
+                $name [expr {1e9 * $transition}] [expr {1e12 * $load}] [lindex $result 1]]
+        }
+    }
+
+    # refer both to the input's threshold and check the sampled output against the delay
+    set rising [expr {[dict get [lindex [dict get $work circuits] [lindex $states 0]] arc edge] eq "rise"}]
+    set threshold [expr {[::blankfill::calibrate::ramp $library $transition] \
+        * ($rising ? [dict get $library input] : 1.0 - [dict get $library input])}]
+    set diagnosed {}
+    foreach state $states predicted $predictions result $results {
+        set circuit [lindex [dict get $work circuits] $state]
+        set output [lindex [dict get $circuit unknown] [dict get $circuit output]]
+        set predicted [refer $predicted $threshold]
+        set direct [refer [crossings $times [dict get $result samples] $vdd] $threshold]
+        set sampled [lindex [dict get $direct $output times] $middle]
+        set delay [dict get $result delay]
+        check_delay "$name, side state {[lindex [dict get $work states] $state]}, output $output" $sampled $delay
+        set nets {}
+        dict for {net figures} $predicted {
+            dict set nets $net [dict create predicted $figures direct [dict get $direct $net]]
+        }
+        lappend diagnosed [dict create state [lindex [dict get $work states] $state] slowest [expr {$state == $slowest}] \
+            delay $delay sampled $sampled nets $nets]
+    }
+    return [dict create transition $transition load $load kind $kind source $source states $diagnosed]
 }
 
 # Predicted and direct input capacitance of every pin, edge and side state

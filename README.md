@@ -95,6 +95,8 @@ A full verification writes a coverage record, build/CORNER/coverage.json, with t
 
 For every model miss, the run takes the calibration point of its largest residual and compares the predicted and direct voltage of every internal net there at the input's 50 % point, which build/report/accuracy.md lists under Model misses, so that the physics the device fit lacks can be named.
 
+Every group edge that is left out of the library for a reason of its own is also diagnosed at its worst held-out point, or at the calibration point of its largest residual when verification held none out. Each side state that the predictor ranks as tied with the slowest there is predicted at the fitted parameters with a trace of every net of the predictor's circuit, and simulated directly in one deck per group edge with 400 samples of the same nets, spread evenly from the start of the input ramp to the stop of the transient. Each net is timed where it first crosses 20, 50 and 80 % of its own swing (from its first to its last value), by straight lines between samples, and a net that moves less than 5 % of VDD is reported as having no swing. build/report/accuracy.md gives these times from the input's 50 % point in a second table under Model misses, so that the net and the moment where the prediction leaves ngspice can be named. The direct output's 50 % crossing from the samples must agree with the delay that the deck measures within 1 ps, or the cell stops with both figures. A direct run or a prediction of the diagnosis that fails is kept as the diagnosis's message and does not stop the cell.
+
 A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
 
 `make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
