@@ -96,6 +96,22 @@ namespace eval ::diagnosetest {
         set result
     } -result {plain {1.000 {not crossed}} overshoot {0.750 1.650}}
 
+    test diagnose-crossings-5 {a swing set elsewhere times both runs at the same voltages, and an unreached level is not crossed} -body {
+        set times [ps {0 1 2 3 4}]
+        set waves [dict create short {0.0 0.6 1.2 1.5 1.6} falling {1.8 1.8 0.9 0.0 0.0}]
+        set ends [dict create short {0.0 1.8} falling {1.8 0.0}]
+        set result [timed [verify::crossings $times $waves 1.8 {0.2 0.5 0.8 0.95} $ends]]
+        puts "    $result"
+        set result
+    } -result {short {0.600 1.500 2.800 {not crossed}} falling {1.400 2.000 2.600 2.900}}
+
+    test diagnose-crossings-6 {a garbled swing fails, and a swing just under 5 % of vdd is no swing} -body {
+        set times [ps {0 1 2}]
+        list [refused {verify::crossings $times {y {0.0 0.9 1.8}} 1.8 {} {y {0.0}}}] \
+            [refused {verify::crossings $times {y {0.0 0.9 1.8}} 1.8 {} {y {0.0 top}}}] \
+            [timed [verify::crossings $times {y {0.0 0.9 1.8}} 1.8 {} {y {0.0 0.0899}}]]
+    } -result {{the swing of net y is not {from to}: 0.0} {end of the swing of net y is not a number: 'top'} {y {no swing}}}
+
     test diagnose-crossings-4 {garbled, missing or short input fails with its reason} -body {
         set times [ps {0 1 2}]
         set messages {}

@@ -877,14 +877,14 @@ proc ::blankfill::verify::largest_residual {work} {
 #   waves   NET -> volts at those times
 #   vdd     supply voltage, which sets the smallest swing that is timed
 #   levels  shares of each net's own swing to time, crossing_levels when empty
+#   ends    NET -> {FROM TO}, the swing of a net whose levels are set elsewhere
 # Returns NET -> {initial V final V swing 0|1 times {T ...}}. The initial and final
 # values are the first and last samples, and each time is the first crossing of
-# initial + share (final - initial) in the direction of the swing, on the straight line
-# between the two samples around it. A net that moves less than swing_floor of vdd has
-# swing 0 and no times. A level that is never crossed has an empty time, which only a
-# share outside 0 to 1 can give, because the samples run from the initial to the final
-# value.
-proc ::blankfill::verify::crossings {times waves vdd {levels {}}} {
+# from + share (to - from) in the direction of the swing, on the straight line between
+# the two samples around it, where from and to are the initial and final values unless
+# ends gives them. A net whose swing is less than swing_floor of vdd has swing 0 and no
+# times. A level that is never crossed has an empty time.
+proc ::blankfill::verify::crossings {times waves vdd {levels {}} {ends {}}} {
     variable crossing_levels
     variable swing_floor
     if {![llength $levels]} {
@@ -932,13 +932,23 @@ proc ::blankfill::verify::crossings {times waves vdd {levels {}}} {
         }
         set initial [lindex $volts 0]
         set final [lindex $volts end]
-        set swing [expr {$final - $initial}]
+        set from $initial
+        set to $final
+        if {[dict exists $ends $net]} {
+            if {[llength [dict get $ends $net]] != 2} {
+                error "the swing of net $net is not {from to}: [dict get $ends $net]"
+            }
+            lassign [dict get $ends $net] from to
+            ::blankfill::calibrate::number $from "start of the swing of net $net"
+            ::blankfill::calibrate::number $to "end of the swing of net $net"
+        }
+        set swing [expr {$to - $from}]
         if {abs($swing) < $swing_floor * $vdd} {
             dict set result $net [dict create initial $initial final $final swing 0 times {}]
             continue
         }
         set crossed [lmap share $levels {
-            first_crossing $times $volts [expr {$initial + $share * $swing}] [expr {$swing > 0.0}]
+            first_crossing $times $volts [expr {$from + $share * $swing}] [expr {$swing > 0.0}]
         }]
         dict set result $net [dict create initial $initial final $final swing 1 times $crossed]
     }
@@ -993,11 +1003,14 @@ proc ::blankfill::verify::check_delay {what sampled delay} {
 # point of the largest residual. Each side state that the predictor ranks as tied with
 # the slowest there, at the fitted parameters, is predicted with a trace and simulated
 # with sample_count samples of every unknown net of its circuit, in one deck for the
-# group edge. Times are counted from the input's threshold, as delay is.
+# group edge. Times are counted from the input's threshold, as delay is. Both runs of a
+# net are timed at the same voltages, the shares of the swing that the settled
+# prediction gives it, and the output's at shares of the rails, because a direct run
+# stops before the output has settled and its last sample is no end of the swing.
 # Returns {transition T load C kind delay|slew source held-out|calibration states LIST},
 # each state {state S slowest 0|1 delay D sampled X nets {NET {predicted P direct Q} ...}}
 # with P and Q as crossings gives them, D the deck's own delay and X the direct output's
-# crossing of the output threshold's share of its swing from the samples. X must lie
+# crossing of the output threshold from the samples. X must lie
 # within check_limit of D. A failed direct run raises an error with the code
 # {BLANKFILL DIRECT}.
 proc ::blankfill::verify::diagnose {context work} {
@@ -1041,6 +1054,7 @@ proc ::blankfill::verify::diagnose {context work} {
     # predict every state with a trace
     lassign $params kappa dV Cp
     set predictions {}
+    set swings {}
     set points {}
     foreach state $states {
         set circuit [lindex [dict get $work circuits] $state]
@@ -1049,10 +1063,14 @@ proc ::blankfill::verify::diagnose {context work} {
             [dict create kappa $kappa dV $dV Cp $Cp] [dict get $circuit guess]]
         set rows [dict get $predicted trace]
         set waves {}
+        set ends {}
         foreach net $nets column [::blankfill::util::range [llength $nets]] {
             dict set waves $net [lmap row $rows {lindex $row $column+1}]
+            dict set ends $net [list [lindex $rows 0 $column+1] [lindex $rows end $column+1]]
         }
-        lappend predictions [crossings [lmap row $rows {lindex $row 0}] $waves $vdd]
+        dict set ends [lindex $nets [dict get $circuit output]] [expr {[dict get $predicted output_rising] ? [list 0.0 $vdd] : [list $vdd 0.0]}]
+        lappend swings $ends
+        lappend predictions [crossings [lmap row $rows {lindex $row 0}] $waves $vdd {} $ends]
         lappend points [dict create arc [::blankfill::logic::arc [dict get $work group] [lindex [dict get $work states] $state] \
             [dict get $work edge]] transition $transition load $load sample_nets $nets sample_times $times]
     }
@@ -1071,11 +1089,11 @@ proc ::blankfill::verify::diagnose {context work} {
     set threshold [expr {[::blankfill::calibrate::ramp $library $transition] \
         * ($rising ? [dict get $library input] : 1.0 - [dict get $library input])}]
     set diagnosed {}
-    foreach state $states predicted $predictions result $results {
+    foreach state $states predicted $predictions result $results ends $swings {
         set circuit [lindex [dict get $work circuits] $state]
         set output [lindex [dict get $circuit unknown] [dict get $circuit output]]
         set predicted [refer $predicted $threshold]
-        set direct [refer [crossings $times [dict get $result samples] $vdd] $threshold]
+        set direct [refer [crossings $times [dict get $result samples] $vdd {} $ends] $threshold]
         set sampled [lindex [dict get $direct $output times] $middle]
         set delay [dict get $result delay]
         check_delay "$name, side state {[lindex [dict get $work states] $state]}, output $output" $sampled $delay
