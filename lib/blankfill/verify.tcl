@@ -1010,9 +1010,8 @@ proc ::blankfill::verify::check_delay {what sampled delay} {
 # Returns {transition T load C kind delay|slew source held-out|calibration states LIST},
 # each state {state S slowest 0|1 delay D sampled X nets {NET {predicted P direct Q} ...}}
 # with P and Q as crossings gives them, D the deck's own delay and X the direct output's
-# crossing of the output threshold from the samples. X must lie
-# within check_limit of D. A failed direct run raises an error with the code
-# {BLANKFILL DIRECT}.
+# crossing of the output threshold from the samples. X must lie within check_limit of
+# D. A failed direct run raises an error with the code {BLANKFILL DIRECT}.
 proc ::blankfill::verify::diagnose {context work} {
     variable lead
     variable sample_count
