@@ -30,6 +30,9 @@ module acm(d, g, s, b);
     parameter real Vclm = 0.3 from (0:inf);
     parameter real Coxp = 0.0 from [0:inf);
     parameter real Cov = 0.0 from [0:inf);
+    parameter real Cj = 0.0 from [0:inf);
+    parameter real mj = 0.5 from (0:1);
+    parameter real pbj = 1.0 from (0:inf);
 
     // instance
     (* type="instance" *) parameter real W = 1e-6 from (0:inf);
@@ -41,6 +44,7 @@ module acm(d, g, s, b);
     localparam real boltzmann = 1.380649e-23;
     localparam real electron = 1.602176634e-19;
     localparam real pinch_floor = 0.02;
+    localparam real junction_knee = 0.5;
 
     analog function real charge;
         input x;
@@ -102,7 +106,25 @@ module acm(d, g, s, b);
         end
     endfunction
 
-    real phit, specific, cox, overlap, root0;
+    // Charge of a diffusion junction at a forward bias, carried on along the tangent of
+    // its capacitance past junction_knee of the potential, as acm.tcl does
+    analog function real junction_charge;
+        input forward, zero, grading, builtin;
+        real forward, zero, grading, builtin, knee, slope, start;
+        begin
+            knee = junction_knee * builtin;
+            if (forward < knee)
+                junction_charge = zero * builtin / (1.0 - grading) * (1.0 - pow(1.0 - forward / builtin, 1.0 - grading));
+            else begin
+                slope = zero * pow(1.0 - junction_knee, -1.0 - grading);
+                start = 1.0 - junction_knee * (1.0 + grading);
+                junction_charge = zero * builtin / (1.0 - grading) * (1.0 - pow(1.0 - junction_knee, 1.0 - grading))
+                    + slope * (start * (forward - knee) + 0.5 * grading / builtin * (forward * forward - knee * knee));
+            end
+        end
+    endfunction
+
+    real phit, specific, cox, overlap, root0, junction;
     real vg, vs, vd, vsum, vds, swap, flip;
     real w, vp1, q1, dibl, drive, vp, slope, u;
     real qf, qr, qe, qdsat, vsat, veff, excess, shrink;
@@ -115,6 +137,7 @@ module acm(d, g, s, b);
         specific = Ish / n * W / L * nf;
         cox = Coxp * W * L * nf;
         overlap = Cov * W * nf;
+        junction = Cj * W * nf;
         root0 = sqrt(phi0);
 
         // refer to bulk and orient by charge
@@ -223,5 +246,9 @@ module acm(d, g, s, b);
         I(s, b) <+ ddt(type * qs);
         I(g, s) <+ ddt(overlap * V(g, s));
         I(g, d) <+ ddt(overlap * V(g, d));
+
+        // drain and source junctions
+        I(b, d) <+ type * ddt(junction_charge(type * V(b, d), junction, mj, pbj));
+        I(b, s) <+ type * ddt(junction_charge(type * V(b, s), junction, mj, pbj));
     end
 endmodule

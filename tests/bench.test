@@ -99,17 +99,25 @@ test bench-dc-3 {the pfet bench is the mirror image of the nfet bench} -body {
 # AC bench
 
 test bench-ac-1 {the AC bench keeps its keys and biases, one let per point} -body {
-    puts "checks: 19 gate voltages for each of Cgg, Cgs and Cgd, keys KIND_INDEX"
+    puts "checks: 19 gate voltages for each of Cgg, Cgs and Cgd and 18 drain reverse biases for Cbd, keys KIND_INDEX"
     lassign [::blankfill::devfit::ac_deck $pfet tt 1.8 25] deck biases
     set text [dict get $deck text]
     set names [lmap bias $biases {lindex $bias 0}]
-    puts "  [llength $biases] points: [lindex $biases 0] ... [lindex $biases 19] ... [lindex $biases end]"
+    puts "  [llength $biases] points: [lindex $biases 0] ... [lindex $biases 19] ... [lindex $biases 56] [lindex $biases 57] ... [lindex $biases end]"
     list [llength $biases] [expr {$names eq [dict get $deck measures]}] \
-        [lindex $biases 0] [lindex $biases 19] [lindex $biases end] \
-        [count_lines $text {^let c\w+_\d+ = abs\(imag\(i\(vg\)\)\)/\(2\*pi\*1e6\)$}] \
+        [lindex $biases 0] [lindex $biases 19] [lindex $biases 56] [lindex $biases 57] [lindex $biases end] \
+        [count_lines $text {^let c[gs]\w*_\d+ = abs\(imag\(i\(vg\)\)\)/\(2\*pi\*1e6\)$}] \
+        [count_lines $text {^let cbd_\d+ = abs\(imag\(i\(vb\)\)\)/\(2\*pi\*1e6\)$}] \
         [count_lines $text {^ac lin 1 1e6 1e6$}] [count_lines $text {^\.lib }] \
         [count_lines $text {^\s*(alterparam|reset)\M}]
-} -result {57 1 {cgg_0 cgg 0.0 0.0 0.0} {cgs_19 cgs 0.0 0.0 1.8} {cgd_56 cgd 1.8 0.0 1.8} 57 57 1 0}
+} -result {75 1 {cgg_0 cgg 0.0 0.0 0.0} {cgs_19 cgs 0.0 0.0 1.8} {cgd_56 cgd 1.8 0.0 1.8} {cbd_57 cbd 0.0 0.0 0.05} {cbd_74 cbd 0.0 0.0 1.75} 57 18 75 1 0}
+
+test bench-ac-3 {each drain-to-bulk point of a pfet sets the drain below the well by its reverse bias, the gate off, and excites the drain alone} -body {
+    lassign [::blankfill::devfit::ac_deck $pfet tt 1.8 25] deck biases
+    set lines [split [dict get $deck text] \n]
+    set first [lsearch -exact $lines {echo "point 74"}]
+    lrange $lines [expr {$first + 1}] [expr {$first + 7}]
+} -result {{alter vd dc = 0.05} {alter @vg[acmag] = 0} {alter @vs[acmag] = 0} {alter @vd[acmag] = 1} {alter vg dc = 1.8} {ac lin 1 1e6 1e6} {let cbd_74 = abs(imag(i(vb)))/(2*pi*1e6)}}
 
 test bench-ac-2 {each AC point sets its own drain, excitation and gate} -body {
     puts "checks: the commands of the first Cgd point of a pfet"

@@ -10,7 +10,7 @@ namespace eval ::devfittest {
     # Known parameters with every refinement away from its neutral value
     variable known [acm::core_params {type n Ish 9e-8 n 1.0 VT0 0.62 gamma 0.5 phi0 0.85 zeta 0.04
         sigma 0.04 sigma_w 0.06 dVw 0.05 qc 1.5 theta 0.05 theta2 0.002 delta 0.03 lambda 0.06 Vclm 0.2
-        Coxp 7e-3 Cov 2.8e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 7e-3 Cov 2.8e-10 Cj 2.4e-10 mj 0.8 pbj 0.96 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
     variable geometry {model sky130_fd_pr__nfet_01v8 type n w 0.65e-6 l 0.15e-6 params {}}
 
     # Bench results that the model itself gives, in the layout of the benches
@@ -51,6 +51,11 @@ namespace eval ::devfittest {
             dict set ac_values cgg_$gate [expr {[lindex $matrix 5] + 2.0 * $overlap}]
             lappend ac_biases [list cgg_$gate cgg $gate 0.0 0.0]
         }
+        foreach reverse {0.0 0.3 0.6 0.9 1.2 1.5 1.8} {
+            set matrix [lindex [acm::evaluate $prepared 0.0 0.0 $reverse 0.0] 5]
+            dict set ac_values cbd_$reverse [expr {-[lindex $matrix 12] + [lindex [acm::junction $prepared $reverse] 0]}]
+            lappend ac_biases [list cbd_$reverse cbd 0.0 0.0 $reverse]
+        }
         set qg_values {}
         set qg_records {}
         foreach {name start end} {qa {0 0 1.8 0} {1.8 0 0 0}  qb {1.8 0 0 0} {0.9 0 0.9 0}  qc {0 0 0 0} {1.8 0 0 0}} {
@@ -88,7 +93,7 @@ namespace eval ::devfittest {
         set params [dict get $fitted params]
         puts "    fit [dict get $fitted fit dc status] after [dict get $fitted fit dc iterations] iterations in [expr {[clock seconds] - $started}] s"
         set faults {}
-        foreach name {Ish VT0 gamma phi0 zeta sigma sigma_w dVw qc theta theta2 delta lambda Vclm Coxp Cov} {
+        foreach name {Ish VT0 gamma phi0 zeta sigma sigma_w dVw qc theta theta2 delta lambda Vclm Coxp Cov Cj mj pbj} {
             set want [dict get $known $name]
             set got [dict get $params $name]
             puts "    $name [format %.5g $got] against [format %.5g $want]"
@@ -137,7 +142,7 @@ namespace eval ::devfittest {
 
     test devfit-start-1 {gm/ID start values from a core-model transfer curve give n and VT0 near their values} -body {
         set p [acm::core_params {type n Ish 1e-7 n 1.35 VT0 0.5 zeta 0.0 sigma 0.0 lambda 0.0 Vclm 0.3
-            Coxp 8e-3 Cov 0 W 1e-6 L 1e-6 nf 1 temp 25}]
+            Coxp 8e-3 Cov 0 Cj 0.0 mj 0.5 pbj 1.0 W 1e-6 L 1e-6 nf 1 temp 25}]
         set transfer {}
         for {set k 0} {$k <= 36} {incr k} {
             set gate [expr {0.05 * $k}]
@@ -147,6 +152,21 @@ namespace eval ::devfittest {
         puts "    n [format %.3f $slope], VT0 [format %.3f $gate], Is [format %.3g [expr {exp($log_is)}]]"
         list [expr {abs($slope - 1.35) < 0.05}] [expr {abs($gate - 0.5) < 0.06}]
     } -result {1 1}
+
+    test devfit-junction-1 {a bench with three drain-to-bulk points fails, and one with four is fitted} -body {
+        variable known
+        variable geometry
+        variable vdd
+        lassign [synthetic_bench $known] dc_values dc_biases ac_values ac_biases qg_values qg_records
+        set junction_biases [lsearch -all -inline -index 1 $ac_biases cbd]
+        set other_biases [lsearch -all -inline -not -index 1 $ac_biases cbd]
+        set short [concat $other_biases [lrange $junction_biases 0 2]]
+        set enough [concat $other_biases [lrange $junction_biases 0 3]]
+        catch {devfit::fit $geometry $dc_values $dc_biases $ac_values $short $qg_values $qg_records $vdd 25} message
+        set fitted [devfit::fit $geometry $dc_values $dc_biases $ac_values $enough $qg_values $qg_records $vdd 25]
+        puts "    four points: Cj [format %.4g [dict get $fitted params Cj]] mj [format %.3f [dict get $fitted params mj]] pbj [format %.3f [dict get $fitted params pbj]]"
+        list $message [expr {abs([dict get $fitted params Cj] / 2.4e-10 - 1.0) < 0.02}] [dict get $fitted errors junction points]
+    } -result {{nfet_01v8_w0.65_l0.15: only 3 drain-to-bulk capacitance points, 4 at least} 1 4}
 
     test devfit-bench-1 {a bench value missing from the saved results fails naming the geometry and the key} -body {
         variable known

@@ -67,7 +67,7 @@ namespace eval ::lmtest {
 
     # ACM drain current curve against VG at two drain voltages
     variable device [acm::core_params {type n Ish 0.6e-6 n 1.3 VT0 0.45 zeta 0.05 sigma 0.02 lambda 0.1 Vclm 0.3
-        Coxp 8.5e-3 Cov 2e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 8.5e-3 Cov 2e-10 Cj 0.0 mj 0.5 pbj 1.0 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
     variable biases {}
     variable currents {}
     foreach VD {0.05 1.8} {

@@ -15,10 +15,10 @@ set loader [::blankfill::playback::loader $osdi]
 # parameters with every refinement away from its neutral value
 set nfet_refined [::blankfill::acm::core_params {type n Ish 0.6e-6 n 1.0 VT0 0.45 gamma 0.55 phi0 0.85
     zeta 0.05 sigma 0.02 sigma_w 0.05 dVw 0.08 qc 2.0 theta 0.04 theta2 0.002 delta 0.02
-    lambda 0.1 Vclm 0.3 Coxp 8.5e-3 Cov 2e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+    lambda 0.1 Vclm 0.3 Coxp 8.5e-3 Cov 2e-10 Cj 0.0 mj 0.5 pbj 1.0 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
 set pfet_refined [::blankfill::acm::core_params {type p Ish 0.2e-6 n 1.0 VT0 0.65 gamma 0.45 phi0 0.8
     zeta 0.03 sigma 0.015 sigma_w 0.04 dVw 0.06 qc 1.5 theta 0.03 theta2 0.001 delta 0.03
-    lambda 0.08 Vclm 0.3 Coxp 8.2e-3 Cov 2.2e-10 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
+    lambda 0.08 Vclm 0.3 Coxp 8.2e-3 Cov 2.2e-10 Cj 0.0 mj 0.5 pbj 1.0 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
 
 # Deck body of one ACM device between four sources
 proc device_body {params} {
@@ -153,6 +153,37 @@ test playback-charge-1 {the gate charge of one inverter ramp equals the Tcl char
     set errors
 } -result {1 1}
 
+test playback-junction-1 {the drain-to-bulk capacitance of an off device equals the Tcl junction plus intrinsic term within 0.5 %, both types} -body {
+    puts "checks: an AC source on the drain, the current into the bulk, at three reverse biases of each type"
+    set errors {}
+    foreach params [list [dict replace $::nfet_refined Cj 2.4e-10 mj 0.8 pbj 0.96] [dict replace $::pfet_refined Cj 2.1e-10 mj 0.64 pbj 0.98]] {
+        set type [dict get $params type]
+        set rail [expr {$type eq "n" ? 0.0 : 1.8}]
+        set fields [dict create GEOMETRY dev CORNER tt MODELS $::loader OPTIONS [::blankfill::deck::options] TEMP 25 \
+            CARD [::blankfill::playback::card dev $params]\n[::blankfill::playback::instance 1 d g s b dev \
+                [dict get $params W] [dict get $params L] [dict get $params nf]] \
+            GATE $rail DRAIN $rail SOURCE $rail BULK $rail]
+        set points {}
+        set biases {}
+        foreach reverse {0.0 0.9 1.8} {
+            set drain [expr {$type eq "n" ? $reverse : 1.8 - $reverse}]
+            lappend biases [list $rail $rail $drain $rail]
+            lappend points [dict create commands [list "alter vd dc = $drain" "alter @vd\[acmag\] = 1"] \
+                analysis "ac lin 1 1e6 1e6" measures {{cbd "abs(imag(i(vb)))/(2*pi*1e6)" let}}]
+        }
+        set result [::blankfill::pool::run_one [::blankfill::deck::compose ac_bench $fields $points]]
+        set prepared [::blankfill::acm::prepare $params]
+        foreach bias $biases index {0 1 2} {
+            set simulated [dict get $result values cbd_$index]
+            set reference [::blankfill::devfit::junction_model $prepared $bias]
+            set error [expr {abs($simulated - $reference) / $reference}]
+            puts [format "  %sfet drain %.1f V: ngspice %.6g F, Tcl %.6g F, error %.2e" $type [lindex $bias 2] $simulated $reference $error]
+            lappend errors [expr {$error < 0.005}]
+        }
+    }
+    set errors
+} -result {1 1 1 1 1 1}
+
 # Card and instance lines
 
 test playback-card-1 {the card holds every model parameter in order, type as +1 or -1} -body {
@@ -160,7 +191,7 @@ test playback-card-1 {the card holds every model parameter in order, type as +1 
     set line [::blankfill::playback::card nfet_acm $::nfet_refined]
     puts "  $line"
     list $line [lindex [::blankfill::playback::card pfet_acm $::pfet_refined] 3]
-} -result {{.model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 phi0=0.85 zeta=0.05 sigma=0.02 sigma_w=0.05 dVw=0.08 qc=2.0 theta=0.04 theta2=0.002 delta=0.02 lambda=0.1 Vclm=0.3 Coxp=0.0085 Cov=2e-10} type=-1}
+} -result {{.model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 phi0=0.85 zeta=0.05 sigma=0.02 sigma_w=0.05 dVw=0.08 qc=2.0 theta=0.04 theta2=0.002 delta=0.02 lambda=0.1 Vclm=0.3 Coxp=0.0085 Cov=2e-10 Cj=0.0 mj=0.5 pbj=1.0} type=-1}
 
 test playback-card-2 {a parameter missing from the dict fails with its name} -body {
     puts "checks: theta2 and Cov left out in turn"

@@ -8,9 +8,9 @@ namespace eval ::predicttest {
 
     # Device parameters of the order of the tt fits; the tests need fixed values, not the fits
     variable nfet [acm::core_params {type n Ish 8.8e-8 n 1.22 VT0 0.73 zeta 0.027 sigma 0.04 lambda 0.1 Vclm 0.05
-        Coxp 6.7e-3 Cov 2.5e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 6.7e-3 Cov 2.5e-10 Cj 0.0 mj 0.5 pbj 1.0 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
     variable pfet [acm::core_params {type p Ish 1.9e-8 n 1.23 VT0 0.84 zeta 0.005 sigma 0.038 lambda 0.1 Vclm 0.05
-        Coxp 8.4e-3 Cov 7.5e-11 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 8.4e-3 Cov 7.5e-11 Cj 0.0 mj 0.5 pbj 1.0 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
     variable hd {vdd 1.8 derate 1.0 lower 0.2 upper 0.8 input 0.5 output 0.5}
     variable hdll {vdd 1.8 derate 0.75 lower 0.2 upper 0.8 input 0.5 output 0.5}
     variable cases [file join $::root tests cases]
@@ -276,6 +276,50 @@ namespace eval ::predicttest {
         set added [expr {[lindex $capacitance $output $output] - [lindex $bare $output $output]}]
         list [expr {$worst < 1e-9}] [expr {abs($added - 2.3e-15) < 1e-21}]
     } -result {1 1}
+
+    test predict-junction-1 {the written assembly of a21oi_1 B1 adds to each unknown's own capacitance the hand sum of its drain and source junctions, nfet and pfet alike} -body {
+        variable a21oi
+        variable hd
+        set arc [dict create pin B1 output Y state {A1 1 A2 0} edge rise]
+        set plain [models $a21oi]
+        set junctions {}
+        dict for {name params} $plain {
+            dict set junctions $name [dict merge $params [expr {[dict get $params type] eq "n" ? {Cj 2.4e-10 mj 0.8 pbj 0.96} : {Cj 2.1e-10 mj 0.64 pbj 0.98}}]]
+        }
+        set with [predict::circuit $a21oi $junctions $arc $hd]
+        set without [predict::circuit $a21oi $plain $arc $hd]
+        set unknown [dict get $with unknown]
+        set volts [lmap net $unknown {expr {0.3 + 0.2 * [lsearch -exact $unknown $net]}}]
+        set params {kappa 1.0 dV 0.0 Cp 0.0 load 1e-15}
+        set added [lindex [predict::assemble $with $volts 0.7 $params] 2]
+        set bare [lindex [predict::assemble $without $volts 0.7 $params] 2]
+        set hand [lrepeat [llength $unknown] 0.0]
+        foreach device [dict get $a21oi devices] {
+            set prepared [acm::prepare [dict get $junctions [dict get $device name]]]
+            set bulk [dict get $with known [dict get $device b]]
+            foreach terminal {d s} {
+                set k [lsearch -exact $unknown [dict get $device $terminal]]
+                if {$k >= 0} {
+                    # reverse bias: above the bulk for an nfet, below it for a pfet
+                    set reverse [expr {[dict get $device type] eq "n" ? [lindex $volts $k] - $bulk : $bulk - [lindex $volts $k]}]
+                    lset hand $k [expr {[lindex $hand $k] + [lindex [acm::junction $prepared $reverse] 0]}]
+                }
+            }
+        }
+        set worst 0.0
+        set off_diagonal 0.0
+        foreach k [util::range [llength $unknown]] {
+            set difference [expr {[lindex $added $k $k] - [lindex $bare $k $k]}]
+            puts [format "    %s: %.4g F added against %.4g F by hand" [lindex $unknown $k] $difference [lindex $hand $k]]
+            set worst [expr {max($worst, abs($difference - [lindex $hand $k]) / max([lindex $hand $k], 1e-18))}]
+            foreach j [util::range [llength $unknown]] {
+                if {$j != $k} {
+                    set off_diagonal [expr {max($off_diagonal, abs([lindex $added $k $j] - [lindex $bare $k $j]))}]
+                }
+            }
+        }
+        list [expr {$worst < 1e-9}] [expr {$off_diagonal == 0.0}] [expr {[::tcl::mathfunc::min {*}$hand] > 0.0}]
+    } -result {1 1 1}
 
     test predict-assemble-2 {a plan constant that is not a number fails when the assembly is written} -body {
         predict::assembler [list [list {} {{unknown 0} {known 1.8} {known x} {known 0.0}} 0 {} {} {} {} {} {} {}]] 1 0

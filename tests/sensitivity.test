@@ -8,9 +8,9 @@ namespace eval ::sensitivitytest {
 
     # Device parameters of the order of the tt fits, as in the predictor tests
     variable nfet [acm::core_params {type n Ish 8.8e-8 n 1.22 VT0 0.73 zeta 0.027 sigma 0.04 lambda 0.1 Vclm 0.05
-        Coxp 6.7e-3 Cov 2.5e-10 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 6.7e-3 Cov 2.5e-10 Cj 0.0 mj 0.5 pbj 1.0 W 0.65e-6 L 0.15e-6 nf 1 temp 25}]
     variable pfet [acm::core_params {type p Ish 1.9e-8 n 1.23 VT0 0.84 zeta 0.005 sigma 0.038 lambda 0.1 Vclm 0.05
-        Coxp 8.4e-3 Cov 7.5e-11 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
+        Coxp 8.4e-3 Cov 7.5e-11 Cj 0.0 mj 0.5 pbj 1.0 W 1.0e-6 L 0.15e-6 nf 1 temp 25}]
     variable library {kit sky130hd corner tt_025C_1v80 vdd 1.8 derate 1.0 lower 0.2 upper 0.8 input 0.5 output 0.5}
     variable cell [netlist::read sky130hd sky130_fd_sc_hd__inv_8]
     variable grid [flow::grid sky130hd tt_025C_1v80 sky130_fd_sc_hd__inv_8]

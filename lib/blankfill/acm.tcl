@@ -5,7 +5,11 @@ namespace eval ::blankfill::acm {
     variable electron 1.602176634e-19
     variable xi 0.01
     variable keys {type Ish n VT0 gamma phi0 zeta sigma sigma_w dVw qc theta theta2 delta
-        lambda Vclm Coxp Cov W L nf temp}
+        lambda Vclm Coxp Cov Cj mj pbj W L nf temp}
+
+    # Forward bias, as a share of pbj, past which the junction capacitance is carried on
+    # along its tangent, as SPICE's FC does, so that it stays finite.
+    variable junction_knee 0.5
 
     # refinements at these values give the core model
     variable neutral {gamma 0.0 phi0 0.8 sigma_w {} dVw 0.0 qc 1.0 theta 0.0 theta2 0.0 delta 0.0}
@@ -163,10 +167,16 @@ proc ::blankfill::acm::prepare {p} {
             error "device parameter $key = [dict get $p $key] must be positive"
         }
     }
-    foreach key {gamma zeta delta Coxp Cov} {
+    foreach key {gamma zeta delta Coxp Cov Cj} {
         if {[set $key] < 0} {
             error "device parameter $key = [dict get $p $key] must not be negative"
         }
+    }
+    if {$mj <= 0.0 || $mj >= 1.0} {
+        error "device parameter mj = [dict get $p mj] must lie between 0 and 1"
+    }
+    if {$pbj <= 0.0} {
+        error "device parameter pbj = [dict get $p pbj] must be positive"
     }
     if {$nf < 1} {
         error "device parameter nf = [dict get $p nf] must be at least 1"
@@ -181,7 +191,33 @@ proc ::blankfill::acm::prepare {p} {
         $sigma $sigma_w $dVw $qc $theta $theta2 $delta $lambda $Vclm $cox \
         [expr {$dVw != 0.0 || $sigma_w != $sigma}] [expr {$n * $phi0}] [expr {$gamma * $root0}] [expr {$gamma * $gamma}] \
         [expr {4.0 * $n}] [expr {1.0 + $zeta}] [expr {(1.0 + $zeta) * (1.0 + $zeta)}] [expr {log(100.0)}] \
-        [expr {$Cov * $W * $nf}]]
+        [expr {$Cj * $W * $nf}] $mj $pbj [expr {$Cov * $W * $nf}]]
+}
+
+# Capacitance and charge of one drain or source junction at a reverse bias
+# The junction is the diffusion's edge along the gate, W wide on each finger, which the
+# kit's devices keep although the plain netlists give no area or perimeter. Beyond
+# junction_knee of pbj in forward bias the capacitance follows its tangent.
+#   prepared  a prepared device
+#   reverse   diffusion voltage above the bulk for an nfet, below it for a pfet
+# Returns {capacitance charge}, the charge counted from zero bias as reverse bias grows.
+proc ::blankfill::acm::junction {prepared reverse} {
+    variable junction_knee
+    lassign [lrange $prepared end-3 end-1] zero grading potential
+    set forward [expr {-$reverse}]
+    set knee [expr {$junction_knee * $potential}]
+    if {$forward < $knee} {
+        set base [expr {1.0 - $forward / $potential}]
+        set capacitance [expr {$zero * pow($base, -$grading)}]
+        set charge [expr {$zero * $potential / (1.0 - $grading) * (1.0 - pow($base, 1.0 - $grading))}]
+    } else {
+        set slope [expr {$zero * pow(1.0 - $junction_knee, -1.0 - $grading)}]
+        set start [expr {1.0 - $junction_knee * (1.0 + $grading)}]
+        set capacitance [expr {$slope * ($start + $grading * $forward / $potential)}]
+        set charge [expr {$zero * $potential / (1.0 - $grading) * (1.0 - pow(1.0 - $junction_knee, 1.0 - $grading))
+            + $slope * ($start * ($forward - $knee) + 0.5 * $grading / $potential * ($forward * $forward - $knee * $knee))}]
+    }
+    return [list $capacitance [expr {-$charge}]]
 }
 
 # Evaluate one device at card terminal voltages
@@ -199,7 +235,8 @@ proc ::blankfill::acm::evaluate {prepared VG VS VD VB {charges 1}} {
     variable table_step
     variable table_segments
     lassign $prepared sign phit specific n0 VT0 gamma phi0 root0 zeta sigma sigma_w dVw qc \
-        theta theta2 delta lambda Vclm cox weak n0phi0 groot gamma2 four_n0 zeta1 zeta1sq log100 cov
+        theta theta2 delta lambda Vclm cox weak n0phi0 groot gamma2 four_n0 zeta1 zeta1sq log100 \
+        junction grading potential cov
 
     # refer to bulk and orient by charge
     set vg [expr {$sign * ($VG - $VB)}]

@@ -125,6 +125,22 @@ proc ::blankfill::devfit::ac_deck {geometry corner vdd temp} {
         }
     }
 
+    # Measure the drain's capacitance to the bulk with the device off, from the current
+    # that the drain's AC source drives into the bulk. The reverse biases sit half a
+    # step off the grid, because at exactly zero bias the kit's junction capacitance
+    # comes out up to 30 % below the trend of the biases beside it.
+    for {set k 0} {($k + 0.5) * $ac_gate_step <= $vdd + 1e-9} {incr k} {
+        set reverse [expr {($k + 0.5) * $ac_gate_step}]
+        set commands [list "alter vd dc = [volts [terminal $type $vdd $reverse]]"]
+        foreach source {vg vs vd} {
+            lappend commands "alter @$source\[acmag\] = [expr {$source eq "vd" ? 1 : 0}]"
+        }
+        lappend commands "alter vg dc = $zero"
+        lappend biases [list cbd_[llength $points] cbd 0.0 0.0 $reverse]
+        lappend points [dict create commands $commands analysis "ac lin 1 1e6 1e6" \
+            measures [list [list cbd "abs(imag(i(vb)))/(2*pi*1e6)" let]]]
+    }
+
     set deck [::blankfill::deck::compose ac_bench $fields $points]
     dict set deck name ac_[key $geometry]
     return [list $deck $biases]
@@ -384,6 +400,26 @@ proc ::blankfill::devfit::current_residuals {base names points weights vector} {
     return $residuals
 }
 
+# Drain-to-bulk capacitance of the model at one junction point {VG VS VD VB measured}
+proc ::blankfill::devfit::junction_model {prepared point} {
+    lassign $point VG VS VD VB
+    set matrix [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB] 5]
+    set reverse [expr {[lindex $prepared 0] * ($VD - $VB)}]
+    return [expr {-[lindex $matrix 12] + [lindex [::blankfill::acm::junction $prepared $reverse] 0]}]
+}
+
+# Relative drain-to-bulk capacitance errors of the junction parameters
+proc ::blankfill::devfit::junction_residuals {base points vector} {
+    lassign $vector cj_scaled grading builtin
+    set prepared [::blankfill::acm::prepare [dict merge $base [dict create Cj [expr {$cj_scaled * 1e-10}] mj $grading pbj $builtin]]]
+    set residuals {}
+    foreach point $points {
+        set measured [lindex $point end]
+        lappend residuals [expr {([junction_model $prepared $point] - $measured) / abs($measured)}]
+    }
+    return $residuals
+}
+
 # Gate capacitance or gate charge of the model for one capacitance point
 #   point {kind ...}: {ac KIND VG VS VD VB measured} or {charge START END measured}
 proc ::blankfill::devfit::cap_model {prepared point} {
@@ -456,8 +492,9 @@ proc ::blankfill::devfit::start_values {transfer width length phit} {
 }
 
 # Bench points of one geometry in the card's polarity
-# Returns {dc transfer capacitances}: dc holds {VG VS VD VB current bulk-form-bias},
-# transfer the nfet-form {gate current} curve at VS = 0 and VDS = VDD.
+# Returns {dc transfer capacitances junctions}: dc holds {VG VS VD VB current
+# bulk-form-bias}, transfer the nfet-form {gate current} curve at VS = 0 and VDS = VDD,
+# and junctions {VG VS VD VB capacitance} the drain-to-bulk points with the device off.
 proc ::blankfill::devfit::bench_points {geometry dc_values dc_biases ac_values ac_biases qg_values qg_records vdd} {
     variable current_floor
     set type [dict get $geometry type]
@@ -476,19 +513,24 @@ proc ::blankfill::devfit::bench_points {geometry dc_values dc_biases ac_values a
     set transfer [lsort -real -index 0 [lmap {gate current} $transfer {list $gate $current}]]
 
     set caps {}
+    set junctions {}
     foreach bias $ac_biases {
         lassign $bias name kind gate source drain
-        lappend caps [list ac $kind {*}[card_bias $type $vdd $gate $source $drain] [dict get $ac_values $name]]
+        if {$kind eq "cbd"} {
+            lappend junctions [list {*}[card_bias $type $vdd $gate $source $drain] [dict get $ac_values $name]]
+        } else {
+            lappend caps [list ac $kind {*}[card_bias $type $vdd $gate $source $drain] [dict get $ac_values $name]]
+        }
     }
     foreach record $qg_records {
         set key [dict get $record key]
         lappend caps [list charge [dict get $record start] [dict get $record end] [expr {-[dict get $qg_values $key]}]]
     }
-    return [list $dc $transfer $caps]
+    return [list $dc $transfer $caps $junctions]
 }
 
 # Errors of the fitted model by region, over the switching range and for the capacitances
-proc ::blankfill::devfit::figures {params dc caps} {
+proc ::blankfill::devfit::figures {params dc caps junctions} {
     set prepared [::blankfill::acm::prepare $params]
     set regions [dict create weak {} moderate {} strong {}]
     set difference 0.0
@@ -529,6 +571,9 @@ proc ::blankfill::devfit::figures {params dc caps} {
     }
     dict set summary capacitance [spread $ac]
     dict set summary gate_charge [spread $charge]
+    dict set summary junction [spread [lmap point $junctions {
+        expr {abs(([junction_model $prepared $point] - [lindex $point end]) / [lindex $point end])}
+    }]]
     return $summary
 }
 
@@ -578,15 +623,18 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
     set type [dict get $geometry type]
     set width [dict get $geometry w]
     set length [dict get $geometry l]
-    lassign [bench_points $geometry $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records $vdd] dc transfer caps
+    lassign [bench_points $geometry $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records $vdd] dc transfer caps junctions
     if {[llength $dc] < 20} {
         error "[key $geometry]: only [llength $dc] bench points above 1 nA"
+    }
+    if {[llength $junctions] < 4} {
+        error "[key $geometry]: only [llength $junctions] drain-to-bulk capacitance points, 4 at least"
     }
     set phit [::blankfill::acm::phit $temp]
 
     # start from gm/ID with n carried by the body effect at phi0 = 0.8 V
     lassign [start_values $transfer $width $length $phit] log_is slope gate
-    set base [dict create type $type W $width L $length nf 1 temp $temp n 1.0 Coxp 8e-3 Cov 2e-10]
+    set base [dict create type $type W $width L $length nf 1 temp $temp n 1.0 Coxp 8e-3 Cov 2e-10 Cj 0.0 mj 0.5 pbj 1.0]
     foreach {name scale start lower upper} $dc_params {
         dict set base $name $start
     }
@@ -626,7 +674,19 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
     dict set params Coxp [expr {$coxp_scaled * 1e-3}]
     dict set params Cov [expr {$cov_scaled * 1e-10}]
 
-    set summary [figures $params $dc $caps]
+    # fit the drain and source junctions, from the capacitance nearest zero bias
+    set nearest [lindex [lsort -real -index 1 [lmap point $junctions {
+        list [lindex $point 4] [expr {abs([lindex $point 2] - [lindex $point 3])}]
+    }]] 0]
+    set zero_bias [lindex $nearest 0]
+    set junction_fit [::blankfill::lm::fit [list ::blankfill::devfit::junction_residuals $params $junctions] \
+        [list [expr {max(0.1, $zero_bias / $width * 1e10)}] 0.5 1.0] -maxiter 100 -lower {0.0 0.05 0.1} -upper {100.0 0.95 5.0}]
+    lassign [dict get $junction_fit params] cj_scaled grading builtin
+    dict set params Cj [expr {$cj_scaled * 1e-10}]
+    dict set params mj $grading
+    dict set params pbj $builtin
+
+    set summary [figures $params $dc $caps $junctions]
     set misses [judge [dict get $geometry model] $summary]
 
     # take the on-current of one finger
@@ -649,7 +709,8 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
         dict set early $part [expr {[string is double -strict $volts] && $volts < 1e30 ? $volts : {@string infinite}}]
     }
     return [dict create key [key $geometry] geometry $geometry params $params \
-        fit [dict create dc [lindex $stages end] core [lindex $stages 0] ac [dict remove $cap_fit params]] \
+        fit [dict create dc [lindex $stages end] core [lindex $stages 0] ac [dict remove $cap_fit params] \
+            junction [dict remove $junction_fit params]] \
         errors $summary misses $misses on_current $on_bench on_current_model $on_model early $early]
 }
 
@@ -692,12 +753,13 @@ proc ::blankfill::devfit::fit_saved {folder key} {
         [dict get $bench vdd] [dict get $bench temp]]
     ::blankfill::util::write_json [file join $folder $key.json] [dict replace $fitted misses [list @list {*}[dict get $fitted misses]]]
     set errors [dict get $fitted errors]
-    ::blankfill::util::log [format "devices: %s fit %s after %d iterations in %.0f s, strong median %.1f %% worst %.1f %%, moderate median %.1f %% worst %.1f %%, weak median %.1f %%, switching %.1f %%, gate charge median %.1f %% worst %.1f %%" \
+    ::blankfill::util::log [format "devices: %s fit %s after %d iterations in %.0f s, strong median %.1f %% worst %.1f %%, moderate median %.1f %% worst %.1f %%, weak median %.1f %%, switching %.1f %%, gate charge median %.1f %% worst %.1f %%, junction median %.1f %% worst %.1f %%" \
         $key [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [expr {([clock milliseconds] - $started) / 1000.0}] \
         [expr {100 * [dict get $errors strong median]}] [expr {100 * [dict get $errors strong worst]}] \
         [expr {100 * [dict get $errors moderate median]}] [expr {100 * [dict get $errors moderate worst]}] \
         [expr {100 * [dict get $errors weak median]}] [expr {100 * [dict get $errors switching weighted]}] \
-        [expr {100 * [dict get $errors gate_charge median]}] [expr {100 * [dict get $errors gate_charge worst]}]]
+        [expr {100 * [dict get $errors gate_charge median]}] [expr {100 * [dict get $errors gate_charge worst]}] \
+        [expr {100 * [dict get $errors junction median]}] [expr {100 * [dict get $errors junction worst]}]]
     foreach miss [dict get $fitted misses] {
         ::blankfill::util::log "devices: $key misses [lindex $miss 0]: [lindex $miss 1] against [lindex $miss 2]"
     }

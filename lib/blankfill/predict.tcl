@@ -289,10 +289,18 @@ proc ::blankfill::predict::assembler {plans count output} {
             lassign $stamp entry overlap
             append body [accumulate pin_self "(\[lindex \$matrix $entry\] + ([literal $overlap]))" used]
         }
+        # A junction's capacitance is stamped only where the device has one, so that a fit
+        # without junctions assembles exactly as before.
+        set sign [lindex $prepared 0]
+        set charged [expr {[lindex $prepared end-3] > 0.0}]
         foreach junction $junctions {
             lassign $junction k bulk
             append body [accumulate i_$k "\$junction_gmin * (\[lindex \$volts $k\] - \$scale * ([literal $bulk]))" used]
             append body [accumulate g_${k}_$k "\$junction_gmin" used]
+            if {$charged} {
+                set reverse "\[expr {([literal $sign]) * (\[lindex \$volts $k\] - \$scale * ([literal $bulk]))}\]"
+                append body [accumulate c_${k}_$k "\[lindex \[::blankfill::acm::junction \[lindex \$plans $index 0\] $reverse\] 0\]" used]
+            }
         }
         incr index
     }

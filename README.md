@@ -31,7 +31,7 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The errors per inversion region, over the switching range and of the gate charge are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The AC bench also measures the drain's capacitance to the bulk with the device off, at reverse biases from 0.05 V to 1.75 V in 0.1 V steps, and the junction of each drain and source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), is fitted to it. The kit's devices keep this junction along the gate edge of every finger although the plain netlists give no diffusion area or perimeter, and at the smallest loads it is a large part of a cell's own charge: without it the prediction of hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was 19 % fast at kappa 1. The points sit half a step off the 0.1 V grid because at exactly zero bias the kit's value falls up to 30 % below the trend of its neighbours. The errors per inversion region, over the switching range, of the gate charge and of the junction are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
 
 The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the model carries five refinements, each evaluated on the oriented channel ends and each neutral at one value of its parameters:
 
@@ -49,7 +49,7 @@ Every deck is written from a template in decks/ (direct.sp for the cell transien
 
 The ACM model is also written in Verilog-A (models/acm.va) with the same equations, parameters and terminal charges, so that cells can be simulated on it in ngspice. The playback part compiles it with OpenVAF into an OSDI file, for a generic CPU, and writes one `.model` card per fitted geometry and one instance line per device:
 
-    .model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 ... Coxp=0.0085 Cov=2e-10
+    .model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 ... Coxp=0.0085 Cov=2e-10 Cj=2.26e-10 mj=0.92 pbj=1.04
     N1 d g s b nfet_acm W=6.5e-7 L=1.5e-7 nf=1.0
 
 The card carries every key of the fitted parameter dict except W, L, nf and temp, with type as 1 (nfet) or -1 (pfet). The temperature comes from the deck's `.temp`. ngspice ignores an unknown model parameter with only a warning, so the card writer refuses a missing or unknown key by name. A deck loads the OSDI file with `pre_osdi` in a control block ahead of the circuit, and it names the file's SHA-256 in a comment line, so a rebuilt model is never answered from the cache.
@@ -64,7 +64,7 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
-The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Newton starts from the parabola through the last three accepted points (the line through two after a restart), whose error is of the order of a step's truncation error, so most steps take one iteration; the convergence test is the same whatever the start. `make bench` prints the device evaluations per prediction. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
+The predictor integrates every net of the cell in time with the ACM currents, moving node charge through the charge matrix of each device plus its overlaps and the load, from a DC start, driven by the library's own input waveform. It takes variable second-order backward-difference steps (Gear 2, as the direct decks do), with Newton iterations on the closed-form Jacobian, taken as converged once an update is below 0.1 mV, which leaves an error near 1e-8 V because Newton converges quadratically. Newton starts from the parabola through the last three accepted points (the line through two after a restart), whose error is of the order of a step's truncation error, so most steps take one iteration; the convergence test is the same whatever the start. `make bench` prints the device evaluations per prediction. Each device is stamped into the node equations from a plan made once per circuit. A step is accepted when its local truncation error, from the third divided difference of the node voltages, is below the voltage that the node covers in 2 fs at its present slope, kept between 2 uV and 200 uV, and no node moves more than 0.1 V. A slow edge is thus held to the same timing error as a fast one. The formula restarts at the end of the input ramp. The DC start is Newton on the static equations, with gmin stepping and then source stepping when plain Newton fails. Every drain and source junction adds its capacitance at the present reverse bias to its net, and carries 1e-12 S to its bulk, ngspice's default gmin, so that a net between two devices that are both off (sndPSb of hdll mux2_1 with A1 and Sb high) settles where its well holds it. Unless the input charge is wanted, a prediction stops once the output has passed its last threshold.
 
 A cell with side inputs has several side states per timing group. The predictor ranks them at every entry it predicts. The tie band b is the larger of 10 % of the magnitude of the slowest state's delay and the delay that 50 mV represents on the input ramp, and a state d faster than the slowest has the weight w = min(1, max(0, 2 - d/b)), so it counts fully within one band, in part between one and two, and not beyond. Each delay entry is the slowest state's delay and each slew entry the largest w S over the states, S being a state's own slew, by the same rule in the predicted table, the direct values of calibration and the reference of verification. The rule has no anchor state, so the slew table has no step where a state crosses a band's edge. Every state within two bands is predicted at the final parameters, simulated at each calibration point and verified at each held-out point. Note that the weighted slew still changes within one band, so where two states of very different slews part quickly the table bends sharply, and refinement may need more than 24 values there. build/CORNER/cells/CELL/arcs.json gives, beside the function, groups and stages, the state behind every written delay and slew.
 
