@@ -260,11 +260,6 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - high
      - Each state has the weight w = min(1, max(0, 2 - d/b)), d being how much faster it is than the slowest and b the tie band, and each slew entry is the largest w S over the states, with no anchor state. Every state within two bands is predicted at the final parameters, simulated at each calibration point and verified at each held-out point.
      - calibrate.test weight-1 to -4 (1 at one band, 0.5 at one and a half, 0 at two; just inside and past two bands; garbled input), combine-4 and -5 (either order, an exact tie, a state at 1.5 bands), combine-6 (three states along a path: the largest change between neighbouring points shrinks tenfold with the step, where the band rule keeps a jump of about 45 ps), tied-1 to -5 (two bands, both orders); stack.test stack-slew-1 and stack-ties-1. calibrate.test refine-14 and -15 (two states whose delays cross inside the grid, with slews ten times and one and a half times apart) show that the weighted slew still changes within one band, which refinement cannot resolve within 24 values on those tables, and both stand in signoff/pending as listed misses.
-   * - 38
-     - Found while the misses of the run at commit 3626682 were diagnosed, not by a reviewer. The kit's BSIM4 devices keep the junction along the gate edge of every diffusion (cjswgs times W, 155 aF per nfet_01v8 0.65 um diffusion and 247 aF per pfet_01v8_hvt 1 um diffusion at zero bias) although the plain netlists give no ad, as, pd or ps, so the claim behind row 17 that plain cells have no junction capacitance does not hold. Without it, hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was predicted 19 % fast at kappa 1 (81.7 against 101.2 ps), hd nand3_1 C fall at 0.86 ns and 0.5 fF 31 ps fast, and hdll mux2_1 A0 fall at 0.12 ns and 3.1 fF 16 to 21 ps fast. Swapping groups of kit devices for ACM devices in ngspice put 19.2 of the 19.3 ps of the o22ai_2 case on the missing junctions.
-     - high
-     - Each ACM device carries a junction on its drain and its source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), continued along its tangent past a forward bias of pbj / 2, with Cj, mj and pbj fitted to the drain-to-bulk capacitance of the AC bench with the device off, in the predictor, models/acm.va and the fit alike.
-     - acm.test acm-junction-1 to -3 (a hand calculation at pbj and past the knee, the charge's derivative on both sides of the knee, limits); predict.test predict-junction-1 (the assembly adds the hand sum of the junctions of a21oi_1's nets); playback.test playback-junction-1 (ngspice against Tcl within 0.5 %, both types); devfit.test devfit-recover-1 and devfit-junction-1; bench.test bench-ac-1 and -3; stack.test stack-stage-1, which now passes (the select inverter of hd mux2_1 crosses 30.70 against 30.94 ps).
    * - 32
      - A coverage factor set by the largest need of the group edges that set it leaves the library with the larger worst need above the other's estimate, so a choice that wants no entry above its estimate in both directions can choose nothing.
      - high
@@ -295,3 +290,8 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - high
      - ABC maps onto NAND, XOR, MUX, AOI3 and OAI4, and a techmap written from each library places the cells.
      - Belongs to the timed paths. Not written yet.
+   * - 38
+     - Found while the misses of the run at commit 3626682 were diagnosed, not by a reviewer. The kit's BSIM4 devices keep the junction along the gate edge of every diffusion (cjswgs times W, 155 aF per nfet_01v8 0.65 um diffusion and 247 aF per pfet_01v8_hvt 1 um diffusion at zero bias) although the plain netlists give no ad, as, pd or ps, so the claim behind row 17 that plain cells have no junction capacitance does not hold. Without it, hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was predicted 19 % fast at kappa 1 (81.7 against 101.2 ps), hd nand3_1 C fall at 0.86 ns and 0.5 fF 31 ps fast, and hdll mux2_1 A0 fall at 0.12 ns and 3.1 fF 16 to 21 ps fast. Swapping groups of kit devices for ACM devices in ngspice put 19.2 of the 19.3 ps of the o22ai_2 case on the missing junctions.
+     - high
+     - Each ACM device carries a junction on its drain and its source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), continued along its tangent past a forward bias of pbj / 2, with Cj, mj and pbj fitted to the drain-to-bulk capacitance of the AC bench with the device off, in the predictor, models/acm.va and the fit alike.
+     - acm.test acm-junction-1 to -3 (a hand calculation at pbj and past the knee, the charge's derivative on both sides of the knee, limits); predict.test predict-junction-1 (the assembly adds the hand sum of the junctions of a21oi_1's nets); playback.test playback-junction-1 (ngspice against Tcl within 0.5 %, both types); devfit.test devfit-recover-1 and devfit-junction-1; bench.test bench-ac-1 and -3; stack.test stack-stage-1, which now passes (the select inverter of hd mux2_1 crosses 30.70 against 30.94 ps).
