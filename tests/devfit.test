@@ -52,8 +52,7 @@ namespace eval ::devfittest {
             lappend ac_biases [list cgg_$gate cgg $gate 0.0 0.0]
         }
         foreach reverse {0.0 0.3 0.6 0.9 1.2 1.5 1.8} {
-            set matrix [lindex [acm::evaluate $prepared 0.0 0.0 $reverse 0.0] 5]
-            dict set ac_values cbd_$reverse [expr {-[lindex $matrix 12] + [lindex [acm::junction $prepared $reverse] 0]}]
+            dict set ac_values cbd_$reverse [lindex [acm::junction $prepared $reverse] 0]
             lappend ac_biases [list cbd_$reverse cbd 0.0 0.0 $reverse]
         }
         set qg_values {}
@@ -74,7 +73,7 @@ namespace eval ::devfittest {
     # Summary of fit errors, each figure set to one value
     proc summary {figure value} {
         set result [dict create weak {points 5 median 0.1 worst 0.2} moderate {points 5 median 0.05 worst 0.2} \
-            strong {points 5 median 0.01 worst 0.1} switching {points -1 weighted 0.01}]
+            strong {points 5 median 0.01 worst 0.1} switching {points -1 weighted 0.01} junction {points 18 median 0.001 worst 0.004}]
         if {$figure eq "switching"} {
             dict set result switching weighted $value
         } else {
@@ -109,7 +108,7 @@ namespace eval ::devfittest {
     test devfit-judge-1 {each bound just met passes and just missed is reported with its figure} -body {
         set faults {}
         foreach {figure limit} {strong_median 0.025 strong_worst 0.15 moderate_median 0.08 moderate_worst 0.30
-                switching 0.03 weak_median 0.25} {
+                switching 0.03 weak_median 0.25 junction_worst 0.02} {
             set met [devfit::judge sky130_fd_pr__nfet_01v8 [summary $figure [expr {$limit * 0.999}]]]
             set missed [devfit::judge sky130_fd_pr__nfet_01v8 [summary $figure [expr {$limit * 1.001}]]]
             if {[llength $met] || [llength $missed] != 1 || [lindex $missed 0 0] ne $figure} {
@@ -167,6 +166,17 @@ namespace eval ::devfittest {
         puts "    four points: Cj [format %.4g [dict get $fitted params Cj]] mj [format %.3f [dict get $fitted params mj]] pbj [format %.3f [dict get $fitted params pbj]]"
         list $message [expr {abs([dict get $fitted params Cj] / 2.4e-10 - 1.0) < 0.02}] [dict get $fitted errors junction points]
     } -result {{nfet_01v8_w0.65_l0.15: only 3 drain-to-bulk capacitance points, 4 at least} 1 4}
+
+    test devfit-junction-2 {a junction fit that rests on a bound is a miss, and a judge of a junction just past 2 % is one too} -body {
+        variable known
+        variable geometry
+        variable vdd
+        # A grading of 0.97 lies past the fit's upper bound of 0.95.
+        lassign [synthetic_bench [dict replace $known mj 0.97]] dc_values dc_biases ac_values ac_biases qg_values qg_records
+        set fitted [devfit::fit $geometry $dc_values $dc_biases $ac_values $ac_biases $qg_values $qg_records $vdd 25]
+        set names [lmap miss [dict get $fitted misses] {lindex $miss 0}]
+        list [expr {"junction_mj" in $names}] [lmap miss [devfit::judge sky130_fd_pr__nfet_01v8 [summary junction_worst 0.0201]] {lindex $miss 0}]
+    } -result {1 junction_worst}
 
     test devfit-bench-1 {a bench value missing from the saved results fails naming the geometry and the key} -body {
         variable known

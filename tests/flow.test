@@ -400,4 +400,11 @@ namespace eval ::flowtest {
     } -result {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall {the interval centre that checks the interpolation could not be simulated}}
 }
 
+
+test flow-miss-text-1 {a device-fit miss reads as a share against its bound, or as a state against the one wanted} -body {
+    list [::blankfill::report::miss_text {moderate_worst 0.327 0.30}] \
+        [::blankfill::report::miss_text {junction_fit iteration_limit converged}] \
+        [::blankfill::report::miss_text {junction_mj {at its bound 0.95} {inside 0.05 to 0.95}}]
+} -result {{moderate worst 32.7 % against 30 %} {junction fit iteration_limit, not converged} {junction mj at its bound 0.95, not inside 0.05 to 0.95}}
+
 cleanupTests

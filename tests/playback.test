@@ -175,7 +175,9 @@ test playback-junction-1 {the drain-to-bulk capacitance of an off device equals 
         set prepared [::blankfill::acm::prepare $params]
         foreach bias $biases index {0 1 2} {
             set simulated [dict get $result values cbd_$index]
-            set reference [::blankfill::devfit::junction_model $prepared $bias]
+            lassign $bias VG VS VD VB
+            set matrix [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB] 5]
+            set reference [expr {-[lindex $matrix 12] + [::blankfill::devfit::junction_model $prepared $bias]}]
             set error [expr {abs($simulated - $reference) / $reference}]
             puts [format "  %sfet drain %.1f V: ngspice %.6g F, Tcl %.6g F, error %.2e" $type [lindex $bias 2] $simulated $reference $error]
             lappend errors [expr {$error < 0.005}]

@@ -319,6 +319,7 @@ namespace eval ::blankfill::devfit {
     # bounds of the device fit, as fractions
     variable limits {
         strong_median 0.025 strong_worst 0.15 moderate_median 0.08 moderate_worst 0.30 switching 0.03
+        junction_worst 0.02
     }
     variable weak_limits {nfet_01v8 0.25 pfet_01v8_hvt 0.60}
 }
@@ -401,11 +402,13 @@ proc ::blankfill::devfit::current_residuals {base names points weights vector} {
 }
 
 # Drain-to-bulk capacitance of the model at one junction point {VG VS VD VB measured}
+# The junction alone is compared. The off device's intrinsic bulk-drain term of the
+# ACM charges moves charge between gate and bulk and never loads the drain, while the
+# kit's is below 1e-19 F, so counting it would shrink the fitted junction by 8 to 22 %.
 proc ::blankfill::devfit::junction_model {prepared point} {
     lassign $point VG VS VD VB
-    set matrix [lindex [::blankfill::acm::evaluate $prepared $VG $VS $VD $VB] 5]
     set reverse [expr {[lindex $prepared 0] * ($VD - $VB)}]
-    return [expr {-[lindex $matrix 12] + [lindex [::blankfill::acm::junction $prepared $reverse] 0]}]
+    return [lindex [::blankfill::acm::junction $prepared $reverse] 0]
 }
 
 # Relative drain-to-bulk capacitance errors of the junction parameters
@@ -688,6 +691,16 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
 
     set summary [figures $params $dc $caps $junctions]
     set misses [judge [dict get $geometry model] $summary]
+
+    # A junction fit that did not converge, or that rests on a bound, is a miss of its own.
+    if {[dict get $junction_fit status] ne "converged"} {
+        lappend misses [list junction_fit [dict get $junction_fit status] converged]
+    }
+    foreach name {Cj mj pbj} value [list $cj_scaled $grading $builtin] lower {0.0 0.05 0.1} upper {100.0 0.95 5.0} {
+        if {$value <= $lower || $value >= $upper} {
+            lappend misses [list junction_$name "at its bound $value" "inside $lower to $upper"]
+        }
+    }
 
     # take the on-current of one finger
     lassign [card_bias $type $vdd $vdd 0.0 $vdd] vg vs vd vb

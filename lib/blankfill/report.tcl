@@ -299,6 +299,16 @@ proc ::blankfill::report::diagnosis_rows {name group} {
     return $rows
 }
 
+# One miss of a device fit {figure value limit}, a share against its bound or a state against the one wanted
+proc ::blankfill::report::miss_text {miss} {
+    lassign $miss figure value limit
+    set figure [string map {_ " "} $figure]
+    if {[string is double -strict $value] && [string is double -strict $limit]} {
+        return [format "%s %.1f %% against %g %%" $figure [expr {100.0 * $value}] [expr {100.0 * $limit}]]
+    }
+    return "$figure $value, not $limit"
+}
+
 # Device fit figures of a corner against their bounds
 proc ::blankfill::report::device_section {build corner} {
     set lines [list "" "## Device fits" ""]
@@ -320,10 +330,7 @@ proc ::blankfill::report::device_section {build corner} {
             }
             dict set cells $region [join $values " / "]
         }
-        set misses [lmap miss [dict get $fitted misses] {
-            lassign $miss figure value limit
-            format "%s %s against %s %%" $figure [expr {[string is double -strict $value] ? [format %.1f [expr {100.0 * $value}]] : $value}] [format %g [expr {100.0 * $limit}]]
-        }]
+        set misses [lmap miss [dict get $fitted misses] {miss_text $miss}]
         lappend lines [format "| %s | %s after %d iterations | %s | %s | %s | %.1f | %s | %s | %s |" [dict get $fitted key] \
             [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [dict get $cells strong] [dict get $cells moderate] \
             [dict get $cells weak] [expr {100.0 * [dict get $errors switching weighted]}] [dict get $cells capacitance] \
@@ -456,12 +463,7 @@ proc ::blankfill::report::build_rows {build corner label} {
     }
     foreach path $paths {
         set fitted [::blankfill::util::read_json $path]
-        set misses [lmap miss [dict get $fitted misses] {
-            lassign $miss figure value limit
-            format "%s %s against %s %%" [string map {_ " "} $figure] \
-                [expr {[string is double -strict $value] ? [format "%.1f %%" [expr {100.0 * $value}]] : $value}] \
-                [format %g [expr {100.0 * $limit}]]
-        }]
+        set misses [lmap miss [dict get $fitted misses] {miss_text $miss}]
         if {[llength $misses]} {
             lappend lines "blank-fill:devices:[dict get $fitted key] [join $misses {, }]"
         }

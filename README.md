@@ -49,7 +49,7 @@ Every deck is written from a template in decks/ (direct.sp for the cell transien
 
 The ACM model is also written in Verilog-A (models/acm.va) with the same equations, parameters and terminal charges, so that cells can be simulated on it in ngspice. The playback part compiles it with OpenVAF into an OSDI file, for a generic CPU, and writes one `.model` card per fitted geometry and one instance line per device:
 
-    .model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 ... Coxp=0.0085 Cov=2e-10 Cj=2.26e-10 mj=0.92 pbj=1.04
+    .model nfet_acm acm type=1 Ish=6e-7 n=1.0 VT0=0.45 gamma=0.55 ... Coxp=0.0085 Cov=2e-10 Cj=2.39e-10 mj=0.79 pbj=0.94
     N1 d g s b nfet_acm W=6.5e-7 L=1.5e-7 nf=1.0
 
 The card carries every key of the fitted parameter dict except W, L, nf and temp, with type as 1 (nfet) or -1 (pfet). The temperature comes from the deck's `.temp`. ngspice ignores an unknown model parameter with only a warning, so the card writer refuses a missing or unknown key by name. A deck loads the OSDI file with `pre_osdi` in a control block ahead of the circuit, and it names the file's SHA-256 in a comment line, so a rebuilt model is never answered from the cache.
