@@ -285,7 +285,7 @@ namespace eval ::flowtest {
     test flow-cell-4 {a model miss is left out with its reason even when every held-out point passes} -body {
         lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.2 0] [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
         list [timings $cell] [lindex $misses 0 1]
-    } -result {0 {model miss: kappa 1.6 outside 2/3 to 3/2}}
+    } -result {0 {model miss: kappa 1.6 outside 2/3 to 3/2; worst held-out delay error 0.20 tolerance units, within tolerance}}
 
     test flow-cell-9 {a verified partly trusted group is written, and the report counts its flagged entry} -body {
         set rise [group A-Y/negative/rise rise 0.4 partly]
@@ -303,14 +303,14 @@ namespace eval ::flowtest {
             lappend out [timings $cell] [lmap miss $misses {lindex $miss 1}]
         }
         set out
-    } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units}} 1 {}}
+    } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units; worst held-out delay error 0.30 tolerance units, within tolerance}} 1 {}}
 
     test flow-cell-12 {a short table left without an interpolation check is listed as short alone} -body {
         set rise [group A-Y/negative/rise rise 0.3 1 none]
         dict set rise short 1
         lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
         list [timings $cell] [lindex $misses 0 1]
-    } -result {0 {interpolation still misses 1 % or 0.4 ps at 24 index values on an axis}}
+    } -result {0 {interpolation still misses 1 % or 0.4 ps at 24 index values on an axis; worst held-out delay error 0.30 tolerance units, within tolerance}}
 
     test flow-cell-13 {a table whose refinement stalled is listed with the stall as its reason} -body {
         set rise [group A-Y/negative/rise rise 0.3 1 none]
@@ -319,6 +319,15 @@ namespace eval ::flowtest {
         lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
         lindex $misses 0 1
     } -match glob -result {interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half*}
+
+    test flow-cell-14 {a stalled table names where the chord misses most and gives its held-out error} -body {
+        set rise [group A-Y/negative/rise rise 0.3 1 none]
+        dict set rise short 1
+        dict set rise stalled 1
+        dict set rise centre {6.5e-10 5e-16 2.5}
+        lassign [liberty::assemble [result $rise [group A-Y/negative/fall fall 0.3 1] 0 0]] cell present misses
+        lindex $misses 0 1
+    } -result {interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half of its value, as a step or a bend narrower than the grid's intervals does (largest chord excess 2.50 times the bound at 0.65 ns, 0.0005 pF); worst held-out delay error 0.30 tolerance units, within tolerance}
 
     test flow-failure-1 {the predictor's own failures leave a unit out, other errors stop the run} -body {
         lmap message {{prediction of sky130_fd_sc_hdll__mux2_1 failed: Newton did not converge}

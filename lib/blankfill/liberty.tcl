@@ -895,12 +895,23 @@ proc ::blankfill::liberty::group_misses {group} {
     if {[dict get $group trust model_miss]} {
         lappend reasons "model miss: [join [dict get $group trust reasons] {, }]"
     }
+    # name where the chord misses most, as the centre check found it
+    set where ""
+    if {[dict exists $group centre] && [llength [dict get $group centre]] == 3} {
+        lassign [dict get $group centre] transition load excess
+        set where [format " (largest chord excess %.2f times the bound at %.4g ns, %.4g pF)" $excess [expr {1e9 * $transition}] [expr {1e12 * $load}]]
+    }
     if {[dict exists $group stalled] && [dict get $group stalled]} {
-        lappend reasons "interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half of its value, as a step in the table does"
+        lappend reasons "interpolation misses 1 % or 0.4 ps and three passes of refinement left the largest chord excess above half of its value, as a step or a bend narrower than the grid's intervals does$where"
     } elseif {[dict get $group short]} {
-        lappend reasons "interpolation still misses 1 % or 0.4 ps at 24 index values on an axis"
+        lappend reasons "interpolation still misses 1 % or 0.4 ps at 24 index values on an axis$where"
     }
     set interpolation [dict get $verification interpolation]
+
+    # give the measured error of a group edge left out for other reasons
+    if {[llength $reasons] && [dict get $worst tolerance] <= 1.0 && [dict exists $worst kind]} {
+        lappend reasons [format "worst held-out %s error %.2f tolerance units, within tolerance" [dict get $worst kind] [dict get $worst tolerance]]
+    }
     if {$interpolation eq ""} {
         # A short table's centre is never simulated, because the table is left out anyway.
         if {![dict get $group short]} {

@@ -128,20 +128,9 @@ The cost of a run grows with its group edges and their side states, not with its
 
 That is about 10,000 CPU seconds. Cells run one input a process, as many processes as the machine has cores, so on 8 cores the projection gave about 21 minutes of wall time before the unit tests and sign-off, and on 2 cores about 84 minutes.
 
-The measured runs, all `.ci/run` on a clean clone on an 8-core machine:
+Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-| run | unit tests (wall s) | make of the twelve cells (CPU s / wall s) | sign-off of hd with both fault copies (CPU s / wall s) | make test (wall s) | notes |
-|---|---|---|---|---|---|
-| commit dcf20b1 | 206 | 23,494 / 3,560 | not reached | 3,776 | other work shared the cores; the library check failed on a stale pending list, so the faults did not run |
-| commit c2eb741 | 100 | 17,427 / 2,878 | 6,151 / 1,143 | 4,127 | Newton's parabolic start; green, 606 passed, 0 failed, but 68.8 minutes in all against 60 |
-| commit c91df25 | 120 | 19,018 / 2,940 | 3,231 / 606 | 3,671 | fixed rebuilds without shifts, playback beside the cells; green, 609 passed, 0 failed, 61.3 minutes in all, with device-fit trials at nice 19 on the same cores in its last 25 minutes. The CI of the landing of c91df25 took 3,107 s in all |
-| commit ed10619 | 57 | 8,177 / 1,411 | 1,449 / 269 | 1,742 | the run of c91df25 with the pin capacitance compared as written; green, 614 passed, 0 failed, 29.1 minutes in all (`/usr/bin/time` of `.ci/run`), on an 8-core machine whose cores took 0.43 of the CPU seconds of the earlier ones for the same work |
-| commit a837818 (branch fit-bound) | 130 | 20,956 / 3,189 | 3,877 / 873 | 4,198 | a Levenberg–Marquardt step that holds a parameter on its bound; green, 616 passed, 0 failed, but 70.0 minutes in all on the machine of the earlier runs: hd mux2_1 A0 and A1 refine to more entries with the new pfet fits, and their fixed rebuild took 850 s against 590 s |
-| commit a837818 again, on the machine of the run of ed10619 | 53 | 8,162 / 1,432 | 1,537 / 348 | 1,838 | green, 616 passed, 0 failed, 30.7 minutes in all; hd mux2_1 made 5,254 predictions against 3,940 at ed10619, and its fixed rebuild of A0 and A1 took 342 s against 240 s |
-| commit 6752b17 | 54 | 9,137 / 1,620 | 1,567 / 365 | 2,043 | the bound-holding fit and the shared DC start on main; green, 618 passed, 0 failed, 34.1 minutes in all, on the machine of the run of ed10619 |
-| commit b5918bf | 60 | 8,027 / 1,456 | 1,648 / 365 | 1,886 | the assembly procedures and the row-wise node solve; green, 620 passed, 0 failed, 31.5 minutes in all, the same two Liberty files byte for byte and the same 44,264 predictions as the run of 6752b17, in 5,250 CPU seconds of prediction against 6,217 |
-
-The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. The run of c91df25 took 61.3 minutes on the machine of the earlier runs and the landing CI of the same commit 51.8; the run of ed10619, which does the same work, took 29.1 minutes on the 8-core machine of that run, so the budget of 60 minutes is met there and at landing. On 2 cores of the same speed the run of ed10619 would take about 9,800 CPU seconds over two cores, about 81 minutes, and miss the budget. The bound-holding device fit of a837818 came onto main once its run on that machine took 30.7 minutes, 1.05 times the run of ed10619. With it came a DC start solved once for every point that shares a circuit, kappa, dV, input and guess, since the solved voltages depend on neither the load nor Cp. Predicting 21 grid points of each edge (seven transitions by the three smallest loads) at kappa 1, it cut the device evaluations by 4 % on hd mux2_1 A0, 2 to 4 % on hd o22ai_2 A1 and 1 % on hd nand3_1 A, with the same delays to 1e-6 ps; the run of 6752b17, which has both, wrote the same two Liberty files byte for byte as the run of a837818 and made the same 44,264 predictions, but took 34.1 minutes, its make 9,137 CPU seconds against 8,162 for that run, so the CPU seconds of one piece of work on this machine varied by about 12 % between runs of the same evening. Each circuit then got an assembly procedure of its own, straight-line Tcl written from its plans with one variable per matrix entry, and the node solve eliminates whole rows: both keep every sum in the same order, so the same 21 points of hd mux2_1 A0 and S, hdll o22ai_2 B1, hd a21oi_1 B1 and hdll inv_8 A gave the same delays, slews and charges to all 17 digits, and the 84 predictions of hd mux2_1 A0 and hd o22ai_2 A1 took 10.11 s against 11.89 s, the least of three runs of each taken in turn on the idle machine. The projection above was measured on the cores of the earlier machine; the make of the runs of this machine took 8,027 to 9,137 CPU seconds, 0.8 to 0.9 of the projected 10,000 for the whole run, on cores that did the same work in 0.43 of the CPU seconds. By work, main now makes 5 % more predictions than ed10619 (44,264 against 42,118) at 15 % less CPU each in the comparison above, so its landing should take no longer than the 51.8 minutes of the landing CI of c91df25; the four runs here of the same evening, 29.1 to 34.1 minutes, show that the time of one piece of work can vary by 12 % between runs on one machine.
+The latest measured run is `make` of the twelve cells at commit 3a5f574 on an 8-core machine, which took 1,605 s of wall time and wrote 36 of the 38 timing groups (75 of the 76 group edges ran to twelve calibration points).
 
 ## Deviations
 
