@@ -729,15 +729,12 @@ proc ::blankfill::calibrate::weights {delays ramp vdd} {
     return [lmap delay $delays {slew_weight [expr {$slowest - $delay}] $band}]
 }
 
-# Side states within two tie bands of the slowest, which the slew rule may count
+# Side states within two tie bands of the slowest, the ones the slew rule counts
 proc ::blankfill::calibrate::tied {delays ramp vdd} {
-    set weights [weights $delays $ramp $vdd]
-    set slowest [::tcl::mathfunc::max {*}$delays]
-    set band [tie_band $slowest $ramp $vdd]
     set indices {}
     set index 0
-    foreach delay $delays {
-        if {$slowest - $delay <= 2.0 * $band} {
+    foreach weight [weights $delays $ramp $vdd] {
+        if {$weight > 0.0} {
             lappend indices $index
         }
         incr index
