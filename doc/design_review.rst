@@ -299,4 +299,4 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - The junction fit first took each drain-to-bulk point as the junction plus the ACM's own intrinsic bulk-drain term of the off device (8.2e-18 F for nfet_01v8 0.65/0.15, 3.0e-17 to 4.2e-17 F for pfet_01v8_hvt 1/0.15). That term moves charge between gate and bulk and never loads the drain, and the kit's is 2e-20 F, so the fitted junction came out 13 % (nfet) and 22 % (pfet) below the kit's at 1.8 V and hd nand3_1 C fall at 0.86 ns and 0.5 fF stayed 1.64 tolerance units fast. The fit was also never judged: a junction median of 40 % gave no miss.
      - high
      - Each point is the junction alone. The fits then give Cj 2.39e-10 F/m, mj 0.79, pbj 0.94 V (nfet) and 2.48e-10, 0.69, 1.36 (pfet_01v8_hvt) against the kit's 2.38e-10, 0.80, 0.956 and 2.47e-10, 0.704, 1.39. A junction error above 2 %, a fit that does not converge or a junction parameter on its bound is a device miss.
-     - devfit.test devfit-recover-1 (a synthetic bench of the junction alone), devfit-judge-1 (the 2 % bound just met and just missed), devfit-junction-2 (a grading past the bound is a miss); flow.test flow-miss-text-1; the device fits of the twelve cells, worst junction error 0.1 %.
+     - bench.test bench-junction-1 (the committed fits against the kit device's own capbd from an operating point, within 0.05 % at 0.35, 0.95 and 1.75 V, a second simulation); devfit.test devfit-recover-1 (a synthetic bench of the junction alone), devfit-judge-1 (the 2 % bound just met and just missed), devfit-junction-2 (a grading past the bound is a miss); flow.test flow-miss-text-1; the device fits of the twelve cells, worst junction error 0.1 %.

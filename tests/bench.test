@@ -1,7 +1,7 @@
 # device bench tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist devfit
+use util pool deck netlist acm devfit
 
 if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
     set scratch [file join $::env(TMPDIR) bf-bench-[pid]]
@@ -277,6 +277,41 @@ test bench-values-5 {a result that is not a pool result, or has an unknown statu
     list [values_error $nfet {1e-6 2e-6 3e-6} {id0_0}] \
         [values_error $nfet [dict replace $good status running] {id0_0}]
 } -result {{nfet_01v8_w0.65_l0.15: bench result is not a pool result: 1e-6 2e-6 3e-6} {nfet_01v8_w0.65_l0.15: bench result has status "running", expected ok, cached or failed}}
+
+# Fitted junction against the kit's own
+
+test bench-junction-1 {the committed junction fits equal the kit device's own capbd from a DC operating point within 1 %, nfet and pfet_01v8_hvt, at three reverse biases} -body {
+    puts "checks: nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1/0.15 at 0.35, 0.95 and 1.75 V reverse, the device off"
+    set errors {}
+    foreach key {nfet_01v8_w0.65_l0.15 pfet_01v8_hvt_w1_l0.15} {
+        set fitted [::blankfill::util::read_json [file join $::root tests cases fits_tt_025C_1v80 $key.json]]
+        set geometry [dict get $fitted geometry]
+        set type [dict get $geometry type]
+        set rail [expr {$type eq "n" ? 0.0 : 1.8}]
+        set device "m.x1.m[dict get $geometry model]"
+        set body [join [list [::blankfill::deck::models tt] [::blankfill::deck::options] ".temp 25" \
+            [::blankfill::netlist::card $geometry 1 d g s b] "vd d 0 $rail" "vg g 0 $rail" "vs s 0 $rail" "vb b 0 $rail"] \n]
+        set points {}
+        foreach reverse {0.35 0.95 1.75} {
+            set drain [expr {$type eq "n" ? $reverse : 1.8 - $reverse}]
+            lappend points [dict create commands [list "alter vd dc = $drain"] analysis "dc vg $rail $rail 0.1" \
+                measures [list [list capbd "@$device\[capbd\]" let]]]
+        }
+        set result [::blankfill::pool::run_one [::blankfill::deck::build "junction check $key" $body $points]]
+        if {[dict get $result status] ni {ok cached}} {
+            error "$key: [dict get $result error]"
+        }
+        set prepared [::blankfill::acm::prepare [dict get $fitted params]]
+        foreach reverse {0.35 0.95 1.75} index {0 1 2} {
+            set kit [dict get $result values capbd_$index]
+            set model [lindex [::blankfill::acm::junction $prepared $reverse] 0]
+            set error [expr {($model - $kit) / $kit}]
+            puts [format "  %s at %.2f V: kit %.5g F, fitted %.5g F, %+.2f %%" $key $reverse $kit $model [expr {100.0 * $error}]]
+            lappend errors [expr {abs($error) < 0.01}]
+        }
+    }
+    set errors
+} -result {1 1 1 1 1 1}
 
 file delete -force $scratch
 cleanupTests

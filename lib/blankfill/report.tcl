@@ -312,9 +312,9 @@ proc ::blankfill::report::miss_text {miss} {
 # Device fit figures of a corner against their bounds
 proc ::blankfill::report::device_section {build corner} {
     set lines [list "" "## Device fits" ""]
-    lappend lines "Relative errors of the fitted ACM drain current against the DC bench at every point above 1 nA, by the model's forward level (weak below 0.1, strong above 10), the current-weighted error over the switching range (VGS 0.4 V to VDD, VDS 50 mV to VDD), and the errors of the AC capacitances and of the gate charge. The bounds are those of the architecture's Limits table." ""
-    lappend lines "| geometry | fit | strong median / worst (%) | moderate median / worst (%) | weak median (%) | switching (%) | AC capacitance median / worst (%) | gate charge median / worst (%) | misses |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "Relative errors of the fitted ACM drain current against the DC bench at every point above 1 nA, by the model's forward level (weak below 0.1, strong above 10), the current-weighted error over the switching range (VGS 0.4 V to VDD, VDS 50 mV to VDD), and the errors of the AC capacitances, of the gate charge and of the drain-to-bulk junction. The bounds are those of the architecture's Limits table, and 2 % for the junction's worst error." ""
+    lappend lines "| geometry | fit | strong median / worst (%) | moderate median / worst (%) | weak median (%) | switching (%) | AC capacitance median / worst (%) | gate charge median / worst (%) | junction median / worst (%) | misses |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     set paths [lsort [glob -nocomplain -directory [file join $build $corner devices] *.json]]
     if {![llength $paths]} {
         error "no device fits in [file join $build $corner devices]"
@@ -323,7 +323,7 @@ proc ::blankfill::report::device_section {build corner} {
         set fitted [::blankfill::util::read_json $path]
         set errors [dict get $fitted errors]
         set cells {}
-        foreach {region statistics} {strong {median worst} moderate {median worst} weak median capacitance {median worst} gate_charge {median worst}} {
+        foreach {region statistics} {strong {median worst} moderate {median worst} weak median capacitance {median worst} gate_charge {median worst} junction {median worst}} {
             set values {}
             foreach statistic $statistics {
                 lappend values [expr {[dict get $errors $region points] ? [format %.1f [expr {100.0 * [dict get $errors $region $statistic]}]] : "none"}]
@@ -331,10 +331,10 @@ proc ::blankfill::report::device_section {build corner} {
             dict set cells $region [join $values " / "]
         }
         set misses [lmap miss [dict get $fitted misses] {miss_text $miss}]
-        lappend lines [format "| %s | %s after %d iterations | %s | %s | %s | %.1f | %s | %s | %s |" [dict get $fitted key] \
+        lappend lines [format "| %s | %s after %d iterations | %s | %s | %s | %.1f | %s | %s | %s | %s |" [dict get $fitted key] \
             [dict get $fitted fit dc status] [dict get $fitted fit dc iterations] [dict get $cells strong] [dict get $cells moderate] \
             [dict get $cells weak] [expr {100.0 * [dict get $errors switching weighted]}] [dict get $cells capacitance] \
-            [dict get $cells gate_charge] [expr {[llength $misses] ? [join $misses ", "] : "none"}]]
+            [dict get $cells gate_charge] [dict get $cells junction] [expr {[llength $misses] ? [join $misses ", "] : "none"}]]
     }
     return $lines
 }
