@@ -277,7 +277,7 @@ namespace eval ::predicttest {
         list [expr {$worst < 1e-9}] [expr {abs($added - 2.3e-15) < 1e-21}]
     } -result {1 1}
 
-    test predict-junction-1 {the written assembly of a21oi_1 B1 adds to each unknown's own capacitance the hand sum of its drain and source junctions, nfet and pfet alike} -body {
+    test predict-junction-1 {the written assembly of a21oi_1 B1 adds to each unknown's own capacitance the sum of its drain and source junctions, taken device by device, nfet and pfet alike} -body {
         variable a21oi
         variable hd
         set arc [dict create pin B1 output Y state {A1 1 A2 0} edge rise]
@@ -310,7 +310,7 @@ namespace eval ::predicttest {
         set off_diagonal 0.0
         foreach k [util::range [llength $unknown]] {
             set difference [expr {[lindex $added $k $k] - [lindex $bare $k $k]}]
-            puts [format "    %s: %.4g F added against %.4g F by hand" [lindex $unknown $k] $difference [lindex $hand $k]]
+            puts [format "    %s: %.4g F added against %.4g F summed device by device" [lindex $unknown $k] $difference [lindex $hand $k]]
             set worst [expr {max($worst, abs($difference - [lindex $hand $k]) / max([lindex $hand $k], 1e-18))}]
             foreach j [util::range [llength $unknown]] {
                 if {$j != $k} {
