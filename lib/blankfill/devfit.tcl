@@ -128,7 +128,7 @@ proc ::blankfill::devfit::ac_deck {geometry corner vdd temp} {
     # Measure the drain's capacitance to the bulk with the device off, from the current
     # that the drain's AC source drives into the bulk. The reverse biases sit half a
     # step off the grid, because at exactly zero bias the kit's junction capacitance
-    # comes out up to 30 % below the trend of the biases beside it.
+    # comes out 15 to 38 % below the trend of the biases beside it.
     for {set k 0} {($k + 0.5) * $ac_gate_step <= $vdd + 1e-9} {incr k} {
         set reverse [expr {($k + 0.5) * $ac_gate_step}]
         set commands [list "alter vd dc = [volts [terminal $type $vdd $reverse]]"]

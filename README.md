@@ -31,7 +31,7 @@ Each step takes `--corner` (default tt_025C_1v80) and `--build` (default build/)
 
 ## Method
 
-The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The AC bench also measures the drain's capacitance to the bulk with the device off, at reverse biases from 0.05 V to 1.75 V in 0.1 V steps, and the junction of each drain and source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), is fitted to it. The kit's devices keep this junction along the gate edge of every finger although the plain netlists give no diffusion area or perimeter, and at the smallest loads it is a large part of a cell's own charge: without it the prediction of hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was 19 % fast at kappa 1. The points sit half a step off the 0.1 V grid because at exactly zero bias the kit's value falls up to 30 % below the trend of its neighbours. The errors per inversion region, over the switching range, of the gate charge and of the junction are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
+The device benches use the instance card as the cell netlist writes it, with nf = 1. The DC bench sweeps the drain current against gate voltage at eight drain-source voltages from 50 mV to VDD and at source-bulk voltages of 0, 0.3 and 0.6 V, and against drain voltage at six gate voltages. A drain voltage above VDD is capped at VDD, so at 0.6 V the 1.4 V step coincides with VDD and seven sweeps remain. The AC bench gives the gate capacitances against gate voltage. The gate-charge bench ramps the gate from rail to rail in 1 ns while the drain moves the other way, as in an inverter, and also with the drain held at either rail, and integrates the gate current at every eighth of the ramp. The project's own Levenberg–Marquardt routine, which holds a parameter that sits on a bound while the descent direction points outside it (a step cut by the clamp alone stalled the pfet_01v8_hvt 0.42/0.15 fit on the benches of the run of 646dd98 at a residual cost of 2.95, against 1.27 with the bound held; lm.test lm-bounds-4), fits the drain current at every bench point above 1 nA, each weighted by sqrt(I / (I + 20 nA W/L)). It fits the core parameters (Ish, VT0, zeta, sigma, lambda, Vclm) with the body effect first, then every parameter of the refined model. C'ox and the overlap capacitance per unit width are fitted to the AC and gate-charge points. The AC bench also measures the drain's capacitance to the bulk with the device off, at reverse biases from 0.05 V to 1.75 V in 0.1 V steps, and the junction of each drain and source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), is fitted to it. The kit's devices keep this junction along the gate edge of every finger although the plain netlists give no diffusion area or perimeter, and at the smallest loads it is a large part of a cell's own charge: without it the prediction of hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was 19 % fast at kappa 1. The points sit half a step off the 0.1 V grid because at exactly zero bias the kit's value falls 15 to 38 % below the trend of its neighbours. The errors per inversion region, over the switching range, of the gate charge and of the junction are written to build/CORNER/devices/*.json and build/report/accuracy.md, and a geometry that misses a bound of the device fit stands in signoff/pending as blank-fill:devices:GEOMETRY with its figures.
 
 The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the model carries five refinements, each evaluated on the oriented channel ends and each neutral at one value of its parameters:
 
@@ -130,17 +130,17 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The latest measured run is `.ci/run` on a clean clone of commit 4bf359e, on an 8-core machine with nothing else running: 35.3 minutes in all, green with 662 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points.
+The latest measured run is `.ci/run` on a clean clone of commit b40261d, on an 8-core machine with nothing else running: 37.7 minutes in all, green with 663 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The two Liberty files it wrote are byte for byte those of the run of 4bf359e, which took 35.3 minutes.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 161 | 63 |
-| make of the twelve cells | 8,513 | 1,734 |
-| sign-off of hd with both fault copies | 1,682 | 310 |
+| unit tests | 192 | 75 |
+| make of the twelve cells | 8,709 | 1,850 |
+| sign-off of hd with both fault copies | 1,750 | 330 |
 | sign-off of hdll | 12 | 4 |
-| make test | 10,369 | 2,112 |
+| make test | 10,663 | 2,260 |
 
-On 2 cores of the same speed the same work would take about 10,400 CPU seconds over two cores, some 87 minutes, so a 2-core machine misses the budget of 60 minutes.
+On 2 cores of the same speed the same work would take about 10,700 CPU seconds over two cores, some 89 minutes, so a 2-core machine misses the budget of 60 minutes.
 
 ## Deviations
 
