@@ -130,7 +130,7 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The latest measured run is `.ci/run` on a clean clone of commit b40261d, on an 8-core machine with nothing else running: 37.7 minutes in all, green with 663 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The two Liberty files it wrote are byte for byte those of the run of 4bf359e, which took 35.3 minutes.
+The latest measured run is `.ci/run` on a clean clone of commit b40261d, on an 8-core machine: 37.7 minutes in all, green with 663 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The two Liberty files it wrote are byte for byte those of the run of 4bf359e, which took 35.3 minutes.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
