@@ -95,7 +95,7 @@ A full verification writes a coverage record, build/CORNER/coverage.json, with t
 
 For every model miss, the run takes the calibration point of its largest residual and compares the predicted and direct voltage of every internal net there at the input's 50 % point, which build/report/accuracy.md lists under Model misses, so that the physics the device fit lacks can be named.
 
-Every group edge that is left out of the library for a reason of its own is also diagnosed at its worst held-out point, or at the calibration point of its largest residual when verification held none out. Each side state that the predictor ranks as tied with the slowest there is predicted at the fitted parameters with a trace of every net of the predictor's circuit, and simulated directly in one deck per group edge with 400 samples of the same nets, spread evenly from the start of the input ramp to the stop of the transient. Each net is timed where it first crosses 20, 50 and 80 % of its swing, by straight lines between samples. Both runs of a net are timed at the same voltages: the output's swing is rail to rail, and an internal net's runs from its first to its last value in the settled prediction, because a direct run stops before its nets have settled. A net whose swing is less than 5 % of VDD is reported as having no swing, and a level that the direct run never reaches as not crossed. build/report/accuracy.md gives these times from the input's 50 % point in a second table under Model misses, so that the net and the moment where the prediction leaves ngspice can be named. The direct output's 50 % crossing from the samples must agree with the delay that the deck measures within 1 ps, or the cell stops with both figures. A direct run or a prediction of the diagnosis that fails is kept as the diagnosis's message and does not stop the cell.
+Every group edge that is left out of the library for a reason of its own is also diagnosed at its worst held-out point, or at the calibration point of its largest residual when verification held none out. Each side state within two tie bands of the slowest there, as the predictor ranks them, is predicted at the fitted parameters with a trace of every net of the predictor's circuit, and simulated directly in one deck per group edge with 400 samples of the same nets, spread evenly from the start of the input ramp to the stop of the transient. Each net is timed where it first crosses 20, 50 and 80 % of its swing, by straight lines between samples. Both runs of a net are timed at the same voltages: the output's swing is rail to rail, and an internal net's runs from its first to its last value in the settled prediction, because a direct run stops before its nets have settled. A net whose swing is less than 5 % of VDD is reported as having no swing, and a level that the direct run never reaches as not crossed. build/report/accuracy.md gives these times from the input's 50 % point in a second table under Model misses, so that the net and the moment where the prediction leaves ngspice can be named. The direct output's 50 % crossing from the samples must agree with the delay that the deck measures within 1 ps, or the cell stops with both figures. A direct run or a prediction of the diagnosis that fails is kept as the diagnosis's message and does not stop the cell.
 
 A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
 
