@@ -1001,9 +1001,9 @@ proc ::blankfill::verify::check_delay {what sampled delay} {
 # Every net of a group edge's worst point, predicted and direct, timed at shares of its swing
 # The point is the worst held-out entry of verification, or without one the calibration
 # point of the largest residual. Each side state within two tie bands of the slowest
-# there, as the predictor ranks them at the fitted parameters, is predicted with a trace and simulated
-# with sample_count samples of every unknown net of its circuit, in one deck for the
-# group edge. Times are counted from the input's threshold, as delay is. Both runs of a
+# there, as the predictor ranks them at the fitted parameters, is predicted with a
+# trace and simulated with sample_count samples of every unknown net of its circuit,
+# in one deck for the group edge. Times are counted from the input's threshold, as delay is. Both runs of a
 # net are timed at the same voltages, the shares of the swing that the settled
 # prediction gives it, and the output's at shares of the rails, because a direct run
 # stops before the output has settled and its last sample is no end of the swing.
