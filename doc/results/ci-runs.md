@@ -18,3 +18,4 @@ Every `.ci/run` whose figures the project quotes, on a clean clone with an empty
 The measured make is 1.7 to 2.3 times the projection, because the stack and multi-stage tables refine to more entries than o22ai_2 A1's (12,786 written entries over 76 group edges at commit dcf20b1), a prediction of mux2_1, with three stages and twelve devices, costs 2.5 times one of o22ai_2, and the pool of two ngspice jobs is saturated for the last quarter of the run, while the cores wait. The fault copy of mux2_1 predicted the kit grid with its dV and Cp shifts although nothing is fitted there; commit 646dd98 holds the earlier estimates in a fixed rebuild and predicts each entry once, plays each cell back as soon as its inputs are done, and starts every fourth unit from the cheapest end, so that small units feed the pool early. The run of c91df25 took 61.3 minutes on the machine of the earlier runs and the landing CI of the same commit 51.8; the run of ed10619, which does the same work, took 29.1 minutes on the 8-core machine of that run, so the budget of 60 minutes is met there and at landing. On 2 cores of the same speed the run of ed10619 would take about 9,800 CPU seconds over two cores, about 81 minutes, and miss the budget. The bound-holding device fit of a837818 came onto main once its run on that machine took 30.7 minutes, 1.05 times the run of ed10619. With it came a DC start solved once for every point that shares a circuit, kappa, dV, input and guess, since the solved voltages depend on neither the load nor Cp. Predicting 21 grid points of each edge (seven transitions by the three smallest loads) at kappa 1, it cut the device evaluations by 4 % on hd mux2_1 A0, 2 to 4 % on hd o22ai_2 A1 and 1 % on hd nand3_1 A, with the same delays to 1e-6 ps; the run of 6752b17, which has both, wrote the same two Liberty files byte for byte as the run of a837818 and made the same 44,264 predictions, but took 34.1 minutes, its make 9,137 CPU seconds against 8,162 for that run, so the CPU seconds of one piece of work on this machine varied by about 12 % between runs of the same evening. Each circuit then got an assembly procedure of its own, straight-line Tcl written from its plans with one variable per matrix entry, and the node solve eliminates whole rows: both keep every sum in the same order, so the same 21 points of hd mux2_1 A0 and S, hdll o22ai_2 B1, hd a21oi_1 B1 and hdll inv_8 A gave the same delays, slews and charges to all 17 digits, and the 84 predictions of hd mux2_1 A0 and hd o22ai_2 A1 took 10.11 s against 11.89 s, the least of three runs of each taken in turn on the idle machine. The projection above was measured on the cores of the earlier machine; the make of the runs of this machine took 8,027 to 9,137 CPU seconds, 0.8 to 0.9 of the projected 10,000 for the whole run, on cores that did the same work in 0.43 of the CPU seconds. By work, main now makes 5 % more predictions than ed10619 (44,264 against 42,118) at 15 % less CPU each in the comparison above, so its landing should take no longer than the 51.8 minutes of the landing CI of c91df25; the four runs here of the same evening, 29.1 to 34.1 minutes, show that the time of one piece of work can vary by 12 % between runs on one machine.
 | commit 4bf359e | 63 | 8,513 / 1,734 | 1,682 / 310 | 2,112 | the weighted slew rule, the diagnosis of left-out group edges and the drain and source junctions; green, 662 passed, 0 failed, 35.3 minutes in all (`/usr/bin/time` of `.ci/run`), 36 of 38 timing groups written |
 | commit b40261d | 75 | 8,709 / 1,850 | 1,750 / 330 | 2,260 | the run of 4bf359e with calibrate::tied counting from the weights, reworded text and one more test; green, 663 passed, 0 failed, 37.7 minutes in all, the same two Liberty files byte for byte as the run of 3a5f574 |
+| commit 9f1ef52 | 66 | 8,934 / 1,836 | 1,649 / 311 | 2,218 | the run of b40261d with reworded comments and README lines; green, 663 passed, 0 failed, 37.0 minutes in all, the same two Liberty files byte for byte |
