@@ -682,8 +682,11 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
         list [lindex $point 4] [expr {abs([lindex $point 2] - [lindex $point 3])}]
     }]] 0]
     set zero_bias [lindex $nearest 0]
+    # bounds of Cj in 1e-10 F/m, mj and pbj in volts
+    set junction_lower {0.0 0.05 0.1}
+    set junction_upper {100.0 0.95 5.0}
     set junction_fit [::blankfill::lm::fit [list ::blankfill::devfit::junction_residuals $params $junctions] \
-        [list [expr {max(0.1, $zero_bias / $width * 1e10)}] 0.5 1.0] -maxiter 100 -lower {0.0 0.05 0.1} -upper {100.0 0.95 5.0}]
+        [list [expr {max(0.1, $zero_bias / $width * 1e10)}] 0.5 1.0] -maxiter 100 -lower $junction_lower -upper $junction_upper]
     lassign [dict get $junction_fit params] cj_scaled grading builtin
     dict set params Cj [expr {$cj_scaled * 1e-10}]
     dict set params mj $grading
@@ -696,9 +699,9 @@ proc ::blankfill::devfit::fit {geometry dc_values dc_biases ac_values ac_biases 
     if {[dict get $junction_fit status] ne "converged"} {
         lappend misses [list junction_fit [dict get $junction_fit status] converged]
     }
-    foreach name {Cj mj pbj} value [list $cj_scaled $grading $builtin] lower {0.0 0.05 0.1} upper {100.0 0.95 5.0} {
-        if {$value <= $lower || $value >= $upper} {
-            lappend misses [list junction_$name "at its bound $value" "inside $lower to $upper"]
+    foreach name {Cj mj pbj} value [list $cj_scaled $grading $builtin] low $junction_lower high $junction_upper {
+        if {$value <= $low || $value >= $high} {
+            lappend misses [list junction_$name "at its bound $value" "inside $low to $high"]
         }
     }
 
