@@ -294,7 +294,7 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - Found while the misses of the run at commit 3626682 were diagnosed, not by a reviewer. The kit's BSIM4 devices keep the junction along the gate edge of every diffusion (cjswgs times W, 155 aF per nfet_01v8 0.65 um diffusion and 247 aF per pfet_01v8_hvt 1 um diffusion at zero bias) although the plain netlists give no ad, as, pd or ps, so the claim behind row 17 that plain cells have no junction capacitance does not hold. Without it, hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was predicted 19 % fast at kappa 1 (81.7 against 101.2 ps), hd nand3_1 C fall at 0.86 ns and 0.5 fF 31 ps fast, and hdll mux2_1 A0 fall at 0.12 ns and 3.1 fF 16 to 21 ps fast. Swapping groups of kit devices for ACM devices in ngspice put 19.2 of the 19.3 ps of the o22ai_2 case on the missing junctions.
      - high
      - Each ACM device carries a junction on its drain and its source, C(Vr) = Cj W nf (1 + Vr / pbj)^(-mj), continued along its tangent past a forward bias of pbj / 2, with Cj, mj and pbj fitted to the drain-to-bulk capacitance of the AC bench with the device off, in the predictor, models/acm.va and the fit alike.
-     - acm.test acm-junction-1 to -3 (a hand calculation at pbj and past the knee, the charge's derivative on both sides of the knee, limits); predict.test predict-junction-1 (the assembly adds the junctions of a21oi_1's nets as a sum taken device by device gives them); playback.test playback-junction-1 (ngspice against Tcl within 0.5 %, both types); devfit.test devfit-recover-1 and devfit-junction-1 and -2; bench.test bench-ac-1 and -3; stack.test stack-stage-1, which now passes (the select inverter of hd mux2_1 crosses 30.79 against 30.94 ps).
+     - acm.test acm-junction-1 to -4 (a hand calculation at pbj and past the knee, the charge's derivative on both sides of the knee, limits, the capacitance alone as the assembly takes it); predict.test predict-junction-1 (the assembly adds the junctions of a21oi_1's nets as a sum taken device by device gives them); playback.test playback-junction-1 (ngspice against Tcl within 0.5 %, both types); devfit.test devfit-recover-1 and devfit-junction-1 and -2; bench.test bench-ac-1 and -3; stack.test stack-stage-1, which now passes (the select inverter of hd mux2_1 crosses 30.79 against 30.94 ps).
    * - 39
      - The junction fit first took each drain-to-bulk point as the junction plus the ACM's own intrinsic bulk-drain term of the off device (8.2e-18 F for nfet_01v8 0.65/0.15, 3.0e-17 to 4.2e-17 F for pfet_01v8_hvt 1/0.15). That term moves charge between gate and bulk and never loads the drain, and the kit's is 2e-20 F, so the fitted junction came out 13 % (nfet) and 22 % (pfet) below the kit's at 1.8 V and hd nand3_1 C fall at 0.86 ns and 0.5 fF stayed 1.64 tolerance units fast. The fit was also never judged: a junction median of 40 % gave no miss.
      - high

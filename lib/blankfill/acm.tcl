@@ -200,8 +200,10 @@ proc ::blankfill::acm::prepare {p} {
 # junction_knee of pbj in forward bias the capacitance follows its tangent.
 #   prepared  a prepared device
 #   reverse   diffusion voltage above the bulk for an nfet, below it for a pfet
-# Returns {capacitance charge}, the charge counted from zero bias as reverse bias grows.
-proc ::blankfill::acm::junction {prepared reverse} {
+#   charges   0 to leave the charge out, as the predictor's assembly does on its hot path
+# Returns {capacitance charge}, the charge counted from zero bias as reverse bias grows,
+# or {capacitance} with charges 0.
+proc ::blankfill::acm::junction {prepared reverse {charges 1}} {
     variable junction_knee
     lassign [lrange $prepared end-3 end-1] zero grading potential
     set forward [expr {-$reverse}]
@@ -209,11 +211,17 @@ proc ::blankfill::acm::junction {prepared reverse} {
     if {$forward < $knee} {
         set base [expr {1.0 - $forward / $potential}]
         set capacitance [expr {$zero * pow($base, -$grading)}]
+        if {!$charges} {
+            return [list $capacitance]
+        }
         set charge [expr {$zero * $potential / (1.0 - $grading) * (1.0 - pow($base, 1.0 - $grading))}]
     } else {
         set slope [expr {$zero * pow(1.0 - $junction_knee, -1.0 - $grading)}]
         set start [expr {1.0 - $junction_knee * (1.0 + $grading)}]
         set capacitance [expr {$slope * ($start + $grading * $forward / $potential)}]
+        if {!$charges} {
+            return [list $capacitance]
+        }
         set charge [expr {$zero * $potential / (1.0 - $grading) * (1.0 - pow(1.0 - $junction_knee, 1.0 - $grading))
             + $slope * ($start * ($forward - $knee) + 0.5 * $grading / $potential * ($forward * $forward - $knee * $knee))}]
     }

@@ -408,7 +408,7 @@ proc ::blankfill::devfit::current_residuals {base names points weights vector} {
 proc ::blankfill::devfit::junction_model {prepared point} {
     lassign $point VG VS VD VB
     set reverse [expr {[lindex $prepared 0] * ($VD - $VB)}]
-    return [lindex [::blankfill::acm::junction $prepared $reverse] 0]
+    return [lindex [::blankfill::acm::junction $prepared $reverse 0] 0]
 }
 
 # Relative drain-to-bulk capacitance errors of the junction parameters

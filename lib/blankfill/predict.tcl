@@ -299,7 +299,7 @@ proc ::blankfill::predict::assembler {plans count output} {
             append body [accumulate g_${k}_$k "\$junction_gmin" used]
             if {$charged} {
                 set reverse "\[expr {([literal $sign]) * (\[lindex \$volts $k\] - \$scale * ([literal $bulk]))}\]"
-                append body [accumulate c_${k}_$k "\[lindex \[::blankfill::acm::junction \[lindex \$plans $index 0\] $reverse\] 0\]" used]
+                append body [accumulate c_${k}_$k "\[lindex \[::blankfill::acm::junction \[lindex \$plans $index 0\] $reverse 0\] 0\]" used]
             }
         }
         incr index
