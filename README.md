@@ -130,17 +130,17 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The latest measured run is `.ci/run` on a clean clone of commit 9f1ef52, on an 8-core machine: 37.0 minutes in all, green with 663 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The two Liberty files it wrote are byte for byte those of the runs of 4bf359e and b40261d.
+The latest measured run is `.ci/run` on a clean clone of commit 2ba67ef, on an 8-core machine: 41.0 minutes in all, green with 664 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The same work took 37.0 minutes at commit 9f1ef52 (make 8,934 CPU s), so one piece of work varies by about 7 % in CPU between runs here.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 164 | 66 |
-| make of the twelve cells | 8,934 | 1,836 |
-| sign-off of hd with both fault copies | 1,649 | 311 |
-| sign-off of hdll | 11 | 4 |
-| make test | 10,759 | 2,218 |
+| unit tests | 210 | 84 |
+| make of the twelve cells | 9,602 | 2,024 |
+| sign-off of hd with both fault copies | 1,859 | 346 |
+| sign-off of hdll | 12 | 4 |
+| make test | 11,683 | 2,459 |
 
-On 2 cores of the same speed the same work would take about 10,800 CPU seconds over two cores, some 90 minutes, so a 2-core machine misses the budget of 60 minutes.
+On 2 cores of the same speed the same work would take about 11,700 CPU seconds over two cores, some 97 minutes, so a 2-core machine misses the budget of 60 minutes.
 
 ## Deviations
 

@@ -19,3 +19,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit 4bf359e | 63 | 8,513 / 1,734 | 1,682 / 310 | 2,112 | the weighted slew rule, the diagnosis of left-out group edges and the drain and source junctions; green, 662 passed, 0 failed, 35.3 minutes in all (`/usr/bin/time` of `.ci/run`), 36 of 38 timing groups written |
 | commit b40261d | 75 | 8,709 / 1,850 | 1,750 / 330 | 2,260 | the run of 4bf359e with calibrate::tied counting from the weights, reworded text and one more test; green, 663 passed, 0 failed, 37.7 minutes in all, the same two Liberty files byte for byte as the run of 3a5f574 |
 | commit 9f1ef52 | 66 | 8,934 / 1,836 | 1,649 / 311 | 2,218 | the run of b40261d with reworded comments and README lines; green, 663 passed, 0 failed, 37.0 minutes in all, the same two Liberty files byte for byte |
+| commit 2ba67ef | 84 | 9,602 / 2,024 | 1,859 / 346 | 2,459 | the junction's charge left out where only its capacitance is used, and the junction bounds written once; green, 664 passed, 0 failed, 41.0 minutes in all |
