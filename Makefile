@@ -21,6 +21,7 @@ check-trust:
 
 coverage:
 	$(TCLSH) bin/blank-fill coverage --build build/coverage --corner $(CORNER) --cells "$(CELLS)"
+	$(TCLSH) bin/blank-fill trust-study --build build/coverage --corner $(CORNER)
 
 bench:
 	BLANK_FILL_JOBS=1 $(TCLSH) bin/blank-fill bench --build build/bench --corner $(CORNER) --cells "$(BENCH_CELLS)"

@@ -244,7 +244,7 @@ A plan to cut prediction cost by filling the added index values from a spline of
 Faults of the review of the trust study, continuous slew and cost changes
 -------------------------------------------------------------------------
 
-The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its entries, so the design gained a continuous slew rule, an estimator chosen by a study, production accounting, prediction shifts without predictions of their own, a mixed hd and hdll design with SDF, and a plan for the ss and ff corners. The review read the code and the stored results of that run and ran no simulation. Rows 32 to 37 belong to parts that are not built yet, and each names the part that will carry its test.
+The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its entries, so the design gained a continuous slew rule, an estimator chosen by a study, production accounting, prediction shifts without predictions of their own, a mixed hd and hdll design with SDF, and a plan for the ss and ff corners. The review read the code and the stored results of that run and ran no simulation. Rows 33, 34, 36 and 37 belong to parts that are not built yet, and each names the part that will carry its test.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - A coverage factor set by the largest need of the group edges that set it leaves the library with the larger worst need above the other's estimate, so a choice that wants no entry above its estimate in both directions can choose nothing.
      - high
      - Each direction gives its transfer ratio, and the factors from all twelve cells are multiplied by the larger of 1 and both ratios.
-     - Belongs to the trust study. Not written yet.
+     - study.test split-1 (worst needs of 10 and 2: each direction is judged with the other library's factors and one gives a transfer ratio of 5, in both orders), split-2 (a cell pair left out is judged with the other pairs' factors), split-4 (worst needs of 12 and 17 in both orders give the same choice and factors, 17 times 17/12), choose-1 to -4; doc/trust.md from the coverage run with both directions for every estimator.
    * - 33
      - write_sdf's default three digits in a 1 ns unit round hd inv_8's 14.82 ps arc to 15 ps, 0.18 ps off after the round trip.
      - medium
@@ -284,7 +284,7 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - Flagged twelve-cell runs at ss and ff add at least 25 minutes of CI on 8 cores.
      - high
      - CI builds ss and ff for the inv_8 twins, fully verified, and `make release` builds every cell at every corner outside CI.
-     - Belongs to the corners. Not written yet.
+     - Belongs to the corner sample, the inv_8 twins at ss and ff in CI, with its CI time projected before it is built and measured after. Not written yet.
    * - 37
      - `abc -liberty` crashes in `&nf` and `map` can't match both phases of an AIG node on the six cells, with the kit's cells as well.
      - high

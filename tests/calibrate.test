@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util lm calibrate
+use util lm calibrate trust
 
 # compare two lists within an absolute bound
 proc near {expected actual bound} {
@@ -161,217 +161,6 @@ test loo-3 {an outlying centre misses by its full offset} -body {
 test loo-4 {leave-one-out with two points is an error} -body {
     blankfill::calibrate::loo {{0 0} {1 0}} {1 2}
 } -returnCodes error -match glob -result {*at least 3 points*}
-
-# power function
-
-set square {{0 0} {2 0} {0 2} {2 2} {1 1}}
-
-test power-1 {power function is zero at every calibration point of a 2-D set} -body {
-    lmap point $square {blankfill::calibrate::power $square $point}
-} -result {0.0 0.0 0.0 0.0 0.0}
-
-test power-2 {power function grows along a ray leaving the hull at {2 2}} -body {
-    set model [blankfill::calibrate::power_model $square]
-    set powers [lmap distance {0.5 1.0 2.0 4.0} {
-        blankfill::calibrate::power_at $model [list [expr {2.0 + 0.6 * $distance}] [expr {2.0 + 0.8 * $distance}]]
-    }]
-    puts "    powers: $powers"
-    set rising [expr {[lindex $powers 0] > 0.0}]
-    foreach low [lrange $powers 0 end-1] high [lrange $powers 1 end] {
-        set rising [expr {$rising && $high > $low}]
-    }
-    set rising
-} -result 1
-
-test power-3 {two points in 1-D follow the closed form across the interval} -body {
-    # P^2(s) = -2 h^2 s (1 - s) [s ln s + (1 - s) ln(1 - s)] with x1 = 1 and h = 2
-    set faults {}
-    foreach s {0.1 0.3 0.5 0.75 0.9} {
-        set exact [expr {sqrt(-8.0 * $s * (1.0 - $s) * ($s * log($s) + (1.0 - $s) * log(1.0 - $s)))}]
-        set power [blankfill::calibrate::power {1.0 3.0} [expr {1.0 + 2.0 * $s}]]
-        if {abs($power - $exact) > 1e-9 * $exact} {
-            lappend faults [list $s $power $exact]
-        }
-    }
-    set faults
-} -result {}
-
-test power-4 {two points in 2-D are too few} -body {
-    blankfill::calibrate::power {{0 0} {1 1}} {0.5 0.5}
-} -returnCodes error -match glob -result {*at least 3 points in 2 dimensions, got 2}
-
-test power-5 {a repeated point fails} -body {
-    blankfill::calibrate::power_model {{0 0} {1 0} {0 1} {1 0}}
-} -returnCodes error -match glob -result {*point {1 0} appears twice}
-
-test power-6 {collinear points in 2-D fail} -body {
-    blankfill::calibrate::power_model {{0 0} {1 1} {2 2} {3 3}}
-} -returnCodes error -match glob -result {*do not fix a linear trend*}
-
-test power-7 {a garbled coordinate fails} -body {
-    blankfill::calibrate::power_model {{0 0} {1 x} {0 1}}
-} -returnCodes error -match glob -result {*not a number: 'x'}
-
-# leave-one-out scale
-
-set six {{0 0} {2 0} {0 2} {2 2} {1 1} {0.5 1.5}}
-set bumps {0.3 -0.2 0.5 0.1 -0.4 0.25}
-
-test scale-1 {standardized leave-one-out residuals have unit root mean square after scaling} -body {
-    set scale [blankfill::calibrate::loo_scale $six $bumps]
-    set sum 0.0
-    for {set k 0} {$k < 6} {incr k} {
-        set rest [lreplace $six $k $k]
-        set point [lindex $six $k]
-        set guess [blankfill::calibrate::tps_eval [blankfill::calibrate::tps_fit $rest [lreplace $bumps $k $k]] {*}$point]
-        set standard [expr {([lindex $bumps $k] - $guess) / [blankfill::calibrate::power $rest $point]}]
-        set sum [expr {$sum + ($standard / $scale) ** 2}]
-    }
-    puts "    scale $scale"
-    expr {abs(sqrt($sum / 6.0) - 1.0) < 1e-9}
-} -result 1
-
-test scale-2 {three times the residuals give three times the scale} -body {
-    set scale [blankfill::calibrate::loo_scale $six $bumps]
-    set tripled [blankfill::calibrate::loo_scale $six [lmap value $bumps {expr {3.0 * $value}}]]
-    expr {abs($tripled - 3.0 * $scale) < 1e-9 * $scale}
-} -result 1
-
-test scale-3 {three calibration points fail} -body {
-    blankfill::calibrate::loo_scale {{0 0} {1 0} {0 1}} {0.1 0.2 0.3}
-} -returnCodes error -match glob -result {*at least 4 calibration points, got 3}
-
-test scale-4 {affine residuals fail} -body {
-    blankfill::calibrate::loo_scale $six [lmap point $six {
-        lassign $point x y
-        expr {0.4 + 0.1 * $x - 0.2 * $y}
-    }]
-} -returnCodes error -match glob -result {*every leave-one-out residual is zero*}
-
-# coverage factors
-
-set cases [file join $::root tests cases]
-
-# point coverage_factor at another table, dropping the one it has read
-proc coverage_from {path} {
-    set ::blankfill::calibrate::coverage_path $path
-    unset -nocomplain ::blankfill::calibrate::coverage
-}
-set shipped $::blankfill::calibrate::coverage_path
-
-test factor-1 {a good table gives its factors, skipping comments and blank lines} -body {
-    blankfill::calibrate::read_coverage [file join $cases coverage_good.txt]
-} -result {5 2.5 6 1.8 7 1.25 12 1}
-
-test factor-2 {coverage_factor looks up each count of the table} -setup {
-    coverage_from [file join $cases coverage_good.txt]
-} -body {
-    lmap count {5 6 7 12} {blankfill::calibrate::coverage_factor $count}
-} -cleanup {
-    coverage_from $shipped
-} -result {2.5 1.8 1.25 1}
-
-test factor-3 {a count not in the table fails} -setup {
-    coverage_from [file join $cases coverage_good.txt]
-} -body {
-    blankfill::calibrate::coverage_factor 8
-} -cleanup {
-    coverage_from $shipped
-} -returnCodes error -result {the coverage table has no factor for 8 calibration points}
-
-test factor-4 {a garbled line fails with its line number} -body {
-    blankfill::calibrate::read_coverage [file join $cases coverage_garbled.txt]
-} -returnCodes error -match glob -result {*coverage_garbled.txt:2: not a count and a positive factor: 6 1.8x}
-
-test factor-5 {a zero or negative factor fails} -body {
-    lmap name {coverage_zero.txt coverage_negative.txt} {
-        catch {blankfill::calibrate::read_coverage [file join $cases $name]} message
-        string match {*not a count and a positive factor*} $message
-    }
-} -result {1 1}
-
-test factor-6 {an empty table fails} -body {
-    blankfill::calibrate::read_coverage [file join $cases coverage_empty.txt]
-} -returnCodes error -match glob -result {*coverage_empty.txt holds no factor}
-
-test factor-7 {a missing table fails when a factor is asked for} -setup {
-    coverage_from [file join $cases coverage_missing.txt]
-} -body {
-    blankfill::calibrate::coverage_factor 5
-} -cleanup {
-    coverage_from $shipped
-} -returnCodes error -match glob -result {missing coverage table *coverage_missing.txt}
-
-# coverage table from the rounds of a run
-
-# Every direct value on the 3 x 3 grid is 100 ps delay and 40 ps slew, so a
-# predicted delay of 90 ps misses by 2 tolerance units and 95 ps by 1.
-set grid_transitions {1e-10 2e-10 4e-10}
-set grid_loads {1e-15 2e-15 4e-15}
-set first [blankfill::calibrate::first_round 3 3]
-
-# one kit entry of a snapshot
-proc entry {key delay spatial parameter} {
-    lassign $key i j
-    list $key [lindex $::grid_transitions $i] [lindex $::grid_loads $j] $delay 40e-12 $spatial $parameter
-}
-
-# one group edge with its snapshots
-proc edge {name args} {
-    set direct {}
-    foreach transition $::grid_transitions {
-        foreach load $::grid_loads {
-            lappend direct [list $transition $load 100e-12 40e-12]
-        }
-    }
-    set snapshots [lmap entries $args {dict create used $::first coverage 1.0 entries $entries}]
-    dict create name $name snapshots $snapshots verification [dict create direct $direct]
-}
-
-# rows of the coverage table, rounded
-proc factors {groups} {
-    set result {}
-    dict for {count row} [blankfill::calibrate::coverage_table $groups] {
-        lappend result $count [format %.6g [dict get $row factor]] [format %.6g [dict get $row need]] [dict get $row edges]
-    }
-    return $result
-}
-
-set wide [edge a [list [entry {0 1} 90e-12 0.5 0.1]]]
-set narrow [edge b [list [entry {1 0} 95e-12 0.4 0.1]]]
-
-test needs-1 {a count takes the largest need over its groups, in both orders} -body {
-    list [factors [list $wide $narrow]] [factors [list $narrow $wide]]
-} -result {{5 4 4 2} {5 4 4 2}}
-
-test needs-2 {a need below 1 gives a factor of 1} -body {
-    factors [list [edge a [list [entry {0 1} 95e-12 2.0 0.1]]]]
-} -result {5 1 0.5 1}
-
-test needs-3 {an entry covered by its parameter term needs nothing} -body {
-    factors [list [edge a [list [entry {0 1} 90e-12 0.1 2.5] [entry {1 0} 95e-12 0.5 0.2]]]]
-} -result {5 2 2 1}
-
-test needs-4 {an entry at a calibration point is skipped} -body {
-    factors [list [edge a [list [entry {1 1} 50e-12 0.1 0.0] [entry {0 1} 90e-12 0.5 0.1]]]]
-} -result {5 4 4 1}
-
-test needs-5 {each calibration-point count gets its own row} -body {
-    set group [edge a [list [entry {0 1} 90e-12 0.5 0.1]]]
-    dict lappend group snapshots [dict create used [concat $first {{0 1}}] coverage 1.0 \
-        entries [list [entry {0 1} 10e-12 0.1 0.0] [entry {1 0} 95e-12 0.25 0.1]]]
-    factors [list $group]
-} -result {5 4 4 1 6 4 4 1}
-
-test needs-6 {a group with no snapshots fails} -body {
-    blankfill::calibrate::coverage_table [list [edge a] $wide]
-} -returnCodes error -match glob -result {a has no calibration rounds kept*}
-
-test needs-7 {a missing direct value fails} -body {
-    set short $wide
-    dict set short verification direct [lrange [dict get $wide verification direct] 0 0]
-    blankfill::calibrate::coverage_table [list $short]
-} -returnCodes error -match glob -result {a has no direct value at 1.000000e-10 2.000000e-15}
 
 # point choice
 
@@ -1191,35 +980,5 @@ test spaced-1 {points are taken in estimate order, each at least a third of a 7 
 test spaced-2 {a count of one takes the first candidate, and too few spaced candidates give fewer points} -body {
     list [blankfill::calibrate::spaced {{2 2} {0 0}} 1 7 7] [blankfill::calibrate::spaced {{2 2} {2 3} {3 2}} 3 7 7]
 } -result {{{2 2}} {{2 2}}}
-
-test errors-1 {standard errors of a straight-line fit match the textbook formula} -body {
-    # residuals r_i = y_i - a - b x_i at the solution; se(b) = s / sqrt(sum (x - mean)^2)
-    set xs {0.0 1.0 2.0 3.0 4.0}
-    set residuals {0.1 -0.2 0.05 0.15 -0.1}
-    set jacobian [lmap x $xs {list 1.0 $x}]
-    lassign [blankfill::calibrate::standard_errors $jacobian $residuals] se_a se_b
-    set s2 [expr {(0.01 + 0.04 + 0.0025 + 0.0225 + 0.01) / 3.0}]
-    list [format %.6f $se_b] [format %.6f [expr {sqrt($s2 / 10.0)}]] [format %.6f $se_a] [format %.6f [expr {sqrt($s2 * (1.0 / 5.0 + 4.0 / 10.0))}]]
-} -result {0.053229 0.053229 0.130384 0.130384}
-
-test errors-3 {columns in volts and farads beside a unitless one give the same errors as scaled ones} -body {
-    set xs {0.0 1.0 2.0 3.0 4.0}
-    set residuals {0.1 -0.2 0.05 0.15 -0.1}
-    set plain [blankfill::calibrate::standard_errors [lmap x $xs {list 1.0 $x}] $residuals]
-    set scaled [blankfill::calibrate::standard_errors [lmap x $xs {list 1e15 [expr {$x * 1e-3}]}] $residuals]
-    list [format %.6g [expr {[lindex $scaled 0] * 1e15}]] [format %.6g [lindex $plain 0]] \
-        [format %.6g [expr {[lindex $scaled 1] * 1e-3}]] [format %.6g [lindex $plain 1]]
-} -result {0.130384 0.130384 0.0532291 0.0532291}
-
-test errors-2 {as many residuals as parameters, or a mismatched Jacobian, fails} -body {
-    list [catch {blankfill::calibrate::standard_errors {{1 0} {0 1}} {0.1 0.2}}] \
-        [catch {blankfill::calibrate::standard_errors {{1 0} {0 1}} {0.1 0.2 0.3}}]
-} -result {1 1}
-
-test term-1 {the parameter term sums the terms in quadrature, in tolerance units} -body {
-    # 1.4 ps per mV with 1.5 mV of standard error on a 2 ps tolerance is 1.05 units
-    list [format %.3f [blankfill::calibrate::parameter_term {0.0 1.4e-9 0.0} {0.02 1.5e-3 1e-16} 2e-12]] \
-        [format %.3f [blankfill::calibrate::parameter_term {3e-12 0.0 4e3} {1.0 0.0 5e-16} 2.5e-12]]
-} -result {1.050 1.442}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # Diagnosis tests of group edges left out of the library
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist acm lm logic liberty predict calibrate verify devfit report flow
+use util pool deck netlist acm lm logic liberty predict calibrate trust verify devfit report flow
 
 namespace eval ::diagnosetest {
     namespace path ::blankfill

@@ -1,7 +1,7 @@
 # Flow and list check tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util netlist logic calibrate liberty verify report flow
+use util netlist logic calibrate trust liberty verify report flow
 
 namespace eval ::flowtest {
     namespace path ::blankfill

@@ -1,7 +1,7 @@
 # Sensitivity model tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist acm lm logic liberty predict calibrate verify devfit flow
+use util pool deck netlist acm lm logic liberty predict calibrate trust verify devfit flow
 
 namespace eval ::sensitivitytest {
     namespace path ::blankfill
@@ -133,7 +133,7 @@ namespace eval ::sensitivitytest {
         set work [calibrate::fit_edge $work $used $direct]
         dict set work direct $direct
         set work [calibrate::surfaces $work $used]
-        set estimates [calibrate::kit_estimates $work]
+        set estimates [trust::kit_estimates $work]
         set all [calibrate::all_points $grid]
         set next [lindex [calibrate::next_candidates $all $used {} $estimates] 0]
         set flagged {}

@@ -1,7 +1,7 @@
 # Stack cell tests against direct ngspice runs
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist acm lm logic liberty predict calibrate verify devfit flow
+use util pool deck netlist acm lm logic liberty predict calibrate trust verify devfit flow
 
 namespace eval ::stacktest {
     namespace path ::blankfill

@@ -1,7 +1,7 @@
 # Held-out verification tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util calibrate logic predict verify
+use util calibrate trust logic predict verify
 
 namespace eval ::verifytest {
     namespace path ::blankfill

@@ -1,4 +1,4 @@
-# calibration and trust
+# calibration
 
 namespace eval ::blankfill::calibrate {
     variable limit 12
@@ -8,7 +8,6 @@ namespace eval ::blankfill::calibrate {
     # the dearest transient, hd inv_8 with its 16 kit devices (run at commit ac28ba7).
     variable load_seconds 4.0
     variable transient_seconds 0.124
-    variable coverage_path [file join [file dirname [file normalize [info script]]] coverage.txt]
 }
 
 # calibration point counts
@@ -257,190 +256,6 @@ proc ::blankfill::calibrate::loo {xy values} {
         lappend errors [expr {abs([lindex $values $k] - $guess)}]
     }
     return $errors
-}
-
-# Bordered kernel system of thin-plate interpolation, inverted once
-# The kernel is r^2 ln r with a linear trend, in one or two coordinates, so that the
-# power function needs only a product with the inverse at each point asked for.
-proc ::blankfill::calibrate::power_model {xy} {
-    if {[catch {llength $xy} count] || $count == 0} {
-        error "power function needs a list of points"
-    }
-    set dimension [llength [lindex $xy 0]]
-    if {$dimension < 1 || $dimension > 2} {
-        error "power function takes points of one or two coordinates, got '[lindex $xy 0]'"
-    }
-    foreach point $xy {
-        if {[catch {llength $point} size] || $size != $dimension} {
-            error "power function points differ in dimension: '$point'"
-        }
-        numbers $point "power function point"
-    }
-    if {$count < $dimension + 1} {
-        error "power function needs at least [expr {$dimension + 1}] points in $dimension dimensions, got $count"
-    }
-    set seen {}
-    foreach point $xy {
-        set key [lmap value $point {expr {double($value)}}]
-        if {[dict exists $seen $key]} {
-            error "power function point {$point} appears twice"
-        }
-        dict set seen $key 1
-    }
-
-    # build the bordered system
-    set size [expr {$count + $dimension + 1}]
-    set matrix {}
-    foreach point $xy {
-        set row {}
-        foreach other $xy {
-            lappend row [radial [distance2 $point $other]]
-        }
-        lappend matrix [concat $row 1.0 $point]
-    }
-    for {set column 0} {$column <= $dimension} {incr column} {
-        set row {}
-        foreach point $xy {
-            lappend row [expr {$column == 0 ? 1.0 : [lindex $point $column-1]}]
-        }
-        lappend matrix [concat $row [lrepeat [expr {$dimension + 1}] 0.0]]
-    }
-
-    # invert it one column at a time
-    set columns {}
-    for {set column 0} {$column < $size} {incr column} {
-        set unit [lrepeat $size 0.0]
-        lset unit $column 1.0
-        if {[catch {solve $matrix $unit} solution]} {
-            error "power function points do not fix a linear trend: $xy"
-        }
-        lappend columns $solution
-    }
-    return [dict create points $xy dimension $dimension inverse $columns]
-}
-
-proc ::blankfill::calibrate::distance2 {a b} {
-    set sum 0.0
-    foreach u $a v $b {
-        set sum [expr {$sum + ($u - $v) * ($u - $v)}]
-    }
-    return $sum
-}
-
-# r^2 ln r from the squared distance
-proc ::blankfill::calibrate::radial {square} {
-    if {$square == 0.0} {
-        return 0.0
-    }
-    return [expr {0.5 * $square * log($square)}]
-}
-
-# Power function at one point: zero at a calibration point, growing away from them
-# It is sqrt(phi(0) - b' M^-1 b) with b the kernel values and trend terms at the point.
-proc ::blankfill::calibrate::power_at {model point} {
-    numbers $point "power function point"
-    if {[llength $point] != [dict get $model dimension]} {
-        error "power function point '$point' has not [dict get $model dimension] coordinates"
-    }
-    set vector {}
-    foreach other [dict get $model points] {
-        set square [distance2 $point $other]
-        if {$square == 0.0} {
-            return 0.0
-        }
-        lappend vector [radial $square]
-    }
-    lappend vector 1.0 {*}$point
-    set sum 0.0
-    foreach column [dict get $model inverse] b $vector {
-        set dot 0.0
-        foreach m $column a $vector {
-            set dot [expr {$dot + $m * $a}]
-        }
-        set sum [expr {$sum + $b * $dot}]
-    }
-    return [expr {sqrt(max(0.0, -$sum))}]
-}
-
-proc ::blankfill::calibrate::power {xy point} {
-    return [power_at [power_model $xy] $point]
-}
-
-# Scale of the spatial term of the error estimate
-# Each calibration point is left out in turn, its residual predicted by the spline of
-# the others and divided by their power function there; the scale is the root mean
-# square of these standardized residuals, so that they come out at 1 after scaling.
-proc ::blankfill::calibrate::loo_scale {xy values} {
-    points $xy "calibration points"
-    numbers $values "residuals"
-    set count [llength $xy]
-    if {[llength $values] != $count} {
-        error "$count calibration points but [llength $values] residuals"
-    }
-    if {$count < 4} {
-        error "the leave-one-out scale needs at least 4 calibration points, got $count"
-    }
-    set sum 0.0
-    set largest_miss 0.0
-    for {set k 0} {$k < $count} {incr k} {
-        set rest [lreplace $xy $k $k]
-        set point [lindex $xy $k]
-        if {![planar $rest]} {
-            error "calibration points other than {$point} lie on one line, so the leave-one-out scale has no spline"
-        }
-        set miss [expr {[lindex $values $k] - [tps_eval [tps_fit $rest [lreplace $values $k $k]] {*}$point]}]
-        set largest_miss [expr {max($largest_miss, abs($miss))}]
-        set sum [expr {$sum + ($miss / [power $rest $point]) ** 2}]
-    }
-
-    # Take misses at rounding level as zero: residuals that lie on a plane leave nothing to scale.
-    set largest_value 0.0
-    foreach value $values {
-        set largest_value [expr {max($largest_value, abs($value))}]
-    }
-    if {$largest_miss <= 1e-9 * $largest_value || $sum == 0.0} {
-        error "every leave-one-out residual is zero, so the spatial term has no scale"
-    }
-    return [expr {sqrt($sum / $count)}]
-}
-
-# Coverage factors of the spatial term by calibration-point count, from lib/blankfill/coverage.txt
-proc ::blankfill::calibrate::coverage_factor {used} {
-    variable coverage
-    variable coverage_path
-    count $used "calibration points used"
-    if {![info exists coverage]} {
-        set coverage [read_coverage $coverage_path]
-    }
-    if {![dict exists $coverage $used]} {
-        error "the coverage table has no factor for $used calibration points"
-    }
-    return [dict get $coverage $used]
-}
-
-proc ::blankfill::calibrate::read_coverage {path} {
-    if {![file exists $path]} {
-        error "missing coverage table $path"
-    }
-    set text [::blankfill::util::read_file $path]
-    set table [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} size] || $size != 2 || ![string is entier -strict [lindex $line 0]]
-                || ![string is double -strict [lindex $line 1]] || [lindex $line 1] <= 0} {
-            error "$path:$number: not a count and a positive factor: $line"
-        }
-        dict set table [lindex $line 0] [lindex $line 1]
-    }
-    if {![dict size $table]} {
-        error "coverage table $path holds no factor"
-    }
-    return $table
 }
 
 # point choice
@@ -1146,75 +961,6 @@ proc ::blankfill::calibrate::model_range {origin params cp_range} {
     return $reasons
 }
 
-# Standard errors of the fitted parameters from the residuals and their Jacobian
-# The covariance is s^2 (J^T J)^-1 with s^2 the residual sum of squares over the
-# degrees of freedom.
-proc ::blankfill::calibrate::standard_errors {jacobian residuals} {
-    numbers $residuals "residuals"
-    set rows [llength $residuals]
-    if {[llength $jacobian] != $rows} {
-        error "Jacobian has [llength $jacobian] rows for $rows residuals"
-    }
-    set count [llength [lindex $jacobian 0]]
-    if {$rows <= $count} {
-        error "$rows residuals leave no degree of freedom for $count parameters"
-    }
-    set sum 0.0
-    foreach value $residuals {
-        set sum [expr {$sum + $value * $value}]
-    }
-    set variance [expr {$sum / ($rows - $count)}]
-
-    # scale every column to unit norm, so parameters in volts and farads invert alike
-    set norms {}
-    for {set a 0} {$a < $count} {incr a} {
-        set total 0.0
-        foreach line $jacobian {
-            set total [expr {$total + [lindex $line $a] ** 2}]
-        }
-        if {$total == 0.0} {
-            error "parameter $a has no effect on the residuals"
-        }
-        lappend norms [expr {sqrt($total)}]
-    }
-
-    # invert J^T J one column at a time
-    set normal {}
-    for {set a 0} {$a < $count} {incr a} {
-        set row {}
-        for {set b 0} {$b < $count} {incr b} {
-            set total 0.0
-            foreach line $jacobian {
-                set total [expr {$total + [lindex $line $a] * [lindex $line $b]}]
-            }
-            lappend row [expr {$total / ([lindex $norms $a] * [lindex $norms $b])}]
-        }
-        lappend normal $row
-    }
-    set errors {}
-    for {set a 0} {$a < $count} {incr a} {
-        set unit [lrepeat $count 0.0]
-        lset unit $a 1.0
-        set column [solve $normal $unit]
-        lappend errors [expr {sqrt(max(0.0, $variance * [lindex $column $a])) / [lindex $norms $a]}]
-    }
-    return $errors
-}
-
-# Parameter term of the error estimate at one entry, in tolerance units
-#   sensitivities  {d/dkappa d/ddV d/dCp} of the entry, in seconds per unit
-#   errors         standard errors of kappa, dV and Cp
-proc ::blankfill::calibrate::parameter_term {sensitivities errors tolerance} {
-    numbers $sensitivities "sensitivities"
-    numbers $errors "standard errors"
-    number $tolerance "tolerance"
-    set sum 0.0
-    foreach sensitivity $sensitivities error $errors {
-        set sum [expr {$sum + ($sensitivity * $error / $tolerance) ** 2}]
-    }
-    return [expr {sqrt($sum)}]
-}
-
 # Value written back from a residual in tolerance units
 # The tolerance belongs to the corrected value itself, so both branches of
 # max(5 %, 2 ps) are tried and the consistent one is kept.
@@ -1363,31 +1109,6 @@ proc ::blankfill::calibrate::residuals {work used direct} {
     return [list $delay $slew $jacobian]
 }
 
-# Spatial term before the coverage factor, and parameter term, of one entry's error estimate
-# The spatial term is the power function of the calibration points scaled by the
-# standardized leave-one-out residuals. The parameter term is the entry's sensitivity
-# to kappa, dV and Cp times their standard errors, summed in quadrature.
-proc ::blankfill::calibrate::entry_terms {work transition load} {
-    set spatial [expr {[dict get $work scale] \
-        * [power_at [dict get $work power] [list [expr {log($transition)}] [expr {log($load)}]]]}]
-    set origin [::blankfill::predict::table_origin $work]
-    set params [dict get $work params]
-    set term 0.0
-    foreach entry [::blankfill::predict::model_entries $work $transition $load] {
-        set value [entry_value $entry $origin $params]
-        set term [expr {max($term, [parameter_term \
-            [entry_sensitivity $entry $origin $params] [dict get $work errors] \
-            [tolerance $value]])}]
-    }
-    return [list $spatial $term]
-}
-
-# Error estimate of one entry in tolerance units, the larger of its two terms
-proc ::blankfill::calibrate::entry_estimate {work transition load} {
-    lassign [entry_terms $work $transition $load] spatial parameter
-    return [expr {max([dict get $work coverage] * $spatial, $parameter)}]
-}
-
 # Simulate grid points of several group edges in one deck
 # requests: list of {work_index key state_index}
 proc ::blankfill::calibrate::simulate {context label requests works} {
@@ -1522,8 +1243,8 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
                 continue
             }
             set work [surfaces [fit_edge $work $used [dict get $work direct]] $used]
-            set estimates [kit_estimates $work]
-            set stopping [expr {$mode eq "coverage" ? [llength $used] >= [limit] : [stop [open_estimates $work $estimates] [llength $used]]}]
+            set estimates [::blankfill::trust::kit_estimates $work]
+            set stopping [expr {$mode eq "coverage" ? [llength $used] >= [limit] : [stop [::blankfill::trust::open_estimates $work $estimates] [llength $used]]}]
 
             # Before stopping, predict the table at the fitted parameters themselves, so
             # that the surfaces and the estimates hold no linearisation error.
@@ -1531,13 +1252,13 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
                 ::blankfill::util::log "calibrate [dict get $work name]: table predicted at the fitted parameters"
                 ::blankfill::predict::table_fill $work [dict get $work params]
                 set work [surfaces $work $used]
-                set estimates [kit_estimates $work]
+                set estimates [::blankfill::trust::kit_estimates $work]
                 if {$mode ne "coverage"} {
-                    set stopping [stop [open_estimates $work $estimates] [llength $used]]
+                    set stopping [stop [::blankfill::trust::open_estimates $work $estimates] [llength $used]]
                 }
             }
             if {$mode eq "coverage"} {
-                dict lappend work snapshots [snapshot $work]
+                dict lappend work snapshots [::blankfill::trust::snapshot $work]
             }
             if {$stopping} {
                 set work [stopped $work $estimates]
@@ -1630,28 +1351,6 @@ proc ::blankfill::calibrate::spaced {candidates count ni nj} {
     return $chosen
 }
 
-# Error estimates of every kit grid entry, in the order of all_points
-proc ::blankfill::calibrate::kit_estimates {work} {
-    set grid [dict get $work grid]
-    set estimates {}
-    foreach key [all_points $grid] {
-        lassign $key i j
-        lappend estimates [entry_estimate $work [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-    }
-    return $estimates
-}
-
-# Estimates of the kit grid entries that have not been simulated
-proc ::blankfill::calibrate::open_estimates {work estimates} {
-    set open {}
-    foreach key [all_points [dict get $work grid]] estimate $estimates {
-        if {$key ni [dict get $work used]} {
-            lappend open $estimate
-        }
-    }
-    return $open
-}
-
 # Mark a group edge stopped, with its trust at the stop
 proc ::blankfill::calibrate::stopped {work estimates} {
     set flagged 0
@@ -1664,20 +1363,6 @@ proc ::blankfill::calibrate::stopped {work estimates} {
     dict set work trust [trust $kappa $dV [dict get $work physics] $flagged]
     dict set work done 1
     return $work
-}
-
-# Calibrated kit grid with the two terms of its estimates, at one round
-proc ::blankfill::calibrate::snapshot {work} {
-    set grid [dict get $work grid]
-    set entries {}
-    foreach key [all_points $grid] {
-        lassign $key i j
-        set transition [lindex [dict get $grid transitions] $i]
-        set load [lindex [dict get $grid loads] $j]
-        lassign [calibrated $work $transition $load] delay slew
-        lappend entries [list $key $transition $load $delay $slew {*}[entry_terms $work $transition $load]]
-    }
-    return [dict create used [dict get $work used] coverage [dict get $work coverage] entries $entries]
 }
 
 
@@ -1693,9 +1378,10 @@ proc ::blankfill::calibrate::surfaces {work used} {
     foreach a [loo $xy $delay_r] b [loo $xy $slew_r] {
         lappend loo [expr {max($a, $b)}]
     }
-    dict set work power [power_model $xy]
-    dict set work scale [expr {max([loo_scale $xy $delay_r], [loo_scale $xy $slew_r])}]
-    dict set work coverage [coverage_factor [llength $used]]
+    dict set work power [::blankfill::trust::power_model $xy]
+    dict set work scale [expr {max([::blankfill::trust::loo_scale $xy $delay_r], [::blankfill::trust::loo_scale $xy $slew_r])}]
+    dict set work scale_largest [expr {max([::blankfill::trust::loo_largest $xy $delay_r], [::blankfill::trust::loo_largest $xy $slew_r])}]
+    dict set work coverage [::blankfill::trust::coverage_factor [llength $used]]
     set physics 0.0
     set combined {}
     foreach a $delay_r b $slew_r {
@@ -1705,11 +1391,13 @@ proc ::blankfill::calibrate::surfaces {work used} {
     dict set work physics $physics
     dict set work loo $loo
     # A group edge held at an earlier run's parameters keeps that run's standard errors,
-    # since it is not fitted.
+    # since it is not fitted, and has no leave-one-out refits.
     if {[dict exists $work fixed errors]} {
         dict set work errors [dict get $work fixed errors]
+        dict set work jackknife {}
     } else {
-        dict set work errors [standard_errors $jacobian $combined]
+        dict set work errors [::blankfill::trust::standard_errors $jacobian $combined]
+        dict set work jackknife [::blankfill::trust::jackknife_model $xy $delay_r $slew_r $jacobian]
     }
     dict set work residuals [dict create delay $delay_r slew $slew_r]
     set params [dict get $work params]
@@ -1795,7 +1483,7 @@ proc ::blankfill::calibrate::finish {context work} {
             lappend delay_row $delay
             lappend slew_row $slew
             if {![dict exists $work fixed estimates]} {
-                lappend estimate_row [entry_estimate $work $transition $load]
+                lappend estimate_row [::blankfill::trust::entry_estimate $work $transition $load]
             }
         }
         lappend delays $delay_row
@@ -1806,57 +1494,4 @@ proc ::blankfill::calibrate::finish {context work} {
     dict set work slews $slews
     dict set work estimates [expr {[dict exists $work fixed estimates] ? [dict get $work fixed estimates] : $estimates}]
     return $work
-}
-
-# Coverage factor of each calibration-point count, from the rounds of a coverage run
-# At each round, every kit entry not simulated yet needs the factor that lifts its
-# spatial term to its measured error, or none where the parameter term already covers
-# it. A count's factor is the largest need over every round of that count, and never
-# less than 1, the scale that the leave-one-out residuals give by themselves.
-#   groups  characterised group edges, each with its snapshots and verified direct values
-# Returns a dict from count to {factor need edges}.
-proc ::blankfill::calibrate::coverage_table {groups} {
-    set needs [dict create]
-    foreach group $groups {
-        set direct [dict create]
-        foreach item [dict get $group verification direct] {
-            lassign $item transition load delay slew
-            dict set direct [format "%.6e %.6e" $transition $load] [list $delay $slew]
-        }
-        if {![llength [dict get $group snapshots]]} {
-            error "[dict get $group name] has no calibration rounds kept, so it was not calibrated for the coverage table"
-        }
-        foreach snapshot [dict get $group snapshots] {
-            set used [dict get $snapshot used]
-            set count [llength $used]
-            set need 0.0
-            foreach entry [dict get $snapshot entries] {
-                lassign $entry key transition load delay slew spatial parameter
-                if {$key in $used} {
-                    continue
-                }
-                set pair [format "%.6e %.6e" $transition $load]
-                if {![dict exists $direct $pair]} {
-                    error "[dict get $group name] has no direct value at $pair"
-                }
-                lassign [dict get $direct $pair] direct_delay direct_slew
-                set error [expr {max(abs([residual $direct_delay $delay]), abs([residual $direct_slew $slew]))}]
-                if {$error <= $parameter} {
-                    continue
-                }
-                if {$spatial <= 0.0} {
-                    error "[dict get $group name] has a spatial term of zero at the unsimulated entry $pair"
-                }
-                set need [expr {max($need, $error / $spatial)}]
-            }
-            dict lappend needs $count $need
-        }
-    }
-    set table [dict create]
-    foreach count [lsort -integer [dict keys $needs]] {
-        set values [dict get $needs $count]
-        dict set table $count [dict create factor [::tcl::mathfunc::max 1.0 {*}$values] need [::tcl::mathfunc::max {*}$values] \
-            edges [llength $values]]
-    }
-    return $table
 }

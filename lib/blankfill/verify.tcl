@@ -766,7 +766,7 @@ proc ::blankfill::verify::record {results corner version commit label} {
     set factors {}
     foreach count [::blankfill::util::range [expr {[::blankfill::calibrate::limit] + 1}]] {
         if {$count >= [::blankfill::calibrate::minimum]} {
-            lappend factors [list $count [::blankfill::calibrate::coverage_factor $count]]
+            lappend factors [list $count [::blankfill::trust::coverage_factor $count]]
         }
     }
     return [dict create corner $corner version $version commit $commit run $label written [clock seconds] \
