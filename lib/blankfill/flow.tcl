@@ -1,6 +1,7 @@
 # Characterisation flow
 
 namespace eval ::blankfill::flow {
+    variable asked {}
     variable kits {sky130hd sky130_fd_sc_hd__ sky130hdll sky130_fd_sc_hdll__}
     variable corners {
         tt_025C_1v80 {process tt vdd 1.8 temp 25}
@@ -149,7 +150,16 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
             return -options $options $outcome
         }
         ::blankfill::util::log "cell [dict get $context unit]: the prediction failed: $outcome"
-        set groups [lmap work $works {failed_group $work $grid "the prediction failed: $outcome"}]
+        # take the tally as it stands when the rounds themselves failed
+        variable asked
+        set after [lindex $asked 1]
+        if {[llength $asked] < 2} {
+            set after [::blankfill::verify::asked]
+        }
+        set groups [lmap work $works {
+            failed_group $work $grid "the prediction failed: $outcome" \
+                [calibration_runs $context $work [lindex $asked 0] $after]
+        }]
         set pins [dict create]
         foreach work $works {
             foreach edge {rise fall} {
@@ -176,8 +186,14 @@ proc ::blankfill::flow::characterise {name corner_name fits build {verify all} {
 # Calibrate, refine, verify and measure the pins of a unit's group edges
 # Returns {groups pins} as the result keeps them.
 proc ::blankfill::flow::characterise_works {context works calibration verify} {
+    variable asked
     set grid [dict get $context grid]
+
+    # Tally the transients that calibration asks for before and after its rounds. A unit
+    # whose prediction fails reads the tally from here, so it is kept in the namespace.
+    set asked [list [::blankfill::verify::asked]]
     set works [::blankfill::calibrate::rounds $context $works $calibration]
+    lappend asked [::blankfill::verify::asked]
     set finished {}
     foreach work $works {
         lappend finished [::blankfill::calibrate::finish $context $work]
@@ -226,12 +242,42 @@ proc ::blankfill::flow::characterise_works {context works calibration verify} {
             errors [dict get $work errors] recomputed [dict get $work recomputed] verification [dict get $work verification] \
             scale [dict get $work scale] coverage [dict get $work coverage] sources $sources centre [dict get $work centre] \
             origin_predictions $origin_predictions \
+            calibration_runs [calibration_runs $context $work {*}$asked] \
             miss_probe [expr {[dict exists $work miss_probe] ? [dict get $work miss_probe] : {}}] \
             snapshots [expr {[dict exists $work snapshots] ? [dict get $work snapshots] : {}}]]
     }
 
     # diagnose the group edges left out
     return [list [diagnose_groups $context $groups $works] $pins]
+}
+
+# Calibration transients and rounds of a group edge, from the tallies of verify::asked
+# before and after the rounds of its unit
+# Returns {unit U rounds R unit_rounds N transients T points {{transition load} ...}},
+# with the rounds that the group edge took part in, the rounds of its unit, and its
+# calibration points as the transition and load of each.
+proc ::blankfill::flow::calibration_runs {context work before after} {
+    set key [::blankfill::verify::edge_key [dict get $work group pin] [dict get $work group output] \
+        [dict get $work group sense] [dict get $work edge]]
+    set figures [dict create transients 0 batches 0]
+    foreach name {transients batches} {
+        foreach tally [list $after $before] sign {1 -1} {
+            if {[dict exists $tally edges $key]} {
+                dict incr figures $name [expr {$sign * [dict get $tally edges $key $name]}]
+            }
+        }
+    }
+    set grid [dict get $context grid]
+    set points {}
+    if {[dict exists $work used]} {
+        set points [lmap key [dict get $work used] {
+            lassign $key i j
+            list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]
+        }]
+    }
+    return [dict create unit [dict get $context unit] rounds [dict get $figures batches] \
+        unit_rounds [expr {[dict get $after batches] - [dict get $before batches]}] \
+        transients [dict get $figures transients] points $points]
 }
 
 # Groups with the diagnosis of every group edge that misses for a reason of its own,
@@ -284,7 +330,7 @@ proc ::blankfill::flow::prediction_failure {message} {
 }
 
 # Group edge as the result keeps it when its unit could not be characterised
-proc ::blankfill::flow::failed_group {work grid message} {
+proc ::blankfill::flow::failed_group {work grid message {runs {}}} {
     return [dict create name [dict get $work name] pin [dict get $work group pin] output [dict get $work group output] \
         sense [dict get $work group sense] edge [dict get $work edge] failure $message used {} failed {} \
         params {1.0 0.0 0.0} physics 0.0 loo {} trust [dict create level failed model_miss 0 reasons {} flagged 0] \
@@ -292,7 +338,7 @@ proc ::blankfill::flow::failed_group {work grid message} {
         delays {} slews {} estimates {} errors {0.0 0.0 0.0} recomputed 0 \
         verification [dict create points 0 failed {} errors {} percent {} worst [dict create tolerance 0.0] direct {} \
             interpolation {} held {} calibration {} mode all escalated {} transients 0 simulated 0 unsimulated 0] \
-        scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} miss_probe {} snapshots {} diagnosis {}]
+        scale 0.0 coverage 0.0 sources {} centre {} origin_predictions {} calibration_runs $runs miss_probe {} snapshots {} diagnosis {}]
 }
 
 # Units of work of some cells, one per input with a timing group, dearest first except

@@ -25,6 +25,13 @@ namespace eval ::blankfill::verify {
     # decks and transients sent to the pool, for the cost figures
     variable decks 0
     variable transients 0
+
+    # Transients asked for by each group edge and the batches it took part in, keyed by
+    # pin, output, sense and edge, and the batches of all group edges. Reruns of
+    # unfinished or failed points are not counted.
+    variable asked_transients [dict create]
+    variable asked_batches [dict create]
+    variable batches 0
 }
 
 # Decks and transients sent to the pool so far, as {decks transients}
@@ -32,6 +39,23 @@ proc ::blankfill::verify::counts {} {
     variable decks
     variable transients
     return [list $decks $transients]
+}
+
+# Transients asked for so far, as {batches N edges {KEY {transients T batches B} ...}}
+proc ::blankfill::verify::asked {} {
+    variable asked_transients
+    variable asked_batches
+    variable batches
+    set edges [dict create]
+    dict for {key count} $asked_transients {
+        dict set edges $key [dict create transients $count batches [dict get $asked_batches $key]]
+    }
+    return [dict create batches $batches edges $edges]
+}
+
+# Key of a group edge in the tally of asked transients
+proc ::blankfill::verify::edge_key {pin output sense edge} {
+    return [list $pin $output $sense $edge]
 }
 
 # Input and output edges of a group edge
@@ -269,6 +293,25 @@ proc ::blankfill::verify::probe_nets {point} {
 proc ::blankfill::verify::simulate {name cell library corner temp on_current points {models ""} {uic 0}} {
     variable decks
     variable transients
+    variable asked_transients
+    variable asked_batches
+    variable batches
+
+    # tally what each group edge asks for
+    if {[llength $points]} {
+        incr batches
+        set seen {}
+        foreach point $points {
+            set arc [dict get $point arc]
+            set key [edge_key [dict get $arc pin] [dict get $arc output] [dict get $arc sense] [dict get $arc edge]]
+            dict incr asked_transients $key
+            if {$key ni $seen} {
+                lappend seen $key
+                dict incr asked_batches $key
+            }
+        }
+    }
+
     set results [lrepeat [llength $points] {}]
     set pending [::blankfill::util::range [llength $points]]
     foreach stretch {1 4} {
@@ -322,10 +365,17 @@ proc ::blankfill::verify::run {context works mode} {
     if {$mode ni {all flagged}} {
         error "unknown verification mode $mode: use all or flagged"
     }
-    if {$mode eq "all"} {
-        return [full_edges $context $works]
+    if {$mode eq "flagged"} {
+        return [lmap work $works {flagged_edge $context $work}]
     }
-    return [lmap work $works {flagged_edge $context $work}]
+
+    # keep what a flagged run would simulate, for the production accounting
+    return [lmap work [full_edges $context $works] {
+        set plan [flagged_plan $work]
+        dict set work verification selection [dict get $plan selection]
+        dict set work verification selection_states [dict get $plan states]
+        set work
+    }]
 }
 
 # Deck points of one group edge at some pairs of transition and load
@@ -551,6 +601,8 @@ proc ::blankfill::verify::full_edges {context works {label ""}} {
         dict set verification mode all
         dict set verification escalated {}
         dict set verification transients [expr {[llength $kit_keys] + [llength $added_keys]}]
+        dict set verification kit_transients [llength $kit_keys]
+        dict set verification added_transients [llength $added_keys]
         dict set work verification $verification
         lappend outcome $work
     }
@@ -634,11 +686,11 @@ proc ::blankfill::verify::flagged_selection {work} {
     return $selection
 }
 
-# Verify one group edge in flagged mode
-# An audit entry whose error exceeds its estimate shows that the map does not bound
-# this edge, so the whole edge goes to full verification in the same run.
-proc ::blankfill::verify::flagged_edge {context work} {
-    set name [string map {/ _} [dict get $work name]]
+# Deck points of flagged verification for one group edge
+# Returns {selection S keys K points P states {{transition load count} ...}}. The
+# first-round pairs take every side state and the others the slowest predicted state
+# with its ties, and states gives the count of each pair once, first-round pairs first.
+proc ::blankfill::verify::flagged_plan {work} {
     set selection [flagged_selection $work]
     set every [dict get $selection first]
     set others {}
@@ -651,8 +703,26 @@ proc ::blankfill::verify::flagged_edge {context work} {
     }
     lassign [edge_points $work $every 1] keys points
     lassign [edge_points $work $others 0] more_keys more_points
-    ::blankfill::util::log "verify [dict get $work name]: flagged mode, [llength [dict get $selection flagged]] flagged, [llength [dict get $selection miss]] of a model miss, [llength $every] first-round and [llength [dict get $selection audit]] audit entries, [expr {[llength $points] + [llength $more_points]}] transients"
-    lassign [slowest_states $context verify-flagged-$name [concat $keys $more_keys] [concat $points $more_points]] slowest failed count
+
+    # count the states of each pair
+    set counts [dict create]
+    foreach key [concat $keys $more_keys] {
+        dict incr counts [lrange $key 0 1]
+    }
+    set states [lmap pair [concat $every $others] {list {*}$pair [dict get $counts $pair]}]
+    return [dict create selection $selection keys [concat $keys $more_keys] points [concat $points $more_points] states $states]
+}
+
+# Verify one group edge in flagged mode
+# An audit entry whose error exceeds its estimate shows that the map does not bound
+# this edge, so the whole edge goes to full verification in the same run.
+proc ::blankfill::verify::flagged_edge {context work} {
+    set name [string map {/ _} [dict get $work name]]
+    set decks_before [lindex [counts] 0]
+    set plan [flagged_plan $work]
+    set selection [dict get $plan selection]
+    ::blankfill::util::log "verify [dict get $work name]: flagged mode, [llength [dict get $selection flagged]] flagged, [llength [dict get $selection miss]] of a model miss, [llength [dict get $selection first]] first-round and [llength [dict get $selection audit]] audit entries, [llength [dict get $plan points]] transients"
+    lassign [slowest_states $context verify-flagged-$name [dict get $plan keys] [dict get $plan points]] slowest failed count
     set verification [judge $work $slowest $failed]
     dict set verification transients $count
 
@@ -669,13 +739,16 @@ proc ::blankfill::verify::flagged_edge {context work} {
     if {[llength $above]} {
         ::blankfill::util::log "verify [dict get $work name]: audit entry above its estimate ([join $above {; }]), so the whole group edge goes to full verification"
         set work [lindex [full_edges $context [list $work] -$name] 0]
-        dict set work verification escalated $above
-        dict set work verification transients [expr {$count + [dict get $work verification transients]}]
-        return $work
+        set verification [dict get $work verification]
+        dict set verification escalated $above
+        dict set verification transients [expr {$count + [dict get $verification transients]}]
+    } else {
+        dict set verification mode flagged
+        dict set verification escalated {}
     }
-    dict set verification mode flagged
-    dict set verification escalated {}
     dict set verification selection $selection
+    dict set verification selection_states [dict get $plan states]
+    dict set verification decks [expr {[lindex [counts] 0] - $decks_before}]
     dict set work verification $verification
     return $work
 }
