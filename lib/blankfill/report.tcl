@@ -3,6 +3,12 @@
 namespace eval ::blankfill::report {
     variable arc_prefixes {sky130_fd_sc_hd__ sky130_fd_sc_hdll__}
     variable accuracy_words {:reference :arcs held-out heldout median timed-path paths accuracy}
+
+    # kit transients per written entry that a flagged run may spend, calibration included
+    variable production_target 0.35
+
+    # categories of a table entry in the production accounting
+    variable production_categories {calibration flagged miss first audit}
 }
 
 # Rows of a pending list as {key reason}
@@ -528,4 +534,574 @@ proc ::blankfill::report::replace_build_rows {text rows corner} {
         incr at
     }
     return [join [linsert $folded $at {*}$rows ""] \n]\n
+}
+
+# Fail unless a dict holds every key
+#   what  names the dict in the message
+proc ::blankfill::report::require {what value keys} {
+    foreach key $keys {
+        if {[catch {dict exists $value $key} present] || !$present} {
+            error "$what has no $key, so it was written by an older version or is garbled"
+        }
+    }
+}
+
+# Table entry {i j} at a pair of transition and load, or an error naming the pair
+proc ::blankfill::report::entry_at {what transitions loads pair label} {
+    if {[catch {llength $pair} size] || $size != 2} {
+        error "$what: the $label is not {transition load}: '$pair'"
+    }
+    lassign $pair transition load
+    ::blankfill::calibrate::number $transition "transition of the $label of $what"
+    ::blankfill::calibrate::number $load "load of the $label of $what"
+    set i [lsearch -exact -real $transitions $transition]
+    set j [lsearch -exact -real $loads $load]
+    if {$i < 0 || $j < 0} {
+        error [format "%s: the %s at %.4g ns, %.4g pF is no entry of the table" $what $label \
+            [expr {1e9 * $transition}] [expr {1e12 * $load}]]
+    }
+    return [list $i $j]
+}
+
+# Calibration figures of a group edge as the result carries them
+proc ::blankfill::report::calibration_figures {what group} {
+    require $what $group calibration_runs
+    set runs [dict get $group calibration_runs]
+    require "$what calibration_runs" $runs {unit rounds unit_rounds transients points}
+    foreach key {rounds unit_rounds transients} {
+        ::blankfill::calibrate::count [dict get $runs $key] "$key of the calibration of $what"
+    }
+    return [dict create unit [dict get $runs unit] unit_rounds [dict get $runs unit_rounds] \
+        rounds [dict get $runs rounds] calibration_transients [dict get $runs transients]]
+}
+
+# Plain data of one group edge of a full verification, for production_edge
+#   cell   names the cell in messages
+#   group  a group of result.tcl written by a run with --verify all
+# Returns the calibration figures and {cell C name N table 0|1 short 0|1 model_miss 0|1
+# entries {{i j categories error estimate states} ...} centre_states K kit_transients K
+# added_transients A}. The categories of an entry are those of production_categories
+# that apply, error is its measured error in tolerance units (empty where the full run
+# has none) and states the side states that a flagged run simulates there.
+proc ::blankfill::report::production_data {cell group} {
+    require "a group of $cell" $group name
+    set what "$cell [dict get $group name]"
+    set edge [dict merge [dict create cell $cell name [dict get $group name] table 0 short 0 model_miss 0 \
+        entries {} centre_states 0 kit_transients 0 added_transients 0] [calibration_figures $what $group]]
+    if {[dict exists $group failure]} {
+        return $edge
+    }
+
+    # check the verification
+    require $what $group {index_1 index_2 estimates trust short verification}
+    set verification [dict get $group verification]
+    require "the verification of $what" $verification {mode escalated held calibration selection selection_states kit_transients added_transients}
+    if {[dict get $verification mode] ne "all" || [llength [dict get $verification escalated]]} {
+        error "$what was not verified in full by --verify all, so a flagged run's share can't be counted from it"
+    }
+    set transitions [dict get $group index_1]
+    set loads [dict get $group index_2]
+    set estimates [dict get $group estimates]
+    if {[llength $estimates] != [llength $transitions]} {
+        error "$what: [llength $estimates] rows of estimates for [llength $transitions] transitions"
+    }
+    foreach row $estimates i [::blankfill::util::range [llength $estimates]] {
+        if {[llength $row] != [llength $loads]} {
+            error "$what: row $i of the estimates has [llength $row] values for [llength $loads] loads"
+        }
+    }
+
+    # measured errors of the simulated entries
+    set errors [dict create]
+    foreach entry [dict get $verification held] {
+        if {[catch {llength $entry} size] || $size != 4} {
+            error "$what: held-out entry is not {i j error estimate}: '$entry'"
+        }
+        lassign $entry i j error
+        ::blankfill::calibrate::count $i "transition index of a held-out entry of $what"
+        ::blankfill::calibrate::count $j "load index of a held-out entry of $what"
+        dict set errors [list $i $j] [::blankfill::calibrate::number $error "held-out error of $what"]
+    }
+    foreach entry [dict get $verification calibration] {
+        if {[catch {llength $entry} size] || $size != 3} {
+            error "$what: calibration entry is not {i j error}: '$entry'"
+        }
+        lassign $entry i j error
+        ::blankfill::calibrate::count $i "transition index of a calibration entry of $what"
+        ::blankfill::calibrate::count $j "load index of a calibration entry of $what"
+        dict set errors [list $i $j] [::blankfill::calibrate::number $error "calibration error of $what"]
+    }
+
+    # categories of the entries
+    set categories [dict create]
+    foreach pair [dict get $group calibration_runs points] {
+        dict lappend categories [entry_at $what $transitions $loads $pair "calibration point"] calibration
+    }
+    set selection [dict get $verification selection]
+    require "the selection of $what" $selection {flagged miss first audit centre}
+    foreach part {flagged miss first audit} {
+        foreach pair [dict get $selection $part] {
+            dict lappend categories [entry_at $what $transitions $loads $pair "$part entry"] $part
+        }
+    }
+
+    # side states of the selected entries and of the centre
+    set centre [dict get $selection centre]
+    if {[llength $centre] != 1 || [llength [lindex $centre 0]] != 2} {
+        error "$what: the selection's centre is not one {transition load} pair: '$centre'"
+    }
+    lassign [lindex $centre 0] centre_transition centre_load
+    set states [dict create]
+    foreach item [dict get $verification selection_states] {
+        if {[catch {llength $item} size] || $size != 3} {
+            error "$what: selected pair is not {transition load states}: '$item'"
+        }
+        lassign $item transition load count
+        ::blankfill::calibrate::count $count "side states of a selected pair of $what"
+        if {$transition == $centre_transition && $load == $centre_load} {
+            dict set edge centre_states $count
+            continue
+        }
+        dict set states [entry_at $what $transitions $loads [list $transition $load] "selected pair"] $count
+    }
+
+    set entries {}
+    foreach row $estimates i [::blankfill::util::range [llength $transitions]] {
+        foreach estimate $row j [::blankfill::util::range [llength $loads]] {
+            set key [list $i $j]
+            lappend entries [list $i $j [expr {[dict exists $categories $key] ? [lsort -unique [dict get $categories $key]] : {}}] \
+                [expr {[dict exists $errors $key] ? [dict get $errors $key] : ""}] $estimate \
+                [expr {[dict exists $states $key] ? [dict get $states $key] : 0}]]
+        }
+    }
+    return [dict merge $edge [dict create table 1 short [dict get $group short] model_miss [dict get $group trust model_miss] \
+        entries $entries kit_transients [dict get $verification kit_transients] added_transients [dict get $verification added_transients]]]
+}
+
+# Decks of at most deck_points transients that a count of transients fills
+proc ::blankfill::report::decks {transients deck_points} {
+    return [expr {($transients + $deck_points - 1) / $deck_points}]
+}
+
+# What a flagged run spends and writes unchecked on one group edge
+#   edge         plain data as production_data gives it
+#   deck_points  most transients in one verification deck
+# A flagged run simulates the entries of every category but calibration, with the side
+# states given, and the centre. An audit entry whose measured error exceeds its estimate
+# sends the edge to full verification, which simulates the kit and added transients on
+# top. The entries of a model miss, a short table or an edge without a table are never
+# written. Returns {cell unit unit_rounds rounds calibration_transients entries
+# unchecked largest unmeasured silent escalated verification_transients
+# verification_decks transients}, where unchecked counts the written entries that
+# neither calibration nor the flagged run simulates, largest is their largest measured
+# error (empty when none has one), unmeasured counts those without a measured error,
+# and silent and escalated list entries as {i j error estimate}.
+proc ::blankfill::report::production_edge {edge deck_points} {
+    variable production_categories
+    require "plain data of a group edge" $edge name
+    set name [dict get $edge name]
+    require "the plain data of $name" $edge {cell unit unit_rounds rounds calibration_transients table short model_miss \
+        entries centre_states kit_transients added_transients}
+    ::blankfill::calibrate::count $deck_points "points per deck"
+    if {$deck_points < 1} {
+        error "a deck must hold at least one point"
+    }
+    foreach key {unit_rounds rounds calibration_transients centre_states kit_transients added_transients} {
+        ::blankfill::calibrate::count [dict get $edge $key] "$key of $name"
+    }
+    set figures [dict create cell [dict get $edge cell] name $name unit [dict get $edge unit] \
+        unit_rounds [dict get $edge unit_rounds] rounds [dict get $edge rounds] \
+        calibration_transients [dict get $edge calibration_transients] entries 0 unchecked 0 largest {} \
+        unmeasured 0 silent {} escalated {} verification_transients 0 verification_decks 0 \
+        transients [dict get $edge calibration_transients]]
+    if {![dict get $edge table]} {
+        return $figures
+    }
+
+    # check and sort the entries
+    set seen [dict create]
+    set selected [dict get $edge centre_states]
+    set above {}
+    set open {}
+    foreach entry [dict get $edge entries] {
+        if {[catch {llength $entry} size] || $size != 6} {
+            error "$name: entry is not {i j categories error estimate states}: '$entry'"
+        }
+        lassign $entry i j categories error estimate states
+        ::blankfill::calibrate::count $i "transition index of an entry of $name"
+        ::blankfill::calibrate::count $j "load index of an entry of $name"
+        if {[dict exists $seen [list $i $j]]} {
+            error "$name: entry {$i $j} is given twice"
+        }
+        dict set seen [list $i $j] 1
+        foreach category $categories {
+            if {$category ni $production_categories} {
+                error "$name: entry {$i $j} has the unknown category '$category'"
+            }
+        }
+        if {$error ne ""} {
+            ::blankfill::calibrate::number $error "error of entry {$i $j} of $name"
+        }
+        ::blankfill::calibrate::number $estimate "estimate of entry {$i $j} of $name"
+        ::blankfill::calibrate::count $states "side states of entry {$i $j} of $name"
+        set simulated [llength [lsearch -all -inline -not -exact $categories calibration]]
+        if {$simulated && !$states} {
+            error "$name: entry {$i $j} is selected ([join $categories {, }]) but simulates no side state"
+        }
+        if {!$simulated && $states} {
+            error "$name: entry {$i $j} is not selected but simulates $states side states"
+        }
+        if {$estimate > 1.0 && "flagged" ni $categories && "calibration" ni $categories} {
+            error "$name: entry {$i $j} has an estimate of $estimate, above 1, but is neither flagged nor a calibration point"
+        }
+        if {[dict get $edge model_miss] && "miss" ni $categories} {
+            error "$name: entry {$i $j} of a model miss is not selected as one"
+        }
+        incr selected $states
+        if {"audit" in $categories && $error ne "" && $error > $estimate} {
+            lappend above [list $i $j $error $estimate]
+        }
+        if {![llength $categories]} {
+            lappend open [list $i $j $error $estimate]
+        }
+    }
+
+    # add the full verification of an escalated edge
+    set verification $selected
+    set decks [decks $selected $deck_points]
+    if {[llength $above]} {
+        incr verification [expr {[dict get $edge kit_transients] + [dict get $edge added_transients]}]
+        incr decks [expr {[decks [dict get $edge kit_transients] $deck_points] + [decks [dict get $edge added_transients] $deck_points]}]
+        set open {}
+    }
+    dict set figures escalated $above
+    dict set figures verification_transients $verification
+    dict set figures verification_decks $decks
+    dict incr figures transients $verification
+
+    # entries written without a direct run, and the largest error among them
+    if {[dict get $edge model_miss] || [dict get $edge short]} {
+        return $figures
+    }
+    dict set figures entries [dict size $seen]
+    dict set figures unchecked [llength $open]
+    foreach entry $open {
+        lassign $entry i j error estimate
+        if {$error eq ""} {
+            dict incr figures unmeasured
+            continue
+        }
+        if {[dict get $figures largest] eq "" || $error > [dict get $figures largest]} {
+            dict set figures largest $error
+        }
+        if {$error > 1.0} {
+            dict lappend figures silent $entry
+        }
+    }
+    return $figures
+}
+
+# Totals of the production figures of some group edges
+# Every unit's calibration rounds count once, because its group edges share one deck
+# in each round. Returns {edges entries unchecked largest unmeasured silent escalated
+# calibration_transients verification_transients transients calibration_decks
+# verification_decks decks units transients_per_entry decks_per_entry met}, where silent
+# and escalated are counts, the ratios are empty when there is no entry, and met is 1
+# when the transients per entry are at most production_target.
+proc ::blankfill::report::production_total {figures} {
+    variable production_target
+    set total [dict create edges 0 entries 0 unchecked 0 largest {} unmeasured 0 silent 0 escalated 0 \
+        calibration_transients 0 verification_transients 0 transients 0 calibration_decks 0 verification_decks 0]
+    set units [dict create]
+    foreach item $figures {
+        require "production figures" $item {unit unit_rounds entries unchecked largest unmeasured silent escalated \
+            calibration_transients verification_transients verification_decks}
+        set unit [dict get $item unit]
+        if {[dict exists $units $unit] && [dict get $units $unit] != [dict get $item unit_rounds]} {
+            error "unit $unit shows [dict get $units $unit] calibration rounds on one group edge and [dict get $item unit_rounds] on another"
+        }
+        dict set units $unit [dict get $item unit_rounds]
+        dict incr total edges
+        foreach key {entries unchecked unmeasured calibration_transients verification_transients verification_decks} {
+            dict incr total $key [dict get $item $key]
+        }
+        dict incr total silent [llength [dict get $item silent]]
+        dict incr total escalated [expr {[llength [dict get $item escalated]] > 0}]
+        set largest [dict get $item largest]
+        if {$largest ne "" && ([dict get $total largest] eq "" || $largest > [dict get $total largest])} {
+            dict set total largest $largest
+        }
+    }
+    dict for {unit rounds} $units {
+        dict incr total calibration_decks $rounds
+    }
+    dict set total units [dict size $units]
+    dict set total transients [expr {[dict get $total calibration_transients] + [dict get $total verification_transients]}]
+    dict set total decks [expr {[dict get $total calibration_decks] + [dict get $total verification_decks]}]
+    set entries [dict get $total entries]
+    dict set total transients_per_entry [expr {$entries ? double([dict get $total transients]) / $entries : ""}]
+    dict set total decks_per_entry [expr {$entries ? double([dict get $total decks]) / $entries : ""}]
+    dict set total met [expr {$entries && [dict get $total transients_per_entry] <= $production_target}]
+    return $total
+}
+
+# A figure to some places, or none when it is empty
+# The branches are kept out of expr, which would turn "0.60" back into 0.6.
+proc ::blankfill::report::figure {value {places 3}} {
+    if {$value eq ""} {
+        return none
+    }
+    return [format %.${places}f $value]
+}
+
+# Tables of a group edge as production_compare takes them
+proc ::blankfill::report::production_tables {group} {
+    return [lmap key {index_1 index_2 delays slews} {expr {[dict exists $group $key] ? [dict get $group $key] : {}}}]
+}
+
+# Production figures of every group edge of some cells of a full verification
+# Returns a list of {cell name figures tables}.
+proc ::blankfill::report::production_counts {build corner cells} {
+    set counted {}
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        require "the result of $name" $result groups
+        foreach group [dict get $result groups] {
+            set figures [production_edge [production_data $name $group] $::blankfill::verify::deck_points]
+            lappend counted [list $name [dict get $group name] $figures [production_tables $group]]
+        }
+    }
+    return $counted
+}
+
+# Production report of a full verification
+proc ::blankfill::report::production {build corner cells} {
+    variable production_target
+    set deck_points $::blankfill::verify::deck_points
+    set lines [list "# Production cost at $corner" "" \
+        "Generated by `tclsh bin/blank-fill run --verify all`, the [run_label]." ""]
+    lappend lines "A flagged run (`--verify flagged`) writes most table entries on the word of the trust map. It simulates the flagged entries (error estimate above 1), every entry of a model miss, the first-round kit points with every side state, the audit sample and the interval centre of the interpolation check. A group edge whose audit entry has a measured error above its estimate is verified in full in the same run. This report takes the selection and the measured errors of the full verification above and counts, for each group edge, what a flagged run of the same version would spend and what it would write without a direct run. `make production` runs the flagged run itself and compares its counts with these." ""
+    lappend lines "An entry is written without a direct run when neither calibration nor the flagged run simulates it. Its error is the one measured in the full verification, in tolerance units (max(5 %, 2 ps)), and an entry over 1 unit among them is a silent miss, which the trust check already fails. An entry that the full verification could not simulate is counted as not measured. Entries are counted on every group edge whose table verification decides on, so a model miss, a table still short at 24 index values and a unit whose prediction failed have none. The last column gives whether the full run wrote the group edge to the library." ""
+    lappend lines "Transients are ngspice runs on the kit devices. Calibration transients are every calibration point times its simulated side states, as calibration asked for them, and verification transients are every selected entry times the side states that flagged verification simulates there, with the full verification of an escalated group edge added. Reruns of unfinished or failed points are not counted, and neither are the device benches, the pin-capacitance transients and the direct runs that probe a model miss or diagnose a group edge left out. Model loads are decks: one per calibration round of a unit, shared by the unit's group edges, and the verification decks of at most $deck_points transients each. A row gives the rounds its group edge took part in, so the total, which counts every unit's rounds once, is less than the sum of the rows. The target is at most $production_target transients per written entry, calibration included." ""
+    lappend lines "| cell | group edge | entries | written without a direct run | largest error among them (tol) | not measured | silent misses | full verification | calibration transients | verification transients | transients per entry | calibration rounds | verification decks | model loads per entry | in the library |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set all {}
+    set silent {}
+    set written_edges 0
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        set written [written $result]
+        foreach group [dict get $result groups] {
+            set edge [production_data $name $group]
+            set figures [production_edge $edge $deck_points]
+            lappend all $figures
+            incr written_edges [dict get $written [dict get $group name]]
+            set entries [dict get $figures entries]
+            if {![dict get $edge table]} {
+                set entries "none, no table"
+            } elseif {[dict get $edge model_miss]} {
+                set entries "none, model miss"
+            } elseif {[dict get $edge short]} {
+                set entries "none, short"
+            }
+            set loads [expr {[dict get $figures rounds] + [dict get $figures verification_decks]}]
+            lappend lines [format "| %s | %s | %s | %d | %s | %d | %d | %s | %d | %d | %s | %d | %d | %s | %s |" \
+                $name [dict get $group name] $entries [dict get $figures unchecked] \
+                [figure [dict get $figures largest] 2] \
+                [dict get $figures unmeasured] [llength [dict get $figures silent]] \
+                [expr {[llength [dict get $figures escalated]] ? "yes, audit entry above its estimate" : "no"}] \
+                [dict get $figures calibration_transients] [dict get $figures verification_transients] \
+                [figure [expr {[dict get $figures entries] ? double([dict get $figures transients]) / [dict get $figures entries] : ""}]] \
+                [dict get $figures rounds] [dict get $figures verification_decks] \
+                [figure [expr {[dict get $figures entries] ? double($loads) / [dict get $figures entries] : ""}]] \
+                [expr {[dict get $written [dict get $group name]] ? "yes" : "no"}]]
+            foreach entry [dict get $figures silent] {
+                lassign $entry i j error estimate
+                lappend silent [format "| %s | %s | %.4g | %.4g | %.2f | %.2f |" $name [dict get $group name] \
+                    [expr {1e9 * [lindex [dict get $group index_1] $i]}] [expr {1e12 * [lindex [dict get $group index_2] $j]}] $error $estimate]
+            }
+        }
+    }
+    set total [production_total $all]
+    set per_entry [dict get $total transients_per_entry]
+    set verdict [expr {$per_entry eq "" ? "no entry" : ([dict get $total met] ? "met" : "missed")}]
+    set units [dict get $total units]
+    lappend lines [format "| total | %d group edges | %d | %d | %s | %d | %d | %d | %d | %d | %s against at most %s, %s | %d (%d unit%s) | %d | %s | %d of %d |" \
+        [dict get $total edges] [dict get $total entries] [dict get $total unchecked] \
+        [figure [dict get $total largest] 2] \
+        [dict get $total unmeasured] [dict get $total silent] [dict get $total escalated] \
+        [dict get $total calibration_transients] [dict get $total verification_transients] \
+        [figure $per_entry] $production_target $verdict [dict get $total calibration_decks] $units [expr {$units == 1 ? "" : "s"}] \
+        [dict get $total verification_decks] [figure [dict get $total decks_per_entry]] $written_edges [dict get $total edges]]
+    lappend lines "" "## Silent misses" ""
+    if {[llength $silent]} {
+        lappend lines "Entries that a flagged run would write without a direct run and that the full verification measured over 1 tolerance unit." ""
+        lappend lines "| cell | group edge | transition (ns) | load (pF) | error (tol) | estimate |" "|---|---|---|---|---|---|" {*}$silent
+    } else {
+        lappend lines "None of the entries that a flagged run would write without a direct run is over 1 tolerance unit."
+    }
+    set path [file join $build report production.md]
+    ::blankfill::util::write_file $path [join $lines \n]\n
+    puts [join $lines \n]
+    return $path
+}
+
+# Production figures of one group edge of a flagged run, as it spent and wrote them
+# Returns the keys of production_edge. unchecked counts the written entries that
+# neither calibration nor the flagged verification simulated, a point that failed
+# counting as simulated, and largest, unmeasured and silent stay empty, because a
+# flagged run does not measure the entries it leaves.
+proc ::blankfill::report::production_run {cell group} {
+    require "a group of $cell" $group name
+    set what "$cell [dict get $group name]"
+    set figures [dict merge [dict create cell $cell name [dict get $group name] entries 0 unchecked 0 largest {} \
+        unmeasured 0 silent {} escalated {} verification_transients 0 verification_decks 0] [calibration_figures $what $group]]
+    dict set figures transients [dict get $figures calibration_transients]
+    if {[dict exists $group failure]} {
+        return $figures
+    }
+
+    require $what $group {index_1 index_2 trust short verification}
+    set verification [dict get $group verification]
+    require "the verification of $what" $verification {mode escalated direct failed transients decks}
+    set escalated [dict get $verification escalated]
+    if {[dict get $verification mode] ni {flagged all} || ([dict get $verification mode] eq "all") != ([llength $escalated] > 0)} {
+        error "$what was not verified by a flagged run (mode [dict get $verification mode], [llength $escalated] audit entries above their estimates)"
+    }
+    foreach key {transients decks} {
+        ::blankfill::calibrate::count [dict get $verification $key] "verification $key of $what"
+    }
+    dict set figures escalated $escalated
+    dict set figures verification_transients [dict get $verification transients]
+    dict set figures verification_decks [dict get $verification decks]
+    dict incr figures transients [dict get $verification transients]
+    if {[dict get $group trust model_miss] || [dict get $group short]} {
+        return $figures
+    }
+
+    # entries that no run simulated
+    set transitions [dict get $group index_1]
+    set loads [dict get $group index_2]
+    set simulated [dict create]
+    foreach pair [dict get $group calibration_runs points] {
+        dict set simulated [entry_at $what $transitions $loads $pair "calibration point"] 1
+    }
+    foreach item [dict get $verification direct] {
+        if {[catch {llength $item} size] || $size != 4} {
+            error "$what: simulated entry is not {transition load delay slew}: '$item'"
+        }
+        dict set simulated [entry_at $what $transitions $loads [lrange $item 0 1] "simulated entry"] 1
+    }
+    foreach item [dict get $verification failed] {
+        if {[catch {llength $item} size] || $size != 2} {
+            error "$what: failed point is not {pair message}: '$item'"
+        }
+        lassign [lindex $item 0] transition load
+        set i [lsearch -exact -real $transitions $transition]
+        set j [lsearch -exact -real $loads $load]
+        if {$i >= 0 && $j >= 0} {
+            dict set simulated [list $i $j] 1
+        }
+    }
+    set entries [expr {[llength $transitions] * [llength $loads]}]
+    dict set figures entries $entries
+    dict set figures unchecked [expr {$entries - [dict size $simulated]}]
+    return $figures
+}
+
+# Production figures of every group edge of some cells of a flagged run, as {cell name figures}
+proc ::blankfill::report::production_runs {build corner cells} {
+    set runs {}
+    foreach name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        require "the result of $name" $result groups
+        foreach group [dict get $result groups] {
+            lappend runs [list $name [dict get $group name] [production_run $name $group] [production_tables $group]]
+        }
+    }
+    return $runs
+}
+
+# One figure of a group edge in the accounting and in the flagged run, as a pair
+proc ::blankfill::report::production_pair {counted run key} {
+    return [lmap side [list $counted $run] {
+        switch -- $key {
+            loads {expr {[dict get $side rounds] + [dict get $side verification_decks]}}
+            escalated {expr {[llength [dict get $side escalated]] ? "yes" : "no"}}
+            default {dict get $side $key}
+        }
+    }]
+}
+
+# Counts of the accounting beside those of the flagged run
+#   counted  {cell name figures tables} of each group edge of the full run
+#   run      the same of the flagged run
+# tables is {index_1 index_2 delays slews}. Returns {lines differences}: table lines
+# for every group edge and the total, and the number of figures that differ.
+proc ::blankfill::report::production_compare {counted run} {
+    set lines [list "| cell | group edge | written without a direct run, counted / flagged run | transients, counted / flagged run | model loads, counted / flagged run | full verification, counted / flagged run | tables | differences |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set differences 0
+    set found [dict create]
+    foreach item $run {
+        lassign $item cell name figures tables
+        dict set found [list $cell $name] [list $figures $tables]
+    }
+    set matched {}
+    foreach item $counted {
+        lassign $item cell name figures tables
+        if {![dict exists $found [list $cell $name]]} {
+            lappend lines "| $cell | $name | | | | | | the flagged run has no such group edge |"
+            incr differences
+            continue
+        }
+        lappend matched [list $cell $name]
+        lassign [dict get $found [list $cell $name]] other other_tables
+        set differ {}
+        set cells {}
+        foreach label {{written without a direct run} transients {model loads} {full verification}} \
+                values [list [production_pair $figures $other unchecked] [production_pair $figures $other transients] \
+                    [production_pair $figures $other loads] [production_pair $figures $other escalated]] {
+            lappend cells [join $values " / "]
+            if {[lindex $values 0] ne [lindex $values 1]} {
+                lappend differ $label
+            }
+        }
+        set same [expr {$tables eq $other_tables}]
+        if {!$same} {
+            lappend differ tables
+        }
+        incr differences [llength $differ]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $cell $name {*}$cells \
+            [expr {$same ? "same" : "differ"}] [expr {[llength $differ] ? [join $differ ", "] : "none"}]]
+    }
+    foreach item $run {
+        lassign $item cell name
+        if {[list $cell $name] ni $matched} {
+            lappend lines "| $cell | $name | | | | | | the full run has no such group edge |"
+            incr differences
+        }
+    }
+
+    # totals, each unit's calibration rounds once
+    set totals {}
+    foreach side [list $counted $run] {
+        lappend totals [production_total [lmap item $side {lindex $item 2}]]
+    }
+    lassign $totals full flagged
+    set cells {}
+    set differ {}
+    foreach key {unchecked transients decks escalated} label {{written without a direct run} transients {model loads} {full verification}} {
+        lappend cells "[dict get $full $key] / [dict get $flagged $key]"
+        if {[dict get $full $key] != [dict get $flagged $key]} {
+            lappend differ $label
+        }
+    }
+    incr differences [llength $differ]
+    lappend lines [format "| total | %d / %d group edges | %s | %s | %s | %s | | %s |" [dict get $full edges] [dict get $flagged edges] {*}$cells \
+        [expr {[llength $differ] ? [join $differ ", "] : "none"}]]
+    lappend lines "" [format "Transients per written entry: %s counted, %s in the flagged run. Model loads per written entry: %s counted, %s in the flagged run." \
+        [figure [dict get $full transients_per_entry]] [figure [dict get $flagged transients_per_entry]] \
+        [figure [dict get $full decks_per_entry]] [figure [dict get $flagged decks_per_entry]]]
+    return [list $lines $differences]
 }
