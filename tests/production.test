@@ -239,9 +239,9 @@ namespace eval ::productiontest {
         report::production_data sky130_fd_sc_hd__inv_8 [dict remove [group fall] calibration_runs]
     } -returnCodes error -result {sky130_fd_sc_hd__inv_8 A-Y/negative/fall has no calibration_runs, so it was written by an older version or is garbled}
 
-    test production-garbled-4 {a group verified in flagged mode can't be counted as a full verification} -body {
+    test production-garbled-4 {a group from a flagged run can't be counted as a full verification} -body {
         report::production_data sky130_fd_sc_hd__inv_8 [flagged_group fall]
-    } -returnCodes error -result {sky130_fd_sc_hd__inv_8 A-Y/negative/fall was not verified in full by --verify all, so a flagged run's share can't be counted from it}
+    } -returnCodes error -result {sky130_fd_sc_hd__inv_8 A-Y/negative/fall has no full verification (--verify all), so a flagged run's share can't be counted from it}
 
     test production-garbled-5 {an entry above 1 that is neither flagged nor a calibration point fails} -body {
         report::production_edge [edge [group fall] [dict create {3 1} {3 1 {} 0.3 1.2 0}]] 400
@@ -375,6 +375,16 @@ namespace eval ::productiontest {
             [list [list sky130_fd_sc_hd__inv_8 A-Y/negative/fall [report::production_edge [edge [group fall]] 400] {t}]] {}] lines differences
         list $differences [lindex $lines 2]
     } -result {4 {| sky130_fd_sc_hd__inv_8 | A-Y/negative/fall | | | | | | the flagged run has no such group edge |}}
+
+    test production-run-4 {a group of the full run is refused as a flagged run's, and an escalated one leaves nothing unchecked} -body {
+        catch {report::production_run sky130_fd_sc_hd__inv_8 [group fall]} message
+        set group [group fall]
+        dict set group verification escalated {{0.5 ns, 0.02 pF: error 0.45 above estimate 0.40}}
+        dict set group verification transients 41
+        dict set group verification decks 3
+        set run [report::production_run sky130_fd_sc_hd__inv_8 $group]
+        list $message [dict get $run unchecked] [dict get $run transients] [dict get $run verification_decks]
+    } -result {{sky130_fd_sc_hd__inv_8 A-Y/negative/fall does not come from a flagged run (mode all, 0 audit entries above their estimates)} 0 53 3}
 
     # Report file
 
