@@ -196,6 +196,11 @@ namespace eval ::productiontest {
         list [dict get $figures unchecked] [dict get $figures unmeasured] [dict get $figures largest]
     } -result {2 1 0.45}
 
+    test production-unmeasured-2 {an audit entry the full run could not simulate leaves the escalation open and says so} -body {
+        set figures [report::production_edge [edge [group fall] [dict create {2 2} {2 2 audit {} 0.4 1}]] 400]
+        list [dict get $figures undecided] [dict get $figures escalated] [report::escalation $figures]
+    } -result {{{2 2}} {} {not known, 1 audit entries not measured}}
+
     # Totals
 
     test production-total-1 {two edges of one unit count its six calibration rounds once} -body {
@@ -215,7 +220,7 @@ namespace eval ::productiontest {
     test production-total-3 {0.350 transients per entry meets the target, 0.351 misses it} -body {
         set out {}
         foreach transients {350 351} {
-            set figures [dict create unit u unit_rounds 0 entries 1000 unchecked 0 largest {} unmeasured 0 silent {} escalated {} \
+            set figures [dict create unit u unit_rounds 0 entries 1000 unchecked 0 largest {} unmeasured 0 silent {} escalated {} undecided {} \
                 calibration_transients $transients verification_transients 0 verification_decks 0]
             set total [report::production_total [list $figures]]
             lappend out [format %.3f [dict get $total transients_per_entry]] [dict get $total met]

@@ -691,11 +691,13 @@ proc ::blankfill::report::decks {transients deck_points} {
 # sends the edge to full verification, which simulates the kit and added transients on
 # top. The entries of a model miss, a short table or an edge without a table are never
 # written. Returns {cell unit unit_rounds rounds calibration_transients entries
-# unchecked largest unmeasured silent escalated verification_transients
+# unchecked largest unmeasured silent escalated undecided verification_transients
 # verification_decks transients}, where unchecked counts the written entries that
 # neither calibration nor the flagged run simulates, largest is their largest measured
 # error (empty when none has one), unmeasured counts those without a measured error,
-# and silent and escalated list entries as {i j error estimate}.
+# silent and escalated list entries as {i j error estimate}, and undecided lists the
+# audit entries {i j} that the full run could not simulate, which send no edge to full
+# verification in this count.
 proc ::blankfill::report::production_edge {edge deck_points} {
     variable production_categories
     require "plain data of a group edge" $edge name
@@ -712,7 +714,7 @@ proc ::blankfill::report::production_edge {edge deck_points} {
     set figures [dict create cell [dict get $edge cell] name $name unit [dict get $edge unit] \
         unit_rounds [dict get $edge unit_rounds] rounds [dict get $edge rounds] \
         calibration_transients [dict get $edge calibration_transients] entries 0 unchecked 0 largest {} \
-        unmeasured 0 silent {} escalated {} verification_transients 0 verification_decks 0 \
+        unmeasured 0 silent {} escalated {} undecided {} verification_transients 0 verification_decks 0 \
         transients [dict get $edge calibration_transients]]
     if {![dict get $edge table]} {
         return $figures
@@ -758,7 +760,9 @@ proc ::blankfill::report::production_edge {edge deck_points} {
             error "$name: entry {$i $j} of a model miss is not selected as one"
         }
         incr selected $states
-        if {"audit" in $categories && $error ne "" && $error > $estimate} {
+        if {"audit" in $categories && $error eq ""} {
+            dict lappend figures undecided [list $i $j]
+        } elseif {"audit" in $categories && $error > $estimate} {
             lappend above [list $i $j $error $estimate]
         }
         if {![llength $categories]} {
@@ -804,17 +808,18 @@ proc ::blankfill::report::production_edge {edge deck_points} {
 # Totals of the production figures of some group edges
 # Every unit's calibration rounds count once, because its group edges share one deck
 # in each round. Returns {edges entries unchecked largest unmeasured silent escalated
-# calibration_transients verification_transients transients calibration_decks
+# undecided calibration_transients verification_transients transients calibration_decks
 # verification_decks decks units transients_per_entry decks_per_entry met}, where silent
-# and escalated are counts, the ratios are empty when there is no entry, and met is 1
-# when the transients per entry are at most production_target.
+# counts entries, escalated and undecided count group edges, the ratios are empty when
+# there is no entry, and met is 1 when the transients per entry are at most
+# production_target.
 proc ::blankfill::report::production_total {figures} {
     variable production_target
-    set total [dict create edges 0 entries 0 unchecked 0 largest {} unmeasured 0 silent 0 escalated 0 \
+    set total [dict create edges 0 entries 0 unchecked 0 largest {} unmeasured 0 silent 0 escalated 0 undecided 0 \
         calibration_transients 0 verification_transients 0 transients 0 calibration_decks 0 verification_decks 0]
     set units [dict create]
     foreach item $figures {
-        require "production figures" $item {unit unit_rounds entries unchecked largest unmeasured silent escalated \
+        require "production figures" $item {unit unit_rounds entries unchecked largest unmeasured silent escalated undecided \
             calibration_transients verification_transients verification_decks}
         set unit [dict get $item unit]
         if {[dict exists $units $unit] && [dict get $units $unit] != [dict get $item unit_rounds]} {
@@ -827,6 +832,7 @@ proc ::blankfill::report::production_total {figures} {
         }
         dict incr total silent [llength [dict get $item silent]]
         dict incr total escalated [expr {[llength [dict get $item escalated]] > 0}]
+        dict incr total undecided [expr {![llength [dict get $item escalated]] && [llength [dict get $item undecided]] > 0}]
         set largest [dict get $item largest]
         if {$largest ne "" && ([dict get $total largest] eq "" || $largest > [dict get $total largest])} {
             dict set total largest $largest
@@ -843,6 +849,17 @@ proc ::blankfill::report::production_total {figures} {
     dict set total decks_per_entry [expr {$entries ? double([dict get $total decks]) / $entries : ""}]
     dict set total met [expr {$entries && [dict get $total transients_per_entry] <= $production_target}]
     return $total
+}
+
+# Whether a flagged run sends a group edge to full verification, in words
+proc ::blankfill::report::escalation {figures} {
+    if {[llength [dict get $figures escalated]]} {
+        return "yes, audit entry above its estimate"
+    }
+    if {[llength [dict get $figures undecided]]} {
+        return "not known, [llength [dict get $figures undecided]] audit entries not measured"
+    }
+    return no
 }
 
 # A figure to some places, or none when it is empty
@@ -881,7 +898,7 @@ proc ::blankfill::report::production {build corner cells} {
     set lines [list "# Production cost at $corner" "" \
         "Generated by `tclsh bin/blank-fill run --verify all`, the [run_label]." ""]
     lappend lines "A flagged run (`--verify flagged`) writes most table entries on the word of the trust map. It simulates the flagged entries (error estimate above 1), every entry of a model miss, the first-round kit points with every side state, the audit sample and the interval centre of the interpolation check. A group edge whose audit entry has a measured error above its estimate goes to full verification in the same run. This report takes the selection and the measured errors of this run's full verification and counts, for each group edge, what a flagged run of the same version would spend and what it would write without a direct run, so you can see the cost and the risk of a production run before you make one. `make production` runs the flagged run itself and compares its counts with these." ""
-    lappend lines "An entry is written without a direct run when neither calibration nor the flagged run simulates it. Its error is the one measured in the full verification, in tolerance units (max(5 %, 2 ps)), and an entry over 1 unit among them is a silent miss, which the trust check already fails. An entry that the full verification could not simulate is counted as not measured. Entries are counted on every group edge whose place in the library verification decides, so a model miss, a table still short at 24 index values and a unit whose prediction failed count none, because they are left out before verification. The last column gives whether the full run wrote the group edge to the library." ""
+    lappend lines "An entry is written without a direct run when neither calibration nor the flagged run simulates it. Its error is the one measured in the full verification, in tolerance units (max(5 %, 2 ps)), and an entry over 1 unit among them is a silent miss, which the trust check already fails. An entry that the full verification could not simulate is counted as not measured, and an audit entry among them leaves it open whether the group edge goes to full verification, which the row then says. Entries are counted on every group edge whose place in the library verification decides, so a model miss, a table still short at 24 index values and a unit whose prediction failed count none, because they are left out before verification. The last column gives whether the full run wrote the group edge to the library." ""
     lappend lines "Transients are ngspice runs on the kit devices. Calibration transients are every calibration point times its simulated side states, as calibration asked for them, and verification transients are every selected entry times the side states that flagged verification simulates there, with the full verification of an escalated group edge added. Reruns of unfinished or failed points are not counted, and neither are the device benches, the pin-capacitance transients and the direct runs that probe a model miss or diagnose a group edge left out. Model loads are decks: one per calibration round of a unit, shared by the unit's group edges, and the verification decks of at most $deck_points transients each. A row gives the rounds its group edge took part in, so the total, which counts every unit's rounds once, is less than the sum of the rows. The target is at most $production_target transients per written entry, calibration included." ""
     lappend lines "| cell | group edge | entries | written without a direct run | largest error among them (tol) | not measured | silent misses | full verification | calibration transients | verification transients | transients per entry | calibration rounds | verification decks | model loads per entry | in the library |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -909,7 +926,7 @@ proc ::blankfill::report::production {build corner cells} {
                 $name [dict get $group name] $entries [dict get $figures unchecked] \
                 [figure [dict get $figures largest] 2] \
                 [dict get $figures unmeasured] [llength [dict get $figures silent]] \
-                [expr {[llength [dict get $figures escalated]] ? "yes, audit entry above its estimate" : "no"}] \
+                [escalation $figures] \
                 [dict get $figures calibration_transients] [dict get $figures verification_transients] \
                 [figure [expr {[dict get $figures entries] ? double([dict get $figures transients]) / [dict get $figures entries] : ""}]] \
                 [dict get $figures rounds] [dict get $figures verification_decks] \
@@ -926,10 +943,14 @@ proc ::blankfill::report::production {build corner cells} {
     set per_entry [dict get $total transients_per_entry]
     set verdict [expr {$per_entry eq "" ? "no entry" : ([dict get $total met] ? "met" : "missed")}]
     set units [dict get $total units]
-    lappend lines [format "| total | %d group edges | %d | %d | %s | %d | %d | %d | %d | %d | %s against at most %s, %s | %d (%d unit%s) | %d | %s | %d of %d |" \
+    set sent [dict get $total escalated]
+    if {[dict get $total undecided]} {
+        append sent " ([dict get $total undecided] not known)"
+    }
+    lappend lines [format "| total | %d group edges | %d | %d | %s | %d | %d | %s | %d | %d | %s against at most %s, %s | %d (%d unit%s) | %d | %s | %d of %d |" \
         [dict get $total edges] [dict get $total entries] [dict get $total unchecked] \
         [figure [dict get $total largest] 2] \
-        [dict get $total unmeasured] [dict get $total silent] [dict get $total escalated] \
+        [dict get $total unmeasured] [dict get $total silent] $sent \
         [dict get $total calibration_transients] [dict get $total verification_transients] \
         [figure $per_entry] $production_target $verdict [dict get $total calibration_decks] $units [expr {$units == 1 ? "" : "s"}] \
         [dict get $total verification_decks] [figure [dict get $total decks_per_entry]] $written_edges [dict get $total edges]]
@@ -955,7 +976,7 @@ proc ::blankfill::report::production_run {cell group} {
     require "a group of $cell" $group name
     set what "$cell [dict get $group name]"
     set figures [dict merge [dict create cell $cell name [dict get $group name] entries 0 unchecked 0 largest {} \
-        unmeasured 0 silent {} escalated {} verification_transients 0 verification_decks 0] [calibration_figures $what $group]]
+        unmeasured 0 silent {} escalated {} undecided {} verification_transients 0 verification_decks 0] [calibration_figures $what $group]]
     dict set figures transients [dict get $figures calibration_transients]
     if {[dict exists $group failure]} {
         return $figures
