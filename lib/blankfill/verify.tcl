@@ -843,7 +843,7 @@ proc ::blankfill::verify::record {results corner version commit label} {
         }
     }
     return [dict create corner $corner version $version commit $commit run $label written [clock seconds] \
-        cells [lmap result $results {dict get $result cell}] coverage $factors \
+        cells [lmap result $results {dict get $result cell}] estimator [::blankfill::trust::estimator] coverage $factors \
         held $held above $above largest_ratio $largest silent [silent_misses $results] groups $groups]
 }
 
