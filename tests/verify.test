@@ -245,13 +245,14 @@ namespace eval ::verifytest {
             [expr {[indices [lindex $calls 1] $kit_t $kit_c] eq [lsort $grid]}] [dict get $verification transients]
     } -result {all {{0.1 ns, 0.005 pF: error 0.80 above estimate 0.50}} 3 1 83}
 
+    # 64 entries less 17 simulated and the 4 calibration points that the run did not simulate again
     test verify-flagged-3 {audit entries within their estimates keep flagged mode and count the unsimulated entries} -body {
         prepare [work] {{1e-10 5e-15} 0.4 {3e-11 1e-15} 1.3}
         set verification [dict get [verify::flagged_edge $context [work]] verification]
         puts "    [dict get $verification simulated] simulated, [dict get $verification unsimulated] written without a direct run"
         list [dict get $verification mode] [dict get $verification escalated] [llength $calls] \
             [dict get $verification unsimulated] [format %.2f [dict get $verification worst tolerance]]
-    } -result {flagged {} 1 47 1.30}
+    } -result {flagged {} 1 43 1.30}
 
     test verify-run-1 {full verification of two edges simulates both kit grids in one deck, then the added entries and centres in a second} -body {
         prepare [work] {}
@@ -299,6 +300,7 @@ namespace eval ::verifytest {
 
     # Judging the written tables
 
+    # 64 entries less 2 simulated and the 8 other calibration points, which calibration simulated
     test verify-judge-1 {a calibration point missing by 1.5 shows in calibration, a held-out entry carries its estimate} -body {
         set work [work]
         set slowest [dict create {3e-10 5e-15} [figures $work {3e-10 5e-15} 1.5] {3e-11 1e-15} [figures $work {3e-11 1e-15} 0.3]]
@@ -306,7 +308,7 @@ namespace eval ::verifytest {
         list [lmap item [dict get $verification calibration] {lassign $item i j error; list $i $j [format %.2f $error]}] \
             [lmap item [dict get $verification held] {lassign $item i j error estimate; list $i $j [format %.2f $error] $estimate}] \
             [dict get $verification points] [dict get $verification unsimulated]
-    } -result {{{4 4 1.50}} {{1 1 0.30 1.5}} 1 62}
+    } -result {{{4 4 1.50}} {{1 1 0.30 1.5}} 1 54}
 
     # Version of the sources
 

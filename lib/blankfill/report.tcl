@@ -168,7 +168,10 @@ proc ::blankfill::report::accuracy {build corner cells} {
                 append mode ", sent from flagged by an audit entry above its estimate"
             }
             set interpolation [dict get $verification interpolation]
-            set check [expr {$interpolation eq "" ? "not simulated" : [format %.2f [dict get $interpolation error]]}]
+            set check "not simulated"
+            if {$interpolation ne ""} {
+                set check [format %.2f [dict get $interpolation error]]
+            }
             set held [dict get $figures held]
             lappend lines [format "| %s | %s | %d | %.3f | %.1f | %.2f | %.2f | %.3f | %.2f | %d x %d | %d of %d (%.1f %%) | %s | %d | %s | %s | %s | %s | %s | %d (%.1f %%) | %.2f | %.2f | %d | %s | %s |" \
                 $name [dict get $group name] [llength [dict get $group used]] $kappa [expr {1e3 * $dV}] [expr {1e15 * $Cp}] \

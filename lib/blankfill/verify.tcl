@@ -528,10 +528,18 @@ proc ::blankfill::verify::judge {work slowest failed} {
         }
         set interpolation [dict create transition $centre_transition load $centre_load error $worst_interpolation]
     }
+    # Count calibration points that this verification did not simulate again as simulated,
+    # since calibration did.
     set simulated [llength $direct]
+    set calibrated 0
+    foreach pair $used {
+        if {![dict exists $slowest $pair]} {
+            incr calibrated
+        }
+    }
     return [dict create points [llength $held] failed $failed errors $errors percent $percent worst $worst \
         direct $direct interpolation $interpolation held $held calibration $calibration \
-        simulated $simulated unsimulated [expr {[llength $transitions] * [llength $loads] - $simulated}]]
+        simulated $simulated unsimulated [expr {[llength $transitions] * [llength $loads] - $simulated - $calibrated}]]
 }
 
 # Verify every entry of some group edges of a cell directly
