@@ -37,6 +37,11 @@ test needs-3 {an entry covered by its unscaled terms needs nothing} -body {
         [blankfill::study::factors bend [list [edge sky130_fd_sc_hd__inv_8 A [round 5 [entry 0 1 2.0 0.1 0.0 2.5]]]]]
 } -result {{5 2.0} {5 1.0}}
 
+test needs-6 {a floor variant needs nothing for errors within half a unit, and just past it does} -body {
+    list [blankfill::study::factors present-floor [list [edge sky130_fd_sc_hd__inv_8 A [round 5 [entry 0 1 0.5 0.01]]]]] \
+        [blankfill::study::factors present-floor [list [edge sky130_fd_sc_hd__inv_8 A [round 5 [entry 0 1 0.51 0.01]]]]]
+} -result {{5 1.0} {5 51.0}}
+
 test needs-4 {each calibration-point count gets its own factor} -body {
     blankfill::study::factors present [list [edge sky130_fd_sc_hd__inv_8 A [round 5 [entry 0 1 2.0 0.5]] [round 6 [entry 1 0 1.0 0.25]]]]
 } -result {5 4.0 6 4.0}

@@ -323,6 +323,13 @@ test estimator-1 {each estimator scales its own term and keeps its floors unscal
     }
 } -result {0.50 1.20 0.80 0.72 1.20 0.80 0.80}
 
+test estimator-3 {a floor variant never estimates below the stop threshold, and above it follows its base} -body {
+    set small {spatial_rms 0.01 spatial_largest 0.03 parameter 0.05 bend 0.0 jackknife 0.02 spatial_bend 0.01}
+    set large {spatial_rms 0.1 spatial_largest 0.3 parameter 0.5 bend 0.8 jackknife 0.2 spatial_bend 0.18}
+    list [lmap name {present-floor jackknife-bend-floor} {format %.2f [blankfill::trust::combined $name 4.0 $small]}] \
+        [lmap name {present-floor jackknife-bend-floor} {format %.2f [blankfill::trust::combined $name 4.0 $large]}]
+} -result {{0.50 0.50} {0.50 0.80}}
+
 test estimator-2 {an unknown estimator, or an entry without a term it needs, fails} -body {
     list [catch {blankfill::trust::combined kriging 4.0 {spatial_rms 0.1}} message] $message \
         [catch {blankfill::trust::combined bend 4.0 {spatial_rms 0.1 parameter 0.2}} message] $message

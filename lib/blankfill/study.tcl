@@ -89,7 +89,7 @@ proc ::blankfill::study::needs {name group} {
         foreach entry [dict get $snapshot entries] {
             set error [dict get $entry error]
             set terms [dict get $entry terms]
-            set floor 0.0
+            set floor [expr {[dict exists $rule least] ? [dict get $rule least] : 0.0}]
             foreach term $floors {
                 set floor [expr {max($floor, [dict get $terms $term])}]
             }
@@ -340,9 +340,13 @@ proc ::blankfill::study::document {results groups choice run command} {
         bend {slew difference of a side state near one or two tie bands, or near a change of the slowest state, in tolerance units}
         jackknife {spread of the calibrated tables with each calibration point left out in turn, refitted through the linear model}}
     dict for {name rule} $::blankfill::trust::estimators {
-        lappend lines "| $name | [dict get $meaning [dict get $rule scaled]] | [join [lmap term [dict get $rule floors] {dict get $meaning $term}] {; }] |"
+        set unscaled [lmap term [dict get $rule floors] {dict get $meaning $term}]
+        if {[dict exists $rule least]} {
+            lappend unscaled "[dict get $rule least] units, the stop threshold"
+        }
+        lappend lines "| $name | [dict get $meaning [dict get $rule scaled]] | [join $unscaled {; }] |"
     }
-    lappend lines "" "The estimators are listed from the simplest. Each factor is the largest need over the rounds of its count, never less than 1, where an entry needs the ratio of its error to the scaled term unless the unscaled terms already cover the error." ""
+    lappend lines "" "The estimators are listed from the simplest, and each floor variant never estimates less than the stop threshold, so that entries whose errors lie within half a unit set no factor. Each factor is the largest need over the rounds of its count, never less than 1, where an entry needs the ratio of its error to the scaled term unless the unscaled terms already cover the error." ""
     lappend lines "## Library split" ""
     lappend lines "Factors set on one library's group edges are judged on the other's. The transfer ratio is the judged library's largest ratio of error to estimate over every kept round." ""
     lappend lines "| estimator | factors from | judged on | flagged share | silent misses | entries above estimate | transfer ratio | median calibration points |" \

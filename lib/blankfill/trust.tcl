@@ -5,7 +5,10 @@ namespace eval ::blankfill::trust {
     variable coverage_path [file join [file dirname [file normalize [info script]]] coverage.txt]
 
     # Estimators the coverage study compares, each a term that the coverage factor
-    # scales and the terms that stand beside it unscaled, in order of growing complexity
+    # scales and the terms that stand beside it unscaled, in order of growing complexity.
+    # A floor variant never estimates less than the stop threshold, so that entries
+    # whose errors lie within half a unit set no factor.
+    variable threshold 0.5
     variable estimators {
         present {scaled spatial_rms floors parameter}
         largest-loo {scaled spatial_largest floors parameter}
@@ -15,6 +18,10 @@ namespace eval ::blankfill::trust {
         jackknife {scaled jackknife floors parameter}
         jackknife-bend {scaled jackknife floors {parameter bend}}
     }
+    foreach {name rule} $estimators {
+        dict set estimators $name-floor [dict replace $rule least $threshold]
+    }
+    unset name rule
 }
 
 # Bordered kernel system of thin-plate interpolation, inverted once
@@ -250,7 +257,7 @@ proc ::blankfill::trust::combined {name factor terms} {
     }
     number $factor "coverage factor"
     set rule [dict get $estimators $name]
-    set estimate 0.0
+    set estimate [expr {[dict exists $rule least] ? [dict get $rule least] : 0.0}]
     foreach term [list [dict get $rule scaled] {*}[dict get $rule floors]] {
         if {![dict exists $terms $term]} {
             error "estimator $name needs the term $term, which the entry lacks"
