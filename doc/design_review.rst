@@ -279,7 +279,7 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - Before any flagged entry a flagged run spends about 0.29 transients per written entry, so a 25 % flagged share gives 0.55 to 0.67 against 0.35.
      - low
      - The flagged share target is 10 % with a median of 8 calibration points.
-     - Belongs to the trust study and build/report/production.md. Not written yet.
+     - production.test production-edge-1 to -5 (a constructed group edge with flagged, audit, first-round and model-miss entries counted as a hand count does, an audit entry above its estimate sending the edge to full verification), production-total-1 to -3 (0.350 transients per entry meets the target, 0.351 misses it), production-run-1 to -4 (a flagged run's counts beside the accounting); build/report/production.md of every full verification; doc/trust.md with the flagged share and calibration points of every estimator.
    * - 36
      - Flagged twelve-cell runs at ss and ff add at least 25 minutes of CI on 8 cores.
      - high

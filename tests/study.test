@@ -72,9 +72,20 @@ test judge-3 {a round without a factor fails} -body {
     blankfill::study::judge present {5 1.0} [list [edge sky130_fd_sc_hd__inv_8 A [round 6 [entry 0 1 0.1]]]]
 } -returnCodes error -result {the factors of present have none for 6 calibration points, which sky130_fd_sc_hd__inv_8/A reached}
 
-test judge-4 {the median of an even and an odd count of stops} -body {
-    list [blankfill::study::median {12 5 8 6}] [blankfill::study::median {12 5 8}]
-} -result {7.0 8}
+test judge-4 {the median calibration points of an even and an odd count of group edges} -body {
+    # stops at 5, 6 and 7 points, then a fourth edge that runs to 8
+    set edges {}
+    foreach count {5 6 7 8} {
+        set rounds {}
+        foreach at {5 6 7 8} {
+            lappend rounds [round $at [entry 0 1 0.1 [expr {$at >= $count ? 0.4 : 0.6}]]]
+        }
+        lappend edges [edge sky130_fd_sc_hd__inv_8 A$count {*}$rounds]
+    }
+    set factors {5 1.0 6 1.0 7 1.0 8 1.0}
+    list [dict get [blankfill::study::judge present $factors $edges] median] \
+        [dict get [blankfill::study::judge present $factors [lrange $edges 0 2]] median]
+} -result {6.5 6}
 
 # split
 

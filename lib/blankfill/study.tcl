@@ -176,20 +176,7 @@ proc ::blankfill::study::judge {name factors groups} {
     }
     return [dict create edges [llength $groups] entries $entries flagged $flagged \
         share [expr {$entries ? double($flagged) / $entries : 0.0}] silent $silent above $above \
-        largest $largest median [median $stops]]
-}
-
-proc ::blankfill::study::median {values} {
-    if {![llength $values]} {
-        error "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
+        largest $largest median [::blankfill::util::median $stops]]
 }
 
 proc ::blankfill::study::of_library {groups library} {

@@ -301,17 +301,7 @@ proc ::blankfill::trust::standard_errors {jacobian residuals} {
     set variance [expr {$sum / ($rows - $count)}]
 
     # scale every column to unit norm, so parameters in volts and farads invert alike
-    set norms {}
-    for {set a 0} {$a < $count} {incr a} {
-        set total 0.0
-        foreach line $jacobian {
-            set total [expr {$total + [lindex $line $a] ** 2}]
-        }
-        if {$total == 0.0} {
-            error "parameter $a has no effect on the residuals"
-        }
-        lappend norms [expr {sqrt($total)}]
-    }
+    set norms [column_norms $jacobian $count]
 
     # invert J^T J one column at a time
     set normal {}
@@ -334,6 +324,22 @@ proc ::blankfill::trust::standard_errors {jacobian residuals} {
         lappend errors [expr {sqrt(max(0.0, $variance * [lindex $column $a])) / [lindex $norms $a]}]
     }
     return $errors
+}
+
+# Euclidean norm of each of the first count columns of a Jacobian
+proc ::blankfill::trust::column_norms {jacobian count} {
+    set norms {}
+    for {set column 0} {$column < $count} {incr column} {
+        set total 0.0
+        foreach row $jacobian {
+            set total [expr {$total + [lindex $row $column] ** 2}]
+        }
+        if {$total == 0.0} {
+            error "parameter $column has no effect on the residuals"
+        }
+        lappend norms [expr {sqrt($total)}]
+    }
+    return $norms
 }
 
 # Parameter term of the error estimate at one entry, in tolerance units
@@ -379,17 +385,7 @@ proc ::blankfill::trust::jackknife_model {xy delay_residuals slew_residuals jaco
     }
 
     # scale every column to unit norm, so parameters in volts and farads solve alike
-    set norms {}
-    foreach column {0 1 2} {
-        set total 0.0
-        foreach row $jacobian {
-            set total [expr {$total + [lindex $row $column] ** 2}]
-        }
-        if {$total == 0.0} {
-            error "parameter $column has no effect on the residuals"
-        }
-        lappend norms [expr {sqrt($total)}]
-    }
+    set norms [column_norms $jacobian 3]
     set residuals {}
     foreach delay $delay_residuals slew $slew_residuals {
         lappend residuals $delay $slew

@@ -8,11 +8,13 @@ The current release characterises the six twin pairs of sky130_fd_sc_hd and sky1
 
 You need Tcl 8.6 with tcllib, GNU make, ngspice 45, OpenVAF, Yosys, OpenSTA (`sta`), the sky130A PDK with the sky130_fd_sc_hdll library under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and a configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
-Two commands set up and run everything on a fresh machine:
+These commands set up and run everything on a fresh machine, and `make` and `make test` are the two that a release needs:
 
 | command | what it does |
 |---|---|
-| `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/ and build/report/accuracy.md |
+| `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/, build/report/accuracy.md and build/report/production.md |
+| `make coverage` | the coverage run and the trust study, which write doc/trust.md and lib/blankfill/coverage.txt (outside CI, about 36 minutes on 8 cores) |
+| `make production` | after `make`, a flagged run of the same cells in build/production, compared with the full run's production accounting (outside CI) |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
 The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
@@ -72,11 +74,31 @@ Each timing group and output edge is calibrated with a drive factor kappa, a thr
 
 The fit does not predict again for each trial. The kit grid is predicted at a first origin of the three parameters (kappa 1, dV 0, Cp 0), with one more prediction per entry with dV raised by 2 mV and one with the grid's first load interval added to the load, and a third at two intervals for the two smallest loads, where Cp changes the load several times over. Scaling every current by kappa scales time, so a prediction at (kappa, T, C) is the one at (1, kappa T, C) divided by kappa. An entry at other parameters is therefore its raw value expanded along the transition axis to second order in ln(kappa), in dV to first order and in Cp along the parabola of those predictions, divided by kappa. The slopes along the transition axis come from a not-a-knot cubic spline of the raw table in ln(T), with one guard transition predicted a quarter beyond each end of the axis. The linear model holds kappa within a factor of exp(0.2), dV within 25 mV and Cp within two first load intervals of its origin. A fit that leaves that range predicts the table again there, and calibration predicts the kit grid once more at the final parameters before it stops. At that origin only the side states within two bands at the first are predicted again, and the dV and Cp slopes of the first origin are carried over, read from splines of the kit grid's slopes at added index values.
 
-A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the larger of two terms. The spatial term is the power function of the calibration points, the kriging standard deviation of thin-plate interpolation, which is zero at a calibration point and grows with the distance from the others, in (ln T, ln C). It is scaled so that the leave-one-out residuals of the calibration points, each divided by the power function of the other points at its place, have a root mean square of 1 (the larger of the delay and slew scales is taken), and multiplied by the coverage factor of the calibration-point count. The parameter term is the entry's sensitivity to kappa, dV and Cp in tolerance units, times the standard errors of the three parameters from the fit's covariance, summed in quadrature. An entry is flagged when its estimate exceeds 1.
+A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 ps), corrects the table. The error estimate of an entry is the largest of one term scaled by the coverage factor of the calibration-point count and of terms that stand unscaled. lib/blankfill/coverage.txt names the estimator, which picks these terms, and gives its factors. Every term is in tolerance units:
+
+| term | meaning |
+|---|---|
+| spatial | the power function of the calibration points (the kriging standard deviation of thin-plate interpolation, zero at a calibration point and growing with the distance from the others, in (ln T, ln C)), scaled so that the leave-one-out residuals of the calibration points, each divided by the power function of the other points at its place, have a root mean square of 1, the larger of the delay and slew scales being taken |
+| spatial, largest | the same power function scaled by the largest of those standardized residuals |
+| parameter | the entry's sensitivity to kappa, dV and Cp times the standard errors of the three parameters from the fit's covariance, summed in quadrature |
+| bend | for each side state within two and a half tie bands of the slowest, its slew's distance from the slowest state's slew, weighted by its nearness to the points where the written table bends (zero, one and two bands behind the slowest): fully at those points, not at all half a band away |
+| jackknife | the jackknife spread of the calibrated entry over the tables made with each calibration point left out in turn, the arc parameters moving by the least-squares step of the remaining residuals on the fit's Jacobian and the surface fitted again through them |
+
+| estimator | scaled term | unscaled terms |
+|---|---|---|
+| present | spatial | parameter |
+| largest-loo | spatial, largest | parameter |
+| bend | spatial | parameter, bend |
+| spatial-bend | spatial times one plus the bend term | parameter |
+| largest-loo-bend | spatial, largest | parameter, bend |
+| jackknife | jackknife | parameter |
+| jackknife-bend | jackknife | parameter, bend |
+
+Each estimator also has a floor variant (present-floor and so on) that never estimates less than 0.5, the stop threshold, so that entries whose errors lie within half a unit set no factor. An entry is flagged when its estimate exceeds 1.
 
 Calibration stops when the largest estimate over the kit grid entries that have not been simulated is at most 0.5, or at twelve points, and the next point is the unsimulated entry of largest estimate. A group edge is a model miss when kappa lies outside 2/3 to 3/2, abs(dV) exceeds 50 mV or the largest residual after the fit exceeds 4 tolerance units. The device fit then no longer explains the arc, so the group is left out of the library whatever its verification shows. Otherwise the group edge is trusted when no kit grid entry is flagged at the stop, and partly trusted when some are. Trust decides what a flagged run simulates. Verification decides what is written.
 
-The coverage factors are a committed table, lib/blankfill/coverage.txt, with one value per calibration-point count, because with five points four of the five leave-one-out residuals are corner extrapolations. `make coverage` sets it from a coverage run: every group edge is calibrated to twelve points, each round from the fifth keeps its calibrated kit grid and the two terms of every estimate, and the kit grid is then verified in full. A count's factor is the smallest that lifts every unsimulated entry's estimate to its measured error at every round of that count, and never less than 1. The file names the run that set it. CI uses the table unchanged and never derives it from the run that it judges.
+The estimator and its coverage factors are chosen by a study on stored data, and doc/trust.md gives it with the run that made it. `make coverage` calibrates every group edge of the twelve cells to twelve points, one point a round, and verifies every kit grid in full. Every round from the fifth keeps each kit entry's terms, and the stored entry carries its measured error against that verification, in build/coverage/CORNER/coverage/, one file a cell. `tclsh bin/blank-fill coverage-store` writes these files again from the results of a build. `tclsh bin/blank-fill trust-study --build build/coverage` then compares the estimators and writes doc/trust.md and lib/blankfill/coverage.txt. For each estimator and count, an entry needs the ratio of its error to the scaled term unless the unscaled terms already cover its error, and a count's factor is the largest need over the rounds of that count, never less than 1. Calibration is taken to stop at the first kept round whose open entries all have estimates of at most 0.5. Factors set on one library's group edges are judged on the other's, in both directions, and each direction gives its transfer ratio, the judged library's largest ratio of error to estimate. A split that leaves out one cell pair at a time is reported beside it. Among the estimators with no silent miss in either direction, the one with the smallest flagged share over the twelve cells, with factors from all twelve cells multiplied by the larger of 1 and both transfer ratios, is chosen, and of two within 2 points of share the simpler. The committed factors are exactly those. The same table is used in calibration (next point and stop) and in both verification modes. CI uses it unchanged and never derives it from the run that it judges.
 
 After calibration each axis gains the centre of every interval where bilinear interpolation of the calibrated table misses 1 % or 0.4 ps, repeatedly, up to 24 index values per axis. A candidate centre is read from a spline of the calibrated values along its axis, so only the grid lines that are added are predicted. A table still short at 24 values is a miss.
 
@@ -88,6 +110,8 @@ Verification has two modes, chosen with `--verify`:
 | `flagged` | every flagged entry, every entry of a model miss, the five first-round points with every side state, an audit sample and the interval centre of the interpolation check | production runs at a corner that CI does not verify |
 
 In `all` mode every kit grid point of every group edge of a cell, for every side state, goes into one deck whose text depends only on the netlist, corner, arcs and grid, so a patched copy of the project finds it in the cache. The added index values of every group edge go into a second deck, with one point at each interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every entry that calibration did not use counts as held out. A calibration point simulated again must also agree with its slowest side state, because verification may simulate states there that calibration did not.
+
+Every full verification also writes build/report/production.md, the cost of a flagged run of the same work. The full run knows which entries a flagged run would simulate (flagged, model-miss, first-round and audit entries and the interval centre, and every entry of a group edge whose audit entry exceeds its estimate), so for each group edge and in total the report gives the entries that a flagged run would write without a direct run, the largest measured error among them, and the transients on kit devices and model loads that it would spend per written entry, calibration included, against a target of at most 0.35 transients per entry. An entry over 1 unit among those written without a direct run is a silent miss. `make production`, run after `make` and outside CI, runs `--verify flagged` on the same cells in build/production with the coverage record of build/CORNER, and prints its counts beside the accounting of the full run, failing on any difference.
 
 The audit sample of `flagged` mode takes, for each of the kit grid positions first, middle and last (0, 3 and 6 on a 7 by 7 grid) on both axes, the kit entry nearest to it that calibration did not use, with ties to the lower transition index and then the lower load index. An audit entry whose error exceeds its estimate sends its whole group edge to full verification in the same run, and the report says so. The report also gives the number of entries written without a direct run.
 
@@ -153,7 +177,8 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 | bin/blank-fill | command line |
 | decks/ | the SPICE deck templates |
 | models/acm.va | the ACM model in Verilog-A |
-| lib/blankfill/ | the Tcl package, one file per part (pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, verify, playback, liberty, report, flow) |
+| lib/blankfill/ | the Tcl package, one file per part (util, pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, trust, study, verify, playback, liberty, report, flow) |
+| doc/trust.md | the trust study that chose the estimator, written by `trust-study` |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
 | tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes (among them the device fits that tests/stack.test reads), tests/faults/ for the planted faults, tests/pipeline.tcl for `make test` |
 | doc/design_review.rst | faults found in the design and the tests that cover them |
