@@ -617,23 +617,16 @@ proc ::blankfill::report::production_data {cell group} {
 
     # measured errors of the simulated entries
     set errors [dict create]
-    foreach entry [dict get $verification held] {
-        if {[catch {llength $entry} size] || $size != 4} {
-            error "$what: held-out entry is not {i j error estimate}: '$entry'"
+    foreach {key kind fields form} {held held-out 4 {i j error estimate} calibration calibration 3 {i j error}} {
+        foreach entry [dict get $verification $key] {
+            if {[catch {llength $entry} size] || $size != $fields} {
+                error "$what: $kind entry is not {$form}: '$entry'"
+            }
+            lassign $entry i j error
+            ::blankfill::calibrate::count $i "transition index of a $kind entry of $what"
+            ::blankfill::calibrate::count $j "load index of a $kind entry of $what"
+            dict set errors [list $i $j] [::blankfill::calibrate::number $error "$kind error of $what"]
         }
-        lassign $entry i j error
-        ::blankfill::calibrate::count $i "transition index of a held-out entry of $what"
-        ::blankfill::calibrate::count $j "load index of a held-out entry of $what"
-        dict set errors [list $i $j] [::blankfill::calibrate::number $error "held-out error of $what"]
-    }
-    foreach entry [dict get $verification calibration] {
-        if {[catch {llength $entry} size] || $size != 3} {
-            error "$what: calibration entry is not {i j error}: '$entry'"
-        }
-        lassign $entry i j error
-        ::blankfill::calibrate::count $i "transition index of a calibration entry of $what"
-        ::blankfill::calibrate::count $j "load index of a calibration entry of $what"
-        dict set errors [list $i $j] [::blankfill::calibrate::number $error "calibration error of $what"]
     }
 
     # categories of the entries
