@@ -150,6 +150,37 @@ namespace eval ::sensitivitytest {
         list [expr {[llength $flagged] > 0}] [expr {$i >= 4 && $j <= 2}]
     } -result {1 1}
 
+    test sensitivity-terms-1 {a coverage round keeps the leave-one-out refits and every term, a normal round only what its estimator reads} -body {
+        variable grid
+        set used [calibrate::first_round 7 7]
+        set out {}
+        foreach terms {all estimator} {
+            predict::reset
+            set work [work terms-$terms]
+            set truth [work terms-$terms-truth 0.010]
+            set direct [dict create]
+            foreach key $used {
+                lassign $key i j
+                dict set direct $key [predict::cached [lindex [dict get $truth circuits] 0] {1.0 0.0 0.0} \
+                    [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
+            }
+            set work [calibrate::fit_edge $work $used $direct]
+            dict set work direct $direct
+            dict set work terms $terms
+            set work [calibrate::surfaces $work $used]
+            set transition [lindex [dict get $grid transitions] 2]
+            set load [lindex [dict get $grid loads] 4]
+            set refits [expr {[llength [dict get $work jackknife]] ? [dict get $work jackknife count] : 0}]
+            lappend out $refits [catch {trust::entry_terms $work $transition $load} message]
+            if {$terms eq "all"} {
+                lappend out [lsort [dict keys $message]] [expr {[dict get $message jackknife] > 0.0}]
+            } else {
+                lappend out [string match "*has no leave-one-out refits*" $message]
+            }
+        }
+        set out
+    } -cleanup {predict::reset} -result {5 0 {bend jackknife parameter spatial_bend spatial_largest spatial_rms} 1 0 1 1}
+
     # Work item of one edge of either inv_8, its table filled at the first origin
     proc edge_work {name cell_name edge} {
         variable nfet

@@ -76,6 +76,22 @@ test scale-2 {three times the residuals give three times the scale} -body {
     expr {abs($tripled - 3.0 * $scale) < 1e-9 * $scale}
 } -result 1
 
+test scale-5 {the largest scale is the largest standardized residual, whatever the order of the points} -body {
+    set standardized {}
+    for {set k 0} {$k < 6} {incr k} {
+        set rest [lreplace $six $k $k]
+        set point [lindex $six $k]
+        set guess [blankfill::calibrate::tps_eval [blankfill::calibrate::tps_fit $rest [lreplace $bumps $k $k]] {*}$point]
+        lappend standardized [expr {abs([lindex $bumps $k] - $guess) / [blankfill::trust::power $rest $point]}]
+    }
+    set expected [tcl::mathfunc::max {*}$standardized]
+    set forward [lindex [blankfill::trust::loo_scales $six $bumps] 1]
+    set backward [lindex [blankfill::trust::loo_scales [lreverse $six] [lreverse $bumps]] 1]
+    puts "    largest $forward, reversed $backward, separate $expected"
+    list [expr {abs($forward - $expected) < 1e-9 * $expected}] [expr {abs($backward - $expected) < 1e-9 * $expected}] \
+        [expr {$expected > [blankfill::trust::loo_scale $six $bumps]}]
+} -result {1 1 1}
+
 test scale-3 {three calibration points fail} -body {
     blankfill::trust::loo_scale {{0 0} {1 0} {0 1}} {0.1 0.2 0.3}
 } -returnCodes error -match glob -result {*at least 4 calibration points, got 3}

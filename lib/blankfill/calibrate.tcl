@@ -1150,6 +1150,7 @@ proc ::blankfill::calibrate::rounds {context works {mode normal}} {
         dict set work wanted $first
         dict set work params {1.0 0.0 0.0}
         dict set work recomputed 0
+        dict set work terms [expr {$mode eq "coverage" ? "all" : "estimator"}]
 
         # Hold the parameters and points of an earlier run where asked, so that a changed
         # predictor is judged without a fit that could absorb the change.
@@ -1379,8 +1380,10 @@ proc ::blankfill::calibrate::surfaces {work used} {
         lappend loo [expr {max($a, $b)}]
     }
     dict set work power [::blankfill::trust::power_model $xy]
-    dict set work scale [expr {max([::blankfill::trust::loo_scale $xy $delay_r], [::blankfill::trust::loo_scale $xy $slew_r])}]
-    dict set work scale_largest [expr {max([::blankfill::trust::loo_largest $xy $delay_r], [::blankfill::trust::loo_largest $xy $slew_r])}]
+    lassign [::blankfill::trust::loo_scales $xy $delay_r] delay_scale delay_largest
+    lassign [::blankfill::trust::loo_scales $xy $slew_r] slew_scale slew_largest
+    dict set work scale [expr {max($delay_scale, $slew_scale)}]
+    dict set work scale_largest [expr {max($delay_largest, $slew_largest)}]
     dict set work coverage [::blankfill::trust::coverage_factor [llength $used]]
     set physics 0.0
     set combined {}
@@ -1391,13 +1394,17 @@ proc ::blankfill::calibrate::surfaces {work used} {
     dict set work physics $physics
     dict set work loo $loo
     # A group edge held at an earlier run's parameters keeps that run's standard errors,
-    # since it is not fitted, and has no leave-one-out refits.
+    # since it is not fitted, and has no leave-one-out refits. The refits are made only
+    # where the estimator or a coverage run reads them, because each takes two splines.
+    dict set work jackknife {}
     if {[dict exists $work fixed errors]} {
         dict set work errors [dict get $work fixed errors]
-        dict set work jackknife {}
     } else {
         dict set work errors [::blankfill::trust::standard_errors $jacobian $combined]
-        dict set work jackknife [::blankfill::trust::jackknife_model $xy $delay_r $slew_r $jacobian]
+        if {[dict exists $work terms] && ([dict get $work terms] eq "all"
+                || "jackknife" in [::blankfill::trust::needed [::blankfill::trust::estimator]])} {
+            dict set work jackknife [::blankfill::trust::jackknife_model $xy $delay_r $slew_r $jacobian]
+        }
     }
     dict set work residuals [dict create delay $delay_r slew $slew_r]
     set params [dict get $work params]

@@ -168,19 +168,18 @@ proc ::blankfill::trust::loo_standardized {xy values} {
     return $standardized
 }
 
-# Scale of the spatial term: the root mean square of the standardized residuals
-proc ::blankfill::trust::loo_scale {xy values} {
+# Scales of the spatial term, {root-mean-square largest}, of the standardized residuals
+proc ::blankfill::trust::loo_scales {xy values} {
     set sum 0.0
     set standardized [loo_standardized $xy $values]
     foreach value $standardized {
         set sum [expr {$sum + $value * $value}]
     }
-    return [expr {sqrt($sum / [llength $standardized])}]
+    return [list [expr {sqrt($sum / [llength $standardized])}] [::blankfill::util::largest_abs $standardized]]
 }
 
-# Scale of the spatial term from the largest standardized residual alone
-proc ::blankfill::trust::loo_largest {xy values} {
-    return [::blankfill::util::largest_abs [loo_standardized $xy $values]]
+proc ::blankfill::trust::loo_scale {xy values} {
+    return [lindex [loo_scales $xy $values] 0]
 }
 
 # Estimator and coverage factors from lib/blankfill/coverage.txt
@@ -580,7 +579,7 @@ proc ::blankfill::trust::entry_terms {work transition load {wanted {}}} {
         dict set terms parameter $term
         if {"jackknife" in $wanted} {
             if {![llength [dict get $work jackknife]]} {
-                error "[dict get $work name] is held at an earlier run's parameters and has no leave-one-out refits"
+                error "[dict get $work name] has no leave-one-out refits, because it is held at an earlier run's parameters or its estimator needs none"
             }
             dict set terms jackknife [jackknife_term [dict get $work jackknife] \
                 [list [dict get $work surface_delay] [dict get $work surface_slew]] $sensitivities $tolerances $x $y]
