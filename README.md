@@ -94,7 +94,7 @@ A thin-plate spline of the remaining residual, in tolerance units of max(5 %, 2 
 | jackknife | jackknife | parameter |
 | jackknife-bend | jackknife | parameter, bend |
 
-Each estimator also has a floor variant (present-floor and so on) that never estimates less than 0.5, the stop threshold, so that entries whose errors lie within half a unit set no factor. An entry is flagged when its estimate exceeds 1.
+Each estimator also has a floor variant (present-floor and so on) that never estimates less than 0.5, the stop threshold, so that entries whose errors lie within half a unit set no factor. An entry is flagged when its estimate exceeds 1. The committed estimator is bend-floor. In the run of commit 8a8d78b it flagged 2,431 of 12,465 written entries (19.5 %, against 65.1 % with the earlier estimator at 2ba67ef) with a median of 11 calibration points per group edge, short of the targets of 10 % and 8 points, and 4 held-out entries exceeded their estimates, so flagged runs of that version are refused. signoff/pending gives these figures.
 
 Calibration stops when the largest estimate over the kit grid entries that have not been simulated is at most 0.5, or at twelve points, and the next point is the unsimulated entry of largest estimate. A group edge is a model miss when kappa lies outside 2/3 to 3/2, abs(dV) exceeds 50 mV or the largest residual after the fit exceeds 4 tolerance units. The device fit then no longer explains the arc, so the group is left out of the library whatever its verification shows. Otherwise the group edge is trusted when no kit grid entry is flagged at the stop, and partly trusted when some are. Trust decides what a flagged run simulates. Verification decides what is written.
 
@@ -154,17 +154,17 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The latest measured run is `.ci/run` on a clean clone of commit 2ba67ef, on an 8-core machine: 41.0 minutes in all, green with 664 passed and 0 failed. It wrote 36 of the 38 timing groups, and 75 of the 76 group edges ran to twelve calibration points. The same work took 37.0 minutes at commit 9f1ef52 (make 8,934 CPU s), so one piece of work varies by about 7 % in CPU between runs here.
+The latest measured run is `.ci/run` on a clean clone of commit bbee659, on an 8-core machine: 32.2 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b. With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of its make spent 4,605 CPU seconds of their own, mostly prediction, and 2,579 in ngspice, which the processes log from this commit on.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 210 | 84 |
-| make of the twelve cells | 9,602 | 2,024 |
-| sign-off of hd with both fault copies | 1,859 | 346 |
+| unit tests | 144 | 55 |
+| make of the twelve cells | 7,392 | 1,575 |
+| sign-off of hd with both fault copies | 1,551 | 294 |
 | sign-off of hdll | 12 | 4 |
-| make test | 11,683 | 2,459 |
+| make test | 9,100 | 1,929 |
 
-On 2 cores of the same speed the same work would take about 11,700 CPU seconds over two cores, some 97 minutes, so a 2-core machine misses the budget of 60 minutes.
+On 2 cores of the same speed the same work would take about 9,100 CPU seconds over two cores, some 76 minutes, so a 2-core machine still misses the budget of 60 minutes.
 
 ## Deviations
 
