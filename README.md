@@ -111,7 +111,7 @@ Verification has two modes, chosen with `--verify`:
 
 In `all` mode every kit grid point of every group edge of a cell, for every side state, goes into one deck whose text depends only on the netlist, corner, arcs and grid, so a patched copy of the project finds it in the cache. The added index values of every group edge go into a second deck, with one point at each interval centre of largest remaining chord error, which checks the interpolation between grid points against the written table. Every entry that calibration did not use counts as held out. A calibration point simulated again must also agree with its slowest side state, because verification may simulate states there that calibration did not.
 
-Every full verification also writes build/report/production.md, the cost of a flagged run of the same work. The full run knows which entries a flagged run would simulate (flagged, model-miss, first-round and audit entries and the interval centre, and every entry of a group edge whose audit entry exceeds its estimate), so for each group edge and in total the report gives the entries that a flagged run would write without a direct run, the largest measured error among them, and the transients on kit devices and model loads that it would spend per written entry, calibration included, against a target of at most 0.35 transients per entry. An entry over 1 unit among those written without a direct run is a silent miss. `make production`, run after `make` and outside CI, runs `--verify flagged` on the same cells in build/production with the coverage record of build/CORNER, and prints its counts beside the accounting of the full run, failing on any difference.
+Every full verification also writes build/report/production.md, the cost of a flagged run of the same work. The full run knows which entries a flagged run would simulate (flagged, model-miss, first-round and audit entries and the interval centre, and every entry of a group edge whose audit entry exceeds its estimate), so for each group edge and in total the report gives the entries that a flagged run would write without a direct run, the largest measured error among them, and the transients on kit devices and model loads that it would spend per written entry, calibration included, against a target of at most 0.35 transients per entry. An entry over 1 unit among those written without a direct run is a silent miss. `make production`, run after `make` and outside CI, runs `--verify flagged` on the same cells in build/production with the coverage record of build/CORNER, and prints its counts beside the accounting of the full run, failing on any difference. On the inv_8 twins alone (the run of 2026-12-24 08:49 UTC at commit 58ba359) the flagged run spent exactly the 106 transients and 12 model loads that the accounting counted, left the same 1,061 entries without a direct run and wrote the same tables.
 
 The audit sample of `flagged` mode takes, for each of the kit grid positions first, middle and last (0, 3 and 6 on a 7 by 7 grid) on both axes, the kit entry nearest to it that calibration did not use, with ties to the lower transition index and then the lower load index. An audit entry whose error exceeds its estimate sends its whole group edge to full verification in the same run, and the report says so. The report also gives the number of entries written without a direct run.
 
