@@ -21,3 +21,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit 9f1ef52 | 66 | 8,934 / 1,836 | 1,649 / 311 | 2,218 | the run of b40261d with reworded comments and README lines; green, 663 passed, 0 failed, 37.0 minutes in all, the same two Liberty files byte for byte |
 | commit 2ba67ef | 84 | 9,602 / 2,024 | 1,859 / 346 | 2,459 | the junction's charge left out where only its capacitance is used, and the junction bounds written once; green, 664 passed, 0 failed, 41.0 minutes in all |
 | commit bbee659 | 55 | 7,392 / 1,575 | 1,551 / 294 | 1,929 | the trust study's estimator bend-floor, its factors from the coverage run at 1e4f5f8, and the production accounting; green, 726 passed, 0 failed, 32.2 minutes in all, the same two Liberty files byte for byte as the make of 8a8d78b; 112 calibration decks against 128, median 11 calibration points against 12 |
+| commit 1948f4d | 68 | 7,600 / 1,611 | 1,715 / 325 | 2,010 | the run of bbee659 with README, doc/results and pending text; green, 726 passed, 0 failed, 33.6 minutes in all, the same two Liberty files byte for byte |
