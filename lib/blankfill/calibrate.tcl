@@ -4,6 +4,9 @@ namespace eval ::blankfill::calibrate {
     variable limit 12
     variable minimum 5
 
+    # largest error estimate over the open kit entries at which calibration stops
+    variable threshold 0.5
+
     # Costs that decide how many points a round takes: the model load of one deck and
     # the dearest transient, hd inv_8 with its 16 kit devices (run at commit ac28ba7).
     variable load_seconds 4.0
@@ -356,6 +359,7 @@ proc ::blankfill::calibrate::admit {used} {
 proc ::blankfill::calibrate::stop {estimates used} {
     variable limit
     variable minimum
+    variable threshold
     count $used "calibration points used"
     numbers $estimates "error estimates"
     if {$used >= $limit} {
@@ -365,7 +369,7 @@ proc ::blankfill::calibrate::stop {estimates used} {
         return 0
     }
     foreach estimate $estimates {
-        if {$estimate > 0.5} {
+        if {$estimate > $threshold} {
             return 0
         }
     }

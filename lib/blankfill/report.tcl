@@ -873,13 +873,20 @@ proc ::blankfill::report::production_tables {group} {
     return [lmap key {index_1 index_2 delays slews} {expr {[dict exists $group $key] ? [dict get $group $key] : {}}}]
 }
 
+# Characterised results of some cells, as {name result} pairs
+proc ::blankfill::report::cell_results {build corner cells} {
+    return [concat {*}[lmap name $cells {
+        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+        require "the result of $name" $result groups
+        list $name $result
+    }]]
+}
+
 # Production figures of every group edge of some cells of a full verification
 # Returns a list of {cell name figures tables}.
 proc ::blankfill::report::production_counts {build corner cells} {
     set counted {}
-    foreach name $cells {
-        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
-        require "the result of $name" $result groups
+    foreach {name result} [cell_results $build $corner $cells] {
         foreach group [dict get $result groups] {
             set figures [production_edge [production_data $name $group] $::blankfill::verify::deck_points]
             lappend counted [list $name [dict get $group name] $figures [production_tables $group]]
@@ -902,8 +909,7 @@ proc ::blankfill::report::production {build corner cells} {
     set all {}
     set silent {}
     set written_edges 0
-    foreach name $cells {
-        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
+    foreach {name result} [cell_results $build $corner $cells] {
         set written [written $result]
         foreach group [dict get $result groups] {
             set edge [production_data $name $group]
@@ -1031,9 +1037,7 @@ proc ::blankfill::report::production_run {cell group} {
 # Production figures of every group edge of some cells of a flagged run, as {cell name figures}
 proc ::blankfill::report::production_runs {build corner cells} {
     set runs {}
-    foreach name $cells {
-        set result [::blankfill::util::read_file [file join $build $corner cells $name result.tcl]]
-        require "the result of $name" $result groups
+    foreach {name result} [cell_results $build $corner $cells] {
         foreach group [dict get $result groups] {
             lappend runs [list $name [dict get $group name] [production_run $name $group] [production_tables $group]]
         }

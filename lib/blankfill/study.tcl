@@ -127,8 +127,9 @@ proc ::blankfill::study::factors {name groups} {
 }
 
 # Judge an estimator with given factors on some group edges
-# Calibration of each group edge is taken to stop at the first kept round whose open
-# entries all have estimates of at most 0.5, or at its last round. The flagged entries,
+# Calibration of each group edge is taken to stop where calibrate::stop stops it, at the
+# first kept round whose open entries all have estimates of at most its threshold, or at
+# its last round. The flagged entries,
 # silent misses and entries above their estimates are those of that round; the largest
 # ratio of error to estimate is taken over every round, since a run may stop at any.
 proc ::blankfill::study::judge {name factors groups} {
@@ -140,17 +141,19 @@ proc ::blankfill::study::judge {name factors groups} {
     set stops {}
     foreach group $groups {
         set stop {}
-        foreach snapshot [dict get $group snapshots] {
+        set last [expr {[llength [dict get $group snapshots]] - 1}]
+        foreach snapshot [dict get $group snapshots] index [::blankfill::util::range [expr {$last + 1}]] {
             set count [llength [dict get $snapshot used]]
             if {![dict exists $factors $count]} {
                 error "the factors of $name have none for $count calibration points, which [dict get $group name] reached"
             }
             set factor [dict get $factors $count]
-            set figures [dict create flagged 0 silent 0 above 0 open 0.0]
+            set figures [dict create flagged 0 silent 0 above 0]
+            set estimates {}
             foreach entry [dict get $snapshot entries] {
                 set estimate [::blankfill::trust::combined $name $factor [dict get $entry terms]]
                 set error [dict get $entry error]
-                dict set figures open [expr {max([dict get $figures open], $estimate)}]
+                lappend estimates $estimate
                 if {$estimate > 1.0} {
                     dict incr figures flagged
                 } elseif {$error > 1.0} {
@@ -162,10 +165,8 @@ proc ::blankfill::study::judge {name factors groups} {
                 set ratio [expr {$estimate > 0.0 ? $error / $estimate : ($error > 0.0 ? Inf : 0.0)}]
                 set largest [expr {max($largest, $ratio)}]
             }
-            if {$stop eq ""} {
-                if {[dict get $figures open] <= 0.5 || $snapshot eq [lindex [dict get $group snapshots] end]} {
-                    set stop [dict replace $figures count $count]
-                }
+            if {$stop eq "" && ([stop $estimates $count] || $index == $last)} {
+                set stop [dict replace $figures count $count]
             }
         }
         incr flagged [dict get $stop flagged]

@@ -8,7 +8,7 @@ namespace eval ::blankfill::trust {
     # scales and the terms that stand beside it unscaled, in order of growing complexity.
     # A floor variant never estimates less than the stop threshold, so that entries
     # whose errors lie within half a unit set no factor.
-    variable threshold 0.5
+    variable threshold $::blankfill::calibrate::threshold
     variable estimators {
         present {scaled spatial_rms floors parameter}
         largest-loo {scaled spatial_largest floors parameter}
