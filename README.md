@@ -154,17 +154,19 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The latest measured run is `.ci/run` on a clean clone of commit 1948f4d, on an 8-core machine: 33.6 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b and the CI run of bbee659 (32.2 minutes). With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of its make spent 4,691 CPU seconds of their own, mostly prediction, and 2,655 in ngspice, which the processes log from commit bbee659 on.
+The latest measured run is `.ci/run` on a clean clone of commit f8c637c, on an 8-core machine: 35.0 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b and the CI runs of bbee659 (32.2 minutes) and 1948f4d (33.6 minutes). With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of the make of 1948f4d spent 4,691 CPU seconds of their own, mostly prediction, and 2,655 in ngspice, which the processes log from commit bbee659 on.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 174 | 68 |
-| make of the twelve cells | 7,600 | 1,611 |
-| sign-off of hd with both fault copies | 1,715 | 325 |
-| sign-off of hdll | 13 | 5 |
-| make test | 9,503 | 2,010 |
+| unit tests | 200 | 76 |
+| make of the twelve cells | 8,258 | 1,718 |
+| sign-off of hd with both fault copies | 1,590 | 299 |
+| sign-off of hdll | 12 | 4 |
+| make test | 10,061 | 2,099 |
 
-On 2 cores of the same speed the same work would take about 9,500 CPU seconds over two cores, some 79 minutes, so a 2-core machine still misses the budget of 60 minutes.
+The same work took 7,392 to 8,258 CPU seconds of make across the three runs, so one piece of work varies by about 12 % in CPU between runs here.
+
+On 2 cores of the same speed the same work would take about 10,100 CPU seconds over two cores, some 84 minutes, so a 2-core machine still misses the budget of 60 minutes.
 
 ## Deviations
 
