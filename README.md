@@ -154,6 +154,8 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
+The twin report adds a step that the figures below do not contain yet. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at the transient costs given under Tests and CI in the architecture. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
+
 The latest measured run is `.ci/run` on a clean clone of commit f8c637c, on an 8-core machine: 35.0 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b and the CI runs of bbee659 (32.2 minutes) and 1948f4d (33.6 minutes). With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of the make of 1948f4d spent 4,691 CPU seconds of their own, mostly prediction, and 2,655 in ngspice, which the processes log from commit bbee659 on.
 
 | step | CPU (s) | wall (s) |
