@@ -29,7 +29,7 @@ Faults of the first review
      - A twin report that divides hdll by hd values at equal index compares ramps that differ by the derate, so inv_8's rise_transition ratio reads 1.18 where 20 to 80 % times give 0.88.
      - high
      - Twin grid at equal physical ramps, hdll at T / 0.75, slews as 20 to 80 % times, a 3 by 3 direct sample.
-     - The twin report carries the test, on one waveform written at derates 1.0 and 0.75. Not written yet.
+     - twin.test twin-ramp-1 (the direct decks' input at hd index T and hdll index T / 0.75, and the predictor's, have the same 20 to 80 % time), twin-ramp-2 (equal index or the hd derate gives 0.75 of it), twin-slew-1 (a slew written at derate 0.75 converts to the direct run's 20 to 80 % time, a twin ratio of 1.00 for one waveform, and 1.33 with the hd derate), twin-ratio-1 (delay ratios only above 20 ps, at 19.9 and 20.1 ps in either cell) and twin-inv8-1 (an hdll inv_8 twin entry against its direct run within 0.5 tolerance units, where the other edge or the index off by 0.75 or by 2 are more than 2 units off). `make check-twin` in `make test` fails on every sample entry of a written group edge over 1 tolerance unit.
    * - 4
      - hd writes devices with the drain at the rail, and a clamp and CLM that act on the card's drain only give 490 Is reversed against 547 Is forward, so swapping source and drain changes the current.
      - high
@@ -238,7 +238,7 @@ A plan to cut prediction cost by filling the added index values from a spline of
      - No hdll point of the twin grid lies on the hdll kit grid, so with predictions at kit points only, all 72 hdll twin values would be spline fills.
      - medium
      - Both calibrated predictors are run on the twin grid at their final parameters, and the twin grid enters the budget.
-     - Belongs to the twin report, with its 3 by 3 direct sample. Not written yet.
+     - twin.test twin-entry-1 (every hdll twin value equals the prediction of its named side state at its own point, T / 0.75 lies on no hdll kit index, and the named state is the slowest of those tied) and twin-grid-3 (the inv_8 twin grid is 6 by 12 with no hdll ramp on the hdll kit grid). Every `make` predicts the twelve cells' twin grids, simulates the 3 by 3 sample of both cells of each pair, and writes build/report/PAIR.md with the sample beside the predicted values.
 
 
 Faults of the review of the trust study, continuous slew and cost changes

@@ -73,6 +73,9 @@ step "library check" {make check-library}
 # silent misses of the trust map
 step "trust check" {make check-trust}
 
+# twin samples of the written group edges
+step "twin check" {make check-twin}
+
 # sign-off of both libraries
 foreach config {hd hdll} {
     lassign [captured "signoff $config" [list signoff run signoff/$config.toml]] status output

@@ -76,17 +76,23 @@ proc ::blankfill::flow::on_current {cell fits} {
     return $weakest
 }
 
-# Context and work items of one cell at one corner, with the caches emptied
+# Context and work items of one cell at one corner, with the cell's arcs.json written
 #   pin  the input whose group edges are characterised, every input when empty
 proc ::blankfill::flow::prepare {name corner_name fits build {pin ""}} {
+    lassign [works $name $corner_name $fits $pin] context works
+    set folder [file join $build $corner_name cells $name]
+    file mkdir $folder
+    ::blankfill::logic::write_arcs [dict get $context cell] [file join $folder arcs.json]
+    return [list $context $works]
+}
+
+# Context and work items of one cell at one corner, with the caches emptied and no file written
+proc ::blankfill::flow::works {name corner_name fits {pin ""}} {
     ::blankfill::predict::reset
     set kit [kit_of $name]
     set library [library $kit $corner_name]
     set cell [::blankfill::netlist::read $kit $name]
     set grid [grid $kit $corner_name $name]
-    set folder [file join $build $corner_name cells $name]
-    file mkdir $folder
-    ::blankfill::logic::write_arcs $cell [file join $folder arcs.json]
     set context [dict create cell $cell library $library grid $grid unit [expr {$pin eq "" ? $name : "$name-$pin"}] \
         models [::blankfill::devfit::device_models $cell $fits] on_current [on_current $cell $fits]]
 
@@ -234,7 +240,7 @@ proc ::blankfill::flow::characterise_works {context works calibration verify} {
         lappend groups [dict create name [dict get $work name] pin [dict get $work group pin] \
             output [dict get $work group output] sense [dict get $work group sense] edge [dict get $work edge] \
             used [dict get $work used] failed [dict get $work failed] params [dict get $work params] \
-            physics [dict get $work physics] loo [dict get $work loo] trust [dict get $work trust] \
+            physics [dict get $work physics] residuals [dict get $work residuals] loo [dict get $work loo] trust [dict get $work trust] \
             index_1 [dict get $work axes index_1] index_2 [dict get $work axes index_2] \
             added_1 [dict get $work axes added_1] added_2 [dict get $work axes added_2] short [dict get $work axes short] \
             stalled [dict get $work axes stalled] \

@@ -12,10 +12,10 @@ These commands set up and run everything on a fresh machine, and `make` and `mak
 
 | command | what it does |
 |---|---|
-| `make` | fits the devices, characterises the cells, plays them back on the ACM model, writes build/lib/*.lib, build/misses.txt, build/models/, build/report/accuracy.md and build/report/production.md |
+| `make` | fits the devices, characterises the cells, plays them back on the ACM model, predicts and samples each cell's twin grid, writes build/lib/*.lib, build/misses.txt, build/models/, build/report/accuracy.md, build/report/production.md and one twin report with its charts per pair, build/report/PAIR.md |
 | `make coverage` | the coverage run and the trust study, which write doc/trust.md and lib/blankfill/coverage.txt (outside CI, about 36 minutes on 8 cores) |
 | `make production` | after `make`, a flagged run of the same cells in build/production, compared with the full run's production accounting (outside CI) |
-| `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
+| `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, the twin check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
 The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
@@ -123,6 +123,12 @@ Every group edge that is left out of the library for a reason of its own is also
 
 A group is written when it is no model miss, every point that verification simulated passes, the interpolation check passes and refinement was not short. Otherwise it is left out and written to build/misses.txt with its reasons and measured worst error. build/report/accuracy.md gives, for each group edge, its calibration points, arc parameters, scale and coverage factor, the share of entries flagged, the held-out errors, the coverage of the trust map (held-out entries above their estimate, largest and 99th percentile ratio of error to estimate), silent misses, trust and whether the group was written.
 
+The twin report compares each hdll cell with its hd twin at equal physical conditions, because the two libraries write their transitions with different slew derates (1.0 for hd and 0.75 for hdll, both measured from 20 to 80 %), so equal index values are unequal ramps. The twin grid's ramps are hd's transition indices taken as 20 to 80 % times, up to 1.125 ns, the longest that hdll's last index reaches, and its loads are both kits' load indices up to the smaller max_capacitance, 6 by 12 points for every pair. hdll is driven at index T / 0.75 there, so none of its twin points lies on its kit grid. As soon as a cell is merged, `twin CELL` predicts every side state of every group edge at each twin point at the group edge's final arc parameters, combines the states within two tie bands of the slowest by the library's slew rule, adds the residual surfaces of calibration, and writes build/CORNER/twin/CELL.tcl. Every twin value thus comes from a prediction at its own point, and names the side states behind it. The same process simulates a 3 by 3 sample of the twin grid (first, middle and last ramp and load) directly, with the side states that the prediction tied there, in one deck for the cell.
+
+`make check-twin`, which `make test` runs, fails on any sample entry of a written group edge whose delay or slew is more than 1 tolerance unit from its direct run, on a sample point that could not be simulated, and on twin values that are missing or were predicted at other arc parameters than the written tables. The hdll sample points are points that no fit saw. Of the hd sample points, those at hd kit loads lie on the hd kit grid, and the report marks the ones that are calibration points.
+
+build/report/PAIR.md (for example build/report/inv_8.md) gives, for each arc, the hdll minus hd delay difference in ps and the hdll over hd ratio of the 20 to 80 % slews, as least, median and greatest over the twin grid, with delay ratios only where both delays exceed 20 ps. Each arc's section gives the sample beside the predicted values with the error of each cell, charts of both cells' delay and slew against load at the shortest, middle and longest twin ramp with the direct sample marked, and histograms of the arc's held-out errors of delay and slew in tolerance units and in percent. An arc that either library leaves out is marked as not written, with its worst held-out error. The charts are SVG files beside the report, written by the report step itself and linked from it, so the report reads as pictures in a browser or a Markdown viewer. `tclsh bin/blank-fill twin-report --cells "..."` writes the reports again from a build.
+
 `make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
 
 ## Planted faults
@@ -154,7 +160,7 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The twin report adds a step that the figures below do not contain yet. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at the transient costs given under Tests and CI in the architecture. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
+The twin report adds a step that the figures below do not contain yet. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at 20 to 124 ms a transient, the costs of these netlists measured at commit ac28ba7. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
 
 The latest measured run is `.ci/run` on a clean clone of commit f8c637c, on an 8-core machine: 35.0 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b and the CI runs of bbee659 (32.2 minutes) and 1948f4d (33.6 minutes). With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of the make of 1948f4d spent 4,691 CPU seconds of their own, mostly prediction, and 2,655 in ngspice, which the processes log from commit bbee659 on.
 
@@ -181,7 +187,7 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 | bin/blank-fill | command line |
 | decks/ | the SPICE deck templates |
 | models/acm.va | the ACM model in Verilog-A |
-| lib/blankfill/ | the Tcl package, one file per part (util, pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, trust, study, verify, playback, liberty, report, flow) |
+| lib/blankfill/ | the Tcl package, one file per part (util, pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, trust, study, verify, playback, liberty, report, svg, twin, flow) |
 | doc/trust.md | the trust study that chose the estimator, written by `trust-study` |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
 | tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes (among them the device fits that tests/stack.test reads), tests/faults/ for the planted faults, tests/pipeline.tcl for `make test` |
