@@ -298,7 +298,9 @@ namespace eval ::twintest {
                 lappend values [dict create name $name params {1.0 0.0 0.0} transitions [lmap ramp $ramps {twin::index $library $ramp}] \
                     loads $loads ramps $ramps delays $delays slews $delays slew_times $delays sample $sample]
                 lappend groups [dict create name $name pin A output Y sense negative_unate edge [lindex [split $name /] end] \
-                    verification [dict create errors {{delay {0 1} 0.3} {slew {0 1} -1.2}} percent {1.5 6.0}]]
+                    verification [dict create errors {{delay {0 1} 0.3} {slew {0 1} -1.2}} percent {1.5 6.0} failed {} calibration {} interpolation {transition 1e-11 load 1e-15 error 0.2} \
+                        worst [dict create tolerance 1.2 kind slew written 20e-12 direct 19e-12 transition 1e-11 load 1e-15]] \
+                    trust [dict create model_miss 0 reasons {}] index_1 {} index_2 {} short 0 stalled 0]
             }
             util::write_file [file join $build $corner twin $cell.tcl] [dict create cell $cell run "test run" ramps $ramps loads $loads groups $values]\n
             util::write_file [file join $build $corner cells $cell result.tcl] [dict create cell $cell groups $groups]\n
@@ -320,8 +322,9 @@ namespace eval ::twintest {
         list [file tail $path] [regexp -all {\]\(inv_8-A-Y_negative_rise-(delay|slew|errors)\.svg\)} $text] \
             [regexp {\| A-Y/negative/fall \| written \| not written \(worst held-out error 1.20 tol\) \| \+0\.90 / } $text] \
             [regexp {\| A-Y/negative/rise \| written \| written \| [^|]+ \| 1\.100 / 1\.100 / 1\.100 \| 1\.100 / 1\.100 / 1\.100 \([0-9]+ of 72 points\) \| 0\.10 \| 0\.10 \|} $text] \
+            [regexp {The hdll arc is not written \(worst held-out error 1.20 tol\), because worst held-out slew error 1.20 tolerance units} $text] \
             [llength $charts]
-    } -result {inv_8.md 3 1 1 6}
+    } -result {inv_8.md 3 1 1 1 6}
 }
 
 cleanupTests

@@ -494,6 +494,19 @@ proc ::blankfill::twin::status {group written} {
     return "not written (no held-out error measured)"
 }
 
+# Reason why a group edge is left out, as a clause after its status
+# A group edge with no miss of its own is left out with the other edge of its timing group.
+proc ::blankfill::twin::why {group status} {
+    if {$group eq "" || [dict exists $group failure] || ![string match "not written*" $status]} {
+        return ""
+    }
+    set reasons [::blankfill::liberty::group_misses $group]
+    if {[llength $reasons]} {
+        return ", because [join $reasons {, and }]"
+    }
+    return ", with the other edge of its timing group"
+}
+
 # Write the twin report of every pair whose cells are both among the cells
 # Returns the paths of the reports.
 proc ::blankfill::twin::report {build corner cells} {
@@ -620,7 +633,7 @@ proc ::blankfill::twin::arc_section {folder base arc entries ramps loads both} {
     set stem "$base-[arc_file $arc]"
     set lines [list "## $arc" ""]
     foreach side {hd hdll} {
-        lappend lines "The $side arc is [dict get $entries $side status]."
+        lappend lines "The $side arc is [dict get $entries $side status][why [dict get $entries $side group] [dict get $entries $side status]]."
     }
     lappend lines ""
 

@@ -127,7 +127,7 @@ The twin report compares each hdll cell with its hd twin at equal physical condi
 
 `make check-twin`, which `make test` runs, fails on any sample entry of a written group edge whose delay or slew is more than 1 tolerance unit from its direct run, on a sample point that could not be simulated, and on twin values that are missing or were predicted at other arc parameters than the written tables. The hdll sample points are points that no fit saw. Of the hd sample points, those at hd kit loads lie on the hd kit grid, and the report marks the ones that are calibration points.
 
-build/report/PAIR.md (for example build/report/inv_8.md) gives, for each arc, the hdll minus hd delay difference in ps and the hdll over hd ratio of the 20 to 80 % slews, as least, median and greatest over the twin grid, with delay ratios only where both delays exceed 20 ps. Each arc's section gives the sample beside the predicted values with the error of each cell, charts of both cells' delay and slew against load at the shortest, middle and longest twin ramp with the direct sample marked, and histograms of the arc's held-out errors of delay and slew in tolerance units and in percent. An arc that either library leaves out is marked as not written, with its worst held-out error. The charts are SVG files beside the report, written by the report step itself and linked from it, so the report reads as pictures in a browser or a Markdown viewer. `tclsh bin/blank-fill twin-report --cells "..."` writes the reports again from a build.
+build/report/PAIR.md (for example build/report/inv_8.md) gives, for each arc, the hdll minus hd delay difference in ps and the hdll over hd ratio of the 20 to 80 % slews, as least, median and greatest over the twin grid, with delay ratios only where both delays exceed 20 ps. Each arc's section gives the sample beside the predicted values with the error of each cell, charts of both cells' delay and slew against load at the shortest, middle and longest twin ramp with the direct sample marked, and histograms of the arc's held-out errors of delay and slew in tolerance units and in percent. An arc that either library leaves out is marked as not written, with its worst held-out error. The charts are SVG files beside the report, written by the report step itself and linked from it, so the report reads as pictures in a browser or a Markdown viewer. `tclsh bin/blank-fill twin-report --cells "..."` writes the reports again from a build. doc/results/twin/inv_8.md is the report of the inv_8 pair from the CI run of commit 9cef713, with its charts.
 
 `make bench` measures the cost of the method in one run on one core, from an empty cache in build/bench, on both inv_8 and on pin A1 of both o22ai_2 (BENCH_CELLS, where CELL/PIN names one pin's group edges). For each group edge it gives the predictions per entry, the CPU and device evaluations per prediction, and the point ratio (the predictor CPU that the group edge spent, over the ngspice CPU of simulating every entry of its written table directly) and for each cell its calibration decks (model loads) and transients and the cell ratio (the CPU of its share of the device benches and fits, its calibration transients, predictions and refinement, over the direct sweep of every entry of its written tables). A geometry's benches and fit are paid once and split over the cells of the bench that use it. It also gives the production ratio, which adds the CPU of a flagged verification (the flagged, model-miss, first-round and audit transients, and the full verification of any group edge whose audit entry exceeded its estimate) to the cell ratio's numerator, and beside it the CPU of the full verification that writes the coverage record, simulated in a cache of its own. It writes build/bench/report.md.
 
@@ -162,17 +162,19 @@ Three parts of the present version add work that the projection above leaves out
 
 The twin report adds a step that the figures below do not contain yet. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at 20 to 124 ms a transient, the costs of these netlists measured at commit ac28ba7. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
 
-The latest measured run is `.ci/run` on a clean clone of commit f8c637c, on an 8-core machine: 35.0 minutes in all, green with 726 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b and the CI runs of bbee659 (32.2 minutes) and 1948f4d (33.6 minutes). With the estimator bend-floor, 44 group edges stopped calibration at eleven points, 2 at eight and 30 ran to twelve, where 75 of 76 ran to twelve at 2ba67ef, and calibration took 112 decks (model loads) against 128. The cell and playback processes of the make of 1948f4d spent 4,691 CPU seconds of their own, mostly prediction, and 2,655 in ngspice, which the processes log from commit bbee659 on.
+The CI run of commit 9cef713 measured the twin step at 8,928 predictions in 992 CPU seconds of the twin processes' own (the longest, hd mux2_1, 188 s) and 1,050 sample transients in 12 decks with 162 CPU seconds of ngspice. Its make took 8,987 CPU seconds and 1,805 s of wall time, against 8,258 and 1,718 in the run of f8c637c, so the step added about 1.5 minutes of wall time, less than projected because the twin processes of the cells merged early run beside the last cell processes. Its 684 sample points (76 group edges times 9) include 148 hd calibration points, and every hd sample point at an hd kit load lies on the hd kit grid, so each written hdll group edge gains nine points that no fit or verification saw and each written hd group edge three. The largest sample error of a written group edge was 0.53 tolerance units (hd o22ai_2 A1 fall), and 0.61 over all group edges (hd mux2_1 A0 fall, which is left out).
+
+The latest measured run is `.ci/run` on a clean clone of commit 9cef713, on an 8-core machine: 36.1 minutes in all, green with 770 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b, and the six twin reports, and every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 200 | 76 |
-| make of the twelve cells | 8,258 | 1,718 |
-| sign-off of hd with both fault copies | 1,590 | 299 |
-| sign-off of hdll | 12 | 4 |
-| make test | 10,061 | 2,099 |
+| unit tests | 195 | 71 |
+| make of the twelve cells, with the twin step | 8,987 | 1,805 |
+| sign-off of hd with both fault copies | 1,498 | 285 |
+| sign-off of hdll | 10 | 3 |
+| make test | 10,691 | 2,165 |
 
-The same work took 7,392 to 8,258 CPU seconds of make across the three runs, so one piece of work varies by about 12 % in CPU between runs here.
+The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 
 On 2 cores of the same speed the same work would take about 10,100 CPU seconds over two cores, some 84 minutes, so a 2-core machine still misses the budget of 60 minutes.
 

@@ -23,3 +23,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit bbee659 | 55 | 7,392 / 1,575 | 1,551 / 294 | 1,929 | the trust study's estimator bend-floor, its factors from the coverage run at 1e4f5f8, and the production accounting; green, 726 passed, 0 failed, 32.2 minutes in all, the same two Liberty files byte for byte as the make of 8a8d78b; 112 calibration decks against 128, median 11 calibration points against 12 |
 | commit 1948f4d | 68 | 7,600 / 1,611 | 1,715 / 325 | 2,010 | the run of bbee659 with README, doc/results and pending text; green, 726 passed, 0 failed, 33.6 minutes in all, the same two Liberty files byte for byte |
 | commit f8c637c | 76 | 8,258 / 1,718 | 1,590 / 299 | 2,099 | one stop threshold for calibration, the floor variants and the trust study, and one reader of the results in the production report; green, 726 passed, 0 failed, 35.0 minutes in all, the same two Liberty files byte for byte |
+| commit 9cef713 | 71 | 8,987 / 1,805 | 1,498 / 285 | 2,165 | the twin step (8,928 predictions in 992 CPU s, 1,050 sample transients) and the twin check; green, 770 passed, 0 failed, 36.1 minutes in all, the same two Liberty files byte for byte |
