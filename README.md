@@ -164,6 +164,8 @@ The twin report adds a step that the figures below do not contain yet. Each cell
 
 The CI run of commit 9cef713 measured the twin step at 8,928 predictions in 992 CPU seconds of the twin processes' own (the longest, hd mux2_1, 188 s) and 1,050 sample transients in 12 decks with 162 CPU seconds of ngspice. Its make took 8,987 CPU seconds and 1,805 s of wall time, against 8,258 and 1,718 in the run of f8c637c, so the step added about 1.5 minutes of wall time, less than projected because the twin processes of the cells merged early run beside the last cell processes. Its 684 sample points (76 group edges times 9) include 148 hd calibration points, and every hd sample point at an hd kit load lies on the hd kit grid, so each written hdll group edge gains nine points that no fit or verification saw and each written hd group edge three. The largest sample error of a written group edge was 0.53 tolerance units (hd o22ai_2 A1 fall), and 0.61 over all group edges (hd mux2_1 A0 fall, which is left out).
 
+The timed paths add a `make paths` step after the libraries, which these figures do not contain yet. It maps one design onto each library with Yosys, runs OpenSTA twice for each of three designs (Liberty timing and the SDF read back), and simulates one chain deck of up to seven stages for each reported path, 15 decks of one transient in all, on the pool of two. A trial of the step in a scratch build at commit 47733db, before it was committed, took 46 s of wall time and about 79 CPU seconds, most of it ngspice, so the step is projected at about 1 minute and a CI run at about 36 to 37 minutes on 8 cores. The unit tests gain three transients of the two-stage chain and a few Yosys runs.
+
 The latest measured run is `.ci/run` on a clean clone of commit c5bebd2, on an 8-core machine: 35.4 minutes in all, green with 770 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b, and the six twin reports, and every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run. Its twin processes made the same 8,928 predictions in 1,033 CPU seconds of their own, with 164 CPU seconds of ngspice. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
 
 | step | CPU (s) | wall (s) |
