@@ -5,7 +5,7 @@ CELLS ?= $(foreach name,a21oi_1 mux2_1 o22ai_2 xor2_1 nand3_1 inv_8,sky130_fd_sc
 BENCH_CELLS ?= sky130_fd_sc_hd__inv_8 sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hd__o22ai_2/A1 sky130_fd_sc_hdll__o22ai_2/A1
 TCLSH ?= tclsh
 
-.PHONY: all unit test check-library check-trust check-twin coverage production signoff bench clean
+.PHONY: all unit test check-library check-trust check-twin paths coverage production signoff bench clean
 
 all:
 	$(TCLSH) bin/blank-fill run --corner $(CORNER) --cells "$(CELLS)"
@@ -21,6 +21,10 @@ check-trust:
 
 check-twin:
 	$(TCLSH) bin/blank-fill check-twin --corner $(CORNER) --cells "$(CELLS)"
+
+# reads the libraries that make wrote
+paths:
+	$(TCLSH) bin/blank-fill paths --corner $(CORNER)
 
 coverage:
 	$(TCLSH) bin/blank-fill coverage --build build/coverage --corner $(CORNER) --cells "$(CELLS)"

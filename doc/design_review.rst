@@ -74,7 +74,7 @@ Faults of the first review
      - The path check could not set side inputs inside a mapped netlist, and a path through a21oi_1 B1 with A1=A2=0 is 28 to 47 % faster than the table.
      - high
      - Each reported path is simulated as a chain deck with side inputs tied to the state of its table entry.
-     - The chain-deck check of the mapped design. Not written yet.
+     - paths.test paths-state-1 (a21oi_1 B1 takes the state of the table entry nearest its slew and load, A1=1 A2=0 at one point and A1=A2=0 at another, and the sense from its edges), paths-chain-1 (the side inputs of nand3_1 tied high in the deck of inv_8 driving nand3_1, against a deck written for the same path) and paths-chain-2 (a side input tied in the netlist against the entry's state fails); `make paths` in `make test` simulates the worst paths of both mapped designs and of synth/mixed.v as chain decks and holds each within 10 % of OpenSTA.
    * - 13
      - A load axis made of both kits' union gave hdll cells the hd max_capacitance and held duplicate values.
      - medium
@@ -244,7 +244,7 @@ A plan to cut prediction cost by filling the added index values from a spline of
 Faults of the review of the trust study, continuous slew and cost changes
 -------------------------------------------------------------------------
 
-The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its entries, so the design gained a continuous slew rule, an estimator chosen by a study, production accounting, prediction shifts without predictions of their own, a mixed hd and hdll design with SDF, and a plan for the ss and ff corners. The review read the code and the stored results of that run and ran no simulation. Rows 33, 34, 36 and 37 belong to parts that are not built yet, and each names the part that will carry its test.
+The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its entries, so the design gained a continuous slew rule, an estimator chosen by a study, production accounting, prediction shifts without predictions of their own, a mixed hd and hdll design with SDF, and a plan for the ss and ff corners. The review read the code and the stored results of that run and ran no simulation. Rows 34 and 36 belong to parts that are not built yet, and each names the part that will carry its test. Row 40 was added later.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,7 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - write_sdf's default three digits in a 1 ns unit round hd inv_8's 14.82 ps arc to 15 ps, 0.18 ps off after the round trip.
      - medium
      - write_sdf -digits 6.
-     - Belongs to the timed paths. Not written yet.
+     - paths.test paths-sdf-2 (the 14.82 ps arc written with three digits in ns misses 0.1 ps, with six it holds) and paths-sdf-1 (just past 0.1 ps fails on either side); `make paths` reads each design's SDF file back into a fresh OpenSTA session and compares every reported path with the Liberty-timed one.
    * - 34
      - The check of the load-axis Cp and the in-transient dV sensitivity covered abs(dV) up to 25 mV and Cp up to two first load intervals, while 18 of 76 group edges ended beyond that.
      - medium
@@ -289,7 +289,12 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - `abc -liberty` crashes in `&nf` and `map` can't match both phases of an AIG node on the six cells, with the kit's cells as well.
      - high
      - ABC maps onto NAND, XOR, MUX, AOI3 and OAI4, and a techmap written from each library places the cells.
-     - Belongs to the timed paths. Not written yet.
+     - synth.test synth-techmap-1 and -2, synth-match-1 to -6 (cells chosen by their functions), synth-map-1 (Yosys maps synth/blend.v onto all six cells), synth-used-1 (a cell list without mux2_1 fails and names it, in two orders); `make paths` maps synth/blend.v onto both written libraries and lists the cells each mapping used.
+   * - 40
+     - Found while the SDF round trip was built, not by a reviewer. xor2_1 A and B and mux2_1 S have a positive and a negative timing group to the same output, and OpenSTA's write_sdf gives both as an IOPATH of the same pin pair with no condition. read_sdf keeps the second, so a path through xor2_1 A falling to X rising read 155.4 ps from SDF against 177.5 ps from Liberty, 22 ps off.
+     - medium
+     - The Liberty writer gives each timing group of a pin that is unate in neither sense the side condition under which its sense holds, as when and sdf_cond (xor2_1 A positive when !B, mux2_1 S positive when !A0&A1), so that write_sdf writes a COND IOPATH for each.
+     - liberty.test liberty-condition-1 to -3 (both senses of xor2_1 and mux2_1, a sense the function never has, an xor written with its conditions that OpenSTA and Yosys read with no warning); `make paths`, whose SDF round trip holds within 0.1 ps on every reported path.
    * - 38
      - Found while the misses of the run at commit 3626682 were diagnosed, not by a reviewer. The kit's BSIM4 devices keep the junction along the gate edge of every diffusion (cjswgs times W, 155 aF per nfet_01v8 0.65 um diffusion and 247 aF per pfet_01v8_hvt 1 um diffusion at zero bias) although the plain netlists give no ad, as, pd or ps, so the claim behind row 17 that plain cells have no junction capacitance does not hold. Without it, hd o22ai_2 A1 rise at 0.053 ns and 0.5 fF was predicted 19 % fast at kappa 1 (81.7 against 101.2 ps), hd nand3_1 C fall at 0.86 ns and 0.5 fF 31 ps fast, and hdll mux2_1 A0 fall at 0.12 ns and 3.1 fF 16 to 21 ps fast. Swapping groups of kit devices for ACM devices in ngspice put 19.2 of the 19.3 ps of the o22ai_2 case on the missing junctions.
      - high

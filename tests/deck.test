@@ -1,7 +1,7 @@
 # deck generator tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist devfit verify
+use util pool deck netlist devfit verify liberty logic calibrate flow paths
 
 if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
     set scratch [file join $::env(TMPDIR) bf-deck-[pid]]
@@ -208,7 +208,12 @@ test deck-templates-1 {every template in decks/ fills with no field left} -body 
         direct [lindex [::blankfill::verify::deck inv8 $inv8_cell $inv8_library tt 25 1e-3 [list [direct_point 1e-10 5e-15]]] 0] \
         dc_bench [lindex [::blankfill::devfit::dc_deck $geometry tt 1.8 25] 0] \
         ac_bench [lindex [::blankfill::devfit::ac_deck $geometry tt 1.8 25] 0] \
-        gate_charge [lindex [::blankfill::devfit::qg_deck $geometry tt 1.8 25] 0]]
+        gate_charge [lindex [::blankfill::devfit::qg_deck $geometry tt 1.8 25] 0] \
+        chain [::blankfill::paths::chain_deck inv8 [dict create start a start_edge rise end y end_edge fall arrival 2e-11 \
+            stages [list [dict create instance u1 cell sky130_fd_sc_hd__inv_8 pin A output Y in_edge rise out_edge fall slew 1e-10 load 5e-15]]] \
+            [dict create netlist [::blankfill::paths::read_netlist "module m (a, y); input a; output y; sky130_fd_sc_hd__inv_8 u1 (.A(a), .Y(y)); endmodule"] \
+                libraries [dict create sky130hd [::blankfill::flow::library sky130hd tt_025C_1v80]] cells [dict create sky130_fd_sc_hd__inv_8 $inv8_cell] \
+                arcs [dict create sky130_fd_sc_hd__inv_8 {tables {A-Y/negative/fall {{transition 1e-10 load 1e-15 delay_state {}}}}}] load 0.005]]]
     set result {}
     foreach path [lsort [glob -directory [file join $::root decks] *.sp]] {
         set template [file rootname [file tail $path]]
@@ -227,7 +232,7 @@ test deck-templates-1 {every template in decks/ fills with no field left} -body 
         lappend result $template [llength $left] [string match "$prefix*" $text]
     }
     set result
-} -result {ac_bench 0 1 dc_bench 0 1 direct 0 1 gate_charge 0 1}
+} -result {ac_bench 0 1 chain 0 1 dc_bench 0 1 direct 0 1 gate_charge 0 1}
 
 test deck-direct-1 {the direct deck of one inv_8 point keeps its lines} -body {
     puts "checks: models, options, cell instance, supplies, sources, alters, tran and measurements of a falling output"

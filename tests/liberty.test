@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use liberty
+use util liberty logic
 
 
 set cases [file join $::root tests cases]
@@ -496,6 +496,39 @@ test liberty-write-12 {rewriting a library replaces it through a temporary file 
     close $channel
     list [dict get $tree name] [llength [glob -nocomplain -directory $scratch *.tmp]]
 } -result {sky130_fd_sc_hdll__tt_025C_1v80 0}
+
+# Conditions of pins unate in neither sense
+
+test liberty-condition-1 {each sense of xor2's A and mux2's S gets the side condition under which it holds, as when and sdf_cond} -body {
+    list [::blankfill::liberty::condition {A B} "(A&!B) | (!A&B)" A positive_unate] \
+        [::blankfill::liberty::condition {A B} "(A&!B) | (!A&B)" A negative_unate] \
+        [::blankfill::liberty::condition {A0 A1 S} "(A0&!S) | (A1&S)" S positive_unate] \
+        [::blankfill::liberty::condition {A0 A1 S} "(A0&!S) | (A1&S)" S negative_unate]
+} -result {{(!B) {B == 1'b0}} {(B) {B == 1'b1}} {(!A0&A1) {A0 == 1'b0 && A1 == 1'b1}} {(A0&!A1) {A0 == 1'b1 && A1 == 1'b0}}}
+
+test liberty-condition-2 {a sense the function never has, or a garbled function, fails} -body {
+    list [catch {::blankfill::liberty::condition {A B} "(!A&!B)" A positive_unate} message] $message \
+        [catch {::blankfill::liberty::condition {A B} "(A&&B)" A positive_unate}]
+} -result {1 {liberty: A is never positive_unate in "(!A&!B)"} 1}
+
+test liberty-condition-3 {an xor with both sense groups of each pin, conditions written, loads in OpenSTA and Yosys with no warning or error} -body {
+    set timings {}
+    foreach pin {A B} other {B A} {
+        foreach sense {positive_unate negative_unate} start {12 21} {
+            lassign [::blankfill::liberty::condition {A B} "(A&!B) | (!A&B)" $pin $sense] when sdf_cond
+            lappend timings [list related_pin $pin timing_sense $sense timing_type combinational when $when sdf_cond $sdf_cond \
+                cell_rise [test_table $start] cell_fall [test_table $start] rise_transition [test_table 30] fall_transition [test_table 39]]
+        }
+    }
+    set inputs [lmap pin {A B} {list name $pin direction input capacitance 1.7e-15 related_power_pin VPWR related_ground_pin VGND}]
+    set output [list name X direction output function "(A&!B) | (!A&B)" max_capacitance 1e-13 \
+        related_power_pin VPWR related_ground_pin VGND timing $timings]
+    set path [file join $scratch xor.lib]
+    ::blankfill::liberty::write $path [::blankfill::liberty::kit_header sky130hd tt_025C_1v80] \
+        [list [list name blankfill_xor area 8.7 pg_pins $::supplyPins pins [concat $inputs [list $output]]]]
+    set text [::blankfill::util::read_file $path]
+    list [regexp -all {sdf_cond : "B == 1'b0";} $text] [regexp -all {when : "\(B\)";} $text] [sta_complaints $path] [yosys_complaints $path]
+} -result {1 1 {} {}}
 
 file delete -force $scratch
 cleanupTests

@@ -162,6 +162,14 @@ test logic-expr-1 {expr_value handles !, &, |, +, * and a postfix quote} -body {
         [blankfill::logic::expr_value {!(A&C)} $inputs]
 } -result {1 1 1 0}
 
+test logic-expr-5 {^ binds tighter than & and |} -body {
+    set inputs {A 0 B 1 C 1}
+    list [blankfill::logic::expr_value {A&B^C} $inputs] \
+        [blankfill::logic::expr_value {B|A^C} $inputs] \
+        [blankfill::logic::expr_value {A B^C} $inputs] \
+        [blankfill::logic::expr_value {(A|B)^C} $inputs]
+} -result {0 1 0 0}
+
 test logic-expr-2 {an unclosed parenthesis fails} -body {
     blankfill::logic::expr_value {(A&B} {A 1 B 1}
 } -returnCodes error -match glob -result {*missing ")"*}

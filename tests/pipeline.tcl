@@ -76,6 +76,9 @@ step "trust check" {make check-trust}
 # twin samples of the written group edges
 step "twin check" {make check-twin}
 
+# mapped and mixed designs timed by OpenSTA against chain decks
+step "paths" {make paths}
+
 # sign-off of both libraries
 foreach config {hd hdll} {
     lassign [captured "signoff $config" [list signoff run signoff/$config.toml]] status output

@@ -6,7 +6,7 @@ namespace eval ::blankfill {
 }
 
 # load every part
-foreach part {util pool deck netlist acm lm devfit logic predict calibrate trust study verify playback liberty report svg twin flow} {
+foreach part {util pool deck netlist acm lm devfit logic predict calibrate trust study verify playback liberty report svg twin synth paths flow} {
     set path [file join $::blankfill::home $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -837,7 +837,7 @@ proc ::blankfill::liberty::cell_lines {cell supplies ramp time load} {
             foreach timing [dict get $pin timing] {
                 lappend out "            timing () \{"
                 lappend out "                related_pin : \"[dict get $timing related_pin]\";"
-                foreach key {timing_sense timing_type when} {
+                foreach key {timing_sense timing_type when sdf_cond} {
                     if {[dict exists $timing $key]} {
                         lappend out "                $key : \"[dict get $timing $key]\";"
                     }
@@ -983,6 +983,13 @@ proc ::blankfill::liberty::assemble {result} {
                 continue
             }
             set timing [dict create related_pin [dict get $first pin] timing_sense [dict get $first sense] timing_type combinational]
+            set other [expr {[dict get $first sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+            if {[dict exists $kept "[dict get $first pin]-$output/$other"]} {
+                lassign [condition [dict get $result inputs] [dict get $result function $output] [dict get $first pin] \
+                    [dict get $first sense]] when sdf_cond
+                dict set timing when $when
+                dict set timing sdf_cond $sdf_cond
+            }
             foreach group $groups {
                 set edge [dict get $group edge]
                 set axes [dict create index_1 [dict get $group index_1] index_2 [dict get $group index_2]]
@@ -1002,6 +1009,42 @@ proc ::blankfill::liberty::assemble {result} {
     # function, because each group left out is listed by name.
     set present $pin_ok
     return [list $cell $present $misses]
+}
+
+# Side condition of one sense of a pin that is unate in neither sense, as {when sdf_cond}
+# Both timing groups of such a pin go to the same output, so SDF can only tell them
+# apart by condition: write_sdf otherwise writes two IOPATH lines for one pin pair and
+# read_sdf keeps the second.
+proc ::blankfill::liberty::condition {inputs function pin sense} {
+    set others [lsearch -all -inline -exact -not $inputs $pin]
+    set minterms {}
+    set code 0
+    foreach side [::blankfill::logic::vectors $others] {
+        set low [::blankfill::logic::expr_value $function [dict replace $side $pin 0]]
+        set high [::blankfill::logic::expr_value $function [dict replace $side $pin 1]]
+        if {$low != $high && ($high == 1) == ($sense eq "positive_unate")} {
+            lappend minterms $code
+        }
+        incr code
+    }
+    if {![llength $minterms]} {
+        error "liberty: $pin is never $sense in \"$function\""
+    }
+    set when [::blankfill::logic::minimise $others $minterms]
+    set terms {}
+    foreach term [split [string map {( "" ) ""} $when] |] {
+        set literals {}
+        foreach literal [split [string trim $term] &] {
+            set literal [string trim $literal]
+            if {[string index $literal 0] eq "!"} {
+                lappend literals "[string range $literal 1 end] == 1'b0"
+            } else {
+                lappend literals "$literal == 1'b1"
+            }
+        }
+        lappend terms [join $literals " && "]
+    }
+    return [list $when [join $terms " || "]]
 }
 
 # Write the library of one kit and corner

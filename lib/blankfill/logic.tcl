@@ -429,7 +429,7 @@ proc ::blankfill::logic::combinations {items take} {
 
 # Evaluate a Liberty function string
 proc ::blankfill::logic::expr_value {text inputs} {
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|+*()']|\S} $text]
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|+*^()']|\S} $text]
     if {![llength $tokens]} {
         error "empty function \"$text\""
     }
@@ -451,7 +451,7 @@ proc ::blankfill::logic::parse_or {tokens position inputs text} {
 
 # Treat juxtaposed factors as AND, as Liberty does
 proc ::blankfill::logic::parse_and {tokens position inputs text} {
-    lassign [parse_not $tokens $position $inputs $text] value position
+    lassign [parse_xor $tokens $position $inputs $text] value position
     while {1} {
         set token [lindex $tokens $position]
         if {$token in {& *}} {
@@ -459,8 +459,18 @@ proc ::blankfill::logic::parse_and {tokens position inputs text} {
         } elseif {$token eq "" || $token in {| + )}} {
             break
         }
-        lassign [parse_not $tokens $position $inputs $text] right position
+        lassign [parse_xor $tokens $position $inputs $text] right position
         set value [expr {$value & $right}]
+    }
+    return [list $value $position]
+}
+
+# Read XOR terms, which bind tighter than AND
+proc ::blankfill::logic::parse_xor {tokens position inputs text} {
+    lassign [parse_not $tokens $position $inputs $text] value position
+    while {[lindex $tokens $position] eq "^"} {
+        lassign [parse_not $tokens [incr position] $inputs $text] right position
+        set value [expr {$value ^ $right}]
     }
     return [list $value $position]
 }

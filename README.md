@@ -14,8 +14,9 @@ These commands set up and run everything on a fresh machine, and `make` and `mak
 |---|---|
 | `make` | fits the devices, characterises the cells, plays them back on the ACM model, predicts and samples each cell's twin grid, writes build/lib/*.lib, build/misses.txt, build/models/, build/report/accuracy.md, build/report/production.md and one twin report with its charts per pair, build/report/PAIR.md |
 | `make coverage` | the coverage run and the trust study, which write doc/trust.md and lib/blankfill/coverage.txt (outside CI, about 36 minutes on 8 cores) |
+| `make paths` | after `make`, maps synth/blend.v onto each written library, times it and synth/mixed.v in OpenSTA, simulates the worst paths as chain decks, reads the SDF files back, and writes build/report/paths.md |
 | `make production` | after `make`, a flagged run of the same cells in build/production, compared with the full run's production accounting (outside CI) |
-| `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, the twin check, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
+| `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, the twin check, `make paths`, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
 The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
@@ -47,7 +48,7 @@ The ACM core of the chapter can't follow the 0.15 um kit devices alone, so the m
 
 Every evaluation returns the derivatives of ID with respect to the four terminal voltages and the full, non-symmetric charge matrix of Appendix C in closed form. The gate row is the (C.6) pair of Cgs and Cgd, and the other rows follow the Table 2.1 charges through the levels, n and the pinch-off voltage.
 
-Every deck is written from a template in decks/ (direct.sp for the cell transients, dc_bench.sp, ac_bench.sp and gate_charge.sp for the devices). A template is a complete SPICE deck with `${NAME}` fields, and its `${POINTS}` line takes the `.control` loop, which sets each point with `alter` so that the models load once per deck. Read a template to see what a deck of that kind simulates.
+Every deck is written from a template in decks/ (direct.sp for the cell transients, chain.sp for the timed paths, dc_bench.sp, ac_bench.sp and gate_charge.sp for the devices). A template is a complete SPICE deck with `${NAME}` fields, and its `${POINTS}` line takes the `.control` loop, which sets each point with `alter` so that the models load once per deck. Read a template to see what a deck of that kind simulates.
 
 The ACM model is also written in Verilog-A (models/acm.va) with the same equations, parameters and terminal charges, so that cells can be simulated on it in ngspice. The playback part compiles it with OpenVAF into an OSDI file, for a generic CPU, and writes one `.model` card per fitted geometry and one instance line per device:
 
@@ -180,6 +181,27 @@ The same work without the twin step took 7,392 to 8,258 CPU seconds of make acro
 
 On 2 cores of the same speed the same work would take about 10,100 CPU seconds over two cores, some 84 minutes, so a 2-core machine still misses the budget of 60 minutes.
 
+## Timed paths
+
+`make paths`, which `make test` runs after the libraries are written, checks whole paths of small designs against transistor level. synth/blend.v (an adder, a select, an AOI and an OAI term) is mapped by Yosys and ABC onto each written library, and synth/mixed.v is a structural netlist whose two chains alternate hd and hdll cells of all six functions, with a branch of each chain and an hd mux2_1 driven through its data inputs alone. OpenSTA (sta/paths.tcl) reads the libraries and the netlist, drives every input with a transition of 0.1 ns, loads every output with 0.005 pF, and reports the worst path of each of the 6 worst endpoints. Each reported path is then simulated as a chain deck (decks/chain.sp): the path's cells from the kit netlists in order, each net loaded by the input pins of its other fanout cells and by the output load where it is a port, every side input tied to the side state of the table entry nearest the stage's slew and load (arcs.json), and the first input ramped over the slew at the first cell's pin times the derate of that cell's library. Every path delay must lie within 10 % of OpenSTA's, and a miss fails `make test`. OpenSTA also writes an SDF file with `write_sdf -digits 6`, a fresh session reads it back with the same netlist, and every reported path must then equal the Liberty-timed one within 0.1 ps. Any warning or error that OpenSTA prints while reading a written library or SDF file fails the run.
+
+An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design.
+
+ABC's Liberty mappers can't be used on the six cells, because they need a buffer and a two-input AND or NAND. ABC therefore maps onto the gates NAND, XOR, MUX, AOI3 and OAI4 (`abc -g`), and a techmap file written from the library's `function` attributes replaces each gate with a cell:
+
+| Yosys gate | function | cell | connection |
+|---|---|---|---|
+| `$_NOT_` | Y = !A | inv_8 | |
+| `$_NAND_` | Y = !(A&B) | nand3_1 | C tied to 1'b1 |
+| `$_XOR_` | Y = A^B | xor2_1 | |
+| `$_MUX_` | Y = S ? B : A | mux2_1 | A to A0, B to A1 |
+| `$_AOI3_` | Y = !((A&B)\|C) | a21oi_1 | |
+| `$_OAI4_` | Y = !((A\|B)&(C\|D)) | o22ai_2 | |
+
+A cell is chosen by truth table, not by name. Every gate input drives one cell input, the cell's other inputs are tied to 0 or 1, and the cell's output function must then give the gate's truth table. Among the cells that match, the one with the fewest inputs is taken, then one whose base name starts with the gate's family (inv, nand, xor, mux, a21oi, o22ai), then the first by name. A gate that no cell matches stops the run with the gate and the library named, and a mapping that leaves one of the six cells unused fails with the cell named. OpenSTA takes a tied input as a constant. Each mapping's folder under build/paths/ receives map.v (the techmap), map.ys (synth/map.ys filled in), yosys.log, stat.txt and netlist.v, beside OpenSTA's scripts, reports and SDF files.
+
+xor2_1 A and B and mux2_1 S have a positive and a negative timing group to the same output. OpenSTA's write_sdf gives both as an IOPATH of the same pin pair, and read_sdf keeps only the second, so the writer gives each such group the side condition of its sense as `when` and `sdf_cond` (xor2_1 A positive when !B), and write_sdf then writes a COND IOPATH for each.
+
 ## Deviations
 
 The written hdll library declares a linear normalized_driver_waveform, built from its own thresholds and slew derate of 0.75, where the kit's header names a predriver (driver_model snps_predriver). The predictor and the direct transients both use that linear ramp, which is also what `signoff run` drives.
@@ -189,9 +211,11 @@ The written hdll library declares a linear normalized_driver_waveform, built fro
 | path | contents |
 |---|---|
 | bin/blank-fill | command line |
-| decks/ | the SPICE deck templates |
+| decks/ | the SPICE deck templates, among them chain.sp of the timed paths |
+| synth/ | blend.v, the Yosys script template map.ys, and the mixed hd and hdll netlist mixed.v |
+| sta/ | paths.tcl, the OpenSTA script of the timed paths |
 | models/acm.va | the ACM model in Verilog-A |
-| lib/blankfill/ | the Tcl package, one file per part (util, pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, trust, study, verify, playback, liberty, report, svg, twin, flow) |
+| lib/blankfill/ | the Tcl package, one file per part (util, pool, deck, netlist, acm, lm, devfit, logic, predict, calibrate, trust, study, verify, playback, liberty, report, svg, twin, synth, paths, flow) |
 | doc/trust.md | the trust study that chose the estimator, written by `trust-study` |
 | signoff/ | the sign-off configurations, the locked limits and signoff/pending |
 | tests/ | unit tests (`*.test`), tests/cases/ for inputs the project writes (among them the device fits that tests/stack.test reads), tests/faults/ for the planted faults, tests/pipeline.tcl for `make test` |
