@@ -253,6 +253,15 @@ endmodule}]
             [paths::fan_in $netlist [dict get $design cells] n1 $listed]
     } -result {{{u2 sky130_fd_sc_hd__nand3_1 A Y sky130_fd_sc_hd__nand3_1/tt_025C_1v80/A-Y/negative/rise}} {} {{u2/A (sky130_fd_sc_hd__nand3_1) has no arc to Y and no row in signoff/pending}} {{u2 sky130_fd_sc_hd__nand3_1 A Y sky130_fd_sc_hd__nand3_1/tt_025C_1v80/A-Y/negative/rise}} {}}
 
+    test paths-sta-1 {OpenSTA's warnings on a library and netlist come back as a failure or as printed output, and a missing netlist fails} -body {
+        variable scratch
+        set netlist [file join $scratch sta netlist.v]
+        util::write_file $netlist "module m (a, y);\n  input a;\n  output y;\n  demo_inv u1 (.A(a), .Z(y));\nendmodule\n"
+        set code [catch {paths::sta [file join $scratch sta] [list [file join $::root tests cases liberty_small.lib]] $netlist m {}} outcome]
+        list [expr {$code == 1 || [lindex $outcome 2] ne ""}] [regexp {Warning} $outcome] \
+            [catch {paths::sta [file join $scratch sta] [list [file join $::root tests cases liberty_small.lib]] [file join $scratch sta missing.v] m {}}]
+    } -result {1 1 1}
+
     test paths-library-1 {the arcs of a written library are read by output and related pin} -body {
         paths::library_arcs [util::read_file [file join $::root tests cases liberty_small.lib]]
     } -result {demo_inv {Y A}}

@@ -789,12 +789,12 @@ proc ::blankfill::paths::report_paths {path corner mappings designs problems} {
     if {$none} {
         lappend lines "| none | | | |"
     }
-    lappend lines "" "| design | endpoint with no timed path | missing arcs in its fan-in |" "|---|---|---|"
+    lappend lines "" "| design | endpoint with no timed path | missing arcs in its fan-in, with their pending rows |" "|---|---|---|"
     set none 1
     foreach design $designs {
         foreach item [dict get $design untimed] {
             lassign $item end found
-            lappend lines "| [dict get $design name] | $end | [join [lmap arc $found {string cat [lindex $arc 0] / [lindex $arc 2]}] {, }] |"
+            lappend lines "| [dict get $design name] | $end | [join [lmap arc $found {string cat [lindex $arc 0] / [lindex $arc 2] " (" [lindex $arc 4] ")"}] {, }] |"
             set none 0
         }
     }

@@ -167,15 +167,18 @@ The CI run of commit 9cef713 measured the twin step at 8,928 predictions in 992 
 
 The timed paths add a `make paths` step after the libraries, which these figures do not contain yet. It maps one design onto each library with Yosys, runs OpenSTA twice for each of three designs (Liberty timing and the SDF read back), and simulates one chain deck of up to seven stages for each reported path, 15 decks of one transient in all, on the pool of two. A trial of the step in a scratch build at commit 47733db, before it was committed, took 46 s of wall time and about 79 CPU seconds, most of it ngspice, so the step is projected at about 1 minute and a CI run at about 36 to 37 minutes on 8 cores. The unit tests gain three transients of the two-stage chain and a few Yosys runs.
 
-The latest measured run is `.ci/run` on a clean clone of commit c5bebd2, on an 8-core machine: 35.4 minutes in all, green with 770 passed and 0 failed. It wrote 36 of the 38 timing groups, the same two Liberty files byte for byte as the `make` of commit 8a8d78b, and the six twin reports, and every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run. Its twin processes made the same 8,928 predictions in 1,033 CPU seconds of their own, with 164 CPU seconds of ngspice. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
+The CI run of commit 7c61526 measured `make paths` at 35 s of wall time and 61 CPU seconds (15 chain decks on the pool), and the whole run at 32.8 minutes, inside the projection: its make took 7,959 CPU seconds against 8,922 in the run of c5bebd2 for the same work, which is the spread of about 12 % between runs that this machine shows.
+
+The latest measured run is `.ci/run` on a clean clone of commit 7c61526, on an 8-core machine: 32.8 minutes in all, green with 815 passed and 0 failed. It wrote 36 of the 38 timing groups, and its two Liberty files differ from those of the `make` of commit 8a8d78b only by the when and sdf_cond lines of xor2_1 A and B and mux2_1 S. Every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, and the 15 timed paths of `make paths` lay within 5.65 % of OpenSTA, with SDF read back within 0.001 ps. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 185 | 66 |
-| make of the twelve cells, with the twin step | 8,922 | 1,783 |
-| sign-off of hd with both fault copies | 1,406 | 271 |
+| unit tests | 166 | 56 |
+| make of the twelve cells, with the twin step | 7,959 | 1,602 |
+| timed paths | 61 | 35 |
+| sign-off of hd with both fault copies | 1,388 | 267 |
 | sign-off of hdll | 9 | 3 |
-| make test | 10,524 | 2,124 |
+| make test | 9,584 | 1,965 |
 
 The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 
@@ -185,7 +188,7 @@ On 2 cores of the same speed the same work would take about 10,100 CPU seconds o
 
 `make paths`, which `make test` runs after the libraries are written, checks whole paths of small designs against transistor level. synth/blend.v (an adder, a select, an AOI and an OAI term) is mapped by Yosys and ABC onto each written library, and synth/mixed.v is a structural netlist whose two chains alternate hd and hdll cells of all six functions, with a branch of each chain and an hd mux2_1 driven through its data inputs alone. OpenSTA (sta/paths.tcl) reads the libraries and the netlist, drives every input with a transition of 0.1 ns, loads every output with 0.005 pF, and reports the worst path of each of the 6 worst endpoints. Each reported path is then simulated as a chain deck (decks/chain.sp): the path's cells from the kit netlists in order, each net loaded by the input pins of its other fanout cells and by the output load where it is a port, every side input tied to the side state of the table entry nearest the stage's slew and load (arcs.json), and the first input ramped over the slew at the first cell's pin times the derate of that cell's library. Every path delay must lie within 10 % of OpenSTA's, and a miss fails `make test`. OpenSTA also writes an SDF file with `write_sdf -digits 6`, a fresh session reads it back with the same netlist, and every reported path must then equal the Liberty-timed one within 0.1 ps. Any warning or error that OpenSTA prints while reading a written library or SDF file fails the run.
 
-An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design.
+An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design. doc/results/paths.md is the report of the CI run of commit 7c61526.
 
 ABC's Liberty mappers can't be used on the six cells, because they need a buffer and a two-input AND or NAND. ABC therefore maps onto the gates NAND, XOR, MUX, AOI3 and OAI4 (`abc -g`), and a techmap file written from the library's `function` attributes replaces each gate with a cell:
 
