@@ -161,24 +161,24 @@ That is about 10,000 CPU seconds. Cells run one input a process, as many process
 
 Three parts of the present version add work that the projection above leaves out. Every side state within two tie bands of the slowest is now simulated at each calibration point and predicted again at the final parameters, where one band counted before. Every junction adds a call of about 1.6 us to each assembly, against 26 to 41 us for one device evaluation, and o22ai_2's A1 circuit carries 12 junctions beside 8 devices, so a prediction costs up to about 9 % more. The diagnosis of a group edge left out of the library takes one deck of at most three transients and three traced predictions at its worst point, about 6 s of pool time each, so the 22 group edges left out at commit 3626682 would add about 2 minutes of ngspice work out of some 40. The latest measured run is given below, and every earlier one is in doc/results/ci-runs.md.
 
-The twin report adds a step that the figures below do not contain yet. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at 20 to 124 ms a transient, the costs of these netlists measured at commit ac28ba7. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
+Before the twin step was built, its cost was projected as follows. Each cell's twin grid is 6 ramps by 12 loads, and every side state of every group edge is predicted there in a process of its own once the cell is merged, so the twelve cells take 72 times 124, or 8,928, predictions. At each cell's own CPU per prediction in the make of commit 8a8d78b (17 ms for hd inv_8 to 227 ms for hdll mux2_1) that is about 990 CPU seconds, 196 of them in the longest process (hdll mux2_1). The 3 by 3 samples take at most 9 times 124, or 1,116, transients in 12 decks, about 70 CPU seconds of ngspice at 20 to 124 ms a transient, the costs of these netlists measured at commit ac28ba7. Spread over the cores that the cell processes leave, this projects 2 to 4 minutes more for make and a CI run of about 37 to 39 minutes on 8 cores.
 
 The CI run of commit 9cef713 measured the twin step at 8,928 predictions in 992 CPU seconds of the twin processes' own (the longest, hd mux2_1, 188 s) and 1,050 sample transients in 12 decks with 162 CPU seconds of ngspice. Its make took 8,987 CPU seconds and 1,805 s of wall time, against 8,258 and 1,718 in the run of f8c637c, so the step added about 1.5 minutes of wall time, less than projected because the twin processes of the cells merged early run beside the last cell processes. Its 684 sample points (76 group edges times 9) include 148 hd calibration points, and every hd sample point at an hd kit load lies on the hd kit grid, so each written hdll group edge gains nine points that no fit or verification saw and each written hd group edge three. The largest sample error of a written group edge was 0.53 tolerance units (hd o22ai_2 A1 fall), and 0.61 over all group edges (hd mux2_1 A0 fall, which is left out).
 
-The timed paths add a `make paths` step after the libraries, which these figures do not contain yet. It maps one design onto each library with Yosys, runs OpenSTA twice for each of three designs (Liberty timing and the SDF read back), and simulates one chain deck of up to seven stages for each reported path, 15 decks of one transient in all, on the pool of two. A trial of the step in a scratch build at commit 47733db, before it was committed, took 46 s of wall time and about 79 CPU seconds, most of it ngspice, so the step is projected at about 1 minute and a CI run at about 36 to 37 minutes on 8 cores. The unit tests gain three transients of the two-stage chain and a few Yosys runs.
+Before the timed paths were committed, the cost of their `make paths` step, which runs after the libraries, was projected as follows. It maps one design onto each library with Yosys, runs OpenSTA twice for each of three designs (Liberty timing and the SDF read back), and simulates one chain deck of up to seven stages for each reported path, 15 decks of one transient in all, on the pool of two. A trial of the step in a scratch build at commit 47733db, before it was committed, took 46 s of wall time and about 79 CPU seconds, most of it ngspice, so the step is projected at about 1 minute and a CI run at about 36 to 37 minutes on 8 cores. The unit tests gain three transients of the two-stage chain and a few Yosys runs.
 
 The CI run of commit 7c61526 measured `make paths` at 35 s of wall time and 61 CPU seconds (15 chain decks on the pool), and the whole run at 32.8 minutes, inside the projection: its make took 7,959 CPU seconds against 8,922 in the run of c5bebd2 for the same work, which is the spread of about 12 % between runs that this machine shows.
 
-The latest measured run is `.ci/run` on a clean clone of commit 7c61526, on an 8-core machine: 32.8 minutes in all, green with 815 passed and 0 failed. It wrote 36 of the 38 timing groups, and its two Liberty files differ from those of the `make` of commit 8a8d78b only by the when and sdf_cond lines of xor2_1 A and B and mux2_1 S. Every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, and the 15 timed paths of `make paths` lay within 5.65 % of OpenSTA, with SDF read back within 0.001 ps. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
+The latest measured run is `.ci/run` on a clean clone of commit 78270c4, on an 8-core machine: 30.4 minutes in all, green with 816 passed and 0 failed. It wrote 36 of the 38 timing groups, and its two Liberty files differ from those of the `make` of commit 8a8d78b only by the when and sdf_cond lines of xor2_1 A and B and mux2_1 S. Every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, and the 15 timed paths of `make paths` lay within 5.65 % of OpenSTA, with SDF read back within 0.001 ps, the same figures as the run of 7c61526. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 166 | 56 |
-| make of the twelve cells, with the twin step | 7,959 | 1,602 |
+| unit tests | 154 | 53 |
+| make of the twelve cells, with the twin step | 7,356 | 1,470 |
 | timed paths | 61 | 35 |
-| sign-off of hd with both fault copies | 1,388 | 267 |
+| sign-off of hd with both fault copies | 1,270 | 259 |
 | sign-off of hdll | 9 | 3 |
-| make test | 9,584 | 1,965 |
+| make test | 8,851 | 1,821 |
 
 The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 
