@@ -173,6 +173,12 @@ endmodule}]
         paths::chain_deck two [two_path rise] $design
     } -returnCodes error -result {chain deck: u2/C is tied to 1 in the netlist, and its table entry needs 0}
 
+    test paths-chain-3 {a path stage whose output drives no net fails} -body {
+        set design [two_design]
+        dict set design netlist instances u1 pins {A a}
+        paths::chain_deck two [two_path rise] $design
+    } -returnCodes error -result {chain deck: output Y of path stage u1 drives no net}
+
     test paths-state-1 {a stage takes the side state of the table entry nearest its slew and load, and the sense from its edges} -body {
         set arcs [dict create tables [dict create \
             B1-Y/negative/rise [list {transition 1e-11 load 1e-15 delay_state {A1 0 A2 0}} {transition 1e-10 load 1e-14 delay_state {A1 1 A2 0}} \

@@ -310,6 +310,7 @@ proc ::blankfill::paths::chain_deck {name path design {step 0}} {
         set cell [dict get $design cells [dict get $body cell]]
         lassign [stage_state [dict get $design arcs [dict get $body cell]] $stage] state
         set connect [dict create]
+        set out_net ""
         foreach {pin net} [dict get $body pins] {
             if {$pin eq [dict get $stage pin]} {
                 if {$net ne $in_net} {
@@ -329,6 +330,9 @@ proc ::blankfill::paths::chain_deck {name path design {step 0}} {
                 }
                 dict set connect $pin [expr {$level ? "vpwr" : "0"}]
             }
+        }
+        if {$out_net eq ""} {
+            error "chain deck: output [dict get $stage output] of path stage $instance drives no net"
         }
         lappend lines [instance_line $instance $cell $connect]
         lappend on_path [list $instance [dict get $stage pin]]
