@@ -470,8 +470,13 @@ proc ::blankfill::paths::judge {pairs} {
 # Differences of SDF-annotated paths from the Liberty-timed ones, by endpoint
 # Returns the problems: a path past the bound, an endpoint of one report missing from the
 # other, and a path whose cells differ.
-proc ::blankfill::paths::sdf_compare {timed annotated} {
+#   worstVar  where given, receives the largest difference over the endpoints that both reports reach
+proc ::blankfill::paths::sdf_compare {timed annotated {worstVar ""}} {
     variable sdf_bound
+    if {$worstVar ne ""} {
+        upvar 1 $worstVar worst
+    }
+    set worst 0.0
     set problems {}
     set by_end [dict create]
     foreach path $annotated {
@@ -485,13 +490,14 @@ proc ::blankfill::paths::sdf_compare {timed annotated} {
         }
         set other [dict get $by_end $end]
         dict unset by_end $end
+        set difference [expr {[dict get $other arrival] - [dict get $path arrival]}]
+        set worst [expr {max($worst, abs($difference))}]
         set cells [lmap stage [dict get $path stages] {dict get $stage instance}]
         set other_cells [lmap stage [dict get $other stages] {dict get $stage instance}]
         if {$cells ne $other_cells} {
             lappend problems "endpoint $end is reached through $other_cells with SDF and through $cells from Liberty"
             continue
         }
-        set difference [expr {[dict get $other arrival] - [dict get $path arrival]}]
         if {abs($difference) > $sdf_bound} {
             lappend problems [format "endpoint %s: SDF-annotated %.4f ps against %.4f ps from Liberty (%+.4f ps)" $end \
                 [expr {1e12 * [dict get $other arrival]}] [expr {1e12 * [dict get $path arrival]}] [expr {1e12 * $difference}]]
@@ -696,16 +702,7 @@ proc ::blankfill::paths::time_design {name folder liberties netlist_path top cor
         lappend problems "OpenSTA printed while reading $sdf: [string range $annotated_output 0 500]"
     }
     set annotated [read_report $annotated_report [dict keys $cells]]
-    set sdf_problems [sdf_compare $paths $annotated]
-    lappend problems {*}$sdf_problems
-    set sdf_worst 0.0
-    foreach path $paths {
-        foreach other $annotated {
-            if {[dict get $other end] eq [dict get $path end]} {
-                set sdf_worst [expr {max($sdf_worst, abs([dict get $other arrival] - [dict get $path arrival]))}]
-            }
-        }
-    }
+    lappend problems {*}[sdf_compare $paths $annotated sdf_worst]
     return [dict create name $name netlist $netlist_path paths $timed worst $worst untimed $explained missing $missing \
         sdf $sdf sdf_worst $sdf_worst problems $problems]
 }

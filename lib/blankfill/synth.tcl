@@ -29,18 +29,7 @@ proc ::blankfill::synth::root {} {
 
 # Truth table of a function, with the first input as the top bit of the row
 proc ::blankfill::synth::truth {function inputs} {
-    set count [llength $inputs]
-    set table {}
-    for {set row 0} {$row < (1 << $count)} {incr row} {
-        set values {}
-        set index 0
-        foreach pin $inputs {
-            dict set values $pin [expr {($row >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
-        lappend table [::blankfill::logic::expr_value $function $values]
-    }
-    return $table
+    return [lmap vector [::blankfill::logic::vectors $inputs] {::blankfill::logic::expr_value $function $vector}]
 }
 
 proc ::blankfill::synth::read_library {path} {
