@@ -169,16 +169,16 @@ Before the timed paths were committed, the cost of their `make paths` step, whic
 
 The CI run of commit 7c61526 measured `make paths` at 35 s of wall time and 61 CPU seconds (15 chain decks on the pool), and the whole run at 32.8 minutes, inside the projection: its make took 7,959 CPU seconds against 8,922 in the run of c5bebd2 for the same work, which is the spread of about 12 % between runs that this machine shows.
 
-The latest measured run is `.ci/run` on a clean clone of commit 87a278b, on an 8-core machine: 30.2 minutes in all, green with 817 passed and 0 failed. It wrote 36 of the 38 timing groups, and its two Liberty files differ from those of the `make` of commit 8a8d78b only by the when and sdf_cond lines of xor2_1 A and B and mux2_1 S. Every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, and the 15 timed paths of `make paths` lay within 5.65 % of OpenSTA, with SDF read back within 0.001 ps, the same figures as the run of 7c61526. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
+The latest measured run is `.ci/run` on a clean clone of commit f33f7ae, on an 8-core machine: 45.2 minutes in all, green with 817 passed and 0 failed. It did the work of the run of commit 87a278b (30.2 minutes), with the same 15 timed paths and SDF figures, but every step took about 1.45 times the CPU seconds of that run, the unit tests and sign-off as well as make, so the cores of the machine gave less in this run. It wrote 36 of the 38 timing groups, every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, the 15 timed paths lay within 5.65 % of OpenSTA, and SDF read back within 0.001 ps. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 156 | 55 |
-| make of the twelve cells, with the twin step | 7,371 | 1,439 |
-| timed paths | 63 | 36 |
-| sign-off of hd with both fault copies | 1,464 | 274 |
-| sign-off of hdll | 9 | 3 |
-| make test | 9,064 | 1,809 |
+| unit tests | 194 | 68 |
+| make of the twelve cells, with the twin step | 11,028 | 2,213 |
+| timed paths | 84 | 50 |
+| sign-off of hd with both fault copies | 1,963 | 373 |
+| sign-off of hdll | 14 | 5 |
+| make test | 13,284 | 2,710 |
 
 The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 

@@ -28,3 +28,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit 7c61526 | 56 | 7,959 / 1,602 | 1,388 / 267 | 1,965 | the timed paths (`make paths` 61 CPU s / 35 s wall, 15 chain decks) and the conditions of non-unate timing groups; green, 815 passed, 0 failed, 32.8 minutes in all |
 | commit 78270c4 | 53 | 7,356 / 1,470 | 1,270 / 259 | 1,821 | the run of 7c61526 with the pending rows beside untimed endpoints and one more paths test; green, 816 passed, 0 failed, 30.4 minutes in all, the same timed paths and Liberty files as the run of 7c61526 |
 | commit 87a278b | 55 | 7,371 / 1,439 | 1,464 / 274 | 1,809 | the run of 78270c4 with a chain-deck stage that drives no net refused; green, 817 passed, 0 failed, 30.2 minutes in all, the same timed paths as the run of 7c61526 |
+| commit f33f7ae | 68 | 11,028 / 2,213 | 1,963 / 373 | 2,710 | the run of 87a278b with the largest SDF difference taken from the comparison and the synthesis truth tables from logic::vectors; green, 817 passed, 0 failed, 45.2 minutes in all, the same timed paths; every step took about 1.45 times the CPU seconds of the run of 87a278b, so the cores gave less in this run |
