@@ -1,7 +1,9 @@
 # Worst paths of one design
 
-# The caller sets liberties, netlist, top, transition, load, count, report and
-# untimed, and optionally sdf_in to annotate and sdf_out to write.
+# The caller sets liberties, netlist, top, transition, load, port_loads (port and load
+# pairs that replace the load), count, report and untimed, optionally sdf_in to annotate
+# and sdf_out to write, and optionally from and to: the rising and the falling path
+# between these two ports in place of the worst paths.
 foreach liberty $liberties {
     read_liberty $liberty
 }
@@ -14,13 +16,24 @@ set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $transition [all_inputs]
 set_load $load [all_outputs]
+foreach {port port_load} $port_loads {
+    set_load $port_load [get_ports $port]
+}
 if {[info exists sdf_in] && $sdf_in ne ""} {
     read_sdf $sdf_in
 }
 
-# worst paths, one an endpoint
-report_checks -path_delay max -group_path_count $count -endpoint_path_count 1 \
-    -fields {slew cap input_pins} -digits 6 > $report
+if {[info exists from] && $from ne ""} {
+    # the path from each edge of one port to another
+    report_checks -path_delay max -rise_from [get_ports $from] -to [get_ports $to] \
+        -fields {slew cap input_pins} -digits 6 > $report
+    report_checks -path_delay max -fall_from [get_ports $from] -to [get_ports $to] \
+        -fields {slew cap input_pins} -digits 6 >> $report
+} else {
+    # worst paths, one an endpoint
+    report_checks -path_delay max -group_path_count $count -endpoint_path_count 1 \
+        -fields {slew cap input_pins} -digits 6 > $report
+}
 
 # endpoints that no path reaches
 set channel [open $untimed w]

@@ -179,6 +179,15 @@ endmodule}]
         paths::chain_deck two [two_path rise] $design
     } -returnCodes error -result {chain deck: output Y of path stage u1 drives no net}
 
+    test paths-chain-4 {a fanout cell takes the levels that the netlist ties its other inputs to, and its output port carries that port's load} -body {
+        set design [two_design]
+        dict set design netlist [paths::read_netlist [string map {{sky130_fd_sc_hd__inv_8 u3 (.A(n1), .Y());} {sky130_fd_sc_hd__nand3_1 u3 (.A(b), .B(n1), .C(1'b1), .Y(z));}
+            {output y;} {output y, z;} {(a, b, y)} {(a, b, y, z)}} $::pathstest::two]]
+        dict set design port_loads {z 0.0017}
+        set text [dict get [paths::chain_deck two [two_path rise] $design] text]
+        list {*}[regexp -inline -line {^xfu3_b .*$} $text] {*}[regexp -inline -line {^cload_fn_z .*$} $text] {*}[regexp -inline -line {^cload_n_y .*$} $text]
+    } -result {{xfu3_b 0 n_n1 vpwr 0 0 vpwr vpwr fn_z sky130_fd_sc_hd__nand3_1} {cload_fn_z fn_z 0 1.700000e-15} {cload_n_y n_y 0 5.000000e-15}}
+
     test paths-state-1 {a stage takes the side state of the table entry nearest its slew and load, and the sense from its edges} -body {
         set arcs [dict create tables [dict create \
             B1-Y/negative/rise [list {transition 1e-11 load 1e-15 delay_state {A1 0 A2 0}} {transition 1e-10 load 1e-14 delay_state {A1 1 A2 0}} \
@@ -205,16 +214,27 @@ endmodule}]
     test paths-judge-1 {a path 10.01 % off OpenSTA fails on either side and one 9.99 % off passes} -body {
         list [lindex [paths::judge {{p 100e-12 110.01e-12}}] 1] [lindex [paths::judge {{p 100e-12 89.99e-12}}] 1] \
             [lmap item [paths::judge {{p 100e-12 109.99e-12}}] {expr {[string is double -strict $item] ? [format %.4f $item] : $item}}]
-    } -result {{{p: chain deck 110.01 ps against OpenSTA 100.00 ps (+10.01 %)}} {{p: chain deck 89.99 ps against OpenSTA 100.00 ps (-10.01 %)}} {0.0999 {}}}
+    } -result {{{p: OpenSTA 100.00 ps against the chain deck's 110.01 ps (-9.10 % of the chain deck, +10.01 % of OpenSTA)}} {{p: OpenSTA 100.00 ps against the chain deck's 89.99 ps (+11.12 % of the chain deck, -10.01 % of OpenSTA)}} {0.0999 {}}}
+
+    test paths-judge-4 {OpenSTA 10.01 % above or below the chain deck fails, and 9.99 % passes, although the difference relative to OpenSTA is smaller} -body {
+        list [llength [lindex [paths::judge {{p 110.01e-12 100e-12}}] 1]] [llength [lindex [paths::judge {{p 89.99e-12 100e-12}}] 1]] \
+            [format %.4f [lindex [paths::judge {{p 109.99e-12 100e-12}}] 0]] [format %.4f [lindex [paths::judge {{p 90.01e-12 100e-12}}] 0]]
+    } -result {1 1 0.0999 0.1110}
+
+    test paths-judge-5 {the issue's xor2_1 chain, OpenSTA 1,429 ps against 1,281 ps at transistor level, is 11.55 % slow and fails} -body {
+        lassign [paths::judge {{chain 1429e-12 1281e-12}}] worst misses
+        list [format %.4f $worst] [format %.2f [paths::error_percent 1429e-12 1281e-12]] [llength $misses]
+    } -result {0.1155 11.55 1}
 
     test paths-judge-2 {the worst of two unequal paths is found in both orders} -body {
         set pairs {{p 100e-12 103e-12} {q 200e-12 180e-12}}
         list [format %.3f [lindex [paths::judge $pairs] 0]] [format %.3f [lindex [paths::judge [lreverse $pairs]] 0]]
-    } -result {0.100 0.100}
+    } -result {0.111 0.111}
 
-    test paths-judge-3 {a garbled or non-positive OpenSTA delay fails} -body {
-        list [catch {paths::judge {{p x 1e-12}}}] [catch {paths::judge {{p 0.0 1e-12}}} message] $message
-    } -result {1 1 {OpenSTA delay of p is 0.0, so no relative difference can be taken}}
+    test paths-judge-3 {a garbled or non-positive OpenSTA or chain delay fails} -body {
+        list [catch {paths::judge {{p x 1e-12}}}] [catch {paths::judge {{p 0.0 1e-12}}} message] $message \
+            [catch {paths::judge {{p 1e-12 y}}}] [catch {paths::judge {{p 1e-12 -1e-12}}} other] $other
+    } -result {1 1 {OpenSTA delay of p is 0.0, so no relative difference can be taken} 1 1 {chain delay of p is -1e-12, so no relative difference can be taken}}
 
     # the SDF comparison
 
@@ -245,6 +265,13 @@ endmodule}]
             [paths::sdf_compare [list [arrival_path y 1e-11 {u1 u2}]] [list [arrival_path y 1e-11 {u1 u3}]]]
     } -result {{{endpoint y has no path in the SDF-annotated report}} {{endpoint y has no path in the Liberty-timed report}} {{endpoint y is reached through u1 u3 with SDF and through u1 u2 from Liberty}}}
 
+    test paths-sdf-4 {two paths to one endpoint are compared by their start edge, so a rising path is never set against a falling one} -body {
+        set rise [dict create end y start_edge rise arrival 25e-12 stages {{instance u1}}]
+        set fall [dict create end y start_edge fall arrival 50e-12 stages {{instance u1}}]
+        list [paths::sdf_compare [list $rise $fall] [list $fall $rise]] [llength [paths::sdf_compare [list $rise $fall] [list $rise [dict replace $fall arrival 50.2e-12]]]] \
+            [paths::sdf_compare [list $rise $fall] [list $rise]]
+    } -result {{} 1 {{endpoint y from fall has no path in the SDF-annotated report}}}
+
     # arcs the libraries lack
 
     test paths-missing-1 {an input with no arc is listed beside its pending row, fails without one, and explains the endpoint it feeds} -body {
@@ -267,6 +294,19 @@ endmodule}]
         list [expr {$code == 1 || [lindex $outcome 2] ne ""}] [regexp {Warning} $outcome] \
             [catch {paths::sta [file join $scratch sta] [list [file join $::root tests cases liberty_small.lib]] [file join $scratch sta missing.v] m {}}]
     } -result {1 1 1}
+
+    test paths-sta-2 {between two ports OpenSTA reports the rising and the falling path, which add the scalar tables' delays as by hand, with the port's own load} -body {
+        variable scratch
+        set netlist [file join $scratch sta-edges two.v]
+        util::write_file $netlist "module two (a, y, z);\n  input a;\n  output y, z;\n  wire n1;\n  nokit__slow_fall u1 (.A(a), .Y(n1));\n  nokit__slower_fall u2 (.A(n1), .Y(y));\n  nokit__slow_fall u3 (.A(n1), .Y(z));\nendmodule\n"
+        lassign [paths::sta [file join $scratch sta-edges] [list [file join $::root tests cases paths_two_edges.lib]] $netlist two {} \
+            {port_loads {y 0.0123} from a to y}] report untimed output
+        set found [paths::read_report $report {nokit__slow_fall nokit__slower_fall}]
+        # rising a: u1 falls in 20 ps, u2 rises in 5 ps; falling a: u1 rises in 10 ps, u2 falls in 40 ps
+        list $output $untimed [lmap path $found {list [dict get $path start_edge] [dict get $path end_edge] \
+            [format %.1f [expr {1e12 * [dict get $path arrival]}]] [format %.1f [expr {1e15 * [dict get [lindex [dict get $path stages] end] load]}]] \
+            [format %.1f [expr {1e15 * [dict get [lindex [dict get $path stages] 0] load]}]]}]
+    } -result {{} {} {{rise rise 25.0 12.3 4.0} {fall fall 50.0 12.3 4.0}}}
 
     test paths-library-1 {the arcs of a written library are read by output and related pin} -body {
         paths::library_arcs [util::read_file [file join $::root tests cases liberty_small.lib]]

@@ -1,7 +1,7 @@
 # Timed paths against chain decks
 
 namespace eval ::blankfill::paths {
-    # largest difference of a chain deck's path delay from OpenSTA's, relative to OpenSTA's
+    # largest difference of OpenSTA's path delay from a chain deck's, relative to either
     variable bound 0.10
 
     # largest difference of an SDF-annotated path delay from the Liberty-timed one
@@ -11,6 +11,27 @@ namespace eval ::blankfill::paths {
     variable transition 0.1
     variable load 0.005
     variable count 6
+
+    # Designs timed between two ports with constraints of their own, each at every input
+    # transition given, on the rising and the falling path. xorchain is non-inverting, so
+    # the errors of its stages, all of one edge, add up along it.
+    variable chains {
+        xorchain {
+            transitions {0.6 0.05}
+            load 0.005
+            port_loads {r1 0.001 r2 0.001 r3 0.001 r4 0.001 r5 0.001 r6 0.001 r7 0.001 r8 0.001}
+            from in
+            to out
+        }
+    }
+}
+
+# Load of a port in pF: its own where the design gives one, else the design's
+proc ::blankfill::paths::port_load {design port} {
+    if {[dict exists $design port_loads] && [dict exists [dict get $design port_loads] $port]} {
+        return [dict get $design port_loads $port]
+    }
+    return [dict get $design load]
 }
 
 # Structural Verilog
@@ -274,11 +295,13 @@ proc ::blankfill::paths::instance_line {name cell connect} {
 
 # Deck of one timed path at transistor level
 # Each stage is loaded by the input pins of its net's other fanout cells, with their other
-# inputs low, and by the output load where the net is a port. Each stage's side inputs are
+# inputs at the levels that the netlist ties them to, or else low, and by the port's load
+# where the net is a port. A fanout cell's output that is a port carries that port's load. Each stage's side inputs are
 # tied to the side state of its table entry, and the first input ramps over the slew at
 # the first cell's pin times the derate of that cell's library, since OpenSTA gives a
 # port's slew there in the units of the cell's own library.
-#   design  dict {netlist N libraries {KIT library} cells {CELL netlist-cell} arcs {CELL arcs} load C}
+#   design  dict {netlist N libraries {KIT library} cells {CELL netlist-cell} arcs {CELL arcs} load C
+#           ?port_loads {PORT C ...}?}, loads in pF
 #   step    largest time step in seconds, 0 for the default
 proc ::blankfill::paths::chain_deck {name path design {step 0}} {
     set netlist [dict get $design netlist]
@@ -366,16 +389,28 @@ proc ::blankfill::paths::chain_deck {name path design {step 0}} {
                         dict set connect $other 0
                     }
                 }
+                foreach {other other_net} [dict get $body pins] {
+                    if {$other ne $pin && $other in [dict get $cell inputs] && $other_net in {0 1}} {
+                        dict set connect $other [node $other_net]
+                    }
+                }
                 set label ${instance}_[string tolower $pin]
                 if {[dict exists $used $label]} {
                     continue
                 }
                 dict set used $label 1
+                foreach {other other_net} [dict get $body pins] {
+                    if {$other in [dict get $cell outputs] && $other_net in [dict get $netlist outputs]} {
+                        dict set connect $other f[node $other_net]
+                        lappend loads [format "cload_f%s f%s 0 %.6e" [node $other_net] [node $other_net] \
+                            [expr {1e-12 * [port_load $design $other_net]}]]
+                    }
+                }
                 lappend fanout [instance_line f$label $cell $connect]
             }
         }
         if {$net in [dict get $netlist outputs]} {
-            lappend loads [format "cload_%s %s 0 %.6e" [node $net] [node $net] [expr {1e-12 * [dict get $design load]}]]
+            lappend loads [format "cload_%s %s 0 %.6e" [node $net] [node $net] [expr {1e-12 * [port_load $design $net]}]]
         }
     }
 
@@ -443,8 +478,10 @@ proc ::blankfill::paths::simulate {name path design {step 0}} {
 
 # Checks
 
-# Relative difference of each chain delay from OpenSTA's, and the paths past the bound
-# Returns {worst misses}: the largest absolute relative difference and the labels past the bound.
+# Difference of each OpenSTA path delay from its chain deck's, and the paths past the bound
+# A path's figure is the larger of the two relative differences: OpenSTA's error against
+# the chain deck, and the chain deck's difference relative to OpenSTA.
+# Returns {worst misses}: the largest figure and the labels past the bound.
 #   pairs  {label sta chain} a path
 proc ::blankfill::paths::judge {pairs} {
     variable bound
@@ -457,17 +494,25 @@ proc ::blankfill::paths::judge {pairs} {
         if {$sta <= 0.0} {
             error "OpenSTA delay of $label is $sta, so no relative difference can be taken"
         }
-        set difference [expr {($chain - $sta) / $sta}]
-        set worst [expr {max($worst, abs($difference))}]
-        if {abs($difference) > $bound} {
-            lappend misses [format "%s: chain deck %.2f ps against OpenSTA %.2f ps (%+.2f %%)" $label \
-                [expr {1e12 * $chain}] [expr {1e12 * $sta}] [expr {100.0 * $difference}]]
+        if {$chain <= 0.0} {
+            error "chain delay of $label is $chain, so no relative difference can be taken"
+        }
+        set figure [expr {abs($sta - $chain) / min($sta, $chain)}]
+        set worst [expr {max($worst, $figure)}]
+        if {$figure > $bound} {
+            lappend misses [format "%s: OpenSTA %.2f ps against the chain deck's %.2f ps (%+.2f %% of the chain deck, %+.2f %% of OpenSTA)" \
+                $label [expr {1e12 * $sta}] [expr {1e12 * $chain}] [error_percent $sta $chain] [expr {100.0 * ($chain - $sta) / $sta}]]
         }
     }
     return [list $worst $misses]
 }
 
-# Differences of SDF-annotated paths from the Liberty-timed ones, by endpoint
+# OpenSTA's error against a chain deck, in percent of the chain deck's delay
+proc ::blankfill::paths::error_percent {sta chain} {
+    return [expr {100.0 * ($sta - $chain) / $chain}]
+}
+
+# Differences of SDF-annotated paths from the Liberty-timed ones, by endpoint and start edge
 # Returns the problems: a path past the bound, an endpoint of one report missing from the
 # other, and a path whose cells differ.
 #   worstVar  where given, receives the largest difference over the endpoints that both reports reach
@@ -480,10 +525,10 @@ proc ::blankfill::paths::sdf_compare {timed annotated {worstVar ""}} {
     set problems {}
     set by_end [dict create]
     foreach path $annotated {
-        dict set by_end [dict get $path end] $path
+        dict set by_end [path_key $path] $path
     }
     foreach path $timed {
-        set end [dict get $path end]
+        set end [path_key $path]
         if {![dict exists $by_end $end]} {
             lappend problems "endpoint $end has no path in the SDF-annotated report"
             continue
@@ -507,6 +552,14 @@ proc ::blankfill::paths::sdf_compare {timed annotated {worstVar ""}} {
         lappend problems "endpoint $end has no path in the Liberty-timed report"
     }
     return $problems
+}
+
+# Endpoint of a path, with its start edge where the path names one
+proc ::blankfill::paths::path_key {path} {
+    if {[dict exists $path start_edge]} {
+        return "[dict get $path end] from [dict get $path start_edge]"
+    }
+    return [dict get $path end]
 }
 
 # Arcs of the cells of a written library, as {CELL {OUTPUT {RELATED ...}}}
@@ -602,17 +655,22 @@ proc ::blankfill::paths::fan_in {netlist cells end missing} {
 
 # Run sta/paths.tcl on a design in a folder of its own
 # Returns {report untimed output}: the report text, the untimed endpoints and what OpenSTA printed.
-#   sdf  {in PATH} to annotate an SDF file, {out PATH} to write one
-proc ::blankfill::paths::sta {folder liberties netlist top sdf} {
+#   sdf          {in PATH} to annotate an SDF file, {out PATH} to write one
+#   constraints  dict of transition, load, port_loads, and from and to for the two paths
+#                between two ports; what it lacks is the namespace's
+proc ::blankfill::paths::sta {folder liberties netlist top sdf {constraints {}}} {
     variable transition
     variable load
     variable count
+    set constraints [dict merge [dict create transition $transition load $load port_loads {} from "" to ""] $constraints]
     file mkdir $folder
     set tag [expr {[dict exists $sdf in] ? "annotated" : "timed"}]
     set script [file join $folder $tag.tcl]
     set lines [list "# OpenSTA run of $top, written by blank-fill" \
         [list set liberties $liberties] [list set netlist $netlist] [list set top $top] \
-        [list set transition $transition] [list set load $load] [list set count $count] \
+        [list set transition [dict get $constraints transition]] [list set load [dict get $constraints load]] \
+        [list set port_loads [dict get $constraints port_loads]] [list set count $count] \
+        [list set from [dict get $constraints from]] [list set to [dict get $constraints to]] \
         [list set report [file join $folder $tag.rpt]] [list set untimed [file join $folder $tag.untimed]] \
         [list set sdf_in [expr {[dict exists $sdf in] ? [dict get $sdf in] : ""}]] \
         [list set sdf_out [expr {[dict exists $sdf out] ? [dict get $sdf out] : ""}]] \
@@ -635,10 +693,14 @@ proc ::blankfill::paths::sta {folder liberties netlist top sdf} {
 
 # Designs
 
-# Time one design and simulate its worst paths
+# Time one design and simulate its worst paths, or the two paths between two ports
 # Returns a dict of what the report gives, with the problems that fail the run.
-#   liberties  {KIT PATH} of each written library the design reads
-proc ::blankfill::paths::time_design {name folder liberties netlist_path top corner build pending} {
+#   liberties    {KIT PATH} of each written library the design reads
+#   constraints  as ::blankfill::paths::sta takes them
+proc ::blankfill::paths::time_design {name folder liberties netlist_path top corner build pending {constraints {}}} {
+    variable transition
+    variable load
+    set constraints [dict merge [dict create transition $transition load $load port_loads {}] $constraints]
     set problems {}
     set netlist [read_netlist [::blankfill::util::read_file $netlist_path]]
     set libraries [dict create]
@@ -654,7 +716,8 @@ proc ::blankfill::paths::time_design {name folder liberties netlist_path top cor
             dict set arcs $cell [::blankfill::util::read_json [file join $build $corner cells $cell arcs.json]]
         }
     }
-    set design [dict create netlist $netlist libraries $libraries cells $cells arcs $arcs load [set [namespace current]::load]]
+    set design [dict create netlist $netlist libraries $libraries cells $cells arcs $arcs load [dict get $constraints load] \
+        port_loads [dict get $constraints port_loads]]
 
     # arcs the netlist needs and the libraries lack
     lassign [missing_arcs $netlist $written $cells $corner [::blankfill::report::pending_arcs $pending]] missing unlisted
@@ -662,7 +725,7 @@ proc ::blankfill::paths::time_design {name folder liberties netlist_path top cor
 
     # Liberty timing, with an SDF file written
     set sdf [file join $folder $name.sdf]
-    lassign [sta $folder [dict values $liberties] $netlist_path $top [dict create out $sdf]] report untimed output
+    lassign [sta $folder [dict values $liberties] $netlist_path $top [dict create out $sdf] $constraints] report untimed output
     if {$output ne ""} {
         lappend problems "OpenSTA printed while reading and timing $name: [string range $output 0 500]"
     }
@@ -677,7 +740,7 @@ proc ::blankfill::paths::time_design {name folder liberties netlist_path top cor
     set paths [read_report $report [dict keys $cells]]
 
     # chain decks on the pool
-    set decks [lmap path $paths {chain_deck $name-[regsub -all {[^A-Za-z0-9]} [dict get $path end] _] $path $design}]
+    set decks [lmap path $paths {chain_deck $name-[regsub -all {[^A-Za-z0-9]} [dict get $path end] _]-[dict get $path start_edge] $path $design}]
     set outcomes [::blankfill::pool::run $decks]
     set pairs {}
     set timed {}
@@ -697,14 +760,15 @@ proc ::blankfill::paths::time_design {name folder liberties netlist_path top cor
     lappend problems {*}$misses
 
     # SDF read back into a fresh session
-    lassign [sta $folder [dict values $liberties] $netlist_path $top [dict create in $sdf]] annotated_report - annotated_output
+    lassign [sta $folder [dict values $liberties] $netlist_path $top [dict create in $sdf] $constraints] annotated_report - annotated_output
     if {$annotated_output ne ""} {
         lappend problems "OpenSTA printed while reading $sdf: [string range $annotated_output 0 500]"
     }
     set annotated [read_report $annotated_report [dict keys $cells]]
     lappend problems {*}[sdf_compare $paths $annotated sdf_worst]
     return [dict create name $name netlist $netlist_path paths $timed worst $worst untimed $explained missing $missing \
-        sdf $sdf sdf_worst $sdf_worst problems $problems]
+        sdf $sdf sdf_worst $sdf_worst problems $problems transition [dict get $constraints transition] \
+        between [expr {[dict exists $constraints from] && [dict get $constraints from] ne ""}]]
 }
 
 # Map the design of synth/ onto each library, time it and the mixed design, and write build/report/paths.md
@@ -736,6 +800,17 @@ proc ::blankfill::paths::run {build corner root} {
 
     # both libraries in one netlist
     lappend designs [time_design mixed [file join $folder mixed] $liberties [file join $root synth mixed.v] mixed $corner $build $pending]
+
+    # chains between two ports, at each of their transitions
+    variable chains
+    dict for {top chain} $chains {
+        foreach chain_transition [dict get $chain transitions] {
+            set name $top-${chain_transition}ns
+            set constraints [dict merge [dict remove $chain transitions] [dict create transition $chain_transition]]
+            lappend designs [time_design $name [file join $folder $name] $liberties [file join $root synth $top.v] $top \
+                $corner $build $pending $constraints]
+        }
+    }
     foreach design $designs {
         lappend problems {*}[dict get $design problems]
     }
@@ -756,22 +831,45 @@ proc ::blankfill::paths::report_paths {path corner mappings designs problems} {
     variable load
     variable count
     set lines [list "# Timed paths at $corner" "" "Made by the [::blankfill::report::run_label]." ""]
-    lappend lines "synth/blend.v is mapped by Yosys and ABC onto each written library, and synth/mixed.v alternates hd and hdll cells. OpenSTA times each design with an input transition of $transition ns and an output load of $load pF and reports the worst path of each of its $count worst endpoints. Each path is simulated at transistor level as a chain deck, whose path delay must lie within [expr {round(100 * $bound)}] % of OpenSTA's. OpenSTA writes an SDF file with six digits, a fresh session reads it back, and every annotated path delay must equal the Liberty-timed one within 0.1 ps." ""
+    lappend lines "synth/blend.v is mapped by Yosys and ABC onto each written library, and synth/mixed.v alternates hd and hdll cells. OpenSTA times each of them with an input transition of $transition ns and an output load of $load pF and reports the worst path of each of its $count worst endpoints." ""
+    variable chains
+    dict for {top chain} $chains {
+        lappend lines "synth/$top.v is timed at input transitions of [join [dict get $chain transitions] { and }] ns, with a load of [dict get $chain load] pF and port loads [join [lmap {port value} [dict get $chain port_loads] {string cat $port " " $value}] {, }] pF, on the rising and the falling path from [dict get $chain from] to [dict get $chain to]." ""
+    }
+    lappend lines "Each path is simulated at transistor level as a chain deck. OpenSTA's path delay and the chain deck's may differ by at most [expr {round(100 * $bound)}] % of either, and the tables give OpenSTA's error against the chain deck. OpenSTA writes an SDF file with six digits, a fresh session reads it back, and every annotated path delay must equal the Liberty-timed one within 0.1 ps." ""
     lappend lines "## Cells of each mapping" "" "| library | cells used |" "|---|---|"
     foreach mapping $mappings {
         lassign $mapping kit cells
         lappend lines "| $kit | [join [lmap {cell number} $cells {string cat "$cell ($number)"}] {, }] |"
     }
     lappend lines "" "## Paths" ""
-    lappend lines "| design | startpoint | endpoint | edges | stages | OpenSTA (ps) | chain deck (ps) | difference (%) |" "|---|---|---|---|---|---|---|---|"
+    lappend lines "| design | startpoint | endpoint | edges | stages | OpenSTA (ps) | chain deck (ps) | OpenSTA's error (%) |" "|---|---|---|---|---|---|---|---|"
     foreach design $designs {
         foreach timed [dict get $design paths] {
             lappend lines [format "| %s | %s | %s | %s to %s | %s | %.2f | %.2f | %+.2f |" [dict get $design name] \
                 [dict get $timed start] [dict get $timed end] [dict get $timed start_edge] [dict get $timed end_edge] \
                 [join [lmap stage [dict get $timed stages] {string cat [dict get $stage instance] " (" [dict get $stage cell] ")"}] ", "] \
                 [expr {1e12 * [dict get $timed arrival]}] [expr {1e12 * [dict get $timed chain]}] \
-                [expr {100.0 * ([dict get $timed chain] - [dict get $timed arrival]) / [dict get $timed arrival]}]]
+                [error_percent [dict get $timed arrival] [dict get $timed chain]]]
         }
+    }
+    set stage_lines {}
+    foreach design $designs {
+        if {![dict get $design between]} {
+            continue
+        }
+        foreach timed [dict get $design paths] {
+            foreach stage [dict get $timed stages] chain [dict get $timed chain_stages] {
+                lappend stage_lines [format "| %s | %s | %s/%s (%s) | %s to %s | %.2f | %.2f | %.2f | %+.2f |" [dict get $design name] \
+                    [dict get $timed start_edge] [dict get $stage instance] [dict get $stage pin] [dict get $stage cell] \
+                    [dict get $stage in_edge] [dict get $stage out_edge] [expr {1e12 * [dict get $stage slew]}] \
+                    [expr {1e12 * [dict get $stage delay]}] [expr {1e12 * $chain}] [error_percent [dict get $stage delay] $chain]]
+            }
+        }
+    }
+    if {[llength $stage_lines]} {
+        lappend lines "" "## Stages of the paths between two ports" "" "The input slew is OpenSTA's, in the units of the stage's library; a chain deck's stage delay runs from the input's threshold to the output's." ""
+        lappend lines "| design | input edge | stage | edges | input slew (ps) | OpenSTA (ps) | chain deck (ps) | OpenSTA's error (%) |" "|---|---|---|---|---|---|---|---|" {*}$stage_lines
     }
     lappend lines "" "## SDF" "" "| design | SDF file | largest difference of an annotated path (ps) |" "|---|---|---|"
     foreach design $designs {
