@@ -23,6 +23,20 @@ if {[info exists sdf_in] && $sdf_in ne ""} {
     read_sdf $sdf_in
 }
 
+# OpenSTA (3.1.0 here) marks a timing edge as disabled where the netlist's constants
+# make its when condition false or hold its input, and its path search leaves such an
+# edge out, but its delay calculator still takes the edge's output slew into the pin's
+# worst slew. A non-inverting xor2_1 with its other input tied low then hands on the
+# slew of its inverting arc. Each such edge is disabled here, so that the slews follow
+# the same edges as the paths.
+foreach instance [get_cells *] {
+    foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
+        if {[$edge is_disabled_constant]} {
+            set_disable_timing $edge
+        }
+    }
+}
+
 if {[info exists from] && $from ne ""} {
     # the path from each edge of one port to another
     report_checks -path_delay max -rise_from [get_ports $from] -to [get_ports $to] \

@@ -308,6 +308,27 @@ endmodule}]
             [format %.1f [expr {1e15 * [dict get [lindex [dict get $path stages] 0] load]}]]}]
     } -result {{} {} {{rise rise 25.0 12.3 4.0} {fall fall 50.0 12.3 4.0}}}
 
+    test paths-sta-3 {with B tied low, OpenSTA alone hands on the slew of the xor's inverting arc, 150 ps, so the buffer after it takes 150 ps; sta/paths.tcl disables that arc and gives the 20 ps of the hand calculation} -body {
+        variable scratch
+        set folder [file join $scratch sta-tied]
+        set library [file join $::root tests cases paths_two_edges.lib]
+        set netlist [file join $folder tied.v]
+        util::write_file $netlist "module tied (a, y);\n  input a;\n  output y;\n  wire n1;\n  nokit__xor2 u1 (.A(a), .B(1'b0), .X(n1));\n  nokit__slew_buf u2 (.A(n1), .Y(y));\nendmodule\n"
+        lassign [paths::sta $folder [list $library] $netlist tied {} {from a to y}] report - output
+        # the buffer's delay at a slew of 20 ps: 10 ps + (20 - 10) / (200 - 10) x 190 ps = 20 ps, after the xor's 30 ps
+        set product [lmap path [paths::read_report $report {nokit__xor2 nokit__slew_buf}] {format %.1f [expr {1e12 * [dict get $path arrival]}]}]
+        # the same timing with no edge disabled, a script of this test's own
+        set plain [file join $folder plain.tcl]
+        util::write_file $plain [join [list [list read_liberty $library] [list read_verilog $netlist] "link_design tied" \
+            "create_clock -name virtual -period 100" "set_input_delay 0 -clock virtual \[all_inputs\]" \
+            "set_output_delay 0 -clock virtual \[all_outputs\]" "set_input_transition 0.1 \[all_inputs\]" \
+            "report_checks -fall_from \[get_ports a\] -to \[get_ports y\] -fields {slew cap input_pins} -digits 6 > [file join $folder plain.rpt]"] \n]\n
+        exec sta -no_init -no_splash -exit $plain
+        set unchanged [lmap path [paths::read_report [util::read_file [file join $folder plain.rpt]] {nokit__xor2 nokit__slew_buf}] {
+            format %.1f [expr {1e12 * [dict get $path arrival]}]}]
+        list $output $product $unchanged
+    } -result {{} {50.0 50.0} 180.0}
+
     test paths-library-1 {the arcs of a written library are read by output and related pin} -body {
         paths::library_arcs [util::read_file [file join $::root tests cases liberty_small.lib]]
     } -result {demo_inv {Y A}}
