@@ -74,7 +74,7 @@ Faults of the first review
      - The path check could not set side inputs inside a mapped netlist, and a path through a21oi_1 B1 with A1=A2=0 is 28 to 47 % faster than the table.
      - high
      - Each reported path is simulated as a chain deck with side inputs tied to the state of its table entry.
-     - paths.test paths-state-1 (a21oi_1 B1 takes the state of the table entry nearest its slew and load, A1=1 A2=0 at one point and A1=A2=0 at another, and the sense from its edges), paths-chain-1 (the side inputs of nand3_1 tied high in the deck of inv_8 driving nand3_1, against a deck written for the same path) and paths-chain-2 (a side input tied in the netlist against the entry's state fails); `make paths` in `make test` simulates the worst paths of both mapped designs and of synth/mixed.v as chain decks and holds each within 10 % of OpenSTA.
+     - paths.test paths-state-1 (a21oi_1 B1 takes the state of the table entry nearest its slew and load, A1=1 A2=0 at one point and A1=A2=0 at another, and the sense from its edges), paths-chain-1 (the side inputs of nand3_1 tied high in the deck of inv_8 driving nand3_1, against a deck written for the same path) and paths-chain-2 (a side input tied in the netlist against the entry's state fails); `make paths` in `make test` simulates the worst paths of both mapped designs and of synth/mixed.v as chain decks and holds OpenSTA's path delay and each chain deck's within 10 % of either.
    * - 13
      - A load axis made of both kits' union gave hdll cells the hd max_capacitance and held duplicate values.
      - medium
@@ -305,3 +305,8 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - high
      - Each point is the junction alone. The fits then give Cj 2.39e-10 F/m, mj 0.79, pbj 0.94 V (nfet) and 2.48e-10, 0.69, 1.36 (pfet_01v8_hvt) against the kit's 2.38e-10, 0.80, 0.956 and 2.47e-10, 0.704, 1.39. A junction error above 2 %, a fit that does not converge or a junction parameter on its bound is a device miss.
      - bench.test bench-junction-1 (the committed fits against the kit device's own capbd from an operating point, within 0.05 % at 0.35, 0.95 and 1.75 V, a second simulation); devfit.test devfit-recover-1 (a synthetic bench of the junction alone), devfit-judge-1 (the 2 % bound just met and just missed), devfit-junction-2 (a grading past the bound is a miss); flow.test flow-miss-text-1; the device fits of the twelve cells, worst junction error 0.1 %.
+   * - 41
+     - OpenSTA 3.1.0 keeps the slew of an arc that a tied input disables, so a non-inverting xor2_1 chain timed 11.1 % slow.
+     - high
+     - sta/paths.tcl disables each edge that constants disable.
+     - paths.test paths-sta-3; `make paths` on synth/xorchain.v.

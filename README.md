@@ -14,7 +14,7 @@ These commands set up and run everything on a fresh machine, and `make` and `mak
 |---|---|
 | `make` | fits the devices, characterises the cells, plays them back on the ACM model, predicts and samples each cell's twin grid, writes build/lib/*.lib, build/misses.txt, build/models/, build/report/accuracy.md, build/report/production.md and one twin report with its charts per pair, build/report/PAIR.md |
 | `make coverage` | the coverage run and the trust study, which write doc/trust.md and lib/blankfill/coverage.txt (outside CI, about 36 minutes on 8 cores) |
-| `make paths` | after `make`, maps synth/blend.v onto each written library, times it and synth/mixed.v in OpenSTA, simulates the worst paths as chain decks, reads the SDF files back, and writes build/report/paths.md |
+| `make paths` | after `make`, maps synth/blend.v onto each written library, times it, synth/mixed.v and synth/xorchain.v in OpenSTA, simulates the reported paths as chain decks, reads the SDF files back, and writes build/report/paths.md |
 | `make production` | after `make`, a flagged run of the same cells in build/production, compared with the full run's production accounting (outside CI) |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, the twin check, `make paths`, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
@@ -186,7 +186,9 @@ On 2 cores of the same speed the same work would take about 10,100 CPU seconds o
 
 ## Timed paths
 
-`make paths`, which `make test` runs after the libraries are written, checks whole paths of small designs against transistor level. synth/blend.v (an adder, a select, an AOI and an OAI term) is mapped by Yosys and ABC onto each written library, and synth/mixed.v is a structural netlist whose two chains alternate hd and hdll cells of all six functions, with a branch of each chain and an hd mux2_1 driven through its data inputs alone. OpenSTA (sta/paths.tcl) reads the libraries and the netlist, drives every input with a transition of 0.1 ns, loads every output with 0.005 pF, and reports the worst path of each of the 6 worst endpoints. Each reported path is then simulated as a chain deck (decks/chain.sp): the path's cells from the kit netlists in order, each net loaded by the input pins of its other fanout cells and by the output load where it is a port, every side input tied to the side state of the table entry nearest the stage's slew and load (arcs.json), and the first input ramped over the slew at the first cell's pin times the derate of that cell's library. Every path delay must lie within 10 % of OpenSTA's, and a miss fails `make test`. OpenSTA also writes an SDF file with `write_sdf -digits 6`, a fresh session reads it back with the same netlist, and every reported path must then equal the Liberty-timed one within 0.1 ps. Any warning or error that OpenSTA prints while reading a written library or SDF file fails the run.
+`make paths`, which `make test` runs after the libraries are written, checks whole paths of small designs against transistor level. synth/blend.v (an adder, a select, an AOI and an OAI term) is mapped by Yosys and ABC onto each written library, and synth/mixed.v is a structural netlist whose two chains alternate hd and hdll cells of all six functions, with a branch of each chain and an hd mux2_1 driven through its data inputs alone. OpenSTA (sta/paths.tcl) reads the libraries and the netlist, drives every input with a transition of 0.1 ns, loads every output with 0.005 pF, and reports the worst path of each of the 6 worst endpoints. synth/xorchain.v is eight non-inverting xor2_1 stages that alternate hd (path on A, B tied low) and hdll (path on B, A tied low), each net also driving an o22ai_2 input tied so that its output switches; it is timed at input transitions of 0.6 and 0.05 ns, with 0.001 pF on each o22ai_2 output and 0.005 pF on the last, on the rising and the falling path from its input to its output. In a non-inverting chain the stages' errors share one sign and add up. Each reported path is then simulated as a chain deck (decks/chain.sp): the path's cells from the kit netlists in order, each net loaded by the input pins of its other fanout cells, whose other inputs sit at the netlist's ties or else low and whose outputs that are ports carry the port's load, and by the port's load where the net is a port, every side input tied to the side state of the table entry nearest the stage's slew and load (arcs.json), and the first input ramped over the slew at the first cell's pin times the derate of that cell's library. OpenSTA's path delay and the chain deck's may differ by at most 10 % of either, and a miss fails `make test`; the report gives OpenSTA's error against the chain deck, and the stages of the chain's paths. OpenSTA also writes an SDF file with `write_sdf -digits 6`, a fresh session reads it back with the same netlist, and every reported path must then equal the Liberty-timed one within 0.1 ps. Any warning or error that OpenSTA prints while reading a written library or SDF file fails the run.
+
+OpenSTA 3.1.0 marks an arc whose `when` the netlist's ties make false as disabled and leaves it out of its paths, but its delay calculator still takes that arc's output slew into the pin's worst slew, so a stage after xor2_1 with a tied input was timed from the slew of the arc that cannot switch (136.8 ps where the path's own arc gives 56.8 ps). sta/paths.tcl therefore sets `set_disable_timing` on every edge that OpenSTA reports as disabled by a constant; a user who ties an input of xor2_1 or mux2_1 in a design timed with this OpenSTA should do the same.
 
 An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design. doc/results/paths.md is the report of the CI run of commit 7c61526.
 
