@@ -375,6 +375,25 @@ test playback-cell-4 {a garbled figure or no points at all fails} -body {
         [message {::blankfill::playback::tolerance_errors {} 0.01 0.4e-12}]
 } -result {{playback figure "NaN" is not a number} {no points to compare}}
 
+test playback-cell-5 {the worst of unequal errors is named by its label in both orders} -body {
+    set pairs {{102e-12 100e-12 {delay at a}} {110e-12 100e-12 {slew at b}}}
+    list [dict get [::blankfill::playback::tolerance_errors $pairs 0.05 2e-12] where] \
+        [dict get [::blankfill::playback::tolerance_errors [lreverse $pairs] 0.05 2e-12] where]
+} -result {{slew at b} {slew at b}}
+
+test playback-between-1 {the points between kit grid points are the written entries off the kit grid in both axes, and a table on the kit grid has none} -body {
+    set grid {transitions {1e-11 5e-11 1.5e-9} loads {5e-16 2e-15 7e-14}}
+    set refined {index_1 {1e-11 3e-11 5e-11 1.5e-9} index_2 {5e-16 1.1e-15 2e-15 3e-15 7e-14}}
+    list [::blankfill::playback::between_values $refined $grid] \
+        [::blankfill::playback::between_values {index_1 {1e-11 5e-11 1.5e-9} index_2 {5e-16 2e-15 7e-14}} $grid] \
+        [::blankfill::playback::between_values {index_1 {1e-11 3e-11 5e-11 1.5e-9} index_2 {5e-16 2e-15 7e-14}} $grid]
+} -result {{{3e-11 1.1e-15} {3e-11 3e-15}} {} {}}
+
+test playback-kit-1 {a kit value comes from the verification's direct run at that entry, to 1e-9, and an entry with none fails} -body {
+    set group {name A-Y/negative/fall verification {direct {{1e-11 5e-16 2e-11 1e-11} {1.5e-9 5e-16 4e-10 3e-10}}}}
+    list [::blankfill::playback::kit_value $group {1.5000000001e-9 5e-16}] [message {::blankfill::playback::kit_value $group {1e-11 2e-15}}]
+} -result {{4e-10 3e-10} {A-Y/negative/fall: verification holds no direct run at 0.01 ns, 0.002 pF, so the playback has no kit value there}}
+
 test playback-export-1 {the export leaves out a cell with one edge just outside the kit bound and writes one just inside} -body {
     set fits {}
     foreach {key model params} [list \
@@ -387,7 +406,7 @@ test playback-export-1 {the export leaves out a cell with one edge just outside 
     set played [list \
         [dict create name sky130_fd_sc_hd__inv_8 kit sky130hd groups [list \
             {name A-Y/negative/rise predictor {worst 0.2} kit {worst 0.99}} \
-            {name A-Y/negative/fall predictor {worst 0.2} kit {worst 1.01}}]] \
+            {name A-Y/negative/fall predictor {worst 0.2} kit {worst 1.01 where {delay at 1.5 ns, 0.5 fF}}}]] \
         [dict create name sky130_fd_sc_hdll__inv_8 kit sky130hdll groups [list \
             {name A-Y/negative/rise predictor {worst 0.2} kit {worst 0.99}} \
             {name A-Y/negative/fall predictor {worst 0.2} kit {worst 0.99}}]]]
@@ -397,7 +416,7 @@ test playback-export-1 {the export leaves out a cell with one edge just outside 
     list $written [::blankfill::playback::kit_misses $played tt_025C_1v80] \
         [regexp -line {^\.subckt sky130_fd_sc_hdll__inv_8 } $text] [regexp {sky130_fd_sc_hd__inv_8} $text] \
         [regexp -all -line {^\.model } $text] [regexp {\sm=} $text]
-} -result {sky130_fd_sc_hdll__inv_8 {{blank-fill:playback:sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1.01}} 1 0 2 0}
+} -result {sky130_fd_sc_hdll__inv_8 {{blank-fill:playback:sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1.01 {delay at 1.5 ns, 0.5 fF}}} 1 0 2 0}
 
 test playback-export-2 {a predictor comparison outside its bound is named, one inside is not} -body {
     set played [list [dict create name cell_a groups [list {name A-Y/negative/rise predictor {worst 1.01} kit {worst 0.1}} \

@@ -289,26 +289,71 @@ proc ::blankfill::playback::devices {fits corner vdd temp osdi} {
 }
 
 # Errors of one comparison in tolerance units
-#   pairs   list of {value reference}
+#   pairs   list of {value reference ?where?}
 #   share   relative part of the tolerance
 #   floor   absolute floor of the tolerance, in seconds
-# Returns {worst median points}; the worst is the largest absolute error.
+# Returns {worst median points where}; the worst is the largest absolute error, and
+# where is the label of the pair that gave it.
 proc ::blankfill::playback::tolerance_errors {pairs share floor} {
     if {![llength $pairs]} {
         error "no points to compare"
     }
     set errors {}
+    set worst -1.0
+    set where ""
     foreach pair $pairs {
-        lassign $pair value reference
+        lassign $pair value reference label
         foreach number [list $value $reference] {
             if {![string is double -strict $number] || $number != $number} {
                 error "playback figure \"$number\" is not a number"
             }
         }
-        lappend errors [expr {abs($value - $reference) / max($share * abs($reference), $floor)}]
+        set error [expr {abs($value - $reference) / max($share * abs($reference), $floor)}]
+        lappend errors $error
+        if {$error > $worst} {
+            set worst $error
+            set where $label
+        }
     }
     return [dict create worst [::blankfill::util::largest_abs $errors] median [::blankfill::util::median $errors] \
-        points [llength $errors]]
+        points [llength $errors] where $where]
+}
+
+# Written index values of a group edge that lie between the kit's, in both axes
+# Returns the {transition load} pairs whose transition and load are both off the kit grid.
+proc ::blankfill::playback::between_values {group grid} {
+    set transitions {}
+    foreach transition [dict get $group index_1] {
+        if {![among [list $transition 1.0] [lmap kit [dict get $grid transitions] {list $kit 1.0}]]} {
+            lappend transitions $transition
+        }
+    }
+    set loads {}
+    foreach load [dict get $group index_2] {
+        if {![among [list 1.0 $load] [lmap kit [dict get $grid loads] {list 1.0 $kit}]]} {
+            lappend loads $load
+        }
+    }
+    set pairs {}
+    foreach transition $transitions {
+        foreach load $loads {
+            lappend pairs [list $transition $load]
+        }
+    }
+    return $pairs
+}
+
+# Direct kit value of a written entry from a group edge's verification
+# Returns {delay slew}; an entry that verification did not simulate fails.
+proc ::blankfill::playback::kit_value {group pair} {
+    foreach entry [dict get $group verification direct] {
+        lassign $entry transition load delay slew
+        if {[among [list $transition $load] [list $pair]]} {
+            return [list $delay $slew]
+        }
+    }
+    error "[dict get $group name]: verification holds no direct run at [format "%.4g ns, %.4g pF" \
+        [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]], so the playback has no kit value there"
 }
 
 # Model name of a fitted geometry on the exported card
@@ -365,16 +410,6 @@ proc ::blankfill::playback::cards {cells fits} {
         lappend lines [card [model_name $key] $found]
     }
     return [join $lines \n]
-}
-
-# Kit grid points of one group edge that calibration used, as {transition load} values
-proc ::blankfill::playback::used_values {group grid} {
-    set values {}
-    foreach key [dict get $group used] {
-        lassign $key i j
-        lappend values [list [lindex [dict get $grid transitions] $i] [lindex [dict get $grid loads] $j]]
-    }
-    return $values
 }
 
 # Whether a {transition load} pair is among some pairs, to 1e-9 relative
@@ -453,12 +488,14 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         }
         set edge [dict get $group edge]
 
-        # simulate each side state at every kit grid point, from the predictor's DC start
+        # simulate each side state at every kit grid point and at every written entry between
+        # kit grid points in both axes, from the predictor's DC start
+        set between [between_values $group $grid]
         set against_predictor {}
         set states [dict create]
         foreach state [dict get $match states] state_index [::blankfill::util::range [llength [dict get $match states]]] {
             set circuit [::blankfill::predict::side_circuit $context $match $state $edge]
-            set points [lmap pair $pairs {
+            set points [lmap pair [concat $pairs $between] {
                 dict create arc [::blankfill::logic::arc $match $state $edge] transition [lindex $pair 0] load [lindex $pair 1]
             }]
             set label "[dict get $result cell]-playback-[string map {/ _} [dict get $group name]]-[join [dict values $state] {}]"
@@ -471,9 +508,13 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
             if {[dict exists $group origin_predictions]} {
                 set kept [lindex [dict get $group origin_predictions] $state_index]
             }
-            foreach pair $pairs direct $simulated position [::blankfill::util::range [llength $pairs]] {
+            foreach pair [concat $pairs $between] direct $simulated position [::blankfill::util::range [llength $simulated]] {
                 if {[lindex $direct 0] eq "failed"} {
                     error "$name [dict get $group name]: ACM playback at $pair failed: [lindex $direct 1]"
+                }
+                dict lappend states $pair [list $state $direct]
+                if {$position >= [llength $pairs]} {
+                    continue
                 }
                 if {[llength $kept] == [llength $pairs]} {
                     lassign [lindex $kept $position] delay slew
@@ -484,27 +525,19 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
                 foreach kind {delay slew} {
                     lappend against_predictor [list [dict get $predicted $kind] [dict get $direct $kind]]
                 }
-                dict lappend states $pair [list $state $direct]
             }
         }
 
-        # Compare with the kit transistors where calibration did not look, each point's delay
+        # Compare with the kit transistors at every point played, calibration points as
+        # well, since the exported model carries the device fit alone: each point's delay
         # the slowest state's and its slew the largest weighted slew over the states.
-        set slowest [dict create]
-        dict for {pair simulated} $states {
-            dict set slowest $pair [::blankfill::calibrate::combine $simulated \
-                [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
-        }
-        set used [used_values $group $grid]
         set against_kit {}
-        foreach entry [dict get $group verification direct] {
-            lassign $entry transition load delay slew
-            set pair [list $transition $load]
-            if {![dict exists $slowest $pair] || [among $pair $used]} {
-                continue
-            }
-            foreach kind {delay slew} reference [list $delay $slew] {
-                lappend against_kit [list [dict get $slowest $pair $kind] $reference]
+        foreach pair [concat $pairs $between] {
+            set slowest [::blankfill::calibrate::combine [dict get $states $pair] \
+                [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
+            set where [format "%.4g ns, %.4g pF" [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]]
+            foreach kind {delay slew} reference [kit_value $group $pair] {
+                lappend against_kit [list [dict get $slowest $kind] $reference "$kind at $where"]
             }
         }
         lappend groups [dict create name [dict get $group name] \
@@ -514,14 +547,15 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
     return [dict create name $name kit $kit groups $groups]
 }
 
-# Group edges of played-back cells that miss the kit transistors, as {key worst}
+# Group edges of played-back cells that miss the kit transistors, as {key worst where}
 proc ::blankfill::playback::kit_misses {played corner} {
     set misses {}
     foreach cell $played {
         foreach group [dict get $cell groups] {
             set worst [dict get $group kit worst]
             if {$worst > 1.0} {
-                lappend misses [list "blank-fill:playback:[dict get $cell name]/$corner/[dict get $group name]" $worst]
+                lappend misses [list "blank-fill:playback:[dict get $cell name]/$corner/[dict get $group name]" $worst \
+                    [dict get $group kit where]]
             }
         }
     }
@@ -560,7 +594,8 @@ proc ::blankfill::playback::export {path library corner played fits label} {
     }
     set lines [list "* ACM device models of $library at $corner" \
         "* Written by bin/blank-fill playback from the device fits of the $label." \
-        "* Each cell below played back within 5 % or 2 ps of the kit transistors at every kit grid point that calibration did not use." \
+        "* Each cell below played back within 5 % or 2 ps of the kit transistors at every kit grid point and at every" \
+        "* written entry whose transition and load both lie between kit grid points." \
         "* Load models/acm.va compiled by openvaf (pre_osdi) before this file."]
     if {[llength $cells]} {
         lappend lines [cards $cells $fits]
