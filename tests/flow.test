@@ -273,14 +273,20 @@ namespace eval ::flowtest {
         error "no pin Y"
     }
 
-    test flow-cell-3 {a held-out error of 1.01 tolerance units leaves the timing group out, rise or fall, and keeps the cell} -body {
+    test flow-cell-3 {a held-out error of 1.01 tolerance units leaves the timing group out, rise or fall, names both edges and keeps the cell} -body {
         set out {}
         foreach {rise fall} {1.01 0.5 0.5 1.01 0.5 0.5} {
             lassign [liberty::assemble [result [group A-Y/negative/rise rise $rise 1] [group A-Y/negative/fall fall $fall 1] 0 0]] cell present misses
             lappend out $present [timings $cell] [lmap miss $misses {lindex $miss 0}]
         }
         set out
-    } -result {1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1 0 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall 1 1 {}}
+    } -result {1 0 {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall} 1 0 {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise} 1 1 {}}
+
+    test flow-cell-15 {each edge left out only with its group carries its own worst held-out error, and a group whose two edges miss names each once with its own reason} -body {
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.42 1] [group A-Y/negative/fall fall 1.2 1] 0 0]] - - one
+        lassign [liberty::assemble [result [group A-Y/negative/rise rise 1.3 1] [group A-Y/negative/fall fall 1.2 1] 0 0]] - - both
+        list [lindex $one 1] [lmap miss $both {string range [lindex $miss 1] 0 32}]
+    } -result {{sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise {left out with its group, whose fall edge misses; worst held-out error 0.42 tolerance units}} {{worst held-out delay error 1.30 t} {worst held-out delay error 1.20 t}}}
 
     test flow-cell-4 {a model miss is left out with its reason even when every held-out point passes} -body {
         lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.2 0] [group A-Y/negative/fall fall 0.2 1] 0 0]] cell present misses
@@ -303,7 +309,7 @@ namespace eval ::flowtest {
             lappend out [timings $cell] [lmap miss $misses {lindex $miss 1}]
         }
         set out
-    } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units; worst held-out delay error 0.30 tolerance units, within tolerance}} 1 {}}
+    } -result {0 {{calibration point at 0.01 ns, 0.01 pF misses its slowest side state by 1.01 tolerance units; worst held-out delay error 0.30 tolerance units, within tolerance} {left out with its group, whose rise edge misses; worst held-out error 0.30 tolerance units}} 1 {}}
 
     test flow-cell-12 {a short table left without an interpolation check is listed as short alone} -body {
         set rise [group A-Y/negative/rise rise 0.3 1 none]
@@ -398,15 +404,15 @@ namespace eval ::flowtest {
 
     file delete -force $scratch
 
-    test flow-cell-7 {an interpolation check of 1.01 tolerance units leaves the group out and 0.99 keeps it} -body {
+    test flow-cell-7 {an interpolation check of 1.01 tolerance units leaves the group out, and the other edge, whose check is 0.99, is named as left out with it} -body {
         lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.3 1 1.01] [group A-Y/negative/fall fall 0.3 1 0.99] 0.01 0.01]] cell present misses
-        list $present [lmap miss $misses {lindex $miss 0}] [string match "*interpolation between grid points misses by 1.01*" [lindex $misses 0 1]]
-    } -result {1 sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise 1}
+        list $present [lmap miss $misses {lindex $miss 0}] [string match "*interpolation between grid points misses by 1.01*" [lindex $misses 0 1]] [lindex $misses 1 1]
+    } -result {1 {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall} 1 {left out with its group, whose rise edge misses; worst held-out error 0.30 tolerance units}}
 
     test flow-cell-8 {an interpolation check that could not be simulated leaves the group out} -body {
         lassign [liberty::assemble [result [group A-Y/negative/rise rise 0.3 1] [group A-Y/negative/fall fall 0.3 1 none] 0.01 0.01]] cell present misses
         list [lmap miss $misses {lindex $miss 0}] [lindex $misses 0 1]
-    } -result {sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall {the interval centre that checks the interpolation could not be simulated}}
+    } -result {{sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/fall sky130_fd_sc_hd__inv_8/tt_025C_1v80/A-Y/negative/rise} {the interval centre that checks the interpolation could not be simulated}}
 }
 
 

@@ -940,9 +940,24 @@ proc ::blankfill::liberty::assemble {result} {
         set reasons [group_misses $group]
         if {[llength $reasons]} {
             lappend misses [list "$name/$corner/[dict get $group name]" [join $reasons "; "]]
-            dict set left $key 1
+            dict lappend left $key [dict get $group edge]
         }
         dict lappend kept $key $group
+    }
+
+    # name each edge that is left out only because another edge of its group misses
+    dict for {key groups} $kept {
+        if {![dict exists $left $key]} {
+            continue
+        }
+        foreach group $groups {
+            if {[dict get $group edge] in [dict get $left $key]} {
+                continue
+            }
+            lappend misses [list "$name/$corner/[dict get $group name]" [format \
+                "left out with its group, whose %s edge misses; worst held-out error %.2f tolerance units" \
+                [join [dict get $left $key] " and "] [dict get $group verification worst tolerance]]]
+        }
     }
 
     # check pin capacitance
