@@ -18,7 +18,7 @@ These commands set up and run everything on a fresh machine, and `make` and `mak
 | `make production` | after `make`, a flagged run of the same cells in build/production, compared with the full run's production accounting (outside CI) |
 | `make test` | runs the unit tests, `make` from an empty cache, the library check, the trust check, the twin check, `make paths`, `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml`, prints signoff/pending and the CPU and wall time of each step, and ends with `N passed, N failed` |
 
-The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
+A timing group is written whole or not at all, so when one edge of a group misses, build/misses.txt names the other edge too, as left out with its group, with its own worst held-out error. The library check (`make check-library`) passes when build/misses.txt names exactly the arc rows of signoff/pending, the device fits that miss a bound are exactly its blank-fill:devices rows of fitted geometries, and the played-back group edges that miss the kit transistors are exactly its blank-fill:playback rows. `tclsh bin/blank-fill pending-rows --build B` writes those three sections of signoff/pending from the build B of a `--verify all` run, each under a header that names the run, and leaves the other rows as they are. `make unit` runs the unit tests alone, one test file a core at a time, and `make bench` the cost measurement described under Method. A project test that fails stays in: it stands in signoff/pending as blank-fill:test:NAME, its outcome is printed, and the run checks that it still misses, so the row must be removed once it passes. On a CI machine `.ci/run` installs the Debian packages that the run needs, checks that every tool is on the PATH, and calls `make test` with an empty HOME.
 
 The steps can also be run one at a time. The devices step simulates the benches and then fits each geometry in its own process, which `fit GEOMETRY` repeats alone:
 
@@ -63,7 +63,7 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 |---|---|---|---|
 | ACM device in ngspice against the Tcl evaluation | every DC and gate-charge bench point | 0.5 %, or 1e-12 A below 1 nA | the step fails, because the exported model is not the predictor's |
 | cell of ACM devices in ngspice against the predictor at kappa 1, dV 0 and Cp 0 | every kit grid point of every group edge and side state | 1 % or 0.4 ps, whichever is larger | the step fails, because the predictor integrates the model wrongly |
-| cell of ACM devices against the kit transistors that verification simulated | every kit grid point that calibration did not use | 5 % or 2 ps, whichever is larger | the cell is left out of build/models/CORNER/acm_LIBRARY.spice and each group edge stands in signoff/pending as blank-fill:playback:CELL/CORNER/GROUP |
+| cell of ACM devices against the kit transistors that verification simulated | every kit grid point, calibration points included (the exported model carries the device fit alone, with no kappa, dV or Cp, so the fit saw none of them), and every written entry whose transition and load both lie between kit grid points | 5 % or 2 ps, whichever is larger | the cell is left out of build/models/CORNER/acm_LIBRARY.spice and each group edge stands in signoff/pending as blank-fill:playback:CELL/CORNER/GROUP with its worst error and where it lies |
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
