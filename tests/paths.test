@@ -295,7 +295,7 @@ endmodule}]
             [catch {paths::sta [file join $scratch sta] [list [file join $::root tests cases liberty_small.lib]] [file join $scratch sta missing.v] m {}}]
     } -result {1 1 1}
 
-    test paths-sta-2 {between two ports OpenSTA reports the rising and the falling path, which add the scalar tables' delays as by hand, with the port's own load} -body {
+    test paths-sta-2 {between two ports OpenSTA reports the rising and the falling path, whose delays are the sums of the scalar tables' values, with the port's own load} -body {
         variable scratch
         set netlist [file join $scratch sta-edges two.v]
         util::write_file $netlist "module two (a, y, z);\n  input a;\n  output y, z;\n  wire n1;\n  nokit__slow_fall u1 (.A(a), .Y(n1));\n  nokit__slower_fall u2 (.A(n1), .Y(y));\n  nokit__slow_fall u3 (.A(n1), .Y(z));\nendmodule\n"
