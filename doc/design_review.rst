@@ -310,3 +310,8 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - high
      - sta/paths.tcl disables each edge that constants disable.
      - paths.test paths-sta-3; `make paths` on synth/xorchain.v.
+   * - 42
+     - The playback skipped calibration points, which the exported model never saw, and all points between kit grid points; hd a21oi_1 A1 fall misses 1.66 units at 1.5 ns, 0.5 fF.
+     - high
+     - Every kit grid point and every written entry between them.
+     - playback.test playback-between-1, playback-kit-1.

@@ -149,7 +149,7 @@ namespace eval ::flowtest {
         util::write_json [file join $build tt_025C_1v80 devices nfet_a.json] [dict create key nfet_a misses [list @list {moderate_worst 0.327 0.30}]]
         util::write_json [file join $build tt_025C_1v80 devices pfet_b.json] [dict create key pfet_b misses [list @list]]
         util::write_file [file join $build tt_025C_1v80 playback misses.txt] [expr {$playback eq "default" ?
-            "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise 3.21\n" : $playback}]
+            "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise 3.21 (slew at 1.5 ns, 0.0005 pF)\n" : $playback}]
         util::write_json [file join $build tt_025C_1v80 playback cell_a.json] [dict create groups [list @list \
             [dict create name A-Y/negative/fall kit [dict create worst 0.4 median 0.2]] \
             [dict create name A-Y/negative/rise kit [dict create worst 3.21 median 0.57]]]]
@@ -164,15 +164,18 @@ namespace eval ::flowtest {
         "# device fits short of a bound at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of the run of X at commit Y)" \
         "blank-fill:devices:nfet_a moderate worst 32.7 % against 30 %" \
         "# ACM cells that miss the kit transistors, left out of build/models, at tt_025C_1v80 (written by `tclsh bin/blank-fill pending-rows` from the build of the run of X at commit Y)" \
-        "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise worst error 3.21 units of max(5 %, 2 ps) against the kit transistors, median 0.57"]
+        "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise worst error 3.21 units of max(5 %, 2 ps) against the kit transistors (slew at 1.5 ns, 0.0005 pF), median 0.57"]
 
     test flow-rows-2 {a build without its list of misses fails} -body {
         report::build_rows [decided b none] tt_025C_1v80 "run"
     } -returnCodes error -result {no list of misses in * run the liberty step first} -match glob
 
-    test flow-rows-3 {a garbled playback line fails} -body {
-        report::build_rows [decided c default "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise lots\n"] tt_025C_1v80 "run"
-    } -returnCodes error -result {*line not understood*} -match glob
+    test flow-rows-3 {a garbled playback line, or one that does not say where its worst error lies, fails} -body {
+        list [catch {report::build_rows [decided c default "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise lots\n"] tt_025C_1v80 "run"} first] \
+            [string match "*line not understood*" $first] \
+            [catch {report::build_rows [decided c2 default "blank-fill:playback:cell_a/tt_025C_1v80/A-Y/negative/rise 3.21\n"] tt_025C_1v80 "run"} second] \
+            [string match "*line not understood*" $second]
+    } -result {1 1 1 1}
 
     test flow-rows-4 {an arc miss without a reason fails} -body {
         report::build_rows [decided d "sky130_fd_sc_hd__nand3_1/tt_025C_1v80/B-Y/negative/fall\n"] tt_025C_1v80 "run"

@@ -489,8 +489,10 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         set edge [dict get $group edge]
 
         # simulate each side state at every kit grid point and at every written entry between
-        # kit grid points in both axes, from the predictor's DC start
-        set between [between_values $group $grid]
+        # kit grid points in both axes, from the predictor's DC start; a table whose
+        # refinement fell short is left out of the library and verified on the kit grid
+        # alone, so it is played there alone
+        set between [expr {[dict get $group short] ? {} : [between_values $group $grid]}]
         set against_predictor {}
         set states [dict create]
         foreach state [dict get $match states] state_index [::blankfill::util::range [llength [dict get $match states]]] {
@@ -540,7 +542,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
                 lappend against_kit [list [dict get $slowest $kind] $reference "$kind at $where"]
             }
         }
-        lappend groups [dict create name [dict get $group name] \
+        lappend groups [dict create name [dict get $group name] between [llength $between] \
             predictor [tolerance_errors $against_predictor {*}$predictor_limit] \
             kit [tolerance_errors $against_kit {*}$kit_limit]]
     }

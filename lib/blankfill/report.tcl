@@ -405,7 +405,7 @@ proc ::blankfill::report::device_misses {build corner} {
 proc ::blankfill::report::playback_section {build corner cells} {
     set folder [file join $build $corner playback]
     set lines [list "" "## ACM playback" ""]
-    lappend lines "Cells built from the exported ACM devices are simulated in ngspice at every kit grid point. Against the predictor (kappa 1, dV 0, Cp 0) the errors are in units of max(1 %, 0.4 ps), and a miss fails the run. Against the kit transistors, at every kit grid point that calibration did not use, they are in units of max(5 %, 2 ps), and a miss leaves the cell out of build/models and stands in signoff/pending. The calibrated held-out errors of the written tables are in units of max(5 %, 2 ps)." ""
+    lappend lines "Cells built from the exported ACM devices are simulated in ngspice at every kit grid point. Against the predictor (kappa 1, dV 0, Cp 0) the errors are in units of max(1 %, 0.4 ps), and a miss fails the run. Against the kit transistors, at every kit grid point, calibration points included, and at every written entry whose transition and load both lie between kit grid points (a table whose refinement fell short, left out of the library, on the kit grid alone), they are in units of max(5 %, 2 ps), and a miss leaves the cell out of build/models and stands in signoff/pending. The calibrated held-out errors of the written tables are in units of max(5 %, 2 ps)." ""
     lappend lines "| cell | group edge | against the predictor, worst / median | against the kit, worst / median | calibrated tables, worst / median |"
     lappend lines "|---|---|---|---|---|"
     foreach name $cells {
@@ -483,7 +483,7 @@ proc ::blankfill::report::build_rows {build corner label} {
     set folder [file join $build $corner playback]
     set path [file join $folder misses.txt]
     foreach text [filled_lines $path "no playback results in $folder: run the playback step first"] {
-        if {![regexp {^blank-fill:playback:([^/]+)/[^/]+/(\S+)\s+([0-9.]+)$} $text -> cell name worst]} {
+        if {![regexp {^blank-fill:playback:([^/]+)/[^/]+/(\S+)\s+([0-9.]+)\s+\(([^()]+)\)$} $text -> cell name worst where]} {
             error "$path: line not understood: $text"
         }
         set median ""
@@ -495,7 +495,7 @@ proc ::blankfill::report::build_rows {build corner label} {
                 }
             }
         }
-        lappend lines "[lindex $text 0] worst error $worst units of max(5 %, 2 ps) against the kit transistors$median"
+        lappend lines "[lindex $text 0] worst error $worst units of max(5 %, 2 ps) against the kit transistors ($where)$median"
     }
     return $lines
 }
