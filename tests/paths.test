@@ -185,8 +185,16 @@ endmodule}]
             {output y;} {output y, z;} {(a, b, y)} {(a, b, y, z)}} $::pathstest::two]]
         dict set design port_loads {z 0.0017}
         set text [dict get [paths::chain_deck two [two_path rise] $design] text]
-        list {*}[regexp -inline -line {^xfu3_b .*$} $text] {*}[regexp -inline -line {^cload_fn_z .*$} $text] {*}[regexp -inline -line {^cload_n_y .*$} $text]
-    } -result {{xfu3_b 0 n_n1 vpwr 0 0 vpwr vpwr fn_z sky130_fd_sc_hd__nand3_1} {cload_fn_z fn_z 0 1.700000e-15} {cload_n_y n_y 0 5.000000e-15}}
+        list {*}[regexp -inline -line {^xfu3_b .*$} $text] {*}[regexp -inline -line {^cload_fu3_b_n_z .*$} $text] {*}[regexp -inline -line {^cload_n_y .*$} $text]
+    } -result {{xfu3_b 0 n_n1 vpwr 0 0 vpwr vpwr fu3_b_n_z sky130_fd_sc_hd__nand3_1} {cload_fu3_b_n_z fu3_b_n_z 0 1.700000e-15} {cload_n_y n_y 0 5.000000e-15}}
+
+    test paths-chain-5 {a fanout cell fed by two path nets gets a copy for each, each with its own output node and port load} -body {
+        set design [two_design]
+        dict set design netlist [paths::read_netlist [string map {{sky130_fd_sc_hd__inv_8 u3 (.A(n1), .Y());} {sky130_fd_sc_hd__nand3_1 u3 (.A(n1), .B(y), .C(1'b1), .Y(z));}
+            {output y;} {output y, z;} {(a, b, y)} {(a, b, y, z)}} $::pathstest::two]]
+        set text [dict get [paths::chain_deck two [two_path rise] $design] text]
+        list [lsort [regexp -all -inline -line {^cload_\S+} $text]] [llength [regexp -all -inline -line {^xfu3_\S+} $text]]
+    } -result {{cload_fu3_a_n_z cload_fu3_b_n_z cload_n_y} 2}
 
     test paths-state-1 {a stage takes the side state of the table entry nearest its slew and load, and the sense from its edges} -body {
         set arcs [dict create tables [dict create \

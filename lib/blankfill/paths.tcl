@@ -401,8 +401,10 @@ proc ::blankfill::paths::chain_deck {name path design {step 0}} {
                 dict set used $label 1
                 foreach {other other_net} [dict get $body pins] {
                     if {$other in [dict get $cell outputs] && $other_net in [dict get $netlist outputs]} {
-                        dict set connect $other f[node $other_net]
-                        lappend loads [format "cload_f%s f%s 0 %.6e" [node $other_net] [node $other_net] \
+                        # a node of this copy's own, since a cell fed by two path nets has a copy for each
+                        set port_node f${label}_[node $other_net]
+                        dict set connect $other $port_node
+                        lappend loads [format "cload_%s %s 0 %.6e" $port_node $port_node \
                             [expr {1e-12 * [port_load $design $other_net]}]]
                     }
                 }
