@@ -169,16 +169,16 @@ Before the timed paths were committed, the cost of their `make paths` step, whic
 
 The CI run of commit 7c61526 measured `make paths` at 35 s of wall time and 61 CPU seconds (15 chain decks on the pool), and the whole run at 32.8 minutes, inside the projection: its make took 7,959 CPU seconds against 8,922 in the run of c5bebd2 for the same work, which is the spread of about 12 % between runs that this machine shows.
 
-The latest measured run is `.ci/run` on a clean clone of commit f33f7ae, on an 8-core machine: 45.2 minutes in all, green with 817 passed and 0 failed. It did the work of the run of commit 87a278b (30.2 minutes), with the same 15 timed paths and SDF figures, but every step took about 1.45 times the CPU seconds of that run, the unit tests and sign-off as well as make, so the cores of the machine gave less in this run. It wrote 36 of the 38 timing groups, every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, the 15 timed paths lay within 5.65 % of OpenSTA, and SDF read back within 0.001 ps. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built.
+The latest measured run is `.ci/run` on a clean clone of commit 19a63da, on an 8-core machine: 40.4 minutes in all, green with 827 passed and 0 failed. It added the non-inverting xor2_1 chain to the timed paths (four chain decks more), the playback at calibration points and between kit grid points, and the edges left out with their group in the list of misses. It wrote 36 of the 38 timing groups, every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, the 19 timed paths lay within 5.99 % of either delay (the xor2_1 chain falling at +1.09 and +1.16 %, rising at -5.09 and -5.24 %, OpenSTA against the chain deck), SDF read back within 0.001 ps, and 25 played-back group edges missed the kit transistors, so the hd model file holds no cell and the hdll file holds a21oi_1 and xor2_1. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built. Only SIGNOFF PASS is signed off.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 194 | 68 |
-| make of the twelve cells, with the twin step | 11,028 | 2,213 |
-| timed paths | 84 | 50 |
-| sign-off of hd with both fault copies | 1,963 | 373 |
-| sign-off of hdll | 14 | 5 |
-| make test | 13,284 | 2,710 |
+| unit tests | 214 | 73 |
+| make of the twelve cells, with the twin step | 9,993 | 1,963 |
+| timed paths | 96 | 56 |
+| sign-off of hd with both fault copies | 1,675 | 321 |
+| sign-off of hdll | 12 | 4 |
+| make test | 11,991 | 2,418 |
 
 The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 
@@ -190,7 +190,7 @@ On 2 cores of the same speed the same work would take about 10,100 CPU seconds o
 
 OpenSTA 3.1.0 marks an arc whose `when` the netlist's ties make false as disabled and leaves it out of its paths, but its delay calculator still takes that arc's output slew into the pin's worst slew, so a stage after xor2_1 with a tied input was timed from the slew of the arc that cannot switch (136.8 ps where the path's own arc gives 56.8 ps). sta/paths.tcl therefore sets `set_disable_timing` on every edge that OpenSTA reports as disabled by a constant; a user who ties an input of xor2_1 or mux2_1 in a design timed with this OpenSTA should do the same.
 
-An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design. doc/results/paths.md is the report of the CI run of commit 7c61526.
+An instance input with no arc in its library, such as hd mux2_1 A0 and A1 while they stand in signoff/pending, is not timed through. build/report/paths.md lists each such input beside its pending row, and each endpoint that has no timed path beside the missing arcs in its fan-in, so a left-out arc is never a silent gap. An input without a pending row, or an untimed endpoint with no missing arc in its fan-in, fails the run. The report also gives the cells of each mapping, every path with OpenSTA's and the chain deck's delay, and the largest SDF difference of each design. doc/results/paths.md is the report of the CI run of commit 19a63da.
 
 ABC's Liberty mappers can't be used on the six cells, because they need a buffer and a two-input AND or NAND. ABC therefore maps onto the gates NAND, XOR, MUX, AOI3 and OAI4 (`abc -g`), and a techmap file written from the library's `function` attributes replaces each gate with a cell:
 
