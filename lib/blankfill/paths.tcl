@@ -386,12 +386,8 @@ proc ::blankfill::paths::chain_deck {name path design {step 0}} {
                 set connect [dict create $pin [node $net]]
                 foreach other [dict get $cell inputs] {
                     if {$other ne $pin} {
-                        dict set connect $other 0
-                    }
-                }
-                foreach {other other_net} [dict get $body pins] {
-                    if {$other ne $pin && $other in [dict get $cell inputs] && $other_net in {0 1}} {
-                        dict set connect $other [node $other_net]
+                        set tie [expr {[dict exists $body pins $other] ? [dict get $body pins $other] : ""}]
+                        dict set connect $other [expr {$tie in {0 1} ? [node $tie] : 0}]
                     }
                 }
                 set label ${instance}_[string tolower $pin]

@@ -315,8 +315,7 @@ proc ::blankfill::playback::tolerance_errors {pairs share floor} {
             set where $label
         }
     }
-    return [dict create worst [::blankfill::util::largest_abs $errors] median [::blankfill::util::median $errors] \
-        points [llength $errors] where $where]
+    return [dict create worst $worst median [::blankfill::util::median $errors] points [llength $errors] where $where]
 }
 
 # Written index values of a group edge that lie between the kit's, in both axes
@@ -352,8 +351,12 @@ proc ::blankfill::playback::kit_value {group pair} {
             return [list $delay $slew]
         }
     }
-    error "[dict get $group name]: verification holds no direct run at [format "%.4g ns, %.4g pF" \
-        [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]], so the playback has no kit value there"
+    error "[dict get $group name]: verification holds no direct run at [point_text $pair], so the playback has no kit value there"
+}
+
+# A {transition load} pair in ns and pF
+proc ::blankfill::playback::point_text {pair} {
+    return [format "%.4g ns, %.4g pF" [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]]
 }
 
 # Model name of a fitted geometry on the exported card
@@ -537,9 +540,8 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         foreach pair [concat $pairs $between] {
             set slowest [::blankfill::calibrate::combine [dict get $states $pair] \
                 [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
-            set where [format "%.4g ns, %.4g pF" [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]]
             foreach kind {delay slew} reference [kit_value $group $pair] {
-                lappend against_kit [list [dict get $slowest $kind] $reference "$kind at $where"]
+                lappend against_kit [list [dict get $slowest $kind] $reference "$kind at [point_text $pair]"]
             }
         }
         lappend groups [dict create name [dict get $group name] between [llength $between] \
