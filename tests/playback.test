@@ -1,7 +1,7 @@
 # ACM playback tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-use util pool deck netlist acm devfit playback
+use util pool deck netlist acm devfit calibrate playback
 
 # build the model into an empty scratch folder
 set scratch [file join $::root build tests playback]
@@ -393,6 +393,70 @@ test playback-kit-1 {a kit value comes from the verification's direct run at tha
     set group {name A-Y/negative/fall verification {direct {{1e-11 5e-16 2e-11 1e-11} {1.5e-9 5e-16 4e-10 3e-10}}}}
     list [::blankfill::playback::kit_value $group {1.5000000001e-9 5e-16}] [message {::blankfill::playback::kit_value $group {1e-11 2e-15}}]
 } -result {{4e-10 3e-10} {A-Y/negative/fall: verification holds no direct run at 0.01 ns, 0.002 pF, so the playback has no kit value there}}
+
+test playback-kit-2 {a state's kit figures at a point are found to 1e-9, not another state's there, and a point not simulated has none} -body {
+    set kit {{1e-11 5e-16 0 2e-11 1e-11} {1.5e-9 5e-16 1 4e-10 3e-10} {1.5e-9 5e-16 0 3.9e-10 2.9e-10}}
+    list [::blankfill::playback::state_figures $kit 1.5000000001e-9 5e-16 1] [::blankfill::playback::state_figures $kit 1.5e-9 5e-16 0] \
+        [::blankfill::playback::state_figures $kit 1e-11 5e-16 1] [::blankfill::playback::state_figures $kit 1e-11 2e-15 0]
+} -result {{4e-10 3e-10} {3.9e-10 2.9e-10} {} {}}
+
+test playback-unsimulated-1 {the played figures that the kit lacks are listed by point and state, and no others} -body {
+    set played {{1e-11 5e-16 0 2e-11 1e-11} {1e-11 5e-16 1 2e-11 1e-11} {3e-11 1e-15 0 2e-11 1e-11} {3e-11 1e-15 1 2e-11 1e-11}}
+    set kit {{1e-11 5e-16 0 2e-11 1e-11} {1e-11 5e-16 1 2e-11 1e-11} {3e-11 1e-15 1 2e-11 1e-11}}
+    list [::blankfill::playback::unsimulated $played $kit] [::blankfill::playback::unsimulated $played $played]
+} -result {{{3e-11 1e-15 0}} {}}
+
+# hdll a21oi_1 B1-Y/negative/fall at 0.6507 ns and 0.5 fF, each side state played back
+# and on the kit transistors, with the verification's direct entry, as the playback and
+# verification of a make of commit 0491652 gave them; the library holds the derate,
+# thresholds and supply of the hdll header
+variable a21oi_states {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}
+variable a21oi_played {{6.50743e-10 5e-16 0 3.70011e-11 7.899466666666666e-11} {6.50743e-10 5e-16 1 3.70514e-11 7.861199999999995e-11}
+    {6.50743e-10 5e-16 2 3.76716e-11 1.0842799999999999e-10}}
+variable a21oi_kit {{6.50743e-10 5e-16 0 3.58629e-11 7.443866666666659e-11} {6.50743e-10 5e-16 1 3.60149e-11 7.403733333333333e-11}
+    {6.50743e-10 5e-16 2 3.76855e-11 1.0575200000000005e-10}}
+variable a21oi_group {name B1-Y/negative/fall verification {direct {{6.50743e-10 5e-16 3.76855e-11 1.0575200000000005e-10}}}}
+
+test playback-state-1 {hdll a21oi_1 B1 fall misses in A1=0 A2=1, which its table entry, that of A1=1 A2=0, hides} -body {
+    set library {derate 0.75 lower 0.2 upper 0.8 vdd 1.8}
+    set state [::blankfill::playback::tolerance_errors [::blankfill::playback::state_pairs $a21oi_played $a21oi_kit $a21oi_states] 0.05 2e-12]
+    set entry [::blankfill::playback::tolerance_errors [::blankfill::playback::entry_pairs $a21oi_played $a21oi_group $library] 0.05 2e-12]
+    list [format %.2f [dict get $state worst]] [dict get $state where] [format %.2f [dict get $entry worst]] [dict get $entry where]
+} -result {1.24 {slew at 0.6507 ns, 0.0005 pF, A1=0 A2=1} 0.51 {slew of the table entry at 0.6507 ns, 0.0005 pF}}
+
+test playback-entry-1 {the table entry of two states within one band is the slower state's delay and the faster state's larger slew, in both orders, against verification's entry} -body {
+    set library {derate 1.0 lower 0.2 upper 0.8 vdd 1.8}
+    set group {name A-Y/negative/fall verification {direct {{1e-11 5e-16 100e-12 60e-12}}}}
+    set out {}
+    foreach played [list {{1e-11 5e-16 0 195e-12 70e-12} {1e-11 5e-16 1 200e-12 63e-12}} \
+            {{1e-11 5e-16 1 200e-12 63e-12} {1e-11 5e-16 0 195e-12 70e-12}}] {
+        lappend out [lmap pair [::blankfill::playback::entry_pairs $played $group $library] {
+            list [format %.3g [lindex $pair 0]] [format %.3g [lindex $pair 1]] [lindex $pair 2]
+        }]
+    }
+    set out
+} -result {{{2e-10 1e-10 {delay of the table entry at 0.01 ns, 0.0005 pF}} {7e-11 6e-11 {slew of the table entry at 0.01 ns, 0.0005 pF}}} {{2e-10 1e-10 {delay of the table entry at 0.01 ns, 0.0005 pF}} {7e-11 6e-11 {slew of the table entry at 0.01 ns, 0.0005 pF}}}}
+
+test playback-state-2 {each state is compared with the same state, and the worst of unequal errors is named by its point and state in both orders} -body {
+    set states {{A1 1 A2 0} {A1 0 A2 1}}
+    set kit {{1e-11 5e-16 0 100e-12 50e-12} {1e-11 5e-16 1 90e-12 50e-12}}
+    set out {}
+    foreach played [list {{1e-11 5e-16 0 101e-12 50e-12} {1e-11 5e-16 1 97e-12 50e-12}} \
+            {{1e-11 5e-16 1 97e-12 50e-12} {1e-11 5e-16 0 101e-12 50e-12}}] {
+        set figures [::blankfill::playback::tolerance_errors [::blankfill::playback::state_pairs $played $kit $states] 0.05 2e-12]
+        lappend out [format %.3f [dict get $figures worst]] [dict get $figures where] [dict get $figures points]
+    }
+    set out
+} -result {1.556 {delay at 0.01 ns, 0.0005 pF, A1=0 A2=1} 4 1.556 {delay at 0.01 ns, 0.0005 pF, A1=0 A2=1} 4}
+
+test playback-state-3 {a played state with no kit figures of its own fails, though another state has them there} -body {
+    message {::blankfill::playback::state_pairs {{1e-11 5e-16 1 97e-12 50e-12}} {{1e-11 5e-16 0 90e-12 50e-12}} {{A1 1 A2 0} {A1 0 A2 1}}}
+} -result {no kit transient at 0.01 ns, 0.0005 pF, A1=0 A2=1}
+
+test playback-state-4 {a group with no side input is named by its point alone} -body {
+    dict get [::blankfill::playback::tolerance_errors [::blankfill::playback::state_pairs {{1e-11 5e-16 0 97e-12 50e-12}} \
+        {{1e-11 5e-16 0 90e-12 50e-12}} {{}}] 0.05 2e-12] where
+} -result {delay at 0.01 ns, 0.0005 pF}
 
 test playback-export-1 {the export leaves out a cell with one edge just outside the kit bound and writes one just inside} -body {
     set fits {}

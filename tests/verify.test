@@ -298,6 +298,22 @@ namespace eval ::verifytest {
         set out
     } -result {{{1e-11 5e-16} {delay 3e-11 slew 4e-11 delay_state 1 slew_state 1}} {{{3e-11 5e-16} {no convergence}}} 3 {{1e-11 5e-16} {delay 3e-11 slew 4e-11 delay_state 0 slew_state 0}} {{{3e-11 5e-16} {no convergence}}} 3}
 
+    test verify-states-1 {each simulated side state keeps its own figures beside the slowest, and a failed run none} -body {
+        set keys {{1e-11 5e-16 0} {1e-11 5e-16 1} {3e-11 5e-16 0}}
+        set ::verifytest::canned {{delay 2e-11 slew 1e-11} {delay 3e-11 slew 4e-11} {failed {no convergence}}}
+        lindex [verify::slowest_states $context label $keys [lrepeat 3 {transition 1e-11 load 5e-16}]] 3
+    } -result {{1e-11 5e-16 0 2e-11 1e-11} {1e-11 5e-16 1 3e-11 4e-11}}
+
+    test verify-states-2 {full verification of two edges keeps each edge's own state figures from its share of the kit deck} -body {
+        prepare [work] {}
+        set ::verifytest::canned [lmap k [util::range 98] {dict create delay [expr {($k + 1) * 1e-12}] slew 2e-11}]
+        set works [verify::run $context [list [work] [work]] all]
+        lmap work $works {
+            set figures [dict get $work verification state_direct]
+            list [llength $figures] [lindex $figures 0] [lindex $figures 48 3]
+        }
+    } -result {{65 {1e-11 5e-16 0 1e-12 2e-11} 4.9e-11} {65 {1e-11 5e-16 0 5e-11 2e-11} 9.8e-11}}
+
     # Judging the written tables
 
     # 64 entries less 2 simulated and the 8 other calibration points, which calibration simulated

@@ -354,6 +354,86 @@ proc ::blankfill::playback::kit_value {group pair} {
     error "[dict get $group name]: verification holds no direct run at [point_text $pair], so the playback has no kit value there"
 }
 
+# Comparison pairs of the table entries that the played side states make together
+# with the kit's entries, for a group edge of more than one side state
+#   played   {transition load state delay slew} of the ACM cell
+#   group    the group edge as the characterisation kept it, whose verification holds
+#            the kit's entries
+#   library  the library, for the input ramp and the supply
+# Each entry's delay is the slowest state's and its slew the largest weighted slew over
+# the states, by calibrate::combine, as the written tables and verification take them.
+# Returns {value reference label} for the delay and the slew of every point played.
+proc ::blankfill::playback::entry_pairs {played group library} {
+    set states [dict create]
+    foreach item $played {
+        lassign $item transition load state delay slew
+        dict lappend states [list $transition $load] [list $state [dict create delay $delay slew $slew]]
+    }
+    set pairs {}
+    dict for {pair simulated} $states {
+        set entry [::blankfill::calibrate::combine $simulated [::blankfill::calibrate::ramp $library [lindex $pair 0]] \
+            [dict get $library vdd]]
+        foreach kind {delay slew} reference [kit_value $group $pair] {
+            lappend pairs [list [dict get $entry $kind] $reference "$kind of the table entry at [point_text $pair]"]
+        }
+    }
+    return $pairs
+}
+
+# Figures {delay slew} of one side state at one point, from a list of {transition load
+# state delay slew} as verify::state_values gives them; empty when the list has none
+proc ::blankfill::playback::state_figures {figures transition load state} {
+    foreach item $figures {
+        lassign $item t c s delay slew
+        if {$s == $state && [among [list $transition $load] [list [list $t $c]]]} {
+            return [list $delay $slew]
+        }
+    }
+    return {}
+}
+
+# Keys {transition load state} of played figures that a list of kit figures lacks
+proc ::blankfill::playback::unsimulated {played kit} {
+    set missing {}
+    foreach item $played {
+        if {![llength [state_figures $kit {*}[lrange $item 0 2]]]} {
+            lappend missing [lrange $item 0 2]
+        }
+    }
+    return $missing
+}
+
+# Comparison pairs of a cell model with the kit transistors, each side state against
+# the same state, since a cell model runs in one side state at a time
+#   played  {transition load state delay slew} of the ACM cell
+#   kit     the same of the kit transistors
+#   states  the group's side states, each a dict from pin to level
+# Returns {value reference label} for the delay and the slew of every figure played; a
+# figure with no kit figure of its own state and point fails.
+proc ::blankfill::playback::state_pairs {played kit states} {
+    set pairs {}
+    foreach item $played {
+        lassign $item transition load state delay slew
+        set where "[point_text [list $transition $load]][state_text [lindex $states $state]]"
+        set reference [state_figures $kit $transition $load $state]
+        if {![llength $reference]} {
+            error "no kit transient at $where"
+        }
+        foreach kind {delay slew} value [list $delay $slew] kit_value $reference {
+            lappend pairs [list $value $kit_value "$kind at $where"]
+        }
+    }
+    return $pairs
+}
+
+# A side state as ", PIN=LEVEL ...", or nothing for a group with no side input
+proc ::blankfill::playback::state_text {state} {
+    if {![dict size $state]} {
+        return ""
+    }
+    return ", [join [lmap {pin level} $state {string cat $pin = $level}]]"
+}
+
 # A {transition load} pair in ns and pF
 proc ::blankfill::playback::point_text {pair} {
     return [format "%.4g ns, %.4g pF" [expr {1e9 * [lindex $pair 0]}] [expr {1e12 * [lindex $pair 1]}]]
@@ -468,6 +548,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         models [::blankfill::devfit::device_models $cell $fits]]
     set acm_cell [dict replace $cell text [cell_text $cell]]
     set on_current [::blankfill::flow::on_current $cell $fits]
+    set kit_context [dict replace $context on_current $on_current unit $name]
     set pairs {}
     foreach transition [dict get $grid transitions] {
         foreach load [dict get $grid loads] {
@@ -497,7 +578,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
         # alone, so it is played there alone
         set between [expr {[dict get $group short] ? {} : [between_values $group $grid]}]
         set against_predictor {}
-        set states [dict create]
+        set played {}
         foreach state [dict get $match states] state_index [::blankfill::util::range [llength [dict get $match states]]] {
             set circuit [::blankfill::predict::side_circuit $context $match $state $edge]
             set points [lmap pair [concat $pairs $between] {
@@ -517,7 +598,7 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
                 if {[lindex $direct 0] eq "failed"} {
                     error "$name [dict get $group name]: ACM playback at $pair failed: [lindex $direct 1]"
                 }
-                dict lappend states $pair [list $state $direct]
+                lappend played [list {*}$pair $state_index [dict get $direct delay] [dict get $direct slew]]
                 if {$position >= [llength $pairs]} {
                     continue
                 }
@@ -533,18 +614,40 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
             }
         }
 
-        # Compare with the kit transistors at every point played, calibration points as
-        # well, since the exported model carries the device fit alone: each point's delay
-        # the slowest state's and its slew the largest weighted slew over the states.
-        set against_kit {}
-        foreach pair [concat $pairs $between] {
-            set slowest [::blankfill::calibrate::combine [dict get $states $pair] \
-                [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
-            foreach kind {delay slew} reference [kit_value $group $pair] {
-                lappend against_kit [list [dict get $slowest $kind] $reference "$kind at [point_text $pair]"]
+        # Compare each side state with the same state on the kit transistors at every
+        # point played, calibration points as well, since the exported model carries the
+        # device fit alone. Verification simulated every state at the kit grid points
+        # and the slowest predicted state with its ties between them; a state and point
+        # that it did not simulate is simulated here on the kit transistors.
+        if {![dict exists $group verification state_direct]} {
+            error "$name [dict get $group name]: the verification holds no figures of its side states; characterise the cell again"
+        }
+        set kit_figures [dict get $group verification state_direct]
+        set missing [unsimulated $played $kit_figures]
+        if {[llength $missing]} {
+            set points [lmap key $missing {
+                lassign $key transition load state_index
+                dict create arc [::blankfill::logic::arc $match [lindex [dict get $match states] $state_index] $edge] \
+                    transition $transition load $load
+            }]
+            set simulated [::blankfill::verify::simulate_cell $kit_context "playback-kit-[string map {/ _} [dict get $group name]]" $points]
+            foreach key $missing direct $simulated {
+                if {[lindex $direct 0] eq "failed"} {
+                    error "$name [dict get $group name]: the kit transient at [point_text [lrange $key 0 1]] failed: [lindex $direct 1]"
+                }
+                lappend kit_figures [list {*}$key [dict get $direct delay] [dict get $direct slew]]
             }
         }
-        lappend groups [dict create name [dict get $group name] between [llength $between] \
+        set against_kit [state_pairs $played $kit_figures [dict get $match states]]
+
+        # Compare the table entries that the states make together as well, the slowest
+        # state's delay and the largest weighted slew, with the kit's entries that
+        # verification measured, as a library characterised on the model would write them.
+        if {[llength [dict get $match states]] > 1} {
+            lappend against_kit {*}[entry_pairs $played $group $library]
+        }
+        lappend groups [dict create name [dict get $group name] between [llength $between] states [llength [dict get $match states]] \
+            kit_runs [llength $missing] \
             predictor [tolerance_errors $against_predictor {*}$predictor_limit] \
             kit [tolerance_errors $against_kit {*}$kit_limit]]
     }
@@ -599,7 +702,8 @@ proc ::blankfill::playback::export {path library corner played fits label} {
     set lines [list "* ACM device models of $library at $corner" \
         "* Written by bin/blank-fill playback from the device fits of the $label." \
         "* Each cell below played back within 5 % or 2 ps of the kit transistors at every kit grid point and at every" \
-        "* written entry whose transition and load both lie between kit grid points." \
+        "* written entry whose transition and load both lie between kit grid points, in each side state of each timing" \
+        "* group against the same state and, for a group of several side states, in the table entry that they make." \
         "* Load models/acm.va compiled by openvaf (pre_osdi) before this file."]
     if {[llength $cells]} {
         lappend lines [cards $cells $fits]

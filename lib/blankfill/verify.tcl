@@ -448,12 +448,26 @@ proc ::blankfill::verify::slowest_of {keys results library} {
     return [list $figures $failed]
 }
 
+# Delay and slew of every side state simulated, from keyed results
+# Returns {transition load state delay slew} for each key whose run did not fail, state
+# being the index of the side state in its group's list.
+proc ::blankfill::verify::state_values {keys results} {
+    set values {}
+    foreach key $keys result $results {
+        if {[lindex $result 0] ne "failed"} {
+            lappend values [list {*}$key [dict get $result delay] [dict get $result slew]]
+        }
+    }
+    return $values
+}
+
 # Simulate keyed points of a cell and keep the slowest simulated state of each pair
-# Returns {slowest failed count}: a dict from pair to figures, a list of {pair message}
-# and the number of transients.
+# Returns {slowest failed count states}: a dict from pair to figures, a list of {pair
+# message}, the number of transients and the figures of each state, by state_values.
 proc ::blankfill::verify::slowest_states {context label keys points} {
-    lassign [slowest_of $keys [simulate_cell $context $label $points] [dict get $context library]] slowest failed
-    return [list $slowest $failed [llength $points]]
+    set results [simulate_cell $context $label $points]
+    lassign [slowest_of $keys $results [dict get $context library]] slowest failed
+    return [list $slowest $failed [llength $points] [state_values $keys $results]]
 }
 
 # Written entries of a group edge that are kit grid points, and the kit pairs calibration used
@@ -599,13 +613,14 @@ proc ::blankfill::verify::full_edges {context works {label ""}} {
     set added_at 0
     foreach work $works part $parts {
         lassign $part kit_keys added_keys
-        set kit_end [expr {$kit_at + [llength $kit_keys] - 1}]
-        set added_end [expr {$added_at + [llength $added_keys] - 1}]
-        lassign [slowest_of $kit_keys [lrange $kit_results $kit_at $kit_end] [dict get $context library]] slowest failed
-        lassign [slowest_of $added_keys [lrange $added_results $added_at $added_end] [dict get $context library]] added added_failed
-        set kit_at [expr {$kit_end + 1}]
-        set added_at [expr {$added_end + 1}]
+        set kit_part [lrange $kit_results $kit_at [expr {$kit_at + [llength $kit_keys] - 1}]]
+        set added_part [lrange $added_results $added_at [expr {$added_at + [llength $added_keys] - 1}]]
+        incr kit_at [llength $kit_keys]
+        incr added_at [llength $added_keys]
+        lassign [slowest_of $kit_keys $kit_part [dict get $context library]] slowest failed
+        lassign [slowest_of $added_keys $added_part [dict get $context library]] added added_failed
         set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
+        dict set verification state_direct [concat [state_values $kit_keys $kit_part] [state_values $added_keys $added_part]]
         dict set verification mode all
         dict set verification escalated {}
         dict set verification transients [expr {[llength $kit_keys] + [llength $added_keys]}]
@@ -730,9 +745,10 @@ proc ::blankfill::verify::flagged_edge {context work} {
     set plan [flagged_plan $work]
     set selection [dict get $plan selection]
     ::blankfill::util::log "verify [dict get $work name]: flagged mode, [llength [dict get $selection flagged]] flagged, [llength [dict get $selection miss]] of a model miss, [llength [dict get $selection first]] first-round and [llength [dict get $selection audit]] audit entries, [llength [dict get $plan points]] transients"
-    lassign [slowest_states $context verify-flagged-$name [dict get $plan keys] [dict get $plan points]] slowest failed count
+    lassign [slowest_states $context verify-flagged-$name [dict get $plan keys] [dict get $plan points]] slowest failed count states
     set verification [judge $work $slowest $failed]
     dict set verification transients $count
+    dict set verification state_direct $states
 
     # audit entries against their estimates
     set above {}
