@@ -315,3 +315,8 @@ The run at commit 3626682 wrote 27 of 38 timing groups and flagged 90.5 % of its
      - high
      - Every kit grid point and every written entry between them.
      - playback.test playback-between-1, playback-kit-1.
+   * - 43
+     - Playback merged side states into the table entry, so hdll a21oi_1 B1 compared A1=1 A2=0 alone, hiding 1.24 units in A1=0 A2=1.
+     - high
+     - Each state against its own kit transient, beside the entry.
+     - playback-state-1 to -4, -entry-1, -unsimulated-1, verify-states-1, -2.

@@ -63,7 +63,7 @@ The playback step (`tclsh bin/blank-fill playback --cells "..."`, run by `make`)
 |---|---|---|---|
 | ACM device in ngspice against the Tcl evaluation | every DC and gate-charge bench point | 0.5 %, or 1e-12 A below 1 nA | the step fails, because the exported model is not the predictor's |
 | cell of ACM devices in ngspice against the predictor at kappa 1, dV 0 and Cp 0 | every kit grid point of every group edge and side state | 1 % or 0.4 ps, whichever is larger | the step fails, because the predictor integrates the model wrongly |
-| cell of ACM devices against the kit transistors that verification simulated | every kit grid point, calibration points included (the exported model carries the device fit alone, with no kappa, dV or Cp, so the fit saw none of them), and every written entry whose transition and load both lie between kit grid points (a table whose refinement fell short is left out of the library and played on the kit grid alone) | 5 % or 2 ps, whichever is larger | the cell is left out of build/models/CORNER/acm_LIBRARY.spice and each group edge stands in signoff/pending as blank-fill:playback:CELL/CORNER/GROUP with its worst error and where it lies |
+| cell of ACM devices against the kit transistors, each side state against the same state, since a cell model runs in one side state at a time, and, for a group of several side states, the table entry that they make (the slowest state's delay and the largest weighted slew) against verification's entry | every side state at every kit grid point, calibration points included (the exported model carries the device fit alone, with no kappa, dV or Cp, so the fit saw none of them), and at every written entry whose transition and load both lie between kit grid points (a table whose refinement fell short is left out of the library and played on the kit grid alone); the kit figures are verification's, which simulates every state at the kit grid points and, between them, the slowest predicted state with its ties; the playback runs the other states at those points on the kit transistors itself | 5 % or 2 ps, whichever is larger | the cell is left out of build/models/CORNER/acm_LIBRARY.spice and each group edge stands in signoff/pending as blank-fill:playback:CELL/CORNER/GROUP with its worst error and where it lies |
 
 The exported file holds the fitted cards and a subcircuit of ACM devices for each cell that passes the third comparison, and it says which run made it. The Liberty tables are judged by their own held-out verification, so a playback miss leaves a cell out of the export but not out of the library. ngspice finds no operating point for a cell of these devices from its all-zero first guess, so the cell transients start from the predictor's DC solution (`.ic` and `uic`). The figures of all three comparisons are in build/report/accuracy.md beside the calibrated held-out errors.
 
