@@ -632,8 +632,9 @@ proc ::blankfill::playback::cell {build corner name fits models_text} {
             }]
             set simulated [::blankfill::verify::simulate_cell $kit_context "playback-kit-[string map {/ _} [dict get $group name]]" $points]
             foreach key $missing direct $simulated {
+                set state_index [lindex $key 2]
                 if {[lindex $direct 0] eq "failed"} {
-                    error "$name [dict get $group name]: the kit transient at [point_text [lrange $key 0 1]] failed: [lindex $direct 1]"
+                    error "$name [dict get $group name]: the kit transient at [point_text [lrange $key 0 1]][state_text [lindex [dict get $match states] $state_index]] failed: [lindex $direct 1]"
                 }
                 lappend kit_figures [list {*}$key [dict get $direct delay] [dict get $direct slew]]
             }
