@@ -32,3 +32,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit 19a63da | 73 | 9,993 / 1,963 | 1,675 / 321 | 2,418 | the xor2_1 chain on the timed paths with the edges that constants disable disabled in OpenSTA, the playback at every kit grid point and between them, and the edges left out with their group named; green, 827 passed, 0 failed, 40.4 minutes in all, 19 timed paths (`make paths` 96 CPU s / 56 s wall), 25 played-back group edges short of the kit |
 | commit 6b3949e | 75 | 9,565 / 1,887 | 1,630 / 310 | 2,339 | the run of 19a63da with each fanout copy's port output on a node of its own; green, 828 passed, 0 failed, 39.0 minutes in all, the same timed paths, playback misses and sign-off results |
 | commit 5bc3c8f | 72 | 9,731 / 1,923 | 1,637 / 306 | 2,384 | the run of 6b3949e with one loop for a fanout cell's other inputs and the playback's worst taken once; green, 828 passed, 0 failed, 39.8 minutes in all, the same timed paths, playback misses and sign-off results |
+| commit c3ac8e9 | 85 | 9,729 / 2,016 | 1,172 / 222 | 2,372 | the playback of each side state against the same state on the kit transistors, beside the table entry; green, 837 passed, 0 failed, 39.6 minutes in all; 36 played-back group edges miss the kit (25 before), the playback ran 135 kit transients of its own (452 s of ngspice CPU in its twelve play steps), the hdll model file holds xor2_1 alone and the hd file no cell; the same timed paths and sign-off results as the run of 5bc3c8f |
