@@ -381,7 +381,7 @@ proc ::blankfill::playback::entry_pairs {played group library} {
 }
 
 # Figures {delay slew} of one side state at one point, from a list of {transition load
-# state delay slew} as verify::state_values gives them; empty when the list has none
+# state delay slew} as verify::slowest_of gives them; empty when the list has none
 proc ::blankfill::playback::state_figures {figures transition load state} {
     foreach item $figures {
         lassign $item t c s delay slew

@@ -422,11 +422,13 @@ proc ::blankfill::verify::simulate_cell {context label points} {
 # Delay and slew of each pair from keyed results of its simulated states
 # The delay is the slowest state's and the slew the largest weighted slew over the
 # states, by calibrate::combine. A pair with a failed state is failed whole.
-# Returns {figures failed}: a dict from pair to {delay slew delay_state slew_state},
-# and a list of {pair message}.
+# Returns {figures failed states}: a dict from pair to {delay slew delay_state
+# slew_state}, a list of {pair message}, and {transition load state delay slew} of each
+# key whose run did not fail, state being the index of the side state in its group's list.
 proc ::blankfill::verify::slowest_of {keys results library} {
     set states [dict create]
     set failed {}
+    set values {}
     foreach key $keys result $results {
         lassign $key transition load state
         set pair [list $transition $load]
@@ -435,6 +437,7 @@ proc ::blankfill::verify::slowest_of {keys results library} {
             continue
         }
         dict lappend states $pair [list $state $result]
+        lappend values [list {*}$key [dict get $result delay] [dict get $result slew]]
     }
     set figures [dict create]
     set failed_pairs [lmap item $failed {lindex $item 0}]
@@ -445,29 +448,16 @@ proc ::blankfill::verify::slowest_of {keys results library} {
         dict set figures $pair [::blankfill::calibrate::combine $simulated \
             [::blankfill::calibrate::ramp $library [lindex $pair 0]] [dict get $library vdd]]
     }
-    return [list $figures $failed]
-}
-
-# Delay and slew of every side state simulated, from keyed results
-# Returns {transition load state delay slew} for each key whose run did not fail, state
-# being the index of the side state in its group's list.
-proc ::blankfill::verify::state_values {keys results} {
-    set values {}
-    foreach key $keys result $results {
-        if {[lindex $result 0] ne "failed"} {
-            lappend values [list {*}$key [dict get $result delay] [dict get $result slew]]
-        }
-    }
-    return $values
+    return [list $figures $failed $values]
 }
 
 # Simulate keyed points of a cell and keep the slowest simulated state of each pair
 # Returns {slowest failed count states}: a dict from pair to figures, a list of {pair
-# message}, the number of transients and the figures of each state, by state_values.
+# message}, the number of transients and the figures of each state, as slowest_of
+# gives them.
 proc ::blankfill::verify::slowest_states {context label keys points} {
-    set results [simulate_cell $context $label $points]
-    lassign [slowest_of $keys $results [dict get $context library]] slowest failed
-    return [list $slowest $failed [llength $points] [state_values $keys $results]]
+    lassign [slowest_of $keys [simulate_cell $context $label $points] [dict get $context library]] slowest failed states
+    return [list $slowest $failed [llength $points] $states]
 }
 
 # Written entries of a group edge that are kit grid points, and the kit pairs calibration used
@@ -617,10 +607,10 @@ proc ::blankfill::verify::full_edges {context works {label ""}} {
         set added_part [lrange $added_results $added_at [expr {$added_at + [llength $added_keys] - 1}]]
         incr kit_at [llength $kit_keys]
         incr added_at [llength $added_keys]
-        lassign [slowest_of $kit_keys $kit_part [dict get $context library]] slowest failed
-        lassign [slowest_of $added_keys $added_part [dict get $context library]] added added_failed
+        lassign [slowest_of $kit_keys $kit_part [dict get $context library]] slowest failed kit_states
+        lassign [slowest_of $added_keys $added_part [dict get $context library]] added added_failed added_states
         set verification [judge $work [dict merge $added $slowest] [concat $failed $added_failed]]
-        dict set verification state_direct [concat [state_values $kit_keys $kit_part] [state_values $added_keys $added_part]]
+        dict set verification state_direct [concat $kit_states $added_states]
         dict set verification mode all
         dict set verification escalated {}
         dict set verification transients [expr {[llength $kit_keys] + [llength $added_keys]}]
