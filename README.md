@@ -169,16 +169,16 @@ Before the timed paths were committed, the cost of their `make paths` step, whic
 
 The CI run of commit 7c61526 measured `make paths` at 35 s of wall time and 61 CPU seconds (15 chain decks on the pool), and the whole run at 32.8 minutes, inside the projection: its make took 7,959 CPU seconds against 8,922 in the run of c5bebd2 for the same work, which is the spread of about 12 % between runs that this machine shows.
 
-The latest measured run is `.ci/run` on a clean clone of commit c3ac8e9, on an 8-core machine: 39.6 minutes in all, green with 837 passed and 0 failed (829 unit tests and the 8 steps of `make test`). It is the first run whose playback compares each side state of a timing group with the same state on the kit transistors, beside the table entry that the states make; for that it ran 135 kit transients of its own, at side states that verification did not simulate between kit grid points, and its twelve play steps took 452 s of ngspice CPU. It wrote 36 of the 38 timing groups, every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, the 19 timed paths lay within 5.99 % of either delay (the xor2_1 chain falling at +1.09 and +1.16 %, rising at -5.09 and -5.24 %, OpenSTA against the chain deck), SDF read back within 0.001 ps, and 36 played-back group edges missed the kit transistors (hdll a21oi_1 B1 fall at 1.24 units in the side state A1=0 A2=1 among them), so the hd model file holds no cell and the hdll file holds xor2_1 alone. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built. Only SIGNOFF PASS is signed off.
+The latest measured run is `.ci/run` on a clean clone of commit 785f689, on an 8-core machine: 36.7 minutes in all, green with 837 passed and 0 failed (829 unit tests and the 8 steps of `make test`), with the same playback misses, timed paths and sign-off results as the run of commit c3ac8e9 (39.6 minutes), the first run whose playback compares each side state of a timing group with the same state on the kit transistors, beside the table entry that the states make; for that it ran 135 kit transients of its own, at side states that verification did not simulate between kit grid points, and its twelve play steps took 417 s of ngspice CPU (452 s at c3ac8e9). It wrote 36 of the 38 timing groups, every twin sample entry of the written group edges lay within 1 tolerance unit of its direct run, the 19 timed paths lay within 5.99 % of either delay (the xor2_1 chain falling at +1.09 and +1.16 %, rising at -5.09 and -5.24 %, OpenSTA against the chain deck), SDF read back within 0.001 ps, and 36 played-back group edges missed the kit transistors (hdll a21oi_1 B1 fall at 1.24 units in the side state A1=0 A2=1 among them), so the hd model file holds no cell and the hdll file holds xor2_1 alone. `signoff run` passed 152 of 152 hd arcs and 168 of 168 hdll arcs and both planted faults, and ended SIGNOFF OPEN for both libraries, because the ss and ff corners are not built. Only SIGNOFF PASS is signed off.
 
 | step | CPU (s) | wall (s) |
 |---|---|---|
-| unit tests | 223 | 85 |
-| make of the twelve cells, with the twin step | 9,729 | 2,016 |
-| timed paths | 78 | 46 |
-| sign-off of hd with both fault copies | 1,172 | 222 |
-| sign-off of hdll | 9 | 3 |
-| make test | 11,211 | 2,372 |
+| unit tests | 136 | 54 |
+| make of the twelve cells, with the twin step | 9,066 | 1,785 |
+| timed paths | 104 | 61 |
+| sign-off of hd with both fault copies | 1,526 | 298 |
+| sign-off of hdll | 10 | 4 |
+| make test | 10,842 | 2,203 |
 
 The same work without the twin step took 7,392 to 8,258 CPU seconds of make across three runs, so one piece of work varies by about 12 % in CPU between runs here.
 

@@ -33,3 +33,4 @@ The measured make is 1.7 to 2.3 times the projection, because the stack and mult
 | commit 6b3949e | 75 | 9,565 / 1,887 | 1,630 / 310 | 2,339 | the run of 19a63da with each fanout copy's port output on a node of its own; green, 828 passed, 0 failed, 39.0 minutes in all, the same timed paths, playback misses and sign-off results |
 | commit 5bc3c8f | 72 | 9,731 / 1,923 | 1,637 / 306 | 2,384 | the run of 6b3949e with one loop for a fanout cell's other inputs and the playback's worst taken once; green, 828 passed, 0 failed, 39.8 minutes in all, the same timed paths, playback misses and sign-off results |
 | commit c3ac8e9 | 85 | 9,729 / 2,016 | 1,172 / 222 | 2,372 | the playback of each side state against the same state on the kit transistors, beside the table entry; green, 837 passed, 0 failed, 39.6 minutes in all; 36 played-back group edges miss the kit (25 before), the playback ran 135 kit transients of its own (452 s of ngspice CPU in its twelve play steps), the hdll model file holds xor2_1 alone and the hd file no cell; the same timed paths and sign-off results as the run of 5bc3c8f |
+| commit 785f689 | 54 | 9,066 / 1,785 | 1,526 / 298 | 2,203 | the run of c3ac8e9 with each side state's figures taken in verify::slowest_of's one loop; green, 837 passed, 0 failed, 36.7 minutes in all; the same 36 playback misses, 135 playback kit transients (417 s of ngspice CPU in the twelve play steps), model files, timed paths and sign-off results |
